@@ -215,3 +215,34 @@ was reviewed again from the specification and the changed plan alone.
      - low
      - Accepted as a conservative model for now. The oscillator bench runs at both ends.
      - Oscillator bench at ss and ss_cold.
+
+Review of the first loop
+------------------------
+
+The first loop (every block a first-cut transistor circuit, the settling run and the ten-cycle
+transistor run at tt, ss and ff) was read as netlists and waveforms, and the changed plan was
+reviewed again from the specification alone. The findings that this page does not list yet are
+R10 to R17 of that review, whose parts are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or status
+     - covered by
+   * - R9
+     - The phase error summed the MASH's accumulated modulus error from the first reference
+       edge of the run's window. Over the last microsecond that sum has a mean of -0.157
+       cycles (-75 ps), the same at every corner, so a loop that settled where its pump
+       balances (5.6 ps at tt) read as 76 ps, moved 123 of 200 ps, and printed the applied
+       error.
+     - high
+     - Fixed. The accumulated error is taken from the modulator's reset about its own
+       long-run mean, from a run of the MASH alone with the same seed and setting, and the
+       probe applies the closing error in that frame.
+     - nahir_meas test phase_sequence_mean (a run 454 ps off the mean, read right) and the
+       sequence failure tests; the loop bench's settling run (5.63 ps at tt, attempt 2 of
+       lock_tt).

@@ -188,8 +188,11 @@ DECK
     ngspice -b oscillator_op.sp >oscillator_op.log 2>&1 || fail "oscillator operating point failed"
     [ -s oscillator_op.txt ] || fail "oscillator operating point wrote nothing"
 
-    # Turn the node voltages into initial conditions inside the loop's instance
+    # Turn the node voltages into initial conditions inside the loop's instance. The varactor
+    # ladder's taps touch only rppd resistors, which leave KLU no diagonal entry to hold, so
+    # they are left to the operating point, which gives them the same values.
     oscillator_ic=$(awk -F' = ' '
+        $1 ~ /^xvco\.vgate[0-9]+$/ { next }
         $1 ~ /^(xtail|xvco|xcoil|xampdet|xdiv2|xobuf)\.[a-z0-9_]+$/ { printf ".ic v(xnahir.%s)=%s\n", $1, $2 }
         $1 ~ /^(tankp|tankn|itail|vco_ibias|divip|divin|divqp|divqn)$/ { printf ".ic v(xnahir.%s)=%s\n", $1, $2 }
         $1 ~ /^(outp|outn)$/ { printf ".ic v(%s)=%s\n", $1, $2 }' oscillator_op.txt)
@@ -202,6 +205,7 @@ DECK
 # Write the transistor deck of the whole loop
 transistor_deck() {
     local name=$1 ref_delay=$2 stop=$3 enable=$4
+    local vectors="v(ref) v(fdiv) v(m4) v(m3) v(m2) v(m1) v(m0) v(xnahir.up) v(xnahir.dn) v(xnahir.vtune) v(xnahir.divqp) v(xnahir.divqn) v(vcc) i(vvcc) v(vdd) i(vvdd) v(vddl) i(vvddl)"
     cat >"$name.sp" <<DECK
 * NAHIR loop on transistors, $name
 .include "$header"
@@ -244,13 +248,18 @@ xloadn outn 0 cap_cmim w=16u l=16u
 $oscillator_ic
 .ic v(xnahir.vtune)=$vlock v(xnahir.vcp)=$vlock $lf_ic
 
+.options klu
 .tran 2p $stop 0 4.5p
 
+* ngspice cuts trtol to 1 whenever XSPICE devices are present. xtrtol keeps the default of 7,
+* because the 4.5 ps ceiling already holds the step to about 50 a cycle of the oscillator.
 .control
+set xtrtol=7
+save $vectors
 run
 set wr_singlescale
 set wr_vecnames
-wrdata $run_dir/$name.raw.txt v(ref) v(fdiv) v(m4) v(m3) v(m2) v(m1) v(m0) v(xnahir.up) v(xnahir.dn) v(xnahir.vtune) v(xnahir.divqp) v(xnahir.divqn) v(vcc) i(vvcc) v(vdd) i(vvdd) v(vddl) i(vvddl)
+wrdata $run_dir/$name.raw.txt $vectors
 .endc
 .end
 DECK
@@ -344,12 +353,23 @@ trim() {
     awk -v from=$from 'NR == 1 || $1 + 0 >= from' "$file" >"$out"
 }
 
+# Run the MASH alone from its reset with the loop's seed and setting. The phase error takes
+# the accumulated modulus error about this sequence's long-run mean, so that the frame does not
+# depend on where a run's window starts.
+sequence_cycles=8192
+iverilog -g2012 -Wall -Wno-timescale -o mash_sequence.vvp "$root/benches/cosim/mash_sequence.sv" \
+    "$root/rtl/mash.sv" >mash_sequence.log 2>&1 || fail "MASH sequence build failed, see $run_dir/mash_sequence.log"
+vvp -N mash_sequence.vvp +integer_mode=0 +dither_enable=1 +nint=$nint +frac=$frac +seed=$seed \
+    +cycles=$sequence_cycles >mash_sequence.txt 2>>mash_sequence.log \
+    || fail "MASH sequence run failed, see $run_dir/mash_sequence.log"
+[ "$(wc -l <mash_sequence.txt)" -eq $sequence_cycles ] || fail "the MASH sequence run gave a short sequence"
+
 # Phase error of a run, by the loop's definition
 phase_error() {
     local waves=$1 window=$2 applied=$3
     "$meas" phase --ref 'v(ref)' --div 'v(fdiv)' --bits 'v(m4),v(m3),v(m2),v(m1),v(m0)' \
         --threshold "$threshold" --tref "$tref" --ratio "$ratio" --latency $latency \
-        --initial-error "$applied" --window "$window" "$waves"
+        --initial-error "$applied" --window "$window" --sequence "$run_dir/mash_sequence.txt" "$waves"
 }
 
 # Mean phase of fdiv against the reference over a window, in ps, unwrapped from the first fdiv
@@ -429,7 +449,17 @@ if [ "$mode" = full ]; then
     say "full run on transistors, $stop"
     closing_run transistor full "$stop"
     echo "# full run: every analog block on transistors, $corner, $stop"
-    phase_error full_trimmed.txt 1e-6 $applied_ps || fail "phase measure failed"
+
+    # A run too short for the settling window gives the second half of its closed loop
+    # instead, which shows how far e has moved but is not the settled error.
+    window=$(awk -v stop=${LOOP_US:-5} -v close=$close_time 'BEGIN {
+        loop = stop * 1e-6 - close
+        printf "%.6e", (loop >= 2e-6) ? 1e-6 : loop / 2 }')
+    if [ "$window" != 1.000000e-06 ]; then
+        say "the closed loop is shorter than 2 us, so e is given over its last $window s, not a settled error"
+        echo "# full run: e over the last $window s of the closed loop, not the settled error"
+    fi
+    phase_error full_trimmed.txt "$window" $applied_ps || fail "phase measure failed"
     exit 0
 fi
 

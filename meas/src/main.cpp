@@ -34,6 +34,9 @@ commands:
                           required
     --window T            settling window at the end of the run (1e-6)
     --average K           reference cycles in the average (8)
+    --sequence FILE       moduli of a run of the MASH alone from its reset, one a
+                          line, at least 4096; required unless every modulus is
+                          the ratio
     prints settled_error_ps, e_start_ps, e_end_ps, moved_ps
 
   count   fdiv cycles whose length differs from their modulus
@@ -201,7 +204,7 @@ void print(const std::string& name, int value)
 int run_phase(int argc, char** argv)
 {
     Options options(argc, argv, {"ref", "div", "bits", "threshold", "tref", "ratio", "latency", "initial-error",
-                                 "window", "average"});
+                                 "window", "average", "sequence"});
     nahir::PhaseSettings settings;
     settings.ref = options.text("ref", settings.ref);
     settings.div = options.text("div", settings.div);
@@ -214,6 +217,8 @@ int run_phase(int argc, char** argv)
     settings.initial_error = options.number("initial-error", 0, true) * 1e-12;
     settings.window = options.number("window", settings.window);
     settings.average = options.integer("average", settings.average);
+    if (options.has("sequence"))
+        settings.sequence = nahir::read_sequence(options.text("sequence", ""));
 
     nahir::Waveform wave = nahir::Waveform::read(options.file());
     nahir::PhaseResult result = nahir::measure_phase(wave, settings, std::cerr);

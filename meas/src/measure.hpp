@@ -3,6 +3,7 @@
 
 #include "waveform.hpp"
 
+#include <cstddef>
 #include <ostream>
 #include <string>
 #include <vector>
@@ -10,6 +11,7 @@
 namespace nahir {
 
 const std::vector<std::string> default_bits = {"m4", "m3", "m2", "m1", "m0"};
+const std::size_t minimum_sequence = 4096;
 
 struct PhaseSettings {
     std::string ref = "ref";
@@ -22,6 +24,7 @@ struct PhaseSettings {
     double initial_error = 0;
     double window = 1e-6;
     int average = 8;
+    std::vector<int> sequence;
 };
 
 struct PhaseResult {
@@ -32,6 +35,9 @@ struct PhaseResult {
     bool acted = false;
     int pairs = 0;
     int window_points = 0;
+    int sequence_offset = -1;
+    double sequence_mean = 0;
+    double sequence_start = 0;
 };
 
 struct CountSettings {
@@ -94,6 +100,9 @@ struct PowerResult {
 std::vector<int> cycle_moduli(const Waveform& wave, const std::vector<double>& div_edges,
                               const std::vector<std::string>& bits, double threshold, int latency);
 void check_modulus(int modulus, double at);
+
+// moduli of a run of the MASH alone from its reset, one a line
+std::vector<int> read_sequence(const std::string& path);
 
 PhaseResult measure_phase(const Waveform& wave, const PhaseSettings& settings, std::ostream& log);
 CountResult measure_count(const Waveform& wave, const CountSettings& settings, std::ostream& log);

@@ -2,6 +2,7 @@
 #include "edges.hpp"
 #include "measure.hpp"
 
+#include <fstream>
 #include <string>
 
 namespace nahir {
@@ -45,6 +46,39 @@ void check_modulus(int modulus, double at)
     if (modulus < 8 || modulus > 31)
         throw MeasError("modulus " + std::to_string(modulus) + " read for the fdiv cycle at "
                         + to_text(at) + " s is outside the divider's range of 8 to 31");
+}
+
+std::vector<int> read_sequence(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw MeasError("cannot read the modulus sequence " + path);
+
+    std::vector<int> sequence;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        std::size_t used = 0;
+        int value = 0;
+        try {
+            value = std::stoi(line, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used == 0 || line.find_first_not_of(" \t\r", used) != std::string::npos)
+            throw MeasError(path + " line " + std::to_string(number) + " is not a modulus: '" + line + "'");
+        if (value < 8 || value > 31)
+            throw MeasError(path + " line " + std::to_string(number) + " holds modulus " + std::to_string(value)
+                            + ", outside the divider's range of 8 to 31");
+        sequence.push_back(value);
+    }
+
+    // The long-run mean needs thousands of cycles past the modulator's start-up.
+    if (sequence.size() < minimum_sequence)
+        throw MeasError(path + " holds " + std::to_string(sequence.size()) + " moduli, fewer than "
+                        + std::to_string(minimum_sequence));
+    return sequence;
 }
 
 }

@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstddef>
+#include <string>
 
 namespace nahir {
 
@@ -24,6 +25,82 @@ std::size_t nearest(const std::vector<double>& edges, double at)
         return edges.size() - 1;
     std::size_t after = static_cast<std::size_t>(upper - edges.begin());
     return (*upper - at < at - edges[after - 1]) ? after : after - 1;
+}
+
+// Accumulated modulus error at the run's first pair, and its long-run mean
+struct Frame {
+    double start = 0;
+    double mean = 0;
+    long offset = -1;
+};
+
+// Without a sequence, every cycle must be at the ratio, so the accumulated error is zero.
+Frame integer_frame(const std::vector<int>& moduli, std::size_t first, std::size_t last, double ratio)
+{
+    for (std::size_t cycle = first; cycle < last; ++cycle)
+        if (moduli[cycle] != ratio)
+            throw MeasError("the moduli vary (" + std::to_string(moduli[cycle]) + " against a ratio of "
+                            + to_text(ratio) + "), so the MASH's own sequence must be given");
+    return Frame{0, 0, 0};
+}
+
+// Find the run's moduli in the MASH's own sequence, and refer the accumulated error to the
+// sequence's long-run mean, so that the frame does not depend on where the run starts.
+Frame sequence_frame(const std::vector<int>& sequence, const std::vector<int>& moduli, std::size_t first,
+                     std::size_t last, double ratio, std::ostream& log)
+{
+    const std::size_t shortest = 16;
+    const double spread_limit = 0.01;
+    std::size_t length = last - first;
+    if (length < shortest)
+        throw MeasError("too few fdiv cycles (" + std::to_string(length) + ") to find the run in the MASH's sequence");
+    if (length > sequence.size())
+        throw MeasError("the run has more fdiv cycles (" + std::to_string(length) + ") than the MASH's sequence ("
+                        + std::to_string(sequence.size()) + ")");
+
+    // accumulate the sequence from the modulator's reset
+    std::vector<double> running(sequence.size() + 1, 0);
+    for (std::size_t j = 0; j < sequence.size(); ++j)
+        running[j + 1] = running[j] + (sequence[j] - ratio);
+
+    // take the mean over the second half, clear of the modulator's start-up
+    Frame frame;
+    std::size_t half = running.size() / 2;
+    double sum = 0;
+    for (std::size_t j = half; j < running.size(); ++j)
+        sum += running[j];
+    frame.mean = sum / static_cast<double>(running.size() - half);
+
+    // match every cycle of the run
+    std::vector<std::size_t> matches;
+    for (std::size_t start = 0; start + length <= sequence.size(); ++start) {
+        std::size_t i = 0;
+        while (i < length && sequence[start + i] == moduli[first + i])
+            ++i;
+        if (i == length)
+            matches.push_back(start);
+    }
+    if (matches.empty())
+        throw MeasError("the run's moduli are not found in the MASH's sequence");
+
+    // The sequence repeats short stretches, so every match must give the same frame.
+    double lowest = running[matches.front()];
+    double highest = lowest;
+    double total = 0;
+    for (std::size_t start : matches) {
+        lowest = std::min(lowest, running[start]);
+        highest = std::max(highest, running[start]);
+        total += running[start];
+    }
+    if (highest - lowest > spread_limit)
+        throw MeasError("the run's moduli match the MASH's sequence at " + std::to_string(matches.size())
+                        + " places whose accumulated errors differ by " + to_text(highest - lowest) + " cycles");
+    frame.start = total / static_cast<double>(matches.size());
+    frame.offset = static_cast<long>(matches.front());
+    log << "phase: run found at cycle " << matches.front() << " of the MASH's sequence (" << matches.size()
+        << " matches), accumulated error " << to_text(frame.start) << " cycles there, long-run mean "
+        << to_text(frame.mean) << " cycles\n";
+    return frame;
 }
 
 }
@@ -71,16 +148,23 @@ PhaseResult measure_phase(const Waveform& wave, const PhaseSettings& settings, s
     if (pairs.size() < average + 1)
         throw MeasError("too few reference edges paired with fdiv edges (" + std::to_string(pairs.size()) + ")");
 
-    // remove the MASH's accumulated modulus error
+    // take each pair's accumulated modulus error in the MASH's own frame
     double input_period = settings.ref_period / settings.ratio;
+    std::size_t first_cycle = pairs.front().div_index;
+    std::size_t last_cycle = pairs.back().div_index;
+    for (std::size_t cycle = first_cycle; cycle < last_cycle; ++cycle)
+        check_modulus(moduli[cycle], div_edges[cycle]);
+    Frame frame = settings.sequence.empty()
+                      ? integer_frame(moduli, first_cycle, last_cycle, settings.ratio)
+                      : sequence_frame(settings.sequence, moduli, first_cycle, last_cycle, settings.ratio, log);
+
+    // remove it from the PFD time error
     std::vector<double> error(pairs.size());
-    double accumulated = 0;
-    std::size_t cycle = pairs[0].div_index;
+    double accumulated = frame.start - frame.mean;
+    std::size_t cycle = first_cycle;
     for (std::size_t k = 0; k < pairs.size(); ++k) {
-        for (; cycle < pairs[k].div_index; ++cycle) {
-            check_modulus(moduli[cycle], div_edges[cycle]);
+        for (; cycle < pairs[k].div_index; ++cycle)
             accumulated += moduli[cycle] - settings.ratio;
-        }
         error[k] = (div_edges[pairs[k].div_index] - pairs[k].ref_time) - input_period * accumulated;
     }
 
@@ -109,6 +193,9 @@ PhaseResult measure_phase(const Waveform& wave, const PhaseSettings& settings, s
         throw MeasError("too few reference cycles in the settling window (" + std::to_string(points) + ")");
 
     PhaseResult result;
+    result.sequence_offset = frame.offset;
+    result.sequence_mean = frame.mean;
+    result.sequence_start = frame.start;
     result.pairs = static_cast<int>(pairs.size());
     result.window_points = static_cast<int>(points);
     result.e_start = smooth.front();

@@ -183,10 +183,13 @@ struct PhaseCase {
     double tau = 40;
     double remaining = 0;
     std::vector<Bump> bumps = {{470, 20, 6e-12}, {540, 20, -3e-12}};
+    int sequence_start = 300;
 };
 
 struct PhaseData {
     std::string path;
+    std::string sequence_path;
+    double origin_offset = 0;
     double ratio = 0;
     int first_pair = 0;
     std::vector<double> error;
@@ -208,12 +211,36 @@ PhaseData make_phase(const Context& context, const std::string& name, const Phas
     data.ratio = spec.fractional ? spec.nint + spec.frac / 1048576.0 : spec.nint;
     double input_period = ref_period / data.ratio;
     int edges = spec.cycles + 2;
-    std::vector<int> moduli = spec.fractional ? synth::mash111(spec.nint, spec.frac, edges + spec.latency + 2)
-                                              : std::vector<int>(edges + spec.latency + 2, spec.nint);
-
-    // refer the accumulated error to the first pair the tool can use
+    std::vector<int> moduli(edges + spec.latency + 2, spec.nint);
     data.first_pair = std::max(spec.latency, 1);
     std::vector<double> accumulated(edges, 0);
+
+    // take the run from the middle of a sequence that starts at the modulator's reset
+    if (spec.fractional) {
+        const int sequence_length = 4096;
+        std::vector<int> sequence = synth::mash111(spec.nint, spec.frac, sequence_length);
+        std::copy(sequence.begin() + spec.sequence_start, sequence.begin() + spec.sequence_start + moduli.size(),
+                  moduli.begin());
+        data.sequence_path = context.work + "/" + name + ".sequence.txt";
+        std::string lines;
+        for (int modulus : sequence)
+            lines += std::to_string(modulus) + "\n";
+        write_text(data.sequence_path, lines);
+
+        // refer the accumulated error to the sequence's mean over its second half
+        std::vector<double> running(sequence_length + 1, 0);
+        for (int j = 0; j < sequence_length; ++j)
+            running[j + 1] = running[j] + (sequence[j] - data.ratio);
+        double sum = 0;
+        int half = (sequence_length + 1) / 2;
+        for (int j = half; j <= sequence_length; ++j)
+            sum += running[j];
+        double mean = sum / (sequence_length + 1 - half);
+        accumulated[data.first_pair] = running[spec.sequence_start + data.first_pair] - mean;
+
+        // A frame whose origin is the first pair would read every e off by this much.
+        data.origin_offset = input_period * accumulated[data.first_pair];
+    }
     for (int j = data.first_pair; j + 1 < edges; ++j)
         accumulated[j + 1] = accumulated[j] + (moduli[j] - data.ratio);
     for (int j = data.first_pair - 1; j >= 0; --j)
@@ -305,8 +332,12 @@ PhaseExpected expected_phase(const PhaseData& data, double applied, double sign 
 
 std::vector<std::string> phase_args(const PhaseData& data, int latency, double applied_ps)
 {
-    return {"phase", "--tref", exact(ref_period), "--ratio", exact(data.ratio), "--latency", std::to_string(latency),
-            "--initial-error", text(applied_ps), data.path};
+    std::vector<std::string> args = {"phase", "--tref", exact(ref_period), "--ratio", exact(data.ratio),
+                                      "--latency", std::to_string(latency), "--initial-error", text(applied_ps)};
+    if (!data.sequence_path.empty())
+        args.insert(args.end(), {"--sequence", data.sequence_path});
+    args.push_back(data.path);
+    return args;
 }
 
 void expect_phase(const Run& run, const PhaseExpected& expected)
@@ -646,6 +677,54 @@ std::map<std::string, Case> cases()
         PhaseExpected expected = expected_phase(data, -120e-12);
         check(expected.settled == 120e-12, "worked answer is the applied error");
         expect_phase(run_tool(context, "phase_wrong_direction", phase_args(data, 1, -120)), expected);
+    };
+
+    all["phase_sequence_mean"] = [](const Context& context) {
+        PhaseCase spec;
+        spec.offset = 5e-12;
+        spec.initial = 200e-12;
+        spec.sequence_start = 1000;
+        PhaseData data = make_phase(context, "phase_sequence_mean", spec);
+        PhaseExpected expected = expected_phase(data, 200e-12);
+        check(std::fabs(data.origin_offset) > 60e-12,
+              "the first pair's accumulated error is " + text(data.origin_offset * 1e12)
+                  + " ps off the long-run mean, enough to fail a frame with its origin there");
+        check(expected.settled < 10e-12, "worked answer is settled");
+        expect_phase(run_tool(context, "phase_sequence_mean", phase_args(data, 1, 200)), expected);
+    };
+
+    all["phase_sequence_missing"] = [](const Context& context) {
+        PhaseData data = make_phase(context, "phase_sequence_missing", {});
+        data.sequence_path.clear();
+        expect_failure(run_tool(context, "phase_sequence_missing", phase_args(data, 1, 120)),
+                       "the MASH's own sequence must be given");
+        data.sequence_path = context.work + "/phase_sequence_missing.none.txt";
+        expect_failure(run_tool(context, "phase_sequence_missing_file", phase_args(data, 1, 120)),
+                       "cannot read the modulus sequence");
+    };
+
+    all["phase_sequence_garbled"] = [](const Context& context) {
+        PhaseData data = make_phase(context, "phase_sequence_garbled", {});
+        std::string lines = slurp(data.sequence_path);
+        std::string path = data.sequence_path;
+        data.sequence_path = path + ".garbled";
+        write_text(data.sequence_path, lines.substr(0, 40) + "13x\n" + lines.substr(40));
+        expect_failure(run_tool(context, "phase_sequence_garbled", phase_args(data, 1, 120)), "is not a modulus");
+        data.sequence_path = path + ".short";
+        write_text(data.sequence_path, lines.substr(0, lines.size() / 2));
+        expect_failure(run_tool(context, "phase_sequence_short", phase_args(data, 1, 120)), "fewer than 4096");
+        data.sequence_path = path + ".range";
+        write_text(data.sequence_path, "7\n" + lines);
+        expect_failure(run_tool(context, "phase_sequence_range", phase_args(data, 1, 120)), "outside the divider");
+    };
+
+    all["phase_sequence_other_run"] = [](const Context& context) {
+        PhaseData data = make_phase(context, "phase_sequence_other_run", {});
+        PhaseCase other;
+        other.frac = frac_13_95 - 4099;
+        PhaseData unrelated = make_phase(context, "phase_sequence_other_run_unrelated", other);
+        data.sequence_path = unrelated.sequence_path;
+        expect_failure(run_tool(context, "phase_sequence_other_run", phase_args(data, 1, 120)), "not found");
     };
 
     all["phase_window_too_long"] = [](const Context& context) {
