@@ -68,7 +68,7 @@ xrst rst_n rst_in vdd 0 sg13g2_buf_1
 
 * bridges into the co-simulation
 abridge_in [fdiv rst_n] [fdiv_d rst_n_d] bridge_in
-.model bridge_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
+.model bridge_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 ahi hi tie_hi
 alo lo tie_lo
 .model tie_hi d_pullup(load=1f)

@@ -77,7 +77,7 @@ arelease hi fdiv_n lo lo rst_n_d rst_n_b release_flop
 .model release_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
 
 * co-simulated MASH
-.model bridge_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
+.model bridge_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 ahi hi tie_hi
 alo lo tie_lo
 .model tie_hi d_pullup(load=1f)
@@ -155,7 +155,8 @@ fitted_amp=$(awk -F' = ' '$1 == "band_amp_code" { print $2 }' "fit$band/figures.
 [ -n "$fitted_amp" ] && amp=$fitted_amp
 say "fit: $fvco Hz at vtune $vlock V in band $band, amp code $amp"
 cntl=$(echo "$curve" | awk '{ printf "%s ", $1 }')
-freq=$(echo "$curve" | awk '{ printf "%s ", $2 }')
+half_freq=$(echo "$curve" | awk '{ printf "%.9e ", $2 / 2 }')
+half_period_ns=$(awk -v f=$fvco 'BEGIN { printf "%.6f", 2e9 / f }')
 
 # Find the operating point of the oscillator side at the preset codes and vtune. The whole
 # loop's operating point does not converge, so the transistor runs start from this one on
@@ -292,12 +293,12 @@ xpump vdd 0 up upb dn dnb cp_ibias vcp cpsw
 xfilter vdd 0 vcp vtune hold lf
 xvaractor vtune 0 cap_cmim w=26u l=26u
 
-* behavioural oscillator, fitted at this corner
-aosc vtune vco_d oscillator
-.model oscillator d_osc(cntl_array=[$cntl] freq_array=[$freq] duty_cycle=0.5 init_phase=0
+* behavioural oscillator and /2, fitted at this corner
+aosc vtune half_d oscillator
+.model oscillator d_osc(cntl_array=[$cntl] freq_array=[$half_freq] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12)
 
-* behavioural /2 and MMD with the co-simulated MASH, reset until fdiv first falls
+* behavioural MMD with the co-simulated MASH, reset until fdiv first falls
 ahi hi tie_hi
 alo lo tie_lo
 .model tie_hi d_pullup(load=1f)
@@ -306,7 +307,7 @@ ainv fdiv_model fdiv_n release_inverter
 .model release_inverter d_inverter(rise_delay=1p fall_delay=1p)
 arelease hi fdiv_n lo lo rst_n_d rst_n_b release_flop
 .model release_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
-alogic [vco_d ${mash_inputs#fdiv_d }] [fdiv_model q4 q3 q2 q1 q0] settling_logic
+alogic [half_d ${mash_inputs#fdiv_d }] [fdiv_model q4 q3 q2 q1 q0] settling_logic
 .model settling_logic d_cosim(simulation="ivlng" sim_args=["$run_dir/settling_logic.vvp"] delay=1p)
 abridge_out [fdiv_model q4 q3 q2 q1 q0] [fdiv_src m4 m3 m2 m1 m0] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
@@ -345,6 +346,17 @@ simulate() {
 
     # Drop the repeated rows that ngspice writes at breakpoints
     awk 'NR == 1 { print; next } $1 + 0 > last { print; last = $1 + 0 }' "$name.raw.txt" >"$name.txt"
+}
+
+# Check that no rejected step went back by half a period of the /2 output, because the
+# behavioural MMD tells a resent edge from a new one by that gap alone
+check_resent() {
+    local name=$1 depth
+    depth=$(grep -o "time reversal ([0-9.e+-]*->[0-9.e+-]*)" "$name.log" | sed 's/time reversal (//; s/)//' \
+        | awk -F'->' '{ d = ($1 - $2) * 1e12; if (d > m) m = d } END { printf "%.1f", m }')
+    say "$name: deepest step rejected after the logic ran ahead: $depth ps"
+    awk -v d=$depth -v p=$half_period_ns 'BEGIN { exit !(d < 500 * p) }' \
+        || fail "$name: a step went back $depth ps, over half the /2 output's period, so resent edges may have been counted"
 }
 
 # Keep the rows of a waveform file from a given time on
@@ -425,6 +437,7 @@ closing_run() {
     local kind=$1 name=$2 stop=$3 figures delay
     ${kind}_deck "${name}_probe" "$probe_ref_delay" "$close_time" 0
     simulate "${name}_probe"
+    [ "$kind" = settling ] && check_resent "${name}_probe"
     trim "${name}_probe.txt" "$probe_from" "${name}_probe_trimmed.txt"
     phase_error "${name}_probe_trimmed.txt" 5e-8 1 >"${name}_probe_figures.txt" 2>>"${name}_probe.log" \
         || fail "no phase measure of the ${name} probe"
@@ -433,6 +446,7 @@ closing_run() {
     say "$name: phase error $figures ps with the pump off, reference delay now $delay s"
     ${kind}_deck "$name" "$delay" "$stop" "$enable_at_close"
     simulate "$name"
+    [ "$kind" = settling ] && check_resent "$name"
     trim "$name.txt" "$probe_from" "${name}_trimmed.txt"
 }
 probe_ref_delay=5e-9
@@ -464,7 +478,8 @@ if [ "$mode" = full ]; then
 fi
 
 # Build the logic and behavioural dividers of the settling run
-iverilog -g2012 -Wall -Wno-timescale -P settling_logic.START_MODULUS=$((nint + 1)) -s settling_logic \
+iverilog -g2012 -Wall -Wno-timescale -P settling_logic.START_MODULUS=$((nint + 1)) \
+    -P settling_logic.PERIOD_NS=$half_period_ns -s settling_logic \
     -o settling_logic.vvp "$here/settling_logic.sv" "$here/divider_model.sv" "$root/rtl/mash.sv" \
     >settling_logic.log 2>&1 || fail "settling logic build failed, see $run_dir/settling_logic.log"
 

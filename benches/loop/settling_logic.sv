@@ -3,9 +3,10 @@
 `timescale 1ns/1ps
 
 module settling_logic #(
-    parameter int START_MODULUS = 14
+    parameter int START_MODULUS = 14,
+    parameter real PERIOD_NS = 0.478
 ) (
-    input  logic        vco,
+    input  logic        clock,
     input  logic        rst_n,
     input  logic        integer_mode,
     input  logic        dither_enable,
@@ -21,7 +22,9 @@ module settling_logic #(
     mash core (.fdiv, .rst_n, .integer_mode, .dither_enable, .nint, .frac, .seed, .modulus);
 
     int cycles;
+    int replayed;
 
-    divider_model #(.START_MODULUS(START_MODULUS)) divider (.vco, .modulus, .fdiv, .cycles);
+    divider_model #(.START_MODULUS(START_MODULUS), .PERIOD_NS(PERIOD_NS)) divider (
+        .clock, .modulus, .fdiv, .cycles, .replayed);
 
 endmodule

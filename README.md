@@ -28,20 +28,20 @@ signoff/pending, which CI prints.
 
 | row of the specification | limit | figure | run and source |
 |---|---|---|---|
-| lock_tt, settled phase error at tt | at most 10 ps | not met: the run keeps a mean offset of 76 ps, so the error moves 123 ps of the applied 200 ps and 200 ps is printed (an earlier 2.5 us run with an earlier oscillator gave 8.33 ps with a 46 ps offset) | loop bench, settling run at tt (3 us): oscillator and dividers behavioural, fitted to the oscillator bench at tt; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
-| lock_count, miscounted divider cycles | 0 | 0 of 13 cycles checked | loop bench, ten-cycle run at tt, every analog block as schematic transistors |
-| lock_sign, correction of the right sign | 1 | 1 (fdiv 12.1 ns early after the start-up, net DN on-time 15.5 ns, vtune down 155 mV) | loop bench, ten-cycle run at tt, every analog block as schematic transistors |
-| power at tt | at most 100 mW | 48.7 mW (vcc 48.1 mW, vdd 0.60 mW) | loop bench, ten-cycle run at tt, both supplies, every analog block as schematic transistors (the logic's buffers, reported beside it, draw 2.3 uW) |
+| lock_tt, settled phase error at tt | at most 10 ps | 5.77 ps (e moved 197.2 ps of the applied 200 ps and settled at 2.2 ps) | loop bench, settling run at tt (3 us), run by hand with LOOP_PARTS=settling: oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at tt; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
+| lock, settled phase error at every corner | at most 10 ps | 5.77 ps (tt), SS_FIGURE (ss), 7.15 ps (ff) | the same settling run at each corner, run by hand |
+| lock_count, miscounted divider cycles | 0 | 0 of 12 cycles checked | loop bench, ten-cycle run at tt, every analog block as schematic transistors, run by hand with LOOP_PARTS=ten |
+| lock_sign, correction of the right sign | 1 | 1 (net DN on-time 16.4 ns after the dividers' start-up, vtune down 160 mV) | loop bench, ten-cycle run at tt, every analog block as schematic transistors |
+| power at tt | at most 100 mW | 48.4 mW (vcc 47.8 mW, vdd 0.65 mW) | loop bench, ten-cycle run at tt, both supplies, every analog block as schematic transistors (the logic's buffers, reported beside it, draw 2.5 uW) |
 | static phase error, nominal devices | at most 30 ps | 8.07 ps (tt), 20.15 ps (ss), 8.63 ps (ff) | pump bench on the schematic pump, not yet on the extracted layout |
 | static phase error, 20 fixed-seed samples | at most 30 ps | 7.3 to 35.4 ps, 2 samples over | pump bench at tt on the schematic, `signoff sim --samples 20`; unmet, listed |
 | lfs_linear (design review case S1) | 1 | 1 at tt, 0 at ss and ff | pump bench on the schematic; unmet at ss and ff, listed |
 | late_flag (design review case S6) | 1 | 1 at tt, ss and ff | PFD bench on the schematic |
 
-The settling run leaves a mean offset of 76 ps at tt and 73 ps at ss in fractional mode, so the
-error moves by only about 124 ps of the applied 200 ps and the rows lock_tt and lock read as
-unsettled. The likely cause, not yet shown by a run, is a pump charge against phase that differs
-for UP-first and DN-first pulses (row lfs_linear fails at ss and ff), which the MASH's pulses of
-up to about 1 ns turn into a mean error. Both rows are listed in signoff/pending.
+In every settling run e first grows by 60 to 115 ps after the pump is enabled at 200 ns,
+although UP is on longer than DN in every cycle, because about 2.8 pC (tt) leaves the filter
+while the pump's bias starts. The loop then undershoots by about 20 ps and returns within the
+filter zero's time constant (R·C1 = 1.5 us). doc/attempts/lock_tt-2.md gives the run.
 
 The rows of the model (bandwidth, peaking, jitter, lock time, agreement), the oscillator's
 range and band overlap, the reference spur and the logic are not met yet, because their parts
@@ -99,13 +99,20 @@ each corner:
 1. The oscillator bench's tuning curve of one band at the corner. The bench starts from band 14
    and moves the band until 27.9 x 150 MHz falls between 0.45 and 0.75 V of vtune, and takes
    the amp code that the oscillator bench calibrates for it.
-2. The settling run. The oscillator is an XSPICE d_osc that follows that tuning curve, and
-   the /2 and MMD are a counter that divides by twice the modulus with the MMD's latency (the
-   modulus written at one fdiv edge sets the next cycle). The PFD, pump, bias and filter are
+2. The settling run. The oscillator and its /2 are one XSPICE d_osc that follows half that
+   tuning curve, and the MMD is a counter in Icarus that divides its edges by the modulus
+   with the MMD's latency (the modulus written at one fdiv edge sets the next cycle). The
+   counter leaves out an edge that comes less than half a period after the last one, because
+   ngspice's Icarus bridge resends the edges of a rejected analog step, and the bench fails
+   the run if a rejected step went back by half a period or more
+   (doc/failures/settling-resent-edges.md). The PFD, pump, bias and filter are
    transistors and the MASH runs as RTL in d_cosim. The pump stays disabled for 200 ns while
    the MASH leaves its start-up, a probe run gives the phase error there, and the reference is
    moved so that the loop closes with 200 ps of error. settled_error_ps follows the
-   definition of the design review's R7, from `nahir_meas phase`.
+   definition of the design review's R7, from `nahir_meas phase`. The MASH's accumulated
+   modulus error is taken about its own long-run mean (R9), from a run of the MASH alone in
+   Icarus with the loop's seed and setting (8192 cycles), and the probe's closing error is
+   measured in the same frame.
 3. The ten-cycle run with every analog block on transistors, started at the preset codes and
    vtune from the operating point of the oscillator side. It prints count_errors,
    correction_sign and power_mw. The sign that the correction must have is taken from the
@@ -113,10 +120,17 @@ each corner:
    start-up moves fdiv by up to 2 ns.
 
 Note that ngspice's Icarus bridge prints "time reversal" when the analog solver rejects a step
-after the logic has run ahead. The bridge then applies that input a few ps late. The bench
-counts these messages and shows them, and they do not void a run.
+after the logic has run ahead. The bridge then applies the inputs of that step again, a few ps
+late. The bench counts these messages and shows them. They void a settling run only when a
+step went back by half a period of the /2 output or more (about 240 ps), and they do not void
+a transistor run, whose logic sees only fdiv.
 
-`make loop` runs the whole loop on transistors instead, for 5 us (LOOP_US sets it).
+The transistor runs use KLU and keep ngspice's default truncation-error control for XSPICE
+devices (xtrtol = 7), with the time step held to 4.5 ps (doc/failures/loop-deck-klu-and-nan.md).
+
+`make loop` runs the whole loop on transistors instead, for 5 us (LOOP_US sets it). A run with
+less than 2 us of closed loop prints e over the second half of its closed loop, which shows how
+far the loop has moved but is not the settled error.
 
 
 ## Layout of the project
