@@ -29,7 +29,7 @@ signoff/pending, which CI prints.
 | row of the specification | limit | figure | run and source |
 |---|---|---|---|
 | lock_tt, settled phase error at tt | at most 10 ps | 5.77 ps (e moved 197.2 ps of the applied 200 ps and settled at 2.2 ps) | loop bench, settling run at tt (3 us), run by hand with LOOP_PARTS=settling: oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at tt; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
-| lock, settled phase error at every corner | at most 10 ps | 5.77 ps (tt), SS_FIGURE (ss), 7.15 ps (ff) | the same settling run at each corner, run by hand |
+| lock, settled phase error at every corner | at most 10 ps | 5.77 ps (tt), 3.77 ps (ss), 7.15 ps (ff) | the same settling run at each corner, run by hand |
 | lock_count, miscounted divider cycles | 0 | 0 of 12 cycles checked | loop bench, ten-cycle run at tt, every analog block as schematic transistors, run by hand with LOOP_PARTS=ten |
 | lock_sign, correction of the right sign | 1 | 1 (net DN on-time 16.4 ns after the dividers' start-up, vtune down 160 mV) | loop bench, ten-cycle run at tt, every analog block as schematic transistors |
 | power at tt | at most 100 mW | 48.4 mW (vcc 47.8 mW, vdd 0.65 mW) | loop bench, ten-cycle run at tt, both supplies, every analog block as schematic transistors (the logic's buffers, reported beside it, draw 2.5 uW) |
