@@ -22,17 +22,17 @@ mismatch current never reach the control node.
 ## Results
 
 Every figure below is from a simulation of the schematics (no block is drawn yet), and names
-the bench, the corner and the run that made it. The closed loop is judged by `signoff run` on
-signoff/nahir.toml at tt, ss and ff. What is not met or not built is listed in
-signoff/pending, which CI prints.
+the bench, the corner and the run that made it. "CI's run" is the last `.ci/run` on a clean
+clone, 43 minutes on 8 cores, whose `signoff run` on signoff/nahir.toml judged the figures at
+tt, ss and ff. What is not met or not built is listed in signoff/pending, which CI prints.
 
 | row of the specification | limit | figure | run and source |
 |---|---|---|---|
-| lock_tt, settled phase error at tt | at most 10 ps | 5.77 ps (e moved 197.2 ps of the applied 200 ps and settled at 2.2 ps) | loop bench, settling run at tt (3 us), run by hand with LOOP_PARTS=settling: oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at tt; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
-| lock, settled phase error at every corner | at most 10 ps | 5.77 ps (tt), 3.77 ps (ss), 7.15 ps (ff) | the same settling run at each corner, run by hand |
-| lock_count, miscounted divider cycles | 0 | 0 of 12 cycles checked | loop bench, ten-cycle run at tt, every analog block as schematic transistors, run by hand with LOOP_PARTS=ten |
-| lock_sign, correction of the right sign | 1 | 1 (net DN on-time 16.4 ns after the dividers' start-up, vtune down 160 mV) | loop bench, ten-cycle run at tt, every analog block as schematic transistors |
-| power at tt | at most 100 mW | 48.4 mW (vcc 47.8 mW, vdd 0.65 mW) | loop bench, ten-cycle run at tt, both supplies, every analog block as schematic transistors (the logic's buffers, reported beside it, draw 2.5 uW) |
+| lock_tt, settled phase error at tt | at most 10 ps | 5.77 ps (e moved 197.2 ps of the applied 200 ps and settled at 2.2 ps) | CI's run, loop bench, settling run at tt (3 us): oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at tt; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
+| lock, settled phase error at every corner | at most 10 ps | 5.77 ps (tt), 3.77 ps (ss), 7.15 ps (ff) | CI's run, the same settling run at each corner |
+| lock_count, miscounted divider cycles | 0 | 0 of 13 cycles checked (tt), 0 of 12 (ss and ff) | CI's run, loop bench, ten-cycle run at each corner, every analog block as schematic transistors |
+| lock_sign, correction of the right sign | 1 | 1 at tt, ss and ff (at tt fdiv is 11.1 ns early on average after the dividers' start-up, net DN on-time 49.9 ns, vtune down 380 mV) | CI's run, loop bench, ten-cycle run at each corner, every analog block as schematic transistors |
+| power at tt | at most 100 mW | 48.5 mW (vcc 47.9 mW, vdd 0.59 mW) | CI's run, loop bench, ten-cycle run at tt, both supplies, every analog block as schematic transistors (the logic's buffers, reported beside it, draw 3.6 uW) |
 | static phase error, nominal devices | at most 30 ps | 8.07 ps (tt), 20.15 ps (ss), 8.63 ps (ff) | pump bench on the schematic pump, not yet on the extracted layout |
 | static phase error, 20 fixed-seed samples | at most 30 ps | 7.3 to 35.4 ps, 2 samples over | pump bench at tt on the schematic, `signoff sim --samples 20`; unmet, listed |
 | lfs_linear (design review case S1) | 1 | 1 at tt, 0 at ss and ff | pump bench on the schematic; unmet at ss and ff, listed |

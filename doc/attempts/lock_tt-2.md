@@ -24,3 +24,8 @@ The waveforms show two things that the row does not judge. After the pump is ena
 cycle, so e first grows to 324 ps before the loop turns it (about 2.8 pC leaves the filter while
 the pump's bias starts). The loop then undershoots to -19 ps at 1.3 us and returns to within
 6 ps by 2.2 us, the slow tail of the filter's zero.
+
+The settling run's oscillator model was then changed to count at half rate and leave out the
+edges that the Icarus bridge resends (doc/failures/settling-resent-edges.md). The same run then
+gives 5.77 ps at tt, 3.77 ps at ss and 7.15 ps at ff, and CI's clean-clone run printed the same
+figures.
