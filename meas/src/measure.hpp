@@ -35,9 +35,6 @@ struct PhaseResult {
     bool acted = false;
     int pairs = 0;
     int window_points = 0;
-    int sequence_offset = -1;
-    double sequence_mean = 0;
-    double sequence_start = 0;
 };
 
 struct CountSettings {

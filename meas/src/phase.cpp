@@ -31,7 +31,6 @@ std::size_t nearest(const std::vector<double>& edges, double at)
 struct Frame {
     double start = 0;
     double mean = 0;
-    long offset = -1;
 };
 
 // Without a sequence, every cycle must be at the ratio, so the accumulated error is zero.
@@ -41,7 +40,7 @@ Frame integer_frame(const std::vector<int>& moduli, std::size_t first, std::size
         if (moduli[cycle] != ratio)
             throw MeasError("the moduli vary (" + std::to_string(moduli[cycle]) + " against a ratio of "
                             + to_text(ratio) + "), so the MASH's own sequence must be given");
-    return Frame{0, 0, 0};
+    return Frame{0, 0};
 }
 
 // Find the run's moduli in the MASH's own sequence, and refer the accumulated error to the
@@ -96,7 +95,6 @@ Frame sequence_frame(const std::vector<int>& sequence, const std::vector<int>& m
         throw MeasError("the run's moduli match the MASH's sequence at " + std::to_string(matches.size())
                         + " places whose accumulated errors differ by " + to_text(highest - lowest) + " cycles");
     frame.start = total / static_cast<double>(matches.size());
-    frame.offset = static_cast<long>(matches.front());
     log << "phase: run found at cycle " << matches.front() << " of the MASH's sequence (" << matches.size()
         << " matches), accumulated error " << to_text(frame.start) << " cycles there, long-run mean "
         << to_text(frame.mean) << " cycles\n";
@@ -193,9 +191,6 @@ PhaseResult measure_phase(const Waveform& wave, const PhaseSettings& settings, s
         throw MeasError("too few reference cycles in the settling window (" + std::to_string(points) + ")");
 
     PhaseResult result;
-    result.sequence_offset = frame.offset;
-    result.sequence_mean = frame.mean;
-    result.sequence_start = frame.start;
     result.pairs = static_cast<int>(pairs.size());
     result.window_points = static_cast<int>(points);
     result.e_start = smooth.front();

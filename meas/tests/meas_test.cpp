@@ -708,10 +708,11 @@ std::map<std::string, Case> cases()
         std::string lines = slurp(data.sequence_path);
         std::string path = data.sequence_path;
         data.sequence_path = path + ".garbled";
-        write_text(data.sequence_path, lines.substr(0, 40) + "13x\n" + lines.substr(40));
+        std::size_t line_end = lines.find('\n', 40) + 1;
+        write_text(data.sequence_path, lines.substr(0, line_end) + "13x\n" + lines.substr(line_end));
         expect_failure(run_tool(context, "phase_sequence_garbled", phase_args(data, 1, 120)), "is not a modulus");
         data.sequence_path = path + ".short";
-        write_text(data.sequence_path, lines.substr(0, lines.size() / 2));
+        write_text(data.sequence_path, lines.substr(0, lines.find('\n', lines.size() / 2) + 1));
         expect_failure(run_tool(context, "phase_sequence_short", phase_args(data, 1, 120)), "fewer than 4096");
         data.sequence_path = path + ".range";
         write_text(data.sequence_path, "7\n" + lines);
