@@ -464,11 +464,13 @@ if [ "$mode" = full ]; then
     closing_run transistor full "$stop"
     echo "# full run: every analog block on transistors, $corner, $stop"
 
-    # A run too short for the settling window gives the second half of its closed loop
-    # instead, which shows how far e has moved but is not the settled error.
-    window=$(awk -v stop=${LOOP_US:-5} -v close=$close_time 'BEGIN {
-        loop = stop * 1e-6 - close
-        printf "%.6e", (loop >= 2e-6) ? 1e-6 : loop / 2 }')
+    # A run too short for the settling window gives the second half of its closed loop, or
+    # its last ten reference cycles, instead. That shows how far e has moved but is not the
+    # settled error.
+    window=$(awk -v stop=${LOOP_US:-5} -v closing=$close_time -v period=$tref 'BEGIN {
+        loop = stop * 1e-6 - closing
+        window = (loop / 2 > 10 * period) ? loop / 2 : 10 * period
+        printf "%.6e", (loop >= 2e-6) ? 1e-6 : window }')
     if [ "$window" != 1.000000e-06 ]; then
         say "the closed loop is shorter than 2 us, so e is given over its last $window s, not a settled error"
         echo "# full run: e over the last $window s of the closed loop, not the settled error"

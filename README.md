@@ -129,8 +129,9 @@ The transistor runs use KLU and keep ngspice's default truncation-error control 
 devices (xtrtol = 7), with the time step held to 4.5 ps (doc/failures/loop-deck-klu-and-nan.md).
 
 `make loop` runs the whole loop on transistors instead, for 5 us (LOOP_US sets it). A run with
-less than 2 us of closed loop prints e over the second half of its closed loop, which shows how
-far the loop has moved but is not the settled error.
+less than 2 us of closed loop prints e over the second half of its closed loop, or over its
+last ten reference cycles where that is longer. This shows how far the loop has moved but is
+not the settled error.
 
 
 ## Layout of the project
