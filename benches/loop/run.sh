@@ -439,7 +439,7 @@ closing_run() {
     simulate "${name}_probe"
     [ "$kind" = settling ] && check_resent "${name}_probe"
     trim "${name}_probe.txt" "$probe_from" "${name}_probe_trimmed.txt"
-    phase_error "${name}_probe_trimmed.txt" 5e-8 1 >"${name}_probe_figures.txt" 2>>"${name}_probe.log" \
+    phase_error "${name}_probe_trimmed.txt" "$probe_window" 1 >"${name}_probe_figures.txt" 2>>"${name}_probe.log" \
         || fail "no phase measure of the ${name} probe"
     figures=$(awk -F' = ' '$1 == "e_end_ps" { print $2 }' "${name}_probe_figures.txt")
     delay=$(shifted_delay "$probe_ref_delay" "$(awk -v e=$figures -v a=$applied_ps 'BEGIN { print e - a }')")
@@ -451,6 +451,10 @@ closing_run() {
 }
 probe_ref_delay=5e-9
 probe_from=$(awk -v t=$close_time -v p=$tref 'BEGIN { printf "%.6e", t - 22 * p }')
+
+# Take the probe's error over its last ten reference cycles, so that its window always holds
+# more points than the eight-cycle average
+probe_window=$(awk -v p=$tref 'BEGIN { printf "%.6e", 10 * p }')
 
 oscillator_ic=""
 if [ "$mode" = full ] || [[ " ${LOOP_PARTS:-settling ten} " == *" ten "* ]]; then
