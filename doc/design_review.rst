@@ -244,5 +244,5 @@ R10 to R17 of that review, whose parts are not built.
        long-run mean, from a run of the MASH alone with the same seed and setting, and the
        probe applies the closing error in that frame.
      - nahir_meas test phase_sequence_mean (a run 454 ps off the mean, read right) and the
-       sequence failure tests; the loop bench's settling run (5.63 ps at tt, attempt 2 of
+       sequence failure tests; the loop bench's settling run (5.45 ps at tt, attempt 2 of
        lock_tt).

@@ -23,13 +23,13 @@ mismatch current never reach the control node.
 
 Every figure below is from a simulation of the schematics (no block is drawn yet), and names
 the bench, the corner and the run that made it. "CI's run" is the last `.ci/run` on a clean
-clone, 43 minutes on 8 cores, whose `signoff run` on signoff/nahir.toml judged the figures at
+clone, 33 minutes on 8 cores, whose `signoff run` on signoff/nahir.toml judged the figures at
 tt, ss and ff. What is not met or not built is listed in signoff/pending, which CI prints.
 
 | row of the specification | limit | figure | run and source |
 |---|---|---|---|
-| lock_tt, settled phase error at tt | at most 10 ps | 5.77 ps (e moved 197.2 ps of the applied 200 ps and settled at 2.2 ps) | CI's run, loop bench, settling run at tt (3 us): oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at tt; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
-| lock, settled phase error at every corner | at most 10 ps | 5.77 ps (tt), 3.77 ps (ss), 7.15 ps (ff) | CI's run, the same settling run at each corner |
+| lock_tt, settled phase error at tt | at most 10 ps | 5.45 ps (e moved 197.1 ps of the applied 200 ps and settled at 2.3 ps) | CI's run, loop bench, settling run at tt (3 us): oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at tt; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
+| lock, settled phase error at every corner | at most 10 ps | 5.45 ps (tt), 3.91 ps (ss), 7.03 ps (ff) | CI's run, the same settling run at each corner |
 | lock_count, miscounted divider cycles | 0 | 0 of 13 cycles checked (tt), 0 of 12 (ss and ff) | CI's run, loop bench, ten-cycle run at each corner, every analog block as schematic transistors |
 | lock_sign, correction of the right sign | 1 | 1 at tt, ss and ff (at tt fdiv is 11.1 ns early on average after the dividers' start-up, net DN on-time 49.9 ns, vtune down 380 mV) | CI's run, loop bench, ten-cycle run at each corner, every analog block as schematic transistors |
 | power at tt | at most 100 mW | 48.5 mW (vcc 47.9 mW, vdd 0.59 mW) | CI's run, loop bench, ten-cycle run at tt, both supplies, every analog block as schematic transistors (the logic's buffers, reported beside it, draw 3.6 uW) |
@@ -92,7 +92,7 @@ with `CORNER=tt`, `ss`, `ff`, `ss_cold` or `ff_hot_low`). A bench prints its fig
 ## The loop runs
 
 CI judges the closed loop by the specification's fallback, because a settled run of the whole
-loop on transistors takes far longer than 30 minutes a corner (about 17 hours, see
+loop on transistors takes far longer than 30 minutes a corner (about 20 hours, see
 runs/loop-full-tt.md). The loop bench (benches/loop/run.sh, bench `loop`) makes these runs at
 each corner:
 
@@ -131,7 +131,8 @@ devices (xtrtol = 7), with the time step held to 4.5 ps (doc/failures/loop-deck-
 `make loop` runs the whole loop on transistors instead, for 5 us (LOOP_US sets it). A run with
 less than 2 us of closed loop prints e over the second half of its closed loop, or over its
 last ten reference cycles where that is longer. This shows how far the loop has moved but is
-not the settled error.
+not the settled error. Its one completed run so far, 60 ns of closed loop at tt, is recorded in
+runs/loop-full-tt.md with what it shows of the pump while cp_en is low.
 
 
 ## Layout of the project

@@ -27,5 +27,6 @@ the pump's bias starts). The loop then undershoots to -19 ps at 1.3 us and retur
 
 The settling run's oscillator model was then changed to count at half rate and leave out the
 edges that the Icarus bridge resends (doc/failures/settling-resent-edges.md). The same run then
-gives 5.77 ps at tt, 3.77 ps at ss and 7.15 ps at ff, and CI's clean-clone run printed the same
-figures.
+gives 5.77 ps at tt, 3.77 ps at ss and 7.15 ps at ff. With the probe's error then taken over ten
+reference cycles instead of 50 ns, CI's clean-clone run gives 5.45 ps at tt (e moved 197.1 ps),
+3.91 ps at ss and 7.03 ps at ff.
