@@ -131,8 +131,8 @@ devices (xtrtol = 7), with the time step held to 4.5 ps (doc/failures/loop-deck-
 `make loop` runs the whole loop on transistors instead, for 5 us (LOOP_US sets it). A run with
 less than 2 us of closed loop prints e over the second half of its closed loop, or over its
 last ten reference cycles where that is longer. This shows how far the loop has moved but is
-not the settled error. Its one completed run so far, 60 ns of closed loop at tt, is recorded in
-runs/loop-full-tt.md with what it shows of the pump while cp_en is low.
+not the settled error. Its runs at tt so far, 60 ns and 100 ns of closed loop, are recorded in
+runs/loop-full-tt.md with what they show of the pump while cp_en is low.
 
 
 ## Layout of the project
