@@ -9,8 +9,7 @@ module divider_model #(
     input  logic       clock,
     input  logic [4:0] modulus,
     output logic       fdiv,
-    output int         cycles,
-    output int         replayed
+    output int         cycles
 );
 
     int count;
@@ -22,7 +21,6 @@ module divider_model #(
         count = 0;
         length = START_MODULUS;
         cycles = 0;
-        replayed = 0;
         last_edge = -1.0e6;
     end
 
@@ -34,9 +32,7 @@ module divider_model #(
     // one counted is a resent one and is left out. The bench checks that no step went back
     // by half a period.
     always @(posedge clock) begin
-        if ($realtime - last_edge < 0.5 * PERIOD_NS) begin
-            replayed = replayed + 1;
-        end else begin
+        if ($realtime - last_edge >= 0.5 * PERIOD_NS) begin
             last_edge = $realtime;
             count = count + 1;
             if (count == length / 2)

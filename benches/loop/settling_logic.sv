@@ -22,9 +22,8 @@ module settling_logic #(
     mash core (.fdiv, .rst_n, .integer_mode, .dither_enable, .nint, .frac, .seed, .modulus);
 
     int cycles;
-    int replayed;
 
     divider_model #(.START_MODULUS(START_MODULUS), .PERIOD_NS(PERIOD_NS)) divider (
-        .clock, .modulus, .fdiv, .cycles, .replayed);
+        .clock, .modulus, .fdiv, .cycles);
 
 endmodule
