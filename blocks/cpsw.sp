@@ -40,7 +40,7 @@ xhb_comp hb_out vhold cap_cmim w=16u l=16u ; 0.4 pF Miller capacitor
 xhb_decap vhold gnd cap_cmim w=36u l=36u ; 2 pF, carries the dumped current while the buffer responds
 
 * UP delay line
-xud1_n up_slow up gnd gnd sg13_lv_nmos w=0.35u l=0.8u as=0.119p ad=0.119p ps=1.38u pd=1.38u  ; slow stage, most of the 0.3 ns
+xud1_n up_slow up gnd gnd sg13_lv_nmos w=0.7u l=1.6u as=0.238p ad=0.238p ps=2.08u pd=2.08u  ; slow stage, most of the 0.3 ns, large because its mismatch moves the static phase error
 xud1_p up_slow up vdd vdd sg13_lv_pmos w=1.3u l=0.8u as=0.442p ad=0.442p ps=3.28u pd=3.28u
 xud2_n up_mid up_slow gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xud2_p up_mid up_slow vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -50,7 +50,7 @@ xud4_n upd upd_b gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 xud4_p upd upd_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * DN delay line
-xdd1_n dn_slow dn gnd gnd sg13_lv_nmos w=0.3u l=0.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; narrower than the UP stage, evens out the extra inversion
+xdd1_n dn_slow dn gnd gnd sg13_lv_nmos w=0.57u l=1.6u as=0.194p ad=0.194p ps=1.82u pd=1.82u  ; narrower than the UP stage, evens out the extra inversion
 xdd1_p dn_slow dn vdd vdd sg13_lv_pmos w=1.3u l=0.8u as=0.442p ad=0.442p ps=3.28u pd=3.28u
 xdd2_n dn_mid dn_slow gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdd2_p dn_mid dn_slow vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -3,7 +3,7 @@
 .subckt lf vdd gnd vcp vtune hold
 
 * filter
-xr_zero vcp c1top gnd rppd w=1u l=58u ; 15 kOhm
+xr_zero vcp c1top gnd rppd w=1u l=72.7u ; 18.5 kOhm, sets the bandwidth at tt near 1 MHz with trim 4 and the measured Kvco
 xc1 c1top gnd cap_cmim w=57.7u l=57.7u m=20 ; 100 pF in twenty 5 pF tiles
 xc2 vcp gnd cap_cmim w=40.8u l=40.8u ; 2.5 pF, C1/40
 xr_pole vcp vtune gnd rppd w=1u l=60u ; 15.5 kOhm, pole at 5.1 MHz with C3 and the 1 pF varactor load

@@ -29,8 +29,8 @@ XRbase_n basen vbb gnd rppd w=0.5u l=9.97u                $ 5.2k, as XRbase_p
 XCtail itail gnd cap_cmim w=36.5u l=36.5u                 $ 2 pF, lets the pair draw its current in pulses at the peaks, 40 % more swing
 
 * fixed tank capacitance
-XCfixed_p outp gnd cap_cmim w=26.5u l=26.5u               $ 1.05 pF, centres the band set on 4.2 GHz
-XCfixed_n outn gnd cap_cmim w=26.5u l=26.5u               $ 1.05 pF, as XCfixed_p
+XCfixed_p outp gnd cap_cmim w=25.7u l=25.7u               $ 0.99 pF, centres the band set on 4.2 GHz
+XCfixed_n outn gnd cap_cmim w=25.7u l=25.7u               $ 0.99 pF, as XCfixed_p
 
 * varactor section 1 (low vtune)
 XCvar1_p outp gate1p cap_cmim w=12.9u l=12.9u             $ 250 fF, with the section's own capacitance sets the swing on its gates
@@ -55,6 +55,18 @@ XRvar3_p gate3p vgate3 gnd rppd w=0.5u l=59.6u            $ 31k, as XRvar1_p
 XRvar3_n gate3n vgate3 gnd rppd w=0.5u l=59.6u            $ 31k, as XRvar1_p
 XMvar3_p vtune gate3p vtune gnd sg13_lv_nmos w=2u l=0.2u ng=1 m=28 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ heavy, its swing is small and its step is sharp
 XMvar3_n vtune gate3n vtune gnd sg13_lv_nmos w=2u l=0.2u ng=1 m=28 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as XMvar3_p
+
+* temperature section, a fixed varactor whose channel sits on a falling Vbe
+XRctat vcc vctat gnd rppd w=0.5u l=115u                   $ 60k, about 27 uA into the diode
+XRlift vctat vbe gnd rppd w=0.5u l=3.6u                   $ 1.9k, lifts the channel 50 mV to set the section's slope over the range
+XQctat vbe vbe gnd gnd npn13G2 Nx=1                       $ unit diode, its Vbe falls with temperature, so the section's capacitance rises
+XCctat vctat gnd cap_cmim w=36.5u l=36.5u                 $ 2 pF, returns the section's channel current
+XCvar4_p outp gate4p cap_cmim w=11.5u l=11.5u             $ 200 fF, scaled with m as section 1
+XCvar4_n outn gate4n cap_cmim w=11.5u l=11.5u             $ 200 fF, as XCvar4_p
+XRvar4_p gate4p vgate3 gnd rppd w=0.5u l=59.6u            $ 31k, as XRvar1_p
+XRvar4_n gate4n vgate3 gnd rppd w=0.5u l=59.6u            $ 31k, as XRvar1_p
+XMvar4_p vctat gate4p vctat gnd sg13_lv_nmos w=2u l=0.2u ng=1 m=19 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ m sets the correction, about +4 MHz at -40 C and -8 MHz at 125 C
+XMvar4_n vctat gate4n vctat gnd sg13_lv_nmos w=2u l=0.2u ng=1 m=19 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as XMvar4_p
 
 * band capacitors, binary, 49 fF and a 48 um switch per unit
 XCband0_p outp plate0p cap_cmim w=5.72u l=5.72u m=1       $ 49 fF unit, about 22 MHz a step at 4.2 GHz
@@ -98,5 +110,8 @@ XWoutn outn gnd cparasitic c=15f                          $ estimated wire load
 XWbasep basep gnd cparasitic c=3f                         $ estimated wire load
 XWbasen basen gnd cparasitic c=3f                         $ estimated wire load
 XWitail itail gnd cparasitic c=10f                        $ estimated wire load
+XWgate4p gate4p gnd cparasitic c=3f                       $ estimated wire load
+XWgate4n gate4n gnd cparasitic c=3f                       $ estimated wire load
+XWvctat vctat gnd cparasitic c=10f                        $ estimated wire load
 
 .ends vco_core

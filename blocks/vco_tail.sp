@@ -2,8 +2,14 @@
 
 .subckt vco_tail vcc gnd amp4 amp3 amp2 amp1 amp0 ibias itail
 
-* reference, one 0.2 mA unit
-XRref vcc ibias gnd rppd w=1u l=28.2u                     $ 7.35k, sets the 0.2 mA unit from vcc
+* PTAT reference, one 0.2 mA unit that rises with temperature as the coil's loss does
+XMmirror_a mirror_a mirror_a vcc vcc sg13_hv_pmos w=20u l=1u ng=4 m=8 as=6.8p ad=6.8p ps=40.7u pd=40.7u    $ 160 um, 0.2 mA at about 1 V of Vsg, 1 um for output resistance
+XMmirror_b ptat_base mirror_a vcc vcc sg13_hv_pmos w=20u l=1u ng=4 m=8 as=6.8p ad=6.8p ps=40.7u pd=40.7u   $ as XMmirror_a
+XMmirror_out ibias mirror_a vcc vcc sg13_hv_pmos w=20u l=1u ng=4 m=8 as=6.8p ad=6.8p ps=40.7u pd=40.7u    $ as XMmirror_a
+XQptat_unit ptat_base ptat_base gnd gnd npn13G2 Nx=1      $ unit device
+XQptat_wide mirror_a ptat_base ptat_emitter gnd npn13G2 Nx=1 m=8   $ eight units, 54 mV of Vbe difference at 27 C
+XRptat ptat_emitter gnd gnd rppd w=4u l=5.0u              $ 340, sets 0.2 mA as kT/q ln 8 over R
+XRstart mirror_a gnd gnd rppd w=0.5u l=384u               $ 200k, about 7 uA keeps the cell out of its zero-current state
 XQref ibias ibias emitter_ref gnd npn13G2 Nx=1            $ unit device, 0.2 mA is well below ikf
 XRdegen_ref emitter_ref gnd gnd rppd w=2u l=5.73u         $ 750, 0.15 V of degeneration for matching
 
@@ -35,5 +41,7 @@ XMamp4 switch4 amp4 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 m=64 as=1.36p ad=1.36
 * wiring
 XWitail itail gnd cparasitic c=20f                        $ estimated wire load
 XWibias ibias gnd cparasitic c=10f                        $ estimated wire load
+XWmirror mirror_a gnd cparasitic c=10f                    $ estimated wire load
+XWptat ptat_base gnd cparasitic c=5f                      $ estimated wire load
 
 .ends vco_tail

@@ -221,8 +221,8 @@ Review of the first loop
 
 The first loop (every block a first-cut transistor circuit, the settling run and the ten-cycle
 transistor run at tt, ss and ff) was read as netlists and waveforms, and the changed plan was
-reviewed again from the specification alone. The findings that this page does not list yet are
-R10 to R17 of that review, whose parts are not built.
+reviewed again from the specification alone. Each finding is listed with its case and the run
+that covers it. Figures are from the schematics; model figures are named so.
 
 .. list-table::
    :header-rows: 1
@@ -246,3 +246,84 @@ R10 to R17 of that review, whose parts are not built.
      - nahir_meas test phase_sequence_mean (a run 454 ps off the mean, read right) and the
        sequence failure tests; the loop bench's settling run (5.45 ps at tt, attempt 2 of
        lock_tt).
+   * - R10
+     - A fractional-mode offset current would put the equilibrium 1.2 ns from integer mode and
+       make the static error depend on Idn/Iup and on the offset's width.
+     - high
+     - No offset current is built. The pump bench measures Q(dt) over ±1.2 ns in both orders at
+       vcp 0.35, 0.6 and 0.85 V and holds it to the architecture's linearity table, and row
+       lfs_linear now needs that table too. Unmet: both slopes are 6.6 % (tt), 6.2 % (ss) and
+       8.0 % (ff) short of Icp against 3 %, about equally, so mostly a gain error. Listed, with
+       attempt 1 of lfs_linear.
+     - Pump bench at tt, ss and ff (doc/pump_charge.png); the model's folded-noise share of the
+       jitter estimate.
+   * - R11
+     - With the late flag masked, a VCO held 10 MHz off at a rail reads 256 or 257 fdiv cycles
+       in every window, so lock stays asserted while the loop slips.
+     - high
+     - The late flag is never masked. Row late_margin holds the late threshold 0.3 ns over the
+       widest legitimate pulse (0.95 ns plus the reset overlap). One clean window still let
+       the offset oscillator lock once right after release (its pulses stay small for up to
+       287 cycles), so lock needs two clean windows in a row (doc/failures/lock-single-window.md).
+     - PFD bench, late_margin_ns at each corner (0.348 ns at ff by hand); logic bench cases
+       with the oscillator held 10 MHz off on either side, which never lock.
+   * - R12
+     - Loss of lock armed from release reruns the search in over half of all starts; armed
+       after lock alone, a search that can't bracket, or band-hold with stale codes, never
+       leaves release.
+     - high
+     - Loss of lock is armed after the first lock. A lock time-out of 16 us after release
+       reruns the search (fractional, integer) or the whole sequence with codes_stale
+       (band-hold). After search_fail or amp_fail the sequencer stops with the loop released at
+       the end band and retries only on start.
+     - Logic bench: release at the worst phase, a search that can't succeed, an amplitude
+       calibration that can't succeed, band-hold with codes for 4.1 GHz and N for 4.3 GHz.
+   * - R13
+     - At the lowest Kvco a band reaches ±24.75 MHz and the landing needs 25.3 MHz, so a band
+       found at -40 °C rails vtune at 125 °C.
+     - medium
+     - A fixed varactor section biased with a temperature slope is added to vco_core, and the
+       last two bands are counted over 2^9 reference cycles. The logic bench's cases of codes
+       found cold and used hot, and the reverse, run on the project's own test parameters for
+       ss and ff, not yet on parameter files from the block runs (listed).
+     - Oscillator bench, drift at a fixed band and vtune over -40, 27 and 125 °C at each
+       corner's process; logic bench band-hold cases.
+   * - R14
+     - The hold buffer and replica amplifier were expected to fail below vcp 0.65 V at 1.14 V
+       and -40 °C, where the pump bench showed 36.6 ps.
+     - medium
+     - Row static_phase_error_cold keeps the case at each corner's process. The amplifiers hold
+       within 2.5 mV of vcp there at every process, so the premise does not hold. The error
+       comes from vcp 0.6 V, where a short single-sided pulse arrives 36 % short while the
+       loop-filter switch is weakest, and amplifiers from vcc left it at 37 ps. Unmet at the
+       slow process (34.9 ps), listed with attempt 1.
+     - Pump bench, cold_static_phase_error_ps at each corner's process.
+   * - R15
+     - The ten-cycle transistor run cost about 42 minutes a corner, and a separate agreement
+       run would pass CI's time limit.
+     - high
+     - One transistor run of 15 reference cycles a corner (100 ns) under KLU gives count, sign,
+       power and the agreement. Its reference is aligned to fdiv after the MASH's start-up and
+       steps by 100 ps (doc/failures/ten-run-start-error.md). .ci/run prints each stage's
+       minutes. The model's block runs take 12 to 14 minutes a corner against the plan's 10,
+       so the filter's fault, which would rerun them at three corners, is built but not in
+       CI (listed).
+     - CI's printed minutes; runs/loop-full-tt.md for the deck's cost per step.
+   * - R16
+     - The static phase error over 20 fixed-seed samples reached 35.4 ps on the schematic.
+     - medium
+     - The lead of UP over DN at the switch gates varies by 8.9 ps (one sigma) over the seeds
+       and explains about 80 % of the spread. It comes from the slow first NMOS stage of each
+       delay line, which is now twice as wide and twice as long. Over seeds 1 to 20 the
+       schematic gives 7.5 to 27.7 ps, one sample over the 24 ps that leaves the layout its
+       margin. The source units against their replica are next (2.3 % current mismatch).
+     - Pump bench at tt with 20 fixed-seed samples (attempt 1 of static_phase_error).
+   * - R17
+     - The plan's own numbers left +17 % of upward loop gain before 1.3 MHz.
+     - medium
+     - The loop is redesigned from the measured Kvco (93 to 106 MHz/V at tt over the sweep)
+       and the pump's measured charge gain in pulses (66 uA, against 74 uA static): R1 is now
+       18.5 kOhm with the default trim kept at 4 (doc/failures/loop-bandwidth-low.md).
+       At tt the searched lock points near N = 28.0 give 0.98 to 1.11 MHz (model).
+     - Model bench, bandwidth and peaking over the fine N sweep at tt, ss and ff.
+

@@ -23,8 +23,10 @@ say() {
 
 # Check the built tools
 meas=$root/build/meas/nahir_meas
+model=$root/build/model/nahir_model
 mash_vvp=$root/build/cosim/mash_cosim.vvp
 [ -x "$meas" ] || fail "$meas is missing; run make build"
+[ -x "$model" ] || fail "$model is missing; run make build"
 [ -f "$mash_vvp" ] || fail "$mash_vvp is missing; run make build"
 for tool in ngspice iverilog awk; do
     command -v $tool >/dev/null || fail "$tool not found"
@@ -33,7 +35,8 @@ done
 # Loop setting: N = 27.9 at the oscillator, 13.95 after the /2
 nint=13
 frac=996147
-ratio=$(awk -v n=$nint -v f=$frac 'BEGIN { printf "%.9f", n + f / 1048576 }')
+# The dither adds one LSB to FRAC in half of the cycles, so the mean ratio is half an LSB up.
+ratio=$(awk -v n=$nint -v f=$frac 'BEGIN { printf "%.9f", n + (f + 0.5) / 1048576 }')
 tref=6.666666667e-9
 fvco=$(awk -v r=$ratio -v t=$tref 'BEGIN { printf "%.6e", 2 * r / t }')
 seed=2a5f3c
@@ -43,10 +46,15 @@ applied_ps=200
 # Loop closing: the pump is enabled once the MASH has left its start-up
 close_time=200e-9
 
-# Ten-cycle run: start-up, then ten reference cycles and a little more for the latency
+# Ten-cycle run: fifteen reference cycles. The reference follows fdiv through the dividers'
+# and the MASH's start-up, runs at its own period from fdiv's sixth edge, and steps by 100 ps
+# at its second edge after that.
 ten_from=30e-9
-ten_stop=105n
+ten_stop=100n
 skip_cycles=3
+align_edge=6
+step_edge=2
+step_ps=100
 supply_vdd=${SIGNOFF_VDD:-$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$header")}
 supply_vcc=${SIGNOFF_VCC:-$(awk '/^\.param vcc=/ { sub(/.*=/, ""); print }' "$header")}
 threshold=$(awk -v v=$supply_vdd 'BEGIN { print v / 2 }')
@@ -67,7 +75,7 @@ mash_inputs="fdiv_d rst_n_d lo hi$(bits $nint 5)$(bits $frac 20)$(bits $((16#$se
 
 # Write the logic's part of a deck: the MASH clocked by fdiv, and its bits through kit buffers
 logic_part() {
-    local fdiv_node=$1
+    local fdiv_node=$1 design=${2:-mash}
     cat <<PART
 * reset of the logic, released on the first falling edge of fdiv
 abridge_in [$fdiv_node] [fdiv_d] bridge_in
@@ -82,8 +90,22 @@ ahi hi tie_hi
 alo lo tie_lo
 .model tie_hi d_pullup(load=1f)
 .model tie_lo d_pulldown(load=1f)
+$(if [ "$design" = step ]; then cat <<STEP
+abridge_seen [ref] [ref_seen] bridge_in
+amash [$mash_inputs ref_seen] [q4 q3 q2 q1 q0 ref_d aligned_d] step_vvp
+.model step_vvp d_cosim(simulation="ivlng" sim_args=["$run_dir/step_logic.vvp"] delay=1p)
+
+* reference from the logic's aligner through 50 ohm into a kit buffer
+abridge_ref [ref_d aligned_d] [ref_src aligned] bridge_ref
+.model bridge_ref dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+rref ref_src ref_in 50
+xref ref ref_in vddb 0 sg13g2_buf_2
+STEP
+else cat <<MASH
 amash [$mash_inputs] [q4 q3 q2 q1 q0] mash_vvp
 .model mash_vvp d_cosim(simulation="ivlng" sim_args=["$mash_vvp"] delay=1p)
+MASH
+fi)
 
 * modulus bits through kit buffers
 abridge_out [q4 q3 q2 q1 q0] [d4 d3 d2 d1 d0] bridge_out
@@ -206,7 +228,8 @@ DECK
 # Write the transistor deck of the whole loop
 transistor_deck() {
     local name=$1 ref_delay=$2 stop=$3 enable=$4
-    local vectors="v(ref) v(fdiv) v(m4) v(m3) v(m2) v(m1) v(m0) v(xnahir.up) v(xnahir.dn) v(xnahir.vtune) v(xnahir.divqp) v(xnahir.divqn) v(vcc) i(vvcc) v(vdd) i(vvdd) v(vddl) i(vvddl)"
+    local vectors="v(ref) v(fdiv) v(m4) v(m3) v(m2) v(m1) v(m0) v(xnahir.up) v(xnahir.dn) v(xnahir.vtune) v(xnahir.vcp) v(xnahir.xfilter.c1top) v(xnahir.divqp) v(xnahir.divqn) v(vcc) i(vvcc) v(vdd) i(vvdd) v(vddl) i(vvddl)"
+    [ "$ref_delay" = aligned ] && vectors+=" v(aligned)"
     cat >"$name.sp" <<DECK
 * NAHIR loop on transistors, $name
 .include "$header"
@@ -221,9 +244,7 @@ vvdd vdd 0 pwl(0 0 1n {vdd})
 vvddl vddl 0 pwl(0 0 1n {vdd})
 vvddb vddb 0 pwl(0 0 1n {vdd})
 
-$(reference_part "$ref_delay")
-
-$(logic_part fdiv)
+$(if [ "$ref_delay" = aligned ]; then logic_part fdiv step; else reference_part "$ref_delay"; logic_part fdiv; fi)
 
 * preset codes and controls
 $(i=4; for bit in $(bits $band 5); do [ $bit = hi ] && level="{vdd}" || level=0; echo "vband$i band$i 0 $level"; i=$((i - 1)); done)
@@ -384,13 +405,12 @@ phase_error() {
         --initial-error "$applied" --window "$window" --sequence "$run_dir/mash_sequence.txt" "$waves"
 }
 
-# Mean phase of fdiv against the reference over a window, in ps, unwrapped from the first fdiv
-# edge: the first edge is taken against its nearest reference edge, and every later one adds
-# its period less the reference period. A tri-state PFD answers this unwrapped error, so its
-# sign is the one that the correction must have.
-unwrapped_error_ps() {
+# Mean phase of fdiv against its nearest reference edge, in ps, over the fdiv edges after a time.
+# After the alignment every pair lies within the MASH's swing, well inside half a period, so
+# the mean has the sign of the PFD's net error, which the correction must oppose.
+paired_error_ps() {
     local waves=$1 from=$2
-    awk -v from=$from -v h=$threshold -v period=$tref '
+    awk -v from=$from -v h=$threshold '
         NR == 1 { next }
         {
             t = $1
@@ -399,15 +419,13 @@ unwrapped_error_ps() {
             pr = $2; pf = $3; tp = t; started = 1
         }
         END {
-            if (nd < 2 || nr < 1) exit 1
-            best = 1e9
-            for (j = 1; j <= nr; j++) if ((d = div[1] - ref[j]) * d < best * best) best = d
-            error = best
-            for (i = 2; i <= nd; i++) {
-                error += div[i] - div[i - 1] - period
-                if (div[i] >= from) { sum += error; n++ }
+            for (i = 1; i <= nd; i++) {
+                if (div[i] <= from) continue
+                best = 1e9
+                for (j = 1; j <= nr; j++) if ((d = div[i] - ref[j]) * d < best * best) best = d
+                if (best * best < 1e18) { sum += best; n++ }
             }
-            if (n == 0) exit 1
+            if (n < 4) exit 1
             printf "%.3f", sum / n * 1e12
         }' "$waves"
 }
@@ -498,8 +516,26 @@ if [[ " $parts " == *" settling "* ]]; then
     jobs+=($!)
 fi
 if [[ " $parts " == *" ten "* ]]; then
+    # the model's block runs at this corner, for the comparison with the ten-cycle run
     (
-        transistor_deck ten "$probe_ref_delay" "$ten_stop" "pwl(0 0 1n {vdd})"
+        mkdir -p model
+        SIGNOFF_DIR=$run_dir/model SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist SIGNOFF_CORNER=$corner \
+            MODEL_CURVE_BANDS=$band MODEL_OSC_AMP=$amp bash "$root/benches/model/blocks.sh" "$corner" \
+            >model/blocks.log 2>&1 \
+            || fail "the model's block runs failed, see $run_dir/model/blocks.log"
+    ) &
+    jobs+=($!)
+    (
+        mean_error=$(awk -v r=$ratio '{ running += $1 - r; value[NR] = running }
+            END { for (i = int(NR / 2); i <= NR; i++) { sum += value[i]; n++ } printf "%.6f", sum / n }' mash_sequence.txt)
+        say "ten: the MASH's accumulated error has a long-run mean of $mean_error cycles"
+        iverilog -g2012 -Wall -Wno-timescale -s step_logic -P step_logic.ALIGN_EDGE=$align_edge \
+            -P step_logic.RATIO=$ratio -P step_logic.MEAN_ERROR=$mean_error \
+            -P step_logic.STEP_EDGE=$step_edge -P "step_logic.STEP_NS=$(awk -v s=$step_ps 'BEGIN { print s / 1000 }')" \
+            -P "step_logic.PERIOD_NS=$(awk -v t=$tref 'BEGIN { printf "%.7f", t * 1e9 }')" -o step_logic.vvp \
+            "$here/step_logic.sv" "$here/reference_aligner.sv" "$root/rtl/mash.sv" \
+            >step_logic.log 2>&1 || fail "step logic build failed, see $run_dir/step_logic.log"
+        transistor_deck ten aligned "$ten_stop" "pwl(0 0 1n {vdd})"
         simulate ten
     ) &
     jobs+=($!)
@@ -523,14 +559,21 @@ echo "# ten-cycle run: every analog block on transistors, started at the lock fr
     --skip $skip_cycles --min-cycles 10 ten.txt >count.txt || fail "count measure failed"
 grep -E "^count_errors" count.txt
 
-# The start-up of the dividers and the MASH moves fdiv by several ns, so the sign of the error
-# that the loop must correct is taken from the run itself.
-error_ps=$(unwrapped_error_ps ten.txt "$ten_from") || fail "no phase error in the ten-cycle run"
+# Take the state where the reference was aligned, for the model and for the sign window
+"$meas" align --ref 'v(ref)' --div 'v(fdiv)' --vtune 'v(xnahir.vtune)' --vcp 'v(xnahir.vcp)' \
+    --c1 'v(xnahir.xfilter.c1top)' --aligned 'v(aligned)' --bits 'v(m4),v(m3),v(m2),v(m1),v(m0)' \
+    --threshold "$threshold" --sequence mash_sequence.txt ten.txt >agreement_state.txt 2>>agreement.log \
+    || fail "no state at the alignment, see $run_dir/agreement.log"
+aligned_at=$(awk '$1 == "t0" { print $2 }' agreement_state.txt)
+
+# The sign that the correction must have is taken from the run itself after the alignment,
+# where the PFD sees the MASH's swing about its mean and the reference step.
+error_ps=$(paired_error_ps ten.txt "$aligned_at") || fail "no phase error in the ten-cycle run"
 sign=$(awk -v e=$error_ps 'BEGIN { print (e > 0) ? 1 : -1 }')
-say "ten: fdiv $error_ps ps after the reference on average, unwrapped, so the correction must have sign $sign"
+say "ten: fdiv $error_ps ps after the reference on average from the alignment at $aligned_at s, so the correction must have sign $sign"
 echo "# ten-cycle run: every analog block on transistors, started at the lock frequency, $corner"
 "$meas" sign --up 'v(xnahir.up)' --dn 'v(xnahir.dn)' --vtune 'v(xnahir.vtune)' \
-    --threshold "$threshold" --applied-sign $sign --from "$ten_from" ten.txt >sign.txt || fail "sign measure failed"
+    --threshold "$threshold" --applied-sign $sign --from "$aligned_at" ten.txt >sign.txt || fail "sign measure failed"
 grep -E "^correction_sign" sign.txt
 
 "$meas" power --supply 'vcc,i(vvcc),v(vcc)' --supply 'vdd,i(vvdd),v(vdd)' --supply 'logic,i(vvddl),v(vddl)' \
@@ -540,3 +583,17 @@ awk -F' = ' '$1 == "power_vcc_mw" || $1 == "power_vdd_mw" { sum += $2; n++ }
     END { if (n != 2) exit 1; printf "power_mw = %.4g\n", sum }' power.txt || fail "power figures missing"
 echo "# ten-cycle run: the logic's kit buffers, beside the IP's power, $corner"
 grep -E "^power_logic_mw" power.txt
+
+# Start the model from the ten-cycle run's state where the reference was aligned, and compare
+# their responses to the reference step
+printf 'band %s\ntrim 4\nnint %s\nfrac %s\nseed %s\n' $band $nint $frac $seed >>agreement_state.txt
+say "agreement: the model from the state at $(awk '$1 == "t0" { print $2 }' agreement_state.txt) s"
+"$model" --params model/nahir.params --agreement agreement_state.txt --agreement-out model_response.txt \
+    >>agreement.log 2>&1 || fail "the model's agreement run failed, see $run_dir/agreement.log"
+# The first reference edge after the alignment is the one that still followed fdiv, so the
+# stepped edge is one further on.
+"$meas" agreement --ref 'v(ref)' --div 'v(fdiv)' --vtune 'v(xnahir.vtune)' --aligned 'v(aligned)' \
+    --bits 'v(m4),v(m3),v(m2),v(m1),v(m0)' --threshold "$threshold" --latency $latency --step-edge $((step_edge + 1)) \
+    --model model_response.txt ten.txt >agreement.txt 2>>agreement.log || fail "agreement measure failed, see $run_dir/agreement.log"
+echo "# agreement: ten-cycle run on transistors against the model from its state, with a $step_ps ps reference step, $corner"
+cat agreement.txt

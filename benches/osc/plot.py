@@ -11,13 +11,19 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 root = Path(__file__).resolve().parents[2]
-corners = sys.argv[1:] or ["tt", "ss", "ff"]
 output = root / "doc" / "tuning_curves.png"
+
+# take each corner's table from the bench's own folder unless given as CORNER=TABLE
+sources = {}
+for argument in sys.argv[1:] or ["tt", "ss", "ff"]:
+    corner, _, table = argument.partition("=")
+    sources[corner] = Path(table) if table else root / "build" / "bench" / "osc" / corner / "tuning.csv"
+corners = list(sources)
 
 # read each corner's table
 tables = {}
 for corner in corners:
-    path = root / "build" / "bench" / "osc" / corner / "tuning.csv"
+    path = sources[corner]
     if not path.is_file():
         sys.exit(f"error: {path} is missing, run benches/osc/run.sh {corner} first")
     runs = {}
@@ -37,7 +43,7 @@ for corner in corners:
     print(f"plot: read {path}", file=sys.stderr)
 
 # draw one panel a corner
-figure, axes = plt.subplots(1, len(corners), figsize=(3.6 * len(corners) + 1.2, 5.5), sharey=True, squeeze=False,
+figure, axes = plt.subplots(1, len(corners), figsize=(2.6 * len(corners) + 1.0, 4.0), sharey=True, squeeze=False,
                            layout="constrained")
 colours = plt.get_cmap("viridis")
 for axis, corner in zip(axes[0], corners):
@@ -46,8 +52,8 @@ for axis, corner in zip(axes[0], corners):
         samples.sort()
         vtunes = [vtune for vtune, _ in samples]
         frequencies = [frequency for _, frequency in samples]
-        axis.plot(vtunes, frequencies, color=colours(band / 31), linewidth=1.4 if len(samples) > 2 else 0.9,
-                  marker="o" if len(samples) > 2 else None, markersize=3)
+        axis.plot(vtunes, frequencies, color=colours(band / 31), linewidth=1.4 if len(samples) > 3 else 0.9,
+                  marker="o" if len(samples) > 3 else None, markersize=3)
     axis.set_title(f"{corner} (schematic)")
     axis.set_xlabel("vtune (V)")
     axis.set_xlim(0.33, 0.87)
@@ -55,6 +61,6 @@ for axis, corner in zip(axes[0], corners):
 axes[0][0].set_ylabel("oscillator frequency (GHz)")
 scale = plt.cm.ScalarMappable(cmap=colours, norm=plt.Normalize(0, 31))
 figure.colorbar(scale, ax=axes[0].tolist(), label="band code")
-figure.suptitle("Oscillator tuning curves, 32 bands over the tuning window")
-figure.savefig(output, dpi=120)
+figure.suptitle("Oscillator tuning curves, 32 bands over the tuning window", fontsize=10)
+figure.savefig(output, dpi=90)
 print(f"plot: wrote {output}", file=sys.stderr)

@@ -42,6 +42,7 @@ calibration_low=8
 calibration_high=24
 calibration_span=2
 max_jobs=2
+drift_temperatures=(-40 27 125)
 
 calc() {
     awk "BEGIN { printf \"%.6g\", $1 }"
@@ -50,10 +51,14 @@ step=$(calc "1 / $nominal_frequency / $steps_per_cycle")
 stop=$(calc "$stop_cycles / $nominal_frequency")
 last_rise=$((settle_cycles + measure_cycles))
 
-# write the oscillator with its loads
+# write the oscillator with its loads, at the corner's temperature unless deck_temperature is set
+deck_temperature=""
 write_circuit() {
+    echo ".include \"$header\""
+    if [ -n "$deck_temperature" ]; then
+        echo ".temp $deck_temperature"
+    fi
     cat <<DECK
-.include "$header"
 .include "$netlist"
 .include "$stdcells"
 .options method=trap
@@ -149,8 +154,11 @@ DECK
 
 # write a deck for a list of band:vtune:amp points
 write_deck() {
-    local title=$1 point band_code vtune amp
+    local title=$1 point band_code vtune amp suffix=""
     shift
+    if [ -n "$deck_temperature" ]; then
+        suffix="_t$deck_temperature"
+    fi
     echo "* oscillator tuning, $title"
     write_circuit
     echo ".control"
@@ -159,7 +167,7 @@ write_deck() {
     echo "let vdd_level = v(vdd)"
     for point in "$@"; do
         IFS=: read -r band_code vtune amp <<< "$point"
-        write_point "$band_code" "$vtune" "$amp" "b${band_code}_v${vtune}_a$amp"
+        write_point "$band_code" "$vtune" "$amp" "b${band_code}_v${vtune}_a$amp$suffix"
     done
     echo 'echo "@ done"'
     echo ".endc"
@@ -273,7 +281,7 @@ if [ -n "$band" ]; then
     exit $?
 fi
 
-# every band at both ends of the window, with the code calibrated at the middle band
+# every band at both ends and the middle of the window, with the code calibrated at the middle band
 echo "osc: every band at corner $corner in $run_dir" >&2
 write_tail_deck > tail.cir
 run_decks tail
@@ -285,9 +293,9 @@ points_low=()
 points_high=()
 for ((code = 0; code < 32; code++)); do
     if ((code < 16)); then
-        points_low+=("$code:0.35:$sweep_code" "$code:0.85:$sweep_code")
+        points_low+=("$code:0.35:$sweep_code" "$code:0.6:$sweep_code" "$code:0.85:$sweep_code")
     else
-        points_high+=("$code:0.35:$sweep_code" "$code:0.85:$sweep_code")
+        points_high+=("$code:0.35:$sweep_code" "$code:0.6:$sweep_code" "$code:0.85:$sweep_code")
     fi
 done
 write_deck "bands 0 to 15" "${points_low[@]}" > bands_low.cir
@@ -302,9 +310,19 @@ write_deck "band $center, first part" "$center:0.35:$center_code" "$center:0.5:$
     "$center:0.7:$center_code" "$center:0.85:$center_code" > center_a.cir
 write_deck "band $center, second part" "$center:0.4:$center_code" "$center:0.6:$center_code" \
     "$center:0.8:$center_code" > center_b.cir
-run_decks center_a center_b
+
+# the same band, vtune and amp code over temperature
+drift_decks=()
+for temperature in "${drift_temperatures[@]}"; do
+    deck_temperature=$temperature
+    write_deck "band $center at $temperature C" "$center:0.6:$center_code" > "drift$temperature.cir"
+    drift_decks+=("drift$temperature")
+done
+deck_temperature=""
+run_decks center_a center_b "${drift_decks[@]}"
 python3 "$script_dir/tuning.py" full "$center" "$sweep_code" "$center_code" \
     bands_low.log bands_high.log center_a.log center_b.log || exit 1
+python3 "$script_dir/tuning.py" drift "$center" "$center_code" "${drift_decks[@]/%/.log}" || exit 1
 echo "tail_code0_ma = $tail_low"
 echo "tail_code16_ma = $tail_middle"
 echo "tail_code31_ma = $tail_high"

@@ -8,6 +8,9 @@ TARGET_GHZ = 4.2
 BANDS = 32
 WINDOW = (0.35, 0.85)
 FLAT_RANGE = (0.4, 0.8)
+RANGE_GHZ = (4.1, 4.3)
+MIDDLE = 0.6
+LOWEST_GAIN = 0.9
 
 
 def fail(message):
@@ -29,9 +32,12 @@ def read_logs(paths):
                 continue
             tag, key = words[1], words[2]
             try:
-                band_text, vtune_text, amp_text = tag.split("_")
+                band_text, vtune_text, amp_text, *temperature_text = tag.split("_")
                 band, vtune, amp = int(band_text[1:]), float(vtune_text[1:]), int(amp_text[1:])
-            except ValueError:
+                temperature = float(temperature_text[0][1:]) if temperature_text else None
+                if len(temperature_text) > 1 or (temperature_text and temperature_text[0][0] != "t"):
+                    raise ValueError
+            except (ValueError, IndexError):
                 fail(f"unreadable tag '{tag}' in {path}")
             if len(words) < 4:
                 fail(f"measure {key} failed at band {band}, vtune {vtune} in {path}")
@@ -39,7 +45,10 @@ def read_logs(paths):
                 value = float(words[3])
             except ValueError:
                 fail(f"measure {key} gave '{words[3]}' at band {band}, vtune {vtune} in {path}")
-            points.setdefault((band, vtune, amp), {})[key] = value
+            values = points.setdefault((band, vtune, amp), {"temperature": temperature})
+            if values["temperature"] != temperature:
+                fail(f"band {band}, vtune {vtune} was run at two temperatures in {' '.join(paths)}")
+            values[key] = value
     if not points:
         fail("no measures in " + " ".join(paths))
     for (band, vtune, amp), values in points.items():
@@ -127,6 +136,39 @@ def crossing(samples, target):
     return None
 
 
+def reaches(points, amp):
+    """Reach above and below each band's frequency at 0.6 V, with the gain 10 % low."""
+    low, high = band_ends(points, amp)
+    middle = [frequency(points, band, MIDDLE, amp) for band in range(BANDS)]
+    up = [LOWEST_GAIN * 1e3 * (high[band] - middle[band]) for band in range(BANDS)]
+    down = [LOWEST_GAIN * 1e3 * (middle[band] - low[band]) for band in range(BANDS)]
+
+    # bands that the search can land on for a target in the range, the nearest one past each end included
+    inside = [band for band in range(BANDS) if RANGE_GHZ[0] <= middle[band] <= RANGE_GHZ[1]]
+    if not inside:
+        fail("no band has its middle frequency inside the range")
+    landing = range(max(0, min(inside) - 1), min(BANDS, max(inside) + 2))
+    return up, down, landing
+
+
+def drift(paths, band, amp):
+    """Frequency and swing of one band, vtune and amp code, one log a temperature."""
+    runs = []
+    for path in paths:
+        points = read_logs([path])
+        values = points.get((band, MIDDLE, amp))
+        if values is None or values["temperature"] is None:
+            fail(f"no run of band {band} at amp code {amp} with a temperature in {path}")
+        used = set()
+        for line in open(path):
+            if line.startswith("Doing analysis at TEMP"):
+                used.add(float(line.split("=")[1].split()[0]))
+        if used != {values["temperature"]}:
+            fail(f"{path} ran at {sorted(used)} C, not at {values['temperature']:g} C")
+        runs.append((values["temperature"], values["f_ghz"], values["amp_v"]))
+    return sorted(runs)
+
+
 def write_table(points, path):
     with open(path, "w") as table:
         table.write("band,vtune_v,amp_code,f_ghz,amp_v\n")
@@ -147,10 +189,27 @@ def number(text, name):
 
 
 def main(arguments):
-    usage = "usage: tuning.py calibrate BAND LOGS | select CODE LOGS | band BAND CODE LOGS | full BAND CODE CODE LOGS"
+    usage = ("usage: tuning.py calibrate BAND LOGS | select CODE LOGS | band BAND CODE LOGS | "
+             "full BAND CODE CODE LOGS | drift BAND CODE LOGS")
     if len(arguments) < 3:
         fail(usage)
     mode = arguments[0]
+
+    # one band over temperature
+    if mode == "drift":
+        if len(arguments) < 5:
+            fail(usage)
+        band, amp = number(arguments[1], "band code"), number(arguments[2], "amp code")
+        runs = drift(arguments[3:], band, amp)
+        for temperature, value, swing in runs:
+            name = f"m{-temperature:g}" if temperature < 0 else f"{temperature:g}"
+            report(f"drift_f_{name}_ghz", value, 6)
+            report(f"drift_amp_{name}_v", swing)
+        frequencies = [value for _, value, _ in runs]
+        report("drift_band", band)
+        report("drift_amp_code", amp)
+        report("drift_mhz", 1e3 * (max(frequencies) - min(frequencies)))
+        return
 
     # amp code from the detector, and the band for 4.2 GHz
     if mode == "calibrate":
@@ -220,6 +279,17 @@ def main(arguments):
     report("band_span_min_mhz", min(spans))
     if 0 < band < BANDS - 1:
         report("band_step_42_mhz", 1e3 * ((low[band - 1] - low[band + 1]) + (high[band - 1] - high[band + 1])) / 4)
+
+    # reach of each band at the lowest gain
+    up, down, landing = reaches(points, sweep_amp)
+    for code in range(BANDS):
+        report(f"reach_up_b{code:02d}_mhz", up[code])
+        report(f"reach_down_b{code:02d}_mhz", down[code])
+    least = min(landing, key=lambda code: min(up[code], down[code]))
+    report("reach_min_mhz", min(up[least], down[least]))
+    report("reach_min_band", least)
+    report("landing_band_first", landing[0])
+    report("landing_band_last", landing[-1])
     write_table(points, "tuning.csv")
 
 

@@ -294,6 +294,20 @@ awk '
             exit 1
         }
         printf "late_threshold_ns = %.2f\n", threshold * 1e9
-    }' late.values late.cycles > late.figures
+    }' late.values late.cycles > late.figures || exit 1
 
-cat linear.figures late.figures
+# Compare the late threshold with the widest legitimate pulse
+# A fractional-mode cycle can carry the MASH's 0.95 ns of phase plus the reset overlap.
+awk '
+    { value[$1] = $3 }
+    END {
+        if (!("pfd_reset_ps" in value) || !("late_threshold_ns" in value)) {
+            print "pfd: error: no reset overlap or late threshold to compare" > "/dev/stderr"
+            exit 1
+        }
+        widest = 0.95 + value["pfd_reset_ps"] / 1000
+        printf "widest_pulse_ns = %.3f\n", widest
+        printf "late_margin_ns = %.3f\n", value["late_threshold_ns"] - widest
+    }' linear.figures late.figures > margin.figures || exit 1
+
+cat linear.figures late.figures margin.figures

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Generates doc/pump_lfs.png from a pump bench run
+# Pump bench plots
 
 import sys
 from pathlib import Path
@@ -26,17 +26,22 @@ def load_overlap(path):
     return (data[keep, 0] - edge) * 1e9, data[keep, 1] * 1e6
 
 
-def main():
-    root = Path(__file__).resolve().parents[2]
-    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
-    run_dir = root / "build" / "bench" / "pump" / corner
-    print(f"pump plot: reading {run_dir}", file=sys.stderr)
+def load_charges(path):
+    levels = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 4:
+            raise ValueError(f"{path}: unexpected line '{line}'")
+        tag, icp, offset, charge = fields[0], float(fields[1]), float(fields[2]), float(fields[3])
+        levels.setdefault(tag, {"icp": icp, "points": []})["points"].append((offset, charge))
+    if not levels:
+        raise ValueError(f"{path}: no charges")
+    return levels
 
-    # read both runs at vcp 0.6 V
+
+def draw_overlap(run_dir, corner, target):
     design = load_overlap(run_dir / "offset_060.current")
     closed = load_overlap(run_dir / "fault_060.current")
-
-    # draw the current into vcp
     figure, axes = plt.subplots(figsize=(7, 3.6))
     axes.plot(*closed, color="tab:red", linewidth=0.8, label="switch held closed")
     axes.plot(*design, color="tab:blue", linewidth=0.8, label="loop-filter switch")
@@ -47,10 +52,50 @@ def main():
     axes.grid(linewidth=0.3)
     axes.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
-
-    # write the figure
-    target = root / "doc" / "pump_lfs.png"
     figure.savefig(target, dpi=120)
+    plt.close(figure)
+
+
+def draw_charge(run_dir, corner, target):
+    levels = load_charges(run_dir / "charge.table")
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True)
+    for tag in sorted(levels):
+        icp = levels[tag]["icp"] * 1e-6
+        points = np.array(sorted(levels[tag]["points"]))
+        offset = points[:, 0] * 1e-12
+        charge = points[:, 1] * 1e-15
+        zero = charge[offset == 0].mean()
+        label = f"vcp {int(tag) / 100:.2f} V"
+        upper.plot(offset * 1e9, charge * 1e15, marker=".", linewidth=0.8, label=label)
+        lower.plot(offset * 1e9, (charge - zero - icp * offset) / icp * 1e12, marker=".", linewidth=0.8, label=label)
+
+    upper.set_ylabel("Q into vcp (fC)")
+    upper.set_title(f"Pump charge per cycle ({corner}, schematic)", fontsize=9)
+    lower.set_ylabel("Q - Q0 - Icp dt (ps of Icp)")
+    lower.set_xlabel("UP ahead of DN, dt (ns)")
+    for axes in (upper, lower):
+        axes.grid(linewidth=0.3)
+        axes.tick_params(labelsize=8)
+    upper.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+    plt.close(figure)
+
+
+def main():
+    root = Path(__file__).resolve().parents[2]
+    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    run_dir = Path(sys.argv[2]) if len(sys.argv) > 2 else root / "build" / "bench" / "pump" / corner
+    print(f"pump plot: reading {run_dir}", file=sys.stderr)
+
+    # draw the current around the overlap
+    target = root / "doc" / "pump_lfs.png"
+    draw_overlap(run_dir, corner, target)
+    print(f"pump plot: wrote {target}", file=sys.stderr)
+
+    # draw the charge against the offset
+    target = root / "doc" / "pump_charge.png"
+    draw_charge(run_dir, corner, target)
     print(f"pump plot: wrote {target}", file=sys.stderr)
 
 

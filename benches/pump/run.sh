@@ -6,17 +6,20 @@ bench=pump
 source "$(dirname "${BASH_SOURCE[0]}")/../lib/env.sh"
 cd "$run_dir"
 
-supply=${SIGNOFF_VDD:-$vdd}
+supply=${SIGNOFF_VDD:-$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$header")}
 period=6.6667
 overlap=0.6
 edge=0.05
 t_first=2
 voltages="0.35 0.6 0.85"
 
+pump_instance="xpump vdd 0 up upb dn dnb ibias vcp cpsw"
+
 log() { echo "pump: $*" >&2; }
 
 # Offsets of UP against DN in ps, one row a reference cycle. Positive means UP leads. The
-# lead rows let the replica and hold loops settle, and the zero row is taken twice.
+# lead rows let the replica and hold loops settle, and the zero row is taken twice. The
+# slope rows alternate in sign so that vcp returns after each pair.
 cat > offset.cycles <<'TABLE'
 0 lead
 0 lead
@@ -28,10 +31,36 @@ cat > offset.cycles <<'TABLE'
 50 step
 -50 step
 0 zero
+100 slope
+-100 slope
+200 slope
+-200 slope
+400 slope
+-400 slope
+700 slope
+-700 slope
+1000 slope
+-1000 slope
+1200 slope
+-1200 slope
 TABLE
 
-# Only the zero rows are needed with the switch held closed.
+# Only the zero rows are needed with the switch held closed, and the static rows at low
+# supply and -40 C.
 head -3 offset.cycles > fault.cycles
+head -10 offset.cycles > cold.cycles
+cold_temp=-40
+cold_vdd=1.14
+cold_vcc=2.375
+
+# A mismatch sample (SIGNOFF_SEED set) is judged on its static phase error alone, so it runs
+# the fine rows only, at the three levels.
+sample=${SIGNOFF_SEED:-}
+offset_table=offset.cycles
+if [ -n "$sample" ]; then
+    head -10 offset.cycles > fine.cycles
+    offset_table=fine.cycles
+fi
 
 # build the cell list with the switch held closed
 mkdir -p fault/blocks
@@ -46,7 +75,8 @@ cat fault/blocks/cpsw.sp >> fault/cells.spice
 # write the PWL sources of one cycle table, as the PFD drives them
 write_sources() {
     local table=$1
-    awk -v p="$period" -v t0="$t_first" -v e="$edge" -v w="$overlap" -v v="$supply" '
+    local level=${2:-$supply}
+    awk -v p="$period" -v t0="$t_first" -v e="$edge" -v w="$overlap" -v v="$level" '
         function ramp(t, lo, hi) { return sprintf(" %.4fn %s %.4fn %s", t, lo, t + e, hi) }
         {
             t = t0 + (NR - 1) * p; d = $1 / 1000
@@ -66,26 +96,42 @@ write_sources() {
         }' "$table"
 }
 
-# write the charge measures of one cycle table
+# write the charge measures of one cycle table, and the idle offsets and switch timing of
+# the first zero row
 write_measures() {
-    local table=$1
-    awk -v p="$period" -v t0="$t_first" -v w="$overlap" '
+    local table=$1 level=$2
+    awk -v p="$period" -v t0="$t_first" -v w="$overlap" -v half="$(awk -v v="$level" 'BEGIN { print v / 2 }')" '
+        NR == 3 {
+            t = t0 + (NR - 1) * p
+            printf "meas tran idle_vcp find v(vcp) at=%.4fn\n", t - 0.1
+            printf "meas tran idle_hold find v(xpump.vhold) at=%.4fn\n", t - 0.1
+            printf "meas tran idle_replica find v(xpump.replica) at=%.4fn\n", t - 0.1
+            printf "meas tran up_on when v(xpump.upd_b)=%s fall=1 from=%.4fn\n", half, t
+            printf "meas tran dn_on when v(xpump.dnd)=%s rise=1 from=%.4fn\n", half, t
+            printf "meas tran up_in when v(up)=%s rise=1 from=%.4fn\n", half, t - 1
+            printf "meas tran dn_in when v(dn)=%s rise=1 from=%.4fn\n", half, t - 1
+        }
         {
             t = t0 + (NR - 1) * p
-            printf "meas tran q_%d integ i(vam) from=%.4fn to=%.4fn\n", NR, t - 1, t - 1 + p
+            printf "meas tran q_%d integ i(vam) from=%.4fn to=%.4fn\n", NR, t - 2, t - 2 + p
+            printf "meas tran v_%d find v(vcp) at=%.4fn\n", NR, t - 2 + p
+            if (NR == 1) printf "meas tran v_0 find v(vcp) at=%.4fn\n", t - 2
             if ($2 == "zero")
                 printf "meas tran g_%d integ i(vam) from=%.4fn to=%.4fn\n", NR, t + 0.2, t + w + 1
         }' "$table"
 }
 
-# write one pump deck: cell list, cycle table, vcp level and file tag
+# write one pump deck: file tag, cell list, cycle table, vcp level, and optionally the
+# supplies and temperature that replace the corner's
 write_pump_deck() {
     local name=$1 cells=$2 table=$3 level=$4
-    local cycles stop
+    local deck_vdd=${5:-$supply} deck_vcc=${6:-"{vcc}"} deck_temp=${7:-}
+    local cycles stop temp_line=""
     cycles=$(wc -l < "$table")
-    stop=$(awk -v n="$cycles" -v p="$period" -v t0="$t_first" 'BEGIN { printf "%.4f", t0 - 1 + n * p }')
-    write_sources "$table" > "$name.sources"
-    write_measures "$table" > "$name.measures"
+    stop=$(awk -v n="$cycles" -v p="$period" -v t0="$t_first" 'BEGIN { printf "%.4f", t0 - 2 + n * p + 0.05 }')
+    [ -n "$deck_temp" ] && temp_line="option temp=$deck_temp"
+    write_sources "$table" "$deck_vdd" > "$name.sources"
+    write_measures "$table" "$deck_vdd" > "$name.measures"
     cat > "$name.cir" <<DECK
 * pump bench, $name
 .include "$header"
@@ -93,7 +139,8 @@ write_pump_deck() {
 .include "$cells"
 
 * supplies
-vsup vdd 0 {vdd}
+vsup vdd 0 $deck_vdd
+vsupcc vcc 0 $deck_vcc
 
 * pump inputs through source impedance and kit buffers, with forcing sources for the
 * static currents
@@ -119,7 +166,7 @@ xdnb_wire dnb 0 cparasitic c=5f
 ibias vdd ibias 25u
 
 * pump into the filter, held at the set level through 1 MOhm
-xpump vdd 0 up upb dn dnb ibias vcp cpsw
+$pump_instance
 vam vcp filter 0
 xfilter vdd 0 filter vtune 0 lf
 xvaractor vtune 0 cap_cmim w=25.8u l=25.8u
@@ -127,20 +174,28 @@ rset filter set 1meg
 vset set 0 $level
 
 .control
+$temp_line
 * static currents with vcp forced
 alter rset 1
-alter vup_force dc = $supply
-alter vupb_force dc = -$supply
+alter vup_force dc = $deck_vdd
+alter vupb_force dc = -$deck_vdd
 op
 echo "static_up = \$&i(vam)"
 alter vup_force dc = 0
 alter vupb_force dc = 0
-alter vdn_force dc = $supply
-alter vdnb_force dc = -$supply
+alter vdn_force dc = $deck_vdd
+alter vdnb_force dc = -$deck_vdd
 op
 echo "static_dn = \$&i(vam)"
 alter vdn_force dc = 0
 alter vdnb_force dc = 0
+
+* The pump's own capacitance on vcp holds part of each pulse's charge at the end of a
+* cycle, and gives it to the filter only over the filter's 37 ns time constant.
+alter vset ac = 1
+ac lin 1 1meg 1meg
+let own = imag(-i(vam) / v(vcp)) / (2 * pi * 1e6)
+echo "c_own = \$&own"
 alter rset 1meg
 
 * Charge is resolved to about 0.05 fC, which needs a step of 10 ps, finer than for timing.
@@ -162,6 +217,7 @@ write_trim_deck() {
 
 * supplies and static logic through kit buffers
 vsup vdd 0 {vdd}
+vsupcc vcc 0 {vcc}
 ven en_src 0 $supply
 vtrim2 trim2_src 0 0
 vtrim1 trim1_src 0 0
@@ -189,7 +245,7 @@ xdnb_buf dnb dnb_in vdd 0 sg13g2_buf_2
 
 * bias into the pump, UP held on into vcp at 0.6 V
 xbias vdd 0 en trim2 trim1 trim0 ibias cpbias
-xpump vdd 0 up upb dn dnb ibias vcp cpsw
+$pump_instance
 vam vcp filter 0
 vfilter filter 0 0.6
 
@@ -301,14 +357,20 @@ log "corner $corner, run folder $run_dir"
 decks=()
 for level in $voltages; do
     tag=$(awk -v v="$level" 'BEGIN { printf "%03d", v * 100 }')
-    write_pump_deck "offset_$tag" "$netlist" offset.cycles "$level"
+    write_pump_deck "offset_$tag" "$netlist" $offset_table "$level"
     write_pump_deck "fault_$tag" "$run_dir/fault/cells.spice" fault.cycles "$level"
     decks+=("offset_$tag" "fault_$tag")
+    if [ -z "$sample" ]; then
+        write_pump_deck "cold_$tag" "$netlist" cold.cycles "$level" "$cold_vdd" "$cold_vcc" "$cold_temp"
+        decks+=("cold_$tag")
+    fi
 done
-write_trim_deck
-write_hold_deck
-write_leak_deck
-decks+=(trim hold leak)
+if [ -z "$sample" ]; then
+    write_trim_deck
+    write_hold_deck
+    write_leak_deck
+    decks+=(trim hold leak)
+fi
 
 # run two decks at a time
 for ((k = 0; k < ${#decks[@]}; k += 2)); do
@@ -324,41 +386,87 @@ for ((k = 0; k < ${#decks[@]}; k += 2)); do
 done
 
 failed=0
-offset_rows=$(wc -l < offset.cycles)
-fault_rows=$(wc -l < fault.cycles)
 for level in $voltages; do
     tag=$(awk -v v="$level" 'BEGIN { printf "%03d", v * 100 }')
-    check_deck "offset_$tag" $((offset_rows + 4)) || failed=1
-    check_deck "fault_$tag" $((fault_rows + 3)) || failed=1
+    check_deck "offset_$tag" $((2 * $(wc -l < $offset_table) + 13)) || failed=1
+    check_deck "fault_$tag" $((2 * $(wc -l < fault.cycles) + 12)) || failed=1
+    [ -n "$sample" ] || check_deck "cold_$tag" $((2 * $(wc -l < cold.cycles) + 13)) || failed=1
 done
-check_deck trim 8 || failed=1
-check_deck hold 2 || failed=1
-check_deck leak 2 || failed=1
+if [ -z "$sample" ]; then
+    check_deck trim 8 || failed=1
+    check_deck hold 2 || failed=1
+    check_deck leak 2 || failed=1
+fi
 [ "$failed" = 0 ] || exit 1
 log "all decks done"
 
-# pump currents, offset, static phase error, linearity and the charge around the overlap
-for level in $voltages; do
-    tag=$(awk -v v="$level" 'BEGIN { printf "%03d", v * 100 }')
-    grep -hE '^[a-z_0-9]+ += ' "offset_$tag.log" | awk -v tag="$tag" '{ print tag, $1, $3 }'
-    grep -hE '^g_[0-9]+ += ' "fault_$tag.log" | awk -v tag="$tag" '{ print tag, "fault_" $1, $3 }'
-done > offset.values
-awk '
+# collect the charges of one set of decks, with the switch-closed gate charges
+collect() {
+    local set=$1
+    for level in $voltages; do
+        tag=$(awk -v v="$level" 'BEGIN { printf "%03d", v * 100 }')
+        grep -hE '^[a-z_0-9]+ += ' "${set}_$tag.log" | awk -v tag="$tag" '{ print tag, $1, $3 }'
+        grep -hE '^g_[0-9]+ += ' "fault_$tag.log" | awk -v tag="$tag" '{ print tag, "fault_" $1, $3 }'
+    done
+}
+
+# judge one set: currents, offset, static phase error and linearity, with its figure prefix
+analyse() {
+    local values=$1 table=$2 prefix=$3
+    awk -v prefix="$prefix" -v charges="${prefix}charge.table" '
     function magnitude(x) { return x < 0 ? -x : x }
+
+    # least-squares line through the points of one side, slope in A and zero crossing in s
+    function fit(side, tag,    k, n, sx, sy, sxx, sxy, dx) {
+        n = 0; sx = 0; sy = 0; sxx = 0; sxy = 0
+        for (k = 1; k <= rows; k++) {
+            if (kind[k] != "step" && kind[k] != "slope") continue
+            dx = offset[k] * 1e-12
+            if (dx * side < 0.05e-9 - 1e-15 || dx * side > 1.2e-9 + 1e-15) continue
+            n++; sx += dx; sy += value[tag, "q_" k]; sxx += dx * dx; sxy += dx * value[tag, "q_" k]
+        }
+        if (n < 3) return 0
+        fit_slope = (n * sxy - sx * sy) / (n * sxx - sx * sx)
+        fit_zero = -((sy - fit_slope * sx) / n) / fit_slope
+        return n
+    }
+
     FNR == NR { value[$1, $2] = $3; tags[$1] = 1; next }
     { offset[FNR] = $1; kind[FNR] = $2; rows = FNR }
     END {
+        # charge of each cycle into the filter and onto the pump capacitance at vcp
+        for (tag in tags) {
+            if (value[tag, "c_own"] <= 0) {
+                print "pump: error: no pump capacitance at " tag > "/dev/stderr"
+                exit 1
+            }
+            for (k = 1; k <= rows; k++)
+                value[tag, "q_" k] += value[tag, "c_own"] * (value[tag, "v_" k] - value[tag, "v_" k - 1])
+        }
+
         # A point is linear within 10 % of Icp times its offset, counted from the charge at
         # zero, plus Icp x 2 ps for the resolution of the run. The two zero rows must agree
         # within the same allowance.
         linear_ok = 1; worst_offset = 0; worst_error = 0; blocked = 0; closed = 0
+        worst_slope = 0; worst_match = 0; worst_gap = 0; slopes = 0
         for (tag in tags) {
             up = value[tag, "static_up"]; dn = -value[tag, "static_dn"]
             if (up <= 0 || dn <= 0) { print "pump: error: no pump current at " tag > "/dev/stderr"; exit 1 }
             icp = (up + dn) / 2
-            printf "pump_up_ua_%s = %.2f\n", tag, up * 1e6
-            printf "pump_dn_ua_%s = %.2f\n", tag, dn * 1e6
-            printf "pump_mismatch_pct_%s = %.2f\n", tag, magnitude(up - dn) / icp * 100
+            printf "%spump_up_ua_%s = %.2f\n", prefix, tag, up * 1e6
+            printf "%spump_dn_ua_%s = %.2f\n", prefix, tag, dn * 1e6
+            printf "%spump_mismatch_pct_%s = %.2f\n", prefix, tag, magnitude(up - dn) / icp * 100
+
+            # Idle offsets of the two amplifiers, and how far UP leads DN at the switch gates and
+            # at the pump inputs with no offset in the sources. They show which pair moves the
+            # static phase error.
+            idle = value[tag, "idle_vcp"]
+            printf "%spump_hold_offset_mv_%s = %.2f\n", prefix, tag, (value[tag, "idle_hold"] - idle) * 1e3
+            printf "%spump_replica_offset_mv_%s = %.2f\n", prefix, tag, (value[tag, "idle_replica"] - idle) * 1e3
+            skew = value[tag, "dn_on"] - value[tag, "up_on"]
+            printf "%spump_drive_skew_ps_%s = %.2f\n", prefix, tag, skew * 1e12
+            skew = value[tag, "dn_in"] - value[tag, "up_in"]
+            printf "%spump_input_skew_ps_%s = %.2f\n", prefix, tag, skew * 1e12
 
             zeros = 0; sum = 0; first = ""
             for (k = 1; k <= rows; k++) if (kind[k] == "zero") {
@@ -369,14 +477,18 @@ awk '
             }
             q0 = sum / zeros
             if (magnitude(q0) / icp > worst_offset) worst_offset = magnitude(q0) / icp
+            printf "%s %.3f 0 %.5f\n", tag, icp * 1e6, q0 * 1e15 > charges
 
-            # zero crossing of the charge, from the bracketing points of the sweep
+            # every point against the line through the zero charge
             n = 1; x[1] = 0; y[1] = q0
-            for (k = 1; k <= rows; k++) if (kind[k] == "step") {
-                n++; x[n] = offset[k] * 1e-12; y[n] = value[tag, "q_" k]
-                expect = q0 + icp * x[n]
-                if (magnitude(y[n] - expect) > 0.1 * icp * magnitude(x[n]) + icp * 2e-12) linear_ok = 0
+            for (k = 1; k <= rows; k++) if (kind[k] == "step" || kind[k] == "slope") {
+                dx = offset[k] * 1e-12; q = value[tag, "q_" k]
+                if (magnitude(q - q0 - icp * dx) > 0.1 * icp * magnitude(dx) + icp * 2e-12) linear_ok = 0
+                printf "%s %.3f %d %.5f\n", tag, icp * 1e6, offset[k], q * 1e15 > charges
+                if (kind[k] == "step") { n++; x[n] = dx; y[n] = q }
             }
+
+            # zero crossing of the charge, from the bracketing points of the fine sweep
             for (i = 1; i <= n; i++) for (j = i + 1; j <= n; j++) if (x[j] < x[i]) {
                 t = x[i]; x[i] = x[j]; x[j] = t; t = y[i]; y[i] = y[j]; y[j] = t
             }
@@ -389,13 +501,58 @@ awk '
                 printf "pump: note: no zero crossing within the sweep at %s, extrapolated\n", tag > "/dev/stderr"
             }
             if (magnitude(crossing) > worst_error) worst_error = magnitude(crossing)
+
+            # The linearity table: the slope of each side over 0.05 to 1.2 ns within 3 % of Icp and
+            # of the other side, and the two lines at most 10 ps apart.
+            if (fit(1, tag) == 0) continue
+            up_slope = fit_slope; up_zero = fit_zero
+            if (fit(-1, tag) == 0) {
+                print "pump: error: too few DN-first points at " tag > "/dev/stderr"
+                exit 1
+            }
+            dn_slope = fit_slope; dn_zero = fit_zero
+            slopes++
+            up_error = (up_slope / icp - 1) * 100; dn_error = (dn_slope / icp - 1) * 100
+            agreement = magnitude(up_slope - dn_slope) / ((up_slope + dn_slope) / 2) * 100
+            gap = magnitude(up_zero - dn_zero) * 1e12
+            printf "%spump_slope_up_pct_%s = %.2f\n", prefix, tag, up_error
+            printf "%spump_slope_dn_pct_%s = %.2f\n", prefix, tag, dn_error
+            printf "%spump_slope_match_pct_%s = %.2f\n", prefix, tag, agreement
+            printf "%spump_side_offset_ps_%s = %.2f\n", prefix, tag, gap
+            if (magnitude(up_error) > worst_slope) worst_slope = magnitude(up_error)
+            if (magnitude(dn_error) > worst_slope) worst_slope = magnitude(dn_error)
+            if (agreement > worst_match) worst_match = agreement
+            if (gap > worst_gap) worst_gap = gap
+            if (magnitude(up_error) > 3 || magnitude(dn_error) > 3 || agreement > 3 || gap > 10) linear_ok = 0
         }
-        printf "pump_offset_ps = %.2f\n", worst_offset * 1e12
-        printf "static_phase_error_ps = %.2f\n", worst_error * 1e12
-        printf "pump_linear_ok = %d\n", linear_ok
-        printf "lfs_blocked_fc = %.3f\n", blocked * 1e15
-        printf "lfs_closed_fc = %.3f\n", closed * 1e15
-    }' offset.values offset.cycles > pump.figures
+        printf "%spump_offset_ps = %.2f\n", prefix, worst_offset * 1e12
+        printf "%sstatic_phase_error_ps = %.2f\n", prefix, worst_error * 1e12
+        if (slopes > 0) {
+            printf "pump_slope_error_pct = %.2f\n", worst_slope
+            printf "pump_slope_match_pct = %.2f\n", worst_match
+            printf "pump_side_offset_ps = %.2f\n", worst_gap
+            printf "pump_linear_ok = %d\n", linear_ok
+            printf "lfs_blocked_fc = %.3f\n", blocked * 1e15
+            printf "lfs_closed_fc = %.3f\n", closed * 1e15
+        }
+    }' "$values" "$table"
+}
+
+# pump currents, offset, static phase error, linearity and the charge around the overlap
+collect offset > offset.values
+rm -f charge.table cold_charge.table
+analyse offset.values $offset_table "" > pump.figures
+if [ -n "$sample" ]; then
+    log "mismatch sample $sample: the fine rows only"
+    grep -E '^(static_phase_error_ps|pump_offset_ps) = ' pump.figures
+    exit 0
+fi
+collect cold > cold.values
+analyse cold.values cold.cycles cold_ > cold.figures
+if ! grep -q '^pump_linear_ok = ' pump.figures; then
+    log "error: no slope rows in the sweep"
+    exit 1
+fi
 
 # bias trim
 grep -hE '^icp_[0-7] += ' trim.log | awk '{ printf "cpbias_icp_ua_%s = %.2f\n", substr($1, 5), $3 * 1e6 }' > trim.figures
@@ -417,4 +574,4 @@ grep -hE '^icp_[0-7] += ' trim.log | awk '{ printf "cpbias_icp_ua_%s = %.2f\n", 
         printf "lf_leak_125c_na = %.3f\n", leak * 1e9
     }' > hold.figures
 
-cat pump.figures trim.figures hold.figures
+cat pump.figures cold.figures trim.figures hold.figures

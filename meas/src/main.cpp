@@ -68,6 +68,32 @@ commands:
     --from T, --to T      window (the whole run)
     prints power_mw and power_NAME_mw for each supply
 
+  align   state of the loop where the bench aligned its reference, for the model
+    --ref, --div NAME     reference and divider output (ref, fdiv)
+    --vtune, --vcp, --c1 NAME
+                          the filter's nodes (vtune, vcp, c1top)
+    --aligned NAME        the bench's flag, rising just after the aligning fdiv
+                          edge (aligned)
+    --bits LIST           modulus bits, most significant first (m4,m3,m2,m1,m0)
+    --threshold V         logic threshold (0.6)
+    --sequence FILE       moduli of a run of the MASH alone from its reset,
+                          required; the run's moduli must follow it
+    prints the lines t0, stop, v_c1, v_vcp, v_vtune, mash_cycles and one
+    ref_edge line for each reference edge after t0, as "key value"
+
+  agreement  model against transistors on a reference phase step
+    --ref, --div, --vtune, --aligned, --bits, --threshold
+                          as for align
+    --latency L           as for phase, required
+    --step-edge S         reference edge after the alignment that the step
+                          first moves, required
+    --model FILE          the model's response: lines "ref TIME VTUNE" and
+                          "fdiv TIME MODULUS", required
+    prints each response's proportional_step_mv (vtune at the two edges after
+    the step against the edges before it), integral_slope_mv_us and
+    frequency_deviation_mhz (oscillator frequency after the step against
+    before it), each difference, and agreement_pct, the largest
+
 Exit status is 0 with figures, 1 when a measurement cannot be made and 2 on a
 usage error.
 )";
@@ -311,6 +337,69 @@ int run_power(int argc, char** argv)
     return 0;
 }
 
+int run_align(int argc, char** argv)
+{
+    Options options(argc, argv, {"ref", "div", "vtune", "vcp", "c1", "aligned", "bits", "threshold", "sequence"});
+    nahir::AlignSettings settings;
+    settings.ref = options.text("ref", settings.ref);
+    settings.div = options.text("div", settings.div);
+    settings.vtune = options.text("vtune", settings.vtune);
+    settings.vcp = options.text("vcp", settings.vcp);
+    settings.c1 = options.text("c1", settings.c1);
+    settings.aligned = options.text("aligned", settings.aligned);
+    if (options.has("bits"))
+        settings.bits = split_list(options.text("bits", ""));
+    settings.threshold = options.number("threshold", settings.threshold);
+    if (!options.has("sequence"))
+        throw UsageError("--sequence is required");
+    settings.sequence = nahir::read_sequence(options.text("sequence", ""));
+
+    nahir::Waveform wave = nahir::Waveform::read(options.file());
+    nahir::AlignResult result = nahir::measure_align(wave, settings, std::cerr);
+    std::printf("t0 %.12e\nstop %.12e\n", result.t0, result.stop);
+    std::printf("v_c1 %.6f\nv_vcp %.6f\nv_vtune %.6f\n", result.v_c1, result.v_vcp, result.v_vtune);
+    std::printf("mash_cycles %d\n", result.mash_cycles);
+    for (double edge : result.ref_edges)
+        std::printf("ref_edge %.12e\n", edge);
+    return 0;
+}
+
+int run_agreement(int argc, char** argv)
+{
+    Options options(argc, argv, {"ref", "div", "vtune", "aligned", "bits", "threshold", "latency", "step-edge",
+                                 "model"});
+    nahir::AgreementSettings settings;
+    settings.ref = options.text("ref", settings.ref);
+    settings.div = options.text("div", settings.div);
+    settings.vtune = options.text("vtune", settings.vtune);
+    settings.aligned = options.text("aligned", settings.aligned);
+    if (options.has("bits"))
+        settings.bits = split_list(options.text("bits", ""));
+    settings.threshold = options.number("threshold", settings.threshold);
+    settings.latency = options.integer("latency", 0, true);
+    settings.step_edge = options.integer("step-edge", 0, true);
+    if (!options.has("model"))
+        throw UsageError("--model is required");
+
+    nahir::Waveform wave = nahir::Waveform::read(options.file());
+    nahir::Response transistor = nahir::transistor_response(wave, settings);
+    nahir::Response model = nahir::read_model_response(options.text("model", ""), transistor.t0);
+    nahir::AgreementResult result = nahir::compare_step(
+        nahir::step_figures(model, settings.step_edge, "the model's response"),
+        nahir::step_figures(transistor, settings.step_edge, "the transistor run"));
+    print("transistor_proportional_step_mv", result.transistor.proportional * 1e3);
+    print("model_proportional_step_mv", result.model.proportional * 1e3);
+    print("transistor_integral_slope_mv_us", result.transistor.slope * 1e-3);
+    print("model_integral_slope_mv_us", result.model.slope * 1e-3);
+    print("transistor_frequency_deviation_mhz", result.transistor.frequency * 1e-6);
+    print("model_frequency_deviation_mhz", result.model.frequency * 1e-6);
+    print("proportional_step_difference_pct", result.proportional * 100);
+    print("integral_slope_difference_pct", result.slope * 100);
+    print("frequency_deviation_difference_pct", result.frequency * 100);
+    print("agreement_pct", result.worst * 100);
+    return 0;
+}
+
 }
 
 int main(int argc, char** argv)
@@ -333,6 +422,10 @@ int main(int argc, char** argv)
             return run_sign(argc, argv);
         if (command == "power")
             return run_power(argc, argv);
+        if (command == "align")
+            return run_align(argc, argv);
+        if (command == "agreement")
+            return run_agreement(argc, argv);
         throw UsageError(command.empty() ? "no command given" : "unknown command '" + command + "'");
     } catch (const UsageError& error) {
         std::cerr << "nahir_meas: " << error.what() << "\n\n" << usage_text;

@@ -93,6 +93,63 @@ struct PowerResult {
     std::vector<double> supply_power;
 };
 
+struct AlignSettings {
+    std::string ref = "ref";
+    std::string div = "fdiv";
+    std::string vtune = "vtune";
+    std::string vcp = "vcp";
+    std::string c1 = "c1top";
+    std::string aligned = "aligned";
+    std::vector<std::string> bits = default_bits;
+    double threshold = 0.6;
+    std::vector<int> sequence;
+};
+
+struct AlignResult {
+    double t0 = 0;
+    double stop = 0;
+    double v_c1 = 0;
+    double v_vcp = 0;
+    double v_vtune = 0;
+    int mash_cycles = 0;
+    std::vector<double> ref_edges;
+};
+
+struct AgreementSettings {
+    std::string ref = "ref";
+    std::string div = "fdiv";
+    std::string vtune = "vtune";
+    std::string aligned = "aligned";
+    std::vector<std::string> bits = default_bits;
+    double threshold = 0.6;
+    int latency = -1;
+    int step_edge = 0;
+};
+
+// reference edges with vtune just before each, and fdiv edges with the modulus of the cycle each ends
+struct Response {
+    double t0 = 0;
+    std::vector<double> ref_time;
+    std::vector<double> ref_vtune;
+    std::vector<double> div_time;
+    std::vector<int> div_modulus;
+};
+
+struct StepFigures {
+    double proportional = 0;
+    double slope = 0;
+    double frequency = 0;
+};
+
+struct AgreementResult {
+    StepFigures model;
+    StepFigures transistor;
+    double proportional = 0;
+    double slope = 0;
+    double frequency = 0;
+    double worst = 0;
+};
+
 // modulus meant for each fdiv cycle, -1 where the latency leaves it unknown
 std::vector<int> cycle_moduli(const Waveform& wave, const std::vector<double>& div_edges,
                               const std::vector<std::string>& bits, double threshold, int latency);
@@ -105,5 +162,11 @@ PhaseResult measure_phase(const Waveform& wave, const PhaseSettings& settings, s
 CountResult measure_count(const Waveform& wave, const CountSettings& settings, std::ostream& log);
 SignResult measure_sign(const Waveform& wave, const SignSettings& settings, std::ostream& log);
 PowerResult measure_power(const Waveform& wave, const PowerSettings& settings, std::ostream& log);
+
+AlignResult measure_align(const Waveform& wave, const AlignSettings& settings, std::ostream& log);
+Response transistor_response(const Waveform& wave, const AgreementSettings& settings);
+Response read_model_response(const std::string& path, double t0);
+StepFigures step_figures(const Response& response, int step_edge, const std::string& source);
+AgreementResult compare_step(const StepFigures& model, const StepFigures& transistor);
 
 }

@@ -530,6 +530,137 @@ void expect_all_commands_fail(const Context& context, const std::string& label, 
         expect_failure(run_tool(context, label + "_" + args[0], args), message);
 }
 
+// Step waveforms for align and agreement
+
+struct StepCase {
+    double t0 = 40e-9;
+    double ref_offset = 3e-9;
+    double f_before = 4.2e9;
+    double f_after = 4.21e9;
+    double v0 = 0.6;
+    double proportional = 12e-3;
+    double slope = 20e3;
+    int modulus = 14;
+    int cycles = 16;
+    bool aligned = true;
+};
+
+struct StepData {
+    std::string path;
+    std::vector<double> ref_edges;
+    std::vector<double> div_edges;
+    double step_time = 0;
+};
+
+const int step_edge = 2;
+
+StepData make_step(const Context& context, const std::string& name, const StepCase& spec)
+{
+    StepData data;
+    data.path = context.work + "/" + name + ".txt";
+
+    // fdiv from 10 ns, at the lower frequency until the step's reference edge
+    double t = 10e-9;
+    for (int i = 0; i < spec.cycles; ++i) {
+        data.div_edges.push_back(t);
+        if (data.div_edges.size() == 5)
+            t = spec.t0;
+        else
+            t += 2.0 * spec.modulus / (t < spec.t0 + spec.ref_offset + step_edge * ref_period ? spec.f_before
+                                                                                                 : spec.f_after);
+    }
+    for (int k = 1; k <= 9; ++k)
+        data.ref_edges.push_back(spec.t0 + spec.ref_offset + k * ref_period);
+    data.step_time = data.ref_edges[step_edge - 1];
+    double end_time = data.div_edges.back() + 1e-9;
+
+    synth::Pwl div = synth::clock(data.div_edges, 2e-9, 1.2, 20e-12);
+    std::vector<double> ref_rises = data.ref_edges;
+    ref_rises.insert(ref_rises.begin(), {12e-9, 20e-9});
+    synth::Pwl ref = synth::clock(ref_rises, 3e-9, 1.2, 20e-12);
+    synth::Pwl flag = spec.aligned ? synth::clock({spec.t0 + 0.2e-9}, 1e-6, 1.2, 20e-12) : synth::clock({}, 0);
+    std::vector<synth::Pwl> bits;
+    for (int b = 4; b >= 0; --b)
+        bits.push_back(synth::bit({}, {}, spec.modulus, b, 1.2, 20e-12));
+
+    std::vector<double> times;
+    for (double at = 0; at < end_time; at += 0.1e-9)
+        times.push_back(at);
+    for (const synth::Pwl* wave : {&div, &ref, &flag}) {
+        std::vector<double> more = synth::breakpoints(*wave);
+        times.insert(times.end(), more.begin(), more.end());
+    }
+    for (double edge : data.ref_edges)
+        times.push_back(edge);
+    times.push_back(end_time);
+
+    // hold vtune, then step it and ramp it from just after the step's edge
+    double step_time = data.step_time;
+    auto vtune = [spec, step_time](double at) {
+        if (at <= step_time + 0.05e-9)
+            return spec.v0;
+        return spec.v0 + spec.proportional + spec.slope * (at - step_time);
+    };
+    std::vector<synth::Column> columns = {{"v(ref)", [ref](double at) { return ref.at(at); }},
+                                          {"v(fdiv)", [div](double at) { return div.at(at); }},
+                                          {"v(vtune)", vtune},
+                                          {"v(vcp)", [](double) { return 0.61; }},
+                                          {"v(c1top)", [](double) { return 0.59; }},
+                                          {"v(aligned)", [flag](double at) { return flag.at(at); }}};
+    const char* names[] = {"v(m4)", "v(m3)", "v(m2)", "v(m1)", "v(m0)"};
+    for (int b = 0; b < 5; ++b) {
+        synth::Pwl wave = bits[b];
+        columns.push_back({names[b], [wave](double at) { return wave.at(at); }});
+    }
+    synth::write_wrdata(data.path, columns, times);
+    std::printf("  wrote %s (step %g mV then %g V/s, %g Hz to %g Hz)\n", data.path.c_str(), spec.proportional * 1e3,
+                spec.slope, spec.f_before, spec.f_after);
+    return data;
+}
+
+// the model's response, as the transistor run's with each figure scaled
+std::string make_model_response(const Context& context, const std::string& name, const StepData& data,
+                                const StepCase& spec, double proportional_scale, double slope_scale,
+                                double frequency_scale)
+{
+    std::string path = context.work + "/" + name + "_model.txt";
+    std::ofstream out(path);
+    double step_time = data.step_time;
+    for (double edge : data.ref_edges) {
+        double v = spec.v0;
+        if (edge > step_time + 0.05e-9)
+            v += spec.proportional * proportional_scale + spec.slope * slope_scale * (edge - step_time);
+        out << "ref " << exact(edge) << " " << exact(v) << "\n";
+    }
+    double f_after = spec.f_before + (spec.f_after - spec.f_before) * frequency_scale;
+    double t = spec.t0;
+    while (t < data.div_edges.back()) {
+        t += 2.0 * spec.modulus / (t < step_time ? spec.f_before : f_after);
+        out << "fdiv " << exact(t) << " " << spec.modulus << "\n";
+    }
+    std::printf("  wrote %s (model at %g, %g and %g of the run)\n", path.c_str(), proportional_scale, slope_scale,
+                frequency_scale);
+    return path;
+}
+
+std::vector<std::string> agreement_args(const std::string& path, const std::string& model)
+{
+    return {"agreement", "--latency", "1", "--step-edge", std::to_string(step_edge), "--model", model, path};
+}
+
+std::string constant_sequence(const Context& context, const std::string& name, int modulus, int changed_at = -1)
+{
+    std::string content;
+    for (std::size_t i = 0; i < 4096; ++i)
+        content += std::to_string(static_cast<int>(i) == changed_at ? modulus + 1 : modulus) + "\n";
+    return small_file(context, name + "_sequence", content);
+}
+
+std::vector<std::string> align_args(const std::string& path, const std::string& sequence)
+{
+    return {"align", "--sequence", sequence, path};
+}
+
 // Cases
 
 using Case = std::function<void(const Context&)>;
@@ -537,6 +668,109 @@ using Case = std::function<void(const Context&)>;
 std::map<std::string, Case> cases()
 {
     std::map<std::string, Case> all;
+
+    all["align_known_state"] = [](const Context& context) {
+        StepCase spec;
+        StepData data = make_step(context, "align_known_state", spec);
+        Run run = run_tool(context, "align_known_state",
+                           align_args(data.path, constant_sequence(context, "align_known_state", 14)));
+        check(run.status == 0, "exit status 0");
+        std::map<std::string, double> state;
+        int ref_lines = 0;
+        std::istringstream lines(run.out);
+        std::string key;
+        double value = 0;
+        while (lines >> key >> value) {
+            if (key == "ref_edge") {
+                check(std::fabs(value - data.ref_edges[ref_lines]) < 1e-12, "ref_edge " + std::to_string(ref_lines + 1));
+                ++ref_lines;
+            } else {
+                state[key] = value;
+            }
+        }
+        check(ref_lines == 9, "nine reference edges after t0, got " + std::to_string(ref_lines));
+        check(std::fabs(state["t0"] - spec.t0) < 1e-12, "t0 = " + text(state["t0"]));
+        check(std::fabs(state["v_c1"] - 0.59) < 1e-6 && std::fabs(state["v_vcp"] - 0.61) < 1e-6
+                  && std::fabs(state["v_vtune"] - 0.6) < 1e-6,
+              "filter nodes at t0");
+        check(state["mash_cycles"] == 5, "mash_cycles = " + text(state["mash_cycles"]) + ", expected 5");
+    };
+
+    all["align_sequence_differs"] = [](const Context& context) {
+        StepData data = make_step(context, "align_sequence_differs", StepCase());
+        Run run = run_tool(context, "align_sequence_differs",
+                           align_args(data.path, constant_sequence(context, "align_sequence_differs", 14, 2)));
+        expect_failure(run, "differs from its own sequence");
+    };
+
+    all["align_never_aligned"] = [](const Context& context) {
+        StepCase spec;
+        spec.aligned = false;
+        StepData data = make_step(context, "align_never_aligned", spec);
+        Run run = run_tool(context, "align_never_aligned",
+                           align_args(data.path, constant_sequence(context, "align_never_aligned", 14)));
+        expect_failure(run, "never rises");
+    };
+
+    all["agreement_known"] = [](const Context& context) {
+        StepCase spec;
+        StepData data = make_step(context, "agreement_known", spec);
+        std::string model = make_model_response(context, "agreement_known", data, spec, 1.10, 0.95, 1.02);
+        Run run = run_tool(context, "agreement_known", agreement_args(data.path, model));
+        expect_success(run);
+        double proportional = (spec.proportional + 1.5 * ref_period * spec.slope) * 1e3;
+        expect_figure(run, "transistor_proportional_step_mv", proportional, 1e-4);
+        expect_figure(run, "transistor_integral_slope_mv_us", spec.slope * 1e-3, 1e-4);
+        expect_figure(run, "transistor_frequency_deviation_mhz", 10, 1e-3);
+        double model_proportional = (spec.proportional * 1.10 + 1.5 * ref_period * spec.slope * 0.95) * 1e3;
+        expect_figure(run, "model_proportional_step_mv", model_proportional, 1e-4);
+        expect_figure(run, "model_frequency_deviation_mhz", 10.2, 1e-3);
+        double worst = (model_proportional - proportional) / proportional * 100;
+        expect_figure(run, "integral_slope_difference_pct", 5, 0.01);
+        expect_figure(run, "frequency_deviation_difference_pct", 2, 0.01);
+        expect_figure(run, "agreement_pct", worst, 0.01);
+    };
+
+    all["agreement_worst_slope"] = [](const Context& context) {
+        StepCase spec;
+        StepData data = make_step(context, "agreement_worst_slope", spec);
+        std::string model = make_model_response(context, "agreement_worst_slope", data, spec, 1.0, 1.3, 1.05);
+        Run run = run_tool(context, "agreement_worst_slope", agreement_args(data.path, model));
+        expect_success(run);
+        expect_figure(run, "agreement_pct", 30, 0.01);
+    };
+
+    all["agreement_worst_frequency"] = [](const Context& context) {
+        StepCase spec;
+        StepData data = make_step(context, "agreement_worst_frequency", spec);
+        std::string model = make_model_response(context, "agreement_worst_frequency", data, spec, 1.0, 1.02, 0.85);
+        Run run = run_tool(context, "agreement_worst_frequency", agreement_args(data.path, model));
+        expect_success(run);
+        expect_figure(run, "agreement_pct", 15, 0.01);
+    };
+
+    all["agreement_sign_swapped"] = [](const Context& context) {
+        StepCase spec;
+        StepData data = make_step(context, "agreement_sign_swapped", spec);
+        std::string model = make_model_response(context, "agreement_sign_swapped", data, spec, -1, -1, -1);
+        Run run = run_tool(context, "agreement_sign_swapped", agreement_args(data.path, model));
+        expect_success(run);
+        expect_figure(run, "agreement_pct", 200, 0.01);
+    };
+
+    all["agreement_model_missing"] = [](const Context& context) {
+        StepData data = make_step(context, "agreement_model_missing", StepCase());
+        Run run = run_tool(context, "agreement_model_missing",
+                           agreement_args(data.path, context.work + "/no_such_model.txt"));
+        expect_failure(run, "cannot read the model's response");
+    };
+
+    all["agreement_model_garbled"] = [](const Context& context) {
+        StepData data = make_step(context, "agreement_model_garbled", StepCase());
+        std::string model = small_file(context, "agreement_model_garbled_model", "ref 4.5e-8 0.6\nfdiv 4.6e-8 fourteen\n");
+        Run run = run_tool(context, "agreement_model_garbled", agreement_args(data.path, model));
+        expect_failure(run, "is not 'ref TIME VTUNE' or 'fdiv TIME MODULUS'");
+    };
 
     all["edges_interpolated"] = [](const Context&) {
         std::vector<double> time = {0, 1, 2, 3, 4};

@@ -1,0 +1,225 @@
+#!/usr/bin/env bash
+# Block runs for the loop model
+
+set -euo pipefail
+bench=model
+here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+source "$here/../lib/env.sh" "$@"
+cd "$run_dir"
+
+say() { echo "model $corner: $*" >&2; }
+fail() { echo "error: $*" >&2; exit 1; }
+
+python=${PYTHON_EXE:-python3}
+meas=$root/build/meas/nahir_meas
+for tool in ngspice awk "$python"; do
+    command -v "$tool" >/dev/null || fail "$tool not found"
+done
+[ -x "$meas" ] || fail "$meas is missing; run make build"
+"$python" -c 'import numpy' 2>/dev/null || fail "$python has no numpy"
+
+supply=${SIGNOFF_VDD:-$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$header")}
+[ -n "$supply" ] || fail "no vdd in $header"
+temperature=${SIGNOFF_TEMP:-$(awk '/^\.temp / { print $2 }' "$header")}
+[ -n "$temperature" ] || fail "no temperature in $header"
+nominal_frequency=4.2e9
+osc_amp=${MODEL_OSC_AMP:-16}
+curve_vtunes="0.35 0.45 0.55 0.7 0.85"
+kicks=24
+kick_spacing=7
+kick_settle=20
+kick_steps=60
+kick_charge=30e-15
+max_jobs=2
+
+source "$here/oscillator.sh"
+source "$here/pump.sh"
+
+# run decks at most max_jobs at a time, and check that each reached its end
+run_decks() {
+    local name
+    for name in "$@"; do
+        rm -f "$name.log"
+    done
+    for name in "$@"; do
+        while [ "$(jobs -rp | wc -l)" -ge $max_jobs ]; do
+            wait -n || true
+        done
+        ( ngspice -b "$name.cir" > "$name.log" 2>&1; echo "model $corner: $name finished" >&2 ) &
+    done
+    wait
+    for name in "$@"; do
+        check_deck "$name" || return 1
+    done
+}
+
+check_deck() {
+    local name=$1
+    if ! grep -q '^@ done' "$name.log" 2>/dev/null; then
+        echo "error: simulation $name failed, see $run_dir/$name.log" >&2
+        return 1
+    fi
+    if grep -qE 'failed!|^Error' "$name.log"; then
+        echo "error: a measure or command failed in $run_dir/$name.log:" >&2
+        grep -E 'failed!|^Error' "$name.log" | head -5 >&2
+        return 1
+    fi
+}
+
+# read the amp_hi level of a single-point log
+# The level is the sign of the comparator's input margin over the counted cycles. The
+# comparator's output is still slewing there, and the calibration reads it after 0.8 us.
+amp_hi_level() {
+    awk '$1 == "@" && $3 == "margin_v" { found = 1; print ($4 > 0) ? 1 : 0 }
+        END { if (!found) exit 1 }' "$1"
+}
+
+# write the modulus states, one a fdiv cycle, the last held
+write_states() {
+    local file=$1 state=0 count word next bits bit
+    shift
+    count=$#
+    : > "$file"
+    for word in "$@"; do
+        next=$((state + 1))
+        [ $next -ge $count ] && next=$state
+        bits=""
+        for bit in 4 3 2 1 0; do
+            bits="$bits $(( (word >> bit) & 1 ))s"
+        done
+        echo "$state$bits 0 -> $next" >> "$file"
+        state=$next
+    done
+}
+
+say "run folder $run_dir"
+
+# Measure the PFD on its own bench first, because it runs two decks at once
+say "pfd: reset overlap and late threshold from the PFD bench"
+mkdir -p pfd
+SIGNOFF_DIR=$run_dir/pfd SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist SIGNOFF_CORNER=$corner \
+    bash "$root/benches/pfd/run.sh" "$corner" > pfd/figures.txt 2> pfd/progress.log \
+    || fail "the PFD bench failed, see $run_dir/pfd"
+
+# Survey every band at vtune 0.6 V
+say "oscillator: every band at vtune 0.6 V, amp code $osc_amp"
+points_low=()
+points_high=()
+for ((code = 0; code < 32; code++)); do
+    if ((code < 16)); then
+        points_low+=("$code:0.6:$osc_amp")
+    else
+        points_high+=("$code:0.6:$osc_amp")
+    fi
+done
+osc_deck "bands 0 to 15" 3.8e9 "${points_low[@]}" > survey_low.cir
+osc_deck "bands 16 to 31" 3.3e9 "${points_high[@]}" > survey_high.cir
+run_decks survey_low survey_high || fail "the band survey failed"
+
+# read a band's frequency at vtune 0.6 V from the survey, times a factor
+band_frequency() {
+    awk -v tag="b$1_v0.6_a$osc_amp" -v factor="$2" '$1 == "@" && $2 == tag && $3 == "f_ghz" {
+        printf "%.6e", $4 * 1e9 * factor }' survey_low.log survey_high.log
+}
+
+# Pick the bands of the three sweep regions and of the fractional run
+read -r target_band curve_bands <<< "$("$python" "$here/params.py" bands "$root/benches/osc" survey_low.log survey_high.log)" \
+    || fail "no band choice from the survey"
+[ -n "$curve_bands" ] || fail "no band choice from the survey"
+# The loop bench compares the model with its transistor run, which needs only the curve of
+# the band that the run uses
+if [ -n "${MODEL_CURVE_BANDS:-}" ]; then
+    curve_bands=$MODEL_CURVE_BANDS
+fi
+say "oscillator: band $target_band locks N = 27.9; whole curves of bands $curve_bands"
+lowest_target=$(band_frequency $target_band 0.95)
+[ -n "$lowest_target" ] || fail "no survey frequency for band $target_band"
+
+# Search the amp code where amp_hi sets at the target band, as the calibration does, then the
+# lowest code that starts, one run after another
+amp_search() {
+    local low=0 high=31 code level probed=""
+    while [ $low -lt $high ]; do
+        code=$(((low + high) / 2))
+        osc_deck "amp code $code at band $target_band" "$lowest_target" "$target_band:0.6:$code" > amp$code.cir
+        ngspice -b amp$code.cir > amp$code.log 2>&1 || true
+        check_deck amp$code || return 1
+        level=$(amp_hi_level amp$code.log) || { echo "error: no amp_hi in amp$code.log" >&2; return 1; }
+        echo "model $corner: amp_hi $level at amp code $code" >&2
+        probed+=" $code:$level"
+        if [ "$level" = 1 ]; then high=$code; else low=$((code + 1)); fi
+    done
+    if [ $low -eq 31 ] && ! [[ $probed =~ (^| )31:1 ]]; then
+        osc_deck "amp code 31 at band $target_band" "$lowest_target" "$target_band:0.6:31" > amp31.cir
+        ngspice -b amp31.cir > amp31.log 2>&1 || true
+        check_deck amp31 || return 1
+        level=$(amp_hi_level amp31.log) || return 1
+        probed+=" 31:$level"
+    fi
+    echo "$low$probed" > amp_search.txt
+
+    for code in 0 1 2 4 8 16 31; do
+        osc_start_deck "$target_band" "$code" 60 > start$code.cir
+        ngspice -b start$code.cir > start$code.log 2>&1 || true
+        check_deck start$code || return 1
+        if awk '$1 == "@" && $2 == "start" && $3 == "swing" { ok = ($4 > 0.3) } END { exit !ok }' start$code.log; then
+            echo "model $corner: the oscillator starts at amp code $code" >&2
+            echo "$code" > osc_start.txt
+            return 0
+        fi
+        echo "model $corner: no start at amp code $code" >&2
+    done
+    echo "error: the oscillator starts at no amp code" >&2
+    return 1
+}
+rm -f amp_search.txt osc_start.txt
+amp_search &
+amp_job=$!
+
+# Write the other decks
+pump_static_deck > pump_static.cir
+pump_noise_deck > pump_noise.cir
+filter_deck "$target_band" "$osc_amp" > filter.cir
+coil_noise_deck > coil_noise.cir
+
+# offsets of fdiv against the reference in ns, leads first, then both signs in turn
+echo "0 0 0 0 0 0.05 -0.05 0.2 -0.2 0.4 -0.4 0.7 -0.7 1.0 -1.0 1.2 -1.2" | tr ' ' '\n' > charge.cycles
+pump_charge_deck charge.cycles > pump_charge.cir
+
+# moduli: two cycles at 16 for the count ratio, then changes of both signs
+moduli="16 16 10 18 13"
+write_states mmd.states $moduli
+echo "$moduli" > mmd.moduli
+mmd_deck 2.1e9 mmd.states "$(echo $moduli | tr ' ' '\n' | awk '{ s += $1 } END { print s }')" > mmd.cir
+
+kick_frequency=$(band_frequency $target_band 1)
+osc_kick_deck "$target_band" "$osc_amp" $kicks $kick_spacing $kick_charge $kick_steps $kick_settle $kick_frequency > kicks.cir
+
+# curves of the chosen bands, one deck a band, each run long enough for the band at 0.35 V
+curve_decks=()
+for band_code in $curve_bands; do
+    points=()
+    for vtune in $curve_vtunes; do
+        points+=("$band_code:$vtune:$osc_amp")
+    done
+    osc_deck "curve of band $band_code" "$(band_frequency $band_code 0.95)" "${points[@]}" > curve$band_code.cir
+    curve_decks+=("curve$band_code")
+done
+
+# Run them beside the amp search, longest first
+say "pump, filter, MMD, kicks and curves of bands $curve_bands, beside the amp search"
+run_decks mmd kicks pump_charge "${curve_decks[@]}" pump_static pump_noise filter coil_noise \
+    || fail "a block run failed"
+wait $amp_job 2>/dev/null || true
+[ -s amp_search.txt ] && [ -s osc_start.txt ] || fail "the amp search or the start-up run failed"
+read -r amp_code amp_probes < amp_search.txt
+say "oscillator: amp_hi sets from code $amp_code (probed$amp_probes), starts from code $(cat osc_start.txt)"
+
+# Write the parameter file
+say "writing $run_dir/nahir.params"
+"$python" "$here/params.py" write --corner "$corner" --temperature "$temperature" --osc-bench "$root/benches/osc" \
+    --meas "$meas" --target-band "$target_band" --osc-amp "$osc_amp" --amp-code "$amp_code" \
+    --amp-probes "$amp_probes" --osc-start "$(cat osc_start.txt)" --kick-charge $kick_charge \
+    --kicks $kicks --kick-spacing $kick_spacing --kick-settle $kick_settle --frequency "$kick_frequency" \
+    --supply "$supply" --output nahir.params || fail "the parameter file was not written"
+say "done"

@@ -1,0 +1,51 @@
+#!/usr/bin/env bash
+# Model bench
+
+set -euo pipefail
+bench=model
+here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+source "$here/../lib/env.sh" "$@"
+cd "$run_dir"
+
+fail() { echo "error: $*" >&2; exit 1; }
+say() { echo "model $corner: $*" >&2; }
+
+model=${NAHIR_MODEL:-$root/build/model/nahir_model}
+[ -x "$model" ] || fail "$model is missing; run make build"
+
+# Measure the blocks at this corner and write the parameter file
+mkdir -p blocks
+SIGNOFF_DIR=$run_dir/blocks SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist SIGNOFF_CORNER=$corner \
+    bash "$here/blocks.sh" "$corner" || fail "the block runs failed, see $run_dir/blocks"
+params=$run_dir/blocks/nahir.params
+[ -s "$params" ] || fail "no parameter file in $run_dir/blocks"
+
+# Run the model: the N sweep, then fractional mode at N = 27.9
+status=0
+say "model: N sweep"
+if ! "$model" --params "$params" --sweep > sweep.txt 2> sweep.log; then
+    echo "error: the model's sweep failed, see $run_dir/sweep.log:" >&2
+    grep -iE 'error|out of' sweep.log | head -5 >&2 || true
+    status=1
+fi
+say "model: fractional mode at N = 27.9"
+if ! "$model" --params "$params" --mode frac --ndiv 27.9 --ref 150e6 --step-phase 0.015 > fractional.txt 2> fractional.log; then
+    echo "error: the model's fractional run failed, see $run_dir/fractional.log:" >&2
+    grep -iE 'error' fractional.log | head -5 >&2 || true
+    status=1
+fi
+
+# Print each figure once, the loop's from the sweep and the rest from the fractional run,
+# failing on a missing or unreadable one
+for entry in sweep:bw_min_mhz sweep:bw_max_mhz sweep:peaking_db fractional:jitter_ps \
+    fractional:lock_time_us fractional:frac_spur_dbc; do
+    name=${entry#*:}
+    value=$(awk -F' = ' -v name="$name" '$1 == name { print $2 }' "${entry%%:*}.txt" | tail -1)
+    if ! [[ $value =~ ^-?[0-9]+([.][0-9]*)?([eE][-+]?[0-9]+)?$ ]]; then
+        echo "error: the model gave no number for $name" >&2
+        status=1
+        continue
+    fi
+    echo "$name = $value"
+done
+exit $status

@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+# Tests of the model bench's measurements
+
+import math
+import os
+import subprocess
+import sys
+import tempfile
+
+import numpy as np
+
+here = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, here)
+import params  # noqa: E402
+
+failures = 0
+
+
+def check(name, condition, detail=""):
+    global failures
+    print(f"test_params: {'pass' if condition else 'FAIL'} {name} {detail}".rstrip())
+    if not condition:
+        failures += 1
+
+
+def write_table(path, names, columns):
+    with open(path, "w") as output:
+        output.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            output.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def fails(function, *arguments):
+    """True when the function stops with an error exit."""
+    try:
+        function(*arguments)
+    except SystemExit as stop:
+        return stop.code != 0
+    return False
+
+
+with tempfile.TemporaryDirectory() as folder:
+    os.chdir(folder)
+
+    # Fit a filter of known parts, 10 MOhm shunt included
+    parts = [18.5e3, 100e-12, 2.5e-12, 15e3, 1.6e-12]
+    frequency = np.logspace(3, 9, 121)
+    s = 2j * math.pi * frequency
+    shunt = 1 / 10e6
+    z, h = params.filter_model(np.log(parts), s, shunt)
+    write_table("filter_ac.txt", ["frequency", "z_real", "z_imag", "h_real", "h_imag"],
+                [frequency, z.real, z.imag, h.real, h.imag])
+    fitted, rms = params.fit_filter("filter_ac.txt", shunt)
+    worst = max(abs(f / p - 1) for f, p in zip(fitted, parts))
+    check("filter fit recovers R1, C1, C2, R3 and C3", worst < 1e-3, f"(worst {worst * 100:.3f} %)")
+
+    # Swapped R1 and R3 must not fit
+    swapped = [15e3, 100e-12, 2.5e-12, 18.5e3, 1.6e-12]
+    check("filter fit tells R1 from R3", max(abs(f / p - 1) for f, p in zip(fitted, swapped)) > 0.1)
+
+    # A garbled impedance file must fail
+    with open("garbled.txt", "w") as output:
+        output.write("frequency z_real\n1e3 12 x4\n")
+    check("a garbled impedance file fails", fails(params.fit_filter, "garbled.txt", shunt))
+    check("a missing impedance file fails", fails(params.fit_filter, "missing.txt", shunt))
+
+    # Count ratio: f8 at a quarter of the input, fdiv at a sixteenth
+    input_hz = 2.1e9
+    time = np.arange(0, 40e-9, 1 / input_hz / 50)
+    clock = np.sin(2 * math.pi * input_hz * time)
+    f8 = 0.6 + 0.6 * np.sign(np.sin(2 * math.pi * input_hz / 4 * time + 0.3))
+    fdiv = 0.6 + 0.6 * np.sign(np.sin(2 * math.pi * input_hz / 16 * time + 0.2))
+    zeros = np.zeros_like(time)
+    write_table("mmd.txt", ["time", "fdiv", "f8", "inp", "inn", "m4", "m3", "m2", "m1", "m0"],
+                [time, fdiv, f8, clock / 2, -clock / 2, zeros, zeros, zeros, zeros, zeros])
+    ratio = params.fcnt_ratio("mmd.txt", 1.2)
+    check("fcnt_div of a quarter-rate f8 reads 8", abs(ratio - 8) < 1e-3, f"({ratio:.5f})")
+    f8_half = 0.6 + 0.6 * np.sign(np.sin(2 * math.pi * input_hz / 8 * time + 0.3))
+    write_table("mmd_wrong.txt", ["time", "fdiv", "f8", "inp", "inn", "m4", "m3", "m2", "m1", "m0"],
+                [time, fdiv, f8_half, clock / 2, -clock / 2, zeros, zeros, zeros, zeros, zeros])
+    ratio = params.fcnt_ratio("mmd_wrong.txt", 1.2)
+    check("fcnt_div of an eighth-rate f8 reads 16", abs(ratio - 16) < 2e-3, f"({ratio:.5f})")
+
+    # Kicks on a sine whose phase steps by a known function of the kick's place in the cycle
+    frequency_hz = 4.2e9
+    kicks, spacing, settle, charge = 24, 7, 20, 30e-15
+    period = 1 / frequency_hz
+    kick_times = np.array([(settle + (k + 1) * spacing + k / (kicks - 2)) * period for k in range(kicks)])
+    sensitivity = lambda x: 2e11 * np.cos(x) - 0.3e11  # noqa: E731
+    time = np.arange(0, (settle + (kicks + 1) * spacing + 1) * period, period / 60)
+    phase = 2 * math.pi * frequency_hz * time
+    for when in kick_times:
+        place = np.interp(when, time, phase) % (2 * math.pi)
+        phase = phase + np.where(time > when, sensitivity(place) * charge, 0.0)
+    wave = np.sin(phase)
+    write_table("kicks.txt", ["time", "outp", "outn", "icp", "icn"],
+                [time, wave / 2, -wave / 2, np.full(len(time), 2e-3), np.full(len(time), 2e-3)])
+    places, measured, _, _, _, _ = params.kick_response("kicks.txt", frequency_hz, kicks, spacing, settle, charge)
+    expected = sensitivity(places)
+    error = np.max(np.abs(measured - expected)) / 2e11
+    check("kick response recovers the sensitivity", error < 0.02, f"(worst {error * 100:.2f} % of its peak)")
+    flipped = params.kick_response("kicks.txt", frequency_hz, kicks, spacing, settle, -charge)[1]
+    check("kick response keeps the sign of the charge", np.max(np.abs(flipped + expected)) / 2e11 < 0.02)
+
+    # MASH time error: zero at an integer N, about a quarter of a nanosecond at N = 27.9
+    check("MASH spread is zero at an integer N", params.mash_spread(28.0, 150e6) == 0.0)
+    spread = params.mash_spread(27.9, 150e6)
+    check("MASH spread at N = 27.9 lies within the MASH's reach", 0.1e-9 < spread < 0.95e-9, f"({spread * 1e12:.0f} ps)")
+
+    # The writer's reader of figures ignores unreadable lines but a missing log fails
+    check("a missing log fails", fails(params.at_lines, "missing.log", "trim_up"))
+
+print(f"test_params: {failures} failed")
+sys.exit(1 if failures else 0)

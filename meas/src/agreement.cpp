@@ -1,0 +1,229 @@
+// Model against transistors on a reference step
+#include "edges.hpp"
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <sstream>
+
+namespace nahir {
+
+namespace {
+
+// fdiv's edge where the reference was aligned: the last one before the aligned flag rises
+double alignment_edge(const Waveform& wave, const std::vector<double>& div_edges, const std::string& aligned,
+                      double threshold)
+{
+    std::vector<double> flag = rising_edges(wave.time(), wave.signal(aligned), threshold);
+    if (flag.empty())
+        throw MeasError(wave.name_of(aligned) + " never rises, so the reference was never aligned");
+    auto after = std::lower_bound(div_edges.begin(), div_edges.end(), flag.front());
+    if (after == div_edges.begin())
+        throw MeasError("no fdiv edge before the reference was aligned");
+    return *(after - 1);
+}
+
+std::vector<double> edges_after(const std::vector<double>& edges, double from)
+{
+    std::vector<double> result;
+    for (double edge : edges)
+        if (edge > from)
+            result.push_back(edge);
+    return result;
+}
+
+double mean(const std::vector<double>& values, std::size_t first, std::size_t last)
+{
+    double sum = 0;
+    for (std::size_t i = first; i <= last; ++i)
+        sum += values[i];
+    return sum / static_cast<double>(last - first + 1);
+}
+
+double relative_difference(double model, double transistor, const std::string& name)
+{
+    if (transistor == 0)
+        throw MeasError("the transistor run's " + name + " is zero, so the model cannot be held to it");
+    return std::fabs(model - transistor) / std::fabs(transistor);
+}
+
+}
+
+AlignResult measure_align(const Waveform& wave, const AlignSettings& settings, std::ostream& log)
+{
+    const std::vector<double>& time = wave.time();
+    std::vector<double> div_edges = rising_edges(time, wave.signal(settings.div), settings.threshold);
+    AlignResult result;
+    result.t0 = alignment_edge(wave, div_edges, settings.aligned, settings.threshold);
+    result.stop = time.back();
+    result.v_c1 = value_at(time, wave.signal(settings.c1), result.t0);
+    result.v_vcp = value_at(time, wave.signal(settings.vcp), result.t0);
+    result.v_vtune = value_at(time, wave.signal(settings.vtune), result.t0);
+    result.ref_edges = edges_after(rising_edges(time, wave.signal(settings.ref), settings.threshold), result.t0);
+    if (result.ref_edges.size() < 2)
+        throw MeasError("fewer than two reference edges after the alignment at " + to_text(result.t0) + " s");
+
+    // count the edges that clocked the MASH: its reset is released as fdiv first falls
+    const std::vector<double>& div = wave.signal(settings.div);
+    double release = -1;
+    for (std::size_t i = 1; i < time.size() && release < 0; ++i)
+        if (div[i - 1] >= settings.threshold && div[i] < settings.threshold)
+            release = time[i];
+    if (release < 0)
+        throw MeasError("fdiv never falls, so the MASH was never released");
+    int clocks = static_cast<int>(std::count_if(div_edges.begin(), div_edges.end(), [&](double edge) {
+        return edge > release && edge <= result.t0;
+    }));
+
+    // check the count against the MASH's own sequence
+    std::vector<int> read = cycle_moduli(wave, div_edges, settings.bits, settings.threshold, 0);
+    std::size_t first = 0;
+    while (first < div_edges.size() && div_edges[first] <= release)
+        ++first;
+    int checked = 0;
+    for (std::size_t c = first; c < read.size(); ++c) {
+        std::size_t index = c - first;
+        if (index >= settings.sequence.size())
+            break;
+        if (read[c] != settings.sequence[index])
+            throw MeasError("the modulus after fdiv edge " + std::to_string(index + 1) + " of the MASH ("
+                            + std::to_string(read[c]) + ") differs from its own sequence ("
+                            + std::to_string(settings.sequence[index]) + ")");
+        ++checked;
+    }
+    if (checked < 4)
+        throw MeasError("too few MASH cycles in the run to check them against the sequence");
+    result.mash_cycles = clocks;
+    log << "align: reference aligned at fdiv edge " << to_text(result.t0) << " s, the MASH's clock " << clocks
+        << ", " << checked << " moduli match its sequence\n";
+    return result;
+}
+
+Response transistor_response(const Waveform& wave, const AgreementSettings& settings)
+{
+    const std::vector<double>& time = wave.time();
+    std::vector<double> div_edges = rising_edges(time, wave.signal(settings.div), settings.threshold);
+    Response response;
+    response.t0 = alignment_edge(wave, div_edges, settings.aligned, settings.threshold);
+    response.ref_time = edges_after(rising_edges(time, wave.signal(settings.ref), settings.threshold), response.t0);
+    for (double edge : response.ref_time)
+        response.ref_vtune.push_back(value_at(time, wave.signal(settings.vtune), edge));
+
+    std::vector<int> moduli = cycle_moduli(wave, div_edges, settings.bits, settings.threshold, settings.latency);
+    for (std::size_t c = 0; c < moduli.size(); ++c) {
+        if (div_edges[c + 1] <= response.t0)
+            continue;
+        if (moduli[c] < 0)
+            throw MeasError("the modulus of the fdiv cycle ending at " + to_text(div_edges[c + 1]) + " s is unknown");
+        check_modulus(moduli[c], div_edges[c]);
+        response.div_time.push_back(div_edges[c + 1]);
+        response.div_modulus.push_back(moduli[c]);
+    }
+    return response;
+}
+
+Response read_model_response(const std::string& path, double t0)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw MeasError("cannot read the model's response " + path);
+    Response response;
+    response.t0 = t0;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        if (line.find_first_not_of(" \t\r") == std::string::npos || line[line.find_first_not_of(" \t")] == '#')
+            continue;
+        std::istringstream fields(line);
+        std::string kind, rest;
+        double at = 0, value = 0;
+        if (!(fields >> kind >> at >> value) || (fields >> rest) || !std::isfinite(at) || !std::isfinite(value)
+            || (kind != "ref" && kind != "fdiv"))
+            throw MeasError(path + " line " + std::to_string(number) + " is not 'ref TIME VTUNE' or 'fdiv TIME MODULUS': '"
+                            + line + "'");
+        if (kind == "ref") {
+            response.ref_time.push_back(at);
+            response.ref_vtune.push_back(value);
+        } else {
+            if (value != std::floor(value))
+                throw MeasError(path + " line " + std::to_string(number) + " gives a modulus that is not whole");
+            check_modulus(static_cast<int>(value), at);
+            response.div_time.push_back(at);
+            response.div_modulus.push_back(static_cast<int>(value));
+        }
+    }
+    for (std::size_t i = 1; i < response.ref_time.size(); ++i)
+        if (response.ref_time[i] <= response.ref_time[i - 1])
+            throw MeasError(path + ": the reference edges are not in order");
+    for (std::size_t i = 1; i < response.div_time.size(); ++i)
+        if (response.div_time[i] <= response.div_time[i - 1])
+            throw MeasError(path + ": the fdiv edges are not in order");
+    if (!response.div_time.empty() && response.div_time.front() <= t0)
+        throw MeasError(path + ": an fdiv edge lies before the alignment");
+    return response;
+}
+
+// Step figures of one response. The step reaches the reference at its edge step_edge, so the
+// edges up to it show the loop before the step and the later ones its response.
+StepFigures step_figures(const Response& response, int step_edge, const std::string& source)
+{
+    if (step_edge < 1)
+        throw MeasError("the step edge must be 1 or more");
+    std::size_t step = static_cast<std::size_t>(step_edge) - 1;
+    std::size_t edges = response.ref_time.size();
+    if (edges < step + 5)
+        throw MeasError(source + " has " + std::to_string(edges) + " reference edges, fewer than the step's "
+                        + std::to_string(step + 5));
+
+    // proportional step: vtune two edges after the step against the edges before it
+    StepFigures figures;
+    figures.proportional = mean(response.ref_vtune, step + 1, step + 2) - mean(response.ref_vtune, 0, step);
+
+    // integral slope: a straight line through vtune at the edges after the step
+    double sum_t = 0, sum_v = 0, sum_tt = 0, sum_tv = 0, count = 0;
+    for (std::size_t i = step + 1; i < edges; ++i) {
+        double t = response.ref_time[i] - response.ref_time[step];
+        sum_t += t;
+        sum_v += response.ref_vtune[i];
+        sum_tt += t * t;
+        sum_tv += t * response.ref_vtune[i];
+        count += 1;
+    }
+    figures.slope = (count * sum_tv - sum_t * sum_v) / (count * sum_tt - sum_t * sum_t);
+
+    // frequency deviation: oscillator frequency of each fdiv cycle, after the step against before
+    double before = 0, after = 0;
+    int before_count = 0, after_count = 0;
+    double start = response.t0;
+    for (std::size_t i = 0; i < response.div_time.size(); ++i) {
+        double frequency = 2.0 * response.div_modulus[i] / (response.div_time[i] - start);
+        if (response.div_time[i] <= response.ref_time[step]) {
+            before += frequency;
+            ++before_count;
+        } else if (response.div_time[i] > response.ref_time[step + 1]) {
+            after += frequency;
+            ++after_count;
+        }
+        start = response.div_time[i];
+    }
+    if (before_count == 0 || after_count < 2)
+        throw MeasError(source + " has too few fdiv cycles before or after the step");
+    figures.frequency = after / after_count - before / before_count;
+    return figures;
+}
+
+AgreementResult compare_step(const StepFigures& model, const StepFigures& transistor)
+{
+    AgreementResult result;
+    result.model = model;
+    result.transistor = transistor;
+    result.proportional = relative_difference(model.proportional, transistor.proportional, "proportional step");
+    result.slope = relative_difference(model.slope, transistor.slope, "integral slope");
+    result.frequency = relative_difference(model.frequency, transistor.frequency, "frequency deviation");
+    result.worst = std::max({result.proportional, result.slope, result.frequency});
+    return result;
+}
+
+}

@@ -1,0 +1,220 @@
+// Loop figures at a lock point
+#include "analysis.hpp"
+
+#include "logic.hpp"
+#include "loop.hpp"
+#include "noise.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace nahir {
+
+namespace {
+
+constexpr double boltzmann = 1.380649e-23;
+constexpr double temperature_residue = 8e6;
+constexpr std::size_t mash_run = 65536 + 2048;
+constexpr std::size_t gain_run = 16384 + 2048;
+constexpr std::size_t mash_start_up = 2048;
+constexpr std::size_t welch_segment = 8192;
+
+double mean_charge(const Pump& pump, int trim, double vcp, const std::vector<double>& spread, double dt)
+{
+    double sum = 0;
+    for (double s : spread)
+        sum += pump.charge(dt + s, vcp, trim);
+    return sum / spread.size();
+}
+
+double balance_of(const Pump& pump, int trim, double vcp, const std::vector<double>& spread)
+{
+    double low = -3e-9;
+    double high = 3e-9;
+    if (mean_charge(pump, trim, vcp, spread, low) > 0 || mean_charge(pump, trim, vcp, spread, high) < 0)
+        throw std::runtime_error("the pump's charge does not balance within 3 ns");
+    for (int i = 0; i < 48; ++i) {
+        double middle = (low + high) / 2;
+        (mean_charge(pump, trim, vcp, spread, middle) < 0 ? low : high) = middle;
+    }
+    return (low + high) / 2;
+}
+
+}  // namespace
+
+std::vector<double> accumulated_error(const std::vector<int>& moduli, double half_ndiv)
+{
+    std::vector<double> s(moduli.size());
+    double sum = 0;
+    for (std::size_t k = 0; k < moduli.size(); ++k) {
+        s[k] = sum;
+        sum += moduli[k] - half_ndiv;
+    }
+    double mean = 0;
+    for (double v : s)
+        mean += v;
+    mean /= s.size();
+    for (double& v : s)
+        v -= mean;
+    return s;
+}
+
+MashNoise mash_noise(const Pump& pump, int trim, double vcp, const std::vector<int>& moduli, double half_ndiv,
+                     double ref_hz)
+{
+    double input_period = 1 / (ref_hz * half_ndiv);
+    auto s = accumulated_error(moduli, half_ndiv);
+    std::vector<double> spread(s.size());
+    for (std::size_t k = 0; k < s.size(); ++k)
+        spread[k] = input_period * s[k];
+    return spread_noise(pump, trim, vcp, spread, ref_hz);
+}
+
+MashNoise spread_noise(const Pump& pump, int trim, double vcp, const std::vector<double>& spread, double ref_hz,
+                       bool with_spectra)
+{
+    MashNoise result;
+    double ref_period = 1 / ref_hz;
+    result.balance = balance_of(pump, trim, vcp, spread);
+
+    // Take the mean charge's gain for a slow shift of the whole spread
+    const double shift = 20e-12;
+    result.charge_gain = (mean_charge(pump, trim, vcp, spread, result.balance + shift)
+                          - mean_charge(pump, trim, vcp, spread, result.balance - shift))
+                         / (2 * shift);
+    if (!with_spectra)
+        return result;
+
+    // Split each cycle's mean current into its straight part and the rest
+    std::vector<double> total(spread.size());
+    std::vector<double> straight(spread.size());
+    std::vector<double> rest(spread.size());
+    for (std::size_t k = 0; k < spread.size(); ++k) {
+        double charge = pump.charge(result.balance + spread[k], vcp, trim);
+        total[k] = charge / ref_period;
+        straight[k] = result.charge_gain * spread[k] / ref_period;
+        rest[k] = total[k] - straight[k];
+    }
+    // The straight part rises as f^4, so a window with low sidelobes keeps its leakage out of
+    // the loop band
+    result.rate = ref_hz;
+    result.segment = welch_segment;
+    result.total = welch(total, ref_hz, welch_segment, Window::blackman_harris);
+    result.linear = welch(straight, ref_hz, welch_segment, Window::blackman_harris);
+    result.folded = welch(rest, ref_hz, welch_segment, Window::blackman_harris);
+    return result;
+}
+
+double local_charge_gain(const Pump& pump, int trim, double vcp, double dt)
+{
+    const double shift = 20e-12;
+    return (pump.charge(dt + shift, vcp, trim) - pump.charge(dt - shift, vcp, trim)) / (2 * shift);
+}
+
+double integer_balance(const Pump& pump, int trim, double vcp)
+{
+    return balance_of(pump, trim, vcp, {0.0});
+}
+
+Jitter jitter_estimate(const Parameters& parameters, const LinearLoop& loop, double fvco, int trim,
+                       const MashNoise* mash, double low, double high)
+{
+    Pump pump(parameters);
+    double kt4 = 4 * boltzmann * (parameters.temp_c + 273.15);
+    Jitter j;
+
+    auto rms = [&](const std::function<double(double)>& density) {
+        return std::sqrt(integrate(density, low, high));
+    };
+    j.oscillator = rms([&](double f) {
+        return timing_density(phase_noise_dbc(parameters.osc_pn, f), fvco) * std::norm(loop.error(f));
+    });
+    j.reference = rms([&](double f) {
+        return timing_density(phase_noise_dbc(parameters.ref_pn, f), parameters.ref_hz)
+               * std::norm(loop.closed_loop(f));
+    });
+    j.pump = rms([&](double f) { return pump.noise(f, trim) * std::norm(loop.pump_to_output(f)); });
+    j.filter = rms([&](double f) {
+        return kt4 * parameters.filter.r1 * std::norm(loop.r1_to_output(f))
+               + kt4 * parameters.filter.r3 * std::norm(loop.r3_to_output(f));
+    });
+    if (mash) {
+        j.mash = rms([&](double f) {
+            return density_at(mash->total, mash->rate, mash->segment, f) * std::norm(loop.pump_to_output(f));
+        });
+        j.mash_folded = rms([&](double f) {
+            return density_at(mash->folded, mash->rate, mash->segment, f) * std::norm(loop.pump_to_output(f));
+        });
+    }
+    j.total = std::sqrt(j.oscillator * j.oscillator + j.reference * j.reference + j.pump * j.pump
+                        + j.filter * j.filter + j.mash * j.mash);
+    return j;
+}
+
+Linearised linearise(const Parameters& parameters, const LockPoint& point, bool with_noise)
+{
+    Oscillator oscillator(parameters);
+    Pump pump(parameters);
+    Linearised result;
+    result.fractional = point.fractional;
+    result.fvco = oscillator.frequency(point.band, point.vtune);
+
+    double charge_gain;
+    if (point.fractional) {
+        MashInputs inputs;
+        inputs.integer_mode = false;
+        inputs.dither = point.dither;
+        inputs.nint = nint_of(point.ndiv);
+        inputs.frac = frac_of(point.ndiv);
+        inputs.seed = point.seed;
+        auto moduli = mash_sequence(inputs, with_noise ? mash_run : gain_run);
+        moduli.erase(moduli.begin(), moduli.begin() + mash_start_up);
+        double exact_half = mash_mean_modulus(inputs);
+        double input_period = 1 / (parameters.ref_hz * exact_half);
+        auto s = accumulated_error(moduli, exact_half);
+        std::vector<double> spread(s.size());
+        for (std::size_t k = 0; k < s.size(); ++k)
+            spread[k] = input_period * s[k];
+        result.mash = spread_noise(pump, point.trim, point.vtune, spread, parameters.ref_hz, with_noise);
+        charge_gain = result.mash.charge_gain;
+    } else {
+        double balance = integer_balance(pump, point.trim, point.vtune);
+        charge_gain = local_charge_gain(pump, point.trim, point.vtune, balance);
+    }
+
+    result.loop.filter = parameters.filter;
+    result.loop.charge_gain = charge_gain;
+    result.loop.kvco = oscillator.gain(point.band, point.vtune);
+    result.loop.ndiv = point.ndiv;
+    result.loop.ref_hz = parameters.ref_hz;
+    return result;
+}
+
+int nearest_band(const Parameters& parameters, double hz)
+{
+    Oscillator oscillator(parameters);
+    int best = 0;
+    for (int band = 1; band < 32; ++band)
+        if (std::fabs(oscillator.frequency(band, parameters.hold_v) - hz)
+            < std::fabs(oscillator.frequency(best, parameters.hold_v) - hz))
+            best = band;
+    return best;
+}
+
+double band_step(const Parameters& parameters, int band)
+{
+    Oscillator oscillator(parameters);
+    int low = std::max(band - 1, 0);
+    int high = std::min(band + 1, 31);
+    return std::fabs(oscillator.frequency(high, parameters.hold_v) - oscillator.frequency(low, parameters.hold_v))
+           / (high - low);
+}
+
+double landing_range(const Parameters& parameters, int band)
+{
+    double count = parameters.fcnt_div * parameters.ref_hz / 512;
+    return band_step(parameters, band) / 2 + count + temperature_residue;
+}
+
+}  // namespace nahir

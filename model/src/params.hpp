@@ -1,0 +1,68 @@
+// Model parameters
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace nahir {
+
+// A table sorted by its first column
+using Table = std::vector<std::pair<double, double>>;
+
+struct FilterParts {
+    double r1 = 0;
+    double c1 = 0;
+    double c2 = 0;
+    double r3 = 0;
+    double c3 = 0;
+};
+
+struct Parameters {
+    std::string source;
+    std::string corner;
+    double ref_hz = 0;
+
+    // Oscillator, frequency before the /2
+    std::map<int, Table> osc;
+    int osc_start = 0;
+    std::map<int, int> amp_hi;
+    Table osc_pn;
+    double osc_tempco = 0;
+    bool has_osc_tempco = false;
+
+    // Pump at the default trim
+    Table pump_up;
+    Table pump_dn;
+    std::map<int, double> pump_trim;
+    Table pump_q;
+    Table pump_noise;
+
+    FilterParts filter;
+    double hold_v = 0.6;
+    double vdd = 1.2;
+    double temp_c = 27;
+
+    double pfd_reset = 0;
+    double pfd_late = 0;
+    int mmd_latency = 0;
+    double fcnt_div = 0;
+
+    Table ref_pn;
+};
+
+class ParameterError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// Throws ParameterError naming the file, the line and the key
+Parameters read_parameters(const std::string& path);
+Parameters parse_parameters(const std::string& text, const std::string& source);
+
+// Piecewise-linear lookup, held at the ends
+double interpolate(const Table& table, double x);
+
+}  // namespace nahir

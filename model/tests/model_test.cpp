@@ -1,0 +1,906 @@
+// Model tests
+#include "analysis.hpp"
+#include "blocks.hpp"
+#include "filter.hpp"
+#include "linear.hpp"
+#include "logic.hpp"
+#include "loop.hpp"
+#include "noise.hpp"
+#include "params.hpp"
+
+#include <sys/wait.h>
+
+#include <algorithm>
+#include <array>
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <regex>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+using namespace nahir;
+
+constexpr double pi = 3.14159265358979323846;
+
+struct Context {
+    std::string cases;
+    std::string tool;
+};
+
+int failures = 0;
+
+void check(bool condition, const std::string& what)
+{
+    std::printf("  %s: %s\n", condition ? "ok" : "FAIL", what.c_str());
+    if (!condition)
+        ++failures;
+}
+
+std::string text(double value)
+{
+    char buffer[40];
+    std::snprintf(buffer, sizeof buffer, "%.6g", value);
+    return buffer;
+}
+
+bool near(double value, double expected, double relative)
+{
+    return std::fabs(value - expected) <= relative * std::fabs(expected);
+}
+
+std::string slurp(const std::string& path)
+{
+    std::ifstream in(path);
+    std::stringstream buffer;
+    buffer << in.rdbuf();
+    return buffer.str();
+}
+
+void write_text(const std::string& path, const std::string& content)
+{
+    std::ofstream out(path);
+    out << content;
+}
+
+std::string typical_text(const Context& c)
+{
+    return slurp(c.cases + "/typical.params");
+}
+
+Parameters typical(const Context& c)
+{
+    return read_parameters(c.cases + "/typical.params");
+}
+
+// Each line of text through edit; an empty result drops the line
+std::string edit_lines(const std::string& text, const std::function<std::string(const std::string&)>& edit)
+{
+    std::istringstream in(text);
+    std::string out;
+    for (std::string line; std::getline(in, line);) {
+        std::string changed = edit(line);
+        if (!changed.empty())
+            out += changed + "\n";
+    }
+    return out;
+}
+
+// Message of the ParameterError that parsing text throws, or empty
+std::string parse_error(const std::string& text, const std::string& name)
+{
+    try {
+        parse_parameters(text, name);
+    } catch (const ParameterError& error) {
+        return error.what();
+    }
+    return "";
+}
+
+void expect_error(const std::string& message, const std::vector<std::string>& words)
+{
+    check(!message.empty(), "rejected" + (message.empty() ? std::string() : " with: " + message));
+    for (const auto& word : words)
+        check(message.find(word) != std::string::npos, "message names " + word);
+}
+
+// Line number of the first line of text that starts with key
+int line_of(const std::string& text, const std::string& start)
+{
+    std::istringstream in(text);
+    int number = 0;
+    for (std::string line; std::getline(in, line);) {
+        ++number;
+        if (line.rfind(start, 0) == 0)
+            return number;
+    }
+    return -1;
+}
+
+struct Run {
+    int status = -1;
+    std::string out;
+    std::string err;
+};
+
+Run run_tool(const std::string& arguments)
+{
+    Run run;
+    std::string command = arguments + " >tool.out 2>tool.err";
+    int raw = std::system(command.c_str());
+    run.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+    run.out = slurp("tool.out");
+    run.err = slurp("tool.err");
+    return run;
+}
+
+// Second-order loop: filter R1 + C1 with the other parts made negligible
+struct SecondOrder {
+    LinearLoop loop;
+    double omega_n = 0;
+    double zeta = 0;
+
+    SecondOrder(double r, double c, double charge_gain, double kvco, double ndiv)
+    {
+        loop.filter = {r, c, c * 1e-5, 1.0, c * 1e-7};
+        loop.charge_gain = charge_gain;
+        loop.kvco = kvco;
+        loop.ndiv = ndiv;
+        loop.ref_hz = 150e6;
+        omega_n = std::sqrt(charge_gain * kvco / (ndiv * c));
+        zeta = r / 2 * std::sqrt(charge_gain * kvco * c / ndiv);
+    }
+
+    std::complex<double> closed_loop(double hz) const
+    {
+        std::complex<double> s(0, 2 * pi * hz);
+        double wn2 = omega_n * omega_n;
+        return (2 * zeta * omega_n * s + wn2) / (s * s + 2 * zeta * omega_n * s + wn2);
+    }
+
+    double bandwidth() const
+    {
+        double b = 1 + 2 * zeta * zeta;
+        return omega_n * std::sqrt(b + std::sqrt(b * b + 1)) / (2 * pi);
+    }
+
+    double peaking_db() const
+    {
+        double a = 4 * zeta * zeta;
+        double x = (-1 + std::sqrt(1 + 2 * a)) / a;
+        double h2 = (1 + a * x) / ((1 - x) * (1 - x) + a * x);
+        return 10 * std::log10(h2);
+    }
+
+    // x_out - x_ref after a step of x_ref by one
+    double step_error(double t) const
+    {
+        std::complex<double> w = omega_n * std::sqrt(std::complex<double>(1 - zeta * zeta, 0));
+        std::complex<double> shape = std::cos(w * t) - zeta * omega_n / w * std::sin(w * t);
+        return -std::exp(-zeta * omega_n * t) * shape.real();
+    }
+};
+
+// ---- Parameter file ----
+
+void params_typical(const Context& c)
+{
+    Parameters p = typical(c);
+    check(p.corner == "typical", "corner read");
+    check(p.ref_hz == 150e6, "ref_hz read");
+    check(p.osc.size() == 32, "every band read (" + std::to_string(p.osc.size()) + ")");
+    check(p.osc.at(14).size() == 11, "band 14 has its whole curve");
+    check(p.filter.r1 == 15e3 && p.filter.c1 == 100e-12 && p.filter.c3 == 2e-12, "filter parts read");
+    check(p.mmd_latency == 1 && p.fcnt_div == 8, "divider keys read");
+    check(p.pump_trim.size() == 8, "every trim code read");
+    check(p.hold_v == 0.6, "hold_v read");
+}
+
+void params_missing_file(const Context& c)
+{
+    std::string message;
+    try {
+        read_parameters(c.cases + "/no_such_file.params");
+    } catch (const ParameterError& error) {
+        message = error.what();
+    }
+    expect_error(message, {"no_such_file.params", "cannot open"});
+}
+
+void params_missing_key(const Context& c)
+{
+    std::string text = edit_lines(typical_text(c), [](const std::string& line) {
+        return line.rfind("pfd_late", 0) == 0 ? std::string() : line;
+    });
+    expect_error(parse_error(text, "missing_key.params"), {"missing_key.params", "pfd_late", "missing"});
+}
+
+void params_garbled_line(const Context& c)
+{
+    std::string original = typical_text(c);
+    int number = line_of(original, "pump_up 0.40");
+    std::string text = edit_lines(original, [](const std::string& line) {
+        return line.rfind("pump_up 0.40", 0) == 0 ? std::string("pump_up 0.40 7.5e-5x") : line;
+    });
+    expect_error(parse_error(text, "garbled.params"),
+                 {"garbled.params:" + std::to_string(number) + ":", "pump_up", "7.5e-5x"});
+
+    std::string short_row = edit_lines(original, [](const std::string& line) {
+        return line.rfind("filter", 0) == 0 ? std::string("filter 15e3 100e-12 2.5e-12 15.5e3") : line;
+    });
+    expect_error(parse_error(short_row, "short.params"), {"short.params:", "filter", "expected 5"});
+}
+
+void params_unknown_key(const Context& c)
+{
+    std::string text = typical_text(c) + "pump_upp 0.6 75e-6\n";
+    expect_error(parse_error(text, "unknown.params"), {"unknown.params:", "pump_upp", "unknown key"});
+}
+
+void params_not_finite(const Context& c)
+{
+    for (const char* value : {"inf", "nan", "1e999"}) {
+        std::string text = edit_lines(typical_text(c), [&](const std::string& line) {
+            return line.rfind("ref_hz", 0) == 0 ? "ref_hz " + std::string(value) : line;
+        });
+        expect_error(parse_error(text, "finite.params"), {"finite.params:", "ref_hz"});
+    }
+}
+
+void params_pump_sign_swapped(const Context& c)
+{
+    std::string text = edit_lines(typical_text(c), [](const std::string& line) {
+        if (line.rfind("pump_dn", 0) != 0)
+            return line;
+        std::istringstream words(line);
+        std::string key, vcp, amps;
+        words >> key >> vcp >> amps;
+        return key + " " + vcp + " -" + amps;
+    });
+    expect_error(parse_error(text, "swapped.params"), {"swapped.params:", "pump_dn", "positive"});
+}
+
+void params_charge_sign_swapped(const Context& c)
+{
+    // UP and DN exchanged: every charge changes sign
+    std::string text = edit_lines(typical_text(c), [](const std::string& line) {
+        if (line.rfind("pump_q", 0) != 0)
+            return line;
+        std::istringstream words(line);
+        std::string key;
+        double dt, charge;
+        words >> key >> dt >> charge;
+        char buffer[80];
+        std::snprintf(buffer, sizeof buffer, "pump_q %.4e %.6e", dt, -charge);
+        return std::string(buffer);
+    });
+    expect_error(parse_error(text, "charge.params"), {"charge.params:", "pump_q", "wrong sign"});
+}
+
+void params_table_unsorted(const Context& c)
+{
+    // Reverse the order of every line; tables must come out the same
+    std::string original = typical_text(c);
+    std::vector<std::string> lines;
+    std::istringstream in(original);
+    for (std::string line; std::getline(in, line);)
+        lines.push_back(line);
+    std::reverse(lines.begin(), lines.end());
+    std::string reversed;
+    for (auto& line : lines)
+        reversed += line + "\n";
+
+    Parameters a = parse_parameters(original, "sorted");
+    Parameters b = parse_parameters(reversed, "reversed");
+    check(a.pump_q == b.pump_q, "pump_q rows sorted the same");
+    check(a.osc == b.osc, "tuning curves sorted the same");
+    check(a.osc_pn == b.osc_pn, "phase noise rows sorted the same");
+    check(std::is_sorted(b.pump_up.begin(), b.pump_up.end()), "pump_up sorted");
+}
+
+// ---- Filter ----
+
+void filter_charge_conserved(const Context&)
+{
+    LoopFilter filter({15e3, 100e-12, 2.5e-12, 15.5e3, 2e-12});
+    FilterState start{0.5, 0.7, 0.6};
+    double before = 100e-12 * start.vc1 + 2.5e-12 * start.vcp + 2e-12 * start.vtune;
+    double current = 75e-6;
+    for (double duration : {1e-12, 1e-9, 100e-9, 10e-6}) {
+        FilterState end = filter.advance(start, current, duration);
+        double after = 100e-12 * end.vc1 + 2.5e-12 * end.vcp + 2e-12 * end.vtune;
+        check(near(after - before, current * duration, 1e-9),
+              "charge added over " + text(duration) + " s: " + text(after - before) + " C");
+    }
+
+    FilterState settled = filter.advance(start, 0, 1e-3);
+    double mean = before / filter.total_capacitance();
+    check(std::fabs(settled.vc1 - mean) < 1e-12 && std::fabs(settled.vtune - mean) < 1e-12,
+          "nodes share their charge when left alone (" + text(settled.vtune) + " V)");
+}
+
+void filter_against_integration(const Context&)
+{
+    FilterParts part{15e3, 100e-12, 2.5e-12, 15.5e3, 2e-12};
+    LoopFilter filter(part);
+    FilterState start{0.5, 0.7, 0.6};
+    double current = -40e-6;
+
+    // Fine RK4 of the node equations
+    auto derivative = [&](const std::array<double, 3>& v) {
+        double i1 = (v[1] - v[0]) / part.r1;
+        double i3 = (v[1] - v[2]) / part.r3;
+        return std::array<double, 3>{i1 / part.c1, (current - i1 - i3) / part.c2, i3 / part.c3};
+    };
+    std::array<double, 3> v{start.vc1, start.vcp, start.vtune};
+    double h = 1e-12;
+    double worst = 0;
+    double worst_integral = 0;
+    double integral = 0;
+    for (int step = 1; step <= 50000; ++step) {
+        auto k1 = derivative(v);
+        std::array<double, 3> a, b, d;
+        for (int i = 0; i < 3; ++i)
+            a[i] = v[i] + h / 2 * k1[i];
+        auto k2 = derivative(a);
+        for (int i = 0; i < 3; ++i)
+            b[i] = v[i] + h / 2 * k2[i];
+        auto k3 = derivative(b);
+        for (int i = 0; i < 3; ++i)
+            d[i] = v[i] + h * k3[i];
+        auto k4 = derivative(d);
+        double before = v[2];
+        for (int i = 0; i < 3; ++i)
+            v[i] += h / 6 * (k1[i] + 2 * k2[i] + 2 * k3[i] + k4[i]);
+        integral += h * (before + v[2]) / 2;
+        if (step % 5000 == 0) {
+            double t = step * h;
+            FilterState exact = filter.advance(start, current, t);
+            worst = std::max({worst, std::fabs(exact.vc1 - v[0]), std::fabs(exact.vcp - v[1]),
+                              std::fabs(exact.vtune - v[2])});
+            worst_integral = std::max(worst_integral,
+                                      std::fabs(filter.vtune_integral(start, current, t) - integral) / t);
+        }
+    }
+    check(worst < 1e-9, "nodes match the integration within 1 nV (" + text(worst) + " V)");
+    check(worst_integral < 1e-9, "vtune's integral matches (" + text(worst_integral) + " V mean)");
+}
+
+// ---- Linear loop ----
+
+void linear_second_order_closed_form(const Context&)
+{
+    SecondOrder second(15e3, 100e-12, 75e-6, 110e6, 28);
+    double worst = 0;
+    for (double hz : {1e4, 1e5, 3e5, 1e6, 3e6, 1e7}) {
+        auto model = second.loop.closed_loop(hz);
+        auto exact = second.closed_loop(hz);
+        worst = std::max(worst, std::abs(model - exact) / std::abs(exact));
+    }
+    check(worst < 0.02, "closed loop within 2 % of the closed form (" + text(worst * 100) + " %)");
+}
+
+void linear_bandwidth_peaking_closed_form(const Context&)
+{
+    // A lightly and a heavily damped loop
+    for (double r : {15e3, 4e3}) {
+        SecondOrder second(r, 100e-12, 75e-6, 110e6, 28);
+        double bw = second.loop.bandwidth();
+        double pk = second.loop.peaking_db();
+        check(near(bw, second.bandwidth(), 0.02), "R " + text(r) + ": bandwidth " + text(bw / 1e6)
+                                                      + " MHz against " + text(second.bandwidth() / 1e6));
+        check(near(pk, second.peaking_db(), 0.02), "R " + text(r) + ": peaking " + text(pk) + " dB against "
+                                                       + text(second.peaking_db()));
+    }
+}
+
+// ---- Transient ----
+
+Parameters second_order_parameters(const Context& c)
+{
+    // The filter made second order, so the closed form applies
+    Parameters p = typical(c);
+    p.filter = {15e3, 100e-12, 0.1e-12, 10.0, 0.01e-12};
+    return p;
+}
+
+void transient_phase_step(const Context& c)
+{
+    Parameters p = second_order_parameters(c);
+    Oscillator oscillator(p);
+    Pump pump(p);
+
+    // Integer mode at N = 28, started close to lock
+    Preset preset;
+    preset.mode = Mode::integer;
+    preset.ndiv = 28;
+    preset.band = nearest_band(p, 28 * p.ref_hz);
+    preset.trim = 4;
+    preset.vtune = oscillator.vtune_for(preset.band, 28 * p.ref_hz);
+    preset.mash_cycles = 4;
+    Loop loop(p, preset);
+    loop.run_for(20e-6);
+    Status settled = loop.status();
+    check(std::fabs(settled.phase_error) < 10e-12, "settled before the step (" + text(settled.phase_error * 1e12)
+                                                       + " ps)");
+
+    // Step and compare each cycle's error
+    const double cycles = 0.05;
+    double amount = cycles / p.ref_hz;
+    loop.trace(true);
+    double step_time = settled.time;
+    loop.step_reference_phase(cycles);
+    loop.run_for(10e-6);
+
+    double kvco = oscillator.gain(preset.band, loop.status().vtune);
+    double gain = local_charge_gain(pump, 4, loop.status().vcp, integer_balance(pump, 4, loop.status().vcp));
+    SecondOrder second(p.filter.r1, p.filter.c1, gain, kvco, 28);
+    // The sampled loop first sees the step at the first delayed reference edge
+    double worst = 0;
+    int count = 0;
+    double first = -1;
+    for (const auto& point : loop.trace_points()) {
+        if (!std::isfinite(point.error) || point.error_time <= step_time)
+            continue;
+        if (first < 0)
+            first = point.error_time;
+        double t = point.error_time - first;
+        double expected = amount * second.step_error(t) + settled.phase_error;
+        worst = std::max(worst, std::fabs(point.error - expected));
+        if (std::getenv("MODEL_TEST_DUMP"))
+            std::printf("%g %g %g\n", t * 1e6, point.error * 1e12, expected * 1e12);
+        ++count;
+    }
+    check(count > 1000, "cycles compared: " + std::to_string(count));
+    check(worst < 0.02 * amount, "transient within 2 % of the step of the closed form ("
+                                     + text(worst / amount * 100) + " %, zeta " + text(second.zeta) + ")");
+}
+
+// ---- Noise ----
+
+void noise_flat_integral(const Context&)
+{
+    double carrier = 4.2e9;
+    double level = -100;
+    double integral = integrate([&](double) { return timing_density(level, carrier); }, 10e3, 75e6);
+    double omega = 2 * pi * carrier;
+    double expected = 2 * std::pow(10.0, level / 10) * (75e6 - 10e3) / (omega * omega);
+    check(near(integral, expected, 1e-3), "flat -100 dBc/Hz: " + text(std::sqrt(integral) * 1e12) + " ps against "
+                                              + text(std::sqrt(expected) * 1e12));
+
+    // White samples of known variance through Welch
+    std::vector<double> samples(1 << 16);
+    std::uint32_t state = 12345;
+    double variance = 0;
+    for (double& sample : samples) {
+        state = state * 1664525u + 1013904223u;
+        sample = (state / 4294967296.0) - 0.5;
+        variance += sample * sample;
+    }
+    variance /= samples.size();
+    double rate = 150e6;
+    auto bins = welch(samples, rate, 4096);
+    double total = 0;
+    for (std::size_t k = 0; k < bins.size(); ++k)
+        total += bins[k] * rate / 4096;
+    check(near(total, variance, 0.03), "Welch integral " + text(total) + " against the variance " + text(variance));
+}
+
+void noise_slope_integral(const Context&)
+{
+    // L(f) falling 20 dB a decade: the timing density is A / f^2
+    Table table = {{1e4, -60}, {1e6, -100}};
+    double carrier = 4.2e9;
+    double integral = integrate([&](double f) { return timing_density(phase_noise_dbc(table, f), carrier); }, 10e3,
+                                75e6);
+    double omega = 2 * pi * carrier;
+    double a = 2 * std::pow(10.0, -60 / 10.0) * 1e8 / (omega * omega);
+    double expected = a * (1 / 10e3 - 1 / 75e6);
+    check(near(integral, expected, 1e-3), "-20 dB a decade: " + text(std::sqrt(integral) * 1e12) + " ps against "
+                                              + text(std::sqrt(expected) * 1e12));
+    check(std::fabs(phase_noise_dbc(table, 1e7) + 120) < 1e-9, "extended along the end slope");
+}
+
+void spur_known_tone(const Context&)
+{
+    double rate = 150e6;
+    std::vector<double> phase(16384);
+    double beta = 1e-3;
+    double hz = 1.2e6;
+    for (std::size_t k = 0; k < phase.size(); ++k)
+        phase[k] = beta * std::sin(2 * pi * hz * k / rate) + 1e-7 * std::sin(2 * pi * 31e6 * k / rate);
+    double dbc = largest_line_dbc(phase, rate, 10e3, 75e6);
+    double expected = 20 * std::log10(beta / 2);
+    check(std::fabs(dbc - expected) < 1.5, "tone of 1 mrad: " + text(dbc) + " dBc against " + text(expected));
+}
+
+// Spread of a fast carrier whose envelope moves slowly: |spread| then holds a slow tone
+std::vector<double> modulated_spread(double amplitude, double depth, std::size_t bin, std::size_t segment,
+                                     std::size_t count, double& fold_mean)
+{
+    std::vector<double> spread(count);
+    fold_mean = 0;
+    for (int k = 0; k < 5; ++k)
+        fold_mean += std::fabs(std::sin(2 * pi * 0.2 * k)) / 5;
+    for (std::size_t k = 0; k < count; ++k)
+        spread[k] = amplitude * std::sin(2 * pi * 0.2 * k)
+                    * (1 + depth * std::cos(2 * pi * static_cast<double>(bin) * k / segment));
+    return spread;
+}
+
+Parameters pump_with_mismatch(const Context& c, double mismatch)
+{
+    Parameters p = typical(c);
+    double up = 75e-6 * (1 + mismatch / 2);
+    double down = 75e-6 * (1 - mismatch / 2);
+    for (auto& row : p.pump_up)
+        row.second = up;
+    for (auto& row : p.pump_dn)
+        row.second = down;
+    for (auto& row : p.pump_q)
+        row.second = row.first >= 0 ? up * row.first : down * row.first;
+    return p;
+}
+
+double tone_power(const std::vector<double>& bins, double rate, std::size_t segment, std::size_t bin)
+{
+    double sum = 0;
+    for (std::size_t k = bin - 5; k <= bin + 5; ++k)
+        sum += bins[k] * rate / segment;
+    return sum;
+}
+
+void noise_asymmetric_pump_folding(const Context& c)
+{
+    // UP 5 % stronger than DN
+    const double mismatch = 0.05;
+    Parameters p = pump_with_mismatch(c, mismatch);
+    Pump pump(p);
+    double fold_mean = 0;
+    const std::size_t bin = 40;
+    auto spread = modulated_spread(0.5e-9, 0.5, bin, 8192, 1 << 16, fold_mean);
+    MashNoise noise = spread_noise(pump, 4, 0.6, spread, p.ref_hz);
+
+    // q = Iavg dt + (dI / 2) |dt|, so the slow tone is (dI / 2) c a m / T_ref
+    double delta = 75e-6 * mismatch;
+    double amplitude = delta / 2 * fold_mean * 0.5e-9 * 0.5 * p.ref_hz;
+    double expected = amplitude * amplitude / 2;
+    double power = tone_power(noise.folded, noise.rate, noise.segment, bin);
+    check(near(power, expected, 0.05), "folded tone " + text(std::sqrt(2 * power) * 1e9) + " nA against "
+                                           + text(amplitude * 1e9));
+    check(near(noise.charge_gain, 75e-6, 0.01), "charge gain " + text(noise.charge_gain * 1e6) + " uA");
+    check(noise.balance < 0, "balance moves early for a strong UP (" + text(noise.balance * 1e12) + " ps)");
+}
+
+void noise_symmetric_pump_no_folding(const Context& c)
+{
+    Parameters p = pump_with_mismatch(c, 0);
+    Pump pump(p);
+    double fold_mean = 0;
+    const std::size_t bin = 40;
+    auto spread = modulated_spread(0.5e-9, 0.5, bin, 8192, 1 << 16, fold_mean);
+    MashNoise noise = spread_noise(pump, 4, 0.6, spread, p.ref_hz);
+    double power = tone_power(noise.folded, noise.rate, noise.segment, bin);
+    double reference = tone_power(noise.linear, noise.rate, noise.segment, 1638);
+    check(power < 1e-12 * reference, "no folded tone (" + text(power) + " A^2 against " + text(reference) + ")");
+    check(std::fabs(noise.balance) < 1e-15, "balance at zero (" + text(noise.balance * 1e12) + " ps)");
+}
+
+void noise_mash_closed_form(const Context& c)
+{
+    // A straight pump: the MASH's share is T_in^2 (1/12) (2 / f_ref) |2 sin(pi f / f_ref)|^4 |H|^2
+    Parameters p = pump_with_mismatch(c, 0);
+    LockPoint point;
+    point.ndiv = 27.9;
+    point.band = nearest_band(p, 27.9 * p.ref_hz);
+    point.vtune = Oscillator(p).vtune_for(point.band, 27.9 * p.ref_hz);
+    point.seed = 0x2a5f3c;
+    Linearised lin = linearise(p, point);
+    Jitter j = jitter_estimate(p, lin.loop, lin.fvco, 4, &lin.mash);
+
+    double input_period = 2 / (27.9 * p.ref_hz);
+    double expected = std::sqrt(integrate(
+        [&](double f) {
+            double shape = 2 * std::sin(pi * f / p.ref_hz);
+            double density = input_period * input_period / 12 * 2 / p.ref_hz * std::pow(shape, 4);
+            return density * std::norm(lin.loop.closed_loop(f));
+        },
+        10e3, 75e6));
+    check(near(j.mash, expected, 0.05), "MASH share " + text(j.mash * 1e12) + " ps against the closed form "
+                                            + text(expected * 1e12));
+    check(j.mash_folded < 0.01 * j.mash, "no folding with a straight pump (" + text(j.mash_folded * 1e12)
+                                             + " ps)");
+}
+
+// ---- MASH and preset runs ----
+
+void mash_sequence_mean(const Context&)
+{
+    MashInputs inputs;
+    inputs.nint = 13;
+    inputs.frac = frac_of(27.9);
+    inputs.dither = true;
+    inputs.seed = 1;
+    auto moduli = mash_sequence(inputs, 1 << 16);
+    double sum = 0;
+    int low = 99;
+    int high = 0;
+    for (int m : moduli) {
+        sum += m;
+        low = std::min(low, m);
+        high = std::max(high, m);
+    }
+    double mean = sum / moduli.size();
+    double expected = 13 + inputs.frac / 1048576.0;
+    check(std::fabs(mean - expected) < 1.0 / 4096, "mean modulus " + text(mean) + " against " + text(expected));
+    check(low >= 10 && high <= 17, "moduli within NINT - 3 to NINT + 4 (" + std::to_string(low) + " to "
+                                       + std::to_string(high) + ")");
+    auto again = mash_sequence(inputs, 1 << 10);
+    check(std::equal(again.begin(), again.end(), moduli.begin()), "same seed, same sequence");
+}
+
+void preset_lock(const Context& c, Mode mode, double ndiv)
+{
+    Parameters p = typical(c);
+    Oscillator oscillator(p);
+    Preset preset;
+    preset.mode = mode;
+    preset.ndiv = ndiv;
+    preset.band = nearest_band(p, ndiv * p.ref_hz);
+    preset.vtune = oscillator.vtune_for(preset.band, ndiv * p.ref_hz) + 0.05;
+    preset.mash_cycles = 4;
+    Loop loop(p, preset);
+    loop.trace(true);
+    loop.run_for(40e-6);
+    Status s = loop.status();
+    check(std::isfinite(s.phase_error) && std::fabs(s.phase_error) < 10e-12,
+          "phase error settles under 10 ps (" + text(s.phase_error * 1e12) + " ps)");
+
+    // Mean frequency over the last 1000 cycles
+    const auto& edges = loop.fdiv_edges();
+    std::size_t n = edges.size();
+    double mean_period = (edges[n - 1] - edges[n - 1001]) / 1000;
+    check(near(mean_period, 1 / p.ref_hz, 5e-4), "fdiv runs at the reference (" + text(1 / mean_period / 1e6)
+                                                      + " MHz)");
+    check(near(s.fvco, ndiv * p.ref_hz, 2e-3), "oscillator near N times the reference (" + text(s.fvco / 1e9)
+                                                    + " GHz)");
+}
+
+void preset_static_error_balance(const Context& c)
+{
+    // UP 5 % over DN: e settles where the mean charge over the MASH's spread balances
+    Parameters p = pump_with_mismatch(c, 0.05);
+    Oscillator oscillator(p);
+    Preset preset;
+    preset.ndiv = 27.9;
+    preset.band = nearest_band(p, 27.9 * p.ref_hz);
+    preset.vtune = oscillator.vtune_for(preset.band, 27.9 * p.ref_hz);
+    preset.mash_cycles = 4;
+    preset.seed = 0x2a5f3c;
+    Loop loop(p, preset);
+    loop.trace(true);
+    loop.run_for(60e-6);
+    double sum = 0;
+    int count = 0;
+    for (const auto& point : loop.trace_points())
+        if (point.time > 40e-6 && std::isfinite(point.phase_error)) {
+            sum += point.phase_error;
+            ++count;
+        }
+    double settled = sum / std::max(count, 1);
+
+    LockPoint point;
+    point.ndiv = 27.9;
+    point.band = preset.band;
+    point.vtune = loop.status().vtune;
+    point.seed = preset.seed;
+    Linearised lin = linearise(p, point);
+    check(count > 1000, "cycles averaged: " + std::to_string(count));
+    check(std::fabs(settled - lin.mash.balance) < 1e-12, "settled e " + text(settled * 1e12)
+                                                            + " ps against the balance "
+                                                            + text(lin.mash.balance * 1e12) + " ps");
+    check(lin.mash.balance < -3e-12, "a strong UP balances early");
+}
+
+void preset_lock_integer(const Context& c)
+{
+    preset_lock(c, Mode::integer, 28);
+}
+
+void preset_lock_fractional(const Context& c)
+{
+    preset_lock(c, Mode::fractional, 27.9);
+}
+
+void sequenced_spi_and_lock(const Context& c)
+{
+    if (!have_sequenced_logic()) {
+        check(false, "this build has no rtl/nahir_logic.sv");
+        return;
+    }
+    Parameters p = typical(c);
+    Loop loop(p);
+    loop.run_for(100e-9);
+    loop.set_por_n(true);
+    Setting setting;
+    setting.ndiv = 27.9;
+    loop.configure(setting);
+
+    // Read the setting back
+    check(loop.spi_read(reg::nint) == 13, "NINT reads back 13");
+    std::uint32_t frac = (static_cast<std::uint32_t>(loop.spi_read(reg::frac_high)) << 16)
+                         | (static_cast<std::uint32_t>(loop.spi_read(reg::frac_mid)) << 8)
+                         | static_cast<std::uint32_t>(loop.spi_read(reg::frac_low));
+    check(frac == frac_of(27.9), "FRAC reads back " + std::to_string(frac));
+    check(loop.spi_read(reg::mode) == 0x04, "mode reads back fractional with dither");
+
+    // Lock from reset, then read the status over SPI
+    double release = loop.status().time;
+    loop.set_rst_n(true);
+    loop.run_for(50e-6);
+    Status s = loop.status();
+    check(s.lock, "lock asserted 50 us after release");
+    check(std::isfinite(s.phase_error) && std::fabs(s.phase_error) < 10e-12,
+          "phase error under 10 ps (" + text(s.phase_error * 1e12) + " ps)");
+    check((loop.spi_read(reg::status) & 0x0F) == 0x01, "status reads lock alone");
+    check(loop.spi_read(reg::band) == s.band, "band reads back " + std::to_string(s.band));
+    check(near(s.fvco, 27.9 * p.ref_hz, 1e-3), "oscillator at 27.9 times the reference");
+    check(s.time - release > 50e-6, "SPI frames ran in simulated time");
+}
+
+// ---- Command line ----
+
+void tool_missing_params(const Context& c)
+{
+    Run run = run_tool(c.tool + " --params no_such_file.params --sweep");
+    check(run.status != 0, "fails (status " + std::to_string(run.status) + ")");
+    check(run.err.find("no_such_file.params") != std::string::npos, "names the file");
+    check(run.out.find("bw_min_mhz") == std::string::npos, "prints no figure");
+}
+
+void tool_garbled_params(const Context& c)
+{
+    std::string text = edit_lines(typical_text(c), [](const std::string& line) {
+        return line.rfind("pfd_reset", 0) == 0 ? std::string("pfd_reset 0.753e-9 ns") : line;
+    });
+    write_text("garbled.params", text);
+    int number = line_of(text, "pfd_reset");
+    Run run = run_tool(c.tool + " --params garbled.params --sweep");
+    check(run.status != 0, "fails (status " + std::to_string(run.status) + ")");
+    check(run.err.find("garbled.params:" + std::to_string(number)) != std::string::npos, "names the file and line");
+    check(run.err.find("pfd_reset") != std::string::npos, "names the key");
+    check(run.out.find("bw_min_mhz") == std::string::npos, "prints no figure");
+}
+
+// A state file as the loop bench writes it, at the typical lock point of N = 27.9
+std::string agreement_state(const Parameters& p, int mash_cycles, double step)
+{
+    Oscillator oscillator(p);
+    int band = nearest_band(p, 27.9 * p.ref_hz);
+    double vtune = oscillator.vtune_for(band, 27.9 * p.ref_hz);
+    std::ostringstream out;
+    out.precision(15);
+    out << "t0 1e-6\nv_c1 " << vtune << "\nv_vcp " << vtune << "\nv_vtune " << vtune << "\n";
+    out << "band " << band << "\ntrim 4\nnint 13\nfrac " << frac_of(27.9) << "\nseed 2a5f3c\n";
+    out << "mash_cycles " << mash_cycles << "\nstop 4e-6\n";
+    for (int k = 0; k < 460; ++k)
+        out << "ref_edge " << 1e-6 + k / p.ref_hz + (k >= 150 ? step : 0) << "\n";
+    return out.str();
+}
+
+void tool_agreement(const Context& c)
+{
+    Parameters p = typical(c);
+    const int mash_cycles = 300;
+    write_text("agreement.state", agreement_state(p, mash_cycles, 100e-12));
+    Run run = run_tool(c.tool + " --params " + c.cases + "/typical.params --agreement agreement.state"
+                       + " --agreement-out agreement.out");
+    check(run.status == 0, "runs (status " + std::to_string(run.status) + ")" + run.err);
+
+    std::istringstream in(slurp("agreement.out"));
+    std::vector<double> ref_times;
+    std::vector<double> fdiv_times;
+    std::vector<int> moduli;
+    for (std::string kind; in >> kind;) {
+        double time;
+        in >> time;
+        if (kind == "ref") {
+            double vtune;
+            in >> vtune;
+            ref_times.push_back(time);
+        } else {
+            int modulus;
+            in >> modulus;
+            fdiv_times.push_back(time);
+            moduli.push_back(modulus);
+        }
+    }
+    check(ref_times.size() == 450, "every reference edge before stop listed (" + std::to_string(ref_times.size())
+                                       + ")");
+    check(fdiv_times.size() >= 448 && fdiv_times.size() <= 452, "fdiv edges listed ("
+                                                                  + std::to_string(fdiv_times.size()) + ")");
+
+    // The cycle from t0 uses the MASH's output mmd_latency edges before edge K
+    MashInputs inputs;
+    inputs.nint = 13;
+    inputs.frac = frac_of(27.9);
+    inputs.seed = 0x2a5f3c;
+    auto sequence = mash_sequence(inputs, mash_cycles + 600);
+    std::size_t first = mash_cycles - 1 - p.mmd_latency;
+    bool same = !moduli.empty();
+    for (std::size_t i = 0; i < moduli.size() && same; ++i)
+        same = moduli[i] == sequence[first + i];
+    check(same, "moduli follow the MASH from mash_cycles and the latency");
+
+    check(std::fabs(fdiv_times[140] - fdiv_times[40] - 100 / p.ref_hz) < 2e-9, "fdiv keeps the reference's rate");
+
+    // A state file without band must fail
+    std::string broken = edit_lines(agreement_state(p, mash_cycles, 0), [](const std::string& line) {
+        return line.rfind("band", 0) == 0 ? std::string() : line;
+    });
+    write_text("broken.state", broken);
+    Run failed = run_tool(c.tool + " --params " + c.cases + "/typical.params --agreement broken.state"
+                          + " --agreement-out broken.out");
+    check(failed.status != 0 && failed.err.find("band") != std::string::npos, "missing key named: " + failed.err);
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 4) {
+        std::fprintf(stderr, "usage: model_test CASE CASES_DIR NAHIR_MODEL\n");
+        return 2;
+    }
+    Context context{argv[2], argv[3]};
+    std::map<std::string, std::function<void(const Context&)>> cases = {
+        {"params_typical", params_typical},
+        {"params_missing_file", params_missing_file},
+        {"params_missing_key", params_missing_key},
+        {"params_garbled_line", params_garbled_line},
+        {"params_unknown_key", params_unknown_key},
+        {"params_not_finite", params_not_finite},
+        {"params_pump_sign_swapped", params_pump_sign_swapped},
+        {"params_charge_sign_swapped", params_charge_sign_swapped},
+        {"params_table_unsorted", params_table_unsorted},
+        {"filter_charge_conserved", filter_charge_conserved},
+        {"filter_against_integration", filter_against_integration},
+        {"linear_second_order_closed_form", linear_second_order_closed_form},
+        {"linear_bandwidth_peaking_closed_form", linear_bandwidth_peaking_closed_form},
+        {"transient_phase_step", transient_phase_step},
+        {"noise_flat_integral", noise_flat_integral},
+        {"noise_slope_integral", noise_slope_integral},
+        {"spur_known_tone", spur_known_tone},
+        {"noise_asymmetric_pump_folding", noise_asymmetric_pump_folding},
+        {"noise_symmetric_pump_no_folding", noise_symmetric_pump_no_folding},
+        {"noise_mash_closed_form", noise_mash_closed_form},
+        {"mash_sequence_mean", mash_sequence_mean},
+        {"preset_lock_integer", preset_lock_integer},
+        {"preset_lock_fractional", preset_lock_fractional},
+        {"preset_static_error_balance", preset_static_error_balance},
+        {"sequenced_spi_and_lock", sequenced_spi_and_lock},
+        {"tool_missing_params", tool_missing_params},
+        {"tool_garbled_params", tool_garbled_params},
+        {"tool_agreement", tool_agreement},
+    };
+    auto found = cases.find(argv[1]);
+    if (found == cases.end()) {
+        std::fprintf(stderr, "unknown case %s\n", argv[1]);
+        return 2;
+    }
+    std::printf("case %s\n", argv[1]);
+    try {
+        found->second(context);
+    } catch (const std::exception& error) {
+        check(false, std::string("exception: ") + error.what());
+    }
+    std::printf("%s\n", failures ? "FAILED" : "passed");
+    return failures ? 1 : 0;
+}

@@ -1,0 +1,210 @@
+// Logic reset testbench
+
+`timescale 1ns/1ps
+
+module logic_reset_tb;
+
+    localparam real REF_HALF = 3.3333;
+    localparam real FDIV_HALF = 3.61;
+    localparam real SCLK_HALF = 50.0;
+    localparam real RUN_NS = 40000.0;
+
+    logic        fdiv = 1'b0;
+    logic        ref_clk = 1'b0;
+    logic        por_n;
+    logic        rst_n;
+    logic        sclk = 1'b0;
+    logic        csb = 1'b1;
+    logic        mosi = 1'b0;
+    logic        miso;
+    logic        late;
+    logic        amp_hi;
+    logic [10:0] fcnt_count;
+    logic [4:0]  modulus;
+    logic [4:0]  band;
+    logic [4:0]  amp;
+    logic [2:0]  trim;
+    logic        hold;
+    logic        cp_en;
+    logic        late_clear;
+    logic        fcnt_gate;
+    logic        fcnt_clear;
+    logic        lock;
+    logic        search_fail;
+    logic        amp_fail;
+    logic        codes_stale;
+
+    logic        checking = 1'b0;
+    int          checks = 0;
+    int          unknown_cycles = 0;
+    int          passed = 0;
+    int          failed = 0;
+    string       phase_name;
+    logic        seen_release = 1'b0;
+
+    nahir_logic dut (.*);
+
+    always #(REF_HALF) ref_clk = ~ref_clk;
+    always #(FDIV_HALF) fdiv = ~fdiv;
+
+    // Stand-ins for the analog inputs
+    // amp_hi trips at code 12 and the count falls by five a band, so the searches finish.
+    always_comb begin
+        if (!rst_n) begin
+            amp_hi = 1'bx;
+            fcnt_count = 'x;
+            late = 1'bx;
+        end else begin
+            amp_hi = amp >= 5'd12;
+            fcnt_count = fcnt_gate ? 11'd0 : 11'(975 - 5 * int'(band));
+            late = 1'b0;
+        end
+    end
+
+    // Check every output on every edge of either clock
+    logic [27:0] outputs;
+
+    assign outputs = {miso, modulus, band, amp, trim, hold, cp_en, late_clear, fcnt_gate,
+                      fcnt_clear, lock, search_fail, amp_fail, codes_stale};
+
+    task automatic check_outputs();
+        if (checking) begin
+            checks++;
+            if ($isunknown(outputs)) begin
+                if (unknown_cycles < 5)
+                    $display("  unknown output at %0.3f ns in %s: modulus=%b band=%b amp=%b trim=%b hold=%b cp_en=%b late_clear=%b gate=%b clear=%b lock=%b fails=%b%b%b miso=%b",
+                             $realtime / 1.0, phase_name, modulus, band, amp, trim, hold, cp_en,
+                             late_clear, fcnt_gate, fcnt_clear, lock, search_fail, amp_fail,
+                             codes_stale, miso);
+                unknown_cycles++;
+            end
+        end
+    endtask
+
+    always @(posedge fdiv) begin
+        check_outputs();
+        if (checking && hold === 1'b0 && cp_en === 1'b1)
+            seen_release = 1'b1;
+    end
+
+    always @(posedge ref_clk) check_outputs();
+
+    // SPI frame, mode 0
+    task automatic spi_frame(input logic write, input logic [6:0] address,
+                             input logic [7:0] data, output logic [7:0] read_data);
+        logic [15:0] frame;
+        frame = {write, address, data};
+        read_data = '0;
+        csb = 1'b0;
+        for (int i = 15; i >= 0; i--) begin
+            mosi = frame[i];
+            #(SCLK_HALF);
+            sclk = 1'b1;
+            if (i < 8)
+                read_data[i] = miso;
+            #(SCLK_HALF);
+            sclk = 1'b0;
+        end
+        #(SCLK_HALF);
+        csb = 1'b1;
+        #(SCLK_HALF);
+    endtask
+
+    task automatic spi_write(input logic [6:0] address, input logic [7:0] data);
+        logic [7:0] ignored;
+        spi_frame(1'b1, address, data, ignored);
+    endtask
+
+    task automatic record(input string name, input logic ok, input string detail);
+        if (ok) begin
+            passed++;
+            $display("PASS %s", name);
+        end else begin
+            failed++;
+            $display("FAIL %s: %s", name, detail);
+        end
+    endtask
+
+    // Program a mode, pulse rst_n and watch the outputs
+    task automatic run_mode(input string name, input logic [7:0] mode_value,
+                            input logic [7:0] nint_value, input logic [19:0] frac_value);
+        logic [7:0] readback;
+        phase_name = name;
+        $display("mode %s: program by SPI, pulse rst_n, run %0.0f us", name, RUN_NS / 1000.0);
+        spi_write(7'h01, mode_value);
+        spi_write(7'h02, nint_value);
+        spi_write(7'h03, {4'd0, frac_value[19:16]});
+        spi_write(7'h04, frac_value[15:8]);
+        spi_write(7'h05, frac_value[7:0]);
+        spi_frame(1'b0, 7'h01, 8'd0, readback);
+        record({name, " mode readback"}, readback === mode_value,
+               $sformatf("read 0x%02h, wrote 0x%02h", readback, mode_value));
+
+        rst_n = 1'b0;
+        checking = 1'b0;
+        #200;
+        rst_n = 1'b1;
+        #40;
+        checking = 1'b1;
+        checks = 0;
+        unknown_cycles = 0;
+        seen_release = 1'b0;
+        #(RUN_NS);
+        record({name, " outputs known"}, unknown_cycles == 0 && checks > 0,
+               $sformatf("%0d of %0d checks saw an unknown output", unknown_cycles, checks));
+        record({name, " released"}, seen_release,
+               "hold never fell with cp_en high, so the run did not reach the loop's release");
+        spi_frame(1'b0, 7'h01, 8'd0, readback);
+        record({name, " registers kept through rst_n"}, readback === mode_value,
+               $sformatf("read 0x%02h, wrote 0x%02h", readback, mode_value));
+    endtask
+
+    logic [7:0] readback;
+
+    initial begin
+        $display("logic reset test");
+
+        // Power on with the clocks running
+        // The resets start unknown and then fall, so the asynchronous resets see an edge.
+        phase_name = "power-on";
+        #1;
+        por_n = 1'b0;
+        rst_n = 1'b0;
+        #100;
+        por_n = 1'b1;
+        #40;
+        checking = 1'b1;
+        #200;
+        record("power-on outputs known", unknown_cycles == 0,
+               $sformatf("%0d checks saw an unknown output", unknown_cycles));
+        record("power-on values", modulus == 5'd16 && amp == 5'd31 && hold && !cp_en
+               && !lock && !fcnt_gate && !late_clear,
+               $sformatf("modulus=%0d amp=%0d hold=%b cp_en=%b lock=%b", modulus, amp, hold,
+                         cp_en, lock));
+        checking = 1'b0;
+
+        run_mode("fractional", 8'h04, 8'd13, 20'hF3333);
+        run_mode("integer", 8'h01, 8'd14, 20'h00000);
+        run_mode("band-hold", 8'h06, 8'd14, 20'h33333);
+
+        // Clear the registers with por_n
+        $display("power-on reset with the clocks running");
+        phase_name = "por_n";
+        checking = 1'b0;
+        por_n = 1'b0;
+        #200;
+        por_n = 1'b1;
+        #40;
+        checking = 1'b1;
+        unknown_cycles = 0;
+        #2000;
+        spi_frame(1'b0, 7'h01, 8'd0, readback);
+        record("por_n clears the registers", readback === 8'h04 && unknown_cycles == 0,
+               $sformatf("mode reads 0x%02h, %0d checks saw an unknown output", readback,
+                         unknown_cycles));
+
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+endmodule

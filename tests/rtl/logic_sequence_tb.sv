@@ -1,0 +1,467 @@
+// Logic sequence testbench
+
+`timescale 1ns/1ps
+
+module logic_sequence_tb;
+
+    localparam real REF_PERIOD = 1000.0 / 150.0;
+    localparam real SCLK_HALF = 50.0;
+    localparam real BAND0_GHZ = 4.55;
+    localparam real BAND_STEP_GHZ = 0.022;
+    localparam real KVCO_GHZ = 0.11;
+    localparam real VTUNE_LOW = 0.35;
+    localparam real VTUNE_HIGH = 0.85;
+    localparam real LATE_NS = 2.3;
+    localparam real SETTLE_NS = 1000.0;
+    localparam real STATIC_ERROR_NS = 0.02;
+
+    logic        fdiv = 1'b0;
+    logic        ref_clk = 1'b1;
+    logic        por_n;
+    logic        rst_n;
+    logic        sclk = 1'b0;
+    logic        csb = 1'b1;
+    logic        mosi = 1'b0;
+    logic        miso;
+    logic        late = 1'b0;
+    logic        amp_hi;
+    logic [10:0] fcnt_count = '0;
+    logic [4:0]  modulus;
+    logic [4:0]  band;
+    logic [4:0]  amp;
+    logic [2:0]  trim;
+    logic        hold;
+    logic        cp_en;
+    logic        late_clear;
+    logic        fcnt_gate;
+    logic        fcnt_clear;
+    logic        lock;
+    logic        search_fail;
+    logic        amp_fail;
+    logic        codes_stale;
+
+    int passed = 0;
+    int failed = 0;
+
+    nahir_logic dut (.*);
+
+    // Reference edges at absolute times, so the stand-in's loop can follow them exactly
+    longint ref_edges = 0;
+
+    initial begin
+        forever begin
+            ref_edges++;
+            #(ref_edges * REF_PERIOD / 2.0 - $realtime);
+            ref_clk = ~ref_clk;
+        end
+    end
+
+    // Oscillator stand-in
+    // The frequency falls by one step a band and rises with vtune; it stops below osc_start.
+    real offset_ghz = 0.0;
+    int  osc_start = 4;
+    int  amp_threshold = 12;
+    logic fdiv_stopped = 1'b0;
+    real ndiv_loop = 27.9;
+    real ndiv_pending = 27.9;
+    real release_phase_ns = 0.0;
+    real held_ghz = 0.0;
+
+    function automatic real osc_ghz(input int band_code, input real vtune);
+        return BAND0_GHZ - BAND_STEP_GHZ * band_code + KVCO_GHZ * (vtune - 0.6) + offset_ghz;
+    endfunction
+
+    assign amp_hi = amp >= amp_threshold && amp >= osc_start;
+
+    // Count fvco/8 over the gate
+    real gate_start;
+
+    always @(posedge fcnt_clear) fcnt_count = '0;
+    always @(posedge fcnt_gate) gate_start = $realtime;
+    always @(negedge fcnt_gate)
+        fcnt_count = 11'($rtoi(osc_ghz(band, 0.6) * ($realtime - gate_start) / 8.0));
+
+    // Divided clock
+    // While hold is high fdiv runs free at the modulus. Once released, a band that reaches
+    // the target follows the reference with a phase error that decays from the release phase;
+    // otherwise vtune sits at the nearer rail and fdiv slips.
+    real fdiv_last = 0.0;
+    real release_time = 0.0;
+    logic released_q = 1'b0;
+
+    always @(posedge cp_en) begin
+        release_time = $realtime;
+        released_q = 1'b1;
+    end
+    always @(negedge cp_en) released_q = 1'b0;
+
+    function automatic real next_fdiv_edge();
+        real target_ghz, low_ghz, high_ghz, rail_ghz, error_ns, next_ref;
+        if (!released_q)
+            return fdiv_last + 2.0 * modulus / osc_ghz(band, 0.6);
+        if (held_ghz > 0.0)
+            return fdiv_last + ndiv_loop / held_ghz;
+        target_ghz = ndiv_loop * 0.15;
+        low_ghz = osc_ghz(band, VTUNE_LOW);
+        high_ghz = osc_ghz(band, VTUNE_HIGH);
+        if (target_ghz >= low_ghz && target_ghz <= high_ghz) begin
+            next_ref = REF_PERIOD * ($floor(fdiv_last / REF_PERIOD) + 1.0);
+            error_ns = STATIC_ERROR_NS
+                     + release_phase_ns * $exp(-(next_ref - release_time) / SETTLE_NS);
+            if (next_ref + error_ns <= fdiv_last + 1.0)
+                next_ref = next_ref + REF_PERIOD;
+            return next_ref + error_ns;
+        end
+        rail_ghz = target_ghz < low_ghz ? low_ghz : high_ghz;
+        return fdiv_last + ndiv_loop / rail_ghz;
+    endfunction
+
+    initial begin
+        real next_edge;
+        #20;
+        forever begin
+            if (fdiv_stopped || amp < osc_start) begin
+                #1;
+                fdiv_last = $realtime;
+            end else begin
+                next_edge = next_fdiv_edge();
+                if (next_edge < $realtime + 1.0)
+                    next_edge = $realtime + 1.0;
+                #(next_edge - $realtime);
+                fdiv = 1'b1;
+                fdiv_last = $realtime;
+                #1.5;
+                fdiv = 1'b0;
+            end
+        end
+    end
+
+    // PFD stand-in: the late flag sets on a pulse past the threshold
+    real up_start = -1.0;
+    real dn_start = -1.0;
+    logic late_forced = 1'b0;
+
+    always @(posedge ref_clk) begin
+        if (dn_start >= 0.0) begin
+            if ($realtime - dn_start > LATE_NS) late = 1'b1;
+            dn_start = -1.0;
+        end else if (up_start < 0.0) begin
+            up_start = $realtime;
+        end
+    end
+
+    always @(posedge fdiv) begin
+        if (up_start >= 0.0) begin
+            if ($realtime - up_start > LATE_NS) late = 1'b1;
+            up_start = -1.0;
+        end else if (dn_start < 0.0) begin
+            dn_start = $realtime;
+        end
+    end
+
+    always @(posedge late_clear) late = 1'b0;
+    always @(posedge late_forced) late = 1'b1;
+
+    // Watch the sequence
+    int   reruns = 0;
+    logic seen_lock = 1'b0;
+    real  lock_time = 0.0;
+    real  start_time = 0.0;
+    logic was_released = 1'b0;
+    int   amp_forced_checks = 0;
+    int   amp_forced_misses = 0;
+
+    always @(posedge fdiv) begin
+        if (was_released && hold)
+            reruns++;
+        was_released = !hold;
+    end
+
+    always @(posedge lock) begin
+        if (!seen_lock)
+            lock_time = $realtime - start_time;
+        seen_lock = 1'b1;
+    end
+
+    always @(posedge ref_clk) begin
+        if (fdiv_stopped && dut.starved) begin
+            amp_forced_checks++;
+            if (amp !== 5'd31)
+                amp_forced_misses++;
+        end
+    end
+
+    // SPI frame, mode 0
+    task automatic spi_frame(input logic write, input logic [6:0] address,
+                             input logic [7:0] data, output logic [7:0] read_data);
+        logic [15:0] frame;
+        frame = {write, address, data};
+        read_data = '0;
+        csb = 1'b0;
+        for (int i = 15; i >= 0; i--) begin
+            mosi = frame[i];
+            #(SCLK_HALF);
+            sclk = 1'b1;
+            if (i < 8)
+                read_data[i] = miso;
+            #(SCLK_HALF);
+            sclk = 1'b0;
+        end
+        #(SCLK_HALF);
+        csb = 1'b1;
+        #(SCLK_HALF);
+    endtask
+
+    task automatic spi_write(input logic [6:0] address, input logic [7:0] data);
+        logic [7:0] ignored;
+        spi_frame(1'b1, address, data, ignored);
+    endtask
+
+    task automatic spi_read(input logic [6:0] address, output logic [7:0] value);
+        spi_frame(1'b0, address, 8'd0, value);
+    endtask
+
+    task automatic record(input string name, input logic ok, input string detail);
+        if (ok) begin
+            passed++;
+            $display("PASS %s (%s)", name, detail);
+        end else begin
+            failed++;
+            $display("FAIL %s: %s", name, detail);
+        end
+    endtask
+
+    // Program a setting
+    task automatic configure(input int mode_value, input real ndiv,
+                             input int band_code, input int amp_code);
+        real ratio;
+        int nint_value;
+        int frac_value;
+        ratio = ndiv / 2.0;
+        nint_value = $rtoi($floor(ratio));
+        frac_value = $rtoi((ratio - nint_value) * 1048576.0 + 0.5);
+        if (mode_value == 1)
+            frac_value = 0;
+        ndiv_pending = 2.0 * (nint_value + frac_value / 1048576.0);
+        spi_write(7'h01, 8'(4 | mode_value));
+        spi_write(7'h02, 8'(nint_value));
+        spi_write(7'h03, 8'(frac_value >> 16));
+        spi_write(7'h04, 8'((frac_value >> 8) & 255));
+        spi_write(7'h05, 8'(frac_value & 255));
+        spi_write(7'h07, 8'(band_code));
+        spi_write(7'h08, 8'(amp_code));
+    endtask
+
+    task automatic clear_watch();
+        ndiv_loop = ndiv_pending;
+        reruns = 0;
+        seen_lock = 1'b0;
+        lock_time = 0.0;
+        start_time = $realtime;
+    endtask
+
+    task automatic pulse_reset();
+        rst_n = 1'b0;
+        #100;
+        rst_n = 1'b1;
+        clear_watch();
+    endtask
+
+    task automatic start_command();
+        spi_write(7'h00, 8'h01);
+        clear_watch();
+    endtask
+
+    // Band whose centre is nearest the target
+    function automatic int nearest_band(input real ndiv);
+        real best;
+        int code;
+        code = 0;
+        best = 1.0e9;
+        for (int b = 0; b < 32; b++)
+            if ((osc_ghz(b, 0.6) - ndiv * 0.15) ** 2 < best) begin
+                best = (osc_ghz(b, 0.6) - ndiv * 0.15) ** 2;
+                code = b;
+            end
+        return code;
+    endfunction
+
+    // Distance of a band's centre from the target, within a fine count of the nearest
+    function automatic real band_error_mhz(input int band_code);
+        real error;
+        error = 1000.0 * (osc_ghz(band_code, 0.6) - ndiv_loop * 0.15);
+        return error < 0.0 ? -error : error;
+    endfunction
+
+    // Lock from reset in one mode
+    task automatic lock_case(input string name, input int mode_value, input real ndiv);
+        int expected_band;
+        $display("case %s: mode %0d, N = %0.2f, lock from reset", name, mode_value, ndiv);
+        configure(mode_value, ndiv, 16, 16);
+        release_phase_ns = 0.0;
+        pulse_reset();
+        #40000;
+        expected_band = nearest_band(ndiv_loop);
+        record({name, " lock"}, seen_lock && lock_time < 40000.0 && lock,
+               $sformatf("lock %b after %0.2f us, %0d reruns", seen_lock, lock_time / 1000.0, reruns));
+        record({name, " band"}, band_error_mhz(band) <= band_error_mhz(expected_band) + 2.5,
+               $sformatf("band %0d %0.1f MHz off, nearest %0d", band, band_error_mhz(band),
+                         expected_band));
+        record({name, " amp"}, amp == amp_threshold,
+               $sformatf("amp %0d, threshold %0d", amp, amp_threshold));
+        if (mode_value == 1)
+            record({name, " modulus"}, modulus == 5'($rtoi(ndiv / 2.0)),
+                   $sformatf("modulus %0d", modulus));
+    endtask
+
+    logic [7:0] value;
+    int band_low;
+
+    initial begin
+        $display("logic sequence test");
+        #1;
+        por_n = 1'b0;
+        rst_n = 1'b0;
+        #100;
+        por_n = 1'b1;
+        #100;
+
+        lock_case("fractional 27.9", 0, 27.9);
+        lock_case("fractional 27.4", 0, 27.4);
+        lock_case("fractional 28.6", 0, 28.6);
+        lock_case("integer 28", 1, 28.0);
+
+        // Status over SPI
+        $display("case status: read back over SPI");
+        spi_read(7'h10, value);
+        record("status read", value == 8'h01, $sformatf("status 0x%02h", value));
+        spi_read(7'h11, value);
+        record("band read", value == {3'd0, band}, $sformatf("band 0x%02h, pin %0d", value, band));
+        spi_read(7'h12, value);
+        record("amp read", value == {3'd0, amp}, $sformatf("amp 0x%02h, pin %0d", value, amp));
+        spi_read(7'h13, value);
+        record("state read", value == 8'd6, $sformatf("state %0d", value));
+
+        // Start command from 4.1 to 4.3 GHz
+        $display("case start: 4.1 to 4.3 GHz without reset");
+        configure(0, 27.4, 16, 16);
+        start_command();
+        #40000;
+        band_low = band;
+        configure(0, 28.6, 16, 16);
+        start_command();
+        #40000;
+        record("start moves band", seen_lock && lock_time < 40000.0 && band == nearest_band(28.6)
+               && band_low == nearest_band(27.4),
+               $sformatf("band %0d then %0d, lock after %0.2f us", band_low, band,
+                         lock_time / 1000.0));
+
+        // Worst release phase
+        $display("case release phase: 6.5 ns at release");
+        configure(0, 27.9, 16, 16);
+        release_phase_ns = 6.5;
+        pulse_reset();
+        #40000;
+        record("worst phase", seen_lock && lock_time < 40000.0 && reruns == 0,
+               $sformatf("lock after %0.2f us, %0d reruns", lock_time / 1000.0, reruns));
+        release_phase_ns = 0.0;
+
+        // Isolated late events, then a burst
+        $display("case late: isolated events, then a burst");
+        repeat (3) begin
+            #700;
+            late_forced = 1'b1;
+            #1;
+            late_forced = 1'b0;
+        end
+        #2000;
+        record("isolated late", lock && reruns == 0, $sformatf("lock %b, %0d reruns", lock, reruns));
+        repeat (4) begin
+            #40;
+            late_forced = 1'b1;
+            #1;
+            late_forced = 1'b0;
+        end
+        #200;
+        record("late burst", !lock && reruns == 1, $sformatf("lock %b, %0d reruns", lock, reruns));
+        #30000;
+        record("relock after burst", lock, $sformatf("lock %b", lock));
+
+        // Band-hold with good and with stale codes
+        $display("case band-hold: stored codes");
+        configure(2, 27.9, nearest_band(27.9), 12);
+        pulse_reset();
+        #8000;
+        record("band-hold lock", seen_lock && lock_time < 8000.0 && !codes_stale,
+               $sformatf("lock after %0.2f us, codes_stale %b", lock_time / 1000.0, codes_stale));
+        $display("case band-hold: codes for 4.1 GHz, N for 4.3 GHz");
+        configure(2, 28.6, nearest_band(27.4), 12);
+        pulse_reset();
+        #60000;
+        record("band-hold stale", codes_stale && lock && band == nearest_band(28.6),
+               $sformatf("codes_stale %b, lock %b, band %0d", codes_stale, lock, band));
+
+        // Band search that cannot bracket
+        $display("case search_fail: oscillator 0.6 GHz high");
+        offset_ghz = 0.6;
+        configure(0, 27.9, 16, 16);
+        pulse_reset();
+        #60000;
+        record("search_fail", search_fail && band == 31 && !hold && cp_en && !lock
+               && dut.control.state == 4'd7 && reruns == 0,
+               $sformatf("search_fail %b band %0d hold %b cp_en %b state %0d reruns %0d",
+                         search_fail, band, hold, cp_en, dut.control.state, reruns));
+        offset_ghz = 0.0;
+        start_command();
+        #40000;
+        record("retry on start", lock && !search_fail, $sformatf("lock %b search_fail %b",
+               lock, search_fail));
+
+        // Amplitude calibration that cannot succeed
+        $display("case amp_fail: amp_hi never high");
+        amp_threshold = 40;
+        pulse_reset();
+        #60000;
+        record("amp_fail", amp_fail && amp == 31 && !hold && cp_en && dut.control.state == 4'd7,
+               $sformatf("amp_fail %b amp %0d hold %b cp_en %b state %0d", amp_fail, amp, hold,
+                         cp_en, dut.control.state));
+        amp_threshold = 12;
+
+        // A trial code that stops the oscillator
+        $display("case amp floor: threshold 8, start at 6");
+        amp_threshold = 8;
+        osc_start = 6;
+        pulse_reset();
+        #45000;
+        record("amp floor", lock && amp == 8, $sformatf("lock %b amp %0d", lock, amp));
+        amp_threshold = 12;
+        osc_start = 4;
+
+        // Watchdog
+        $display("case watchdog: fdiv stopped for 2 us in lock");
+        pulse_reset();
+        #40000;
+        fdiv_stopped = 1'b1;
+        #2000;
+        fdiv_stopped = 1'b0;
+        clear_watch();
+        #40000;
+        record("watchdog", amp_forced_checks > 100 && amp_forced_misses == 0 && lock,
+               $sformatf("amp forced in %0d of %0d reference cycles, lock %b",
+                         amp_forced_checks - amp_forced_misses, amp_forced_checks, lock));
+
+        // Oscillator held 10 MHz above the target
+        $display("case rail: oscillator held 10 MHz off after release");
+        configure(0, 27.9, 16, 16);
+        pulse_reset();
+        held_ghz = ndiv_loop * 0.15 + 0.010;
+        #80000;
+        record("rail never locks", !seen_lock && reruns > 0,
+               $sformatf("lock seen %b, %0d reruns in 80 us", seen_lock, reruns));
+        held_ghz = 0.0;
+
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+endmodule

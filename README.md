@@ -21,42 +21,50 @@ mismatch current never reach the control node.
 
 ## Results
 
-Every figure below is from a simulation of the schematics (no block is drawn yet), and names
-the bench, the corner and the run that made it. "CI's run" is the last `.ci/run` on a clean
-clone, 33 minutes on 8 cores, whose `signoff run` on signoff/nahir.toml judged the figures at
-tt, ss and ff. What is not met or not built is listed in signoff/pending, which CI prints.
+Every figure below is from a simulation of the schematics (no block is drawn yet) or from the
+C++ model with parameters from block simulations of the schematics at the same corner, and
+names the bench, the corner and the run that made it. "Runs by hand" are `signoff sim` runs of
+one bench at one corner on this revision. What is not met or not built is listed in
+signoff/pending, which CI prints. Jitter is an estimate.
 
 | row of the specification | limit | figure | run and source |
 |---|---|---|---|
-| lock_tt, settled phase error at tt | at most 10 ps | 5.45 ps (e moved 197.1 ps of the applied 200 ps and settled at 2.3 ps) | CI's run, loop bench, settling run at tt (3 us): oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at tt; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
-| lock, settled phase error at every corner | at most 10 ps | 5.45 ps (tt), 3.91 ps (ss), 7.03 ps (ff) | CI's run, the same settling run at each corner |
-| lock_count, miscounted divider cycles | 0 | 0 of 13 cycles checked (tt), 0 of 12 (ss and ff) | CI's run, loop bench, ten-cycle run at each corner, every analog block as schematic transistors |
-| lock_sign, correction of the right sign | 1 | 1 at tt, ss and ff (at tt fdiv is 11.1 ns early on average after the dividers' start-up, net DN on-time 49.9 ns, vtune down 380 mV) | CI's run, loop bench, ten-cycle run at each corner, every analog block as schematic transistors |
-| power at tt | at most 100 mW | 48.5 mW (vcc 47.9 mW, vdd 0.59 mW) | CI's run, loop bench, ten-cycle run at tt, both supplies, every analog block as schematic transistors (the logic's buffers, reported beside it, draw 3.6 uW) |
-| static phase error, nominal devices | at most 30 ps | 8.07 ps (tt), 20.15 ps (ss), 8.63 ps (ff) | pump bench on the schematic pump, not yet on the extracted layout |
-| static phase error, 20 fixed-seed samples | at most 30 ps | 7.3 to 35.4 ps, 2 samples over | pump bench at tt on the schematic, `signoff sim --samples 20`; unmet, listed |
-| lfs_linear (design review case S1) | 1 | 1 at tt, 0 at ss and ff | pump bench on the schematic; unmet at ss and ff, listed |
-| late_flag (design review case S6) | 1 | 1 at tt, ss and ff | PFD bench on the schematic |
+| range_low, range_high | 4.1 GHz covered, 4.3 GHz covered | 3.853 to 4.603 GHz (tt), 3.688 to 4.437 GHz (ss), 4.034 to 4.782 GHz (ff) | osc bench by hand at each corner, schematic |
+| band_overlap | at least 30 % | 97 % (tt), 77.8 % (ss), 116.3 % (ff) | osc bench by hand, schematic |
+| bandwidth_low, bandwidth_high | 0.7 to 1.3 MHz | 0.881 to 1.158 MHz (tt), 0.975 to 1.261 MHz (ss), 0.749 to 1.153 MHz (ff) | model bench by hand at each corner: model over N swept in steps of 0.04 at both ends and the middle of the range, with the lock point also at both ends of the landing range |
+| peaking | at most 1.5 dB | 1.09 dB (tt), 0.97 dB (ss), 1.39 dB (ff) | model bench by hand, the same sweep |
+| jitter, 10 kHz to 75 MHz, fractional mode | at most 1.5 ps | 1.59 ps (tt), 2.25 ps (ss), 1.25 ps (ff), estimates; the pump's noise dominates; unmet, listed | model bench by hand: the model's noise by source from .noise, the impulse sensitivity function and the measured Q(dt), with the assumed crystal reference |
+| lock_time, from reset | at most 40 us | 30.7 us (tt), 32.6 us (ss), 29.8 us (ff) | model bench by hand: the model with the Verilated logic, from reset through the whole sequence to a phase error under 10 ps |
+| frac_spur (stretch) | at most -40 dBc | -60.0 dBc (tt), -55.8 dBc (ss), -66.3 dBc (ff) | model bench by hand |
+| lock_tt, lock | at most 10 ps | 3.28 ps at tt on this revision; 3.91 ps (ss) and 7.03 ps (ff) in the last CI run before the filter's R1 went to 18.5 kOhm | loop bench, settling run (3 us): oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at the corner; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
+| lock_count | 0 | 0 of 12 cycles checked at tt | loop bench by hand at tt, 100 ns transistor run, every analog block as schematic transistors |
+| lock_sign | 1 | 1 at tt (from the alignment on, fdiv 0.1 ns early on average, net DN on-time 1151 ps, vtune down 46 mV) | loop bench by hand at tt, the same run |
+| power at tt | at most 100 mW | 49.5 mW | loop bench by hand at tt, the same run, both supplies (the logic's buffers beside it draw 3.4 uW) |
+| model_agreement | at most 20 % | 59 % at tt (attempt 1), 112 % (attempt 2); unmet, listed | loop bench by hand at tt: the model from the transistor run's state at the alignment, against the run's response to the 100 ps reference step |
+| logic_bench | 0 | 0 failed checks (15 reset checks in Icarus, 26 cases around the model) | logic bench: the RTL in Icarus, and the model with the Verilated logic at model/params/tt.params; the ss and ff cases on the project's own test parameters |
+| static phase error, nominal devices | at most 30 ps | 8.31 ps (tt), 24.08 ps (ss), 7.69 ps (ff) | pump bench by hand on the schematic pump, not yet on the extracted layout |
+| static phase error, 20 fixed-seed samples | at most 30 ps | 7.5 to 27.7 ps over the project's seeds 1 to 20, one over the schematic's 24 ps target | pump bench's fine rows at tt on the schematic, by hand; listed |
+| lfs_linear (design review case S1, with the linearity table) | 1 | 0 at tt, ss and ff (slopes 6.6, 6.2 and 8.0 % short of Icp against 3 %) | pump bench by hand on the schematic; unmet, listed |
+| static phase error at 1.14 V and -40 C (case R14) | at most 30 ps | 16.7 ps (tt), 34.9 ps (ss), 9.3 ps (ff) | pump bench by hand on the schematic; unmet at ss, listed |
+| late_flag (case S6) | 1 | 1 at tt, ss and ff | PFD bench on the schematic, last CI run |
+| late_margin (case R11) | at least 0.3 ns | 0.348 ns at ff | PFD bench by hand at ff |
+| osc_drift (case R13) | at most 8 MHz | 6.34 MHz (tt), 4.60 MHz (ss), 6.68 MHz (ff) | osc bench by hand, amp code calibrated at the corner's temperature |
 
 In every settling run e first grows by 60 to 115 ps after the pump is enabled at 200 ns,
 although UP is on longer than DN in every cycle, because about 2.8 pC (tt) leaves the filter
-while the pump's bias starts. The loop then undershoots by about 20 ps and returns within the
-filter zero's time constant (R·C1 = 1.5 us). doc/attempts/lock_tt-2.md gives the run.
-
-The rows of the model (bandwidth, peaking, jitter, lock time, agreement), the oscillator's
-range and band overlap, the reference spur and the logic are not met yet, because their parts
-are not built or not yet in the sign-off configuration. signoff/pending gives each reason.
+while the pump's bias starts. The loop then undershoots and returns within the filter zero's
+time constant (R·C1 = 1.85 us). doc/attempts/lock_tt-2.md gives the run.
 
 Block figures on the schematic, from each block's bench at tt:
 
 | block | figure |
 |---|---|
-| oscillator | band 14 tunes through 4.185 GHz at vtune 0.39 V; Kvco 103 to 116 MHz/V at 4.2 GHz over tt, ss and ff, flat within 3.7 %; 4.1 to 4.3 GHz covered at tt, ss and ff with at least 80 % band overlap (osc bench, not yet in the sign-off configuration); core and tail 10.6 mW; the loop bench finds band 8 at ss and band 24 at ff for the same frequency near mid-window |
+| oscillator | band 14 tunes through 4.2 GHz at vtune 0.52 V (tt); Kvco 106 to 110 MHz/V at 4.2 GHz over tt, ss and ff, flat within 6.8 %; drift at a fixed band, vtune and amp code over -40 to 125 °C 6.34, 4.60 and 6.68 MHz (tt, ss, ff, code calibrated at the corner's temperature); least reach of a landing band at -10 % Kvco 20.8 MHz (ff); core and tail 11.6 mW |
 | div2 and obuf | 9.7 mW and 18.5 mW; obuf swing 535 mV single-ended into 0.4 pF a side, 46 ps edges |
 | MMD | every cycle right (mmd_count_errors = 0) with moduli 10/18 alternating, 15/16 crossings and a MASH-like sequence at tt, ss, ff and both crossings; 10.2 mW; reload margin 4.1 ns; counts right up to 2.3 GHz at ss with -40 °C and miscounts at 2.6 GHz there |
 | PFD | reset overlap 753 ps (542 ps at ff, 1082 ps at ss); late threshold 2.34 ns (1.84 to 3.04 ns over the corners) |
-| pump | UP/DN mismatch 0.41 % at worst over vcp 0.35 to 0.85 V; Icp 74 uA at trim 4; net charge through the LFS in the overlap 0.56 fC, against 2.74 fC with the switch held closed (doc/pump_lfs.png) |
-| filter | R 15 kOhm, C1 100 pF (0.067 mm2 of cap_cmim), C2 2.5 pF, third pole 15.5 kOhm and 1 pF |
+| pump | UP/DN mismatch 0.48 % at worst over vcp 0.35 to 0.85 V; Icp 74 uA at trim 4; net charge through the LFS in the overlap 0.49 fC, against 1.74 fC with the switch held closed (doc/pump_lfs.png); Q(dt) over ±1.2 ns in both orders in doc/pump_charge.png, slopes 4 to 8 % short of Icp |
+| filter | R 18.5 kOhm, C1 100 pF (0.067 mm2 of cap_cmim), C2 2.5 pF, third pole 15.5 kOhm and 1 pF |
 | MASH | mean modulus within 2^-12 of NINT + FRAC over 2^16 cycles, output within -3 to +4 (tests/rtl) |
 
 
@@ -78,11 +86,25 @@ Run the closed loop with every analog block on transistors, at a corner of your 
 make loop CORNER=tt TEMP=27
 ```
 
-Run the tests (the measurement tool's ctest cases and the MASH's self-checking bench):
+Run the tests (the measurement tool's and the model's ctest cases, the logic's Icarus benches and
+the model bench's parameter writer):
 
 ```
 make test
 ```
+
+Run the loop model at a corner's parameter file (model/params/CORNER.params; the tt file is
+committed, and `make model-params CORNER=ss` writes another from the block runs):
+
+```
+make model CORNER=tt MODE=frac NDIV=27.9 REF=150e6 STEP_PHASE=0.2
+```
+
+It prints the lock time from reset, the closed-loop bandwidth and peaking, the jitter by source
+(an estimate) and the largest fractional spur. `make plots` draws doc/lock_transient.png and
+doc/phase_noise.png from the model at tt (it needs matplotlib in $PYTHON_EXE). `make logic`
+runs the logic bench, the Icarus reset test and the sequence cases around the model, and ends
+with `failures = N`. `make model-bench` runs the model bench at a corner.
 
 Each block has its own bench (`make osc`, `make div2`, `make mmd`, `make pfd`, `make pump`,
 with `CORNER=tt`, `ss`, `ff`, `ss_cold` or `ff_hot_low`). A bench prints its figures as
@@ -113,11 +135,26 @@ each corner:
    modulus error is taken about its own long-run mean (R9), from a run of the MASH alone in
    Icarus with the loop's seed and setting (8192 cycles), and the probe's closing error is
    measured in the same frame.
-3. The ten-cycle run with every analog block on transistors, started at the preset codes and
-   vtune from the operating point of the oscillator side. It prints count_errors,
-   correction_sign and power_mw. The sign that the correction must have is taken from the
-   run itself (fdiv against the reference over the last ten cycles), because the MASH's
-   start-up moves fdiv by up to 2 ns.
+3. The transistor run, 100 ns (15 reference cycles) with every analog block on transistors,
+   started at the preset codes and vtune from the operating point of the oscillator side. The
+   reference comes from the bench's aligner, which shares the co-simulated top with the MASH
+   (benches/loop/reference_aligner.sv). It follows fdiv through the dividers' and the MASH's
+   start-up, then runs at its own period from fdiv's sixth edge, placed where that edge would
+   be with the MASH's accumulated error at its long-run mean and with the measured delay of
+   the reference's buffer taken off. The loop is then in lock, and the PFD sees only the
+   MASH's swing of about ±0.8 ns. The reference steps by 100 ps at its second edge after that.
+   The run prints count_errors, correction_sign (from the alignment on, against the mean error
+   of fdiv there) and power_mw.
+4. The model's block runs at the corner (the same script as the model bench, with the tuning
+   curve of the run's band at the run's amp code only), and the model
+   started from the transistor run's state at the alignment (`nahir_meas align`: the filter's
+   nodes, the MASH's clock count and the reference's edges) with the same MASH seed.
+   `nahir_meas agreement` compares vtune's proportional step, its integral slope and the
+   oscillator's frequency deviation after the step, and prints agreement_pct.
+
+Before this aligner the run started with fdiv several ns early, partly because a start-up
+glitch of fdiv was counted as a reference period by the bench's own phase estimate, so the
+earlier sign runs judged a correction of a large start-up error rather than of a step.
 
 Note that ngspice's Icarus bridge prints "time reversal" when the analog solver rejects a step
 after the logic has run ahead. The bridge then applies the inputs of that step again, a few ps
@@ -141,8 +178,9 @@ runs/loop-full-tt.md with what they show of the pump while cp_en is low.
 |---|---|
 | blocks/ | one SPICE subcircuit a leaf cell; blocks/top/ holds the parents (mmd, nahir), instances only |
 | models/coil.sp | the coil as a pi model (the kit has no inductor model) |
-| rtl/ | the MASH 1-1-1 in SystemVerilog and its co-simulation top |
-| meas/ | the C++ measurement tool nahir_meas (phase error, count, sign, power) with its ctest cases |
+| rtl/ | the logic (sequencer, band search, amplitude calibration, lock detection, SPI registers and the MASH 1-1-1) in SystemVerilog, and the MASH's co-simulation top |
+| model/ | the event-driven C++ loop model nahir_model around the Verilated logic, its ctest cases, plots and the committed tt parameter file |
+| meas/ | the C++ measurement tool nahir_meas (phase error, count, sign, power, the model agreement) with its ctest cases |
 | benches/ | one bench script a block, and the loop bench |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | the design review, block guides, failure notes, attempts and plots |
@@ -150,4 +188,5 @@ runs/loop-full-tt.md with what they show of the pump while cp_en is low.
 | tests/ | the MASH's bench, test cases and planted faults |
 
 Further reading: doc/design_review.rst (the review of the plan and the cases that cover each
-finding), doc/pump.md, doc/mash.md, meas/README.rst, and the notes in doc/failures/.
+finding), doc/pump.md, doc/mash.md, doc/logic.md, doc/oscillator.md, meas/README.rst,
+model/README.rst, and the notes in doc/failures/.

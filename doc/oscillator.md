@@ -5,9 +5,10 @@ The oscillator is a cross-coupled npn13G2 pair on an LC tank, supplied from vcc.
 resistance is the kit's Rparasitic. The pair's bases are AC-coupled to the opposite collectors
 and biased from vcc through rppd. A 5-bit binary bank of cap_cmim capacitors, switched to ground
 by sg13_lv_nmos devices, sets one of 32 bands between 3.85 and 4.6 GHz at the typical corner.
-Three MOS varactor sections, AC-coupled to the tank, give the fine tuning from vtune. A tail
-current DAC sets the swing, and an amplitude detector tells the logic when the swing has reached
-its target.
+Three MOS varactor sections, AC-coupled to the tank, give the fine tuning from vtune, and a
+fourth, fixed section cancels the drift of the free-running frequency with temperature. A tail
+current DAC with a PTAT reference sets the swing, and an amplitude detector tells the logic when
+the swing has reached its target.
 
 The design is split into three cells. vco_core holds the pair, the bank, the varactors and their
 bias. vco_tail is the tail current DAC with its own reference. ampdet is the peak detector, its
@@ -25,7 +26,7 @@ the kit has no inductor, so every testbench header includes models/coil.sp.
 | vco_core | outp, outn | output | tank, DC at vcc, 1 V differential peak at the target |
 | vco_tail | vcc, gnd | supply | 2.5 V ±5 % |
 | vco_tail | amp4 to amp0 | input | 1.2 V CMOS, 0 gives the least current |
-| vco_tail | ibias | output | mirror reference, about 0.96 V, for a decoupling capacitor and for test |
+| vco_tail | ibias | output | mirror reference, about 1.0 V, for a decoupling capacitor and for test |
 | vco_tail | itail | output | tail current into vco_core |
 | ampdet | vcc, vdd, gnd | supply | 2.5 V and 1.2 V ±5 % |
 | ampdet | inp, inn | input | tank nodes |
@@ -39,8 +40,8 @@ loads.
 
 A higher band code switches in more capacitance, so the frequency falls as the code rises. Band
 0 is the highest and band 31 the lowest. A step is about 22 MHz at 4.2 GHz, and adjacent bands
-overlap by at least 80 % of a step. Raising vtune raises the frequency. The gain is about
-110 MHz/V near 4.2 GHz and flat within ±4 % over vtune 0.4 to 0.8 V at tt, ss and ff.
+overlap by at least 75 % of a step. Raising vtune raises the frequency. The gain is about
+110 MHz/V near 4.2 GHz and flat within ±7 % over vtune 0.4 to 0.8 V at tt, ss and ff.
 
 The varactor sections are sg13_lv_nmos devices with rfmode=1, their sources and drains on vtune
 and their gates coupled to the tank. Their gate biases are 0.97, 1.12 and 1.31 V at tt, taken
@@ -48,60 +49,114 @@ from a ladder that stands on one diode-connected varactor finger, so the section
 varactors' threshold over process and temperature. The top section sees only a third of the
 swing, which keeps every gate within 1.2 V of vtune at the target swing.
 
-The tail current is about 2.05 mA at amp code 0 and rises by about 0.19 mA a code to 7.9 mA at
-code 31 (tt). Its reference comes from vcc through rppd, so the whole range moves with the
-corner. The detector's target is a differential peak swing of about 1.0 V (0.5 V a side). The
-pair's base-collector junctions then stay 0.1 to 0.2 V reverse biased at the peaks, and
-saturation starts near 1.2 V at tt. The amplitude calibration should end at the lowest code at
-which amp_hi is high. Above the target the pair saturates and the top varactor's gate rises
-past 1.2 V above vtune, so the tail should stay at the calibrated code in normal operation.
+The tail current is about 1.87 mA at amp code 0 and rises by about 0.17 mA a code to 7.2 mA at
+code 31 (tt). Its reference is a PTAT cell, kT/q ln 8 across rppd, so the whole range rises
+with temperature and moves with the resistor corner. The detector's target is a differential
+peak swing of about 1.0 V (0.5 V a side). The pair's base-collector junctions then stay 0.1 to
+0.2 V reverse biased at the peaks, and saturation starts near 1.2 V at tt. The amplitude
+calibration should end at the lowest code at which amp_hi is high. Above the target the pair
+saturates and the top varactor's gate rises past 1.2 V above vtune, so the tail should stay at
+the calibrated code in normal operation.
 
 The oscillator starts in about 3 ns from a 20 mV offset on one base. In the simulator the
 symmetric pair does not start by itself, so a testbench must give it such an offset.
 
+## Temperature
+
+Once the loop has locked, the band and amp codes stay fixed while the temperature moves, and
+the band landing budget allows 8 MHz of drift in the free-running frequency over -40 to 125 °C.
+Two parts of the design keep the drift small.
+
+The tail reference is PTAT, so the tail current rises by about 60 % over the range, close to
+the 58 % rise of the coil's series resistance. The swing at a fixed amp code then falls by only
+about 12 % from -40 to 125 °C. This matters because the frequency rises with the swing (12 to
+37 MHz/V in the first design), so a swing that followed the coil's loss would bend the drift
+into a curve that no temperature slope can cancel (see the failure note on the drift that
+followed the swing).
+
+With the PTAT tail alone, the frequency at fixed codes still rises with temperature, by 5 to
+20 MHz over the range depending on the corner. The temperature section cancels this rise. It
+is a fourth pair of varactor fingers (m = 19, 200 fF coupling capacitors) whose gates sit on
+vgate3 through 31 kΩ like the others, and whose channel sits on vctat, 50 mV above the
+Vbe of a diode-connected npn13G2 fed with about 27 µA from vcc. The Vbe falls with temperature
+while the gate bias follows the varactors' threshold, so the section's capacitance rises with
+temperature. The section does not see vtune, so it leaves the shape of the tuning curve alone.
+Its mean capacitance is given back by the fixed tank capacitors, which are 0.99 pF a side
+instead of 1.05 pF.
+
+You can measure the drift with the osc bench, which holds the band for 4.2 GHz, vtune = 0.6 V and
+the amp code calibrated for that band at the corner's own temperature, and runs the same point
+at -40, 27 and 125 °C with the corner's process and supplies. drift_mhz is the largest frequency
+less the smallest.
+
 ## Testbench
 
-benches/osc/run.sh [CORNER] runs every band at vtune 0.35 and 0.85 V, then seven points of the
-band that reaches 4.2 GHz nearest the middle of the window. It first sets the amp code where the
-detector trips at band 16, and again at the 4.2 GHz band, as the amplitude calibration does.
-Two rounds of straight-line interpolation of the detector's margin find the lowest code at which
-amp_hi is high. The tank is loaded by div2 (its outputs by estimates of the output buffer and
-the first MMD cell) and by ampdet. The run takes 9 to 11 minutes on two cores and keeps its
-decks, logs and tuning.csv in build/bench/osc/CORNER.
+benches/osc/run.sh [CORNER] runs every band at vtune 0.35, 0.6 and 0.85 V, then seven points of
+the band that reaches 4.2 GHz nearest the middle of the window, and that band at 0.6 V at -40,
+27 and 125 °C. It first sets the amp code where the detector trips at band 16, and again at the
+4.2 GHz band, as the amplitude calibration does. Two rounds of straight-line interpolation of
+the detector's margin find the lowest code at which amp_hi is high. The tank is loaded by div2
+(its outputs by estimates of the output buffer and the first MMD cell) and by ampdet. The bench
+keeps its decks, logs and tuning.csv in build/bench/osc/CORNER, or in the run folder that
+signoff gives it.
 
-With --band CODE the script prints only the five-point curve of one band (f_band_v035_ghz to
-f_band_v085_ghz), which the behavioural oscillator is fitted to, in under two minutes. --amp
-CODE fixes the amp code instead of calibrating it. benches/osc/plot.py draws
-doc/tuning_curves.png from the tt, ss and ff tables.
+The reach of a band is how far it tunes above and below its frequency at 0.6 V inside the
+window, with the gain taken 10 % below its measured value (reach_up_bNN_mhz and
+reach_down_bNN_mhz). reach_min_mhz is the least of these over the bands that the search can land
+on for 4.1 to 4.3 GHz, which are the bands whose frequency at 0.6 V lies in that range and the
+nearest band past each end (landing_band_first to landing_band_last). It is taken at the
+corner's own temperature with the amp code of band 16.
 
-Results (osc bench, schematic):
+The bench took 17, 16 and 21 minutes at tt, ss and ff on two cores, with the machine's load
+near 6, and most of it goes to the 96 points of the band sweep. With --band CODE the script prints only the five-point curve of one band
+(f_band_v035_ghz to f_band_v085_ghz), which the behavioural oscillator is fitted to, in under two
+minutes. --amp CODE fixes the amp code instead of calibrating it. benches/osc/plot.py draws
+doc/tuning_curves.png from the tt, ss and ff tables (CORNER=TABLE takes a table from another
+folder).
+
+## Results
+
+The figures below come from the osc bench on the schematic, run through `signoff sim` at each
+corner with the oscillator bench added to a copy of the sign-off configuration.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lowest frequency, band 31 at 0.35 V (GHz) | 3.851 | 3.686 | 4.038 |
-| highest frequency, band 0 at 0.85 V (GHz) | 4.600 | 4.432 | 4.786 |
-| least band overlap (% of a step) | 101 | 80 | 112 |
-| band for 4.2 GHz, and vtune (V) | 14, 0.528 | 7, 0.538 | 23, 0.522 |
-| Kvco at 4.2 GHz (MHz/V) | 107.5 | 115.9 | 103.3 |
-| Kvco flatness, 0.4 to 0.8 V (±%) | 2.9 | 3.7 | 2.2 |
-| span of that band (MHz) | 53.8 | 55.4 | 49.9 |
-| least span of any band (MHz) | 44.3 | 39.7 | 47.0 |
-| band step at 4.2 GHz (MHz) | 22.2 | 25.5 | 20.3 |
-| calibrated amp code, swing (V differential peak) | 9, 1.06 | 21, 1.01 | 3, 1.12 |
-| start-up from a 20 mV base offset (ns) | 3.0 | 2.7 | 3.1 |
-| oscillator and tail power (mW) | 10.6 | 12.5 | 9.5 |
-| tail current at codes 0 and 31 (mA) | 2.05, 7.90 | 1.75, 6.33 | 2.41, 9.49 |
+| lowest frequency, band 31 at 0.35 V (GHz) | 3.853 | 3.688 | 4.034 |
+| highest frequency, band 0 at 0.85 V (GHz) | 4.603 | 4.437 | 4.782 |
+| least band overlap (% of a step) | 97 | 78 | 116 |
+| band for 4.2 GHz, and vtune (V) | 14, 0.519 | 8, 0.719 | 23, 0.557 |
+| Kvco at 4.2 GHz (MHz/V) | 109.5 | 108.3 | 106.3 |
+| Kvco flatness, 0.4 to 0.8 V (±%) | 4.8 | 4.5 | 6.8 |
+| span of that band (MHz) | 53.2 | 53.9 | 49.6 |
+| least span of any band (MHz) | 43.7 | 39.8 | 47.0 |
+| band step at 4.2 GHz (MHz) | 22.2 | 25.3 | 20.3 |
+| landing bands, and their least reach at -10 % Kvco (MHz) | 10 to 20, 21.6 | 3 to 12, 22.0 | 18 to 29, 20.8 |
+| calibrated amp code, swing (V differential peak) | 11, 1.06 | 16, 1.03 | 9, 1.10 |
+| frequency at -40, 27 and 125 °C (GHz) | 4.2047, 4.2089, 4.2025 | 4.1866, 4.1908, 4.1862 | 4.2046, 4.2113, 4.2107 |
+| swing at -40, 27 and 125 °C (V differential peak) | 1.11, 1.06, 0.98 | 1.25, 1.16, 1.03 | 1.10, 1.06, 1.00 |
+| drift over -40 to 125 °C (MHz) | 6.34 | 4.60 | 6.68 |
+| start-up from a 20 mV base offset (ns) | 3.2 | 2.8 | 3.1 |
+| oscillator and tail power (mW) | 11.6 | 14.3 | 10.2 |
+| tail current at codes 0 and 31 (mA) | 1.87, 7.16 | 2.17, 7.72 | 1.64, 6.47 |
 
-At the crossed corners the band set still covers 4.1 to 4.3 GHz: band 0 reaches 4.428 GHz at
-ss_cold and band 31 starts at 4.069 GHz at ff_hot_low. At fixed codes and vtune = 0.6 V the
-frequency moves by +6.1 MHz from ss_cold to ss (band 7, amp code 21) and by +2.5 MHz from ff
-to ff_hot_low (band 23, amp code 3). At a fixed amp code the swing roughly halves from -40 to
-125 °C (1.86 to 1.01 V at band 7 from ss_cold to ss).
+The least reach falls at the last landing band at every corner (bands 20, 12 and 29, near
+4.1 GHz), where a band spans least. At ff, half a band step (10.2 MHz), one count of the search
+(2.3 MHz) and the drift (6.7 MHz) need 19.2 MHz, against the 20.8 MHz that band 29 reaches.
 
 ## Limits
 
+The drift figure holds the amp code calibrated at the corner's own temperature, which is 27 °C
+at tt, 125 °C at ss and -40 °C at ff. A code calibrated at another temperature gives another
+swing and another residue. In design runs with the bench's decks (schematic, band for 4.2 GHz,
+vtune 0.6 V), the code calibrated at -40 °C left 8.3 MHz at tt (code 9) and the code
+calibrated at 125 °C left 10.2 MHz at ff (code 12), both over 8 MHz. A chip that calibrates
+hot at the fast corner, or cold at the typical one, can therefore drift by more than the
+landing budget allows. The same case at ss (calibrated at -40 °C) has not been run.
+
 Bands below about 4.1 GHz span less than 50 MHz of the window (44 MHz at 3.85 GHz at tt),
-because the tuning range of a band scales with the cube of its frequency. At ff the band at
-4.2 GHz spans 49.9 MHz. The pair's collector-emitter voltage peaks near 2.1 V, above the
-npn13G2's open-base breakdown voltage. Its bases are driven from low impedance (the coupling
-capacitor, and 5.2 kΩ to vbb), but the pair's reliability at this swing has not been checked.
+because the tuning range of a band scales with the cube of its frequency. The reach is taken at
+the corner's own temperature only. The crossed corners (ss_cold, ff_hot_low) have not been run
+with the temperature section and the PTAT tail. The pair's collector-emitter voltage peaks near
+2.1 V, above the npn13G2's open-base breakdown voltage. Its bases are driven from low impedance
+(the coupling capacitor, and 5.2 kΩ to vbb), but the pair's reliability at this swing has not
+been checked.

@@ -1,0 +1,96 @@
+# Model bench
+
+The model bench measures every analog block of the loop at one corner, writes the loop model's
+parameter file from those runs, and then runs the model on it. The blocks are simulated from
+the cell netlist that signoff hands over (or from blocks/ when you run the bench by hand), so
+the model follows the circuits and never the numbers of the architecture.
+
+You run the bench for one corner with
+
+```
+bash benches/model/run.sh tt
+```
+
+or through signoff with `signoff sim signoff/nahir.toml model --corner tt`. It prints the
+model's figures as `name = value`. The block runs alone are `benches/model/blocks.sh`, which the
+loop bench calls as well, and `make model-params CORNER=tt` turns them into the committed
+model/params/tt.params.
+
+## Block runs
+
+blocks.sh works in its run folder (SIGNOFF_DIR, else build/bench/model/CORNER) and keeps at
+most two ngspice processes going. Every oscillator point settles for 18 cycles and counts 12,
+and its run is sized from the lowest frequency that the point can have, so a band that falls
+below it fails the measure instead of giving a short count.
+
+| stage | runs | parameters |
+|---|---|---|
+| PFD | the PFD bench in pfd/ | pfd_reset, pfd_late |
+| band survey | every band at vtune 0.6 V, amp code 16 | osc rows at 0.6 V |
+| amp search | a binary search of the amp code on amp_hi at the band that locks N = 27.9, then start-up runs from code 0 up | amp_hi, osc_start |
+| curves | vtune 0.35, 0.45, 0.55, 0.7 and 0.85 V of the band nearest each of N = 27.33, 28.0 and 28.67 and one band either side, one deck a band | osc rows |
+| pump | DC sweeps of the UP and DN currents over vcp 0.35 to 0.85 V, every trim code, .noise with each current on | pump_up, pump_dn, pump_trim, pump_noise |
+| pump charge | PFD, bias and pump on transistors into the filter held at 0.6 V through 10 kOhm, one offset of fdiv against the reference a cycle, 0 to ±1.2 ns | pump_q, and the switch timing for pump_noise |
+| filter | AC impedance of lf loaded by vco_core's vtune input, fitted from 10 kHz to 300 MHz | filter |
+| MMD | the MMD behind a /2-like source with moduli 16 16 10 18 13, counted at latencies 0 to 3 | mmd_latency, fcnt_div |
+| kicks | 24 charge kicks of 30 fC into outp, one every 7 cycles of the band's own frequency, each 1/24 of a cycle later than the last | osc_pn |
+
+The oscillator decks use the oscillator bench's circuit and loads, and its reader (tuning.py)
+parses their logs. Note that every tuning row is taken at amp code 16. The file records how far
+the frequency of the target band moves over the codes of the amp search (about 4.5 MHz at tt),
+which the band search absorbs and the loop's lock point follows.
+
+The MMD latency is the only one of the four under which no checked cycle is miscounted, and
+the run fails when none or more than one fits. fcnt_div is twice the period of f8 over the input
+period while the modulus is 16.
+
+## Estimates
+
+The pump noise is the sum of the UP and DN noise currents into vcp, each from .noise with that
+current on, times the share of a reference cycle in which it reaches vcp. That share is the
+time in which both currents flow while the loop-filter switch is still closed (about 0.25 ns,
+from the charge run's aligned cycle), plus half the mean PFD time error of an undithered MASH
+1-1-1 at N = 27.9 (about 0.27 ns), in which the earlier current flows alone.
+
+The oscillator's phase noise is an estimate. The kicks give the phase step per coulomb at outp
+against the point of the cycle, and the same sensitivity half a cycle later serves for outn.
+It is applied to the collector shot noise of the pair over the simulated cycle and to the
+coil's thermal noise from .noise. Flicker upconversion and the noise of the base and tail
+networks are left out, so the figure is optimistic close to the carrier.
+
+The reference is not simulated. The file states the assumed crystal oscillator: -130 dBc/Hz at
+10 kHz on a -155 dBc/Hz floor, with a 1/f² skirt.
+
+## Checks
+
+A deck that stops early, a failed measure, a missing figure or a log that cannot be parsed stops
+the bench with an error that names the file. The parameter writer also fails when a chosen band
+lacks a point of its curve, when a probed amp code disagrees with the threshold, when a current
+has the wrong sign, or when the kicks leave more than three kick spacings of the cycle
+unsampled.
+
+## Results
+
+The figures below are from the model (a build of model/ in this tree) on parameter files that
+the block runs wrote from the schematics at each corner, with R1 at 18.5 kOhm. Jitter is an
+estimate. The ss runs came before the last change to cpsw's delay lines.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| bw_min_mhz | 0.881 | 0.969 | 0.749 | at least 0.7 |
+| bw_max_mhz | 1.158 | 1.254 | 1.153 | at most 1.3 |
+| peaking_db | 1.09 | 0.97 | 1.39 | at most 1.5 |
+| jitter_ps | 1.59 | 2.69 | 1.25 | at most 1.5 |
+| lock_time_us | 30.7 | 32.9 | 29.8 | at most 40 |
+| frac_spur_dbc | -60.0 | -46.7 | -66.3 | at most -40 (stretch) |
+
+Kvco over the sweep is 93 to 106 MHz/V at tt, 103 to 128 at ss and 77 to 97 at ff. At the
+searched lock points near N = 28.0 the bandwidth at tt is 0.98 to 1.11 MHz. The pump's noise
+dominates the jitter (1.56 ps of 1.59 at tt), and cpbias carries about 80 % of that noise.
+
+Note that the tuning curves read from 18 settling cycles run up to 2.2 MHz above the
+oscillator bench's at vtune 0.85 V (band 14 at tt spans 48.8 MHz against 46.2 MHz there), so
+these bandwidths can be about 5 % high.
+
+Each corner's block runs took 12 to 14 minutes on this machine while other simulations shared
+its cores (23 to 27 minutes of processor time), against the 10 minutes planned.
