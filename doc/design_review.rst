@@ -308,7 +308,8 @@ that covers it. Figures are from the schematics; model figures are named so.
        minutes. The model's block runs take 12 to 14 minutes a corner against the plan's 10,
        so the filter's fault, which would rerun them at three corners, is built but not in
        CI (listed).
-     - CI's printed minutes; runs/loop-full-tt.md for the deck's cost per step.
+     - CI's printed minutes (60.2 for commit 517e6fa, over the bound, listed);
+       runs/loop-full-tt.md for the deck's cost per step.
    * - R16
      - The static phase error over 20 fixed-seed samples reached 35.4 ps on the schematic.
      - medium
@@ -316,7 +317,9 @@ that covers it. Figures are from the schematics; model figures are named so.
        and explains about 80 % of the spread. It comes from the slow first NMOS stage of each
        delay line, which is now twice as wide and twice as long. Over seeds 1 to 20 the
        schematic gives 7.5 to 27.7 ps, one sample over the 24 ps that leaves the layout its
-       margin. The source units against their replica are next (2.3 % current mismatch).
+       margin. signoff's own 20 samples give 7.53 to 27.71 ps, so row static_phase_error is met
+       but the 24 ps target is not. The source units against their replica are next (2.3 %
+       current mismatch).
      - Pump bench at tt with 20 fixed-seed samples (attempt 1 of static_phase_error).
    * - R17
      - The plan's own numbers left +17 % of upward loop gain before 1.3 MHz.

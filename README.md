@@ -23,32 +23,35 @@ mismatch current never reach the control node.
 
 Every figure below is from a simulation of the schematics (no block is drawn yet) or from the
 C++ model with parameters from block simulations of the schematics at the same corner, and
-names the bench, the corner and the run that made it. "Runs by hand" are `signoff sim` runs of
-one bench at one corner on this revision. What is not met or not built is listed in
-signoff/pending, which CI prints. Jitter is an estimate.
+names the bench, the corner and the run that made it. "CI's run" is the `.ci/run` of commit
+517e6fa on a clean clone (60.2 minutes on 8 cores), whose `signoff run` judged every row at tt,
+ss and ff. That run ended SIGNOFF FAIL on one item only: signoff/pending still listed
+static_phase_error, which its 20 samples met, and the row was then taken off the list. Its
+minutes are over CI's bound of 60 (see signoff/pending). What is not met or not built is listed
+in signoff/pending, which CI prints. Jitter is an estimate.
 
 | row of the specification | limit | figure | run and source |
 |---|---|---|---|
-| range_low, range_high | 4.1 GHz covered, 4.3 GHz covered | 3.853 to 4.603 GHz (tt), 3.688 to 4.437 GHz (ss), 4.034 to 4.782 GHz (ff) | osc bench by hand at each corner, schematic |
-| band_overlap | at least 30 % | 97 % (tt), 77.8 % (ss), 116.3 % (ff) | osc bench by hand, schematic |
-| bandwidth_low, bandwidth_high | 0.7 to 1.3 MHz | 0.881 to 1.158 MHz (tt), 0.975 to 1.261 MHz (ss), 0.749 to 1.153 MHz (ff) | model bench by hand at each corner: model over N swept in steps of 0.04 at both ends and the middle of the range, with the lock point also at both ends of the landing range |
-| peaking | at most 1.5 dB | 1.09 dB (tt), 0.97 dB (ss), 1.39 dB (ff) | model bench by hand, the same sweep |
-| jitter, 10 kHz to 75 MHz, fractional mode | at most 1.5 ps | 1.59 ps (tt), 2.25 ps (ss), 1.25 ps (ff), estimates; the pump's noise dominates; unmet, listed | model bench by hand: the model's noise by source from .noise, the impulse sensitivity function and the measured Q(dt), with the assumed crystal reference |
-| lock_time, from reset | at most 40 us | 30.7 us (tt), 32.6 us (ss), 29.8 us (ff) | model bench by hand: the model with the Verilated logic, from reset through the whole sequence to a phase error under 10 ps |
-| frac_spur (stretch) | at most -40 dBc | -60.0 dBc (tt), -55.8 dBc (ss), -66.3 dBc (ff) | model bench by hand |
-| lock_tt, lock | at most 10 ps | 3.28 ps at tt on this revision; 3.91 ps (ss) and 7.03 ps (ff) in the last CI run before the filter's R1 went to 18.5 kOhm | loop bench, settling run (3 us): oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at the corner; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
-| lock_count | 0 | 0 of 12 cycles checked at tt | loop bench by hand at tt, 100 ns transistor run, every analog block as schematic transistors |
-| lock_sign | 1 | 1 at tt (from the alignment on, fdiv 0.1 ns early on average, net DN on-time 1151 ps, vtune down 46 mV) | loop bench by hand at tt, the same run |
-| power at tt | at most 100 mW | 49.5 mW | loop bench by hand at tt, the same run, both supplies (the logic's buffers beside it draw 3.4 uW) |
-| model_agreement | at most 20 % | 59 % at tt (attempt 1), 112 % (attempt 2); unmet, listed | loop bench by hand at tt: the model from the transistor run's state at the alignment, against the run's response to the 100 ps reference step |
-| logic_bench | 0 | 0 failed checks (15 reset checks in Icarus, 26 cases around the model) | logic bench: the RTL in Icarus, and the model with the Verilated logic at model/params/tt.params; the ss and ff cases on the project's own test parameters |
-| static phase error, nominal devices | at most 30 ps | 8.31 ps (tt), 24.08 ps (ss), 7.69 ps (ff) | pump bench by hand on the schematic pump, not yet on the extracted layout |
-| static phase error, 20 fixed-seed samples | at most 30 ps | 7.5 to 27.7 ps over the project's seeds 1 to 20, one over the schematic's 24 ps target | pump bench's fine rows at tt on the schematic, by hand; listed |
-| lfs_linear (design review case S1, with the linearity table) | 1 | 0 at tt, ss and ff (slopes 6.6, 6.2 and 8.0 % short of Icp against 3 %) | pump bench by hand on the schematic; unmet, listed |
-| static phase error at 1.14 V and -40 C (case R14) | at most 30 ps | 16.7 ps (tt), 34.9 ps (ss), 9.3 ps (ff) | pump bench by hand on the schematic; unmet at ss, listed |
-| late_flag (case S6) | 1 | 1 at tt, ss and ff | PFD bench on the schematic, last CI run |
-| late_margin (case R11) | at least 0.3 ns | 0.348 ns at ff | PFD bench by hand at ff |
-| osc_drift (case R13) | at most 8 MHz | 6.34 MHz (tt), 4.60 MHz (ss), 6.68 MHz (ff) | osc bench by hand, amp code calibrated at the corner's temperature |
+| range_low, range_high | 4.1 GHz covered, 4.3 GHz covered | 3.853 to 4.603 GHz (tt), 3.688 to 4.437 GHz (ss), 4.034 to 4.782 GHz (ff) | CI's run, osc bench at each corner, schematic |
+| band_overlap | at least 30 % | 97 % (tt), 77.8 % (ss), 116.3 % (ff) | CI's run, osc bench, schematic |
+| bandwidth_low, bandwidth_high | 0.7 to 1.3 MHz | 0.881 to 1.158 MHz (tt), 0.975 to 1.261 MHz (ss), 0.749 to 1.153 MHz (ff) | CI's run, model bench: model over N swept in steps of 0.04 at both ends and the middle of the range, with the lock point also at both ends of the landing range |
+| peaking | at most 1.5 dB | 1.09 dB (tt), 0.97 dB (ss), 1.39 dB (ff) | CI's run, model bench, the same sweep |
+| jitter, 10 kHz to 75 MHz, fractional mode | at most 1.5 ps | 1.59 ps (tt), 2.25 ps (ss), 1.25 ps (ff), estimates; the pump's noise dominates; unmet, listed | CI's run, model bench: the model's noise by source from .noise, the impulse sensitivity function and the measured Q(dt), with the assumed crystal reference |
+| lock_time, from reset | at most 40 us | 30.7 us (tt), 32.6 us (ss), 29.8 us (ff) | CI's run, model bench: the model with the Verilated logic, from reset through the whole sequence to a phase error under 10 ps |
+| frac_spur (stretch) | at most -40 dBc | -60.0 dBc (tt), -55.8 dBc (ss), -66.3 dBc (ff) | CI's run, model bench |
+| lock_tt, lock | at most 10 ps | 3.28 ps (tt), 2.26 ps (ss), 3.71 ps (ff) | CI's run, loop bench, settling run (3 us): oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at the corner; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
+| lock_count | 0 | 0 at tt, ss and ff | CI's run, loop bench, 100 ns transistor run at each corner, every analog block as schematic transistors |
+| lock_sign | 1 | 1 at tt, ss and ff | CI's run, the same runs, from the reference's alignment on |
+| power at tt | at most 100 mW | 49.5 mW | CI's run, the same run at tt, both supplies (the logic's buffers beside it draw 3.4 uW) |
+| model_agreement | at most 20 % | 60.1 % (tt), 98.6 % (ss) in CI's run; 59 % and 112 % at tt in attempts 1 and 2 by hand; unmet, listed | loop bench: the model from the transistor run's state at the alignment, against the run's response to the 100 ps reference step |
+| logic_bench | 0 | 0 failed checks (15 reset checks in Icarus, 26 cases around the model) | CI's run, logic bench: the RTL in Icarus, and the model with the Verilated logic at model/params/tt.params; the ss and ff cases on the project's own test parameters |
+| static phase error, nominal devices | at most 30 ps | 8.31 ps (tt), 24.08 ps (ss), 7.69 ps (ff) | CI's run, pump bench on the schematic pump, not yet on the extracted layout |
+| static phase error, 20 fixed-seed samples | at most 30 ps | 7.53 to 27.71 ps; met, but over the 24 ps that the design review leaves the schematic before the layout | CI's run, pump bench at tt on the schematic, signoff's 20 samples |
+| lfs_linear (design review case S1, with the linearity table) | 1 | 0 at tt, ss and ff (slopes 6.6, 6.2 and 8.0 % short of Icp against 3 %) | CI's run, pump bench on the schematic; unmet, listed |
+| static phase error at 1.14 V and -40 C (case R14) | at most 30 ps | 16.7 ps (tt), 34.9 ps (ss), 9.3 ps (ff) | CI's run, pump bench on the schematic; unmet at ss, listed |
+| late_flag (case S6) | 1 | 1 at tt, ss and ff | CI's run, PFD bench on the schematic |
+| late_margin (case R11) | at least 0.3 ns | 0.348 ns (ff) to 0.848 ns | CI's run, PFD bench on the schematic |
+| osc_drift (case R13) | at most 8 MHz | 4.60 to 6.68 MHz | CI's run, osc bench, amp code calibrated at the corner's temperature |
 
 In every settling run e first grows by 60 to 115 ps after the pump is enabled at 200 ns,
 although UP is on longer than DN in every cycle, because about 2.8 pC (tt) leaves the filter
