@@ -587,7 +587,7 @@ grep -E "^power_logic_mw" power.txt
 # Start the model from the ten-cycle run's state where the reference was aligned, and compare
 # their responses to the reference step
 printf 'band %s\ntrim 4\nnint %s\nfrac %s\nseed %s\n' $band $nint $frac $seed >>agreement_state.txt
-say "agreement: the model from the state at $(awk '$1 == "t0" { print $2 }' agreement_state.txt) s"
+say "agreement: the model from the state at $aligned_at s"
 "$model" --params model/nahir.params --agreement agreement_state.txt --agreement-out model_response.txt \
     >>agreement.log 2>&1 || fail "the model's agreement run failed, see $run_dir/agreement.log"
 # The first reference edge after the alignment is the one that still followed fdiv, so the

@@ -45,10 +45,10 @@ cat > offset.cycles <<'TABLE'
 -1200 slope
 TABLE
 
-# Only the zero rows are needed with the switch held closed, and the static rows at low
+# Only the zero rows are needed with the switch held closed, and the fine rows at low
 # supply and -40 C.
 head -3 offset.cycles > fault.cycles
-head -10 offset.cycles > cold.cycles
+head -10 offset.cycles > fine.cycles
 cold_temp=-40
 cold_vdd=1.14
 cold_vcc=2.375
@@ -58,7 +58,6 @@ cold_vcc=2.375
 sample=${SIGNOFF_SEED:-}
 offset_table=offset.cycles
 if [ -n "$sample" ]; then
-    head -10 offset.cycles > fine.cycles
     offset_table=fine.cycles
 fi
 
@@ -361,7 +360,7 @@ for level in $voltages; do
     write_pump_deck "fault_$tag" "$run_dir/fault/cells.spice" fault.cycles "$level"
     decks+=("offset_$tag" "fault_$tag")
     if [ -z "$sample" ]; then
-        write_pump_deck "cold_$tag" "$netlist" cold.cycles "$level" "$cold_vdd" "$cold_vcc" "$cold_temp"
+        write_pump_deck "cold_$tag" "$netlist" fine.cycles "$level" "$cold_vdd" "$cold_vcc" "$cold_temp"
         decks+=("cold_$tag")
     fi
 done
@@ -390,7 +389,7 @@ for level in $voltages; do
     tag=$(awk -v v="$level" 'BEGIN { printf "%03d", v * 100 }')
     check_deck "offset_$tag" $((2 * $(wc -l < $offset_table) + 13)) || failed=1
     check_deck "fault_$tag" $((2 * $(wc -l < fault.cycles) + 12)) || failed=1
-    [ -n "$sample" ] || check_deck "cold_$tag" $((2 * $(wc -l < cold.cycles) + 13)) || failed=1
+    [ -n "$sample" ] || check_deck "cold_$tag" $((2 * $(wc -l < fine.cycles) + 13)) || failed=1
 done
 if [ -z "$sample" ]; then
     check_deck trim 8 || failed=1
@@ -548,7 +547,7 @@ if [ -n "$sample" ]; then
     exit 0
 fi
 collect cold > cold.values
-analyse cold.values cold.cycles cold_ > cold.figures
+analyse cold.values fine.cycles cold_ > cold.figures
 if ! grep -q '^pump_linear_ok = ' pump.figures; then
     log "error: no slope rows in the sweep"
     exit 1

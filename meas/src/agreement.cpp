@@ -72,15 +72,13 @@ AlignResult measure_align(const Waveform& wave, const AlignSettings& settings, s
             release = time[i];
     if (release < 0)
         throw MeasError("fdiv never falls, so the MASH was never released");
-    int clocks = static_cast<int>(std::count_if(div_edges.begin(), div_edges.end(), [&](double edge) {
-        return edge > release && edge <= result.t0;
-    }));
+    auto first_clock = std::upper_bound(div_edges.begin(), div_edges.end(), release);
+    auto past_t0 = std::upper_bound(div_edges.begin(), div_edges.end(), result.t0);
+    int clocks = static_cast<int>(past_t0 - first_clock);
 
     // check the count against the MASH's own sequence
     std::vector<int> read = cycle_moduli(wave, div_edges, settings.bits, settings.threshold, 0);
-    std::size_t first = 0;
-    while (first < div_edges.size() && div_edges[first] <= release)
-        ++first;
+    std::size_t first = static_cast<std::size_t>(first_clock - div_edges.begin());
     int checked = 0;
     for (std::size_t c = first; c < read.size(); ++c) {
         std::size_t index = c - first;
