@@ -5,6 +5,7 @@
 .subckt cpsw vdd gnd up upb dn dnb ibias vcp
 
 * bias and current sources
+xbias_decap ibias gnd cap_cmim w=36u l=36u ; 2 pF, holds the DN gates against the steps of their drains
 xbias_in ibias ibias gnd gnd sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  ; NMOS unit for 25 uA, L = 1 um for output resistance
 xdn_source source_dn ibias gnd gnd sg13_lv_nmos w=8u l=1u ng=2 m=3 as=2.72p ad=1.52p ps=17.4u pd=8.76u  ; three units, 75 uA
 xup_source source_up pbias vdd vdd sg13_lv_pmos w=24u l=1u ng=6 m=3 as=5.76p ad=4.56p ps=34.9u pd=26.3u  ; wide for headroom at vcp 0.85 V and vdd 1.14 V
@@ -12,10 +13,10 @@ xup_source source_up pbias vdd vdd sg13_lv_pmos w=24u l=1u ng=6 m=3 as=5.76p ad=
 * replica branch
 xrep_n rep_n ibias gnd gnd sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  ; one unit, a third of the pump current
 xrep_nsw rep_ns vdd rep_n gnd sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; one DN switch finger, held on
-xrep_ntg_n replica vdd rep_ns gnd sg13_lv_nmos w=1.3u l=0.13u as=0.442p ad=0.442p ps=3.28u pd=3.28u  ; a third of the loop-filter switch, held on
-xrep_ntg_p replica gnd rep_ns vdd sg13_lv_pmos w=1.3u l=0.13u as=0.442p ad=0.442p ps=3.28u pd=3.28u
-xrep_ptg_n rep_ps vdd replica gnd sg13_lv_nmos w=1.3u l=0.13u as=0.442p ad=0.442p ps=3.28u pd=3.28u  ; same for the UP side
-xrep_ptg_p rep_ps gnd replica vdd sg13_lv_pmos w=1.3u l=0.13u as=0.442p ad=0.442p ps=3.28u pd=3.28u
+xrep_ntg_n replica vdd rep_ns gnd sg13_lv_nmos w=2.6u l=0.13u as=0.884p ad=0.884p ps=5.88u pd=5.88u  ; about a third of the loop-filter switch, held on
+xrep_ntg_p replica gnd rep_ns vdd sg13_lv_pmos w=2.6u l=0.13u as=0.884p ad=0.884p ps=5.88u pd=5.88u
+xrep_ptg_n rep_ps vdd replica gnd sg13_lv_nmos w=2.6u l=0.13u as=0.884p ad=0.884p ps=5.88u pd=5.88u  ; same for the UP side
+xrep_ptg_p rep_ps gnd replica vdd sg13_lv_pmos w=2.6u l=0.13u as=0.884p ad=0.884p ps=5.88u pd=5.88u
 xrep_psw rep_ps gnd rep_p vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; one UP switch finger, held on
 xrep_p rep_p pbias vdd vdd sg13_lv_pmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.9u pd=26.3u  ; one unit
 
@@ -26,18 +27,18 @@ xra_mir ra_mir ra_mir vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u 
 xra_out pbias ra_mir vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xra_tail ra_tail ibias gnd gnd sg13_lv_nmos w=1.6u l=1u as=0.544p ad=0.544p ps=3.88u pd=3.88u  ; a fifth of a unit, 5 uA
 xra_comp pbias replica cap_cmim w=12u l=12u ; 0.2 pF Miller capacitor across the replica PMOS
-xra_decap pbias vdd cap_cmim w=36u l=36u ; 2 pF, holds the UP gate against switching steps
+xra_decap pbias vdd cap_cmim w=63u l=63u ; 6 pF, holds the UP gate against the step of its drain during a pulse
 
 * hold buffer
 xhb_inp hb_out vcp hb_tail gnd sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xhb_inn hb_mir vhold hb_tail gnd sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xhb_mir hb_mir hb_mir vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  ; low Vsg keeps the input pair saturated at vcp 0.85 V
 xhb_load hb_out hb_mir vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xhb_tail hb_tail ibias gnd gnd sg13_lv_nmos w=6.4u l=1u as=2.18p ad=2.18p ps=13.5u pd=13.5u  ; 20 uA
-xhb_drive vhold hb_out vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u  ; ten times the mirror at ten times its current, no systematic offset
-xhb_sink vhold ibias gnd gnd sg13_lv_nmos w=8u l=1u ng=2 m=4 as=2.72p ad=1.52p ps=17.4u pd=8.76u  ; 100 uA, more than a dumped UP current
-xhb_comp hb_out vhold cap_cmim w=16u l=16u ; 0.4 pF Miller capacitor
-xhb_decap vhold gnd cap_cmim w=36u l=36u ; 2 pF, carries the dumped current while the buffer responds
+xhb_tail hb_tail ibias gnd gnd sg13_lv_nmos w=12.8u l=1u ng=2 as=4.35p ad=2.43p ps=27u pd=13.6u  ; 40 uA, for speed at vcp 0.35 V
+xhb_drive vhold hb_out vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u  ; ten times the mirror
+xhb_sink vhold ibias gnd gnd sg13_lv_nmos w=8u l=1u ng=2 m=6 as=2.72p ad=1.52p ps=17.4u pd=8.76u  ; 150 uA, more than a dumped UP current, 200 uA left vhold 4.7 mV low at vcp 0.35 V
+xhb_comp hb_out vhold cap_cmim w=11u l=11u ; 0.2 pF Miller capacitor, 0.4 pF was too slow at vcp 0.35 V
+xhb_decap vhold gnd cap_cmim w=63u l=63u ; 6 pF, carries the dumped current through a long pulse, 12 pF cost linearity at vcp 0.35 V
 
 * UP delay line
 xud1_n up_slow up gnd gnd sg13_lv_nmos w=0.7u l=1.6u as=0.238p ad=0.238p ps=2.08u pd=2.08u  ; slow stage, most of the 0.3 ns, large because its mismatch moves the static phase error
@@ -84,12 +85,12 @@ xlfs_openb_n lfs_open_b lfs_sd gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.6
 xlfs_openb_p lfs_open_b lfs_sd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * loop-filter switch
-xlfs_n pump lfs_open_b vcp gnd sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; small, its kicks grow with width
-xlfs_p pump lfs_open vcp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlfs_n pump lfs_open_b vcp gnd sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.71p ps=19.4u pd=9.76u  ; settles the pump node before opening at mid-rail, 1.14 V and -40 C, 1 um wider than the PMOS to bring the switch charge near zero at tt
+xlfs_p pump lfs_open vcp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
 * hold switch
-xhold_n pump lfs_open vhold gnd sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; same size as the loop-filter switch, cancels its kicks on the pump node
-xhold_p pump lfs_open_b vhold vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xhold_n pump lfs_open vhold gnd sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  ; the size of the loop-filter switch PMOS, cancels most of its kicks on the pump node
+xhold_p pump lfs_open_b vhold vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
 * wire loads
 xw_pump pump gnd cparasitic c=5f ; estimated wire load

@@ -330,3 +330,87 @@ that covers it. Figures are from the schematics; model figures are named so.
        At tt the searched lock points near N = 28.0 give 0.98 to 1.11 MHz (model).
      - Model bench, bandwidth and peaking over the fine N sweep at tt, ss and ff.
 
+
+Review of the separate pump supply
+----------------------------------
+
+The pump, its bias and the filter's hold divider moved from vdd to their own 1.2 V pin, vdda,
+after the transistor run showed the pump's UP side off for its whole 100 ns
+(doc/failures/pump-start-after-enable.md). The changed plan was reviewed from the
+specification and the plan alone, with small runs of kit cells. The findings and what answers
+each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - A pump that took both polarities of UP and DN across the supplies would see rising and
+       falling crossings move apart with vdd and vdda at opposite ends, 10 to 12 ps of static
+       error at ss.
+     - high
+     - None needed in the design: cpsw takes up and dn only (upb and dnb are unconnected) and
+       times both switches through delay lines of the same structure on vdda, so both
+       crossings are rising edges. The review's run of that arrangement gave at most 0.3 ps.
+     - Not run on the project's cells. The crossing runs with vdd and vdda at opposite ends
+       are listed (crossing-runs).
+   * - V2
+     - The transistor run starts with cp_en and the trim from sources that stand at t = 0,
+       while in the chip they come from the logic on vdd. The review also asked whether the
+       PFD's power-up pulses reach the filter.
+     - high
+     - The run drives the IP's ports from the bench, as it does the band and amp codes, so
+       the pump starts at its operating point as "started in lock" asks, and the run aligns
+       the reference only at fdiv's sixth edge. The review's PFD of kit flip-flops came up with
+       UP and DN low at every corner from a 1 ns ramp; the project's PFD was not run that way.
+     - Loop bench: count, sign and the agreement from the state at the alignment.
+   * - V3
+     - With vdda arriving 10 us after reset, the band search counts with vtune unheld and the
+       lock lands near 66 us.
+     - medium
+     - The plan no longer lets the supplies come up in either order: por_n is released once
+       vcc, vdd and vdda are all within range, as for vcc before.
+     - Integration requirement in the datasheet (not written yet, listed).
+   * - V4
+     - hold, cp_en and the trim gating switches directly from the other domain would raise the
+       hold switch's resistance tenfold at opposite supply ends.
+     - medium
+     - lf already buffers hold with its own inverter on its supply and holds through
+       transmission gates. cpbias's en and trim at opposite supply ends are not run.
+     - Crossing runs (listed).
+   * - V5
+     - vdda needs its own pad, bond wire and clamp, and diodes between vdd and vdda would
+       back-power an unpowered vdda.
+     - medium
+     - An integration note: two diodes in series each way between vdd and vdda, and the pin
+       counted. No ESD check is run.
+     - Not run (no ESD check in the flow).
+   * - V6
+     - With vdda up and vdd down, en, hold and the trim float into the vdda cells.
+     - low
+     - A weak pull-down on en inside cpbias is the fix; not built yet.
+     - Not run (listed).
+   * - V7
+     - The hold level follows the supply (0.57 to 0.63 V), which takes 3.3 MHz of the band
+       landing's margin. This was so before the change.
+     - low
+     - None yet; the landing budget is rechecked with the model's landing cases.
+     - Model bench landing cases at the hold voltage of the corner.
+   * - V8
+     - The pump's cells keep the port name vdd, so a bench that ties by name never splits the
+       two supplies.
+     - low
+     - Ports connect by position in SPICE and the top ties the pump side to vdda; the block
+       benches run both at the corner's supply on purpose.
+     - blocks/top/nahir.sp.
+   * - V9
+     - The split keeps switching current out of the pump's supply, not out of its ground,
+       which stays shared.
+     - low
+     - The claim is limited to the supply.
+     - Spur bench (not built yet, listed).

@@ -72,13 +72,13 @@ else
     model_built=0
 fi
 
-# Take each corner's parameters, or the bench's own test input until they exist
+# Take each corner's parameters
 parameters=()
 for corner in tt ss ff; do
     file=$root/model/params/$corner.params
     if [ ! -f "$file" ]; then
-        file=$root/tests/cases/logic/$corner.params
-        echo "note: model/params/$corner.params is missing, so the $corner cases use the test input tests/cases/logic/$corner.params"
+        miss "params_$corner" "model/params/$corner.params is missing"
+        model_built=0
     fi
     parameters+=("--$corner" "$file")
 done

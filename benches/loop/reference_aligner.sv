@@ -59,16 +59,22 @@ module reference_aligner #(
         cycle_counted = clocked;
         clocked = rst_n;
 
-        if (edges <= ALIGN_EDGE) begin
+        if (edges <= ALIGN_EDGE)
             reference = 1'b1;
-            reference <= #(0.5 * PERIOD_NS) 1'b0;
-        end
         if (edges == ALIGN_EDGE) begin
+            reference <= #(0.5 * PERIOD_NS) 1'b0;
             // place the reference where fdiv would be with the MASH's error at its mean
             origin = $realtime - (accumulated - MEAN_ERROR) * PERIOD_NS / RATIO - lag;
             aligned = 1'b1;
             -> start;
         end
+    end
+
+    // Copy fdiv's level until the alignment, so that every edge of the dividers' power-up
+    // reaches the PFD in a pair and the pump, which stands from the start, sees no long pulse
+    always @(negedge fdiv) begin
+        if (edges < ALIGN_EDGE)
+            reference = 1'b0;
     end
 
     // Run at the reference period from the alignment, and step the phase at edge STEP_EDGE

@@ -184,8 +184,7 @@ half_period_ns=$(awk -v f=$fvco 'BEGIN { printf "%.6f", 2e9 / f }')
 # loop's operating point does not converge, so the transistor runs start from this one on
 # vcc, with vdd ramped, and the oscillator's bias networks need no time to charge.
 oscillator_op() {
-    cat >oscillator_op.sp <<DECK
-* NAHIR oscillator side, operating point
+    oscillator_circuit=$(cat <<PART
 .include "$header"
 .include "$netlist"
 .include "$stdcells"
@@ -202,6 +201,11 @@ xdiv2 vcc 0 tankp tankn divip divin divqp divqn div2
 xobuf vcc 0 divip divin outp outn obuf
 xloadp outp 0 cap_cmim w=16u l=16u
 xloadn outn 0 cap_cmim w=16u l=16u
+PART
+)
+    cat >oscillator_op.sp <<DECK
+* NAHIR oscillator side, operating point
+$oscillator_circuit
 .control
 op
 print all > $run_dir/oscillator_op.txt
@@ -220,15 +224,74 @@ DECK
         $1 ~ /^(tankp|tankn|itail|vco_ibias|divip|divin|divqp|divqn)$/ { printf ".ic v(xnahir.%s)=%s\n", $1, $2 }
         $1 ~ /^(outp|outn)$/ { printf ".ic v(%s)=%s\n", $1, $2 }' oscillator_op.txt)
     [ "$(echo "$oscillator_ic" | wc -l)" -ge 20 ] || fail "too few oscillator nodes in the operating point"
-    kick=$(awk -F' = ' '$1 == "xvco.basep" { printf "%.6f", $2 + 0.02 }' oscillator_op.txt)
-    [ -n "$kick" ] || fail "no base node in the oscillator's operating point"
-    oscillator_ic=$(echo "$oscillator_ic" | sed "s/^\.ic v(xnahir\.xvco\.basep)=.*/.ic v(xnahir.xvco.basep)=$kick/")
+    oscillator_kick=$(awk -F' = ' '$1 == "xvco.basep" { printf "%.6f", $2 + 0.02 }' oscillator_op.txt)
+    [ -n "$oscillator_kick" ] || fail "no base node in the oscillator's operating point"
+    oscillator_ic=$(echo "$oscillator_ic" | sed "s/^\.ic v(xnahir\.xvco\.basep)=.*/.ic v(xnahir.xvco.basep)=$oscillator_kick/")
+}
+
+# Find the operating point of the pump and its bias on vdda with the pump enabled or not and vcp
+# held at the lock voltage, and turn it into initial conditions inside the loop's instance. The
+# whole loop's operating point at the slow corner does not converge without them.
+pump_op() {
+    local enable=$1
+    cat >pump_op.sp <<DECK
+* NAHIR pump and bias, operating point
+.include "$header"
+.include "$netlist"
+vvdda vdda 0 {vdd}
+ven cp_en 0 $enable
+vtrim2 trim2 0 {vdd}
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+vup up 0 0
+vdn dn 0 0
+vvcp vcp 0 $vlock
+xbias vdda 0 cp_en trim2 trim1 trim0 cp_ibias cpbias
+xpump vdda 0 up 0 dn 0 cp_ibias vcp cpsw
+.control
+op
+print all > $run_dir/pump_op.txt
+.endc
+.end
+DECK
+    ngspice -b pump_op.sp >pump_op.log 2>&1 || fail "the pump's operating point failed"
+    pump_ic=$(awk -F' = ' '
+        $1 ~ /^x(bias|pump)\.[a-z0-9_]+$/ { printf ".ic v(xnahir.%s)=%s\n", $1, $2 }
+        $1 == "cp_ibias" { printf ".ic v(xnahir.cp_ibias)=%s\n", $2 }' pump_op.txt)
+    [ "$(echo "$pump_ic" | wc -l)" -ge 20 ] || fail "too few pump nodes in the operating point"
+}
+
+# Run the oscillator side alone from the same start as the transistor run, at its vtune. Its
+# frequency still falls by about 2 MHz over the first 100 ns while the bias networks settle to
+# the oscillation (doc/failures/osc-frequency-before-settling.md), and the model follows this
+# drift in the comparison.
+oscillator_start() {
+    cat >oscillator_start.sp <<DECK
+* NAHIR oscillator side from its operating point and a kick
+$oscillator_circuit
+.ic v(xvco.basep)=$oscillator_kick
+.tran 2p $ten_stop 0 4.5p
+.control
+set xtrtol=7
+save v(tankp) v(tankn)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata $run_dir/oscillator_start.txt v(tankp) v(tankn)
+.endc
+.end
+DECK
+    ngspice -b oscillator_start.sp >oscillator_start.log 2>&1 || fail "the oscillator's start run failed"
+    "$meas" frequency --signal 'v(tankp),v(tankn)' --window 4e-9 oscillator_start.txt \
+        | awk '$1 == "frequency" { print "osc_drift", $2, $3 }' >oscillator_drift.txt \
+        || fail "no frequency from the oscillator's start run"
+    [ "$(wc -l <oscillator_drift.txt)" -ge 10 ] || fail "too few windows in the oscillator's start run"
 }
 
 # Write the transistor deck of the whole loop
 transistor_deck() {
     local name=$1 ref_delay=$2 stop=$3 enable=$4
-    local vectors="v(ref) v(fdiv) v(m4) v(m3) v(m2) v(m1) v(m0) v(xnahir.up) v(xnahir.dn) v(xnahir.vtune) v(xnahir.vcp) v(xnahir.xfilter.c1top) v(xnahir.divqp) v(xnahir.divqn) v(vcc) i(vvcc) v(vdd) i(vvdd) v(vddl) i(vvddl)"
+    local vectors="v(ref) v(fdiv) v(m4) v(m3) v(m2) v(m1) v(m0) v(xnahir.up) v(xnahir.dn) v(xnahir.vtune) v(xnahir.vcp) v(xnahir.xfilter.c1top) v(xnahir.divqp) v(xnahir.divqn) v(vcc) i(vvcc) v(vdd) i(vvdd) v(vdda) i(vvdda) v(vddl) i(vvddl)"
     [ "$ref_delay" = aligned ] && vectors+=" v(aligned)"
     cat >"$name.sp" <<DECK
 * NAHIR loop on transistors, $name
@@ -238,9 +301,12 @@ transistor_deck() {
 .include "$root/blocks/top/mmd.sp"
 .include "$root/blocks/top/nahir.sp"
 
-* supplies: the IP's two, the logic's buffers, the bench's drivers; vdd ramps from zero
+* supplies: the IP's three, the logic's buffers, the bench's drivers. vdd ramps from zero,
+* because the dividers' operating point does not converge at full supply, while vdda stands
+* from the start, so that the pump, its bias and the filter begin at their operating point.
 vvcc vcc 0 {vcc}
 vvdd vdd 0 pwl(0 0 1n {vdd})
+vvdda vdda 0 {vdd}
 vvddl vddl 0 pwl(0 0 1n {vdd})
 vvddb vddb 0 pwl(0 0 1n {vdd})
 
@@ -250,7 +316,7 @@ $(if [ "$ref_delay" = aligned ]; then logic_part fdiv step; else reference_part 
 $(i=4; for bit in $(bits $band 5); do [ $bit = hi ] && level="{vdd}" || level=0; echo "vband$i band$i 0 $level"; i=$((i - 1)); done)
 $(i=4; for bit in $(bits $amp 5); do [ $bit = hi ] && level="{vdd}" || level=0; echo "vamp$i amp$i 0 $level"; i=$((i - 1)); done)
 vcpen cp_en 0 $enable
-vtrim2 trim2 0 pwl(0 0 1n {vdd})
+vtrim2 trim2 0 {vdd}
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 vhold hold 0 0
@@ -258,7 +324,7 @@ vclear late_clear 0 0
 vgate fcnt_gate 0 0
 vfclear fcnt_clear 0 pwl(0 0 1n {vdd})
 
-xnahir vcc vdd 0 ref m4 m3 m2 m1 m0 band4 band3 band2 band1 band0 amp4 amp3 amp2 amp1 amp0
+xnahir vcc vdd vdda 0 ref m4 m3 m2 m1 m0 band4 band3 band2 band1 band0 amp4 amp3 amp2 amp1 amp0
 + cp_en trim2 trim1 trim0 hold late_clear fcnt_gate fcnt_clear outp outn fdiv late amp_hi
 + count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 nahir
 
@@ -268,6 +334,7 @@ xloadn outn 0 cap_cmim w=16u l=16u
 
 * start from the oscillator side's operating point, a kick to the pair, and the filter preset
 $oscillator_ic
+$pump_ic
 .ic v(xnahir.vtune)=$vlock v(xnahir.vcp)=$vlock $lf_ic
 
 .options klu
@@ -475,9 +542,11 @@ probe_from=$(awk -v t=$close_time -v p=$tref 'BEGIN { printf "%.6e", t - 22 * p 
 probe_window=$(awk -v p=$tref 'BEGIN { printf "%.6e", 10 * p }')
 
 oscillator_ic=""
+pump_ic=""
 if [ "$mode" = full ] || [[ " ${LOOP_PARTS:-settling ten} " == *" ten "* ]]; then
-    say "operating point of the oscillator side"
+    say "operating points of the oscillator side and the pump side"
     oscillator_op
+    [ "$mode" = full ] && pump_op 0 || pump_op "{vdd}"
 fi
 
 if [ "$mode" = full ]; then
@@ -526,8 +595,9 @@ if [[ " $parts " == *" ten "* ]]; then
     ) &
     jobs+=($!)
     (
-        mean_error=$(awk -v r=$ratio '{ running += $1 - r; value[NR] = running }
-            END { for (i = int(NR / 2); i <= NR; i++) { sum += value[i]; n++ } printf "%.6f", sum / n }' mash_sequence.txt)
+        mean_error=$("$meas" frame --sequence mash_sequence.txt --ratio $ratio \
+            | awk -F' = ' '$1 == "mean_error_cycles" { print $2 }') || fail "no frame from the MASH's sequence"
+        [ -n "$mean_error" ] || fail "no frame from the MASH's sequence"
         say "ten: the MASH's accumulated error has a long-run mean of $mean_error cycles"
         iverilog -g2012 -Wall -Wno-timescale -s step_logic -P step_logic.ALIGN_EDGE=$align_edge \
             -P step_logic.RATIO=$ratio -P step_logic.MEAN_ERROR=$mean_error \
@@ -535,8 +605,11 @@ if [[ " $parts " == *" ten "* ]]; then
             -P "step_logic.PERIOD_NS=$(awk -v t=$tref 'BEGIN { printf "%.7f", t * 1e9 }')" -o step_logic.vvp \
             "$here/step_logic.sv" "$here/reference_aligner.sv" "$root/rtl/mash.sv" \
             >step_logic.log 2>&1 || fail "step logic build failed, see $run_dir/step_logic.log"
-        transistor_deck ten aligned "$ten_stop" "pwl(0 0 1n {vdd})"
+        oscillator_start &
+        start_job=$!
+        transistor_deck ten aligned "$ten_stop" "{vdd}"
         simulate ten
+        wait $start_job || fail "the oscillator's start run failed"
     ) &
     jobs+=($!)
 fi
@@ -562,7 +635,8 @@ grep -E "^count_errors" count.txt
 # Take the state where the reference was aligned, for the model and for the sign window
 "$meas" align --ref 'v(ref)' --div 'v(fdiv)' --vtune 'v(xnahir.vtune)' --vcp 'v(xnahir.vcp)' \
     --c1 'v(xnahir.xfilter.c1top)' --aligned 'v(aligned)' --bits 'v(m4),v(m3),v(m2),v(m1),v(m0)' \
-    --threshold "$threshold" --sequence mash_sequence.txt ten.txt >agreement_state.txt 2>>agreement.log \
+    --threshold "$threshold" --sequence mash_sequence.txt --latency $latency --step-edge $((step_edge + 1)) \
+    ten.txt >agreement_state.txt 2>>agreement.log \
     || fail "no state at the alignment, see $run_dir/agreement.log"
 aligned_at=$(awk '$1 == "t0" { print $2 }' agreement_state.txt)
 
@@ -576,17 +650,19 @@ echo "# ten-cycle run: every analog block on transistors, started at the lock fr
     --threshold "$threshold" --applied-sign $sign --from "$aligned_at" ten.txt >sign.txt || fail "sign measure failed"
 grep -E "^correction_sign" sign.txt
 
-"$meas" power --supply 'vcc,i(vvcc),v(vcc)' --supply 'vdd,i(vvdd),v(vdd)' --supply 'logic,i(vvddl),v(vddl)' \
+"$meas" power --supply 'vcc,i(vvcc),v(vcc)' --supply 'vdd,i(vvdd),v(vdd)' \
+    --supply 'vdda,i(vvdda),v(vdda)' --supply 'logic,i(vvddl),v(vddl)' \
     --from "$ten_from" ten.txt >power.txt || fail "power measure failed"
-echo "# ten-cycle run: power of the IP's two supplies, every analog block on transistors, $corner"
-awk -F' = ' '$1 == "power_vcc_mw" || $1 == "power_vdd_mw" { sum += $2; n++ }
-    END { if (n != 2) exit 1; printf "power_mw = %.4g\n", sum }' power.txt || fail "power figures missing"
+echo "# ten-cycle run: power of the IP's three supplies, every analog block on transistors, $corner"
+awk -F' = ' '$1 == "power_vcc_mw" || $1 == "power_vdd_mw" || $1 == "power_vdda_mw" { sum += $2; n++ }
+    END { if (n != 3) exit 1; printf "power_mw = %.4g\n", sum }' power.txt || fail "power figures missing"
 echo "# ten-cycle run: the logic's kit buffers, beside the IP's power, $corner"
 grep -E "^power_logic_mw" power.txt
 
 # Start the model from the ten-cycle run's state where the reference was aligned, and compare
 # their responses to the reference step
 printf 'band %s\ntrim 4\nnint %s\nfrac %s\nseed %s\n' $band $nint $frac $seed >>agreement_state.txt
+cat oscillator_drift.txt >>agreement_state.txt
 say "agreement: the model from the state at $aligned_at s"
 "$model" --params model/nahir.params --agreement agreement_state.txt --agreement-out model_response.txt \
     >>agreement.log 2>&1 || fail "the model's agreement run failed, see $run_dir/agreement.log"

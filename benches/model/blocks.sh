@@ -30,6 +30,7 @@ kick_spacing=7
 kick_settle=20
 kick_steps=60
 kick_charge=30e-15
+drift_temperatures="-40 125"
 max_jobs=2
 
 source "$here/oscillator.sh"
@@ -64,14 +65,6 @@ check_deck() {
         grep -E 'failed!|^Error' "$name.log" | head -5 >&2
         return 1
     fi
-}
-
-# read the amp_hi level of a single-point log
-# The level is the sign of the comparator's input margin over the counted cycles. The
-# comparator's output is still slewing there, and the calibration reads it after 0.8 us.
-amp_hi_level() {
-    awk '$1 == "@" && $3 == "margin_v" { found = 1; print ($4 > 0) ? 1 : 0 }
-        END { if (!found) exit 1 }' "$1"
 }
 
 # write the modulus states, one a fdiv cycle, the last held
@@ -135,28 +128,78 @@ say "oscillator: band $target_band locks N = 27.9; whole curves of bands $curve_
 lowest_target=$(band_frequency $target_band 0.95)
 [ -n "$lowest_target" ] || fail "no survey frequency for band $target_band"
 
-# Search the amp code where amp_hi sets at the target band, as the calibration does, then the
-# lowest code that starts, one run after another
+# read the detector margin of one point from a log
+# amp_hi is taken as the sign of the comparator's input margin over the counted cycles. The
+# comparator's output is still slewing there, and the calibration reads it after 0.8 us.
+point_margin() {
+    awk -v tag="$2" '$1 == "@" && $2 == tag && $3 == "margin_v" { print $4; found = 1 }
+        END { if (!found) exit 1 }' "$1"
+}
+
+# next amp code to probe inside the bracket (low, high): where the straight line through the two
+# margins crosses zero, or the middle while one end is still open
+next_amp_code() {
+    awk -v low="$1" -v high="$2" -v margin_low="$3" -v margin_high="$4" 'BEGIN {
+        if (low < 0 || high > 31 || margin_high <= margin_low) {
+            code = int((low + high) / 2)
+        } else {
+            crossing = low + (high - low) * (0 - margin_low) / (margin_high - margin_low)
+            code = int(crossing)
+            if (code < crossing) code++
+        }
+        if (code > high - 1) code = high - 1
+        if (code < low + 1) code = low + 1
+        print code
+    }'
+}
+
+# Search the amp code where amp_hi sets at the target band, as the calibration does, then run
+# the band at both ends of the temperature range and find the lowest code that starts, one run
+# after another
+# The survey's point of the target band is the first probe. The detector's margin grows about
+# linearly with the tail current, so the next code is put where the line through the bracket's
+# margins crosses zero, and the search ends when the bracket closes on one code.
 amp_search() {
-    local low=0 high=31 code level probed=""
-    while [ $low -lt $high ]; do
-        code=$(((low + high) / 2))
+    local low=-1 high=32 margin_low="" margin_high="" code margin level probed
+    margin=$(point_margin survey_low.log "b${target_band}_v0.6_a$osc_amp" ||
+        point_margin survey_high.log "b${target_band}_v0.6_a$osc_amp") \
+        || { echo "error: no detector margin for band $target_band in the survey" >&2; return 1; }
+    code=$osc_amp
+    while true; do
+        level=$(awk -v margin="$margin" 'BEGIN { print (margin > 0) ? 1 : 0 }')
+        echo "model $corner: amp_hi $level at amp code $code (margin $margin V)" >&2
+        probed+=" $code:$level"
+        if [ "$level" = 1 ]; then
+            high=$code
+            margin_high=$margin
+        else
+            low=$code
+            margin_low=$margin
+        fi
+        [ $((high - low)) -gt 1 ] || break
+        code=$(next_amp_code $low $high "${margin_low:-0}" "${margin_high:-0}")
         osc_deck "amp code $code at band $target_band" "$lowest_target" "$target_band:0.6:$code" > amp$code.cir
         ngspice -b amp$code.cir > amp$code.log 2>&1 || true
         check_deck amp$code || return 1
-        level=$(amp_hi_level amp$code.log) || { echo "error: no amp_hi in amp$code.log" >&2; return 1; }
-        echo "model $corner: amp_hi $level at amp code $code" >&2
-        probed+=" $code:$level"
-        if [ "$level" = 1 ]; then high=$code; else low=$((code + 1)); fi
+        margin=$(point_margin amp$code.log "b${target_band}_v0.6_a$code") \
+            || { echo "error: no detector margin in amp$code.log" >&2; return 1; }
     done
-    if [ $low -eq 31 ] && ! [[ $probed =~ (^| )31:1 ]]; then
-        osc_deck "amp code 31 at band $target_band" "$lowest_target" "$target_band:0.6:31" > amp31.cir
-        ngspice -b amp31.cir > amp31.log 2>&1 || true
-        check_deck amp31 || return 1
-        level=$(amp_hi_level amp31.log) || return 1
-        probed+=" 31:$level"
+    if [ $high -gt 31 ]; then
+        echo "error: amp_hi stays low up to amp code 31 at band $target_band" >&2
+        return 1
     fi
-    echo "$low$probed" > amp_search.txt
+    echo "$high$probed" > amp_search.txt
+
+    # the target band at the ends of the temperature range, at the searched code
+    local osc_temperature
+    for osc_temperature in $drift_temperatures; do
+        osc_deck "band $target_band at $osc_temperature C" "$lowest_target" "$target_band:0.6:$high" \
+            > drift$osc_temperature.cir
+        ngspice -b drift$osc_temperature.cir > drift$osc_temperature.log 2>&1 || true
+        check_deck drift$osc_temperature || return 1
+        echo "model $corner: band $target_band at $osc_temperature C finished" >&2
+    done
+    osc_temperature=""
 
     for code in 0 1 2 4 8 16 31; do
         osc_start_deck "$target_band" "$code" 60 > start$code.cir
@@ -172,7 +215,7 @@ amp_search() {
     echo "error: the oscillator starts at no amp code" >&2
     return 1
 }
-rm -f amp_search.txt osc_start.txt
+rm -f amp_search.txt osc_start.txt drift*.log
 amp_search &
 amp_job=$!
 

@@ -10,14 +10,19 @@ osc_steps_per_cycle=50
 osc_settle_cycles=18
 osc_measure_cycles=12
 
+osc_temperature=""
+
 osc_calc() {
     awk "BEGIN { printf \"%.6g\", $1 }"
 }
 
-# write the oscillator with its loads
+# write the oscillator with its loads, at the corner's temperature unless osc_temperature is set
 osc_circuit() {
+    echo ".include \"$header\""
+    if [ -n "$osc_temperature" ]; then
+        echo ".temp $osc_temperature"
+    fi
     cat <<DECK
-.include "$header"
 .include "$netlist"
 .include "$stdcells"
 .options method=trap
@@ -81,7 +86,7 @@ osc_codes() {
 # at the lowest frequency expected.
 osc_point() {
     local band_code=$1 vtune=$2 amp=$3 lowest=$4
-    local tag=b${band_code}_v${vtune}_a$amp
+    local tag=b${band_code}_v${vtune}_a$amp${osc_temperature:+_t$osc_temperature}
     local step stop last_rise
     step=$(osc_calc "1 / $nominal_frequency / $osc_steps_per_cycle")
     stop=$(osc_calc "($osc_settle_cycles + $osc_measure_cycles + 2) / $lowest")

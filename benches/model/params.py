@@ -13,6 +13,8 @@ import numpy as np
 REFERENCE_HZ = 150e6
 REGIONS = (27.33, 28.0, 28.67)
 FRACTIONAL_N = 27.9
+SWEEP_STEP = 0.04
+SEARCH_COUNT_HZ = 8 * REFERENCE_HZ / 2 ** 8
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 
@@ -87,22 +89,50 @@ def survey(osc_bench, logs):
     return {band: values["f_ghz"] * 1e9 for (band, vtune, amp), values in points.items()}, points
 
 
+def drift_runs(osc_bench, band, amp):
+    """Frequency of one band, vtune and amp code at each temperature of the drift logs."""
+    sys.path.insert(0, osc_bench)
+    import tuning
+    return tuning.drift(sorted(glob.glob("drift*.log")), band, amp)
+
+
 def nearest_band(frequencies, target):
     return min(frequencies, key=lambda band: abs(frequencies[band] - target))
 
 
 # Bands
 
+def sweep_grid(frequencies):
+    """The model's N sweep: one band step and one grid step wide at each end and about the middle."""
+    low, middle, high = REGIONS
+    centre = nearest_band(frequencies, middle * REFERENCE_HZ)
+    below, above = max(centre - 1, 0), min(centre + 1, 31)
+    step = abs(frequencies[above] - frequencies[below]) / (above - below)
+    width = step / REFERENCE_HZ + SWEEP_STEP
+    grid = set()
+    for start, stop in ((low, low + width), (middle - width / 2, middle + width / 2), (high - width, high)):
+        n = start
+        while n <= stop + 1e-9:
+            grid.add(round(n, 2))
+            n += SWEEP_STEP
+    return sorted(grid)
+
+
+def landing_bands(frequencies, ratio):
+    """Bands that the search can end on for one N: the nearest at 0.6 V and any within one count of it."""
+    target = ratio * REFERENCE_HZ
+    nearest = min(abs(value - target) for value in frequencies.values())
+    return {band for band, value in frequencies.items() if abs(value - target) <= nearest + SEARCH_COUNT_HZ}
+
+
 def choose_bands(arguments):
     frequencies, _ = survey(arguments.osc_bench, arguments.logs)
     if sorted(frequencies) != list(range(32)):
         fail("the survey lacks a band")
     chosen = set()
-    for ratio in REGIONS:
-        centre = nearest_band(frequencies, ratio * REFERENCE_HZ)
-        chosen.update(band for band in (centre - 1, centre, centre + 1) if 0 <= band <= 31)
+    for ratio in sweep_grid(frequencies) + [FRACTIONAL_N]:
+        chosen.update(landing_bands(frequencies, ratio))
     target = nearest_band(frequencies, FRACTIONAL_N * REFERENCE_HZ)
-    chosen.add(target)
     print(target, " ".join(str(band) for band in sorted(chosen)))
 
 
@@ -339,7 +369,7 @@ def write(arguments):
             row("osc", band, vtune, curve[vtune])
 
     # frequency against the amp code at the target band, for the record
-    spread = []
+    spread = [(arguments.osc_amp, frequencies[arguments.target_band])]
     for path in glob.glob("amp*.log"):
         _, points = survey(arguments.osc_bench, [path])
         spread += [(amp, values["f_ghz"] * 1e9) for (band, vtune, amp), values in points.items()]
@@ -358,13 +388,23 @@ def write(arguments):
     for code, level in probes.items():
         if (int(code) >= threshold) != (level == "1"):
             fail(f"amp_hi at code {code} reads {level}, against a threshold at code {threshold}")
-    lines.append(f"# amp_hi at band {arguments.target_band}, vtune 0.6 V. A binary search simulated codes "
+    lines.append(f"# amp_hi at band {arguments.target_band}, vtune 0.6 V. The search simulated codes "
                  f"{' '.join(sorted(probes, key=int))}; the detector's margin grows with the code, so the "
                  f"others follow from the threshold at code {threshold}. Each code reads 1 when the "
                  f"comparator's input margin is positive over the counted cycles, because its output is "
                  f"still slewing there.")
     for code in range(32):
         row("amp_hi", code, 1 if code >= threshold else 0)
+
+    # drift between the ends of the temperature range
+    runs = drift_runs(arguments.osc_bench, arguments.target_band, threshold)
+    if len(runs) != 2 or runs[0][0] >= runs[1][0]:
+        fail("the drift runs need two temperatures")
+    (cold, cold_ghz, _), (hot, hot_ghz, _) = runs
+    lines.append(f"# osc_tempco is the frequency of band {arguments.target_band} at vtune 0.6 V and amp code "
+                 f"{threshold} at {hot:g} C less that at {cold:g} C ({(hot_ghz - cold_ghz) * 1e3:.2f} MHz), over "
+                 f"the {hot - cold:g} K between them. The drift between the ends is not linear.")
+    row("osc_tempco", (hot_ghz - cold_ghz) * 1e9 / (hot - cold))
 
     # pump currents
     up = read_table("pump_up.txt", 2)

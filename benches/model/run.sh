@@ -35,6 +35,24 @@ if ! "$model" --params "$params" --mode frac --ndiv 27.9 --ref 150e6 --step-phas
     status=1
 fi
 
+# Check that every band the model locked in has a curve of its own, because a band without one
+# borrows the shape of its neighbour and its Kvco is then not measured
+whole_bands=$(awk '$1 == "osc" { rows[$2]++ } END { for (band in rows) if (rows[band] >= 6) print band }' "$params")
+used_bands=$({ awk '$2 ~ /^(searched|landing[-+])$/ { print $3 }' sweep.log
+    awk -F' = ' '$1 == "lock_band" { print $2 }' fractional.txt; } | sort -un)
+if [ -z "$used_bands" ]; then
+    echo "error: the model's output names no lock band" >&2
+    status=1
+fi
+for band in $used_bands; do
+    if grep -qx "$band" <<< "$whole_bands"; then
+        say "model: lock band $band has its own curve"
+    else
+        echo "error: the model locked in band $band, which has no measured curve in $params" >&2
+        status=1
+    fi
+done
+
 # Print each figure once, the loop's from the sweep and the rest from the fractional run,
 # failing on a missing or unreadable one
 for entry in sweep:bw_min_mhz sweep:bw_max_mhz sweep:peaking_db fractional:jitter_ps \

@@ -107,6 +107,22 @@ with tempfile.TemporaryDirectory() as folder:
     spread = params.mash_spread(27.9, 150e6)
     check("MASH spread at N = 27.9 lies within the MASH's reach", 0.1e-9 < spread < 0.95e-9, f"({spread * 1e12:.0f} ps)")
 
+    # Bands for whole curves: every band nearest a target of the N sweep, and a band within one
+    # search count of the nearest
+    survey = {band: 4.6e9 - 23e6 * band for band in range(32)}
+    grid = params.sweep_grid(survey)
+    check("the N sweep covers both ends and the middle of the range",
+          grid[0] == 27.33 and grid[-1] > 28.6 and any(abs(ratio - 28.0) < 0.03 for ratio in grid), f"({grid})")
+    chosen = set()
+    for ratio in grid + [params.FRACTIONAL_N]:
+        chosen |= params.landing_bands(survey, ratio)
+    nearest = {params.nearest_band(survey, ratio * params.REFERENCE_HZ) for ratio in grid + [params.FRACTIONAL_N]}
+    check("every nearest band of the sweep gets a curve", nearest <= chosen, f"({sorted(nearest)} in {sorted(chosen)})")
+    check("bands far from every target get none", len(chosen) < 12, f"({sorted(chosen)})")
+    ratio = (survey[10] - 11e6) / params.REFERENCE_HZ
+    check("a band one count farther than the nearest is kept, and the next is not",
+          params.landing_bands(survey, ratio) == {10, 11}, f"({sorted(params.landing_bands(survey, ratio))})")
+
     # The writer's reader of figures ignores unreadable lines but a missing log fails
     check("a missing log fails", fails(params.at_lines, "missing.log", "trim_up"))
 

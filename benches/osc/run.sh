@@ -281,7 +281,7 @@ if [ -n "$band" ]; then
     exit $?
 fi
 
-# every band at both ends and the middle of the window, with the code calibrated at the middle band
+# every band at both ends of the window, with the code calibrated at the middle band
 echo "osc: every band at corner $corner in $run_dir" >&2
 write_tail_deck > tail.cir
 run_decks tail
@@ -289,39 +289,54 @@ tail_low=$(tail_current 0) || exit 1
 tail_middle=$(tail_current 16) || exit 1
 tail_high=$(tail_current 31) || exit 1
 sweep_code=$(calibrate 16) || exit 1
-points_low=()
-points_high=()
+
+# The bands alternate between the two decks so that both take about as long, because points
+# of the highest bands run about 15 % longer than those of the lowest.
+points_even=()
+points_odd=()
 for ((code = 0; code < 32; code++)); do
-    if ((code < 16)); then
-        points_low+=("$code:0.35:$sweep_code" "$code:0.6:$sweep_code" "$code:0.85:$sweep_code")
+    if ((code % 2 == 0)); then
+        points_even+=("$code:0.35:$sweep_code" "$code:0.85:$sweep_code")
     else
-        points_high+=("$code:0.35:$sweep_code" "$code:0.6:$sweep_code" "$code:0.85:$sweep_code")
+        points_odd+=("$code:0.35:$sweep_code" "$code:0.85:$sweep_code")
     fi
 done
-write_deck "bands 0 to 15" "${points_low[@]}" > bands_low.cir
-write_deck "bands 16 to 31" "${points_high[@]}" > bands_high.cir
-run_decks bands_low bands_high
+write_deck "even bands" "${points_even[@]}" > bands_even.cir
+write_deck "odd bands" "${points_odd[@]}" > bands_odd.cir
+run_decks bands_even bands_odd
 
 # the band that reaches 4.2 GHz nearest the middle of the window, recalibrated, at seven points
-center=$(python3 "$script_dir/tuning.py" select "$sweep_code" bands_low.log bands_high.log) || exit 1
+center=$(python3 "$script_dir/tuning.py" select "$sweep_code" bands_even.log bands_odd.log) || exit 1
 echo "osc: band $center reaches 4.2 GHz nearest vtune 0.6" >&2
 center_code=$(calibrate "$center") || exit 1
 write_deck "band $center, first part" "$center:0.35:$center_code" "$center:0.5:$center_code" \
     "$center:0.7:$center_code" "$center:0.85:$center_code" > center_a.cir
-write_deck "band $center, second part" "$center:0.4:$center_code" "$center:0.6:$center_code" \
-    "$center:0.8:$center_code" > center_b.cir
 
 # the same band, vtune and amp code over temperature
+# The second part of the curve holds the point at 0.6 V, so it names the corner's own
+# temperature and serves as the drift run there.
+corner_temperature=${SIGNOFF_TEMP:-$(awk '/^\.temp / { print $2 }' "$header")}
+second_temperature=""
 drift_decks=()
+other_decks=()
 for temperature in "${drift_temperatures[@]}"; do
+    if awk -v a="$temperature" -v b="$corner_temperature" 'BEGIN { exit !(b != "" && a + 0 == b + 0) }'; then
+        second_temperature=$temperature
+        drift_decks+=(center_b)
+        continue
+    fi
     deck_temperature=$temperature
     write_deck "band $center at $temperature C" "$center:0.6:$center_code" > "drift$temperature.cir"
     drift_decks+=("drift$temperature")
+    other_decks+=("drift$temperature")
 done
+deck_temperature=$second_temperature
+write_deck "band $center, second part" "$center:0.4:$center_code" "$center:0.6:$center_code" \
+    "$center:0.8:$center_code" > center_b.cir
 deck_temperature=""
-run_decks center_a center_b "${drift_decks[@]}"
+run_decks center_a center_b "${other_decks[@]}"
 python3 "$script_dir/tuning.py" full "$center" "$sweep_code" "$center_code" \
-    bands_low.log bands_high.log center_a.log center_b.log || exit 1
+    bands_even.log bands_odd.log center_a.log center_b.log || exit 1
 python3 "$script_dir/tuning.py" drift "$center" "$center_code" "${drift_decks[@]/%/.log}" || exit 1
 echo "tail_code0_ma = $tail_low"
 echo "tail_code16_ma = $tail_middle"

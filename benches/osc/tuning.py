@@ -136,10 +136,21 @@ def crossing(samples, target):
     return None
 
 
-def reaches(points, amp):
-    """Reach above and below each band's frequency at 0.6 V, with the gain 10 % low."""
+def middle_share(samples):
+    """Where 0.6 V falls between the ends of the window, as a share of the band's span."""
+    values = dict(samples)
+    if any(vtune not in values for vtune in (WINDOW[0], MIDDLE, WINDOW[1])):
+        fail("the measured band lacks a point at 0.35, 0.6 or 0.85 V")
+    return (values[MIDDLE] - values[WINDOW[0]]) / (values[WINDOW[1]] - values[WINDOW[0]])
+
+
+def reaches(points, amp, share):
+    """Reach above and below each band's frequency at 0.6 V, with the gain 10 % low.
+
+    The sweep runs every band at the ends of the window only. Its frequency at 0.6 V is put at
+    the same share of its span as on the band that was measured at seven points."""
     low, high = band_ends(points, amp)
-    middle = [frequency(points, band, MIDDLE, amp) for band in range(BANDS)]
+    middle = [low[band] + share * (high[band] - low[band]) for band in range(BANDS)]
     up = [LOWEST_GAIN * 1e3 * (high[band] - middle[band]) for band in range(BANDS)]
     down = [LOWEST_GAIN * 1e3 * (middle[band] - low[band]) for band in range(BANDS)]
 
@@ -281,7 +292,9 @@ def main(arguments):
         report("band_step_42_mhz", 1e3 * ((low[band - 1] - low[band + 1]) + (high[band - 1] - high[band + 1])) / 4)
 
     # reach of each band at the lowest gain
-    up, down, landing = reaches(points, sweep_amp)
+    share = middle_share(samples)
+    up, down, landing = reaches(points, sweep_amp, share)
+    report("reach_middle_share", share)
     for code in range(BANDS):
         report(f"reach_up_b{code:02d}_mhz", up[code])
         report(f"reach_down_b{code:02d}_mhz", down[code])

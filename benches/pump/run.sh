@@ -20,7 +20,7 @@ log() { echo "pump: $*" >&2; }
 # Offsets of UP against DN in ps, one row a reference cycle. Positive means UP leads. The
 # lead rows let the replica and hold loops settle, and the zero row is taken twice. The
 # slope rows alternate in sign so that vcp returns after each pair.
-cat > offset.cycles <<'TABLE'
+cat > pulse.cycles <<'TABLE'
 0 lead
 0 lead
 0 zero
@@ -44,6 +44,14 @@ cat > offset.cycles <<'TABLE'
 1200 slope
 -1200 slope
 TABLE
+
+# Follow every slope row with four settle rows at zero offset. After a long pulse vhold is tens
+# of mV off vcp, and the pump node moves part of the pulse's charge at the next few overlaps,
+# which the loop counts with the pulse. A settle row's charge less the zero rows' mean is added
+# to its slope row. The fine rows keep one cycle each, because a 50 ps pulse leaves under
+# 0.1 fC for later cycles.
+settle_rows=4
+awk -v n="$settle_rows" '{ print } $2 == "slope" { for (k = 0; k < n; k++) print "0 settle" }' pulse.cycles > offset.cycles
 
 # Only the zero rows are needed with the switch held closed, and the fine rows at low
 # supply and -40 C.
@@ -476,6 +484,13 @@ analyse() {
             }
             q0 = sum / zeros
             if (magnitude(q0) / icp > worst_offset) worst_offset = magnitude(q0) / icp
+
+            # add the late charge of each pulse, from its settle rows
+            owner = 0
+            for (k = 1; k <= rows; k++) {
+                if (kind[k] != "settle") { owner = k; continue }
+                value[tag, "q_" owner] += value[tag, "q_" k] - q0
+            }
             printf "%s %.3f 0 %.5f\n", tag, icp * 1e6, q0 * 1e15 > charges
 
             # every point against the line through the zero charge

@@ -11,6 +11,10 @@ namespace nahir {
 
 namespace {
 
+// vtune carries the oscillator's ripple through the varactors (about 14 mV peak to peak at twice
+// the oscillator's frequency), so its value at an edge is its mean over the nanosecond before.
+const double ripple_window = 1e-9;
+
 // fdiv's edge where the reference was aligned: the last one before the aligned flag rises
 double alignment_edge(const Waveform& wave, const std::vector<double>& div_edges, const std::string& aligned,
                       double threshold)
@@ -59,7 +63,7 @@ AlignResult measure_align(const Waveform& wave, const AlignSettings& settings, s
     result.stop = time.back();
     result.v_c1 = value_at(time, wave.signal(settings.c1), result.t0);
     result.v_vcp = value_at(time, wave.signal(settings.vcp), result.t0);
-    result.v_vtune = value_at(time, wave.signal(settings.vtune), result.t0);
+    result.v_vtune = mean_over(time, wave.signal(settings.vtune), result.t0 - ripple_window, result.t0);
     result.ref_edges = edges_after(rising_edges(time, wave.signal(settings.ref), settings.threshold), result.t0);
     if (result.ref_edges.size() < 2)
         throw MeasError("fewer than two reference edges after the alignment at " + to_text(result.t0) + " s");
@@ -93,6 +97,33 @@ AlignResult measure_align(const Waveform& wave, const AlignSettings& settings, s
     if (checked < 4)
         throw MeasError("too few MASH cycles in the run to check them against the sequence");
     result.mash_cycles = clocks;
+
+    // Take the oscillator's frequency and the mean of vtune over the whole fdiv cycles from the
+    // alignment to the one that ends nearest the stepped reference edge, which the step has not
+    // reached yet.
+    if (settings.step_edge < 2 || static_cast<std::size_t>(settings.step_edge) > result.ref_edges.size())
+        throw MeasError("the stepped reference edge " + std::to_string(settings.step_edge)
+                        + " is not among the reference edges after the alignment");
+    double stepped = result.ref_edges[settings.step_edge - 1];
+    std::size_t from = static_cast<std::size_t>(past_t0 - div_edges.begin()) - 1;
+    std::size_t to = from;
+    for (std::size_t i = from; i < div_edges.size(); ++i)
+        if (std::fabs(div_edges[i] - stepped) < std::fabs(div_edges[to] - stepped))
+            to = i;
+    if (to <= from)
+        throw MeasError("no whole fdiv cycle between the alignment and the stepped reference edge");
+    std::vector<int> moduli = cycle_moduli(wave, div_edges, settings.bits, settings.threshold, settings.latency);
+    int periods = 0;
+    for (std::size_t c = from; c < to; ++c) {
+        if (c >= moduli.size() || moduli[c] < 0)
+            throw MeasError("the modulus of the fdiv cycle starting at " + to_text(div_edges[c]) + " s is unknown");
+        check_modulus(moduli[c], div_edges[c]);
+        periods += 2 * moduli[c];
+    }
+    result.osc_hz = periods / (div_edges[to] - div_edges[from]);
+    result.osc_time = 0.5 * (div_edges[from] + div_edges[to]);
+    result.osc_vtune = mean_over(time, wave.signal(settings.vtune), div_edges[from], div_edges[to]);
+
     log << "align: reference aligned at fdiv edge " << to_text(result.t0) << " s, the MASH's clock " << clocks
         << ", " << checked << " moduli match its sequence\n";
     return result;
@@ -106,7 +137,7 @@ Response transistor_response(const Waveform& wave, const AgreementSettings& sett
     response.t0 = alignment_edge(wave, div_edges, settings.aligned, settings.threshold);
     response.ref_time = edges_after(rising_edges(time, wave.signal(settings.ref), settings.threshold), response.t0);
     for (double edge : response.ref_time)
-        response.ref_vtune.push_back(value_at(time, wave.signal(settings.vtune), edge));
+        response.ref_vtune.push_back(mean_over(time, wave.signal(settings.vtune), edge - ripple_window, edge));
 
     std::vector<int> moduli = cycle_moduli(wave, div_edges, settings.bits, settings.threshold, settings.latency);
     for (std::size_t c = 0; c < moduli.size(); ++c) {

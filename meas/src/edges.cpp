@@ -1,5 +1,6 @@
 // Edges and integrals of sampled signals
 #include "edges.hpp"
+#include "measure.hpp"
 
 #include <algorithm>
 #include <cstddef>
@@ -41,6 +42,22 @@ double value_at(const std::vector<double>& time, const std::vector<double>& valu
     std::size_t i = segment(time, at);
     double fraction = (at - time[i]) / (time[i + 1] - time[i]);
     return value[i] + fraction * (value[i + 1] - value[i]);
+}
+
+double mean_over(const std::vector<double>& time, const std::vector<double>& value, double from, double to)
+{
+    if (!(to > from))
+        throw MeasError("a mean needs a window that ends after it starts");
+    double area = 0;
+    double previous = from;
+    double last = value_at(time, value, from);
+    for (std::size_t i = segment(time, from) + 1; i < time.size() && time[i] < to; ++i) {
+        area += 0.5 * (last + value[i]) * (time[i] - previous);
+        previous = time[i];
+        last = value[i];
+    }
+    area += 0.5 * (last + value_at(time, value, to)) * (to - previous);
+    return area / (to - from);
 }
 
 double time_above(const std::vector<double>& time, const std::vector<double>& value, double threshold,

@@ -9,6 +9,9 @@ std::vector<double> rising_edges(const std::vector<double>& time, const std::vec
 
 double value_at(const std::vector<double>& time, const std::vector<double>& value, double at);
 
+// time-weighted mean from one time to a later one
+double mean_over(const std::vector<double>& time, const std::vector<double>& value, double from, double to);
+
 double time_above(const std::vector<double>& time, const std::vector<double>& value, double threshold,
                   double from, double to);
 

@@ -68,6 +68,22 @@ commands:
     --from T, --to T      window (the whole run)
     prints power_mw and power_NAME_mw for each supply
 
+  frequency  an oscillator's frequency over time
+    --signal NAME[,NAME]  the signal, or the two sides of a differential one,
+                          required
+    --threshold V         threshold of a single signal (0.6); a difference
+                          crosses at 0
+    --window T            length of each window (5e-9)
+    --from T, --to T      span of the windows (the whole run)
+    prints one line "frequency TIME HZ" a window, TIME its middle
+
+  frame   long-run mean of the MASH's accumulated modulus error, the frame of
+          the phase error
+    --sequence FILE       moduli of a run of the MASH alone from its reset, as for
+                          phase, required
+    --ratio N             division ratio after the /2, required
+    prints mean_error_cycles
+
   align   state of the loop where the bench aligned its reference, for the model
     --ref, --div NAME     reference and divider output (ref, fdiv)
     --vtune, --vcp, --c1 NAME
@@ -78,8 +94,13 @@ commands:
     --threshold V         logic threshold (0.6)
     --sequence FILE       moduli of a run of the MASH alone from its reset,
                           required; the run's moduli must follow it
-    prints the lines t0, stop, v_c1, v_vcp, v_vtune, mash_cycles and one
-    ref_edge line for each reference edge after t0, as "key value"
+    --latency L           as for phase, required
+    --step-edge S         reference edge after the alignment that the step
+                          first moves, required
+    prints the lines t0, stop, v_c1, v_vcp, v_vtune, osc_hz, osc_vtune and
+    osc_time (the oscillator's mean frequency, vtune's mean and the middle of
+    the fdiv cycles before the step), mash_cycles and one ref_edge line for
+    each reference edge after t0, as "key value"
 
   agreement  model against transistors on a reference phase step
     --ref, --div, --vtune, --aligned, --bits, --threshold
@@ -129,7 +150,8 @@ std::vector<std::string> split_list(const std::string& text)
 
 class Options {
 public:
-    Options(int argc, char** argv, const std::vector<std::string>& known, const std::string& repeated = "")
+    Options(int argc, char** argv, const std::vector<std::string>& known, const std::string& repeated = "",
+            bool reads_file = true)
     {
         for (int i = 2; i < argc; ++i) {
             std::string word = argv[i];
@@ -158,8 +180,10 @@ public:
                 throw UsageError("--" + name + " given twice");
             values_.emplace(name, value);
         }
-        if (file_.empty())
+        if (reads_file && file_.empty())
             throw UsageError("no file given");
+        if (!reads_file && !file_.empty())
+            throw UsageError(std::string(argv[1]) + " reads no waveform file");
     }
 
     const std::string& file() const { return file_; }
@@ -337,9 +361,39 @@ int run_power(int argc, char** argv)
     return 0;
 }
 
+int run_frequency(int argc, char** argv)
+{
+    Options options(argc, argv, {"signal", "threshold", "window", "from", "to"});
+    nahir::FrequencySettings settings;
+    if (!options.has("signal"))
+        throw UsageError("--signal is required");
+    settings.signal = split_list(options.text("signal", ""));
+    settings.threshold = options.number("threshold", settings.threshold);
+    settings.window = options.number("window", settings.window);
+    settings.from = options.number("from", settings.from);
+    settings.to = options.number("to", settings.to);
+
+    nahir::Waveform wave = nahir::Waveform::read(options.file());
+    for (const nahir::FrequencyPoint& point : nahir::measure_frequency(wave, settings))
+        std::printf("frequency %.12e %.9e\n", point.time, point.hz);
+    return 0;
+}
+
+int run_frame(int argc, char** argv)
+{
+    Options options(argc, argv, {"sequence", "ratio"}, "", false);
+    if (!options.has("sequence"))
+        throw UsageError("--sequence is required");
+    double ratio = options.number("ratio", 0, true);
+    std::vector<int> sequence = nahir::read_sequence(options.text("sequence", ""));
+    print("mean_error_cycles", nahir::sequence_mean(sequence, ratio));
+    return 0;
+}
+
 int run_align(int argc, char** argv)
 {
-    Options options(argc, argv, {"ref", "div", "vtune", "vcp", "c1", "aligned", "bits", "threshold", "sequence"});
+    Options options(argc, argv, {"ref", "div", "vtune", "vcp", "c1", "aligned", "bits", "threshold", "sequence",
+                                 "latency", "step-edge"});
     nahir::AlignSettings settings;
     settings.ref = options.text("ref", settings.ref);
     settings.div = options.text("div", settings.div);
@@ -353,11 +407,14 @@ int run_align(int argc, char** argv)
     if (!options.has("sequence"))
         throw UsageError("--sequence is required");
     settings.sequence = nahir::read_sequence(options.text("sequence", ""));
+    settings.latency = options.integer("latency", 0, true);
+    settings.step_edge = options.integer("step-edge", 0, true);
 
     nahir::Waveform wave = nahir::Waveform::read(options.file());
     nahir::AlignResult result = nahir::measure_align(wave, settings, std::cerr);
     std::printf("t0 %.12e\nstop %.12e\n", result.t0, result.stop);
     std::printf("v_c1 %.6f\nv_vcp %.6f\nv_vtune %.6f\n", result.v_c1, result.v_vcp, result.v_vtune);
+    std::printf("osc_hz %.9e\nosc_vtune %.6f\nosc_time %.12e\n", result.osc_hz, result.osc_vtune, result.osc_time);
     std::printf("mash_cycles %d\n", result.mash_cycles);
     for (double edge : result.ref_edges)
         std::printf("ref_edge %.12e\n", edge);
@@ -422,6 +479,10 @@ int main(int argc, char** argv)
             return run_sign(argc, argv);
         if (command == "power")
             return run_power(argc, argv);
+        if (command == "frequency")
+            return run_frequency(argc, argv);
+        if (command == "frame")
+            return run_frame(argc, argv);
         if (command == "align")
             return run_align(argc, argv);
         if (command == "agreement")

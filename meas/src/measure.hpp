@@ -80,6 +80,19 @@ struct Supply {
     std::string voltage;
 };
 
+struct FrequencySettings {
+    std::vector<std::string> signal;
+    double threshold = 0.6;
+    double window = 5e-9;
+    double from = 0;
+    double to = 0;
+};
+
+struct FrequencyPoint {
+    double time = 0;
+    double hz = 0;
+};
+
 struct PowerSettings {
     std::vector<Supply> supplies;
     double from = 0;
@@ -103,6 +116,8 @@ struct AlignSettings {
     std::vector<std::string> bits = default_bits;
     double threshold = 0.6;
     std::vector<int> sequence;
+    int latency = 0;
+    int step_edge = 0;
 };
 
 struct AlignResult {
@@ -111,6 +126,9 @@ struct AlignResult {
     double v_c1 = 0;
     double v_vcp = 0;
     double v_vtune = 0;
+    double osc_hz = 0;
+    double osc_vtune = 0;
+    double osc_time = 0;
     int mash_cycles = 0;
     std::vector<double> ref_edges;
 };
@@ -158,10 +176,14 @@ void check_modulus(int modulus, double at);
 // moduli of a run of the MASH alone from its reset, one a line
 std::vector<int> read_sequence(const std::string& path);
 
+// long-run mean of the sequence's accumulated modulus error, in cycles
+double sequence_mean(const std::vector<int>& sequence, double ratio);
+
 PhaseResult measure_phase(const Waveform& wave, const PhaseSettings& settings, std::ostream& log);
 CountResult measure_count(const Waveform& wave, const CountSettings& settings, std::ostream& log);
 SignResult measure_sign(const Waveform& wave, const SignSettings& settings, std::ostream& log);
 PowerResult measure_power(const Waveform& wave, const PowerSettings& settings, std::ostream& log);
+std::vector<FrequencyPoint> measure_frequency(const Waveform& wave, const FrequencySettings& settings);
 
 AlignResult measure_align(const Waveform& wave, const AlignSettings& settings, std::ostream& log);
 Response transistor_response(const Waveform& wave, const AgreementSettings& settings);

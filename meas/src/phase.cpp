@@ -9,6 +9,21 @@
 
 namespace nahir {
 
+// Accumulate the sequence from the modulator's reset, and take the mean over the second half,
+// clear of the modulator's start-up
+double sequence_mean(const std::vector<int>& sequence, double ratio)
+{
+    std::vector<double> running(sequence.size() + 1, 0);
+    for (std::size_t j = 0; j < sequence.size(); ++j)
+        running[j + 1] = running[j] + (sequence[j] - ratio);
+
+    std::size_t half = running.size() / 2;
+    double sum = 0;
+    for (std::size_t j = half; j < running.size(); ++j)
+        sum += running[j];
+    return sum / static_cast<double>(running.size() - half);
+}
+
 namespace {
 
 struct Pair {
@@ -62,13 +77,8 @@ Frame sequence_frame(const std::vector<int>& sequence, const std::vector<int>& m
     for (std::size_t j = 0; j < sequence.size(); ++j)
         running[j + 1] = running[j] + (sequence[j] - ratio);
 
-    // take the mean over the second half, clear of the modulator's start-up
     Frame frame;
-    std::size_t half = running.size() / 2;
-    double sum = 0;
-    for (std::size_t j = half; j < running.size(); ++j)
-        sum += running[j];
-    frame.mean = sum / static_cast<double>(running.size() - half);
+    frame.mean = sequence_mean(sequence, ratio);
 
     // match every cycle of the run
     std::vector<std::size_t> matches;

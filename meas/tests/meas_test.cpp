@@ -543,6 +543,8 @@ struct StepCase {
     int modulus = 14;
     int cycles = 16;
     bool aligned = true;
+    double ripple = 0;
+    double sample = 0.1e-9;
 };
 
 struct StepData {
@@ -584,7 +586,7 @@ StepData make_step(const Context& context, const std::string& name, const StepCa
         bits.push_back(synth::bit({}, {}, spec.modulus, b, 1.2, 20e-12));
 
     std::vector<double> times;
-    for (double at = 0; at < end_time; at += 0.1e-9)
+    for (double at = 0; at < end_time; at += spec.sample)
         times.push_back(at);
     for (const synth::Pwl* wave : {&div, &ref, &flag}) {
         std::vector<double> more = synth::breakpoints(*wave);
@@ -596,10 +598,12 @@ StepData make_step(const Context& context, const std::string& name, const StepCa
 
     // hold vtune, then step it and ramp it from just after the step's edge
     double step_time = data.step_time;
+    // the oscillator's ripple at twice 4.2 GHz, at its peak at the alignment
     auto vtune = [spec, step_time](double at) {
+        double ripple = spec.ripple * std::cos(2 * M_PI * 8.4e9 * (at - spec.t0));
         if (at <= step_time + 0.05e-9)
-            return spec.v0;
-        return spec.v0 + spec.proportional + spec.slope * (at - step_time);
+            return spec.v0 + ripple;
+        return spec.v0 + spec.proportional + spec.slope * (at - step_time) + ripple;
     };
     std::vector<synth::Column> columns = {{"v(ref)", [ref](double at) { return ref.at(at); }},
                                           {"v(fdiv)", [div](double at) { return div.at(at); }},
@@ -656,9 +660,9 @@ std::string constant_sequence(const Context& context, const std::string& name, i
     return small_file(context, name + "_sequence", content);
 }
 
-std::vector<std::string> align_args(const std::string& path, const std::string& sequence)
+std::vector<std::string> align_args(const std::string& path, const std::string& sequence, int stepped = step_edge)
 {
-    return {"align", "--sequence", sequence, path};
+    return {"align", "--sequence", sequence, "--latency", "1", "--step-edge", std::to_string(stepped), path};
 }
 
 // Cases
@@ -694,6 +698,125 @@ std::map<std::string, Case> cases()
                   && std::fabs(state["v_vtune"] - 0.6) < 1e-6,
               "filter nodes at t0");
         check(state["mash_cycles"] == 5, "mash_cycles = " + text(state["mash_cycles"]) + ", expected 5");
+
+        // fdiv runs at f_before until the stepped reference edge and at f_after from there
+        check(std::fabs(state["osc_hz"] / spec.f_before - 1) < 1e-7,
+              "osc_hz = " + text(state["osc_hz"]) + ", expected " + text(spec.f_before));
+        check(std::fabs(state["osc_vtune"] - spec.v0) < 1e-6, "osc_vtune = " + text(state["osc_vtune"]));
+        check(state["osc_time"] > spec.t0 && state["osc_time"] < data.step_time,
+              "osc_time = " + text(state["osc_time"]) + " between the alignment and the step");
+    };
+
+    // A single sample of vtune at the alignment would read the ripple's 7 mV peak
+    all["align_vtune_ripple"] = [](const Context& context) {
+        StepCase spec;
+        spec.ripple = 7e-3;
+        spec.sample = 5e-12;
+        StepData data = make_step(context, "align_vtune_ripple", spec);
+        Run run = run_tool(context, "align_vtune_ripple",
+                           align_args(data.path, constant_sequence(context, "align_vtune_ripple", 14)));
+        check(run.status == 0, "exit status 0");
+        std::map<std::string, double> state;
+        std::istringstream lines(run.out);
+        std::string key;
+        double value = 0;
+        while (lines >> key >> value)
+            state[key] = value;
+        check(std::fabs(state["v_vtune"] - spec.v0) < 0.3e-3, "v_vtune = " + text(state["v_vtune"]) + ", expected 0.6");
+        check(std::fabs(state["osc_vtune"] - spec.v0) < 0.3e-3,
+              "osc_vtune = " + text(state["osc_vtune"]) + ", expected 0.6");
+    };
+
+    all["align_step_edge_outside"] = [](const Context& context) {
+        StepData data = make_step(context, "align_step_edge_outside", StepCase());
+        std::string sequence = constant_sequence(context, "align_step_edge_outside", 14);
+        expect_failure(run_tool(context, "align_step_edge_late", align_args(data.path, sequence, 12)),
+                       "is not among the reference edges");
+        expect_failure(run_tool(context, "align_step_edge_first", align_args(data.path, sequence, 1)),
+                       "is not among the reference edges");
+    };
+
+    // A differential swing at 4.18 GHz that moves to 4.19 GHz at 20 ns, sampled every 4 ps. Each
+    // 5 ns window must give its own frequency, and a window that holds the change lies between.
+    all["frequency_known"] = [](const Context& context) {
+        auto phase = [](double at) {
+            return at < 20e-9 ? 4.18e9 * at : 4.18e9 * 20e-9 + 4.19e9 * (at - 20e-9);
+        };
+        std::vector<double> times;
+        for (int i = 0; i <= 10000; ++i)
+            times.push_back(i * 4e-12);
+        std::string path = context.work + "/frequency_known.txt";
+        synth::write_wrdata(path,
+                            {{"v(tankp)", [phase](double at) { return 2.5 + 0.5 * std::sin(2 * M_PI * phase(at)); }},
+                             {"v(tankn)", [phase](double at) { return 2.5 - 0.5 * std::sin(2 * M_PI * phase(at)); }}},
+                            times);
+        Run run = run_tool(context, "frequency_known",
+                           {"frequency", "--signal", "v(tankp),v(tankn)", "--window", "5e-9", path});
+        check(run.status == 0, "exit status 0");
+        std::vector<std::pair<double, double>> points;
+        std::istringstream lines(run.out);
+        std::string key;
+        double at = 0;
+        double hz = 0;
+        while (lines >> key >> at >> hz)
+            points.emplace_back(at, hz);
+        check(points.size() == 8, "eight windows, got " + std::to_string(points.size()));
+        if (points.size() == 8) {
+            for (int k : {0, 1, 2})
+                check(std::fabs(points[k].second - 4.18e9) < 2e3, "window " + std::to_string(k) + ": " + text(points[k].second));
+            for (int k : {4, 5, 6, 7})
+                check(std::fabs(points[k].second - 4.19e9) < 2e3, "window " + std::to_string(k) + ": " + text(points[k].second));
+            check(std::fabs(points[0].first - 2.5e-9) < 0.2e-9, "first window's time " + text(points[0].first));
+        }
+    };
+
+    all["frequency_bad_input"] = [](const Context& context) {
+        std::vector<double> times;
+        for (int i = 0; i <= 1000; ++i)
+            times.push_back(i * 4e-12);
+        std::string path = context.work + "/frequency_bad_input.txt";
+        synth::write_wrdata(path, {{"v(tankp)", [](double at) { return std::sin(2 * M_PI * 4.2e9 * at); }}}, times);
+        expect_failure(run_tool(context, "frequency_missing_signal", {"frequency", "--signal", "v(tankq)", path}),
+                       "tankq");
+        expect_failure(run_tool(context, "frequency_long_window",
+                                {"frequency", "--signal", "v(tankp)", "--threshold", "0", "--window", "8e-9", path}),
+                       "shorter than one window");
+        expect_failure(run_tool(context, "frequency_flat",
+                                {"frequency", "--signal", "v(tankp)", "--threshold", "1.5", "--window", "2e-9", path}),
+                       "fewer than three crossings");
+    };
+
+    // Moduli 13 and 15 in turn about a ratio of 14 leave the accumulated error at -1 after every
+    // odd cycle and 0 after every even one. Over the second half (entries 2048 to 4096 of the
+    // running sum) 1024 of 2049 entries are -1. The swapped order gives the opposite sign.
+    all["frame_known_mean"] = [](const Context& context) {
+        std::string low_first;
+        std::string high_first;
+        for (int i = 0; i < 4096; ++i) {
+            low_first += (i % 2 == 0) ? "13\n" : "15\n";
+            high_first += (i % 2 == 0) ? "15\n" : "13\n";
+        }
+        double expected = -1024.0 / 2049.0;
+        Run low = run_tool(context, "frame_low_first",
+                           {"frame", "--sequence", small_file(context, "frame_low_first", low_first), "--ratio", "14"});
+        expect_figure(low, "mean_error_cycles", expected, 1e-5);
+        Run high = run_tool(context, "frame_high_first",
+                            {"frame", "--sequence", small_file(context, "frame_high_first", high_first), "--ratio", "14"});
+        expect_figure(high, "mean_error_cycles", -expected, 1e-5);
+    };
+
+    all["frame_bad_input"] = [](const Context& context) {
+        expect_failure(run_tool(context, "frame_missing_file",
+                                {"frame", "--sequence", context.work + "/frame_none.txt", "--ratio", "14"}),
+                       "cannot read the modulus sequence");
+        std::string garbled = constant_sequence(context, "frame_garbled", 14);
+        write_text(garbled, "14\n14 x\n" + slurp(garbled));
+        expect_failure(run_tool(context, "frame_garbled", {"frame", "--sequence", garbled, "--ratio", "14"}),
+                       "is not a modulus");
+        std::string good = constant_sequence(context, "frame_usage", 14);
+        expect_failure(run_tool(context, "frame_no_ratio", {"frame", "--sequence", good}), "--ratio is required", 2);
+        expect_failure(run_tool(context, "frame_with_file", {"frame", "--sequence", good, "--ratio", "14", good}),
+                       "reads no waveform file", 2);
     };
 
     all["align_sequence_differs"] = [](const Context& context) {
@@ -718,7 +841,8 @@ std::map<std::string, Case> cases()
         std::string model = make_model_response(context, "agreement_known", data, spec, 1.10, 0.95, 1.02);
         Run run = run_tool(context, "agreement_known", agreement_args(data.path, model));
         expect_success(run);
-        double proportional = (spec.proportional + 1.5 * ref_period * spec.slope) * 1e3;
+        // the run's vtune is taken as its mean over the nanosecond before each edge
+        double proportional = (spec.proportional + (1.5 * ref_period - 0.5e-9) * spec.slope) * 1e3;
         expect_figure(run, "transistor_proportional_step_mv", proportional, 1e-4);
         expect_figure(run, "transistor_integral_slope_mv_us", spec.slope * 1e-3, 1e-4);
         expect_figure(run, "transistor_frequency_deviation_mhz", 10, 1e-3);
@@ -755,7 +879,9 @@ std::map<std::string, Case> cases()
         std::string model = make_model_response(context, "agreement_sign_swapped", data, spec, -1, -1, -1);
         Run run = run_tool(context, "agreement_sign_swapped", agreement_args(data.path, model));
         expect_success(run);
-        expect_figure(run, "agreement_pct", 200, 0.01);
+        double at_edges = spec.proportional + 1.5 * ref_period * spec.slope;
+        double windowed = at_edges - 0.5e-9 * spec.slope;
+        expect_figure(run, "agreement_pct", (at_edges + windowed) / windowed * 100, 0.01);
     };
 
     all["agreement_model_missing"] = [](const Context& context) {

@@ -130,6 +130,17 @@ struct Run {
     std::string err;
 };
 
+// value of a "name = number" line, NaN when it is missing
+double figure(const std::string& text, const std::string& name)
+{
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line))
+        if (line.rfind(name + " = ", 0) == 0)
+            return std::stod(line.substr(name.size() + 3));
+    return std::nan("");
+}
+
 Run run_tool(const std::string& arguments)
 {
     Run run;
@@ -780,7 +791,7 @@ void tool_garbled_params(const Context& c)
 }
 
 // A state file as the loop bench writes it, at the typical lock point of N = 27.9
-std::string agreement_state(const Parameters& p, int mash_cycles, double step)
+std::string agreement_state(const Parameters& p, int mash_cycles, double step, double osc_offset = 0)
 {
     Oscillator oscillator(p);
     int band = nearest_band(p, 27.9 * p.ref_hz);
@@ -788,6 +799,8 @@ std::string agreement_state(const Parameters& p, int mash_cycles, double step)
     std::ostringstream out;
     out.precision(15);
     out << "t0 1e-6\nv_c1 " << vtune << "\nv_vcp " << vtune << "\nv_vtune " << vtune << "\n";
+    out << "osc_hz " << 27.9 * p.ref_hz + osc_offset << "\nosc_vtune " << vtune << "\nosc_time 1e-6\n";
+    out << "osc_drift 0 " << 27.9 * p.ref_hz << "\nosc_drift 5e-6 " << 27.9 * p.ref_hz << "\n";
     out << "band " << band << "\ntrim 4\nnint 13\nfrac " << frac_of(27.9) << "\nseed 2a5f3c\n";
     out << "mash_cycles " << mash_cycles << "\nstop 4e-6\n";
     for (int k = 0; k < 460; ++k)
@@ -849,6 +862,24 @@ void tool_agreement(const Context& c)
     Run failed = run_tool(c.tool + " --params " + c.cases + "/typical.params --agreement broken.state"
                           + " --agreement-out broken.out");
     check(failed.status != 0 && failed.err.find("band") != std::string::npos, "missing key named: " + failed.err);
+
+    // The run's own frequency at its lock point moves the band's curve by the difference
+    write_text("offset.state", agreement_state(p, mash_cycles, 0, -2.5e6));
+    Run offset = run_tool(c.tool + " --params " + c.cases + "/typical.params --agreement offset.state"
+                          + " --agreement-out offset.out");
+    check(offset.status == 0, "runs with an offset (status " + std::to_string(offset.status) + ")" + offset.err);
+    double moved = figure(offset.out, "agreement_osc_offset_hz");
+    check(std::fabs(moved + 2.5e6) < 1e3, "curve moved by " + std::to_string(moved) + " Hz, expected -2.5 MHz");
+
+    // The oscillator's drift is required, as the loop bench always measures it
+    std::string no_drift = edit_lines(agreement_state(p, mash_cycles, 0), [](const std::string& line) {
+        return line.rfind("osc_drift", 0) == 0 ? std::string() : line;
+    });
+    write_text("no_drift.state", no_drift);
+    Run undrifted = run_tool(c.tool + " --params " + c.cases + "/typical.params --agreement no_drift.state"
+                             + " --agreement-out no_drift.out");
+    check(undrifted.status != 0 && undrifted.err.find("osc_drift") != std::string::npos,
+          "missing drift named: " + undrifted.err);
 }
 
 }  // namespace

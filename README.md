@@ -24,39 +24,40 @@ mismatch current never reach the control node.
 Every figure below is from a simulation of the schematics (no block is drawn yet) or from the
 C++ model with parameters from block simulations of the schematics at the same corner, and
 names the bench, the corner and the run that made it. "CI's run" is the `.ci/run` of commit
-517e6fa on a clean clone (60.2 minutes on 8 cores), whose `signoff run` judged every row at tt,
-ss and ff. That run ended SIGNOFF FAIL on one item only: signoff/pending still listed
-static_phase_error, which its 20 samples met, and the row was then taken off the list. Its
-minutes are over CI's bound of 60 (see signoff/pending). What is not met or not built is listed
-in signoff/pending, which CI prints. Jitter is an estimate.
+517e6fa on a clean clone, for the blocks that have not changed since. "By hand" is
+`signoff sim signoff/nahir.toml BENCH --corner CORNER` on this revision's schematics, or on the
+revision that the row names. What is not met or not built is listed in signoff/pending, which
+CI prints. Jitter is an estimate.
 
 | row of the specification | limit | figure | run and source |
 |---|---|---|---|
 | range_low, range_high | 4.1 GHz covered, 4.3 GHz covered | 3.853 to 4.603 GHz (tt), 3.688 to 4.437 GHz (ss), 4.034 to 4.782 GHz (ff) | CI's run, osc bench at each corner, schematic |
 | band_overlap | at least 30 % | 97 % (tt), 77.8 % (ss), 116.3 % (ff) | CI's run, osc bench, schematic |
-| bandwidth_low, bandwidth_high | 0.7 to 1.3 MHz | 0.881 to 1.158 MHz (tt), 0.975 to 1.261 MHz (ss), 0.749 to 1.153 MHz (ff) | CI's run, model bench: model over N swept in steps of 0.04 at both ends and the middle of the range, with the lock point also at both ends of the landing range |
-| peaking | at most 1.5 dB | 1.09 dB (tt), 0.97 dB (ss), 1.39 dB (ff) | CI's run, model bench, the same sweep |
-| jitter, 10 kHz to 75 MHz, fractional mode | at most 1.5 ps | 1.59 ps (tt), 2.25 ps (ss), 1.25 ps (ff), estimates; the pump's noise dominates; unmet, listed | CI's run, model bench: the model's noise by source from .noise, the impulse sensitivity function and the measured Q(dt), with the assumed crystal reference |
-| lock_time, from reset | at most 40 us | 30.7 us (tt), 32.6 us (ss), 29.8 us (ff) | CI's run, model bench: the model with the Verilated logic, from reset through the whole sequence to a phase error under 10 ps |
-| frac_spur (stretch) | at most -40 dBc | -60.0 dBc (tt), -55.8 dBc (ss), -66.3 dBc (ff) | CI's run, model bench |
-| lock_tt, lock | at most 10 ps | 3.28 ps (tt), 2.26 ps (ss), 3.71 ps (ff) | CI's run, loop bench, settling run (3 us): oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at the corner; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
-| lock_count | 0 | 0 at tt, ss and ff | CI's run, loop bench, 100 ns transistor run at each corner, every analog block as schematic transistors |
-| lock_sign | 1 | 1 at tt, ss and ff | CI's run, the same runs, from the reference's alignment on |
-| power at tt | at most 100 mW | 49.5 mW | CI's run, the same run at tt, both supplies (the logic's buffers beside it draw 3.4 uW) |
-| model_agreement | at most 20 % | 60.1 % (tt), 98.6 % (ss) in CI's run; 59 % and 112 % at tt in attempts 1 and 2 by hand; unmet, listed | loop bench: the model from the transistor run's state at the alignment, against the run's response to the 100 ps reference step |
-| logic_bench | 0 | 0 failed checks (15 reset checks in Icarus, 26 cases around the model) | CI's run, logic bench: the RTL in Icarus, and the model with the Verilated logic at model/params/tt.params; the ss and ff cases on the project's own test parameters |
-| static phase error, nominal devices | at most 30 ps | 8.31 ps (tt), 24.08 ps (ss), 7.69 ps (ff) | CI's run, pump bench on the schematic pump, not yet on the extracted layout |
-| static phase error, 20 fixed-seed samples | at most 30 ps | 7.53 to 27.71 ps; met, but over the 24 ps that the design review leaves the schematic before the layout | CI's run, pump bench at tt on the schematic, signoff's 20 samples |
-| lfs_linear (design review case S1, with the linearity table) | 1 | 0 at tt, ss and ff (slopes 6.6, 6.2 and 8.0 % short of Icp against 3 %) | CI's run, pump bench on the schematic; unmet, listed |
-| static phase error at 1.14 V and -40 C (case R14) | at most 30 ps | 16.7 ps (tt), 34.9 ps (ss), 9.3 ps (ff) | CI's run, pump bench on the schematic; unmet at ss, listed |
+| bandwidth_low, bandwidth_high | 0.7 to 1.3 MHz | 0.875 to 1.152 MHz (tt), 0.943 to 1.226 MHz (ss), 0.779 to 1.197 MHz (ff) | model bench by hand at each corner with this bias and the pump of commit ad7c4e1 (doc/attempts/jitter-3.md): model over N swept in steps of 0.04 at both ends and the middle of the range, with the lock point also at both ends of the landing range |
+| peaking | at most 1.5 dB | 1.10 dB (tt), 0.94 dB (ss), 1.35 dB (ff) | the same runs and sweep |
+| jitter, 10 kHz to 75 MHz, fractional mode | at most 1.5 ps | 0.82 ps (tt), 0.96 ps (ss), 0.80 ps (ff), estimates; the pump's noise still dominates | `make model` at N = 27.9 on model/params/tt, ss and ff.params, written from this revision's block runs: the model's noise by source from .noise, the impulse sensitivity function and the measured Q(dt), with the assumed crystal reference |
+| lock_time, from reset | at most 40 us | 30.7 us (tt), 32.7 us (ss), 29.7 us (ff) | the same model runs: the model with the Verilated logic, from reset through the whole sequence to a phase error under 10 ps |
+| frac_spur (stretch) | at most -40 dBc | -70.7 dBc (tt), -71.2 dBc (ss), -63.7 dBc (ff) at N = 27.9 | the same model runs |
+| lock_tt, lock | at most 10 ps | 2.64 ps (tt), 13.31 ps (ss), 4.93 ps (ff); unmet at ss, listed | loop bench by hand at each corner, settling run (3 us): oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at the corner; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
+| lock_count | 0 | 0 at tt, ss and ff | loop bench by hand, 100 ns transistor run at each corner, every analog block as schematic transistors |
+| lock_sign | 1 | 1 at tt and ff, -1 at ss: the pump's net charge opposes the step (UP less DN -1064 ps) but vtune rises by 3.4 mV while vcp relaxes toward C1 after the start-up; unmet, listed | the same runs, from the reference's alignment on |
+| power at tt | at most 100 mW | 49.8 mW | the same run at tt, the three supplies (the logic's buffers beside it draw 3.4 uW) |
+| model_agreement | at most 20 % | 15.2 % (tt), 10.6 % (ss), 34.8 % (ff); unmet at ff, listed | the same runs: the model from the transistor run's state at the alignment, at the run's own oscillator frequency, against the run's response to the 100 ps reference step (doc/attempts/model_agreement-3.md) |
+| logic_bench | 0 | 0 failed checks (15 reset checks in Icarus, 26 cases around the model) | CI's run, logic bench: the RTL in Icarus, and the model with the Verilated logic at model/params/tt.params; the ss and ff cases at model/params/ss.params and ff.params |
+| static phase error, nominal devices | at most 30 ps | 2.87 ps (tt), 11.18 ps (ss), 7.67 ps (ff) | pump bench by hand at each corner on the schematic pump, not yet on the extracted layout |
+| static phase error, 20 fixed-seed samples | at most 30 ps | 2.93 to 18.06 ps, every sample under the 24 ps that the design review leaves the schematic before the layout | pump bench at tt on the schematic, seeds 1 to 20 with signoff's mismatch header, run one at a time by hand |
+| lfs_linear (design review case S1, with the linearity table) | 1 | 0 at tt, ss and ff (slopes up to 4.2, 4.6 and 3.3 % short of Icp against 3 %, the two sides within 1.7 % and 4.3 ps of each other) | pump bench by hand on the schematic, with the charge that a pulse leaves for the next four cycles counted; unmet after three attempts, listed |
+| static phase error at 1.14 V and -40 C (case R14) | at most 30 ps | 7.97 ps (tt), 14.27 ps (ss), 3.62 ps (ff) | pump bench by hand on the schematic |
 | late_flag (case S6) | 1 | 1 at tt, ss and ff | CI's run, PFD bench on the schematic |
 | late_margin (case R11) | at least 0.3 ns | 0.348 ns (ff) to 0.848 ns | CI's run, PFD bench on the schematic |
 | osc_drift (case R13) | at most 8 MHz | 4.60 to 6.68 MHz | CI's run, osc bench, amp code calibrated at the corner's temperature |
 
-In every settling run e first grows by 60 to 115 ps after the pump is enabled at 200 ns,
-although UP is on longer than DN in every cycle, because about 2.8 pC (tt) leaves the filter
-while the pump's bias starts. The loop then undershoots and returns within the filter zero's
-time constant (R·C1 = 1.85 us). doc/attempts/lock_tt-2.md gives the run.
+In every settling run e first grows after the pump is enabled at 200 ns, although UP is on
+longer than DN in every cycle, because the pump's UP side stays off while the replica amplifier
+slews the UP gate down from the supply (0.75 us at tt), and every reset overlap drains the
+filter through DN meanwhile (doc/failures/pump-start-after-enable.md). The loop then
+undershoots and returns within the filter zero's time constant (R·C1 = 1.85 us), and at ss it
+is still moving in the run's last microsecond (doc/attempts/lock-1.md).
 
 Block figures on the schematic, from each block's bench at tt:
 
@@ -66,7 +67,7 @@ Block figures on the schematic, from each block's bench at tt:
 | div2 and obuf | 9.7 mW and 18.5 mW; obuf swing 535 mV single-ended into 0.4 pF a side, 46 ps edges |
 | MMD | every cycle right (mmd_count_errors = 0) with moduli 10/18 alternating, 15/16 crossings and a MASH-like sequence at tt, ss, ff and both crossings; 10.2 mW; reload margin 4.1 ns; counts right up to 2.3 GHz at ss with -40 °C and miscounts at 2.6 GHz there |
 | PFD | reset overlap 753 ps (542 ps at ff, 1082 ps at ss); late threshold 2.34 ns (1.84 to 3.04 ns over the corners) |
-| pump | UP/DN mismatch 0.48 % at worst over vcp 0.35 to 0.85 V; Icp 74 uA at trim 4; net charge through the LFS in the overlap 0.49 fC, against 1.74 fC with the switch held closed (doc/pump_lfs.png); Q(dt) over ±1.2 ns in both orders in doc/pump_charge.png, slopes 4 to 8 % short of Icp |
+| pump | UP/DN mismatch 0.22 % at worst over vcp 0.35 to 0.85 V; Icp 75 uA at trim 4; net charge through the LFS in the overlap 0.31 fC, against 1.28 fC with the switch held closed (doc/pump_lfs.png); Q(dt) over ±1.2 ns in both orders in doc/pump_charge.png, slopes 0.6 to 4.2 % short of Icp at tt (pump bench by hand) |
 | filter | R 18.5 kOhm, C1 100 pF (0.067 mm2 of cap_cmim), C2 2.5 pF, third pole 15.5 kOhm and 1 pF |
 | MASH | mean modulus within 2^-12 of NINT + FRAC over 2^16 cycles, output within -3 to +4 (tests/rtl) |
 
@@ -96,8 +97,8 @@ the model bench's parameter writer):
 make test
 ```
 
-Run the loop model at a corner's parameter file (model/params/CORNER.params; the tt file is
-committed, and `make model-params CORNER=ss` writes another from the block runs):
+Run the loop model at a corner's parameter file (model/params/CORNER.params; the tt, ss and ff
+files are committed, and `make model-params CORNER=ss` writes one again from the block runs):
 
 ```
 make model CORNER=tt MODE=frac NDIV=27.9 REF=150e6 STEP_PHASE=0.2
@@ -139,10 +140,14 @@ each corner:
    Icarus with the loop's seed and setting (8192 cycles), and the probe's closing error is
    measured in the same frame.
 3. The transistor run, 100 ns (15 reference cycles) with every analog block on transistors,
-   started at the preset codes and vtune from the operating point of the oscillator side. The
+   started at the preset codes and vtune from the operating point of the oscillator side. vdd
+   ramps from zero in 1 ns, because the dividers' operating point does not converge at full
+   supply, while vdda, cp_en and the trim stand from the start, so the pump, its bias and the
+   filter begin at their operating point, which a separate run of the pump side gives
+   (doc/failures/pump-start-after-enable.md). The
    reference comes from the bench's aligner, which shares the co-simulated top with the MASH
-   (benches/loop/reference_aligner.sv). It follows fdiv through the dividers' and the MASH's
-   start-up, then runs at its own period from fdiv's sixth edge, placed where that edge would
+   (benches/loop/reference_aligner.sv). It copies fdiv's level through the dividers' and the
+   MASH's start-up, so that the PFD sees every power-up edge in a pair, then runs at its own period from fdiv's sixth edge, placed where that edge would
    be with the MASH's accumulated error at its long-run mean and with the measured delay of
    the reference's buffer taken off. The loop is then in lock, and the PFD sees only the
    MASH's swing of about ±0.8 ns. The reference steps by 100 ps at its second edge after that.
@@ -151,9 +156,15 @@ each corner:
 4. The model's block runs at the corner (the same script as the model bench, with the tuning
    curve of the run's band at the run's amp code only), and the model
    started from the transistor run's state at the alignment (`nahir_meas align`: the filter's
-   nodes, the MASH's clock count and the reference's edges) with the same MASH seed.
-   `nahir_meas agreement` compares vtune's proportional step, its integral slope and the
-   oscillator's frequency deviation after the step, and prints agreement_pct.
+   nodes, the MASH's clock count and the reference's edges) with the same MASH seed. The run's
+   oscillator sits a few MHz off the block runs' curve and keeps settling through the run
+   (doc/failures/osc-frequency-before-settling.md), so the model's curve is moved to the run's
+   own frequency over the fdiv cycles before the step, Kvco is kept from the curve, and the
+   offset follows the drift of a run of the oscillator alone from the same start
+   (`nahir_meas frequency`). vtune is read as its mean over the nanosecond before each edge,
+   because it carries the oscillator's ripple through the varactors. `nahir_meas agreement`
+   compares vtune's proportional step, its integral slope and the oscillator's frequency
+   deviation after the step, and prints agreement_pct.
 
 Before this aligner the run started with fdiv several ns early, partly because a start-up
 glitch of fdiv was counted as a reference period by the bench's own phase estimate, so the

@@ -181,10 +181,8 @@ and ends with `failures = N`, the count of failed checks of both parts. A part t
 makes the script exit non-zero. It works in build/bench/logic, or in the run folder that
 signoff gives it, and takes about 80 seconds, most of it the model's build.
 
-The cases read model/params/tt.params, ss.params and ff.params. While a file is missing, the
-bench uses the test input of the same corner in tests/cases/logic/ (written by params.py there)
-and prints a note. Those files follow the oscillator's guide and the architecture's typical
-values, and are not measurements of any corner.
+The cases read model/params/tt.params, ss.params and ff.params, which `make model-params`
+writes from the block runs at each corner. A missing file counts as a failure.
 
 | case | pass condition |
 |---|---|

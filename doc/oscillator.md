@@ -91,28 +91,50 @@ less the smallest.
 
 ## Testbench
 
-benches/osc/run.sh [CORNER] runs every band at vtune 0.35, 0.6 and 0.85 V, then seven points of
-the band that reaches 4.2 GHz nearest the middle of the window, and that band at 0.6 V at -40,
-27 and 125 °C. It first sets the amp code where the detector trips at band 16, and again at the
-4.2 GHz band, as the amplitude calibration does. Two rounds of straight-line interpolation of
-the detector's margin find the lowest code at which amp_hi is high. The tank is loaded by div2
-(its outputs by estimates of the output buffer and the first MMD cell) and by ampdet. The bench
-keeps its decks, logs and tuning.csv in build/bench/osc/CORNER, or in the run folder that
-signoff gives it.
+benches/osc/run.sh [CORNER] runs every band at vtune 0.35 and 0.85 V, then seven points of the
+band that reaches 4.2 GHz nearest the middle of the window, and that band at 0.6 V at -40, 27
+and 125 °C. The deck that holds the seven-point curve's 0.6 V point runs at the corner's own
+temperature and serves as the drift run there. It first sets the amp code where the detector
+trips at band 16, and again at the 4.2 GHz band, as the amplitude calibration does. Two rounds
+of straight-line interpolation of the detector's margin find the lowest code at which amp_hi is
+high. The tank is loaded by div2 (its outputs by estimates of the output buffer and the first
+MMD cell) and by ampdet. The bench keeps its decks, logs and tuning.csv in
+build/bench/osc/CORNER, or in the run folder that signoff gives it.
 
 The reach of a band is how far it tunes above and below its frequency at 0.6 V inside the
 window, with the gain taken 10 % below its measured value (reach_up_bNN_mhz and
 reach_down_bNN_mhz). reach_min_mhz is the least of these over the bands that the search can land
 on for 4.1 to 4.3 GHz, which are the bands whose frequency at 0.6 V lies in that range and the
 nearest band past each end (landing_band_first to landing_band_last). It is taken at the
-corner's own temperature with the amp code of band 16.
+corner's own temperature with the amp code of band 16. The sweep does not run the bands at
+0.6 V, so each band's frequency there is put at the share of its span at which the seven-point
+band has it (reach_middle_share, 0.486 at tt). In two runs of the bench on the schematic at tt,
+one of them with the 0.6 V points, this places the 0.6 V frequency of every band within 0.64 MHz
+of a run at 0.6 V (within 0.21 MHz over the landing bands), and moves the reaches by at most
+0.57 MHz (0.19 MHz over the landing bands, where reach_min_mhz reads 21.44 against 21.6). At ff
+the reaches moved by at most 0.18 MHz against the sweep of CI's run, and reach_min_mhz reads
+20.69 against 20.77.
 
-The bench took 17, 16 and 21 minutes at tt, ss and ff on two cores, with the machine's load
-near 6, and most of it goes to the 96 points of the band sweep. With --band CODE the script prints only the five-point curve of one band
-(f_band_v035_ghz to f_band_v085_ghz), which the behavioural oscillator is fitted to, in under two
-minutes. --amp CODE fixes the amp code instead of calibrating it. benches/osc/plot.py draws
-doc/tuning_curves.png from the tt, ss and ff tables (CORNER=TABLE takes a table from another
-folder).
+The bench runs at most two ngspice processes at once, one thread each. A run on the schematic at
+tt took 7.8 minutes, or 14.9 processor-minutes, with nothing else of its own on the machine and
+its load near 5. The minutes go as follows.
+
+| stage | decks | points | minutes (wall) | processor-minutes |
+|---|---|---|---|---|
+| tail currents, then the amp code at band 16 in two rounds | 5 | 4 | 0.6 | 1.0 |
+| band sweep, even and odd bands side by side | 2 | 64 | 5.8 | 11.4 |
+| the amp code at the 4.2 GHz band in two rounds | 4 | 4 | 0.5 | 0.9 |
+| seven-point curve and drift runs | 4 | 9 | 0.9 | 1.7 |
+
+Every point runs 52 cycles of 4.2 GHz at 50 steps a cycle, which takes about 11 seconds in the
+sweep and 12 to 16 seconds in a deck of its own, where the kit's models are loaded for it.
+Before the sweep dropped its 0.6 V points and the duplicate drift run, the bench took 11.9
+minutes (21.8 processor-minutes) at tt, and 16 to 26 minutes a corner in CI, where the osc, pump
+and model benches of three corners share eight cores. With --band CODE the script prints only
+the five-point curve of one band (f_band_v035_ghz to f_band_v085_ghz), which the behavioural
+oscillator is fitted to, in under two minutes. --amp CODE fixes the amp code instead of
+calibrating it. benches/osc/plot.py draws doc/tuning_curves.png from the tt, ss and ff tables
+(CORNER=TABLE takes a table from another folder).
 
 ## Results
 

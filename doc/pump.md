@@ -7,18 +7,24 @@ equals the DN current with its output at vcp, and the replica includes a third o
 and of the loop-filter switch (LFS) so that their drops are matched too. UP and DN reach the
 current switches about 0.3 ns after the PFD edges.
 
-The LFS is a transmission gate between the pump node and vcp. It opens about 0.25 ns after
-the later of the two delayed currents has turned on and closes about 0.25 ns after both have
-stopped. While it is open a second gate of the same size ties the pump node to vhold, which a
-unity-gain buffer holds at vcp. The reset overlap and the mismatch current therefore flow
-into the buffer, and the filter sees the single-sided part of each pulse only. Because the
+The LFS is a transmission gate between the pump node and vcp. It opens about 0.25 ns after the
+later of the two delayed currents has turned on and closes about 0.25 ns after both have
+stopped. While it is open a second gate of about the same size ties the pump node to vhold,
+which a unity-gain buffer holds at vcp. The reset overlap and the mismatch current therefore
+flow into the buffer, and the filter sees the single-sided part of each pulse only. Because the
 switch opens after the later current is on, the charge of an early UP or DN pulse reaches vcp,
-and the pump has no dead zone. It does not yet reach vcp in full (see Linearity below).
+and the pump has no dead zone. The charge still grows up to 4.6 % slower than Icp times the
+offset (see Linearity below).
 
 cpbias sets the pump current from VBE/R1 plus delta-VBE/R2 (npn13G2 and rppd), which is flat
 over temperature. Every resistor in it is rppd, so Icp times the filter's rppd resistor stays
-constant over the res corners. lf is the third-order filter of the architecture, with a hold
-bias for the band search.
+constant over the res corners. A copy of the core current drives a PMOS diode of 208 output
+units, and the output groups take their gates from that diode through 2 MOhm and 5 pF (corner
+near 16 kHz), which removes the noise of the core, its amplifier and the copy. A transmission
+gate shorts the filter while en is low and for about 0.5 us after en rises, so the output
+settles as fast as the core. The diode and each output group drop 0.15 V in an rppd source
+resistor, which cuts the noise of the output devices and of the filter resistor that reaches
+ibias. lf is the third-order filter of the architecture, with a hold bias for the band search.
 
 ![Current into vcp at zero phase error](pump_lfs.png)
 
@@ -44,7 +50,8 @@ offset, in ps of Icp.
 | lf | vtune | out | 0.35 to 0.85 V | to the oscillator's varactors |
 | lf | hold | in | 1.2 V CMOS | high holds vtune and C1 at vdd/2 |
 
-All three cells run from vdd (1.2 V) and gnd. upb and dnb are kept for the PFD's port list, but
+All three cells run from the IP's vdda pin (1.2 V, the cells' own port is named vdd) and gnd,
+apart from the PFD, dividers and logic on vdd. upb and dnb are kept for the PFD's port list, but
 both current switches are timed from up and dn through lines of the same structure, so the
 pump does not depend on the skew between a PFD output and its complement. cpsw loads up and dn
 with one small inverter each.
@@ -61,26 +68,33 @@ R.
 
 | cell | MOS | other devices | MIM area |
 |---|---|---|---|
-| cpsw | 63 | 4 cap_cmim | 3,000 um2 |
-| cpbias | 18 | 2 npn13G2, 4 rppd, 1 cap_cmim | 680 um2 |
+| cpsw | 63 | 5 cap_cmim | 9,500 um2 |
+| cpbias | 34 | 2 npn13G2, 13 rppd, 3 cap_cmim | 5,400 um2 |
 | lf | 8 | 4 rppd, 3 cap_cmim (C1 as 20 tiles) | 68,900 um2 (C1 alone 66,600 um2) |
 
 ## Pump bench
 
 You run benches/pump/run.sh with a corner name (tt, ss, ff, ss_cold or ff_hot_low). It works in
-build/bench/pump/CORNER and prints its figures on stdout, in about 3 minutes a corner. The pump
+build/bench/pump/CORNER and prints its figures on stdout, in about 5 minutes a corner. The pump
 is fed as the PFD drives it, with kit buffers from 50 Ohm sources and a 0.6 ns reset overlap at
 150 MHz, and drives lf held at 0.35, 0.6 or 0.85 V through 1 MOhm.
 
 Each reference cycle carries one offset of UP against DN. The fine rows put UP ahead by 0,
 +-10, +-25 and +-50 ps, and the slope rows by +-0.1, +-0.2, +-0.4, +-0.7, +-1.0 and +-1.2 ns,
-alternating in sign so that vcp comes back after each pair. The charge of a cycle is the
-integral of the current into lf's vcp pin, plus the pump's own capacitance at vcp times the
-change of vcp over the cycle. That capacitance (c_own, 71 fF at tt, from an AC run at 1 MHz in
-the same deck) holds about 3 % of a long pulse at the end of its cycle and gives it to the
-filter only over tens of ns, so a bench that integrates the filter current alone reads every
-slope about 3 % low. The run uses a 10 ps maximum step, because the charges are resolved to
-about 0.05 fC.
+alternating in sign so that vcp comes back after each pair. Each slope row is followed by four
+settle rows at zero offset, and their charge, less the mean charge of the zero rows, is added
+to the slope row. After a long pulse vhold is tens of mV from vcp until the hold buffer has
+caught up, and the pump node moves charge between them at each overlap until then. The loop, at
+about 1 MHz, counts that charge with the pulse, and in the first cut it was 2.5 % of a 1.2 ns
+pulse at ss. The fine rows keep one cycle each, because a 50 ps pulse leaves under 0.1 fC for
+later cycles.
+
+The charge of a cycle is the integral of the current into lf's vcp pin, plus the pump's own
+capacitance at vcp times the change of vcp over the cycle. That capacitance (c_own, 91 fF at tt
+and vcp 0.6 V, from an AC run at 1 MHz in the same deck) holds about 3 % of a long pulse at the
+end of its cycle and gives it to the filter only over tens of ns, so a bench that integrates
+the filter current alone reads every slope about 3 % low. The run uses a 10 ps maximum step,
+because the charges are resolved to about 0.05 fC.
 
 pump_linear_ok is 1 when every vcp level meets both rules below.
 
@@ -123,64 +137,74 @@ figures are net charges.
 
 ## Results
 
-Schematic, pump bench run by hand at each corner on the current cells.
+Schematic, the pump bench run by hand at each corner on the current cells, with the settle
+rows.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| pump_mismatch_pct, worst level | 0.41 | 0.48 | 0.28 |
-| pump_offset_ps | 6.99 | 22.70 | 8.21 |
-| static_phase_error_ps | 8.31 | 24.08 | 7.69 |
-| pump_slope_error_pct | 6.58 | 6.18 | 8.04 |
-| pump_slope_match_pct | 1.85 | 1.71 | 2.59 |
-| pump_side_offset_ps | 7.89 | 13.81 | 3.27 |
+| pump_mismatch_pct, worst level | 0.18 | 0.22 | 0.16 |
+| pump_offset_ps | 2.94 | 10.98 | 9.20 |
+| static_phase_error_ps | 2.87 | 11.18 | 7.67 |
+| pump_slope_error_pct | 4.20 | 4.59 | 3.26 |
+| pump_slope_match_pct | 1.29 | 1.09 | 1.72 |
+| pump_side_offset_ps | 2.04 | 2.39 | 4.31 |
 | pump_linear_ok | 0 | 0 | 0 |
-| cold_static_phase_error_ps | 16.68 | 34.93 | 9.28 |
-| lfs_blocked_fc | 0.49 | 2.52 | 0.71 |
-| lfs_closed_fc | 1.74 | 2.95 | 1.40 |
-| cpbias_icp_ua_4 | 73.96 | 63.96 | 85.93 |
+| cold_static_phase_error_ps | 7.97 | 14.27 | 3.62 |
+| lfs_blocked_fc | 0.31 | 1.31 | 0.91 |
+| lfs_closed_fc | 1.28 | 1.84 | 1.35 |
+| cpbias_icp_ua_4 | 74.97 | 64.92 | 86.87 |
 | hold_ok | 1 | 0 | 0 |
 
-At ss the static phase error comes from vcp 0.85 V (-24 ps), where the DN dump switch turns
-off one inverter delay before the DN pump switch turns on and the DN source node falls
-furthest. hold_ok is 0 at ss and ff because the divider follows vdd, so vtune is held at
-vdd/2, 30 mV from 0.6 V at the supply limits. The filter's leakage at 125 C is 0.9 nA at the
-typical process and 5.2 nA at the fast process, which is 0.5 ps of static phase error at
-75 uA.
+At ss the static phase error comes from vcp 0.85 V (-11 ps), and at ff from vcp 0.6 V. hold_ok
+is 0 at ss and ff because the divider follows vdd, so vtune is held at vdd/2, 30 mV from 0.6 V
+at the supply limits. The filter's leakage at 125 C is 0.9 nA at the typical process and
+5.2 nA at the fast process, which is 0.5 ps of static phase error at 75 uA.
+
+The pump's output current noise, from the model bench's static .noise deck at tt with vcp at
+0.6 V (an estimate, as in the jitter budget), is 1.5 to 2 % higher below 1 MHz than with the
+first cut's switches and hold buffer, in proportion to Icp, which rose by 1.4 % (74.0 to 75.0 uA
+at trim code 4). Integrated over 10 kHz to 75 MHz it is 13 to 14 % lower, mostly above 10 MHz,
+where the capacitance on pbias and ibias filters the bias noise. The UP side has 16 % more noise
+near 10 MHz.
 
 ## Linearity in fractional mode
 
-pump_linear_ok is 0 at every corner, because both slopes fall 3 to 8 % short of Icp, and at ss
-the two lines are also 13.8 ps apart at vcp 0.6 V. Both sides fall short by about the same
-amount (the lower panel of the charge figure is close to a straight line through zero), so the
-miss is mostly a gain error, which the loop-gain budget would also feel. The attempt record for
-lfs_linear gives the trial circuit and what the waveforms showed. In short, part of the deficit
-was the bench itself (charge left on the pump's own capacitance at vcp, now added back), and at
-ss the pump node and the UP source's drain are still settling when the switch opens. In the
-trial circuit vhold was also left 25 to 33 mV from vcp after long pulses, and a run that
-followed one 1.2 ns pulse for 400 ns found the pump's switch carrying its full charge, so some
-of the deficit may be charge that arrives later than one reference cycle. Until the row is met,
-take the slopes and Q(dt) for the model from this bench and not from Icp.
+pump_linear_ok is 0 at every corner, because the slopes fall up to 4.2 % (tt), 4.6 % (ss) and
+3.3 % (ff) short of Icp against the architecture's 3 %. The two sides agree within 1.7 % and
+their lines within 4.3 ps everywhere, so the miss is a gain error, which the loop-gain budget
+would also feel. The worst level is vcp 0.35 V at tt and ff, where vhold idles furthest from
+vcp and the hold buffer's NMOS input pair probably leaves its tail little headroom, and 0.85 V
+at ss.
+
+The loss comes from the pump node (an estimated 80 fF). During a single-sided pulse vcp steps on
+C2 and the idle current of the other source is dumped into vhold, so vhold ends the pulse away
+from vcp. When the switch closes, the pump node comes back from vhold and takes part of the
+pulse's charge with it. The 6 pF on vhold and the faster hold buffer removed most of vhold's
+own drift. What remains is vcp's step itself, about 35 mV for a 1.2 ns pulse, which vhold can't
+follow within the pulse. The attempt records for lfs_linear give the steps and the waveforms.
+Until the row is met, take the slopes and Q(dt) for the model from this bench and not from Icp.
 
 ## Low supply and cold
 
 The cold_ figures repeat the fine rows at 1.14 V and -40 C. Both amplifiers hold their nodes
-within 2.5 mV of vcp there over 0.35 to 0.85 V at every process (cold_pump_hold_offset_mv and
-cold_pump_replica_offset_mv), because their NMOS input pairs run in weak inversion. The static
-phase error still reaches 34.9 ps at the slow process, from vcp 0.6 V, where the charge of a
-short single-sided pulse is about 36 % short of Icp times the offset. The loop-filter switch is
-at its weakest at mid-rail with 1.14 V on its gates at -40 C, so the pump node has not settled
-when it opens (see the note on pump charge caught on the pump node). Amplifiers from vcc on
-sg13_hv devices were tried and left the figure at 37 ps, so they were not kept.
+within 3.2 mV of vcp there over 0.35 to 0.85 V at every process (cold_pump_hold_offset_mv and
+cold_pump_replica_offset_mv). The static phase error is 14.3 ps at the slow process, from vcp
+0.6 V, where the zero-offset charge is -0.86 fC and the slope between -50 and +50 ps is 22 %
+short of Icp. Both switches are weakest at mid-rail with 1.14 V on their gates at -40 C, which
+is why they are 8 um (hold) and 8 to 9 um (loop-filter) a side (see the note on the loop-filter
+switch at 1.14 V and -40 C). With the first cut's 4 um switches the pump node had not settled
+when the switch opened, and the figure was 34.9 ps.
 
 ## Mismatch
 
 Over 20 fixed-seed mismatch samples at tt (the fine rows, seeds 1 to 20 with the kit's mismatch
-libraries) the static phase error ranges from 7.5 to 27.7 ps, with a mean of 14.4 ps. One
-sample exceeds the 24 ps that leaves the layout 20 % of the 30 ps limit. The lead of the UP
-switch gate over the DN switch gate (pump_drive_skew_ps) moves by 5.9 ps from sample to sample
-and explains about 60 % of the variance of the zero crossing. The UP/DN current mismatch
-(2.3 %) explains about 40 %, and the replica amplifier's offset none. The slow NMOS of each
-delay line was the pair that dominated in the first cut (6.8 to 34.8 ps, lead moving by
-8.9 ps), and it is now four times its first area, with the DN stage narrower than the UP
-stage to keep the nominal balance (see the note on delay-line mismatch). The next pair to size
-is the UP and DN source units against their replica units.
+libraries, each run by hand with the header that signoff writes for that seed) the static
+phase error ranges from 2.9 to 18.1 ps, with a mean of 10.7 ps. Every sample is under the
+24 ps that leaves the layout 20 % of the 30 ps limit. The lead of the UP switch gate over the
+DN switch gate (pump_drive_skew_ps) moves by 5.4 ps (one standard deviation) from sample to
+sample and explains about half of the variance of the zero crossing at 0.6 and 0.85 V. The
+UP/DN current mismatch (1.8 %) explains another 10 to 30 %. The slow NMOS of each delay line
+was the pair that dominated in the first cut (6.8 to 34.8 ps, lead moving by 8.9 ps), and it
+is now four times its first area, with the DN stage narrower than the UP stage to keep the
+nominal balance (see the note on delay-line mismatch). The next pair to size is the UP and DN
+source units against their replica units.
