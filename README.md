@@ -24,30 +24,30 @@ mismatch current never reach the control node.
 Every figure below is from a simulation of the schematics (no block is drawn yet) or from the
 C++ model with parameters from block simulations of the schematics at the same corner, and
 names the bench, the corner and the run that made it. "CI's run" is the `.ci/run` of commit
-517e6fa on a clean clone, for the blocks that have not changed since. "By hand" is
-`signoff sim signoff/nahir.toml BENCH --corner CORNER` on this revision's schematics, or on the
-revision that the row names. What is not met or not built is listed in signoff/pending, which
+e821278 on a clean clone (55.3 minutes on 8 cores), whose `signoff run` judged every row at tt,
+ss and ff and ended SIGNOFF OPEN: everything that failed is on the list of open items. "By
+hand" is `signoff sim signoff/nahir.toml BENCH --corner CORNER` on the same schematics. What is not met or not built is listed in signoff/pending, which
 CI prints. Jitter is an estimate.
 
 | row of the specification | limit | figure | run and source |
 |---|---|---|---|
 | range_low, range_high | 4.1 GHz covered, 4.3 GHz covered | 3.853 to 4.603 GHz (tt), 3.688 to 4.437 GHz (ss), 4.034 to 4.782 GHz (ff) | CI's run, osc bench at each corner, schematic |
 | band_overlap | at least 30 % | 97 % (tt), 77.8 % (ss), 116.3 % (ff) | CI's run, osc bench, schematic |
-| bandwidth_low, bandwidth_high | 0.7 to 1.3 MHz | 0.875 to 1.152 MHz (tt), 0.943 to 1.226 MHz (ss), 0.779 to 1.197 MHz (ff) | model bench by hand at each corner with this bias and the pump of commit ad7c4e1 (doc/attempts/jitter-3.md): model over N swept in steps of 0.04 at both ends and the middle of the range, with the lock point also at both ends of the landing range |
-| peaking | at most 1.5 dB | 1.10 dB (tt), 0.94 dB (ss), 1.35 dB (ff) | the same runs and sweep |
-| jitter, 10 kHz to 75 MHz, fractional mode | at most 1.5 ps | 0.82 ps (tt), 0.96 ps (ss), 0.80 ps (ff), estimates; the pump's noise still dominates | `make model` at N = 27.9 on model/params/tt, ss and ff.params, written from this revision's block runs: the model's noise by source from .noise, the impulse sensitivity function and the measured Q(dt), with the assumed crystal reference |
-| lock_time, from reset | at most 40 us | 30.7 us (tt), 32.7 us (ss), 29.7 us (ff) | the same model runs: the model with the Verilated logic, from reset through the whole sequence to a phase error under 10 ps |
-| frac_spur (stretch) | at most -40 dBc | -70.7 dBc (tt), -71.2 dBc (ss), -63.7 dBc (ff) at N = 27.9 | the same model runs |
-| lock_tt, lock | at most 10 ps | 2.64 ps (tt), 13.31 ps (ss), 4.93 ps (ff); unmet at ss, listed | loop bench by hand at each corner, settling run (3 us): oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at the corner; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
-| lock_count | 0 | 0 at tt, ss and ff | loop bench by hand, 100 ns transistor run at each corner, every analog block as schematic transistors |
+| bandwidth_low, bandwidth_high | 0.7 to 1.3 MHz | 0.892 to 1.165 MHz (tt), 0.983 to 1.273 MHz (ss), 0.771 to 1.174 MHz (ff) | CI's run, model bench: model over N swept in steps of 0.04 at both ends and the middle of the range, with the lock point also at both ends of the landing range |
+| peaking | at most 1.5 dB | 1.08 dB (tt), 0.99 dB (ss), 1.36 dB (ff) | CI's run, model bench, the same sweep |
+| jitter, 10 kHz to 75 MHz, fractional mode | at most 1.5 ps | 0.82 ps (tt), 0.96 ps (ss), 0.80 ps (ff), estimates; the pump's noise still dominates | CI's run, model bench at N = 27.9 (the same as `make model` on model/params/tt, ss and ff.params): the model's noise by source from .noise, the impulse sensitivity function and the measured Q(dt), with the assumed crystal reference |
+| lock_time, from reset | at most 40 us | 30.7 us (tt), 32.7 us (ss), 29.7 us (ff) | CI's run, model bench: the model with the Verilated logic, from reset through the whole sequence to a phase error under 10 ps |
+| frac_spur (stretch) | at most -40 dBc | -70.7 dBc (tt), -71.2 dBc (ss), -63.7 dBc (ff) at N = 27.9 | CI's run, model bench |
+| lock_tt, lock | at most 10 ps | 2.64 ps (tt), 13.31 ps (ss), 4.93 ps (ff); unmet at ss, listed | CI's run and the runs by hand, loop bench, settling run (3 us): oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at the corner; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
+| lock_count | 0 | 0 at tt, ss and ff | CI's run, loop bench, 100 ns transistor run at each corner, every analog block as schematic transistors |
 | lock_sign | 1 | 1 at tt and ff, -1 at ss: the pump's net charge opposes the step (UP less DN -1064 ps) but vtune rises by 3.4 mV while vcp relaxes toward C1 after the start-up; unmet, listed | the same runs, from the reference's alignment on |
 | power at tt | at most 100 mW | 49.8 mW | the same run at tt, the three supplies (the logic's buffers beside it draw 3.4 uW) |
-| model_agreement | at most 20 % | 15.2 % (tt), 10.6 % (ss), 34.8 % (ff); unmet at ff, listed | the same runs: the model from the transistor run's state at the alignment, at the run's own oscillator frequency, against the run's response to the 100 ps reference step (doc/attempts/model_agreement-3.md) |
+| model_agreement | at most 20 % | 15.2 % (tt), 10.6 % (ss), 39.6 % (ff); unmet at ff, listed | the same runs: the model from the transistor run's state at the alignment, at the run's own oscillator frequency, against the run's response to the 100 ps reference step (doc/attempts/model_agreement-3.md) |
 | logic_bench | 0 | 0 failed checks (15 reset checks in Icarus, 26 cases around the model) | CI's run, logic bench: the RTL in Icarus, and the model with the Verilated logic at model/params/tt.params; the ss and ff cases at model/params/ss.params and ff.params |
-| static phase error, nominal devices | at most 30 ps | 2.87 ps (tt), 11.18 ps (ss), 7.67 ps (ff) | pump bench by hand at each corner on the schematic pump, not yet on the extracted layout |
-| static phase error, 20 fixed-seed samples | at most 30 ps | 2.93 to 18.06 ps, every sample under the 24 ps that the design review leaves the schematic before the layout | pump bench at tt on the schematic, seeds 1 to 20 with signoff's mismatch header, run one at a time by hand |
+| static phase error, nominal devices | at most 30 ps | 2.87 ps (tt), 11.18 ps (ss), 7.67 ps (ff) | CI's run, pump bench on the schematic pump, not yet on the extracted layout |
+| static phase error, 20 fixed-seed samples | at most 30 ps | 2.93 to 18.06 ps, every sample under the 24 ps that the design review leaves the schematic before the layout | CI's run, pump bench at tt on the schematic, signoff's 20 samples |
 | lfs_linear (design review case S1, with the linearity table) | 1 | 0 at tt, ss and ff (slopes up to 4.2, 4.6 and 3.3 % short of Icp against 3 %, the two sides within 1.7 % and 4.3 ps of each other) | pump bench by hand on the schematic, with the charge that a pulse leaves for the next four cycles counted; unmet after three attempts, listed |
-| static phase error at 1.14 V and -40 C (case R14) | at most 30 ps | 7.97 ps (tt), 14.27 ps (ss), 3.62 ps (ff) | pump bench by hand on the schematic |
+| static phase error at 1.14 V and -40 C (case R14) | at most 30 ps | 7.97 ps (tt), 14.27 ps (ss), 3.62 ps (ff) | CI's run, pump bench on the schematic |
 | late_flag (case S6) | 1 | 1 at tt, ss and ff | CI's run, PFD bench on the schematic |
 | late_margin (case R11) | at least 0.3 ns | 0.348 ns (ff) to 0.848 ns | CI's run, PFD bench on the schematic |
 | osc_drift (case R13) | at most 8 MHz | 4.60 to 6.68 MHz | CI's run, osc bench, amp code calibrated at the corner's temperature |
