@@ -9,19 +9,32 @@
 
 namespace nahir {
 
-// Accumulate the sequence from the modulator's reset, and take the mean over the second half,
-// clear of the modulator's start-up
-double sequence_mean(const std::vector<int>& sequence, double ratio)
+namespace {
+
+// accumulated modulus error from the modulator's reset, one entry more than the sequence
+std::vector<double> accumulated_error(const std::vector<int>& sequence, double ratio)
 {
     std::vector<double> running(sequence.size() + 1, 0);
     for (std::size_t j = 0; j < sequence.size(); ++j)
         running[j + 1] = running[j] + (sequence[j] - ratio);
+    return running;
+}
 
+// mean over the second half, clear of the modulator's start-up
+double second_half_mean(const std::vector<double>& running)
+{
     std::size_t half = running.size() / 2;
     double sum = 0;
     for (std::size_t j = half; j < running.size(); ++j)
         sum += running[j];
     return sum / static_cast<double>(running.size() - half);
+}
+
+}
+
+double sequence_mean(const std::vector<int>& sequence, double ratio)
+{
+    return second_half_mean(accumulated_error(sequence, ratio));
 }
 
 namespace {
@@ -72,13 +85,9 @@ Frame sequence_frame(const std::vector<int>& sequence, const std::vector<int>& m
         throw MeasError("the run has more fdiv cycles (" + std::to_string(length) + ") than the MASH's sequence ("
                         + std::to_string(sequence.size()) + ")");
 
-    // accumulate the sequence from the modulator's reset
-    std::vector<double> running(sequence.size() + 1, 0);
-    for (std::size_t j = 0; j < sequence.size(); ++j)
-        running[j + 1] = running[j] + (sequence[j] - ratio);
-
+    std::vector<double> running = accumulated_error(sequence, ratio);
     Frame frame;
-    frame.mean = sequence_mean(sequence, ratio);
+    frame.mean = second_half_mean(running);
 
     // match every cycle of the run
     std::vector<std::size_t> matches;

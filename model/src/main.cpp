@@ -581,17 +581,14 @@ int run_agreement(const Options& o, const Parameters& p)
     preset.mash_cycles = static_cast<int>(values["mash_cycles"]);
     preset.start_time = values["t0"];
 
-    // Move the band's curve to the run's own frequency at its lock point, so that Kvco comes from
-    // the curve and the offset from the run. The oscillator in the run sits a few MHz from the
-    // block run's curve at the same vtune.
-    Parameters moved = p;
-    auto curve = moved.osc.find(preset.band);
-    if (curve == moved.osc.end() || curve->second.size() < 6)
+    // Offset the band's curve to the run's own frequency at its lock point, so that Kvco comes
+    // from the curve and the offset from the run. The oscillator in the run sits a few MHz from
+    // the block run's curve at the same vtune.
+    Oscillator oscillator(p);
+    if (!oscillator.measured(preset.band))
         throw std::runtime_error(o.agreement + ": band " + std::to_string(preset.band)
                                  + " has no measured tuning curve in " + o.params);
-    double offset = values["osc_hz"] - Oscillator(p).frequency(preset.band, values["osc_vtune"]);
-    for (auto& point : curve->second)
-        point.second += offset;
+    double offset = values["osc_hz"] - oscillator.frequency(preset.band, values["osc_vtune"]);
     print("agreement_osc_offset_hz", offset);
 
     // The run's oscillator keeps settling after its start, as the oscillator alone does from the
@@ -599,13 +596,13 @@ int run_agreement(const Options& o, const Parameters& p)
     // a time.
     double drift_origin = interpolate(drift, values["osc_time"]);
 
-    Loop loop(moved, preset);
+    Loop loop(p, preset);
     loop.trace(true);
     loop.set_reference_edges(ref_edges);
     const double chunk = 1e-9;
     for (double at = values["t0"]; at < values["stop"]; at += chunk) {
         double until = std::min(at + chunk, values["stop"]);
-        loop.set_frequency_offset(interpolate(drift, 0.5 * (at + until)) - drift_origin);
+        loop.set_frequency_offset(offset + interpolate(drift, 0.5 * (at + until)) - drift_origin);
         loop.run_until(until);
     }
 
