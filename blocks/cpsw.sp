@@ -2,7 +2,7 @@
 
 * upb and dnb are not connected. Both current switches are timed from up and dn through
 * lines of the same structure, so the pump does not depend on the skew of the complements.
-.subckt cpsw vdd gnd up upb dn dnb ibias vcp
+.subckt cpsw vdd gnd en up upb dn dnb ibias vcp
 
 * bias and current sources
 xbias_decap ibias gnd cap_cmim w=36u l=36u ; 2 pF, holds the DN gates against the steps of their drains
@@ -40,8 +40,10 @@ xhb_sink vhold ibias gnd gnd sg13_lv_nmos w=8u l=1u ng=2 m=6 as=2.72p ad=1.52p p
 xhb_comp hb_out vhold cap_cmim w=11u l=11u ; 0.2 pF Miller capacitor, 0.4 pF was too slow at vcp 0.35 V
 xhb_decap vhold gnd cap_cmim w=63u l=63u ; 6 pF, carries the dumped current through a long pulse, 12 pF cost linearity at vcp 0.35 V
 
-* UP delay line
-xud1_n up_slow up gnd gnd sg13_lv_nmos w=0.7u l=1.6u as=0.238p ad=0.238p ps=2.08u pd=2.08u  ; slow stage, most of the 0.3 ns, large because its mismatch moves the static phase error
+* UP delay line, its first stage a NAND with en so that the currents stay on vhold until release
+xup_enable_n up_gate en gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; wide, so the slow stage still sets the delay
+xup_enable_p up_slow en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; holds the line off while en is low
+xud1_n up_slow up up_gate gnd sg13_lv_nmos w=0.7u l=1.6u as=0.238p ad=0.238p ps=2.08u pd=2.08u  ; slow stage, most of the 0.3 ns, large because its mismatch moves the static phase error
 xud1_p up_slow up vdd vdd sg13_lv_pmos w=1.3u l=0.8u as=0.442p ad=0.442p ps=3.28u pd=3.28u
 xud2_n up_mid up_slow gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xud2_p up_mid up_slow vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -50,8 +52,10 @@ xud3_p upd_b up_mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=
 xud4_n upd upd_b gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xud4_p upd upd_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
-* DN delay line
-xdd1_n dn_slow dn gnd gnd sg13_lv_nmos w=0.57u l=1.6u as=0.194p ad=0.194p ps=1.82u pd=1.82u  ; narrower than the UP stage, evens out the extra inversion
+* DN delay line, gated like the UP line
+xdn_enable_n dn_gate en gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdn_enable_p dn_slow en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdd1_n dn_slow dn dn_gate gnd sg13_lv_nmos w=0.57u l=1.6u as=0.194p ad=0.194p ps=1.82u pd=1.82u  ; narrower than the UP stage, evens out the extra inversion
 xdd1_p dn_slow dn vdd vdd sg13_lv_pmos w=1.3u l=0.8u as=0.442p ad=0.442p ps=3.28u pd=3.28u
 xdd2_n dn_mid dn_slow gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdd2_p dn_mid dn_slow vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -247,7 +247,7 @@ vup up 0 0
 vdn dn 0 0
 vvcp vcp 0 $vlock
 xbias vdda 0 cp_en trim2 trim1 trim0 cp_ibias cpbias
-xpump vdda 0 up 0 dn 0 cp_ibias vcp cpsw
+xpump vdda 0 cp_en up 0 dn 0 cp_ibias vcp cpsw
 .control
 op
 print all > $run_dir/pump_op.txt
@@ -316,6 +316,7 @@ $(if [ "$ref_delay" = aligned ]; then logic_part fdiv step; else reference_part 
 $(i=4; for bit in $(bits $band 5); do [ $bit = hi ] && level="{vdd}" || level=0; echo "vband$i band$i 0 $level"; i=$((i - 1)); done)
 $(i=4; for bit in $(bits $amp 5); do [ $bit = hi ] && level="{vdd}" || level=0; echo "vamp$i amp$i 0 $level"; i=$((i - 1)); done)
 vcpen cp_en 0 $enable
+vbiasen bias_en 0 $enable
 vtrim2 trim2 0 {vdd}
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
@@ -325,7 +326,7 @@ vgate fcnt_gate 0 0
 vfclear fcnt_clear 0 pwl(0 0 1n {vdd})
 
 xnahir vcc vdd vdda 0 ref m4 m3 m2 m1 m0 band4 band3 band2 band1 band0 amp4 amp3 amp2 amp1 amp0
-+ cp_en trim2 trim1 trim0 hold late_clear fcnt_gate fcnt_clear outp outn fdiv late amp_hi
++ bias_en cp_en trim2 trim1 trim0 hold late_clear fcnt_gate fcnt_clear outp outn fdiv late amp_hi
 + count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 nahir
 
 * converter clock input
@@ -377,7 +378,7 @@ vhold hold 0 0
 vclear late_clear 0 0
 xpfd vdd 0 ref fdiv up upb dn dnb late late_clear pfd
 xbias vdd 0 cp_en trim2 trim1 trim0 cp_ibias cpbias
-xpump vdd 0 up upb dn dnb cp_ibias vcp cpsw
+xpump vdd 0 cp_en up upb dn dnb cp_ibias vcp cpsw
 xfilter vdd 0 vcp vtune hold lf
 xvaractor vtune 0 cap_cmim w=26u l=26u
 

@@ -31,7 +31,7 @@ DECK
 
 * bias into the pump
 xbias vdd 0 en trim2 trim1 trim0 ibias cpbias
-xpump vdd 0 up upb dn dnb ibias vcp cpsw
+xpump vdd 0 en up upb dn dnb ibias vcp cpsw
 vam vcp filter 0
 vfilter filter 0 dc 0.6 ac 1
 DECK
@@ -177,7 +177,7 @@ xtrim0_buf trim0 trim0_in vdd 0 sg13g2_buf_2
 * the operating point, so only the current until the first reset reaches them.
 xpfd vdd 0 ref fdiv up upb dn dnb late late_clear pfd
 xbias vdd 0 en trim2 trim1 trim0 ibias cpbias
-xpump vdd 0 up upb dn dnb ibias vcp cpsw
+xpump vdd 0 en up upb dn dnb ibias vcp cpsw
 vam vcp filter 0
 xfilter vdd 0 filter vtune 0 lf
 xvaractor vtune 0 cap_cmim w=25.8u l=25.8u

@@ -13,7 +13,7 @@ edge=0.05
 t_first=2
 voltages="0.35 0.6 0.85"
 
-pump_instance="xpump vdd 0 up upb dn dnb ibias vcp cpsw"
+pump_instance="xpump vdd 0 vdd up upb dn dnb ibias vcp cpsw"
 
 log() { echo "pump: $*" >&2; }
 
