@@ -50,15 +50,39 @@ xdn_out_p dn dnqd vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u p
 xdnb_out_n dnb dnq gnd gnd sg13_lv_nmos w=0.74u l=0.13u ad=0.252p as=0.252p pd=2.16u ps=2.16u $ mirror of up side
 xdnb_out_p dnb dnq vdd vdd sg13_lv_pmos w=1.12u l=0.13u ad=0.381p as=0.381p pd=2.92u ps=2.92u $ mirror of up side
 
+* The timer sets late after an RC delay followed by a copy of the reset's NAND and delay cell,
+* so the threshold follows the reset overlap over process, supply and temperature while the RC
+* covers the MASH's fixed 0.95 ns. The NOR on Q stays at 1 um pmos and 0.74 um nmos, because the
+* reset overlap and the UP/DN drivers were tuned with that load on Q.
+
+* pulse detect
+xpulse_pu pulse_p upq vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ the load on Q that the overlap was tuned with
+xpulse_pd pulse_n dnq pulse_p vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same
+xpulse_nu pulse_n upq gnd gnd sg13_lv_nmos w=0.74u l=0.13u ad=0.252p as=0.252p pd=2.16u ps=2.16u $ same
+xpulse_nd pulse_n dnq gnd gnd sg13_lv_nmos w=0.74u l=0.13u ad=0.252p as=0.252p pd=2.16u ps=2.16u $ same
+xpulse_inv_n pulse pulse_n gnd gnd sg13_lv_nmos w=0.74u l=0.13u ad=0.252p as=0.252p pd=2.16u ps=2.16u $ drives the timer switches and the set NOR
+xpulse_inv_p pulse pulse_n vdd vdd sg13_lv_pmos w=1.12u l=0.13u ad=0.381p as=0.381p pd=2.92u ps=2.92u $ same
+
 * pulse timer
-xtimer_pu timer_p upq vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ refills the cap within a short gap
-xtimer_pd timer dnq timer_p vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same
-xtimer_res timer timer_r gnd rppd w=0.5u l=36u $ about 19 kohm, with the cap a threshold near 2.3 ns
+xtimer_charge timer pulse vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ refills the cap within a short gap
+xtimer_discharge timer_r pulse gnd gnd sg13_lv_nmos w=0.74u l=0.13u ad=0.252p as=0.252p pd=2.16u ps=2.16u $ small beside rppd
+xtimer_res timer timer_r gnd rppd w=0.5u l=28u $ about 15 kohm, so 1.5 ns of RC covers the 0.95 ns and the margin with fast passives
 xtimer_cap timer gnd cap_cmim w=10u l=10u $ about 150 fF
-xtimer_nu timer_r upq gnd gnd sg13_lv_nmos w=0.74u l=0.13u ad=0.252p as=0.252p pd=2.16u ps=2.16u $ small beside rppd
-xtimer_nd timer_r dnq gnd gnd sg13_lv_nmos w=0.74u l=0.13u ad=0.252p as=0.252p pd=2.16u ps=2.16u $ same
-xthreshold_n set timer gnd gnd sg13_lv_nmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ minimum
-xthreshold_p set timer vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.286p as=0.286p pd=2.36u ps=2.36u $ twice the nmos for a threshold near vdd/2
+xthreshold_n expired timer gnd gnd sg13_lv_nmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ minimum
+xthreshold_p expired timer vdd vdd sg13_lv_pmos w=0.84u l=0.13u ad=0.286p as=0.286p pd=2.36u ps=2.36u $ twice the nmos for a threshold near vdd/2
+
+* Tie the NAND's second input high, so its output falls through the same two-transistor stack
+* as the reset NAND.
+
+* tracking delay
+xtrack_nand expired_n expired vdd vdd gnd sg13g2_nand2_1
+xtrack_delay delayed_n expired_n vdd gnd sg13g2_dlygate4sd3_1
+
+* Set only while the pulse lasts. The timer node needs a few hundred picoseconds to climb back
+* over the threshold after the pulse ends, which would otherwise shorten the threshold.
+
+* set
+xtrack_nor set pulse_n expired_n delayed_n vdd gnd sg13g2_nor3_1
 
 * Clear on the rising edge of late_clear only, for about 0.3 ns, so late_clear must fall between
 * two clears. The logic holds late_clear high for a whole fdiv cycle, and a level clear would
@@ -93,5 +117,8 @@ xwire_upqb upqb gnd cparasitic c=1.5f $ estimated wire load
 xwire_dnq dnq gnd cparasitic c=1.5f $ estimated wire load
 xwire_dnqb dnqb gnd cparasitic c=1.5f $ estimated wire load
 xwire_clearb clearb gnd cparasitic c=1f $ estimated wire load
+xwire_pulse pulse gnd cparasitic c=1.5f $ estimated wire load
+xwire_expired_n expired_n gnd cparasitic c=1f $ estimated wire load
+xwire_delayed_n delayed_n gnd cparasitic c=1f $ estimated wire load
 
 .ends pfd
