@@ -246,7 +246,7 @@ vtrim0 trim0 0 0
 vup up 0 0
 vdn dn 0 0
 vvcp vcp 0 $vlock
-xbias vdda 0 cp_en trim2 trim1 trim0 cp_ibias cpbias
+xbias vdda 0 cp_en trim2 trim1 trim0 cp_ibias holdref cpbias
 xpump vdda 0 cp_en up 0 dn 0 cp_ibias vcp cpsw
 .control
 op
@@ -377,9 +377,9 @@ vtrim0 trim0 0 0
 vhold hold 0 0
 vclear late_clear 0 0
 xpfd vdd 0 ref fdiv up upb dn dnb late late_clear pfd
-xbias vdd 0 cp_en trim2 trim1 trim0 cp_ibias cpbias
+xbias vdd 0 cp_en trim2 trim1 trim0 cp_ibias holdref cpbias
 xpump vdd 0 cp_en up upb dn dnb cp_ibias vcp cpsw
-xfilter vdd 0 vcp vtune hold lf
+xfilter vdd 0 vcp vtune hold holdref lf
 xvaractor vtune 0 cap_cmim w=26u l=26u
 
 * behavioural oscillator and /2, fitted at this corner

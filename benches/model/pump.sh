@@ -30,7 +30,7 @@ DECK
     cat <<DECK
 
 * bias into the pump
-xbias vdd 0 en trim2 trim1 trim0 ibias cpbias
+xbias vdd 0 en trim2 trim1 trim0 ibias holdref cpbias
 xpump vdd 0 en up upb dn dnb ibias vcp cpsw
 vam vcp filter 0
 vfilter filter 0 dc 0.6 ac 1
@@ -176,10 +176,10 @@ xtrim0_buf trim0 trim0_in vdd 0 sg13g2_buf_2
 * full current then sets the held node far above 0.6 V. The filter's nodes are set at 0.6 V for
 * the operating point, so only the current until the first reset reaches them.
 xpfd vdd 0 ref fdiv up upb dn dnb late late_clear pfd
-xbias vdd 0 en trim2 trim1 trim0 ibias cpbias
+xbias vdd 0 en trim2 trim1 trim0 ibias holdref cpbias
 xpump vdd 0 en up upb dn dnb ibias vcp cpsw
 vam vcp filter 0
-xfilter vdd 0 filter vtune 0 lf
+xfilter vdd 0 filter vtune 0 holdref lf
 xvaractor vtune 0 cap_cmim w=25.8u l=25.8u
 rset filter set 10k
 vset set 0 0.6
@@ -245,7 +245,7 @@ DECK
 xcoil outp outn vcc coil
 xvco vcc 0 vtune band4 band3 band2 band1 band0 itail outp outn vco_core
 xtail vcc 0 amp4 amp3 amp2 amp1 amp0 ibias itail vco_tail
-xfilter vdd 0 vcp vtune 0 lf
+xfilter vdd 0 vcp vtune 0 0 lf
 rset vcp set 10meg
 vset set 0 0.6
 itest 0 vcp dc 0 ac 1

@@ -21,7 +21,7 @@ xfcnt vdd gnd f8 fcnt_gate fcnt_clear count10 count9 count8 count7 count6 count5
 
 * detector, pump and filter
 xpfd vdd gnd ref fdiv up upb dn dnb late late_clear pfd
-xbias vdda gnd bias_en trim2 trim1 trim0 cp_ibias cpbias
+xbias vdda gnd bias_en trim2 trim1 trim0 cp_ibias holdref cpbias
 xpump vdda gnd cp_en up upb dn dnb cp_ibias vcp cpsw
-xfilter vdda gnd vcp vtune hold lf
+xfilter vdda gnd vcp vtune hold holdref lf
 .ends nahir
