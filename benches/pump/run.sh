@@ -175,7 +175,7 @@ ibias vdd ibias 25u
 * pump into the filter, held at the set level through 1 MOhm
 $pump_instance
 vam vcp filter 0
-xfilter vdd 0 filter vtune 0 lf
+xfilter vdd 0 filter vtune 0 0 lf
 xvaractor vtune 0 cap_cmim w=25.8u l=25.8u
 rset filter set 1meg
 vset set 0 $level
@@ -251,7 +251,7 @@ xdn_buf dn dn_in vdd 0 sg13g2_buf_2
 xdnb_buf dnb dnb_in vdd 0 sg13g2_buf_2
 
 * bias into the pump, UP held on into vcp at 0.6 V
-xbias vdd 0 en trim2 trim1 trim0 ibias cpbias
+xbias vdd 0 en trim2 trim1 trim0 ibias holdref cpbias
 $pump_instance
 vam vcp filter 0
 vfilter filter 0 0.6
@@ -275,7 +275,8 @@ end
 DECK
 }
 
-# write the hold deck: one filter from 0.35 V, one from 0.85 V, hold rising at 0.1 us
+# write the hold deck: cpbias enabled and hold raised together at 0.1 us, as at the start of
+# the band search, one filter from 0.35 V and one from 0.85 V
 write_hold_deck() {
     cat > hold.cir <<DECK
 * pump bench, hold
@@ -283,14 +284,22 @@ write_hold_deck() {
 .include "$stdcells"
 .include "$netlist"
 
+* supplies and logic through kit buffers
 vsup vdd 0 {vdd}
+ven en_src 0 pwl(0 0 100n 0 100.05n $supply)
 vhold hold_src 0 pwl(0 0 100n 0 100.05n $supply)
+ren en_src en_in 50
 rhold hold_src hold_in 50
+xen_buf en en_in vdd 0 sg13g2_buf_2
 xhold_buf hold hold_in vdd 0 sg13g2_buf_2
 
-xlow vdd 0 vcp_low vtune_low hold lf
+* bias into the idle pump, its hold level into both filters
+xbias vdd 0 en vdd 0 0 ibias holdref cpbias
+xpump vdd 0 0 0 0 0 0 ibias vcp_pump cpsw
+vpump vcp_pump 0 0.6
+xlow vdd 0 vcp_low vtune_low hold holdref lf
 xlow_varactor vtune_low 0 cap_cmim w=25.8u l=25.8u
-xhigh vdd 0 vcp_high vtune_high hold lf
+xhigh vdd 0 vcp_high vtune_high hold holdref lf
 xhigh_varactor vtune_high 0 cap_cmim w=25.8u l=25.8u
 .ic v(vcp_low)=0.35 v(vtune_low)=0.35 v(xlow.c1top)=0.35
 .ic v(vcp_high)=0.85 v(vtune_high)=0.85 v(xhigh.c1top)=0.85
@@ -299,6 +308,7 @@ xhigh_varactor vtune_high 0 cap_cmim w=25.8u l=25.8u
 tran 1n 2.1u
 meas tran hold_low find v(vtune_low) at=2.1u
 meas tran hold_high find v(vtune_high) at=2.1u
+meas tran hold_level find v(holdref) at=2.1u
 .endc
 .end
 DECK
@@ -312,10 +322,13 @@ write_leak_deck() {
 .include "$netlist"
 
 vsup vdd 0 {vdd}
-xlow vdd 0 vcp_low vtune_low 0 lf
+xbias vdd 0 vdd vdd 0 0 ibias holdref cpbias
+xpump vdd 0 0 0 0 0 0 ibias vcp_pump cpsw
+vpump vcp_pump 0 0.6
+xlow vdd 0 vcp_low vtune_low 0 holdref lf
 xlow_varactor vtune_low 0 cap_cmim w=25.8u l=25.8u
 vlow vcp_low 0 0.35
-xhigh vdd 0 vcp_high vtune_high 0 lf
+xhigh vdd 0 vcp_high vtune_high 0 holdref lf
 xhigh_varactor vtune_high 0 cap_cmim w=25.8u l=25.8u
 vhigh vcp_high 0 0.85
 
@@ -324,6 +337,87 @@ option temp=125
 op
 echo "leak_low = \$&i(vlow)"
 echo "leak_high = \$&i(vhigh)"
+.endc
+.end
+DECK
+}
+
+# write a kit header for a process and temperature, as benches/lib/env.sh does, for the
+# reference and crossed cases of the Icp*R deck
+write_kit_header() {
+    local file=$1 mos=$2 res=$3 cap=$4 hbt=$5 dio=$6 temp=$7 vdd=$8 vcc=$9
+    local models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+    cat > "$file" <<HDR
+* $file
+.lib $models/cornerMOSlv.lib $mos
+.lib $models/cornerMOShv.lib $mos
+.lib $models/cornerRES.lib $res
+.lib $models/cornerCAP.lib $cap
+.lib $models/cornerHBT.lib $hbt
+.lib $models/cornerDIO.lib $dio
+.option seed=1 method=trap
+.temp $temp
+.param vdd=$vdd
+.param vcc=$vcc
+HDR
+}
+
+# write an Icp*R deck on one header: Icp at trim code 4 from cpbias into cpsw, UP and then DN
+# held on into vcp at 0.6 V, and the filter's zero resistor measured in the same deck with hold
+# high and vcp and vtune forced together 50 mV above the hold level
+write_icpr_deck() {
+    local name=$1 deck_header=$2
+    cat > "$name.cir" <<DECK
+* pump bench, Icp times R, $name
+.include "$deck_header"
+.include "$stdcells"
+.include "$netlist"
+
+* supplies and static logic through kit buffers
+vsup vdd 0 {vdd}
+ven en_src 0 {vdd}
+vtrim2 trim2_src 0 {vdd}
+vtrim1 trim1_src 0 0
+vtrim0 trim0_src 0 0
+vup up_src 0 {vdd}
+vdn dn_src 0 0
+vhold hold_src 0 {vdd}
+ren en_src en_in 50
+rtrim2 trim2_src trim2_in 50
+rtrim1 trim1_src trim1_in 50
+rtrim0 trim0_src trim0_in 50
+rup up_src up_in 50
+rdn dn_src dn_in 50
+rhold hold_src hold_in 50
+xen_buf en en_in vdd 0 sg13g2_buf_2
+xtrim2_buf trim2 trim2_in vdd 0 sg13g2_buf_2
+xtrim1_buf trim1 trim1_in vdd 0 sg13g2_buf_2
+xtrim0_buf trim0 trim0_in vdd 0 sg13g2_buf_2
+xup_buf up up_in vdd 0 sg13g2_buf_2
+xdn_buf dn dn_in vdd 0 sg13g2_buf_2
+xhold_buf hold hold_in vdd 0 sg13g2_buf_2
+
+* bias into the pump, vcp at 0.6 V
+xbias vdd 0 en trim2 trim1 trim0 ibias holdref cpbias
+xpump vdd 0 vdd up 0 dn 0 ibias vcp cpsw
+vam vcp 0 0.6
+
+* filter held at the hold level, with vcp and vtune forced together so that only the zero
+* resistor carries current from vr_vcp
+xfilter vdd 0 vr_vcp vr_vtune hold holdref lf
+xvaractor vr_vtune 0 cap_cmim w=25.8u l=25.8u
+vr_vcp vr_vcp 0 0.65
+vr_vtune vr_vtune 0 0.65
+
+.control
+op
+let r_zero = (v(vr_vcp) - v(xfilter.c1top)) / -i(vr_vcp)
+echo "icp_up = \$&i(vam)"
+echo "r_zero = \$&r_zero"
+alter vup dc = 0
+alter vdn dc = \$&v(vdd)
+op
+echo "icp_dn = \$&i(vam)"
 .endc
 .end
 DECK
@@ -377,6 +471,29 @@ if [ -z "$sample" ]; then
     write_hold_deck
     write_leak_deck
     decks+=(trim hold leak)
+
+    # Icp*R at the corner, at tt from the kit, and at the corner's process with the passives
+    # of the other end
+    write_kit_header icpr_tt.header mos_tt res_typ cap_typ hbt_typ dio_tt 27 1.2 2.5
+    write_icpr_deck icpr_tt "$run_dir/icpr_tt.header"
+    write_icpr_deck icpr_corner "$header"
+    decks+=(icpr_tt icpr_corner)
+    crossed=""
+    if grep -qE 'res_wcs' "$header"; then
+        crossed="res_bcs cap_bcs"
+        sed -e 's/res_wcs/res_bcs/; s/cap_wcs/cap_bcs/' "$header" > icpr_crossed.header
+    elif grep -qE 'res_bcs' "$header"; then
+        crossed="res_wcs cap_wcs"
+        sed -e 's/res_bcs/res_wcs/; s/cap_bcs/cap_wcs/' "$header" > icpr_crossed.header
+    fi
+    if [ -n "$crossed" ]; then
+        if ! grep -q "${crossed%% *}" icpr_crossed.header || ! grep -q "${crossed##* }" icpr_crossed.header; then
+            log "error: the crossed header does not take $crossed"
+            exit 1
+        fi
+        write_icpr_deck icpr_crossed "$run_dir/icpr_crossed.header"
+        decks+=(icpr_crossed)
+    fi
 fi
 
 # run two decks at a time
@@ -401,8 +518,11 @@ for level in $voltages; do
 done
 if [ -z "$sample" ]; then
     check_deck trim 8 || failed=1
-    check_deck hold 2 || failed=1
+    check_deck hold 3 || failed=1
     check_deck leak 2 || failed=1
+    for name in icpr_tt icpr_corner ${crossed:+icpr_crossed}; do
+        check_deck "$name" 3 || failed=1
+    done
 fi
 [ "$failed" = 0 ] || exit 1
 log "all decks done"
@@ -571,9 +691,40 @@ fi
 # bias trim
 grep -hE '^icp_[0-7] += ' trim.log | awk '{ printf "cpbias_icp_ua_%s = %.2f\n", substr($1, 5), $3 * 1e6 }' > trim.figures
 
+# Icp*R against tt, the worst of the corner and its crossed passives
+for name in icpr_tt icpr_corner ${crossed:+icpr_crossed}; do
+    grep -hE '^(icp_up|icp_dn|r_zero) += ' "$name.log" | awk -v name="$name" '{ print name, $1, $3 }'
+done | awk '
+    function magnitude(x) { return x < 0 ? -x : x }
+    { value[$1, $2] = $3; seen[$1] = 1 }
+    END {
+        for (name in seen) {
+            icp[name] = (magnitude(value[name, "icp_up"]) + magnitude(value[name, "icp_dn"])) / 2
+            product[name] = icp[name] * value[name, "r_zero"]
+        }
+        if (!(product["icpr_tt"] > 0) || !(product["icpr_corner"] > 0)) { print "icpr_missing = 1"; exit }
+        printf "cpbias_icp_ua = %.2f\n", icp["icpr_corner"] * 1e6
+        printf "lf_r_zero_kohm = %.3f\n", value["icpr_corner", "r_zero"] / 1e3
+        printf "icp_r_v = %.4f\n", product["icpr_corner"]
+        printf "icp_r_tt_v = %.4f\n", product["icpr_tt"]
+        worst = magnitude(product["icpr_corner"] / product["icpr_tt"] - 1) * 100
+        printf "icp_r_drift_pct_corner = %.2f\n", worst
+        if ("icpr_crossed" in seen) {
+            crossed = magnitude(product["icpr_crossed"] / product["icpr_tt"] - 1) * 100
+            printf "cpbias_icp_ua_crossed = %.2f\n", icp["icpr_crossed"] * 1e6
+            printf "icp_r_drift_pct_crossed = %.2f\n", crossed
+            if (crossed > worst) worst = crossed
+        }
+        printf "icp_r_drift_pct = %.2f\n", worst
+    }' > icpr.figures
+if grep -q '^icpr_missing' icpr.figures; then
+    log "error: an Icp*R deck gave no current or resistance"
+    exit 1
+fi
+
 # hold and leakage
 {
-    grep -hE '^hold_(low|high) += ' hold.log | awk '{ print $1, $3 }'
+    grep -hE '^hold_(low|high|level) += ' hold.log | awk '{ print $1, $3 }'
     grep -hE '^leak_(low|high) += ' leak.log | awk '{ print $1, $3 }'
 } | awk '
     function magnitude(x) { return x < 0 ? -x : x }
@@ -583,9 +734,10 @@ grep -hE '^icp_[0-7] += ' trim.log | awk '{ printf "cpbias_icp_ua_%s = %.2f\n", 
         if (magnitude(value["hold_high"] - 0.6) > worst) worst = magnitude(value["hold_high"] - 0.6)
         leak = magnitude(value["leak_low"])
         if (magnitude(value["leak_high"]) > leak) leak = magnitude(value["leak_high"])
-        printf "hold_ok = %d\n", worst <= 0.01
-        printf "hold_error_mv = %.1f\n", worst * 1e3
+        printf "hold_ok = %d\n", worst <= 0.005
+        printf "hold_error_mv = %.2f\n", worst * 1e3
+        printf "cpbias_holdref_v = %.4f\n", value["hold_level"]
         printf "lf_leak_125c_na = %.3f\n", leak * 1e9
     }' > hold.figures
 
-cat pump.figures cold.figures trim.figures hold.figures
+cat pump.figures cold.figures trim.figures icpr.figures hold.figures
