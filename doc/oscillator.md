@@ -165,6 +165,34 @@ The least reach falls at the last landing band at every corner (bands 20, 12 and
 4.1 GHz), where a band spans least. At ff, half a band step (10.2 MHz), one count of the search
 (2.3 MHz) and the drift (6.7 MHz) need 19.2 MHz, against the 20.8 MHz that band 29 reaches.
 
+## Band landing
+
+The search lands within half a band step and one count (2.3 MHz) of the target at the hold
+level. The temperature residue and the hold level's error then move vtune further before the
+band must still reach the target. The table sums these terms at each corner against the least
+reach of a landing band at -10 % Kvco, with the hold error at its limit of 5 mV times Kvco (the
+pump bench measures at most 3.3 mV). All figures are in MHz.
+
+| corner | half step | count | hold error | residue, code from its own temperature | landing | residue, code from the other end | landing | reach |
+|---|---|---|---|---|---|---|---|---|
+| tt | 11.1 | 2.3 | 0.55 | 6.34 | 20.3 | 8.3 | 22.3 | 21.6 |
+| ss | 12.65 | 2.3 | 0.54 | 4.60 | 20.1 | not run | | 22.0 |
+| ff | 10.15 | 2.3 | 0.53 | 6.68 | 19.7 | 10.2 | 23.2 | 20.8 |
+
+With the amp code calibrated at the corner's own temperature every corner lands within its reach.
+With the code calibrated at the other end of the range, tt misses by 0.7 MHz and ff by 2.4 MHz.
+
+A temperature slope on the hold level can't close the gap. It comes from the bandgap, so it is
+the same at every process, while the drift is not. From -40 to 125 °C the frequency at a fixed
+code rises by 6.1 MHz at ff and falls by 2.2 MHz at tt and 0.4 MHz at ss, and at all three it
+peaks near 27 °C. With the three points of the table in Results, the slope that serves ff best
+(0.04 MHz/K, a hold level falling by 0.38 mV/K) cuts the ff residue only from 6.7 to 5.6 MHz,
+because most of it is the peak. The same slope raises the tt residue to at least 8.4 MHz and the
+ss residue to 6.6 MHz, which puts their landing at 22.3 and 22.1 MHz, past reaches of 21.6 and
+22.0 MHz. Even a straight 10.2 MHz drift at ff would take 0.062 MHz/K, and that slope leaves
+9.4 MHz at tt and 7.6 MHz at ss. The hold level is therefore flat at 0.6 V, and the residue must
+be cut in the temperature section.
+
 ## Limits
 
 The drift figure holds the amp code calibrated at the corner's own temperature, which is 27 °C

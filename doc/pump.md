@@ -16,15 +16,35 @@ switch opens after the later current is on, the charge of an early UP or DN puls
 and the pump has no dead zone. The charge still grows up to 4.6 % slower than Icp times the
 offset (see Linearity below).
 
-cpbias sets the pump current from VBE/R1 plus delta-VBE/R2 (npn13G2 and rppd), which is flat
-over temperature. Every resistor in it is rppd, so Icp times the filter's rppd resistor stays
-constant over the res corners. A copy of the core current drives a PMOS diode of 208 output
-units, and the output groups take their gates from that diode through 2 MOhm and 5 pF (corner
-near 16 kHz), which removes the noise of the core, its amplifier and the copy. A transmission
-gate shorts the filter while en is low and for about 0.5 us after en rises, so the output
-settles as fast as the core. The diode and each output group drop 0.15 V in an rppd source
-resistor, which cuts the noise of the output devices and of the filter resistor that reaches
-ibias. lf is the third-order filter of the architecture, with a hold bias for the band search.
+cpbias sets the pump current from VBE/R1 plus delta-VBE/R2 (npn13G2 and rppd). Every resistor
+in it is rppd, so Icp times the filter's zero resistor stays constant over the res corners, and
+R2 (about R1/6.7) sets the mix so that the product is also flat over temperature. A copy of the
+core current drives a PMOS diode of 208 output units, and the output groups take their gates
+from that diode through 2 MOhm and 5 pF (corner near 16 kHz), which removes the noise of the
+core, its amplifier and the reference loop below. A transmission gate shorts the filter while en
+is low and for about 1.2 us after en rises, so the output settles with the loop. The diode and
+each output group drop 0.15 V in an rppd source resistor, which cuts the noise of the output
+devices and of the filter resistor that reaches ibias.
+
+The pump's current is three DN units against its input diode, and its DN units sit behind a
+switch and the loop-filter switch at vcp while the diode sits at its own gate voltage. Their
+ratio moves with process, temperature and supply, as do the drains of cpbias's own mirrors, so
+an open mirror chain left Icp times R from 0.85 to 1.13 of tt over the corners. cpbias therefore
+closes a loop around a replica of the DN path. A PMOS group of 33 output units (the output at
+code 4) feeds one pump unit as a diode, and a second pump unit on that gate carries a copy of
+the core current (25 uA) through one DN switch finger and a third of the loop-filter switch, as
+in the pump's own replica branch. An NMOS pair compares the top of that path with the hold
+level and steers part of the copy's current away from the output diode, so the loop sets the
+diode until the replica unit carries its reference current at 0.6 V. The output groups then
+copy the 33 units into the pump's diode, where the DN units carry three times that reference.
+An 8 pF capacitor on the replica's top sets the loop's dominant pole below the output diode's,
+which carries the 5 pF filter capacitor while the bypass is closed. The reference loop adds
+about 7 % to the pump's noise density at 1 to 10 kHz and under 1 % from 100 kHz up.
+
+The hold level (holdref) is a third copy of the core current into an rppd, about 0.6 V. Its copy
+drains at the same voltage as the replica's reference copy, so both see the same error against
+the core's drains, and the core's mix takes it out. lf is the third-order filter of the
+architecture. While hold is high, a follower from holdref holds C1 and vtune at that level.
 
 ![Current into vcp at zero phase error](pump_lfs.png)
 
@@ -46,9 +66,11 @@ offset, in ps of Icp.
 | cpbias | en | in | 1.2 V CMOS | high enables, low sets ibias to zero |
 | cpbias | trim2, trim1, trim0 | in | 1.2 V CMOS | pump trim, code 4 is nominal |
 | cpbias | ibias | out | about 0.36 V | sources the bias current into cpsw |
+| cpbias | holdref | out | 0.6 V | hold level into lf, zero while en is low, gate loads only |
 | lf | vcp | in | 0.35 to 0.85 V | from cpsw |
 | lf | vtune | out | 0.35 to 0.85 V | to the oscillator's varactors |
-| lf | hold | in | 1.2 V CMOS | high holds vtune and C1 at vdd/2 |
+| lf | hold | in | 1.2 V CMOS | high holds vtune and C1 at holdref |
+| lf | holdref | in | 0.6 V | from cpbias |
 
 All three cells run from the IP's vdda pin (1.2 V, the cells' own port is named vdd) and gnd,
 apart from the PFD, dividers and logic on vdd. upb and dnb are kept for the PFD's port list, but
@@ -56,21 +78,24 @@ both current switches are timed from up and dn through lines of the same structu
 pump does not depend on the skew between a PFD output and its complement. cpsw loads up and dn
 with one small inverter each.
 
-The bias current is ibias = 25 uA x (29 + code) / 33 at the typical corner, and Icp is three
-times ibias (about 3 % a step, from 0.88 to 1.09 of nominal). cpbias must drive cpsw alone,
-because the pump's NMOS diode sets the ibias voltage.
+The pump current at trim code N is Icp x (29 + N) / 33, about 3 % a step from 0.89 to 1.08 of
+its value at code 4 (66.6 to 81.3 uA at tt). cpbias must drive cpsw alone, because the pump's
+NMOS diode sets the ibias voltage, and the reference loop assumes the pump's DN units and
+switches as they are drawn in cpsw. A change to the pump's unit, its DN switch or the
+loop-filter switch must be copied into the replica.
 
 lf assumes the oscillator's varactor sections load vtune with about 1 pF. R3 (15.5 kOhm) with
-C3 (1 pF) and that load puts the third pole at 5.1 MHz. The hold bias is an rppd divider, so it
-holds at vdd/2 (0.57 to 0.63 V over the supply range). The pump should be idle while hold is
-high (cpbias disabled or the PFD held), because the hold path then fights the pump through
-R.
+C3 (1 pF) and that load puts the third pole at 5.1 MHz. The hold follower is powered only while
+hold is high (about 150 uA at tt). Its load is capacitive, so its output sits within the pair's
+offset of holdref. Its switches to C1 (24 um a side) are wide enough to settle C1 at mid-rail,
+1.14 V and -40 C, within 2 us of hold, with cpbias enabled at the same moment. The pump should be
+idle while hold is high (cp_en low), because the hold path then fights the pump through R.
 
 | cell | MOS | other devices | MIM area |
 |---|---|---|---|
 | cpsw | 63 | 5 cap_cmim | 9,500 um2 |
-| cpbias | 34 | 2 npn13G2, 13 rppd, 3 cap_cmim | 5,400 um2 |
-| lf | 8 | 4 rppd, 3 cap_cmim (C1 as 20 tiles) | 68,900 um2 (C1 alone 66,600 um2) |
+| cpbias | 47 | 2 npn13G2, 17 rppd, 5 cap_cmim | 13,400 um2 |
+| lf | 11 | 3 rppd, 3 cap_cmim (C1 as 20 tiles) | 68,900 um2 (C1 alone 66,600 um2) |
 
 ## Pump bench
 
@@ -108,6 +133,15 @@ pump_linear_ok is 1 when every vcp level meets both rules below.
 The fine rows are run again with vdd at 1.14 V, vcc at 2.375 V and -40 C at the corner's
 process, and their figures carry the prefix cold_.
 
+The bias and filter decks take cpbias's current into cpsw and its hold level into lf, as the
+loop does. The Icp*R deck holds UP and then DN on at trim code 4 into vcp at 0.6 V, and measures
+the filter's zero resistor in the same deck: hold is high, and vcp and vtune are forced together
+50 mV above the hold level, so that only the zero resistor carries the current from vcp. It runs
+on the corner's header, on a tt header that the bench writes from the kit, and, at a corner
+with slow or fast resistors and capacitors, on the corner's header with those of the other end.
+The hold deck enables cpbias and raises hold at the same moment, as at the start of the band
+search.
+
 | figure | meaning |
 |---|---|
 | pump_up_ua_VVV, pump_dn_ua_VVV | static UP and DN currents with vcp forced to VVV/100 V |
@@ -126,8 +160,13 @@ process, and their figures carry the prefix cold_.
 | lfs_blocked_fc | net charge into vcp from 0.2 to 1.6 ns after the edges at zero offset, worst level |
 | lfs_closed_fc | the same with tests/faults/lfs_held_closed.patch applied to a copy of cpsw |
 | cpbias_icp_ua_N | Icp with cpbias at trim code N, UP held on, vcp at 0.6 V |
-| hold_ok | 1 when vtune is within 10 mV of 0.6 V 2 us after hold rises, from 0.35 and from 0.85 V |
+| cpbias_icp_ua, lf_r_zero_kohm | Icp at code 4 (the mean of UP and DN) and the filter's zero resistor, both in the Icp*R deck |
+| icp_r_v, icp_r_tt_v | their product at the corner and in the same run at tt |
+| icp_r_drift_pct_corner, icp_r_drift_pct_crossed | the product against tt, at the corner and at the corner's transistors with the other end's resistors and capacitors |
+| icp_r_drift_pct | the larger of those two |
+| hold_ok | 1 when vtune is within 5 mV of 0.6 V 2 us after hold rises, from 0.35 and from 0.85 V, with cpbias enabled at the same moment |
 | hold_error_mv | the larger of those two errors |
+| cpbias_holdref_v | the hold level at the same moment |
 | lf_leak_125c_na | current drawn from vcp by lf with hold low, at 125 C, worst of 0.35 and 0.85 V |
 
 The skew and offset figures are printed to find the pair behind the static phase error in a
@@ -152,13 +191,27 @@ rows.
 | cold_static_phase_error_ps | 7.97 | 14.27 | 3.62 |
 | lfs_blocked_fc | 0.31 | 1.31 | 0.91 |
 | lfs_closed_fc | 1.28 | 1.84 | 1.35 |
-| cpbias_icp_ua_4 | 74.97 | 64.92 | 86.87 |
-| hold_ok | 1 | 0 | 0 |
 
-At ss the static phase error comes from vcp 0.85 V (-11 ps), and at ff from vcp 0.6 V. hold_ok
-is 0 at ss and ff because the divider follows vdd, so vtune is held at vdd/2, 30 mV from 0.6 V
-at the supply limits. The filter's leakage at 125 C is 0.9 nA at the typical process and
-5.2 nA at the fast process, which is 0.5 ps of static phase error at 75 uA.
+At ss the static phase error comes from vcp 0.85 V (-11 ps), and at ff from vcp 0.6 V. These
+rows were run with the pump's bias from a 25 uA source, before the reference loop in cpbias.
+
+The bias and filter rows below come from the trim, hold, leakage and Icp*R decks of the pump
+bench, run by hand at each corner on the current cells. The crossed column is the corner's
+transistors with the resistors and capacitors of the other end (fast ones at ss and ss_cold,
+slow ones at ff and ff_hot_low), at the corner's temperature and supply.
+
+| figure | tt | ss | ff | ss_cold | ff_hot_low |
+|---|---|---|---|---|---|
+| cpbias_icp_ua_4 | 75.04 | 66.64 | 84.29 | 68.87 | 82.03 |
+| lf_r_zero_kohm | 18.75 | 21.03 | 16.72 | 20.42 | 17.22 |
+| icp_r_drift_pct_corner | 0.00 | 0.38 | 0.18 | 0.11 | 0.34 |
+| icp_r_drift_pct_crossed | | 0.32 | 0.28 | 0.76 | 0.13 |
+| cpbias_holdref_v | 0.5982 | 0.5999 | 0.5976 | 0.6002 | 0.6020 |
+| hold_error_mv | 1.34 | 3.24 | 0.25 | 2.64 | 2.17 |
+| lf_leak_125c_na | 2.49 | 2.70 | 2.98 | 2.70 | 2.60 |
+
+The hold error is largest at ss, from 0.35 V, where the follower is slowest. The filter's
+leakage at 125 C is at most 3.0 nA, which is 0.27 ps of static phase error at 75 uA.
 
 The pump's output current noise, from the model bench's static .noise deck at tt with vcp at
 0.6 V (an estimate, as in the jitter budget), is 1.5 to 2 % higher below 1 MHz than with the
