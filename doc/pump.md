@@ -29,17 +29,18 @@ devices and of the filter resistor that reaches ibias.
 The pump's current is three DN units against its input diode, and its DN units sit behind a
 switch and the loop-filter switch at vcp while the diode sits at its own gate voltage. Their
 ratio moves with process, temperature and supply, as do the drains of cpbias's own mirrors, so
-an open mirror chain left Icp times R from 0.85 to 1.13 of tt over the corners. cpbias therefore
-closes a loop around a replica of the DN path. A PMOS group of 33 output units (the output at
-code 4) feeds one pump unit as a diode, and a second pump unit on that gate carries a copy of
-the core current (25 uA) through one DN switch finger and a third of the loop-filter switch, as
-in the pump's own replica branch. An NMOS pair compares the top of that path with the hold
-level and steers part of the copy's current away from the output diode, so the loop sets the
-diode until the replica unit carries its reference current at 0.6 V. The output groups then
-copy the 33 units into the pump's diode, where the DN units carry three times that reference.
-An 8 pF capacitor on the replica's top sets the loop's dominant pole below the output diode's,
-which carries the 5 pF filter capacitor while the bypass is closed. The reference loop adds
-about 7 % to the pump's noise density at 1 to 10 kHz and under 1 % from 100 kHz up.
+an open mirror chain left Icp times R from 0.87 to 1.11 of tt over the corners and crossings.
+cpbias therefore closes a loop around a replica of the DN path. A PMOS group of 33 output units
+(the output at code 4) feeds one pump unit as a diode, and a second pump unit on that gate
+carries a copy of the core current (25 uA) through one DN switch finger and a third of the
+loop-filter switch, as in the pump's own replica branch. An NMOS pair compares the top of that
+path with the hold level and steers part of the copy's current away from the output diode, so
+the loop sets the diode until the replica unit carries its reference current at 0.6 V. The
+output groups then copy the 33 units into the pump's diode, where the DN units carry three times
+that reference. An 8 pF capacitor on the replica's top sets the loop's dominant pole below the
+output diode's, which carries the 5 pF filter capacitor while the bypass is closed. The
+reference loop adds 7 to 10 % to the pump's noise density at 1 to 10 kHz and under 1 % from 100
+kHz up (the model bench's noise deck at tt, so 0.6 to 0.9 % integrated over 10 kHz to 75 MHz).
 
 The hold level (holdref) is a third copy of the core current into an rppd, about 0.6 V. Its copy
 drains at the same voltage as the replica's reference copy, so both see the same error against
