@@ -89,8 +89,10 @@ lf assumes the oscillator's varactor sections load vtune with about 1 pF. R3 (15
 C3 (1 pF) and that load puts the third pole at 5.1 MHz. The hold follower is powered only while
 hold is high (about 150 uA at tt). Its load is capacitive, so its output sits within the pair's
 offset of holdref. Its switches to C1 (24 um a side) are wide enough to settle C1 at mid-rail,
-1.14 V and -40 C, within 2 us of hold, with cpbias enabled at the same moment. The pump should be
-idle while hold is high (cp_en low), because the hold path then fights the pump through R.
+1.14 V and -40 C, within 2 us of hold, with cpbias enabled at the same moment. holdref is zero
+while cpbias is disabled, and the follower then pulls vtune low, so cpbias's en must rise no later
+than hold. The pump should be idle while hold is high (cp_en low), because the hold path then
+fights the pump through R.
 
 | cell | MOS | other devices | MIM area |
 |---|---|---|---|
