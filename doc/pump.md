@@ -213,7 +213,9 @@ slow ones at ff and ff_hot_low), at the corner's temperature and supply.
 | hold_error_mv | 1.34 | 3.24 | 0.25 | 2.64 | 2.17 |
 | lf_leak_125c_na | 2.49 | 2.70 | 2.98 | 2.70 | 2.60 |
 
-The hold error is largest at ss, from 0.35 V, where the follower is slowest. The filter's
+With Icp times R flat, the model bench's bandwidth at ss reaches 1.338 MHz, over the row's
+1.3 MHz, where the old bias's low Icp at ss had left it at 1.273 MHz (see the attempt record for
+bandwidth_high). The hold error is largest at ss, from 0.35 V, where the follower is slowest. The filter's
 leakage at 125 C is at most 3.0 nA, which is 0.27 ps of static phase error at 75 uA.
 
 The pump's output current noise, from the model bench's static .noise deck at tt with vcp at
