@@ -43,7 +43,8 @@ seed=2a5f3c
 latency=1
 applied_ps=200
 
-# Loop closing: the pump is enabled once the MASH has left its start-up
+# Loop closing: the pump's switches are released once the MASH has left its start-up, while
+# its bias has stood since the band search
 close_time=200e-9
 
 # Ten-cycle run: fifteen reference cycles. The reference follows fdiv through the dividers'
@@ -229,36 +230,42 @@ DECK
     oscillator_ic=$(echo "$oscillator_ic" | sed "s/^\.ic v(xnahir\.xvco\.basep)=.*/.ic v(xnahir.xvco.basep)=$oscillator_kick/")
 }
 
-# Find the operating point of the pump and its bias on vdda with the pump enabled or not and vcp
-# held at the lock voltage, and turn it into initial conditions inside the loop's instance. The
-# whole loop's operating point at the slow corner does not converge without them.
+# Find the operating point of the pump and its bias on vdda with vcp held at the lock voltage.
+# The bias is enabled as it is from the band search on, and the switches as given. The whole
+# loop's operating point at the slow corner does not converge without it.
 pump_op() {
-    local enable=$1
-    cat >pump_op.sp <<DECK
+    local name=$1 switches=$2
+    cat >"$name.sp" <<DECK
 * NAHIR pump and bias, operating point
 .include "$header"
 .include "$netlist"
 vvdda vdda 0 {vdd}
-ven cp_en 0 $enable
+vbiasen bias_en 0 {vdd}
+vcpen cp_en 0 $switches
 vtrim2 trim2 0 {vdd}
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 vup up 0 0
 vdn dn 0 0
 vvcp vcp 0 $vlock
-xbias vdda 0 cp_en trim2 trim1 trim0 cp_ibias cpbias
+xbias vdda 0 bias_en trim2 trim1 trim0 cp_ibias cpbias
 xpump vdda 0 cp_en up 0 dn 0 cp_ibias vcp cpsw
 .control
 op
-print all > $run_dir/pump_op.txt
+print all > $run_dir/$name.txt
 .endc
 .end
 DECK
-    ngspice -b pump_op.sp >pump_op.log 2>&1 || fail "the pump's operating point failed"
-    pump_ic=$(awk -F' = ' '
-        $1 ~ /^x(bias|pump)\.[a-z0-9_]+$/ { printf ".ic v(xnahir.%s)=%s\n", $1, $2 }
-        $1 == "cp_ibias" { printf ".ic v(xnahir.cp_ibias)=%s\n", $2 }' pump_op.txt)
-    [ "$(echo "$pump_ic" | wc -l)" -ge 20 ] || fail "too few pump nodes in the operating point"
+    ngspice -b "$name.sp" >"$name.log" 2>&1 || fail "the pump's operating point $name failed"
+    [ -s "$name.txt" ] || fail "the pump's operating point $name wrote nothing"
+}
+
+# Turn a pump operating point into initial conditions under an instance prefix
+pump_ic_of() {
+    local name=$1 prefix=$2
+    awk -F' = ' -v p="$prefix" '
+        $1 ~ /^x(bias|pump)\.[a-z0-9_]+$/ { printf ".ic v(%s%s)=%s\n", p, $1, $2 }
+        $1 == "cp_ibias" { printf ".ic v(%scp_ibias)=%s\n", p, $2 }' "$name.txt"
 }
 
 # Run the oscillator side alone from the same start as the transistor run, at its vtune. Its
@@ -288,9 +295,9 @@ DECK
     [ "$(wc -l <oscillator_drift.txt)" -ge 10 ] || fail "too few windows in the oscillator's start run"
 }
 
-# Write the transistor deck of the whole loop
+# Write the transistor deck of the whole loop, with the pump's switches enabled as given
 transistor_deck() {
-    local name=$1 ref_delay=$2 stop=$3 enable=$4
+    local name=$1 ref_delay=$2 stop=$3 switches=$4
     local vectors="v(ref) v(fdiv) v(m4) v(m3) v(m2) v(m1) v(m0) v(xnahir.up) v(xnahir.dn) v(xnahir.vtune) v(xnahir.vcp) v(xnahir.xfilter.c1top) v(xnahir.divqp) v(xnahir.divqn) v(vcc) i(vvcc) v(vdd) i(vvdd) v(vdda) i(vvdda) v(vddl) i(vvddl)"
     [ "$ref_delay" = aligned ] && vectors+=" v(aligned)"
     cat >"$name.sp" <<DECK
@@ -304,6 +311,7 @@ transistor_deck() {
 * supplies: the IP's three, the logic's buffers, the bench's drivers. vdd ramps from zero,
 * because the dividers' operating point does not converge at full supply, while vdda stands
 * from the start, so that the pump, its bias and the filter begin at their operating point.
+* The pump's bias stands from the start as after the band search.
 vvcc vcc 0 {vcc}
 vvdd vdd 0 pwl(0 0 1n {vdd})
 vvdda vdda 0 {vdd}
@@ -315,8 +323,8 @@ $(if [ "$ref_delay" = aligned ]; then logic_part fdiv step; else reference_part 
 * preset codes and controls
 $(i=4; for bit in $(bits $band 5); do [ $bit = hi ] && level="{vdd}" || level=0; echo "vband$i band$i 0 $level"; i=$((i - 1)); done)
 $(i=4; for bit in $(bits $amp 5); do [ $bit = hi ] && level="{vdd}" || level=0; echo "vamp$i amp$i 0 $level"; i=$((i - 1)); done)
-vcpen cp_en 0 $enable
-vbiasen bias_en 0 $enable
+vbiasen bias_en 0 {vdd}
+vcpen cp_en 0 $switches
 vtrim2 trim2 0 {vdd}
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
@@ -355,9 +363,10 @@ wrdata $run_dir/$name.raw.txt $vectors
 DECK
 }
 
-# Write the settling deck: behavioural oscillator and dividers, transistor pump side
+# Write the settling deck: behavioural oscillator and dividers, transistor pump side. The pump's
+# bias stands from the start as after the band search, and its switches are enabled as given.
 settling_deck() {
-    local name=$1 ref_delay=$2 stop=$3 enable=$4
+    local name=$1 ref_delay=$2 stop=$3 switches=$4
     cat >"$name.sp" <<DECK
 * NAHIR loop, behavioural oscillator and dividers, pump side on transistors
 .include "$header"
@@ -370,14 +379,15 @@ vvddb vddb 0 {vdd}
 $(reference_part "$ref_delay")
 
 * detector, pump and filter on transistors
-vcpen cp_en 0 $enable
+vbiasen bias_en 0 {vdd}
+vcpen cp_en 0 $switches
 vtrim2 trim2 0 {vdd}
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 vhold hold 0 0
 vclear late_clear 0 0
 xpfd vdd 0 ref fdiv up upb dn dnb late late_clear pfd
-xbias vdd 0 cp_en trim2 trim1 trim0 cp_ibias cpbias
+xbias vdd 0 bias_en trim2 trim1 trim0 cp_ibias cpbias
 xpump vdd 0 cp_en up upb dn dnb cp_ibias vcp cpsw
 xfilter vdd 0 vcp vtune hold lf
 xvaractor vtune 0 cap_cmim w=26u l=26u
@@ -403,6 +413,7 @@ abridge_out [fdiv_model q4 q3 q2 q1 q0] [fdiv_src m4 m3 m2 m1 m0] bridge_out
 xfdiv fdiv fdiv_src vdd 0 sg13g2_buf_2
 
 .ic v(vtune)=$vlock v(vcp)=$vlock $lf_ic_flat
+$settling_pump_ic
 
 .tran 10p $stop 0 200p
 
@@ -516,8 +527,9 @@ lf_nodes=$(awk 'tolower($1) == ".subckt" && tolower($2) == "lf" { inside = 1; ne
 lf_ic=$(for node in $lf_nodes; do printf 'v(xnahir.xfilter.%s)=%s ' "$node" "$vlock"; done)
 lf_ic_flat=$(for node in $lf_nodes; do printf 'v(xfilter.%s)=%s ' "$node" "$vlock"; done)
 
-# Close the loop after the start-up with the applied phase error: a probe with the pump
-# disabled gives the phase error at closing, and the reference is moved to the applied one.
+# Close the loop after the start-up with the applied phase error: a probe with the pump's
+# switches disabled gives the phase error at closing, and the reference is moved to the
+# applied one.
 enable_at_close="pwl(0 0 $close_time 0 $(awk -v t=$close_time 'BEGIN { printf "%.6e", t + 100e-12 }') {vdd})"
 closing_run() {
     local kind=$1 name=$2 stop=$3 figures delay
@@ -529,7 +541,7 @@ closing_run() {
         || fail "no phase measure of the ${name} probe"
     figures=$(awk -F' = ' '$1 == "e_end_ps" { print $2 }' "${name}_probe_figures.txt")
     delay=$(shifted_delay "$probe_ref_delay" "$(awk -v e=$figures -v a=$applied_ps 'BEGIN { print e - a }')")
-    say "$name: phase error $figures ps with the pump off, reference delay now $delay s"
+    say "$name: phase error $figures ps with the pump's switches off, reference delay now $delay s"
     ${kind}_deck "$name" "$delay" "$stop" "$enable_at_close"
     simulate "$name"
     [ "$kind" = settling ] && check_resent "$name"
@@ -542,12 +554,24 @@ probe_from=$(awk -v t=$close_time -v p=$tref 'BEGIN { printf "%.6e", t - 22 * p 
 # more points than the eight-cycle average
 probe_window=$(awk -v p=$tref 'BEGIN { printf "%.6e", 10 * p }')
 
+# Start the pump side as after the band search, with its bias at its operating point and its
+# switches idle, or in lock with both enabled
+say "operating point of the pump side with its switches idle"
+pump_op pump_idle 0
+settling_pump_ic=$(pump_ic_of pump_idle "")
+[ "$(echo "$settling_pump_ic" | wc -l)" -ge 20 ] || fail "too few pump nodes in the idle operating point"
 oscillator_ic=""
 pump_ic=""
 if [ "$mode" = full ] || [[ " ${LOOP_PARTS:-settling ten} " == *" ten "* ]]; then
-    say "operating points of the oscillator side and the pump side"
+    say "operating points of the oscillator side and the pump side in lock"
     oscillator_op
-    [ "$mode" = full ] && pump_op 0 || pump_op "{vdd}"
+    if [ "$mode" = full ]; then
+        pump_ic=$(pump_ic_of pump_idle xnahir.)
+    else
+        pump_op pump_on "{vdd}"
+        pump_ic=$(pump_ic_of pump_on xnahir.)
+    fi
+    [ "$(echo "$pump_ic" | wc -l)" -ge 20 ] || fail "too few pump nodes in the operating point"
 fi
 
 if [ "$mode" = full ]; then
