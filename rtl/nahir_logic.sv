@@ -20,6 +20,7 @@ module nahir_logic (
     output logic [4:0]  amp,
     output logic [2:0]  trim,
     output logic        hold,
+    output logic        bias_en,
     output logic        cp_en,
     output logic        late_clear,
     output logic        fcnt_gate,
@@ -179,7 +180,7 @@ module nahir_logic (
         .amp_done, .amp_cal_fail,
         .band_load, .band_load_code, .band_search (band_search_start), .band_abort,
         .band_done, .band_fail,
-        .released, .hold, .cp_en, .lock_enable, .lock, .loss,
+        .released, .hold, .bias_en, .cp_en, .lock_enable, .lock, .loss,
         .search_fail, .amp_fail, .codes_stale, .state_code
     );
 

@@ -47,6 +47,7 @@ module sequencer (
     // loop
     output logic        released,
     output logic        hold,
+    output logic        bias_en,
     output logic        cp_en,
     output logic        lock_enable,
     input  logic        lock,
@@ -168,6 +169,7 @@ module sequencer (
             latching <= 1'b1;
             released <= 1'b0;
             hold <= 1'b1;
+            bias_en <= 1'b0;
             cp_en <= 1'b0;
             lock_enable <= 1'b0;
             search_fail <= 1'b0;
@@ -227,6 +229,11 @@ module sequencer (
             end else begin
                 case (state)
                     LATCH: begin
+                        // Enable the pump's bias with the bias wait
+                        // Band-hold releases the loop straight from the bias wait, so the bias
+                        // starts here to settle before any release. It stays on through start
+                        // commands, restarts and reruns, while cp_en keeps the switches idle.
+                        bias_en <= 1'b1;
                         latching <= 1'b0;
                         amp_clear_floor <= 1'b1;
                         band_load <= 1'b1;

@@ -25,6 +25,7 @@ module logic_reset_tb;
     logic [4:0]  amp;
     logic [2:0]  trim;
     logic        hold;
+    logic        bias_en;
     logic        cp_en;
     logic        late_clear;
     logic        fcnt_gate;
@@ -41,6 +42,7 @@ module logic_reset_tb;
     int          failed = 0;
     string       phase_name;
     logic        seen_release = 1'b0;
+    int          switches_without_bias = 0;
 
     nahir_logic dut (.*);
 
@@ -62,9 +64,9 @@ module logic_reset_tb;
     end
 
     // Check every output on every edge of either clock
-    logic [27:0] outputs;
+    logic [28:0] outputs;
 
-    assign outputs = {miso, modulus, band, amp, trim, hold, cp_en, late_clear, fcnt_gate,
+    assign outputs = {miso, modulus, band, amp, trim, hold, bias_en, cp_en, late_clear, fcnt_gate,
                       fcnt_clear, lock, search_fail, amp_fail, codes_stale};
 
     task automatic check_outputs();
@@ -72,9 +74,9 @@ module logic_reset_tb;
             checks++;
             if ($isunknown(outputs)) begin
                 if (unknown_cycles < 5)
-                    $display("  unknown output at %0.3f ns in %s: modulus=%b band=%b amp=%b trim=%b hold=%b cp_en=%b late_clear=%b gate=%b clear=%b lock=%b fails=%b%b%b miso=%b",
-                             $realtime / 1.0, phase_name, modulus, band, amp, trim, hold, cp_en,
-                             late_clear, fcnt_gate, fcnt_clear, lock, search_fail, amp_fail,
+                    $display("  unknown output at %0.3f ns in %s: modulus=%b band=%b amp=%b trim=%b hold=%b bias_en=%b cp_en=%b late_clear=%b gate=%b clear=%b lock=%b fails=%b%b%b miso=%b",
+                             $realtime / 1.0, phase_name, modulus, band, amp, trim, hold, bias_en,
+                             cp_en, late_clear, fcnt_gate, fcnt_clear, lock, search_fail, amp_fail,
                              codes_stale, miso);
                 unknown_cycles++;
             end
@@ -83,8 +85,10 @@ module logic_reset_tb;
 
     always @(posedge fdiv) begin
         check_outputs();
-        if (checking && hold === 1'b0 && cp_en === 1'b1)
+        if (checking && hold === 1'b0 && cp_en === 1'b1 && bias_en === 1'b1)
             seen_release = 1'b1;
+        if (checking && cp_en === 1'b1 && bias_en !== 1'b1)
+            switches_without_bias++;
     end
 
     always @(posedge ref_clk) check_outputs();
@@ -143,17 +147,22 @@ module logic_reset_tb;
         rst_n = 1'b0;
         checking = 1'b0;
         #200;
+        record({name, " bias_en low in reset"}, bias_en === 1'b0 && cp_en === 1'b0,
+               $sformatf("bias_en=%b cp_en=%b with rst_n low", bias_en, cp_en));
         rst_n = 1'b1;
         #40;
         checking = 1'b1;
         checks = 0;
         unknown_cycles = 0;
         seen_release = 1'b0;
+        switches_without_bias = 0;
         #(RUN_NS);
         record({name, " outputs known"}, unknown_cycles == 0 && checks > 0,
                $sformatf("%0d of %0d checks saw an unknown output", unknown_cycles, checks));
         record({name, " released"}, seen_release,
-               "hold never fell with cp_en high, so the run did not reach the loop's release");
+               "hold never fell with bias_en and cp_en high, so the run did not reach the loop's release");
+        record({name, " switches only with the bias"}, switches_without_bias == 0,
+               $sformatf("cp_en high with bias_en low on %0d fdiv edges", switches_without_bias));
         spi_frame(1'b0, 7'h01, 8'd0, readback);
         record({name, " registers kept through rst_n"}, readback === mode_value,
                $sformatf("read 0x%02h, wrote 0x%02h", readback, mode_value));
@@ -177,10 +186,10 @@ module logic_reset_tb;
         #200;
         record("power-on outputs known", unknown_cycles == 0,
                $sformatf("%0d checks saw an unknown output", unknown_cycles));
-        record("power-on values", modulus == 5'd16 && amp == 5'd31 && hold && !cp_en
+        record("power-on values", modulus == 5'd16 && amp == 5'd31 && hold && !bias_en && !cp_en
                && !lock && !fcnt_gate && !late_clear,
-               $sformatf("modulus=%0d amp=%0d hold=%b cp_en=%b lock=%b", modulus, amp, hold,
-                         cp_en, lock));
+               $sformatf("modulus=%0d amp=%0d hold=%b bias_en=%b cp_en=%b lock=%b", modulus, amp,
+                         hold, bias_en, cp_en, lock));
         checking = 1'b0;
 
         run_mode("fractional", 8'h04, 8'd13, 20'hF3333);

@@ -14,6 +14,7 @@ module logic_sequence_tb;
     localparam real LATE_NS = 2.3;
     localparam real SETTLE_NS = 1000.0;
     localparam real STATIC_ERROR_NS = 0.02;
+    localparam real BIAS_WAIT_NS = 76 * 4 * REF_PERIOD;
 
     logic        fdiv = 1'b0;
     logic        ref_clk = 1'b1;
@@ -31,6 +32,7 @@ module logic_sequence_tb;
     logic [4:0]  amp;
     logic [2:0]  trim;
     logic        hold;
+    logic        bias_en;
     logic        cp_en;
     logic        late_clear;
     logic        fcnt_gate;
@@ -181,6 +183,73 @@ module logic_sequence_tb;
         if (!seen_lock)
             lock_time = $realtime - start_time;
         seen_lock = 1'b1;
+    end
+
+    // Watch the pump's enables
+    // Every cp_en rise needs bias_en high for at least the band search's time, or for the bias
+    // wait in band-hold, which has no search. bias_en falls only with a reset.
+    real  bias_rise = -1.0;
+    real  search_entry = -1.0;
+    real  search_ns = 0.0;
+    logic searched = 1'b0;
+    int   switch_rises = 0;
+    int   switches_without_bias = 0;
+    int   short_leads = 0;
+    int   bias_falls = 0;
+    real  shortest_search_lead = 1.0e9;
+    real  shortest_hold_lead = 1.0e9;
+    string lead_detail = "";
+
+    always @(posedge bias_en) begin
+        bias_rise = $realtime;
+        searched = 1'b0;
+    end
+
+    always @(negedge bias_en) begin
+        if (rst_n === 1'b1 && por_n === 1'b1)
+            bias_falls++;
+        bias_rise = -1.0;
+    end
+
+    always @(dut.control.state) begin
+        if (dut.control.state == 4'd3) begin
+            search_entry = $realtime;
+            if (bias_rise >= 0.0)
+                searched = 1'b1;
+        end else if (search_entry >= 0.0) begin
+            search_ns = $realtime - search_entry;
+            search_entry = -1.0;
+        end
+    end
+
+    // A search that ends with the release may not have been seen to end yet
+    always @(posedge cp_en) begin
+        real lead;
+        real search_time;
+        switch_rises++;
+        search_time = search_entry >= 0.0 ? $realtime - search_entry : search_ns;
+        if (bias_en !== 1'b1 || bias_rise < 0.0) begin
+            switches_without_bias++;
+        end else begin
+            lead = $realtime - bias_rise;
+            if (searched) begin
+                if (lead < shortest_search_lead)
+                    shortest_search_lead = lead;
+                if (lead < search_time) begin
+                    short_leads++;
+                    lead_detail = $sformatf("bias_en %0.2f us before cp_en, search %0.2f us",
+                                            lead / 1000.0, search_time / 1000.0);
+                end
+            end else begin
+                if (lead < shortest_hold_lead)
+                    shortest_hold_lead = lead;
+                if (lead < BIAS_WAIT_NS) begin
+                    short_leads++;
+                    lead_detail = $sformatf("bias_en %0.2f us before cp_en without a search",
+                                            lead / 1000.0);
+                end
+            end
+        end
     end
 
     always @(posedge ref_clk) begin
@@ -459,6 +528,21 @@ module logic_sequence_tb;
         record("rail never locks", !seen_lock && reruns > 0,
                $sformatf("lock seen %b, %0d reruns in 80 us", seen_lock, reruns));
         held_ghz = 0.0;
+
+        // The pump's enables over every case above
+        $display("case pump enables: every release of the cases above");
+        record("switches only with the bias", switch_rises > 10 && switches_without_bias == 0,
+               $sformatf("cp_en rose %0d times, %0d without bias_en", switch_rises,
+                         switches_without_bias));
+        if (short_leads == 0)
+            lead_detail = $sformatf("bias_en at least %0.2f us ahead with a search, %0.2f us in band-hold",
+                                    shortest_search_lead / 1000.0, shortest_hold_lead / 1000.0);
+        else
+            lead_detail = $sformatf("%0d short, last %s", short_leads, lead_detail);
+        record("bias ahead of the switches", short_leads == 0 && shortest_search_lead < 1.0e9
+               && shortest_hold_lead < 1.0e9, lead_detail);
+        record("bias kept outside reset", bias_falls == 0,
+               $sformatf("bias_en fell %0d times with both resets high", bias_falls));
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
