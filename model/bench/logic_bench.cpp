@@ -36,6 +36,10 @@ struct Watch {
     int reruns = 0;
     bool released = false;
     bool lock_lost = false;
+    double bias_rise = -1;
+    double bias_lead = -1;
+    int bias_falls = 0;
+    int switches_without_bias = 0;
 };
 
 struct Outcome {
@@ -68,11 +72,22 @@ void advance(Loop& loop, Watch& watch, double duration,
     while (loop.status().time < stop) {
         loop.run_for(poll);
         Status s = loop.status();
+        if (s.bias_en && watch.bias_rise < 0)
+            watch.bias_rise = s.time;
+        if (!s.bias_en && watch.bias_rise >= 0) {
+            watch.bias_rise = -1;
+            watch.bias_falls++;
+        }
+        if (s.cp_en && !s.bias_en)
+            watch.switches_without_bias++;
         if (!s.hold && s.cp_en && !watch.released) {
             watch.released = true;
             watch.releases++;
-            if (watch.release < 0)
+            if (watch.release < 0) {
                 watch.release = s.time;
+                if (watch.bias_rise >= 0)
+                    watch.bias_lead = s.time - watch.bias_rise;
+            }
         } else if (s.hold && watch.released) {
             watch.released = false;
             watch.reruns++;
@@ -182,6 +197,32 @@ Codes find_codes(const Parameters& p, double ndiv, double temperature_offset = 0
     codes.detail = format("codes from a fractional run: band %d, amp %d, lock %d", s.band, s.amp,
                           s.lock);
     return codes;
+}
+
+// The pump's bias enabled ahead of its switches: by the band search's 16 us from reset, and by
+// the 2 us bias wait in band-hold, which skips the searches
+Outcome pump_enables(const Parameters& p, Mode mode, double least_lead)
+{
+    Codes codes;
+    if (mode == Mode::band_hold) {
+        codes = find_codes(p, 27.9);
+        if (!codes.found)
+            return {false, codes.detail + ", so band-hold has no codes"};
+    }
+    Loop loop(p);
+    Watch watch;
+    power_up(loop, watch, mode == Mode::band_hold ? setting_of(mode, 27.9, codes.band, codes.amp)
+                                                  : setting_of(mode, 27.9));
+    advance(loop, watch, lock_limit);
+    Status s = loop.status();
+    Outcome outcome;
+    outcome.pass = watch.bias_lead >= least_lead && watch.switches_without_bias == 0
+                   && watch.bias_falls == 0 && s.bias_en && s.lock;
+    outcome.detail = format("bias_en %.2f us ahead of the release (at least %.2f), cp_en without "
+                            "bias_en at %d polls, bias_en fell %d times, lock %d",
+                            micro(watch.bias_lead), micro(least_lead), watch.switches_without_bias,
+                            watch.bias_falls, s.lock);
+    return outcome;
 }
 
 Outcome band_hold_lock(const Parameters& p, double ndiv)
@@ -537,6 +578,10 @@ int main(int argc, char** argv)
     cases.push_back({"rail_10mhz_low", [&tt] { return rail(tt, -10e6); }});
     cases.push_back({"late_isolated", [&tt] { return late_events(tt, false); }});
     cases.push_back({"late_burst", [&tt] { return late_events(tt, true); }});
+    cases.push_back({"pump_enables_fractional",
+                     [&tt] { return pump_enables(tt, Mode::fractional, 16 * us); }});
+    cases.push_back({"pump_enables_band_hold",
+                     [&tt] { return pump_enables(tt, Mode::band_hold, 2 * us); }});
 
     // Run them
     int passed = 0;

@@ -13,9 +13,9 @@ namespace {
 
 class MashLogic : public Logic {
 public:
-    MashLogic(const MashInputs& inputs, int band, int amp, int trim)
+    MashLogic(const MashInputs& inputs, int band, int amp, int trim, bool bias_en)
         : context(std::make_unique<VerilatedContext>()), mash(std::make_unique<Vmash>(context.get())),
-          band(band), amp(amp), trim(trim)
+          band(band), amp(amp), trim(trim), bias_en(bias_en)
     {
         mash->integer_mode = inputs.integer_mode;
         mash->dither_enable = inputs.dither;
@@ -36,6 +36,7 @@ public:
         pins.amp = amp;
         pins.trim = trim;
         pins.hold = false;
+        pins.bias_en = bias_en;
         pins.cp_en = true;
         pins.miso = false;
         pins.late_clear = false;
@@ -53,6 +54,7 @@ private:
     int band;
     int amp;
     int trim;
+    bool bias_en;
 };
 
 #ifdef NAHIR_HAVE_LOGIC
@@ -85,6 +87,7 @@ public:
         pins.amp = top->amp;
         pins.trim = top->trim;
         pins.hold = top->hold;
+        pins.bias_en = top->bias_en;
         pins.cp_en = top->cp_en;
         pins.late_clear = top->late_clear;
         pins.fcnt_gate = top->fcnt_gate;
@@ -130,9 +133,10 @@ std::uint32_t sequenced_mash_seed()
 #endif
 }
 
-std::unique_ptr<Logic> make_mash_logic(const MashInputs& inputs, int band, int amp, int trim)
+std::unique_ptr<Logic> make_mash_logic(const MashInputs& inputs, int band, int amp, int trim,
+                                       bool bias_en)
 {
-    return std::make_unique<MashLogic>(inputs, band, amp, trim);
+    return std::make_unique<MashLogic>(inputs, band, amp, trim, bias_en);
 }
 
 double mash_mean_modulus(const MashInputs& inputs)
@@ -144,7 +148,7 @@ double mash_mean_modulus(const MashInputs& inputs)
 
 std::vector<int> mash_sequence(const MashInputs& inputs, std::size_t count)
 {
-    MashLogic logic(inputs, 0, 0, 0);
+    MashLogic logic(inputs, 0, 0, 0, true);
     LogicPins pins;
 
     // Reset on a falling edge, then clock

@@ -27,6 +27,7 @@ struct LogicPins {
     int amp = 16;
     int trim = 4;
     bool hold = false;
+    bool bias_en = false;
     bool cp_en = false;
     bool late_clear = false;
     bool fcnt_gate = false;
@@ -57,7 +58,8 @@ bool have_sequenced_logic();
 std::uint32_t sequenced_mash_seed();
 
 // rtl/mash.sv with the other outputs fixed, for runs without the sequencer
-std::unique_ptr<Logic> make_mash_logic(const MashInputs& inputs, int band, int amp, int trim);
+std::unique_ptr<Logic> make_mash_logic(const MashInputs& inputs, int band, int amp, int trim,
+                                       bool bias_en = true);
 
 // Long-run mean modulus; the LSB dither adds half an LSB of FRAC
 double mash_mean_modulus(const MashInputs& inputs);

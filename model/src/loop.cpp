@@ -182,9 +182,12 @@ struct Loop::Engine {
 
     // Pump
 
+    // Current reaches the filter only with the bias and the switches enabled and the loop released
+    bool pumping() const { return pins.bias_en && pins.cp_en && !pins.hold; }
+
     double pump_current() const
     {
-        if (!pins.cp_en || pins.hold)
+        if (!pumping())
             return 0;
         if (up && !dn)
             return pump.up(node.vcp, pins.trim);
@@ -474,7 +477,7 @@ struct Loop::Engine {
         up = false;
         dn = false;
         reset_at = never;
-        if (pins.cp_en && !pins.hold)
+        if (pumping())
             node = filter.inject(node, pump.correction(dt, pins.trim));
         record_pfd_error(dt, up_since, dn_edge);
     }
@@ -604,6 +607,7 @@ struct Loop::Engine {
         s.trim = pins.trim;
         s.modulus = cycle_modulus;
         s.hold = pins.hold;
+        s.bias_en = pins.bias_en;
         s.cp_en = pins.cp_en;
         s.late = late;
         s.phase_error = phase_error();
@@ -648,7 +652,7 @@ Loop::Loop(const Parameters& parameters, const Preset& preset)
     inputs.nint = nint_of(preset.ndiv);
     inputs.frac = inputs.integer_mode ? 0 : frac_of(preset.ndiv);
     inputs.seed = preset.seed;
-    e.logic = make_mash_logic(inputs, preset.band, preset.amp, preset.trim);
+    e.logic = make_mash_logic(inputs, preset.band, preset.amp, preset.trim, preset.bias_en);
     e.mash_seed = preset.seed;
     e.mash_integer = inputs.integer_mode;
     e.mash_dither = inputs.dither;

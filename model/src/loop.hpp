@@ -49,6 +49,7 @@ struct Status {
     int trim = 0;
     int modulus = 0;
     bool hold = false;
+    bool bias_en = false;
     bool cp_en = false;
     bool late = false;
 
@@ -98,6 +99,7 @@ struct Preset {
     int band = 16;
     int amp = 16;
     int trim = 4;
+    bool bias_en = true;
     double vtune = 0.6;
     double vcp = -1;   // negative: equal to vtune
     double vc1 = -1;   // negative: equal to vtune

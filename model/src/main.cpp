@@ -353,7 +353,7 @@ int run_single(const Options& o, const Parameters& p)
     loop.step_reference_phase(o.step_phase);
     bool lost = false;
     loop.run_for(step_window, [&](const Status& s) {
-        lost = lost || !s.lock || !s.cp_en || s.hold;
+        lost = lost || !s.lock || !s.bias_en || !s.cp_en || s.hold;
         return true;
     }, 1 / p.ref_hz);
     std::vector<double> times;

@@ -730,6 +730,70 @@ void preset_lock_fractional(const Context& c)
     preset_lock(c, Mode::fractional, 27.9);
 }
 
+void preset_pump_needs_bias(const Context& c)
+{
+    // Start 50 mV off lock, once with the bias and once without
+    Parameters p = typical(c);
+    Oscillator oscillator(p);
+    Preset preset;
+    preset.ndiv = 27.9;
+    preset.band = nearest_band(p, 27.9 * p.ref_hz);
+    preset.vtune = oscillator.vtune_for(preset.band, 27.9 * p.ref_hz) + 0.05;
+    preset.mash_cycles = 4;
+    Loop biased(p, preset);
+    biased.run_for(2e-6);
+    preset.bias_en = false;
+    Loop unbiased(p, preset);
+    unbiased.run_for(2e-6);
+
+    double moved = biased.status().vtune - preset.vtune;
+    double held = unbiased.status().vtune - preset.vtune;
+    check(moved < -5e-3, "with the bias the loop pulls vtune (" + text(moved * 1e3) + " mV in 2 us)");
+    check(std::fabs(held) < 1e-9, "without the bias vtune stays (" + text(held * 1e3) + " mV in 2 us)");
+    check(unbiased.status().cp_en && !unbiased.status().bias_en, "cp_en high and bias_en low in the run without the bias");
+}
+
+void sequenced_bias_before_release(const Context& c)
+{
+    if (!have_sequenced_logic()) {
+        check(false, "this build has no rtl/nahir_logic.sv");
+        return;
+    }
+    Parameters p = typical(c);
+    Loop loop(p);
+    loop.run_for(100e-9);
+    loop.set_por_n(true);
+    Setting setting;
+    setting.ndiv = 27.9;
+    loop.configure(setting);
+    loop.set_rst_n(true);
+
+    // Watch the enables from reset to lock
+    double bias_rise = -1;
+    double release = -1;
+    bool switches_without_bias = false;
+    bool bias_fell = false;
+    loop.run_for(40e-6, [&](const Status& s) {
+        if (s.bias_en && bias_rise < 0)
+            bias_rise = s.time;
+        if (!s.bias_en && bias_rise >= 0)
+            bias_fell = true;
+        if (s.cp_en && !s.bias_en)
+            switches_without_bias = true;
+        if (s.cp_en && !s.hold && release < 0)
+            release = s.time;
+        return true;
+    }, 20e-9);
+    Status s = loop.status();
+
+    // The band search lasts about 16 us
+    check(bias_rise >= 0 && release >= 0, "bias_en and the release both seen");
+    check(release - bias_rise >= 16e-6, "bias_en " + text((release - bias_rise) * 1e6) + " us ahead of the release");
+    check(!switches_without_bias, "cp_en never high with bias_en low");
+    check(!bias_fell && s.bias_en, "bias_en kept through release and lock");
+    check(s.lock, "lock within 40 us of reset");
+}
+
 void sequenced_spi_and_lock(const Context& c)
 {
     if (!have_sequenced_logic()) {
@@ -916,6 +980,8 @@ int main(int argc, char** argv)
         {"preset_lock_integer", preset_lock_integer},
         {"preset_lock_fractional", preset_lock_fractional},
         {"preset_static_error_balance", preset_static_error_balance},
+        {"preset_pump_needs_bias", preset_pump_needs_bias},
+        {"sequenced_bias_before_release", sequenced_bias_before_release},
         {"sequenced_spi_and_lock", sequenced_spi_and_lock},
         {"tool_missing_params", tool_missing_params},
         {"tool_garbled_params", tool_garbled_params},
