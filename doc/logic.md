@@ -29,7 +29,8 @@ and the watchdog, and sclk only the SPI block. The three clocks are asynchronous
 | amp | out | 5 | tail-current code, 31 after reset |
 | trim | out | 3 | pump current trim |
 | hold | out | 1 | holds vtune at 0.6 V while high |
-| cp_en | out | 1 | pump enable |
+| bias_en | out | 1 | enables the pump's bias (cpbias), high from the bias wait until a reset |
+| cp_en | out | 1 | releases the pump's current switches, high while the loop is released |
 | late_clear | out | 1 | one fdiv cycle high after each late flag that is read |
 | fcnt_gate | out | 1 | counter gate, high for exactly 256 or 512 reference cycles |
 | fcnt_clear | out | 1 | counter clear, high for 4 reference cycles before each gate |
@@ -70,18 +71,29 @@ reference domain through a synchroniser.
 
 | state | code | what happens | time |
 |---|---|---|---|
-| latch | 0 | copy the registers, band 16, amp 31 | one fdiv cycle |
-| bias wait | 1 | hold high, pump off, modulus 16 | 2.03 us (76 ticks) |
+| latch | 0 | copy the registers, band 16, amp 31, raise bias_en | one fdiv cycle |
+| bias wait | 1 | hold high, pump's bias on, its switches idle, modulus 16 | 2.03 us (76 ticks) |
 | amplitude calibration | 2 | binary search of amp for the lowest code with amp_hi high, 5 steps of 30 ticks | 4.0 us |
 | band search | 3 | binary search of band over 5 windows of 256 reference cycles, then the nearer of the two bands around the target over 512 reference cycles each | 16.4 us |
 | amplitude trim | 4 | at the new band, amp moves by one code toward the threshold, twice at most | 1.6 us |
-| locking | 5 | hold low, pump on, modulus from the MASH, lock detector on | up to 16 us |
+| locking | 5 | hold low, pump's switches on, modulus from the MASH, lock detector on | up to 16 us |
 | locked | 6 | lock high | |
 | stopped | 7 | a search or calibration failed, the loop stays released | until start |
 
 The loop is released about 24.1 us after rst_n, and lock follows once the loop has settled
 and two clean windows (3.4 us) have passed. In band-hold mode the sequencer loads band_stored
 and amp_stored after the bias wait and releases the loop at once, about 2.1 us after rst_n.
+
+The pump is started in two steps. bias_en enables cpbias as the bias wait begins, and the
+pump's currents then run into its hold node while the replica amplifier settles the UP gate.
+cp_en releases the current switches together with the fall of hold. The bias must be settled
+by then, because the replica amplifier slews the UP gate's 6 pF on a 5 uA tail (about 0.75 us
+at tt, longer at ss) and an early release gives the loop DN-only pulses until it is done. A
+full sequence gives the bias about 24 us, more than the band search's 16.4 us, and band-hold
+gives it the bias wait. bias_en is raised with the bias wait rather than at the band search,
+because band-hold releases the loop straight from the bias wait. bias_en stays high through
+start commands, watchdog restarts, reruns and the stopped state, where the loop stays
+released, and only a reset lowers it.
 
 During the band search the MMD divides by 16, fcnt counts fvco/8, and the target count over
 2^k reference cycles is (NINT + FRAC/2^20) x 2^(k-2), about 893 counts for N = 27.9 over 256
@@ -160,12 +172,12 @@ searching.
 
 You run the RTL tests with `bash tests/rtl/run.sh` (or `make test-rtl`). The script lints the
 MASH and the whole logic with Verilator, runs the MASH testbench, and runs two logic testbenches
-in Icarus Verilog. It ends with a line such as `119 passed, 0 failed`.
+in Icarus Verilog. It ends with a line such as `128 passed, 0 failed`.
 
 | testbench | what it checks |
 |---|---|
-| tests/rtl/logic_reset_tb.sv | no unknown output on any edge of fdiv or ref_clk after power-on and for 40 us after rst_n in fractional, integer and band-hold mode, each programmed over SPI, with the analog inputs unknown during reset |
-| tests/rtl/logic_sequence_tb.sv | the sequence against a behavioural stand-in of the oscillator, counter and PFD: lock from reset at N = 27.4, 27.9, 28.6 and integer 28, status over SPI, a start command from 4.1 to 4.3 GHz, release at 6.5 ns of phase, isolated late events and a burst, band-hold with good and stale codes, search_fail, amp_fail, a trial amp code that stops the oscillator, the watchdog, and an oscillator held 10 MHz off that must never lock |
+| tests/rtl/logic_reset_tb.sv | no unknown output on any edge of fdiv or ref_clk after power-on and for 40 us after rst_n in fractional, integer and band-hold mode, each programmed over SPI, with the analog inputs unknown during reset; bias_en and cp_en low in reset, and cp_en never high without bias_en |
+| tests/rtl/logic_sequence_tb.sv | the sequence against a behavioural stand-in of the oscillator, counter and PFD: lock from reset at N = 27.4, 27.9, 28.6 and integer 28, status over SPI, a start command from 4.1 to 4.3 GHz, release at 6.5 ns of phase, isolated late events and a burst, band-hold with good and stale codes, search_fail, amp_fail, a trial amp code that stops the oscillator, the watchdog, and an oscillator held 10 MHz off that must never lock; over all of these, every rise of cp_en comes with bias_en high for at least the band search's time (the bias wait in band-hold), and bias_en never falls outside a reset |
 
 The stand-in follows the reference once the chosen band reaches the target, so the lock times
 of the sequence testbench do not include the loop's settling. The loop's own lock times come
@@ -198,6 +210,8 @@ writes from the block runs at each corner. A missing file counts as a failure.
 | release_phase_0.25 to 0.95 | the reference moved by that share of a cycle at release: lock within 40 us with no rerun |
 | landing_sweep | every target from 4.1 to 4.3 GHz in 2 MHz steps: lock within 40 us with no rerun, with the span of vtune at lock printed |
 | rail_10mhz_high and low | oscillator held 10 MHz from the target whenever the loop is released: never lock in 80 us |
+| pump_enables_fractional | from rst_n at N = 27.9: bias_en at least 16 us ahead of the release, cp_en never high without it, bias_en still high in lock |
+| pump_enables_band_hold | the same in band-hold with the codes of a fractional run, with bias_en at least 2 us ahead |
 | late_isolated | 3 late events 2 us apart in lock: lock held, no rerun |
 | late_burst | 4 late events 30 ns apart in lock: lock lost and one rerun within 1 us |
 
