@@ -87,13 +87,14 @@ and amp_stored after the bias wait and releases the loop at once, about 2.1 us a
 The pump is started in two steps. bias_en enables cpbias as the bias wait begins, and the
 pump's currents then run into its hold node while the replica amplifier settles the UP gate.
 cp_en releases the current switches together with the fall of hold. The bias must be settled
-by then, because the replica amplifier slews the UP gate's 6 pF on a 5 uA tail (about 0.75 us
-at tt, longer at ss) and an early release gives the loop DN-only pulses until it is done. A
-full sequence gives the bias about 24 us, more than the band search's 16.4 us, and band-hold
-gives it the bias wait. bias_en is raised with the bias wait rather than at the band search,
-because band-hold releases the loop straight from the bias wait. bias_en stays high through
-start commands, watchdog restarts, reruns and the stopped state, where the loop stays
-released, and only a reset lowers it.
+by then, because the replica amplifier slews the UP gate's 6 pF on a 5 uA tail and an early
+release gives the loop DN-only pulses until it is done. With the switches idle the UP gate
+comes within 1 mV of its final value 0.79 us after bias_en at tt, 0.98 us at ss, 0.56 us at ff
+and 1.30 us at ss with -40 °C. A full sequence gives the bias about 24 us, more than the band
+search's 16.4 us, and band-hold gives it the 2.03 us bias wait. bias_en is raised with the
+bias wait rather than at the band search, because band-hold releases the loop straight from
+the bias wait. bias_en stays high through start commands, watchdog restarts, reruns and the
+stopped state, where the loop stays released, and only a reset lowers it.
 
 During the band search the MMD divides by 16, fcnt counts fvco/8, and the target count over
 2^k reference cycles is (NINT + FRAC/2^20) x 2^(k-2), about 893 counts for N = 27.9 over 256
