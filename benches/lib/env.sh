@@ -38,6 +38,8 @@ else
         ff) mos=mos_ff; res=res_bcs; cap=cap_bcs; hbt=hbt_bcs; dio=dio_ff; temp=-40; vdd=1.26; vcc=2.625 ;;
         ss_cold) mos=mos_ss; res=res_wcs; cap=cap_wcs; hbt=hbt_wcs; dio=dio_ss; temp=-40; vdd=1.14; vcc=2.375 ;;
         ff_hot_low) mos=mos_ff; res=res_bcs; cap=cap_bcs; hbt=hbt_bcs; dio=dio_ff; temp=125; vdd=1.14; vcc=2.375 ;;
+        ss_fast_passives) mos=mos_ss; res=res_bcs; cap=cap_bcs; hbt=hbt_bcs; dio=dio_ss; temp=125; vdd=1.14; vcc=2.375 ;;
+        ff_slow_passives) mos=mos_ff; res=res_wcs; cap=cap_wcs; hbt=hbt_wcs; dio=dio_ff; temp=-40; vdd=1.26; vcc=2.625 ;;
         *) echo "error: unknown corner $corner" >&2; exit 1 ;;
     esac
     cat > "$header" <<HDR
