@@ -7,7 +7,9 @@ source "$(dirname "${BASH_SOURCE[0]}")/../lib/env.sh"
 cd "$run_dir" || exit 1
 
 # stimulus, run lengths and sweep
-tank_amplitude=0.8
+# tank_amplitude is the oscillator's swing a side at its calibrated amp code (1.03 to 1.10 V
+# differential peak in the osc bench at tt, ss and ff), as the design review's R32 asks.
+tank_amplitude=0.5
 low_amplitude=0.48
 high_amplitude=1.0
 nominal_frequency=4.2e9
