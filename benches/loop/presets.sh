@@ -5,7 +5,7 @@
 # bench calibrates for that band.
 preset() {
     case $1 in
-        tt|ss|ff|ss_cold|ff_hot_low) band=14; amp=10 ;;
+        tt|ss|ff|ss_cold|ff_hot_low|ss_fast_passives|ff_slow_passives) band=14; amp=10 ;;
         *) echo "error: no preset codes for corner $1" >&2; return 1 ;;
     esac
 }
