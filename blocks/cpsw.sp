@@ -73,12 +73,20 @@ xup_dummy pump upd pump vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u
 xdn_dummy pump dnd_b pump gnd sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; half of the DN switch
 
 * switch control
-xlfs_nand_a lfs_n upd lfs_nmid gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The switch takes its delay from a copy of the lines' slow and middle stages behind the AND of
+* upd and dnd, so that it opens about one line delay after the later current is on and closes
+* one line delay after both stop, and tracks the current switches over process, supply and
+* temperature.
+xlfs_nand_a lfs_n upd lfs_nmid gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; small, a light load on the switch drives
 xlfs_nand_b lfs_nmid dnd gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlfs_nand_c lfs_n upd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlfs_nand_d lfs_n dnd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlfs_slow_n lfs_s lfs_n gnd gnd sg13_lv_nmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; opens about 0.25 ns after the later current is on
-xlfs_slow_p lfs_s lfs_n vdd vdd sg13_lv_pmos w=1.2u l=0.2u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xlfs_and_n lfs_both lfs_n gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlfs_and_p lfs_both lfs_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlfs_slow_n lfs_slow lfs_both gnd gnd sg13_lv_nmos w=0.7u l=1.6u as=0.238p ad=0.238p ps=2.08u pd=2.08u  ; the UP line's slow stage, so the opening follows the currents' turn-on
+xlfs_slow_p lfs_slow lfs_both vdd vdd sg13_lv_pmos w=1.3u l=0.8u as=0.442p ad=0.442p ps=3.28u pd=3.28u  ; and the closing their turn-off
+xlfs_mid_n lfs_s lfs_slow gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; the lines' second stage
+xlfs_mid_p lfs_s lfs_slow vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlfs_inv_n lfs_sb lfs_s gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlfs_inv_p lfs_sb lfs_s vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlfs_pass_n lfs_sd vdd lfs_s gnd sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u  ; sized to the inverter delay so open and open_b cross together
@@ -89,7 +97,7 @@ xlfs_openb_n lfs_open_b lfs_sd gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.6
 xlfs_openb_p lfs_open_b lfs_sd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * loop-filter switch
-xlfs_n pump lfs_open_b vcp gnd sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.71p ps=19.4u pd=9.76u  ; settles the pump node before opening at mid-rail, 1.14 V and -40 C, 1 um wider than the PMOS to bring the switch charge near zero at tt
+xlfs_n pump lfs_open_b vcp gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=3.40p ad=1.90p ps=21.4u pd=10.76u  ; settles the pump node before opening at mid-rail, 1.14 V and -40 C, 2 um wider than the PMOS to centre the charge that passes the switch over tt, ss and ff
 xlfs_p pump lfs_open vcp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
 * hold switch
