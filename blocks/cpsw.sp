@@ -97,11 +97,11 @@ xlfs_openb_n lfs_open_b lfs_sd gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.6
 xlfs_openb_p lfs_open_b lfs_sd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * loop-filter switch
-xlfs_n pump lfs_open_b vcp gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=3.40p ad=1.90p ps=21.4u pd=10.76u  ; settles the pump node before opening at mid-rail, 1.14 V and -40 C, 2 um wider than the PMOS to centre the charge that passes the switch over tt, ss and ff
-xlfs_p pump lfs_open vcp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xlfs_n pump lfs_open_b vcp gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=3.40p ad=1.90p ps=21.4u pd=10.76u  ; settles the pump node before opening at mid-rail, 1.14 V and -40 C
+xlfs_p pump lfs_open vcp vdd sg13_lv_pmos w=9.5u l=0.13u ng=2 as=3.23p ad=1.8p ps=20.4u pd=10.26u  ; its width against the NMOS centres the charge that passes the switch over tt, ss and ff
 
 * hold switch
-xhold_n pump lfs_open vhold gnd sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  ; the size of the loop-filter switch PMOS, cancels most of its kicks on the pump node
+xhold_n pump lfs_open vhold gnd sg13_lv_nmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.4u pd=7.76u  ; narrower than the loop-filter switch PMOS, evens that charge over vcp 0.35 to 0.85 V
 xhold_p pump lfs_open_b vhold vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
 * wire loads
