@@ -20,10 +20,22 @@ def load_overlap(path):
     if data.ndim != 2 or data.shape[1] < 2:
         raise ValueError(f"{path}: expected time and current columns")
     edge = FIRST_EDGE + (ZERO_ROW - 1) * PERIOD
-    keep = (data[:, 0] >= edge - 0.5e-9) & (data[:, 0] <= edge + 2.5e-9)
+    keep = (data[:, 0] >= edge - 0.5e-9) & (data[:, 0] <= edge + 3e-9)
     if keep.sum() < 50:
         raise ValueError(f"{path}: too few points around the zero row")
     return (data[keep, 0] - edge) * 1e9, data[keep, 1] * 1e6
+
+
+def load_overlap_window(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[1] == "=" and fields[0] in ("window_start_3", "window_end_3"):
+            values[fields[0]] = float(fields[2])
+    if len(values) != 2:
+        raise ValueError(f"{path}: no UP pulse at the zero row")
+    edge = FIRST_EDGE + (ZERO_ROW - 1) * PERIOD
+    return (values["window_start_3"] - edge) * 1e9, (values["window_end_3"] - edge) * 1e9
 
 
 def load_charges(path):
@@ -42,11 +54,12 @@ def load_charges(path):
 def draw_overlap(run_dir, corner, target):
     design = load_overlap(run_dir / "offset_060.current")
     closed = load_overlap(run_dir / "fault_060.current")
+    start, end = load_overlap_window(run_dir / "offset_060.log")
     figure, axes = plt.subplots(figsize=(7, 3.6))
     axes.plot(*closed, color="tab:red", linewidth=0.8, label="switch held closed")
     axes.plot(*design, color="tab:blue", linewidth=0.8, label="loop-filter switch")
-    axes.axvspan(0, 0.6, color="0.9", label="PFD reset overlap")
-    axes.set_xlabel("time after the UP and DN edges (ns)")
+    axes.axvspan(start, end, color="0.9", label="UP at the pump (PFD reset overlap)")
+    axes.set_xlabel("time after the reference and divider edges (ns)")
     axes.set_ylabel("current into vcp (uA)")
     axes.set_title(f"Pump current into vcp, zero phase error, vcp 0.6 V ({corner}, schematic)")
     axes.grid(linewidth=0.3)

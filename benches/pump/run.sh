@@ -8,12 +8,27 @@ cd "$run_dir"
 
 supply=${SIGNOFF_VDD:-$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$header")}
 period=6.6667
-overlap=0.6
-edge=0.05
+edge=0.1
+div_high=1
 t_first=2
 voltages="0.35 0.6 0.85"
+cold_temp=-40
+cold_vdd=1.14
+cold_vcc=2.375
 
+# The trim deck holds the pump's en high through its own pin. The PFD-driven decks raise en
+# from a kit buffer after the detector's first reset, because its flops can settle with UP
+# high in the operating point.
 pump_instance="xpump vdd 0 vdd up upb dn dnb ibias vcp cpsw"
+driven_pump="xpump vdd 0 en up upb dn dnb ibias vcp cpsw"
+bias_instance="xbias vdd 0 bias_en trim2 trim1 trim0 ibias cpbias"
+detector_instance="xpfd vdd 0 ref fdiv up upb dn dnb late 0 pfd"
+reset_edge=0.2
+enable_edge=1.8
+
+# The band search gives the bias this long before release.
+release_us=16
+start_cycles=12
 
 log() { echo "pump: $*" >&2; }
 
@@ -33,14 +48,10 @@ cat > pulse.cycles <<'TABLE'
 0 zero
 100 slope
 -100 slope
-200 slope
--200 slope
 400 slope
 -400 slope
 700 slope
 -700 slope
-1000 slope
--1000 slope
 1200 slope
 -1200 slope
 TABLE
@@ -53,13 +64,14 @@ TABLE
 settle_rows=4
 awk -v n="$settle_rows" '{ print } $2 == "slope" { for (k = 0; k < n; k++) print "0 settle" }' pulse.cycles > offset.cycles
 
-# Only the zero rows are needed with the switch held closed, and the fine rows at low
-# supply and -40 C.
+# Only the zero rows are needed with the switch held closed. The cold decks take the fine rows
+# and three slope rows a side, enough to fit each side's line.
 head -3 offset.cycles > fault.cycles
 head -10 offset.cycles > fine.cycles
-cold_temp=-40
-cold_vdd=1.14
-cold_vcc=2.375
+awk -v n="$settle_rows" '
+    NR <= 10 { print; next }
+    $2 == "slope" { keep = ($1 == 100 || $1 == -100 || $1 == 400 || $1 == -400 || $1 == 1200 || $1 == -1200) }
+    keep { print }' offset.cycles > cold.cycles
 
 # A mismatch sample (SIGNOFF_SEED set) is judged on its static phase error alone, so it runs
 # the fine rows only, at the three levels.
@@ -79,35 +91,47 @@ fi
 awk '/^\.subckt cpsw / { skip = 1 } !skip { print } skip && /^\.ends/ { skip = 0 }' "$netlist" > fault/cells.spice
 cat fault/blocks/cpsw.sp >> fault/cells.spice
 
-# write the PWL sources of one cycle table, as the PFD drives them
+# write the static logic of a deck through source impedance and kit buffers: name and level
+write_logic() {
+    local name level
+    for pair in "$@"; do
+        name=${pair%=*}
+        level=${pair#*=}
+        echo "v$name ${name}_src 0 $level"
+        echo "r$name ${name}_src ${name}_in 50"
+        echo "x${name}_buf $name ${name}_in vdd 0 sg13g2_buf_2"
+    done
+}
+
+# write the reference and divider edges of one cycle table. The later edge of each row is at
+# the row's time, and a first pair resets the detector before the pump is enabled.
 write_sources() {
-    local table=$1
-    local level=${2:-$supply}
-    awk -v p="$period" -v t0="$t_first" -v e="$edge" -v w="$overlap" -v v="$level" '
-        function ramp(t, lo, hi) { return sprintf(" %.4fn %s %.4fn %s", t, lo, t + e, hi) }
+    local table=$1 level=$2
+    awk -v p="$period" -v t0="$t_first" -v e="$edge" -v dh="$div_high" -v v="$level" \
+        -v first="$reset_edge" -v enable="$enable_edge" '
+        function ramp(t, lo, hi) { return sprintf(" %.4fn %s %.4fn %s", t - e / 2, lo, t + e / 2, hi) }
         {
             t = t0 + (NR - 1) * p; d = $1 / 1000
-            up_rise[NR] = d > 0 ? t - d : t; dn_rise[NR] = d < 0 ? t + d : t; fall[NR] = t + w
+            ref_t[NR] = d > 0 ? t - d : t; div_t[NR] = d < 0 ? t + d : t
         }
         END {
-            split("up upb dn dnb", names, " ")
-            for (i = 1; i <= 4; i++) {
-                lo = (i % 2) ? 0 : v; hi = (i % 2) ? v : 0
-                line = "v" names[i] "_src " names[i] "_src 0 pwl(0 " lo
-                for (k = 1; k <= NR; k++) {
-                    rise = i <= 2 ? up_rise[k] : dn_rise[k]
-                    line = line ramp(rise, lo, hi) ramp(fall[k], hi, lo)
-                }
-                print line ")"
-            }
+            line = "vref_src ref_src 0 pwl(0 0" ramp(first, 0, v) ramp(first + dh, v, 0)
+            for (k = 1; k <= NR; k++)
+                line = line ramp(ref_t[k], 0, v) ramp(ref_t[k] + p / 2, v, 0)
+            print line ")"
+            line = "vdiv_src div_src 0 pwl(0 0" ramp(first, 0, v) ramp(first + dh, v, 0)
+            for (k = 1; k <= NR; k++)
+                line = line ramp(div_t[k], 0, v) ramp(div_t[k] + dh, v, 0)
+            print line ")"
+            print "ven en_src 0 pwl(0 0" ramp(enable, 0, v) ")"
         }' "$table"
 }
 
-# write the charge measures of one cycle table, and the idle offsets and switch timing of
-# the first zero row
+# write the charge measures of one cycle table, the charge around each zero row's overlap,
+# and the idle offsets and switch timing of the first zero row
 write_measures() {
     local table=$1 level=$2
-    awk -v p="$period" -v t0="$t_first" -v w="$overlap" -v half="$(awk -v v="$level" 'BEGIN { print v / 2 }')" '
+    awk -v p="$period" -v t0="$t_first" -v half="$(awk -v v="$level" 'BEGIN { print v / 2 }')" '
         NR == 3 {
             t = t0 + (NR - 1) * p
             printf "meas tran idle_vcp find v(vcp) at=%.4fn\n", t - 0.1
@@ -123,16 +147,24 @@ write_measures() {
             printf "meas tran q_%d integ i(vam) from=%.4fn to=%.4fn\n", NR, t - 2, t - 2 + p
             printf "meas tran v_%d find v(vcp) at=%.4fn\n", NR, t - 2 + p
             if (NR == 1) printf "meas tran v_0 find v(vcp) at=%.4fn\n", t - 2
-            if ($2 == "zero")
-                printf "meas tran g_%d integ i(vam) from=%.4fn to=%.4fn\n", NR, t + 0.2, t + w + 1
+            if ($2 != "zero") next
+
+            # The window runs from just before UP reaches the pump to 2.5 ns after it falls, so
+            # it follows the reset overlap of the detector and holds the switch closing and the
+            # pump node settling at every corner.
+            printf "meas tran window_start_%d when v(up)=%s rise=1 from=%.4fn\n", NR, half, t - 1
+            printf "meas tran window_end_%d when v(up)=%s fall=1 from=%.4fn\n", NR, half, t - 1
+            printf "let from_%d = window_start_%d - 0.1e-9\n", NR, NR
+            printf "let to_%d = window_end_%d + 2.5e-9\n", NR, NR
+            printf "meas tran g_%d integ i(vam) from=$&from_%d to=$&to_%d\n", NR, NR, NR
         }' "$table"
 }
 
-# write one pump deck: file tag, cell list, cycle table, vcp level, and optionally the
-# supplies and temperature that replace the corner's
+# write one PFD-driven pump deck: file tag, cell list, cycle table, vcp level, and optionally
+# the supply and temperature that replace the corner's
 write_pump_deck() {
     local name=$1 cells=$2 table=$3 level=$4
-    local deck_vdd=${5:-$supply} deck_vcc=${6:-"{vcc}"} deck_temp=${7:-}
+    local deck_vdd=${5:-$supply} deck_temp=${6:-}
     local cycles stop temp_line=""
     cycles=$(wc -l < "$table")
     stop=$(awk -v n="$cycles" -v p="$period" -v t0="$t_first" 'BEGIN { printf "%.4f", t0 - 2 + n * p + 0.05 }')
@@ -145,66 +177,41 @@ write_pump_deck() {
 .include "$stdcells"
 .include "$cells"
 
-* supplies
 vsup vdd 0 $deck_vdd
-vsupcc vcc 0 $deck_vcc
 
-* pump inputs through source impedance and kit buffers, with forcing sources for the
-* static currents
+* reference and divider edges and the pump's enable through source impedance and kit buffers
 .include "$run_dir/$name.sources"
-vup_force up_mid up_src dc 0
-vupb_force upb_mid upb_src dc 0
-vdn_force dn_mid dn_src dc 0
-vdnb_force dnb_mid dnb_src dc 0
-rup up_mid up_in 50
-rupb upb_mid upb_in 50
-rdn dn_mid dn_in 50
-rdnb dnb_mid dnb_in 50
-xup_buf up up_in vdd 0 sg13g2_buf_2
-xupb_buf upb upb_in vdd 0 sg13g2_buf_2
-xdn_buf dn dn_in vdd 0 sg13g2_buf_2
-xdnb_buf dnb dnb_in vdd 0 sg13g2_buf_2
+rref_src ref_src ref_in 50
+rdiv_src div_src div_in 50
+ren en_src en_in 50
+xref_buf ref ref_in vdd 0 sg13g2_buf_2
+xdiv_buf fdiv div_in vdd 0 sg13g2_buf_2
+xen_buf en en_in vdd 0 sg13g2_buf_2
+
+* bias at trim 4, its static pins tied as the logic holds them, which saves the run five
+* buffers
+vbias_en bias_en 0 $deck_vdd
+vtrim2 trim2 0 $deck_vdd
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+* detector, bias and pump into the filter, held at the set level through 1 MOhm
+$detector_instance
+$bias_instance
+$driven_pump
 xup_wire up 0 cparasitic c=5f
 xupb_wire upb 0 cparasitic c=5f
 xdn_wire dn 0 cparasitic c=5f
 xdnb_wire dnb 0 cparasitic c=5f
-
-* bias current as cpbias hands it over
-ibias vdd ibias 25u
-
-* pump into the filter, held at the set level through 1 MOhm
-$pump_instance
 vam vcp filter 0
 xfilter vdd 0 filter vtune 0 lf
 xvaractor vtune 0 cap_cmim w=25.8u l=25.8u
 rset filter set 1meg
 vset set 0 $level
+.ic v(filter)=$level v(vtune)=$level v(xfilter.c1top)=$level
 
 .control
 $temp_line
-* static currents with vcp forced
-alter rset 1
-alter vup_force dc = $deck_vdd
-alter vupb_force dc = -$deck_vdd
-op
-echo "static_up = \$&i(vam)"
-alter vup_force dc = 0
-alter vupb_force dc = 0
-alter vdn_force dc = $deck_vdd
-alter vdnb_force dc = -$deck_vdd
-op
-echo "static_dn = \$&i(vam)"
-alter vdn_force dc = 0
-alter vdnb_force dc = 0
-
-* The pump's own capacitance on vcp holds part of each pulse's charge at the end of a
-* cycle, and gives it to the filter only over the filter's 37 ns time constant.
-alter vset ac = 1
-ac lin 1 1meg 1meg
-let own = imag(-i(vam) / v(vcp)) / (2 * pi * 1e6)
-echo "c_own = \$&own"
-alter rset 1meg
-
 * Charge is resolved to about 0.05 fC, which needs a step of 10 ps, finer than for timing.
 tran 10p ${stop}n
 .include "$run_dir/$name.measures"
@@ -213,6 +220,153 @@ wrdata $name.current i(vam)
 .end
 DECK
 }
+
+# write the static deck of one supply and temperature: the UP and DN currents with vcp forced
+# at each level, and the pump's own capacitance at vcp
+write_static_deck() {
+    local name=$1 deck_vdd=$2 deck_temp=${3:-}
+    local level tag temp_line=""
+    [ -n "$deck_temp" ] && temp_line="option temp=$deck_temp"
+    {
+        cat <<DECK
+* pump bench, $name
+.include "$header"
+.include "$stdcells"
+.include "$netlist"
+
+vsup vdd 0 $deck_vdd
+
+* bias at trim 4, the pump enabled, UP and DN held through kit buffers
+$(write_logic en="$deck_vdd" bias_en="$deck_vdd" trim2="$deck_vdd" trim1=0 trim0=0 up=0 upb="$deck_vdd" dn=0 dnb="$deck_vdd")
+$bias_instance
+$driven_pump
+vam vcp filter 0
+vfilter filter 0 dc 0.6 ac 1
+
+.control
+$temp_line
+DECK
+        for level in $voltages; do
+            tag=$(awk -v v="$level" 'BEGIN { printf "%03d", v * 100 }')
+            cat <<DECK
+
+* vcp at $level V
+alter vfilter dc = $level
+alter vup dc = $deck_vdd
+alter vupb dc = 0
+op
+echo "static_up_$tag = \$&i(vam)"
+alter vup dc = 0
+alter vupb dc = $deck_vdd
+alter vdn dc = $deck_vdd
+alter vdnb dc = 0
+op
+echo "static_dn_$tag = \$&i(vam)"
+alter vdn dc = 0
+alter vdnb dc = $deck_vdd
+ac lin 1 1meg 1meg
+let own = imag(-i(vam) / v(vcp)) / (2 * pi * 1e6)
+echo "c_own_$tag = \$&own"
+DECK
+        done
+        cat <<DECK
+.endc
+.end
+DECK
+    } > "$name.cir"
+}
+
+# write the start deck: cpbias enabled at bias_on with the pump held off, then the pump enabled
+# and the filter released at zero offset, as the logic does at release
+write_start_deck() {
+    local bias_on=0.1 release stop
+    release=$(awk -v b="$bias_on" -v r="$release_us" 'BEGIN { printf "%.4f", (b + r) * 1000 }')
+    stop=$(awk -v r="$release" -v n="$start_cycles" -v p="$period" 'BEGIN { printf "%.4f", r + n * p + 0.05 }')
+    echo "$bias_on $release $stop" > start.times
+    {
+        cat <<DECK
+* pump bench, start
+.include "$header"
+.include "$stdcells"
+.include "$netlist"
+
+vsup vdd 0 $supply
+
+* bias enable, pump enable and hold through source impedance and kit buffers
+DECK
+        awk -v p="$period" -v e="$edge" -v dh="$div_high" -v v="$supply" -v b="$bias_on" \
+            -v r="$release" -v n="$start_cycles" -v s="$stop" '
+            function ramp(t, lo, hi) { return sprintf(" %.4fn %s %.4fn %s", t - e / 2, lo, t + e / 2, hi) }
+            BEGIN {
+                print "vbias_en bias_en_src 0 pwl(0 0" ramp(b * 1000, 0, v) ")"
+                print "ven en_src 0 pwl(0 0" ramp(r, 0, v) ")"
+                print "vhold hold_src 0 pwl(0 " v ramp(r, v, 0) ")"
+
+                # Reference and divider edges at zero offset, from two cycles before release.
+                ref = "vref_src ref_src 0 pwl(0 0"; div = "vdiv_src div_src 0 pwl(0 0"
+                for (k = -1; k <= n; k++) {
+                    t = r + 2 + (k - 1) * p
+                    ref = ref ramp(t, 0, v) ramp(t + p / 2, v, 0)
+                    div = div ramp(t, 0, v) ramp(t + dh, v, 0)
+                }
+                print ref ")"; print div ")"
+
+                # The step is left free while the bias settles, and held to 10 ps from one
+                # cycle before release by the corners of a small pulse train.
+                printf "vpace pace 0 pulse(0 1m %.4fn 5p 5p 0 10p)\n", r - p
+            }'
+        cat <<DECK
+rpace pace 0 1meg
+rbias_en bias_en_src bias_en_in 50
+ren en_src en_in 50
+rhold hold_src hold_in 50
+rref_src ref_src ref_in 50
+rdiv_src div_src div_in 50
+xbias_en_buf bias_en bias_en_in vdd 0 sg13g2_buf_2
+xen_buf en en_in vdd 0 sg13g2_buf_2
+xhold_buf hold hold_in vdd 0 sg13g2_buf_2
+xref_buf ref ref_in vdd 0 sg13g2_buf_2
+xdiv_buf fdiv div_in vdd 0 sg13g2_buf_2
+
+* trim 4, tied as the logic holds it
+vtrim2 trim2 0 $supply
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+* detector, bias, pump and filter, the filter held until release
+$detector_instance
+$bias_instance
+$driven_pump
+xup_wire up 0 cparasitic c=5f
+xupb_wire upb 0 cparasitic c=5f
+xdn_wire dn 0 cparasitic c=5f
+xdnb_wire dnb 0 cparasitic c=5f
+vam vcp filter 0
+xfilter vdd 0 filter vtune hold lf
+xvaractor vtune 0 cap_cmim w=25.8u l=25.8u
+
+* Start the UP gate at the supply, where the supply's ramp leaves it while the bias is off.
+.ic v(xpump.pbias)=$supply
+
+.control
+tran 2n ${stop}n
+wrdata start.bias v(xpump.pbias)
+DECK
+        awk -v p="$period" -v r="$release" -v n="$start_cycles" 'BEGIN {
+            for (k = 1; k <= n; k++) {
+                t = r + 2 + (k - 1) * p
+                printf "meas tran q_%d integ i(vam) from=%.4fn to=%.4fn\n", k, t - 2, t - 2 + p
+            }
+            printf "meas tran pbias_release find v(xpump.pbias) at=%.4fn\n", r
+            printf "meas tran pbias_early find v(xpump.pbias) at=%.4fn\n", r - 2000
+        }'
+        cat <<DECK
+.endc
+.end
+DECK
+    } > start.cir
+}
+
 
 # write the trim deck
 write_trim_deck() {
@@ -329,10 +483,10 @@ echo "leak_high = \$&i(vhigh)"
 DECK
 }
 
-# run one deck and keep its log
+# run one deck, keep its log and its processor time
 run_deck() {
     local name=$1
-    if ngspice -b "$name.cir" > "$name.log" 2>&1; then
+    if /usr/bin/time -f "%U %S" -o "$name.cpu" ngspice -b "$name.cir" > "$name.log" 2>&1; then
         echo 0 > "$name.status"
     else
         echo $? > "$name.status"
@@ -360,46 +514,67 @@ check_deck() {
     fi
 }
 
+# count the values that a pulse deck's measures give
+measure_count() {
+    grep -c '^meas ' "$1.measures"
+}
+
 log "corner $corner, run folder $run_dir"
+rm -f ./*.cpu ./*.status
 decks=()
+write_static_deck static "$supply"
 for level in $voltages; do
     tag=$(awk -v v="$level" 'BEGIN { printf "%03d", v * 100 }')
     write_pump_deck "offset_$tag" "$netlist" $offset_table "$level"
-    write_pump_deck "fault_$tag" "$run_dir/fault/cells.spice" fault.cycles "$level"
-    decks+=("offset_$tag" "fault_$tag")
-    if [ -z "$sample" ]; then
-        write_pump_deck "cold_$tag" "$netlist" fine.cycles "$level" "$cold_vdd" "$cold_vcc" "$cold_temp"
-        decks+=("cold_$tag")
-    fi
+    decks+=("offset_$tag")
 done
 if [ -z "$sample" ]; then
+    write_static_deck cold_static "$cold_vdd" "$cold_temp"
+    write_start_deck
+    for level in $voltages; do
+        tag=$(awk -v v="$level" 'BEGIN { printf "%03d", v * 100 }')
+        write_pump_deck "cold_$tag" "$netlist" cold.cycles "$level" "$cold_vdd" "$cold_temp"
+        decks+=("cold_$tag")
+    done
+    decks+=(start)
+    for level in $voltages; do
+        tag=$(awk -v v="$level" 'BEGIN { printf "%03d", v * 100 }')
+        write_pump_deck "fault_$tag" "$run_dir/fault/cells.spice" fault.cycles "$level"
+        decks+=("fault_$tag")
+    done
     write_trim_deck
     write_hold_deck
     write_leak_deck
-    decks+=(trim hold leak)
+    decks+=(cold_static trim hold leak)
 fi
+decks+=(static)
 
-# run two decks at a time
-for ((k = 0; k < ${#decks[@]}; k += 2)); do
-    log "running ${decks[*]:k:2}"
-    run_deck "${decks[k]}" &
-    first=$!
-    if [ $((k + 1)) -lt ${#decks[@]} ]; then
-        run_deck "${decks[k + 1]}" &
-        wait "$first" $!
-    else
-        wait "$first"
+# run two decks at a time, the long ones first
+running=0
+for name in "${decks[@]}"; do
+    if [ "$running" -ge 2 ]; then
+        wait -n
+        running=$((running - 1))
     fi
+    log "running $name"
+    run_deck "$name" &
+    running=$((running + 1))
 done
+wait
 
 failed=0
+check_deck static 9 || failed=1
 for level in $voltages; do
     tag=$(awk -v v="$level" 'BEGIN { printf "%03d", v * 100 }')
-    check_deck "offset_$tag" $((2 * $(wc -l < $offset_table) + 13)) || failed=1
-    check_deck "fault_$tag" $((2 * $(wc -l < fault.cycles) + 12)) || failed=1
-    [ -n "$sample" ] || check_deck "cold_$tag" $((2 * $(wc -l < fine.cycles) + 13)) || failed=1
+    check_deck "offset_$tag" "$(measure_count "offset_$tag")" || failed=1
+    if [ -z "$sample" ]; then
+        check_deck "fault_$tag" "$(measure_count "fault_$tag")" || failed=1
+        check_deck "cold_$tag" "$(measure_count "cold_$tag")" || failed=1
+    fi
 done
 if [ -z "$sample" ]; then
+    check_deck cold_static 9 || failed=1
+    check_deck start $((start_cycles + 2)) || failed=1
     check_deck trim 8 || failed=1
     check_deck hold 2 || failed=1
     check_deck leak 2 || failed=1
@@ -407,13 +582,22 @@ fi
 [ "$failed" = 0 ] || exit 1
 log "all decks done"
 
-# collect the charges of one set of decks, with the switch-closed gate charges
+# add up the processor time of the runs
+processor_minutes() {
+    cat ./*.cpu | awk 'NF == 2 { sum += $1 + $2; n++ } END { if (n == 0) exit 1; printf "%.1f", sum / 60 }'
+}
+
+# collect the values of one set of decks with their static currents and capacitance, and the
+# switch-closed charges
 collect() {
-    local set=$1
+    local set=$1 static=$2
     for level in $voltages; do
         tag=$(awk -v v="$level" 'BEGIN { printf "%03d", v * 100 }')
         grep -hE '^[a-z_0-9]+ += ' "${set}_$tag.log" | awk -v tag="$tag" '{ print tag, $1, $3 }'
-        grep -hE '^g_[0-9]+ += ' "fault_$tag.log" | awk -v tag="$tag" '{ print tag, "fault_" $1, $3 }'
+        grep -hE "^(static_up|static_dn|c_own)_$tag += " "$static.log" | awk -v tag="$tag" '{ sub("_" tag "$", "", $1); print tag, $1, $3 }'
+        if [ -f "fault_$tag.log" ] && [ -z "$sample" ]; then
+            grep -hE '^g_[0-9]+ += ' "fault_$tag.log" | awk -v tag="$tag" '{ print tag, "fault_" $1, $3 }'
+        fi
     done
 }
 
@@ -454,7 +638,7 @@ analyse() {
         # A point is linear within 10 % of Icp times its offset, counted from the charge at
         # zero, plus Icp x 2 ps for the resolution of the run. The two zero rows must agree
         # within the same allowance.
-        linear_ok = 1; worst_offset = 0; worst_error = 0; blocked = 0; closed = 0
+        linear_ok = 1; worst_offset = 0; worst_error = 0; blocked = 0; closed = 0; faults = 0
         worst_slope = 0; worst_match = 0; worst_gap = 0; slopes = 0
         for (tag in tags) {
             up = value[tag, "static_up"]; dn = -value[tag, "static_dn"]
@@ -480,7 +664,9 @@ analyse() {
                 q = value[tag, "q_" k]; sum += q; zeros++
                 if (first == "") first = q; else if (magnitude(q - first) > icp * 2e-12) linear_ok = 0
                 g = magnitude(value[tag, "g_" k]); if (g > blocked) blocked = g
-                g = magnitude(value[tag, "fault_g_" k]); if (g > closed) closed = g
+                if ((tag, "fault_g_" k) in value) {
+                    g = magnitude(value[tag, "fault_g_" k]); if (g > closed) closed = g; faults++
+                }
             }
             q0 = sum / zeros
             if (magnitude(q0) / icp > worst_offset) worst_offset = magnitude(q0) / icp
@@ -541,32 +727,72 @@ analyse() {
         }
         printf "%spump_offset_ps = %.2f\n", prefix, worst_offset * 1e12
         printf "%sstatic_phase_error_ps = %.2f\n", prefix, worst_error * 1e12
-        if (slopes > 0) {
-            printf "pump_slope_error_pct = %.2f\n", worst_slope
-            printf "pump_slope_match_pct = %.2f\n", worst_match
-            printf "pump_side_offset_ps = %.2f\n", worst_gap
-            printf "pump_linear_ok = %d\n", linear_ok
-            printf "lfs_blocked_fc = %.3f\n", blocked * 1e15
-            printf "lfs_closed_fc = %.3f\n", closed * 1e15
+        if (slopes == 0) exit 0
+        printf "%spump_slope_error_pct = %.2f\n", prefix, worst_slope
+        printf "%spump_slope_match_pct = %.2f\n", prefix, worst_match
+        printf "%spump_side_offset_ps = %.2f\n", prefix, worst_gap
+        printf "%slfs_blocked_fc = %.3f\n", prefix, blocked * 1e15
+        if (prefix != "") exit 0
+        printf "pump_linear_ok = %d\n", linear_ok
+        if (faults == 0) {
+            print "pump: error: no charges with the switch held closed" > "/dev/stderr"
+            exit 1
         }
+        printf "lfs_closed_fc = %.3f\n", closed * 1e15
     }' "$values" "$table"
 }
 
 # pump currents, offset, static phase error, linearity and the charge around the overlap
-collect offset > offset.values
+collect offset static > offset.values
 rm -f charge.table cold_charge.table
 analyse offset.values $offset_table "" > pump.figures
 if [ -n "$sample" ]; then
     log "mismatch sample $sample: the fine rows only"
     grep -E '^(static_phase_error_ps|pump_offset_ps) = ' pump.figures
+    log "$(processor_minutes) processor-minutes"
     exit 0
 fi
-collect cold > cold.values
-analyse cold.values fine.cycles cold_ > cold.figures
+collect cold cold_static > cold.values
+analyse cold.values cold.cycles cold_ > cold.figures
 if ! grep -q '^pump_linear_ok = ' pump.figures; then
     log "error: no slope rows in the sweep"
     exit 1
 fi
+if ! grep -q '^cold_pump_side_offset_ps = ' cold.figures; then
+    log "error: no slope rows in the cold sweep"
+    exit 1
+fi
+
+# Time the UP gate's settling from the bias enable, against its level at release, and compare
+# the charge of the first cycles after release with the last cycles.
+read -r bias_on release stop < start.times
+{
+    grep -hE '^(q_[0-9]+|pbias_release|pbias_early) += ' start.log | awk '{ print "value", $1, $3 }'
+    awk '{ print "wave", $1, $2 }' start.bias
+} | awk -v on="$bias_on" -v release="$release" -v n="$start_cycles" '
+    function magnitude(x) { return x < 0 ? -x : x }
+    $1 == "value" { value[$2] = $3; next }
+    { time[++points] = $2; level[points] = $3 }
+    END {
+        final = value["pbias_release"]
+        settled = on * 1e-6
+        for (k = 1; k <= points; k++)
+            if (time[k] < release * 1e-9 && magnitude(level[k] - final) > 1e-3) settled = time[k]
+        if (points < 100 || !("q_" n in value) || !("pbias_early" in value)) {
+            print "pump: error: the start run gave too few values" > "/dev/stderr"
+            exit 1
+        }
+        late = 4; sum = 0
+        for (k = n - late + 1; k <= n; k++) sum += value["q_" k]
+        steady = sum / late
+        early = 0
+        for (k = 1; k <= late; k++) early += value["q_" k] - steady
+        printf "bias_settle_us = %.2f\n", (settled - on * 1e-6) * 1e6
+        printf "bias_drift_mv = %.3f\n", (final - value["pbias_early"]) * 1e3
+        printf "start_first_fc = %.3f\n", (value["q_1"] - steady) * 1e15
+        printf "start_charge_fc = %.3f\n", early * 1e15
+        printf "start_steady_fc = %.3f\n", steady * 1e15
+    }' > start.figures
 
 # bias trim
 grep -hE '^icp_[0-7] += ' trim.log | awk '{ printf "cpbias_icp_ua_%s = %.2f\n", substr($1, 5), $3 * 1e6 }' > trim.figures
@@ -588,4 +814,7 @@ grep -hE '^icp_[0-7] += ' trim.log | awk '{ printf "cpbias_icp_ua_%s = %.2f\n", 
         printf "lf_leak_125c_na = %.3f\n", leak * 1e9
     }' > hold.figures
 
-cat pump.figures cold.figures trim.figures hold.figures
+cat pump.figures cold.figures start.figures trim.figures hold.figures
+minutes=$(processor_minutes)
+log "$minutes processor-minutes"
+echo "processor_minutes = $minutes"

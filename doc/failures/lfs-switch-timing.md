@@ -12,9 +12,14 @@ currents.
 The switch's drive now runs through a copy of the lines' slow and middle stages behind the AND
 of upd and dnd. It opens 0.48 (tt), 0.74 (ss) and 0.34 ns (ff) after the later current, and
 closes 0.55, 0.76 and 0.41 ns after the currents stop. With the same 9 um NMOS the charge was
--0.63, -0.25 and -0.83 fC, and each um of NMOS moved it by about +0.6 fC at every corner, so the
-NMOS is now 10 um.
+-0.63, -0.25 and -0.83 fC at tt, ss and ff, and each um of NMOS moved it by about +0.6 fC at
+every corner. With a 10 um NMOS the 0.85 V level still read 0.49, 0.71 and 0.51 fC, because the
+PMOS halves carry most of the charge there. Each um of the switch's PMOS moved the charge by
+-0.4 to -0.7 fC and each um of the hold switch's NMOS by -0.5 to -0.8 fC, the largest at ff and
+0.6 V, so the switch's PMOS is now 9.5 um and the hold switch's NMOS 7 um.
 
 Separate drives for the two switches, so that the hold switch turned on before the loop-filter
 switch opened and turned off after it closed, moved the charge by +1.2 to +1.8 fC at every
-corner (+0.63, +0.77 and +1.02 fC with the 9 um NMOS) and were not kept.
+corner (to +0.63, +0.77 and +1.02 fC at tt, ss and ff with the 9 um NMOS). With an 8 um NMOS
+the charge then spread from 0.30 to 2.21 fC over the corners and levels, so the shared drive
+was kept.
