@@ -502,7 +502,9 @@ check_deck() {
         log "error: ngspice exited with $status on $name.cir (see $run_dir/$name.log)"
         return 1
     fi
-    if grep -qiE 'failed|error' "$name.log"; then
+    # An operating point that gmin stepping misses and source stepping finds is sound, so
+    # those two warnings alone are let through.
+    if grep -iE 'failed|error' "$name.log" | grep -qvE '^Warning: (Dynamic|True) gmin stepping failed$'; then
         log "error: $name.cir reported a failure:"
         grep -iE 'failed|error' "$name.log" | head -5 >&2
         return 1
