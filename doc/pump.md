@@ -7,10 +7,13 @@ equals the DN current with its output at vcp, and the replica includes a third o
 and of the loop-filter switch (LFS) so that their drops are matched too. UP and DN reach the
 current switches about 0.3 ns after the PFD edges.
 
-The LFS is a transmission gate between the pump node and vcp. It opens about 0.25 ns after the
-later of the two delayed currents has turned on and closes about 0.25 ns after both have
-stopped. While it is open a second gate of about the same size ties the pump node to vhold,
-which a unity-gain buffer holds at vcp. The reset overlap and the mismatch current therefore
+The LFS is a transmission gate between the pump node and vcp. Its drive is the AND of the
+delayed UP and DN (upd and dnd) through a copy of the delay lines' slow and middle stages, so
+it opens about one line delay after the later current has turned on and closes about one line
+delay after both have stopped, and these delays follow the current switches over process,
+supply and temperature (0.34 to 0.74 ns at the opening over tt, ss and ff). While it is open a
+second gate of about the same size ties the pump node to vhold, which a unity-gain buffer
+holds at vcp. The reset overlap and the mismatch current therefore
 flow into the buffer, and the filter sees the single-sided part of each pulse only. Because the
 switch opens after the later current is on, the charge of an early UP or DN pulse reaches vcp,
 and the pump has no dead zone. The charge still grows up to 4.6 % slower than Icp times the
@@ -39,6 +42,7 @@ offset, in ps of Icp.
 
 | cell | port | direction | level | function |
 |---|---|---|---|---|
+| cpsw | en | in | 1.2 V CMOS | high enables the pump, low steers both currents into vhold and keeps the LFS closed |
 | cpsw | up, dn | in | 1.2 V CMOS | UP sources current into vcp, DN sinks it |
 | cpsw | upb, dnb | in | 1.2 V CMOS | not connected inside, see below |
 | cpsw | ibias | in | about 0.36 V | 25 uA flowing into the pin, into an NMOS diode |
@@ -68,33 +72,45 @@ R.
 
 | cell | MOS | other devices | MIM area |
 |---|---|---|---|
-| cpsw | 63 | 5 cap_cmim | 9,500 um2 |
+| cpsw | 71 | 5 cap_cmim | 9,500 um2 |
 | cpbias | 34 | 2 npn13G2, 13 rppd, 3 cap_cmim | 5,400 um2 |
 | lf | 8 | 4 rppd, 3 cap_cmim (C1 as 20 tiles) | 68,900 um2 (C1 alone 66,600 um2) |
 
 ## Pump bench
 
 You run benches/pump/run.sh with a corner name (tt, ss, ff, ss_cold or ff_hot_low). It works in
-build/bench/pump/CORNER and prints its figures on stdout, in about 5 minutes a corner. The pump
-is fed as the PFD drives it, with kit buffers from 50 Ohm sources and a 0.6 ns reset overlap at
-150 MHz, and drives lf held at 0.35, 0.6 or 0.85 V through 1 MOhm.
+build/bench/pump/CORNER, runs two decks at a time and prints its figures on stdout, with the
+processor-minutes of its ngspice runs last. Every pulse deck drives the pump from the PFD
+(blocks/pfd.sp), whose reference and divider inputs come from 50 Ohm sources through kit
+buffers, so the pump sees the PFD's own edges and reset overlap (0.75 ns at tt). The bias comes
+from cpbias at trim 4, and the pump drives lf held at 0.35, 0.6 or 0.85 V through 1 MOhm. A
+first pair of edges resets the PFD, whose flops can settle with UP high in the operating point,
+and the pump's en rises after it.
 
-Each reference cycle carries one offset of UP against DN. The fine rows put UP ahead by 0,
-+-10, +-25 and +-50 ps, and the slope rows by +-0.1, +-0.2, +-0.4, +-0.7, +-1.0 and +-1.2 ns,
-alternating in sign so that vcp comes back after each pair. Each slope row is followed by four
-settle rows at zero offset, and their charge, less the mean charge of the zero rows, is added
-to the slope row. After a long pulse vhold is tens of mV from vcp until the hold buffer has
-caught up, and the pump node moves charge between them at each overlap until then. The loop, at
-about 1 MHz, counts that charge with the pulse, and in the first cut it was 2.5 % of a 1.2 ns
-pulse at ss. The fine rows keep one cycle each, because a 50 ps pulse leaves under 0.1 fC for
-later cycles.
+Each reference cycle carries one offset of the reference against the divider, and a positive
+offset puts UP ahead. The fine rows put UP ahead by 0, +-10, +-25 and +-50 ps, and the slope
+rows by +-0.1, +-0.4, +-0.7 and +-1.2 ns, alternating in sign so that vcp comes back after each
+pair. Each slope row is followed by four settle rows at zero offset, and their charge, less the
+mean charge of the zero rows, is added to the slope row. After a long pulse vhold is tens of mV
+from vcp until the hold buffer has caught up, and the pump node moves charge between them at
+each overlap until then. The loop, at about 1 MHz, counts that charge with the pulse, and in
+the first cut it was 2.5 % of a 1.2 ns pulse at ss. The fine rows keep one cycle each, because a
+50 ps pulse leaves under 0.1 fC for later cycles.
 
 The charge of a cycle is the integral of the current into lf's vcp pin, plus the pump's own
-capacitance at vcp times the change of vcp over the cycle. That capacitance (c_own, 91 fF at tt
-and vcp 0.6 V, from an AC run at 1 MHz in the same deck) holds about 3 % of a long pulse at the
-end of its cycle and gives it to the filter only over tens of ns, so a bench that integrates
-the filter current alone reads every slope about 3 % low. The run uses a 10 ps maximum step,
-because the charges are resolved to about 0.05 fC.
+capacitance at vcp times the change of vcp over the cycle. That capacitance (c_own, 90 fF at tt
+and vcp 0.6 V, from an AC run at 1 MHz in the static deck) holds about 3 % of a long pulse at
+the end of its cycle and gives it to the filter only over tens of ns, so a bench that
+integrates the filter current alone reads every slope about 3 % low. The static deck also gives
+the UP and DN currents, with the pump's inputs held through kit buffers and vcp forced at each
+level. The pulse decks use a 10 ps maximum step, because the charges are resolved to about
+0.05 fC (a 5 ps step moved the zero-offset charge by 0.05 fC at most).
+
+The charge that passes the LFS (lfs_blocked_fc) is the net charge into vcp at each zero row,
+from 0.1 ns before UP reaches the pump to 2.5 ns after it falls. The window follows the PFD's
+overlap at each corner and holds the switch's closing, which comes up to 1.4 ns after UP falls
+at ss, and the pump node's settling after it. The same window with tests/faults/lfs_held_closed.patch
+applied to a copy of cpsw gives lfs_closed_fc.
 
 pump_linear_ok is 1 when every vcp level meets both rules below.
 
@@ -105,8 +121,20 @@ pump_linear_ok is 1 when every vcp level meets both rules below.
   the DN-first points, each have a slope within 3 % of Icp and within 3 % of each other, and
   cross zero at most 10 ps apart.
 
-The fine rows are run again with vdd at 1.14 V, vcc at 2.375 V and -40 C at the corner's
-process, and their figures carry the prefix cold_.
+The cold decks run the fine rows and the slope rows of +-0.1, +-0.4 and +-1.2 ns, each with
+its four settle rows, at vdd 1.14 V, vcc 2.375 V and -40 C at the corner's process. That is
+enough for each side's line, so the cold decks give the distance between the lines
+(cold_pump_side_offset_ps) as well as the static phase error. Their figures carry the prefix
+cold_.
+
+The start deck runs the PFD, cpbias, cpsw and lf alone in the order of the band search and
+release. cpbias's en rises at 0.1 us with the pump's en low and lf holding, and the UP gate
+(pbias) starts at the supply, where the supply's ramp leaves it. The pump's en rises and hold
+falls 16 us later, the time that the band search gives the bias, and the PFD then runs at zero
+offset for 12 reference cycles. The deck steps freely while the bias settles and at 10 ps from
+one cycle before release. bias_settle_us is the time from cpbias's en until pbias stays within
+1 mV of its level at release, and start_charge_fc is the charge of the first four cycles after
+release less four times the mean of the last four.
 
 | figure | meaning |
 |---|---|
@@ -123,8 +151,13 @@ process, and their figures carry the prefix cold_.
 | pump_drive_skew_ps_VVV | how far the UP switch gate (upd_b) leads the DN switch gate (dnd) at zero offset, at half of vdd |
 | pump_input_skew_ps_VVV | the same lead at the pump's up and dn pins |
 | cold_static_phase_error_ps and the other cold_ figures | the fine rows at 1.14 V and -40 C |
-| lfs_blocked_fc | net charge into vcp from 0.2 to 1.6 ns after the edges at zero offset, worst level |
+| cold_pump_side_offset_ps, cold_pump_slope_error_pct | the lines of the cold decks, worst level |
+| lfs_blocked_fc | net charge into vcp around the overlap of each zero row (window above), worst level |
 | lfs_closed_fc | the same with tests/faults/lfs_held_closed.patch applied to a copy of cpsw |
+| bias_settle_us | time from cpbias's en until pbias stays within 1 mV of its level at release |
+| bias_drift_mv | change of pbias over the last 2 us before release |
+| start_first_fc, start_charge_fc | charge of the first cycle, and of the first four, after release less the settled cycles' |
+| processor_minutes | processor time of all the bench's ngspice runs |
 | cpbias_icp_ua_N | Icp with cpbias at trim code N, UP held on, vcp at 0.6 V |
 | hold_ok | 1 when vtune is within 10 mV of 0.6 V 2 us after hold rises, from 0.35 and from 0.85 V |
 | hold_error_mv | the larger of those two errors |
@@ -137,74 +170,110 @@ figures are net charges.
 
 ## Results
 
-Schematic, the pump bench run by hand at each corner on the current cells, with the settle
-rows.
+Schematic, the pump bench run by hand at each corner on the current cells, driven by the PFD
+and biased by cpbias.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| pump_mismatch_pct, worst level | 0.18 | 0.22 | 0.16 |
-| pump_offset_ps | 2.94 | 10.98 | 9.20 |
-| static_phase_error_ps | 2.87 | 11.18 | 7.67 |
-| pump_slope_error_pct | 4.20 | 4.59 | 3.26 |
-| pump_slope_match_pct | 1.29 | 1.09 | 1.72 |
-| pump_side_offset_ps | 2.04 | 2.39 | 4.31 |
+| pump_mismatch_pct, worst level | 0.25 | 0.26 | 0.24 |
+| pump_offset_ps | 3.47 | 6.48 | 5.63 |
+| static_phase_error_ps | 3.27 | 6.65 | 4.95 |
+| pump_slope_error_pct | 3.88 | 4.29 | 2.81 |
+| pump_slope_match_pct | 0.92 | 0.90 | 1.17 |
+| pump_side_offset_ps | 1.02 | 1.41 | 5.94 |
 | pump_linear_ok | 0 | 0 | 0 |
-| cold_static_phase_error_ps | 7.97 | 14.27 | 3.62 |
-| lfs_blocked_fc | 0.31 | 1.31 | 0.91 |
-| lfs_closed_fc | 1.28 | 1.84 | 1.35 |
-| cpbias_icp_ua_4 | 74.97 | 64.92 | 86.87 |
+| lfs_blocked_fc | 0.262 | 0.441 | 0.614 |
+| lfs_closed_fc | 1.487 | 1.537 | 1.367 |
+| cold_static_phase_error_ps | 8.87 | 15.11 | 1.57 |
+| cold_pump_side_offset_ps | 4.41 | 12.16 | 3.21 |
+| cold_pump_slope_error_pct | 3.25 | 2.57 | 2.30 |
+| cold_lfs_blocked_fc | 0.515 | 0.780 | 0.227 |
+| bias_settle_us | 1.05 | 1.33 | 0.74 |
+| start_charge_fc | 0.264 | -0.080 | -0.133 |
+| cpbias_icp_ua_4 | 74.57 | 62.94 | 90.02 |
 | hold_ok | 1 | 0 | 0 |
+| processor_minutes | 36.2 | 36.2 | 34.1 |
 
-At ss the static phase error comes from vcp 0.85 V (-11 ps), and at ff from vcp 0.6 V. hold_ok
-is 0 at ss and ff because the divider follows vdd, so vtune is held at vdd/2, 30 mV from 0.6 V
+Each column comes from one run of the bench at its corner, which took 19.2, 18.7 and 17.1
+minutes with its decks two at a time on the shared machine, against 7.0 minutes and 7.9
+processor-minutes at tt for the earlier bench with ideal drive and bias. The PFD and cpbias
+nearly triple the devices in each deck, and the run's time follows them. hold_ok is 0 at ss
+and ff because the divider follows vdd, so vtune is held at vdd/2, 30 mV from 0.6 V
 at the supply limits. The filter's leakage at 125 C is 0.9 nA at the typical process and
 5.2 nA at the fast process, which is 0.5 ps of static phase error at 75 uA.
 
-The pump's output current noise, from the model bench's static .noise deck at tt with vcp at
-0.6 V (an estimate, as in the jitter budget), is 1.5 to 2 % higher below 1 MHz than with the
-first cut's switches and hold buffer, in proportion to Icp, which rose by 1.4 % (74.0 to 75.0 uA
+On the cells before the switch was retimed, the pump's output current noise, from the model
+bench's static .noise deck at tt with vcp at 0.6 V (an estimate, as in the jitter budget), was
+1.5 to 2 % higher below 1 MHz than with the first cut's switches and hold buffer, in proportion to Icp, which rose by 1.4 % (74.0 to 75.0 uA
 at trim code 4). Integrated over 10 kHz to 75 MHz it is 13 to 14 % lower, mostly above 10 MHz,
 where the capacitance on pbias and ibias filters the bias noise. The UP side has 16 % more noise
 near 10 MHz.
 
 ## Linearity in fractional mode
 
-pump_linear_ok is 0 at every corner, because the slopes fall up to 4.2 % (tt), 4.6 % (ss) and
-3.3 % (ff) short of Icp against the architecture's 3 %. The two sides agree within 1.7 % and
-their lines within 4.3 ps everywhere, so the miss is a gain error, which the loop-gain budget
-would also feel. The worst level is vcp 0.35 V at tt and ff, where vhold idles furthest from
-vcp and the hold buffer's NMOS input pair probably leaves its tail little headroom, and 0.85 V
-at ss.
+pump_linear_ok is 0 at every corner, because the slopes fall up to 3.9 % (tt), 4.3 %
+(ss) and 2.8 % (ff) short of Icp against the architecture's 3 %. The two sides agree within
+1.2 % and their lines within 6 ps everywhere, so the miss is a gain error, which the
+loop-gain budget would also feel. The worst level is vcp 0.35 V at tt and 0.85 V at ss.
 
 The loss comes from the pump node (an estimated 80 fF). During a single-sided pulse vcp steps on
 C2 and the idle current of the other source is dumped into vhold, so vhold ends the pulse away
 from vcp. When the switch closes, the pump node comes back from vhold and takes part of the
 pulse's charge with it. The 6 pF on vhold and the faster hold buffer removed most of vhold's
 own drift. What remains is vcp's step itself, about 35 mV for a 1.2 ns pulse, which vhold can't
-follow within the pulse. The attempt records for lfs_linear give the steps and the waveforms.
-Until the row is met, take the slopes and Q(dt) for the model from this bench and not from Icp.
+follow within the pulse. The retimed switch control grew the loop-filter switch to 10 um (NMOS)
+and 9.5 um (PMOS) and cut the hold switch's NMOS to 7 um, which leaves the junction area on the
+pump node about where it was. The attempt records for lfs_linear give the steps and the
+waveforms. Until the row is met, take the slopes and Q(dt) for the model from this bench and
+not from Icp.
+
+## Charge through the switch
+
+The charge that passes the LFS at zero offset is mostly the switch's own channel charge. The
+opening puts about -2 fC on vcp and the closing takes back most of it, so the net charge
+depends on how the switch's edges fall against the currents, and on the balance of the NMOS
+and PMOS halves at each vcp level. With the switch timed by copies of the lines' stages the
+worst level and zero row is 0.26 fC at tt and 0.44 fC at ss but 0.61 fC at ff (vcp 0.6 V, the
+second zero row), so lfs_blocked is met at tt and ss and missed at ff (the first attempt record
+for lfs_blocked). The switch held closed passes 1.37 to 1.54 fC. The cold decks give the same figure at 1.14 V and -40 C
+(cold_lfs_blocked_fc). It is 0.78 fC at the slow process, the ss_cold crossing, from
+vcp 0.35 V, which is over the 0.5 fC of the architecture's pump table. The ff_hot_low crossing has not been run on the bench.
+
+## Start after enable
+
+cpbias is enabled at the start of the band search and the pump's en at release, about 16 us
+later. In the start deck the UP gate settles within 1 mV of its level at release 1.05 us (tt), 1.33 us
+(ss) and 0.74 us (ff) after cpbias's en, and it moves by at most 0.02 mV over the last 2 us
+before release. The first four reference cycles after release differ from the settled cycles
+by 0.26, -0.08 and -0.13 fC in all, against about 56 fC a cycle while the UP side is still off
+(the design review's R18), so the loop sees no DN-only pulses at release.
 
 ## Low supply and cold
 
-The cold_ figures repeat the fine rows at 1.14 V and -40 C. Both amplifiers hold their nodes
-within 3.2 mV of vcp there over 0.35 to 0.85 V at every process (cold_pump_hold_offset_mv and
-cold_pump_replica_offset_mv). The static phase error is 14.3 ps at the slow process, from vcp
-0.6 V, where the zero-offset charge is -0.86 fC and the slope between -50 and +50 ps is 22 %
-short of Icp. Both switches are weakest at mid-rail with 1.14 V on their gates at -40 C, which
-is why they are 8 um (hold) and 8 to 9 um (loop-filter) a side (see the note on the loop-filter
-switch at 1.14 V and -40 C). With the first cut's 4 um switches the pump node had not settled
-when the switch opened, and the figure was 34.9 ps.
+The cold decks run at 1.14 V and -40 C. The static phase error is 15.1 ps at the slow
+process, 8.9 ps at tt and 1.6 ps at ff. The two sides' lines are
+4.4 ps (tt), 12.2 ps (ss) and 3.2 ps (ff) apart at the worst level, so
+cold_side_offset is met at tt and ff and missed at ss, at vcp 0.6 V, where the design review
+found 26.8 ps. There a 50 ps pulse delivers 85 % of Icp times the offset with UP first and 92 %
+with DN first, against 99 to 100 % at 1.2 ns (the first attempt record for cold_side_offset).
+Both switches are weakest at mid-rail with 1.14 V on their gates at -40 C, which is why they are
+8 to 10 um a side (see the note on the loop-filter switch at 1.14 V and -40 C). With the first
+cut's 4 um switches the pump node had not settled when the switch opened, and the static phase
+error was 34.9 ps.
 
 ## Mismatch
 
-Over 20 fixed-seed mismatch samples at tt (the fine rows, seeds 1 to 20 with the kit's mismatch
-libraries, each run by hand with the header that signoff writes for that seed) the static
-phase error ranges from 2.9 to 18.1 ps, with a mean of 10.7 ps. Every sample is under the
-24 ps that leaves the layout 20 % of the 30 ps limit. The lead of the UP switch gate over the
-DN switch gate (pump_drive_skew_ps) moves by 5.4 ps (one standard deviation) from sample to
-sample and explains about half of the variance of the zero crossing at 0.6 and 0.85 V. The
-UP/DN current mismatch (1.8 %) explains another 10 to 30 %. The slow NMOS of each delay line
-was the pair that dominated in the first cut (6.8 to 34.8 ps, lead moving by 8.9 ps), and it
-is now four times its first area, with the DN stage narrower than the UP stage to keep the
-nominal balance (see the note on delay-line mismatch). The next pair to size is the UP and DN
-source units against their replica units.
+The mismatch samples below were run on the cells before the switch was retimed, with the
+pump driven through kit buffers and a fixed 0.6 ns overlap, and have not been run again on the
+present cells and bench. Over 20 fixed-seed samples at tt (the fine rows, seeds 1 to 20 with
+the kit's mismatch libraries, each run by hand with the header that signoff writes for that
+seed) the static phase error ranged from 2.9 to 18.1 ps, with a mean of 10.7 ps. Every sample
+was under the 24 ps that leaves the layout 20 % of the 30 ps limit. The lead of the UP switch
+gate over the DN switch gate (pump_drive_skew_ps) moved by 5.4 ps (one standard deviation) from
+sample to sample and explained about half of the variance of the zero crossing at 0.6 and
+0.85 V. The UP/DN current mismatch (1.8 %) explained another 10 to 30 %. The slow NMOS of each
+delay line was the pair that dominated in the first cut (6.8 to 34.8 ps, lead moving by 8.9 ps),
+and it is now four times its first area, with the DN stage narrower than the UP stage to keep
+the nominal balance (see the note on delay-line mismatch). The next pair to size is the UP and
+DN source units against their replica units. With the PFD in the decks, a sample now also
+carries the PFD's own mismatch.
