@@ -14,7 +14,6 @@ t_first=2
 voltages="0.35 0.6 0.85"
 cold_temp=-40
 cold_vdd=1.14
-cold_vcc=2.375
 
 # The trim deck holds the pump's en high through its own pin. The PFD-driven decks raise en
 # from a kit buffer after the detector's first reset, because its flops can settle with UP
