@@ -235,7 +235,12 @@ depends on how the switch's edges fall against the currents, and on the balance 
 and PMOS halves at each vcp level. With the switch timed by copies of the lines' stages the
 worst level and zero row is 0.26 fC at tt and 0.44 fC at ss but 0.61 fC at ff (vcp 0.6 V, the
 second zero row), so lfs_blocked is met at tt and ss and missed at ff (the first attempt record
-for lfs_blocked). The switch held closed passes 1.37 to 1.54 fC. The cold decks give the same figure at 1.14 V and -40 C
+for lfs_blocked). The switch held closed passes 1.37 to 1.54 fC.
+With tests/faults/lfs_undelayed.patch (a deliberate test bug that opens the switch on the
+undelayed overlap through its gates alone) applied to a copy of the project, the bench at tt
+reads -0.93 and -0.89 fC at the zero rows of vcp 0.35 and 0.6 V, and the rows of +-10 to
++-50 ps give about -0.9 fC each (a dead zone), so the fault fails lfs_blocked at tt, where the
+row is met without it. The cold decks give the same figure at 1.14 V and -40 C
 (cold_lfs_blocked_fc). It is 0.78 fC at the slow process, the ss_cold crossing, from
 vcp 0.35 V, which is over the 0.5 fC of the architecture's pump table. The ff_hot_low crossing has not been run on the bench.
 
