@@ -238,9 +238,9 @@ second zero row), so lfs_blocked is met at tt and ss and missed at ff (the first
 for lfs_blocked). The switch held closed passes 1.37 to 1.54 fC.
 With tests/faults/lfs_undelayed.patch (a deliberate test bug that opens the switch on the
 undelayed overlap through its gates alone) applied to a copy of the project, the bench at tt
-reads -0.93 and -0.89 fC at the zero rows of vcp 0.35 and 0.6 V, and the rows of +-10 to
-+-50 ps give about -0.9 fC each (a dead zone), so the fault fails lfs_blocked at tt, where the
-row is met without it. The cold decks give the same figure at 1.14 V and -40 C
+gives 1.03 fC for lfs_blocked_fc and 189 ps for cold_pump_side_offset_ps (0.26 fC and 4.4 ps
+without it), and the rows of +-10 to +-50 ps give about -0.9 fC each (a dead zone). The fault
+therefore fails lfs_blocked and cold_side_offset at tt, where both rows are met without it. The cold decks give the same figure at 1.14 V and -40 C
 (cold_lfs_blocked_fc). It is 0.78 fC at the slow process, the ss_cold crossing, from
 vcp 0.35 V, which is over the 0.5 fC of the architecture's pump table. The ff_hot_low crossing has not been run on the bench.
 
