@@ -246,13 +246,19 @@ check_deck() {
     grep -hE '^[a-z_0-9]+ += ' "$name.log" | awk '{ print $1, $3 }' > "$name.values"
 }
 
-# run decks one after another and check them all
+# run decks two at a time and check them all
 run_decks() {
-    local name failed=0
+    local name failed=0 running=0
     for name in "$@"; do
         log "running $name.cir"
-        run_deck "$name"
+        run_deck "$name" &
+        running=$((running + 1))
+        if [ "$running" -ge 2 ]; then
+            wait
+            running=0
+        fi
     done
+    wait
     for name in "$@"; do
         check_deck "$name" || failed=1
     done

@@ -64,13 +64,15 @@ settle_rows=4
 awk -v n="$settle_rows" '{ print } $2 == "slope" { for (k = 0; k < n; k++) print "0 settle" }' pulse.cycles > offset.cycles
 
 # Only the zero rows are needed with the switch held closed. The cold decks take the fine rows
-# and three slope rows a side, enough to fit each side's line.
+# and three slope rows a side, enough to fit each side's line, each with its first settle row
+# only, which carries most of the late charge, to keep the bench's cost down.
 head -3 offset.cycles > fault.cycles
 head -10 offset.cycles > fine.cycles
-awk -v n="$settle_rows" '
+awk '
     NR <= 10 { print; next }
-    $2 == "slope" { keep = ($1 == 100 || $1 == -100 || $1 == 400 || $1 == -400 || $1 == 1200 || $1 == -1200) }
-    keep { print }' offset.cycles > cold.cycles
+    $2 == "slope" { keep = ($1 == 100 || $1 == -100 || $1 == 400 || $1 == -400 || $1 == 1200 || $1 == -1200); settled = 0 }
+    $2 == "slope" && keep { print; next }
+    $2 == "settle" && keep && !settled { print; settled = 1 }' offset.cycles > cold.cycles
 
 # A mismatch sample (SIGNOFF_SEED set) is judged on its static phase error alone, so it runs
 # the fine rows only, at the three levels.

@@ -150,7 +150,7 @@ pump_linear_ok is 1 when every vcp level meets both rules below.
   cross zero at most 10 ps apart.
 
 The cold decks run the fine rows and the slope rows of +-0.1, +-0.4 and +-1.2 ns, each with
-its four settle rows, at vdd 1.14 V, vcc 2.375 V and -40 C at the corner's process. That is
+its first settle row, at vdd 1.14 V, vcc 2.375 V and -40 C at the corner's process. That is
 enough for each side's line, so the cold decks give the distance between the lines
 (cold_pump_side_offset_ps) as well as the static phase error. Their figures carry the prefix
 cold_.
