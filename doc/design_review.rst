@@ -205,10 +205,10 @@ was reviewed again from the specification and the changed plan alone.
      - If rppd did not move with the corner, Icp alone moves -13.5 % at ss and +16.2 % at ff,
        and the bandwidth would leave its row at ff.
      - medium
-     - Already handled. The pump bench's corners move rppd, and Icp·R moves -3 % at ss and
-       +4 % at ff. At ss with -40 °C it moves -7 %, outside the ±3 % budget, which stays open.
-     - Pump bench (cpbias_icp_ua with the filter's rppd at the same corner); the model's
-       bandwidth rows when the model is built.
+     - Already handled, and held to ±3 % of tt since R28 by a loop in cpbias around a
+       replica of the pump's DN path.
+     - Pump bench row icp_r, at each corner and at its process with the other end's
+       passives; the model's bandwidth rows.
    * - C7
      - At 4.2 GHz the coil is skin-limited, so its loss rises with temperature about half as
        fast as the DC coefficient says, and the hot-corner Q (8.2) is pessimistic.
@@ -265,7 +265,7 @@ that covers it. Figures are from the schematics; model figures are named so.
        widest legitimate pulse (0.95 ns plus the reset overlap). One clean window still let
        the offset oscillator lock once right after release (its pulses stay small for up to
        287 cycles), so lock needs two clean windows in a row (doc/failures/lock-single-window.md).
-     - PFD bench, late_margin_ns at each corner (0.348 ns at ff by hand); logic bench cases
+     - PFD bench, late_margin_ns at each corner (0.399 ns at ff); logic bench cases
        with the oscillator held 10 MHz off on either side, which never lock.
    * - R12
      - Loss of lock armed from release reruns the search in over half of all starts; armed
@@ -414,3 +414,200 @@ each:
      - low
      - The claim is limited to the supply.
      - Spur bench (not built yet, listed).
+
+Review of the logic, model and corners
+--------------------------------------
+
+The landing with the logic, the model and the loop at tt, ss and ff was read as netlists,
+waveforms, RTL and model code, and run on cases that its benches did not hold: the model at
+N = 27.34, 28.01 and 28.66, the logic around its own stand-in with faults of the oscillator,
+the reference and the SPI, and the PFD, pump and div2 benches at slow-cold and at
+fast-hot-low-supply with fast passives. The revised plan was then given to a fresh reviewer
+with the specification alone (R33 to R37), and one more case came from reading the pump's
+netlist against its slopes (R38). Rows marked "later" are answered by the work on lock
+detection and the failure paths (R21 to R23, R30, R33) or on the model's noise and coverage
+(R20, R24 to R26, R35 to R37), and are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or status
+     - covered by
+   * - R18
+     - The logic raised cp_en, which enabled cpbias, as hold fell. The UP gate (6 pF) then
+       slewed down from the supply on the replica amplifier's 5 uA tail for about 0.75 us at
+       tt and longer at ss, so every reset overlap gave DN only and vcp fell about 55 mV. At ss
+       the settling run still moved 13 ps in its last microsecond (lock 13.3 ps).
+     - high
+     - Fixed. The logic raises bias_en, which enables cpbias, as the bias wait begins, and
+       cp_en enables only the pump's switches at release. While cp_en is low cpsw's delay lines
+       are held at their first stage, so both currents run into vhold and the replica amplifier
+       settles the UP gate. It settles within 1 mV in 0.49 to 1.33 us over the corners and
+       crossings, inside the 2.03 us that band-hold gives (about 24 us in a full sequence).
+       bias_en rises at the bias wait rather than at the band search, because band-hold skips
+       the search.
+     - Loop bench settling runs with the product's start (lock 3.21, 2.81 and 3.14 ps at tt, ss
+       and ff by hand, attempt 2 of lock); the pump bench's start deck (bias_settle_us,
+       start_charge_fc); the reset and sequence tests and the logic bench's pump_enables cases;
+       the model's ctest cases on the enables.
+   * - R19
+     - The loop-filter switch passed 0.31 fC of the overlap's charge at tt against 1.28 fC with
+       the switch held closed, but 1.31 against 1.84 fC at ss, 0.91 against 1.35 fC at ff and
+       1.41 against 2.04 fC at ss with -40 °C.
+     - high
+     - The switch's drive is the AND of the delayed drives through a copy of the delay lines'
+       slow and middle stages, so it opens one line delay after the later current is on and
+       closes one line delay after both stop, at every corner (doc/failures/lfs-switch-
+       timing.md). The old window of the measurement cut off the switch's closing
+       (doc/failures/lfs-overlap-window.md). Met at tt and ss, missed at ff (0.61 fC), listed.
+     - Pump bench row lfs_blocked at tt, ss and ff beside lfs_closed_fc;
+       tests/faults/lfs_undelayed.patch raises it to 1.03 fC at tt, but its fault entry waits
+       for the row at ff.
+   * - R20
+     - The agreement and sign runs judged the start, not the step: vtune's integral slope was
+       -57, -43 and -29 mV/us at tt, ss and ff against about 11 mV/us for the step, and at ss
+       the start's relaxation flipped the sign (lock_sign -1).
+     - high
+     - Later: the step's response is taken as the difference of two runs from the same start,
+       on transistors and in the model alike.
+     - Not covered yet (lock_sign at ss and model_agreement at ff stay listed).
+   * - R21
+     - lock stayed high while fdiv was stopped, an oscillator 1 to 5 MHz off showed lock for
+       up to a quarter of the time, and a 0.2-cycle reference step dropped lock at ff.
+     - high
+     - Later: lock gated by the watchdog with a sticky fdiv_lost bit, a vtune window flag, and
+       loss of lock from the flag's duration or a persistent late flag.
+     - Not covered yet.
+   * - R22
+     - A target past an end band's centre set search_fail beside lock, a watchdog restart
+       cleared the fail flags, a rerun counted before C1 reached the hold level, and reruns
+       left no status.
+     - medium
+     - Later, in the sequencer.
+     - Not covered yet.
+   * - R23
+     - The SPI's bit count and miso were unknown until csb first rose, so the first write after
+       power-on was lost, and the reset test did not see it.
+     - medium
+     - Later: the frame logic is reset from por_n's level and the reset test checks every
+       output through frames.
+     - Not covered yet.
+   * - R24
+     - The model added the plan's constant 8 MHz temperature residue where the osc bench
+       measures up to 10.2 MHz.
+     - high
+     - Later: the residue comes from the osc bench at the corner.
+     - Not covered yet.
+   * - R25
+     - The jitter estimate scaled the pump's slow noise by D instead of D², and left out the
+       oscillator's base resistance, tail and flicker noise and the PFD, MMD, /2 and output
+       buffer.
+     - high
+     - Later.
+     - Not covered yet.
+   * - R26
+     - The bandwidth sweep stopped short of N = 28.67, and jitter, spur and lock were judged at
+       N = 27.9 only.
+     - medium
+     - Later: N from 27.33 to 28.67 in steps of at most 0.01, and the other rows at 27.9,
+       27.998, 28.002 and both ends.
+     - Not covered yet.
+   * - R27
+     - The late margin was 0.154 ns at the fast process, 125 °C and 1.14 V with fast passives,
+       against 0.3 ns, because the timer was an rppd and cap_cmim RC while the reset overlap
+       comes from kit cells.
+     - high
+     - Fixed. The timer is a shorter RC followed by a copy of the reset path's NAND and delay
+       cell, so the threshold follows the overlap, and late sets only while the pulse lasts.
+       The margin is at least 0.399 ns at every corner and crossing (threshold 1.94 to 3.40
+       ns).
+     - PFD bench rows late_margin and late_margin_hot (the latter at 125 °C, 1.14 V and fast
+       passives at the process of each corner).
+   * - R28
+     - Icp at trim 4 was 59.4 uA (ss, -40 °C) to 86.9 uA (ff), so Icp·R moved 0.86 to 1.04 of
+       tt against ±3 %, and the pump bench fed cpsw from an ideal source.
+     - medium
+     - Fixed. The drift came from the mirrors, not the core: cpbias's own NMOS mirror against a
+       drain that follows vdd (up to 9 %) and cpsw's three DN units against their diode. cpbias
+       now closes a loop around a replica of the DN path at the hold level. Icp·R is within
+       0.76 % of tt at the corners and crossings. With Icp·R flat the model's bandwidth at ss
+       reaches 1.338 MHz, over the row's 1.3 MHz, which the old bias's low current at ss had
+       hidden (listed, attempt 1 of bandwidth_high).
+     - Pump bench row icp_r (the corner and the corner's process with the other end's passives,
+       against a tt run in the same bench); every pump deck takes its bias from cpbias.
+   * - R29
+     - At ss with -40 °C the pump delivered 73 to 83 % of Icp for offsets of 10 to 50 ps, and
+       the two sides' lines were 26.8 ps apart, a soft dead zone.
+     - medium
+     - The switch timing of R19 took the lines from 26.8 to 12.2 ps apart at the slow process,
+       still over 10 ps at vcp 0.6 V; listed.
+     - Pump bench row cold_side_offset, whose cold decks now carry slope rows.
+   * - R30
+     - The watchdog forced tail code 31, which drives the oscillator's Vcb to 3.0 V and the top
+       varactor's gate to 1.7 V at 2.625 V, and nothing checked these against the kit's
+       limits.
+     - medium
+     - Later: a middle code, and the osc bench prints the peaks against the kit's limits.
+     - Not covered yet.
+   * - R31
+     - The hold level was vdd/2, 25 to 36 mV from 0.6 V at the supply ends.
+     - low
+     - Fixed. cpbias gives lf a hold level (holdref) from its core current into an rppd, and lf
+       holds C1 and vtune through a follower while hold is high. The hold error is at most 3.24
+       mV at tt, ss, ff and both crossings.
+     - Pump bench row hold_level (hold_ok at 5 mV).
+   * - R32
+     - The pump bench drove cpsw with a fixed 0.6 ns overlap while the PFD gives 0.54 to
+       1.08 ns, and the div2 bench drove 0.8 V a side while the oscillator gives about 0.5 V.
+     - medium
+     - Fixed. Every pump deck is driven by the PFD through kit buffers and biased by cpbias,
+       and the div2 bench drives 0.5 V a side.
+     - Pump bench; div2 bench at tt, ss, ff and the crossings (runs/crossings.md).
+   * - R33
+     - A frequency check can't both keep lock through a 0.2-cycle step and see 1 MHz: the step
+       moves vtune about 0.2 V for 1 to 2 us, while a count sees 1 MHz only after 28 us.
+     - high
+     - Later: a vtune window flag that drops lock only when set longer than the step's
+       excursion.
+     - Not covered yet.
+   * - R34
+     - At ff the landing with the measured residue needed about 22 MHz against a reach of
+       20.8 MHz.
+     - high
+     - Open. A temperature slope of the hold level from the bandgap can't serve tt, ss and ff
+       together, because the drift rises 6.1 MHz over the range at ff and falls 2.2 MHz at tt.
+       The residue must be cut in vco_core's temperature section. The crossings make it worse
+       (9.2 to 22.5 MHz, doc/failures/osc-drift-crossings.md).
+     - The landing table in doc/oscillator.md; osc bench at the crossings (runs/crossings.md);
+       listed as temperature-drift.
+   * - R35
+     - Each pump source also reaches the filter while both currents flow before the switch
+       opens and after it closes, about three times the noise power of the single-sided time
+       in fractional mode.
+     - medium
+     - Later, in the model's noise.
+     - Not covered yet.
+   * - R36
+     - CI's shares summed to 63 minutes against 60, and the second transistor run of R20 adds
+       three long runs.
+     - medium
+     - Later, with R20. The pump bench prints its processor-minutes, the others not yet.
+     - CI's printed minutes.
+   * - R37
+     - At the linearity rows' limits the MASH's folded noise comes to about 0.7 ps against its
+       0.5 ps share.
+     - low
+     - Later: judged on the model's own figure from the measured Q(dt).
+     - Not covered yet.
+   * - R38
+     - lfs_linear's slopes fell 3.3 to 4.6 % short of Icp on both sides alike, because the
+       pump node's capacitance (about 80 fF) trades C·dv with vcp when the switch closes.
+     - medium
+     - Open. The retimed switch left the junction area on the pump node about where it was, and
+       the slopes fall 3.9, 4.3 and 2.8 % short at tt, ss and ff; lfs_linear stays listed with
+       its three attempts.
+     - Pump bench slopes at tt, ss and ff (pump_slope_up_pct, pump_slope_dn_pct).

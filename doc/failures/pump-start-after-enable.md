@@ -25,4 +25,6 @@ settling run's transient then lasts so long that its last microsecond still move
 (doc/attempts/lock-1.md). A replica amplifier of four units (20 uA of tail) brought the UP side
 up 0.24 us after en at tt and 0.3 us at ss, but it rang at ss and moved the pump's charge
 slopes by 2 to 11 points, with its Miller capacitor at 0.2 or 0.8 pF, so it was not kept.
-Starting the bias before release is the next step.
+The bias is now started before release. The logic raises bias_en with the bias wait, cp_en
+releases only the pump's switches, and while they are idle both currents run into vhold, so the
+UP gate has settled by release (the design review's R18 and the second attempt at lock).
