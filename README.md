@@ -111,9 +111,13 @@ runs the logic bench, the Icarus reset test and the sequence cases around the mo
 with `failures = N`. `make model-bench` runs the model bench at a corner.
 
 Each block has its own bench (`make osc`, `make div2`, `make mmd`, `make pfd`, `make pump`,
-with `CORNER=tt`, `ss`, `ff`, `ss_cold` or `ff_hot_low`). A bench prints its figures as
-`name = value` and works in build/bench/NAME/CORNER. `make signoff` runs the whole sign-off.
-.ci/run does everything that CI does, from installing packages to `signoff run`.
+with `CORNER=tt`, `ss`, `ff`, or one of the crossings `ss_cold`, `ff_hot_low`,
+`ss_fast_passives` and `ff_slow_passives`). A bench prints its figures as
+`name = value` and works in build/bench/NAME/CORNER. `make crossings` runs the osc, div2, mmd,
+pfd and pump benches at the four crossings (`BLOCKS="pfd pump"` runs some of them, `JOBS=1` one
+bench at a time) and writes runs/crossings.md, failures too; it takes several hours of
+processor time and is not part of CI. `make signoff` runs the whole sign-off. .ci/run does
+everything that CI does, from installing packages to `signoff run`.
 
 ## The loop runs
 
@@ -132,9 +136,11 @@ each corner:
    ngspice's Icarus bridge resends the edges of a rejected analog step, and the bench fails
    the run if a rejected step went back by half a period or more
    (doc/failures/settling-resent-edges.md). The PFD, pump, bias and filter are
-   transistors and the MASH runs as RTL in d_cosim. The pump stays disabled for 200 ns while
-   the MASH leaves its start-up, a probe run gives the phase error there, and the reference is
-   moved so that the loop closes with 200 ps of error. settled_error_ps follows the
+   transistors and the MASH runs as RTL in d_cosim. The pump starts as in the product: its
+   bias (bias_en) is on from the start of the run, at the operating point that it has after
+   the band search, with the switches idle, and cp_en releases the switches at 200 ns, once
+   the MASH has left its start-up. A probe run with the switches idle gives the phase error
+   there, and the reference is moved so that the loop closes with 200 ps of error. settled_error_ps follows the
    definition of the design review's R7, from `nahir_meas phase`. The MASH's accumulated
    modulus error is taken about its own long-run mean (R9), from a run of the MASH alone in
    Icarus with the loop's seed and setting (8192 cycles), and the probe's closing error is
@@ -142,9 +148,10 @@ each corner:
 3. The transistor run, 100 ns (15 reference cycles) with every analog block on transistors,
    started at the preset codes and vtune from the operating point of the oscillator side. vdd
    ramps from zero in 1 ns, because the dividers' operating point does not converge at full
-   supply, while vdda, cp_en and the trim stand from the start, so the pump, its bias and the
-   filter begin at their operating point, which a separate run of the pump side gives
-   (doc/failures/pump-start-after-enable.md). The
+   supply, while vdda, bias_en, cp_en and the trim stand from the start. The run starts in
+   lock, so the pump, its bias and the filter begin at their operating point with both enables
+   high, which a separate run of the pump side gives (doc/failures/pump-start-after-enable.md).
+   The
    reference comes from the bench's aligner, which shares the co-simulated top with the MASH
    (benches/loop/reference_aligner.sv). It copies fdiv's level through the dividers' and the
    MASH's start-up, so that the PFD sees every power-up edge in a pair, then runs at its own period from fdiv's sixth edge, placed where that edge would
