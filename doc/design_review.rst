@@ -611,3 +611,78 @@ detection and the failure paths (R21 to R23, R30, R33) or on the model's noise a
        the slopes fall 3.9, 4.3 and 2.8 % short at tt, ss and ff; lfs_linear stays listed with
        its three attempts.
      - Pump bench slopes at tt, ss and ff (pump_slope_up_pct, pump_slope_dn_pct).
+
+Review of the PFD-and-pump revision
+-----------------------------------
+
+The fixes of R18, R19, R27, R28, R31 and R32 changed the start sequence (bias_en before the
+band search) and the ports of cpsw, cpbias, lf and the top. The changed plan was given to a
+fresh reviewer with the specification alone, who worked cases through it by hand and with
+small runs of kit devices (switches at the plan's widths and minimum length, since the plan
+gives no lengths). The findings and what answers each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or status
+     - covered by
+   * - P1
+     - lf's follower is unpowered while hold is low, so the switches to C1 sit between C1 and
+       a dead node. At ff and 125 °C 24 um switches at minimum length leak 74 to 91 nA from C1
+       with the far node floating, against the 22.5 nA of the static phase error's 2 ps
+       leakage share.
+     - high
+     - Not a fault of the built filter. The pump bench's leakage deck runs lf with hold low at
+       125 °C at each corner's process, and the whole filter draws at most 3.0 nA from vcp at
+       0.35 and 0.85 V (bias and filter figures by hand at tt, ss, ff and both crossings).
+     - Pump bench, lf_leak_125c_na. Not yet a row of its own.
+   * - P2
+     - If the oscillator's tail or the vtune window comparator took its reference from cpbias,
+       which bias_en gates, the oscillator would not start after reset, fdiv would not run, and
+       the logic, which fdiv clocks, would never raise bias_en.
+     - high
+     - Not a fault of the built blocks: vco_tail has its own reference from vcc. The window
+       comparator is not built yet, and its reference must not be gated by bias_en.
+     - blocks/vco_tail.sp; the comparator's own bench when it is built.
+   * - P3
+     - The switch now opens one line delay (0.34 to 0.74 ns) after the later current is on,
+       while both currents reach vcp. A current mismatch of 1 % passes about 0.56 fC (7 ps at
+       75 uA) in that time at ss, so the static phase error's 5 ps mismatch share needs a
+       mismatch under 0.7 % there.
+     - medium
+     - Open. The nominal mismatch is 0.25 % at worst. The 20 fixed-seed samples carry the
+       mismatch of the sources and of the lines, and judge the sum.
+     - Pump bench, static_phase_error over the 20 samples at tt; not yet at ss.
+   * - P4
+     - With the residue of 8 MHz that the plan allows, a band found at -40 °C at ff lands up
+       to 21.85 MHz off at 125 °C against a reach of 20.8 MHz.
+     - medium
+     - Open, the same as R34: the residue must be cut in vco_core's temperature section.
+     - Listed as temperature-drift.
+   * - P5
+     - The transistor run starts in lock, so it needs bias_en and cp_en high and the bias
+       settled at its first step, and bias_en is not driven through a kit buffer there.
+     - low
+     - The run starts both enables high from the pump side's operating point with both high.
+       Like cp_en and the trim, bias_en comes from a source in the deck, not a kit buffer.
+     - Loop bench transistor run (count, sign, power).
+   * - P6
+     - Two periods of 4.1 GHz are 0.976 ns, not 0.95 ns, and an RC timer that recovers slowly
+       can trip early on pulses 4 ns apart.
+     - low
+     - The margin at ff is 0.399 ns against 0.95 ns plus the overlap, so 0.373 ns with
+       0.976 ns, still over 0.3 ns. The timer is recharged by a PMOS at every pulse's end; the
+       closest spacing is not run.
+     - PFD bench, late_margin and late_margin_hot.
+   * - P7
+     - At ss, -40 °C and 1.14 V the switch drops up to 161 mV at 75 uA, so the pump node sits
+       at 0.887 V (vcp 0.85 V) and 0.336 V (vcp 0.35 V), outside the window that the sources
+       are designed for.
+     - low
+     - Open. The cold decks measure UP and DN through the switch at vcp 0.35 and 0.85 V at
+       1.14 V and -40 °C and hold the static phase error there to 30 ps.
+     - Pump bench, cold_static_phase_error_ps and the cold currents.
