@@ -209,7 +209,10 @@ xfilter vdd 0 filter vtune 0 holdref lf
 xvaractor vtune 0 cap_cmim w=25.8u l=25.8u
 rset filter set 1meg
 vset set 0 $level
-.ic v(filter)=$level v(vtune)=$level v(xfilter.c1top)=$level
+* Guess the filter's nodes rather than force them, because the operating point with them forced
+* does not converge at 1.14 V and -40 C at vcp 0.85 V, while the pump is idle and 1 MOhm sets
+* them at the level anyway.
+.nodeset v(filter)=$level v(vtune)=$level v(xfilter.c1top)=$level
 
 .control
 $temp_line
