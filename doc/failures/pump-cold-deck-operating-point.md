@@ -3,7 +3,7 @@
 With about 0.5 kOhm of rppd in series with the hold buffer's decap and the loop-filter switch's
 PMOS at 9.75 um, the pump bench's cold deck at tt and vcp 0.35 V (1.14 V, -40 C) stopped before
 its first time step. ngspice reported "Transient op failed, timestep too small" at the npn13G2
-xq_a of cpbias, and every measure of the deck failed. The same deck passes with attempt 1's
-cell, and with the resistor and a longer slow NMOS in the switch control (step E of the second
-attempt record for lfs_blocked). The cold decks at ss and 0.35 and 0.85 V passed with the same
-cell. The cause was not found, so the cell that needs it was not kept.
+xq_a of cpbias, and every measure of the deck failed. The same deck passed in the bench's run of
+attempt 1's cell, and by hand with the resistor and a longer slow NMOS in the switch control
+(step E of the second attempt record for lfs_blocked). The cold decks at ss and 0.35 and 0.85 V
+passed with the same cell. The cause was not found, so the cell that needs it was not kept.
