@@ -20,16 +20,22 @@ The charge of each zero row, first and second, in fC:
 The static phase error of the same rows is 4.1 ps at tt, 6.6 ps at ss and 4.3 ps at ff (worst
 level), against 3.3, 6.7 and 5.0 ps for attempt 1's cell.
 
+The cold decks (1.14 V, -40 C) with the same cell, run to check cold_static_phase_error_ps:
+
+| process | 0.35 V | 0.6 V | 0.85 V |
+|---|---|---|---|
+| tt | stopped at its operating point | 0.8 ps (3.8 ps between the lines) | 2.9 ps (5.8 ps) |
+| ss | 14.5 ps (2.1 ps) | 6.5 ps (11.3 ps) | 8.0 ps (6.5 ps) |
+| ff | 0.8 ps (2.7 ps) | not finished | not finished |
+
 ## Result
 
 On the fine rows the row is met at tt (0.33 fC, 0.6 V), ss (0.41 fC, 0.85 V) and ff (0.40 fC,
-0.6 V), and the static phase error stays well within 30 ps. The cold decks at 1.14 V and -40 C
-were run next, to check cold_static_phase_error_ps. At ss they gave 14.5 ps at 0.35 V and 8.0 ps
-at 0.85 V (2.1 and 6.5 ps between the lines). The cold deck at tt and vcp 0.35 V stopped at its
-operating point ("timestep too small" at an npn13G2 of cpbias), which passed in the bench's run
-of attempt 1's cell and by hand with step E of attempt 2, so the check failed and the cell is
-left as attempt 1 left it (the note on the cold deck that stopped at its operating point). The
-other cold decks were not finished within the attempt.
+0.6 V), and the static phase error stays well within 30 ps. The cold deck at tt and vcp 0.35 V
+stopped at its operating point ("timestep too small" at an npn13G2 of cpbias), which passed in
+the bench's run of attempt 1's cell and by hand with step E of attempt 2. The check therefore
+failed, and the cell is left as attempt 1 left it (the note on the cold deck that stopped at its
+operating point). The cold decks at ff and 0.6 and 0.85 V were not finished within the attempt.
 
 Next: find why the operating point of that deck fails with this cell, then run the cold decks at
 every process and the whole bench with it. The margins are 0.09 fC at ss and 0.10 fC at ff, and
