@@ -26,7 +26,7 @@ The cold decks (1.14 V, -40 C) with the same cell, run to check cold_static_phas
 |---|---|---|---|
 | tt | stopped at its operating point | 0.8 ps (3.8 ps between the lines) | 2.9 ps (5.8 ps) |
 | ss | 14.5 ps (2.1 ps) | 6.5 ps (11.3 ps) | 8.0 ps (6.5 ps) |
-| ff | 0.8 ps (2.7 ps) | not finished | not finished |
+| ff | 0.8 ps (2.7 ps) | 1.2 ps (2.8 ps) | 2.6 ps (6.6 ps) |
 
 ## Result
 
@@ -35,8 +35,8 @@ On the fine rows the row is met at tt (0.33 fC, 0.6 V), ss (0.41 fC, 0.85 V) and
 stopped at its operating point ("timestep too small" at an npn13G2 of cpbias), which passed in
 the bench's run of attempt 1's cell and by hand with step E of attempt 2. The check therefore
 failed, and the cell is left as attempt 1 left it (the note on the cold deck that stopped at its
-operating point). The cold decks at ff and 0.6 and 0.85 V were not finished within the attempt.
+operating point).
 
-Next: find why the operating point of that deck fails with this cell, then run the cold decks at
-every process and the whole bench with it. The margins are 0.09 fC at ss and 0.10 fC at ff, and
-the replica's third of the switch has to follow the PMOS if it is kept.
+Next: find why the operating point of that deck fails with this cell, then run that deck and the
+whole bench with it. The margins are 0.09 fC at ss and 0.10 fC at ff, and the replica's third of
+the switch has to follow the PMOS if it is kept.
