@@ -7,3 +7,8 @@ xq_a of cpbias, and every measure of the deck failed. The same deck passed in th
 attempt 1's cell, and by hand with the resistor and a longer slow NMOS in the switch control
 (step E of the second attempt record for lfs_blocked). The cold decks at ss and 0.35 and 0.85 V
 passed with the same cell. The cause was not found, so the cell that needs it was not kept.
+
+The bench's own cold deck at tt and vcp 0.85 V stopped the same way on the merged cells, with
+the filter's nodes forced by .ic. The pump decks now give the filter's nodes as .nodeset
+guesses, and the 1 MOhm to the set level holds them there while the pump is idle, so that
+operating point converges through source stepping.
