@@ -209,9 +209,8 @@ xfilter vdd 0 filter vtune 0 holdref lf
 xvaractor vtune 0 cap_cmim w=25.8u l=25.8u
 rset filter set 1meg
 vset set 0 $level
-* Guess the filter's nodes rather than force them, because the operating point with them forced
-* does not converge at 1.14 V and -40 C at vcp 0.85 V, while the pump is idle and 1 MOhm sets
-* them at the level anyway.
+* Guess the filter's nodes, because the pump is idle and 1 MOhm sets them at the level anyway.
+* run_deck forces them instead where the operating point fails.
 .nodeset v(filter)=$level v(vtune)=$level v(xfilter.c1top)=$level
 
 .control
@@ -583,11 +582,20 @@ DECK
 
 # run one deck, keep its log and its processor time
 run_deck() {
-    local name=$1
-    if /usr/bin/time -f "%U %S" -o "$name.cpu" ngspice -b "$name.cir" > "$name.log" 2>&1; then
-        echo 0 > "$name.status"
-    else
-        echo $? > "$name.status"
+    local name=$1 status=0
+    /usr/bin/time -f "%U %S" -o "$name.cpu" ngspice -b "$name.cir" > "$name.log" 2>&1 || status=$?
+    echo "$status" > "$name.status"
+    [ "$status" = 0 ] && return
+
+    # At 1.14 V and -40 C the operating point of the PFD, cpbias and cpsw converges with the
+    # filter's nodes guessed or with them forced, but not always both ways, so a deck whose
+    # operating point fails is run once more with them forced. Both runs' time is counted.
+    if grep -q 'operating point could not be simulated' "$name.log" && grep -q '^\.nodeset v(filter)' "$name.cir"; then
+        mv "$name.log" "$name.guessed.log"
+        sed -i 's/^\.nodeset v(filter)/.ic v(filter)/' "$name.cir"
+        status=0
+        /usr/bin/time -a -f "%U %S" -o "$name.cpu" ngspice -b "$name.cir" > "$name.log" 2>&1 || status=$?
+        echo "$status" > "$name.status"
     fi
 }
 
