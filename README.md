@@ -24,51 +24,56 @@ mismatch current never reach the control node.
 Every figure below is from a simulation of the schematics (no block is drawn yet) or from the
 C++ model with parameters from block simulations of the schematics at the same corner, and
 names the bench, the corner and the run that made it. "CI's run" is the `.ci/run` of commit
-e821278 on a clean clone (55.3 minutes on 8 cores), whose `signoff run` judged every row at tt,
-ss and ff and ended SIGNOFF OPEN: everything that failed is on the list of open items. "By
-hand" is `signoff sim signoff/nahir.toml BENCH --corner CORNER` on the same schematics. What is not met or not built is listed in signoff/pending, which
-CI prints. Jitter is an estimate.
+e821278 on a clean clone (55.3 minutes on 8 cores), whose `signoff run` ended SIGNOFF OPEN.
+That run was made before the pump, its bias, the filter and the PFD were changed, so its figures
+stand only for the blocks that have not changed since (oscillator, dividers, the model's rows
+apart from those named below). "By hand" is `signoff sim signoff/nahir.toml BENCH --corner
+CORNER` or the bench's script at the corner, on the present schematics. What is not met or not
+built is listed in signoff/pending, which CI prints. Jitter is an estimate.
 
 | row of the specification | limit | figure | run and source |
 |---|---|---|---|
 | range_low, range_high | 4.1 GHz covered, 4.3 GHz covered | 3.853 to 4.603 GHz (tt), 3.688 to 4.437 GHz (ss), 4.034 to 4.782 GHz (ff) | CI's run, osc bench at each corner, schematic |
 | band_overlap | at least 30 % | 97 % (tt), 77.8 % (ss), 116.3 % (ff) | CI's run, osc bench, schematic |
-| bandwidth_low, bandwidth_high | 0.7 to 1.3 MHz | 0.892 to 1.165 MHz (tt), 0.983 to 1.273 MHz (ss), 0.771 to 1.174 MHz (ff) | CI's run, model bench: model over N swept in steps of 0.04 at both ends and the middle of the range, with the lock point also at both ends of the landing range |
-| peaking | at most 1.5 dB | 1.08 dB (tt), 0.99 dB (ss), 1.36 dB (ff) | CI's run, model bench, the same sweep |
-| jitter, 10 kHz to 75 MHz, fractional mode | at most 1.5 ps | 0.82 ps (tt), 0.96 ps (ss), 0.80 ps (ff), estimates; the pump's noise still dominates | CI's run, model bench at N = 27.9 (the same as `make model` on model/params/tt, ss and ff.params): the model's noise by source from .noise, the impulse sensitivity function and the measured Q(dt), with the assumed crystal reference |
-| lock_time, from reset | at most 40 us | 30.7 us (tt), 32.7 us (ss), 29.7 us (ff) | CI's run, model bench: the model with the Verilated logic, from reset through the whole sequence to a phase error under 10 ps |
-| frac_spur (stretch) | at most -40 dBc | -70.7 dBc (tt), -71.2 dBc (ss), -63.7 dBc (ff) at N = 27.9 | CI's run, model bench |
-| lock_tt, lock | at most 10 ps | 2.64 ps (tt), 13.31 ps (ss), 4.93 ps (ff); unmet at ss, listed | CI's run and the runs by hand, loop bench, settling run (3 us): oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at the corner; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
-| lock_count | 0 | 0 at tt, ss and ff | CI's run, loop bench, 100 ns transistor run at each corner, every analog block as schematic transistors |
-| lock_sign | 1 | 1 at tt and ff, -1 at ss: the pump's net charge opposes the step (UP less DN -1064 ps) but vtune rises by 3.4 mV while vcp relaxes toward C1 after the start-up; unmet, listed | the same runs, from the reference's alignment on |
-| power at tt | at most 100 mW | 49.8 mW | the same run at tt, the three supplies (the logic's buffers beside it draw 3.4 uW) |
-| model_agreement | at most 20 % | 15.2 % (tt), 10.6 % (ss), 39.6 % (ff); unmet at ff, listed | the same runs: the model from the transistor run's state at the alignment, at the run's own oscillator frequency, against the run's response to the 100 ps reference step (doc/attempts/model_agreement-3.md) |
-| logic_bench | 0 | 0 failed checks (15 reset checks in Icarus, 26 cases around the model) | CI's run, logic bench: the RTL in Icarus, and the model with the Verilated logic at model/params/tt.params; the ss and ff cases at model/params/ss.params and ff.params |
-| static phase error, nominal devices | at most 30 ps | 2.87 ps (tt), 11.18 ps (ss), 7.67 ps (ff) | CI's run, pump bench on the schematic pump, not yet on the extracted layout |
-| static phase error, 20 fixed-seed samples | at most 30 ps | 2.93 to 18.06 ps, every sample under the 24 ps that the design review leaves the schematic before the layout | CI's run, pump bench at tt on the schematic, signoff's 20 samples |
-| lfs_linear (design review case S1, with the linearity table) | 1 | 0 at tt, ss and ff (slopes up to 4.2, 4.6 and 3.3 % short of Icp against 3 %, the two sides within 1.7 % and 4.3 ps of each other) | pump bench by hand on the schematic, with the charge that a pulse leaves for the next four cycles counted; unmet after three attempts, listed |
-| static phase error at 1.14 V and -40 C (case R14) | at most 30 ps | 7.97 ps (tt), 14.27 ps (ss), 3.62 ps (ff) | CI's run, pump bench on the schematic |
-| late_flag (case S6) | 1 | 1 at tt, ss and ff | CI's run, PFD bench on the schematic |
-| late_margin (case R11) | at least 0.3 ns | 0.348 ns (ff) to 0.848 ns | CI's run, PFD bench on the schematic |
+| bandwidth_low, bandwidth_high | 0.7 to 1.3 MHz | 0.892 to 1.165 MHz (tt, CI's run, before cpbias's reference loop moved Icp at tt by 0.1 %); 1.041 to 1.338 MHz (ss) and 0.719 to 1.099 MHz (ff) by hand with cpbias's reference loop; unmet at ss, listed | model bench: model over N swept in steps of 0.04 at both ends and the middle of the range, with the lock point also at both ends of the landing range |
+| peaking | at most 1.5 dB | 1.08 dB (tt, CI's run), 1.06 dB (ss), 1.42 dB (ff) by hand | model bench, the same sweep |
+| jitter, 10 kHz to 75 MHz, fractional mode | at most 1.5 ps | 0.82 ps (tt, CI's run), 0.98 ps (ss), 0.83 ps (ff) by hand, estimates; the pump's noise still dominates | model bench at N = 27.9: the model's noise by source from .noise, the impulse sensitivity function and the measured Q(dt), with the assumed crystal reference |
+| lock_time, from reset | at most 40 us | 30.7 us (tt, CI's run), 32.6 us (ss), 29.7 us (ff) by hand | model bench: the model with the Verilated logic, from reset through the whole sequence to a phase error under 10 ps |
+| frac_spur (stretch) | at most -40 dBc | -70.7 dBc (tt, CI's run), -71.5 dBc (ss), -63.4 dBc (ff) by hand, at N = 27.9 | model bench |
+| lock_tt, lock | at most 10 ps | 3.21 ps (tt), 2.62 ps (ss), 3.14 ps (ff) | loop bench by hand (tt and ff before cpbias's reference loop and the retimed switch, ss on the present cells), settling run (3 us) with the pump's bias on from the start and its switches released at 200 ns: oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at the corner; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
+| lock_count | 0 | 0 at tt, ss and ff | loop bench by hand, 100 ns transistor run at each corner, every analog block as schematic transistors |
+| lock_sign | 1 | 1 at tt and ff, -1 at ss; unmet, listed (the start's relaxation of the design review's R20) | the same runs, from the reference's alignment on |
+| power at tt | at most 100 mW | 49.8 mW | the same run at tt, the three supplies |
+| model_agreement | at most 20 % | 17.0 % (tt), 9.5 % (ss), 32.8 % (ff); unmet at ff, listed | the same runs: the model from the transistor run's state at the alignment against the run's response to the 100 ps reference step |
+| logic_bench | 0 | 0 failed checks (21 reset checks in Icarus, 28 cases around the model) | logic bench by hand: the RTL in Icarus, and the model with the Verilated logic |
+| static phase error, nominal devices | at most 30 ps | 8.01 ps (ss), 4.95 ps (ff) | pump bench by hand on the schematic pump, driven by the PFD and biased by cpbias |
+| static phase error, 20 fixed-seed samples | at most 30 ps | 2.07 to 36.99 ps, sample 20 over the limit and five samples over the 24 ps that the design review leaves the schematic; unmet, listed | `signoff sim signoff/nahir.toml pump --corner tt --samples 20`, the sign-off's own samples at tt on the schematic |
+| lfs_linear (design review case S1, with the linearity table) | 1 | 0 at tt, ss and ff (slopes up to 4.78 % (ss) and 2.88 % (ff) short of Icp against 3 %); unmet after three attempts, listed | pump bench by hand |
+| lfs_blocked (case R19) | at most 0.5 fC | 0.549 fC (ss), 0.577 fC (ff), against 1.63 and 1.50 fC with the switch held closed; unmet, listed | pump bench by hand |
+| static phase error at 1.14 V and -40 C (case R14) | at most 30 ps | 14.39 ps (ss), 1.65 ps (ff) | pump bench by hand |
+| cold_side_offset (case R29) | at most 10 ps | 12.18 ps (ss), 2.41 ps (ff); unmet at ss, listed | pump bench by hand, the cold decks |
+| icp_r (case R28) | at most 3 % | 0.37 % (ss), 0.31 % (ff), the worse of the corner and its process with the other end's passives | pump bench by hand |
+| hold_level (case R31) | at most 5 mV | 3.24 mV (ss), 0.25 mV (ff) | pump bench by hand |
+| late_flag (case S6) | 1 | 1 at tt, ss and ff | PFD bench by hand |
+| late_margin (case R11) | at least 0.3 ns | 0.791 ns (tt), 1.192 ns (ss), 0.399 ns (ff) | PFD bench by hand |
+| late_margin_hot (case R27) | at least 0.3 ns | 0.443 ns (tt), 0.541 ns (ss), 0.399 ns (ff), at 125 C and 1.14 V with fast passives | PFD bench by hand |
 | osc_drift (case R13) | at most 8 MHz | 4.60 to 6.68 MHz | CI's run, osc bench, amp code calibrated at the corner's temperature |
 
-In every settling run e first grows after the pump is enabled at 200 ns, although UP is on
-longer than DN in every cycle, because the pump's UP side stays off while the replica amplifier
-slews the UP gate down from the supply (0.75 us at tt), and every reset overlap drains the
-filter through DN meanwhile (doc/failures/pump-start-after-enable.md). The loop then
-undershoots and returns within the filter zero's time constant (R·C1 = 1.85 us), and at ss it
-is still moving in the run's last microsecond (doc/attempts/lock-1.md).
+The pump's bias is enabled with the bias wait, so in the settling runs vtune rises as soon as
+cp_en releases the switches (at ss it peaks at 0.614 V and is within 0.5 mV of its final value
+by 1.5 us), where before it first fell while the UP side was still off
+(doc/attempts/lock-2.md).
 
 Block figures on the schematic, from each block's bench at tt:
 
 | block | figure |
 |---|---|
 | oscillator | band 14 tunes through 4.2 GHz at vtune 0.52 V (tt); Kvco 106 to 110 MHz/V at 4.2 GHz over tt, ss and ff, flat within 6.8 %; drift at a fixed band, vtune and amp code over -40 to 125 °C 6.34, 4.60 and 6.68 MHz (tt, ss, ff, code calibrated at the corner's temperature); least reach of a landing band at -10 % Kvco 20.8 MHz (ff); core and tail 11.6 mW |
-| div2 and obuf | 9.7 mW and 18.5 mW; obuf swing 535 mV single-ended into 0.4 pF a side, 46 ps edges |
-| MMD | every cycle right (mmd_count_errors = 0) with moduli 10/18 alternating, 15/16 crossings and a MASH-like sequence at tt, ss, ff and both crossings; 10.2 mW; reload margin 4.1 ns; counts right up to 2.3 GHz at ss with -40 °C and miscounts at 2.6 GHz there |
-| PFD | reset overlap 753 ps (542 ps at ff, 1082 ps at ss); late threshold 2.34 ns (1.84 to 3.04 ns over the corners) |
-| pump | UP/DN mismatch 0.22 % at worst over vcp 0.35 to 0.85 V; Icp 75 uA at trim 4; net charge through the LFS in the overlap 0.31 fC, against 1.28 fC with the switch held closed (doc/pump_lfs.png); Q(dt) over ±1.2 ns in both orders in doc/pump_charge.png, slopes 0.6 to 4.2 % short of Icp at tt (pump bench by hand) |
-| filter | R 18.5 kOhm, C1 100 pF (0.067 mm2 of cap_cmim), C2 2.5 pF, third pole 15.5 kOhm and 1 pF |
+| div2 and obuf | 8.7 mW and 18.1 mW driven at the oscillator's 0.5 V a side; obuf swing 519 mV single-ended into 0.4 pF a side, 46 ps edges (div2 bench by hand at tt) |
+| MMD | every cycle right (mmd_count_errors = 0) with moduli 10/18 alternating, 15/16 crossings and a MASH-like sequence at tt, ss, ff and the four crossings (runs/crossings.md); 10.2 mW; reload margin 4.1 ns; counts right up to 2.3 GHz at ss with -40 °C and miscounts at 2.6 GHz there |
+| PFD | reset overlap 753 ps (542 ps at ff, 1083 ps at ss); late threshold 2.54 ns, 1.94 to 3.40 ns over the corners and crossings, timed by an RC and a copy of the reset's kit cells (PFD bench by hand) |
+| pump | Icp 75.0 uA at trim 4 from cpbias, whose loop around a replica of the DN path holds Icp times R within 0.8 % of tt at the corners and crossings; the loop-filter switch timed from copies of the delay lines' stages, opening 0.34 to 0.74 ns after the later current; the UP gate settles 1.87 us (ss) and 1.11 us (ff) after bias_en with the switches idle (pump bench by hand); Q(dt) in doc/pump_charge.png and the current at zero offset in doc/pump_lfs.png (pump bench by hand at tt) |
+| filter | R 18.5 kOhm, C1 100 pF (0.067 mm2 of cap_cmim), C2 2.5 pF, third pole 15.5 kOhm and 1 pF; during the band search a follower holds C1 and vtune at cpbias's hold level, 0.598 to 0.602 V over the corners and crossings |
 | MASH | mean modulus within 2^-12 of NINT + FRAC over 2^16 cycles, output within -3 to +4 (tests/rtl) |
 
 
