@@ -609,8 +609,9 @@ check_deck() {
         return 1
     fi
     # An operating point that gmin stepping misses and source stepping finds is sound, so
-    # those two warnings alone are let through.
-    if grep -iE 'failed|error' "$name.log" | grep -qvE '^Warning: (Dynamic|True) gmin stepping failed$'; then
+    # those two warnings alone are let through. The kit's OSDI messages share the log and can
+    # start on the same line as a warning.
+    if grep -iE 'failed|error' "$name.log" | grep -qvE 'Warning: (Dynamic|True) gmin stepping failed$'; then
         log "error: $name.cir reported a failure:"
         grep -iE 'failed|error' "$name.log" | head -5 >&2
         return 1
