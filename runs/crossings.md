@@ -191,7 +191,39 @@ Failures: none.
 
 ## pfd
 
-Cells pfd. Not run yet.
+Cells pfd, bench benches/pfd/run.sh, written by `make crossings BLOCKS="pfd"` on commit 74b342d, 2026-12-21 15:42 UTC.
+
+| crossing | exit code | figures | minutes |
+|---|---|---|---|
+| ss_cold | 0 | 20 | 2.7 |
+| ff_hot_low | 0 | 20 | 2.9 |
+| ss_fast_passives | 0 | 20 | 2.8 |
+| ff_slow_passives | 0 | 20 | 2.5 |
+
+| figure | limit | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|---|
+| pfd_reset_ps | no limit | 948.6 | 756.2 | 1076.7 | 544.6 |
+| pfd_updn_skew_ps | no limit | -0.01 | 0.11 | 0.03 | 0.03 |
+| pfd_complement_skew_ps | no limit | 7.44 | 2.11 | 4.35 | 2.10 |
+| pfd_linear_ok | at least 1 (the bench's own check) | 1 | 1 | 1 | 1 |
+| pfd_linear_fine_error_ps | no limit | 1.40 | 0.44 | 1.70 | 0.52 |
+| pfd_linear_coarse_error_pct | no limit | 0.844 | 0.322 | 0.884 | 0.156 |
+| pfd_power_uw | no limit | 66.2 | 69.7 | 67.6 | 80.8 |
+| late_set_ok | at least 1 (the bench's own check) | 1 | 1 | 1 | 1 |
+| late_clear_ok | at least 1 (the bench's own check) | 1 | 1 | 1 | 1 |
+| late_priority_ok | at least 1 (the bench's own check) | 1 | 1 | 1 | 1 |
+| late_reset_ok | at least 1 (late_flag) | 1 | 1 | 1 | 1 |
+| late_threshold_ns | no limit | 3.397 | 2.155 | 2.618 | 2.594 |
+| late_clear_width_ns | no limit | 3.345 | 2.105 | 2.568 | 2.544 |
+| widest_pulse_ns | no limit | 1.899 | 1.706 | 2.027 | 1.495 |
+| late_margin_ns | at least 0.3 ns (late_margin) | 1.446 | 0.399 | 0.541 | 1.049 |
+| hot_reset_ps | no limit | 1076.7 | 756.2 | 1076.7 | 756.2 |
+| hot_late_threshold_ns | no limit | 2.618 | 2.155 | 2.618 | 2.155 |
+| hot_late_clear_width_ns | no limit | 2.568 | 2.105 | 2.568 | 2.105 |
+| hot_widest_pulse_ns | no limit | 2.027 | 1.706 | 2.027 | 1.706 |
+| hot_late_margin_ns | at least 0.3 ns (late_margin_hot) | 0.541 | 0.399 | 0.541 | 0.399 |
+
+Failures: none.
 
 ## pump
 
