@@ -10,5 +10,5 @@ was still off vcp after a single-sided pulse, and the hold switch handed that ch
 (the note on the pump node unsettled when the switch opens).
 
 The tap was not kept. The opening has to wait for the pump node at the slow process in the cold,
-where the gates of the tap are fast and the switch is weak, so a fixed count of fast gates can't
-time it.
+where the switch is weakest and the pump node settles slowest, and four short-channel gates
+don't follow that settling.
