@@ -38,7 +38,7 @@ xhb_tail hb_tail ibias gnd gnd sg13_lv_nmos w=12.8u l=1u ng=2 as=4.35p ad=2.43p 
 xhb_drive vhold hb_out vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u  ; ten times the mirror
 xhb_sink vhold ibias gnd gnd sg13_lv_nmos w=8u l=1u ng=2 m=6 as=2.72p ad=1.52p ps=17.4u pd=8.76u  ; 150 uA, more than a dumped UP current, 200 uA left vhold 4.7 mV low at vcp 0.35 V
 xhb_comp hb_out vhold cap_cmim w=11u l=11u ; 0.2 pF Miller capacitor, 0.4 pF was too slow at vcp 0.35 V
-xhb_decap vhold gnd cap_cmim w=63u l=63u ; 6 pF, carries the dumped current through a long pulse, 12 pF cost linearity at vcp 0.35 V
+xhb_decap hold_decap gnd cap_cmim w=63u l=63u ; 6 pF, carries the dumped current through a long pulse, 12 pF cost linearity at vcp 0.35 V
 
 * UP delay line, its first stage a NAND with en so that the currents stay on vhold until release
 xup_enable_n up_gate en gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; wide, so the slow stage still sets the delay
@@ -98,11 +98,16 @@ xlfs_openb_p lfs_open_b lfs_sd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p a
 
 * loop-filter switch
 xlfs_n pump lfs_open_b vcp gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=3.40p ad=1.90p ps=21.4u pd=10.76u  ; settles the pump node before opening at mid-rail, 1.14 V and -40 C
-xlfs_p pump lfs_open vcp vdd sg13_lv_pmos w=9.5u l=0.13u ng=2 as=3.23p ad=1.8p ps=20.4u pd=10.26u  ; its width against the NMOS centres the charge that passes the switch over tt, ss and ff
+xlfs_p pump lfs_open vcp vdd sg13_lv_pmos w=9.75u l=0.13u ng=2 as=3.32p ad=1.85p ps=20.9u pd=10.51u  ; its width against the NMOS centres the charge that passes the switch over tt, ss and ff
 
 * hold switch
 xhold_n pump lfs_open vhold gnd sg13_lv_nmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.4u pd=7.76u  ; narrower than the loop-filter switch PMOS, evens that charge over vcp 0.35 to 0.85 V
 xhold_p pump lfs_open_b vhold vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+
+* hold decap damping
+* Place the resistor after the pump's other devices, so that their mismatch draws in the fixed-seed
+* samples stay as they were before it was added.
+xhb_damp vhold hold_decap gnd rppd w=2u l=3.6u ; 0.5 kOhm, damps the ringing of vhold between the zero rows
 
 * wire loads
 xw_pump pump gnd cparasitic c=5f ; estimated wire load
