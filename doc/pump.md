@@ -8,16 +8,17 @@ and of the loop-filter switch (LFS) so that their drops are matched too. UP and 
 current switches about 0.3 ns after the PFD edges.
 
 The LFS is a transmission gate between the pump node and vcp. Its drive is the AND of the
-delayed UP and DN (upd and dnd) through a copy of the delay lines' slow and middle stages, so
-it opens about one line delay after the later current has turned on and closes about one line
-delay after both have stopped, and these delays follow the current switches over process,
-supply and temperature (0.34 to 0.74 ns at the opening over tt, ss and ff). While it is open a
-second gate of about the same size ties the pump node to vhold, which a unity-gain buffer
-holds at vcp. The reset overlap and the mismatch current therefore
-flow into the buffer, and the filter sees the single-sided part of each pulse only. Because the
-switch opens after the later current is on, the charge of an early UP or DN pulse reaches vcp,
-and the pump has no dead zone. The charge still grows up to 4.6 % slower than Icp times the
-offset (see Linearity below).
+delayed UP and DN (upd and dnd) through a copy of the delay lines' slow and middle stages, so it
+opens about one line delay after the later current has turned on and closes about one line delay
+after both have stopped, and these delays follow the current switches over process, supply and
+temperature (0.34 to 0.74 ns at the opening over tt, ss and ff). While it is open a second gate
+of about the same size ties the pump node to vhold, which a unity-gain buffer holds at vcp.
+vhold's 6 pF decoupling capacitor sits behind 0.5 kOhm of rppd, which damps the buffer's ringing
+from one overlap to the next. The reset overlap and the mismatch current therefore flow into the
+buffer, and the filter sees the single-sided part of each pulse only. Because the switch opens
+after the later current is on, the charge of an early UP or DN pulse reaches vcp, and the pump
+has no dead zone. The charge still grows up to 5.0 % slower than Icp times the offset (see
+Linearity below).
 
 cpbias sets the pump current from VBE/R1 plus delta-VBE/R2 (npn13G2 and rppd). Every resistor
 in it is rppd, so Icp times the filter's zero resistor stays constant over the res corners, and
@@ -54,10 +55,12 @@ architecture. While hold is high, a follower from holdref holds C1 and vtune at 
 
 ![Charge into vcp against the offset of UP from DN](pump_charge.png)
 
-Both figures are drawn by benches/pump/plot.py from the pump bench run by hand at tt on the
-schematic (`bash benches/pump/run.sh tt`, then `$PYTHON_EXE benches/pump/plot.py tt`). The
-lower panel of the second one is the charge less the zero-offset charge and Icp times the
-offset, in ps of Icp.
+Both figures are drawn by benches/pump/plot.py from a pump bench run at tt on the schematic
+(`bash benches/pump/run.sh tt`, then `$PYTHON_EXE benches/pump/plot.py tt`, or the run folder of
+`signoff sim` as its second argument). The first one comes from `signoff sim signoff/nahir.toml
+pump --corner tt --samples 0 --out build/signoff/tt` on the present cell, and the second one
+from a run before the damping resistor on vhold. The lower panel of the second one is the charge
+less the zero-offset charge and Icp times the offset, in ps of Icp.
 
 ## Ports
 
@@ -100,7 +103,7 @@ fights the pump through R.
 
 | cell | MOS | other devices | MIM area |
 |---|---|---|---|
-| cpsw | 71 | 5 cap_cmim | 9,500 um2 |
+| cpsw | 71 | 1 rppd, 5 cap_cmim | 9,500 um2 |
 | cpbias | 47 | 2 npn13G2, 17 rppd, 5 cap_cmim | 13,400 um2 |
 | lf | 11 | 3 rppd, 3 cap_cmim (C1 as 20 tiles) | 68,900 um2 (C1 alone 66,600 um2) |
 
@@ -225,10 +228,22 @@ near 10 MHz.
 
 ## Linearity in fractional mode
 
-pump_linear_ok is 0 at every corner, because the slopes fall up to 3.9 % (tt), 4.3 %
-(ss) and 2.8 % (ff) short of Icp against the architecture's 3 %. The two sides agree within
-1.2 % and their lines within 6 ps everywhere, so the miss is a gain error, which the
-loop-gain budget would also feel. The worst level is vcp 0.35 V at tt and 0.85 V at ss.
+pump_linear_ok is 0 at every corner. The slopes fall up to 3.22 % (tt, UP first at vcp 0.35 V)
+and 4.95 % (ss, DN first at 0.85 V) short of Icp against the architecture's 3 %, and at ff,
+where every slope is within 2.95 %, the two sides' lines cross zero 10.66 ps apart at 0.85 V
+against 10 ps. The sides' slopes agree within 1.9 %. The slopes at each level, in % of Icp (the
+pump bench, `signoff sim` at each corner on the present cell):
+
+| corner | 0.35 V, UP / DN | 0.6 V, UP / DN | 0.85 V, UP / DN | lines apart, worst level |
+|---|---|---|---|---|
+| tt | -3.22 / -2.05 | -1.48 / -0.77 | -1.95 / -1.83 | 4.19 ps (0.85 V) |
+| ss | -3.04 / -1.98 | -1.74 / -1.70 | -3.12 / -4.95 | 5.74 ps (0.85 V) |
+| ff | -2.95 / -1.53 | -0.52 / -0.31 | 0.41 / 0.02 | 10.66 ps (0.85 V) |
+
+Before the damping resistor on vhold the worst slopes were 3.9 % (tt), 4.78 % (ss) and 2.88 %
+(ff) short, so the resistor moved tt closer to the limit, ss 0.2 % further from it and ff about
+as it was, and the miss is still mostly a gain error common to both sides, which the loop-gain
+budget would also feel.
 
 The loss comes from the pump node (an estimated 80 fF). During a single-sided pulse vcp steps on
 C2 and the idle current of the other source is dumped into vhold, so vhold ends the pulse away
@@ -244,55 +259,94 @@ not from Icp.
 ## Charge through the switch
 
 The charge that passes the LFS at zero offset is mostly the switch's own channel charge. The
-opening puts about -2 fC on vcp and the closing takes back most of it, so the net charge
-depends on how the switch's edges fall against the currents, and on the balance of the NMOS
-and PMOS halves at each vcp level. With the switch timed by copies of the lines' stages the
-worst level and zero row is 0.26 fC at tt and 0.44 fC at ss but 0.61 fC at ff (vcp 0.6 V, the
-second zero row), so lfs_blocked is met at tt and ss and missed at ff (the first attempt record
-for lfs_blocked). The switch held closed passes 1.37 to 1.54 fC.
+opening puts about -2 fC on vcp and the closing takes back most of it, so the net charge depends
+on how the switch's edges fall against the currents, and on the balance of the NMOS and PMOS
+halves at each vcp level. Between cycles vhold must be back at vcp, because the pump node comes
+back from vhold when the switch closes and trades about 0.1 fC per mV with vcp. The resistor
+behind vhold's decap damps the hold buffer's ringing for that reason (the note on the hold
+buffer still ringing at the next zero row), and the switch's PMOS is 9.75 um to take back the
+charge that the resistor added at ss and 0.85 V. Note that the resistor is listed after the
+pump's other devices, because the fixed-seed samples draw mismatch in the netlist's order.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lfs_blocked_fc, worst level and zero row | 0.326 fC (0.6 V) | 0.430 fC (0.85 V) | 0.401 fC (0.6 V) |
+| lfs_closed_fc, the switch held closed | 1.531 fC | 1.651 fC | 1.427 fC |
+| cold_lfs_blocked_fc, 1.14 V and -40 C | 0.548 fC (0.35 V) | 0.893 fC (0.35 V) | 0.222 fC (0.35 V) |
+
+These come from `signoff sim signoff/nahir.toml pump --corner CORNER --samples 0` on the present
+cell (the fourth attempt record for lfs_blocked), so lfs_blocked is met at tt, ss and ff. The
+cold figure, which no row judges, is over the 0.5 fC of the architecture's pump table at tt and
+at the slow process.
+
 With tests/faults/lfs_undelayed.patch (a deliberate test bug that opens the switch on the
 undelayed overlap through its gates alone) applied to a copy of the project, the bench at tt
-gives 1.03 fC for lfs_blocked_fc and 189 ps for cold_pump_side_offset_ps (0.26 fC and 4.4 ps
-without it), and the rows of +-10 to +-50 ps give about -0.9 fC each (a dead zone). The fault
-therefore fails lfs_blocked and cold_side_offset at tt, where both rows are met without it. The cold decks give the same figure at 1.14 V and -40 C
-(cold_lfs_blocked_fc). It is 0.78 fC at the slow process, the ss_cold crossing, from
-vcp 0.35 V, which is over the 0.5 fC of the architecture's pump table. The ff_hot_low crossing has not been run on the bench.
+gave 1.03 fC for lfs_blocked_fc and 189 ps for cold_pump_side_offset_ps on the cell before the
+damping resistor (0.26 fC and 4.4 ps without the fault), and the rows of +-10 to +-50 ps gave
+about -0.9 fC each (a dead zone). The fault therefore fails lfs_blocked and cold_side_offset at
+tt, where both rows are met without it. The ff_hot_low crossing has not been run on the bench.
 
 ## Start after enable
 
 cpbias is enabled at the start of the band search and the pump's en at release, about 16 us
-later. In the start deck the UP gate settles within 1 mV of its level at release 1.05 us (tt), 1.33 us
-(ss) and 0.74 us (ff) after cpbias's en, and it moves by at most 0.02 mV over the last 2 us
-before release. The first four reference cycles after release differ from the settled cycles
-by 0.26, -0.08 and -0.13 fC in all, against about 56 fC a cycle while the UP side is still off
-(the design review's R18), so the loop sees no DN-only pulses at release.
+later. In the start deck the UP gate settles within 1 mV of its level at release 1.50 us (tt),
+1.87 us (ss) and 1.11 us (ff) after cpbias's en, and it moves by at most 0.032 mV over the last
+2 us before release. The first four reference cycles after release differ from the settled
+cycles by -0.32, -0.11 and -0.07 fC in all (the pump bench at each corner on the present cell),
+against about 56 fC a cycle while the UP side is still off (the design review's R18), so the
+loop sees no DN-only pulses at release.
 
 ## Low supply and cold
 
-The cold decks run at 1.14 V and -40 C. The static phase error is 15.1 ps at the slow
-process, 8.9 ps at tt and 1.6 ps at ff. The two sides' lines are
-4.4 ps (tt), 12.2 ps (ss) and 3.2 ps (ff) apart at the worst level, so
-cold_side_offset is met at tt and ff and missed at ss, at vcp 0.6 V, where the design review
-found 26.8 ps. There a 50 ps pulse delivers 85 % of Icp times the offset with UP first and 92 %
-with DN first, against 99 to 100 % at 1.2 ns (the first attempt record for cold_side_offset).
-Both switches are weakest at mid-rail with 1.14 V on their gates at -40 C, which is why they are
-8 to 10 um a side (see the note on the loop-filter switch at 1.14 V and -40 C). With the first
-cut's 4 um switches the pump node had not settled when the switch opened, and the static phase
-error was 34.9 ps.
+The cold decks run at 1.14 V and -40 C. The static phase error is 14.45 ps at the slow process,
+8.77 ps at tt and 2.55 ps at ff. The two sides' lines are 5.96 ps (tt), 11.25 ps (ss) and 6.64
+ps (ff) apart at the worst level, so cold_side_offset is met at tt and ff and missed at ss, at
+vcp 0.6 V, where the design review found 26.8 ps (the pump bench at each corner on the present
+cell). On the cell before the damping resistor a 50 ps pulse there delivered 85 % of Icp times
+the offset with UP first and 92 % with DN first, against 99 to 100 % at 1.2 ns (the first
+attempt record for cold_side_offset). The pump node has not settled after a single-sided pulse
+when the switch opens, and the switch can't open much later either, because its slow stage is
+slower still at 125 C (the second and third attempt records for cold_side_offset). Both switches
+are weakest at mid-rail with 1.14 V on their gates at -40 C, which is why they are 8 to 10 um a
+side (see the note on the loop-filter switch at 1.14 V and -40 C). With the first cut's 4 um
+switches the pump node had not settled when the switch opened, and the static phase error was
+34.9 ps.
 
 ## Mismatch
 
-The mismatch samples below were run on the cells before the switch was retimed, with the
-pump driven through kit buffers and a fixed 0.6 ns overlap, and have not been run again on the
-present cells and bench. Over 20 fixed-seed samples at tt (the fine rows, seeds 1 to 20 with
-the kit's mismatch libraries, each run by hand with the header that signoff writes for that
-seed) the static phase error ranged from 2.9 to 18.1 ps, with a mean of 10.7 ps. Every sample
-was under the 24 ps that leaves the layout 20 % of the 30 ps limit. The lead of the UP switch
-gate over the DN switch gate (pump_drive_skew_ps) moved by 5.4 ps (one standard deviation) from
-sample to sample and explained about half of the variance of the zero crossing at 0.6 and
-0.85 V. The UP/DN current mismatch (1.8 %) explained another 10 to 30 %. The slow NMOS of each
-delay line was the pair that dominated in the first cut (6.8 to 34.8 ps, lead moving by 8.9 ps),
-and it is now four times its first area, with the DN stage narrower than the UP stage to keep
-the nominal balance (see the note on delay-line mismatch). The next pair to size is the UP and
-DN source units against their replica units. With the PFD in the decks, a sample now also
-carries the PFD's own mismatch.
+The sign-off judges the static phase error over 20 fixed-seed mismatch samples at tt, each the
+fine rows at the three levels with the kit's mismatch libraries on the PFD, cpbias, cpsw and lf
+together. On the present cell the samples give 0.90 to 36.94 ps (mean 14.9 ps). Sample 20 is
+over the 30 ps limit, and samples 3, 9, 11 and 19 (27.2 to 28.1 ps) are over the 24 ps that the
+design review's R16 leaves the schematic before the layout. Each sample was run by hand with the
+header that signoff writes for its seed and the bench's own decks and analysis, which reproduced
+the sign-off's 36.99 ps for sample 20 on the cell before.
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| static phase error (ps) | 4.01 | 19.27 | 27.23 | 13.82 | 5.98 | 17.54 | 14.98 | 14.74 | 27.20 | 13.93 |
+
+| sample | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| static phase error (ps) | 27.23 | 8.89 | 3.98 | 9.73 | 5.11 | 0.90 | 12.45 | 6.73 | 28.10 | 36.94 |
+
+In sample 20 the charge enters during the currents' turn-on, as a skew of UP against DN, and
+not while both currents flow before the switch opens (the third attempt record for
+static_phase_error). The lead of UP over DN at the pump's pins (pump_input_skew_ps, the PFD's
+own mismatch) moves by 7.2 ps from sample to sample (one standard deviation), and the change of
+that lead through the delay lines (pump_drive_skew_ps less pump_input_skew_ps) by 5.2 ps. Each
+ps of either moves the zero crossing by 1.3 to 1.5 ps. Fitted over the 20 samples at each level,
+the PFD's lead alone explains 33 to 37 % of the variance of the crossing, the lines' lead 18 to
+24 %, and the UP/DN current mismatch (2.1 % standard deviation) none. Together they explain 52
+to 61 %. Samples 11 and 19 (-27 ps at 0.35 and 0.85 V) have neither lead nor current mismatch
+out of the ordinary, so a further pair, not yet found, sets the rest.
+
+Note that the samples draw mismatch in the order of the devices in the netlist. A device added
+ahead of others gives those a new draw, so a change must be compared over the samples as a set,
+or its new devices listed last.
+
+Before the pump decks were driven by the PFD and biased by cpbias (kit buffers, a fixed 0.6 ns
+overlap and an ideal bias), 20 samples of the pump alone gave 2.9 to 18.1 ps. The slow NMOS of
+each delay line was the pair that dominated in the first cut, and it is now four times its first
+area, with the DN stage narrower than the UP stage to keep the nominal balance (see the note on
+delay-line mismatch).
