@@ -58,6 +58,15 @@ so it does not meet the row. At ss, 1.14 V and -40 C it opened the switch before
 had settled after a single-sided pulse and doubled the distance between the two sides' lines
 (the note on the switch opened from a short tap in the cold). The tap was not kept.
 
+## Samples on the kept cell
+
+The cell kept by the fourth attempt record for lfs_blocked, whose new resistor is listed last so
+that the other devices keep their draws, gives 0.90 to 36.94 ps over the 20 samples, with
+sample 20 over 30 ps and four more over 24 ps, as before (the section Mismatch of "Charge pump,
+loop-filter switch, bias and filter"). Fitted over the samples, the PFD's lead at the pump's
+pins alone explains 33 to 37 % of the variance of the zero crossing at each level and the delay
+lines' lead 18 to 24 %, and the current mismatch none.
+
 ## Result
 
 Not met. Sample 20 stays at about 35 to 37 ps with either switch control, because its charge
