@@ -330,8 +330,8 @@ the sign-off's 36.99 ps for sample 20 on the cell before.
 |---|---|---|---|---|---|---|---|---|---|---|
 | static phase error (ps) | 27.23 | 8.89 | 3.98 | 9.73 | 5.11 | 0.90 | 12.45 | 6.73 | 28.10 | 36.94 |
 
-In sample 20 the charge enters during the currents' turn-on, as a skew of UP against DN, and
-not while both currents flow before the switch opens (the third attempt record for
+In sample 20 the charge enters during the currents' turn-on, as a skew of UP against DN, and not
+while both currents flow before the switch opens (the third attempt record for
 static_phase_error). The lead of UP over DN at the pump's pins (pump_input_skew_ps, the PFD's
 own mismatch) moves by 7.2 ps from sample to sample (one standard deviation), and the change of
 that lead through the delay lines (pump_drive_skew_ps less pump_input_skew_ps) by 5.2 ps. Each
@@ -339,7 +339,10 @@ ps of either moves the zero crossing by 1.3 to 1.5 ps. Fitted over the 20 sample
 the PFD's lead alone explains 33 to 37 % of the variance of the crossing, the lines' lead 18 to
 24 %, and the UP/DN current mismatch (2.1 % standard deviation) none. Together they explain 52
 to 61 %. Samples 11 and 19 (-27 ps at 0.35 and 0.85 V) have neither lead nor current mismatch
-out of the ordinary, so a further pair, not yet found, sets the rest.
+out of the ordinary. In sample 11 the charge enters while both currents settle after the
+turn-on, before the switch opens. A switch opened sooner cut the worst levels of samples 3, 9,
+11 and 19 by 6 to 10 ps and sample 20 by 4 ps, but it opened too soon at the slow process in the
+cold (the third attempt record for static_phase_error).
 
 Note that the samples draw mismatch in the order of the devices in the netlist. A device added
 ahead of others gives those a new draw, so a change must be compared over the samples as a set,
