@@ -280,11 +280,12 @@ cold figure, which no row judges, is over the 0.5 fC of the architecture's pump 
 at the slow process.
 
 With tests/faults/lfs_undelayed.patch (a deliberate test bug that opens the switch on the
-undelayed overlap through its gates alone) applied to a copy of the project, the bench at tt
-gave 1.03 fC for lfs_blocked_fc and 189 ps for cold_pump_side_offset_ps on the cell before the
-damping resistor (0.26 fC and 4.4 ps without the fault), and the rows of +-10 to +-50 ps gave
-about -0.9 fC each (a dead zone). The fault therefore fails lfs_blocked and cold_side_offset at
-tt, where both rows are met without it. The ff_hot_low crossing has not been run on the bench.
+undelayed overlap through its gates alone) applied to a copy of the project, the bench at tt on
+the present cell gives 1.061 fC for lfs_blocked_fc and 187.74 ps for cold_pump_side_offset_ps
+(0.326 fC and 5.96 ps without it), and the lines of the nominal decks come 203.41 ps apart (a
+dead zone). The fault therefore fails lfs_blocked and cold_side_offset at tt, where both rows
+are met without it, and lfs_blocked is now met at tt, ss and ff without it. The ff_hot_low
+crossing has not been run on the bench.
 
 ## Start after enable
 
