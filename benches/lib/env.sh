@@ -80,3 +80,20 @@ else
     fi
     cat "${blocks[@]}" > "$netlist"
 fi
+
+# Time one command's processor use into NAME.cpu in the run folder
+timed() {
+    local name=$1
+    shift
+    /usr/bin/time -a -f "%U %S" -o "$run_dir/$name.cpu" "$@"
+}
+
+# Print the processor-minutes of every child that the bench has waited for. The builtin runs in
+# the bench's own shell, because a subshell starts with no children's time.
+print_processor_minutes() {
+    times > "$run_dir/times.txt"
+    awk 'NR == 2 {
+            for (k = 1; k <= 2; k++) { split($k, part, "m"); sum += part[1] * 60 + part[2] }
+            printf "processor_minutes = %.1f\n", sum / 60; found = 1 }
+        END { if (!found) exit 1 }' "$run_dir/times.txt"
+}

@@ -66,4 +66,5 @@ for entry in sweep:bw_min_mhz sweep:bw_max_mhz sweep:peaking_db fractional:jitte
     fi
     echo "$name = $value"
 done
+print_processor_minutes
 exit $status

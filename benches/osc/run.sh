@@ -277,8 +277,9 @@ if [ -n "$band" ]; then
     write_deck "band $band, first part" "$band:0.35:$code" "$band:0.6:$code" "$band:0.85:$code" > band_a.cir
     write_deck "band $band, second part" "$band:0.45:$code" "$band:0.75:$code" > band_b.cir
     run_decks band_a band_b
-    python3 "$script_dir/tuning.py" band "$band" "$code" band_a.log band_b.log
-    exit $?
+    python3 "$script_dir/tuning.py" band "$band" "$code" band_a.log band_b.log || exit 1
+    print_processor_minutes
+    exit 0
 fi
 
 # every band at both ends of the window, with the code calibrated at the middle band
@@ -341,3 +342,4 @@ python3 "$script_dir/tuning.py" drift "$center" "$center_code" "${drift_decks[@]
 echo "tail_code0_ma = $tail_low"
 echo "tail_code16_ma = $tail_middle"
 echo "tail_code31_ma = $tail_high"
+print_processor_minutes

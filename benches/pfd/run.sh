@@ -422,3 +422,4 @@ margin_figures hot_linear.figures hot_late.figures > hot_margin.figures || exit 
 cat hot_linear.figures hot_late.figures hot_margin.figures | sed 's/^pfd_//; s/^/hot_/' > hot.figures
 
 cat linear.figures late.figures margin.figures hot.figures
+print_processor_minutes
