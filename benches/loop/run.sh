@@ -12,6 +12,7 @@ fi
 source "$(dirname "${BASH_SOURCE[0]}")/../lib/env.sh" "$@"
 here=$root/benches/loop
 cd "$run_dir"
+rm -f ./*.cpu
 
 fail() {
     echo "error: $*" >&2
@@ -19,6 +20,16 @@ fail() {
 }
 say() {
     echo "loop $corner: $*" >&2
+}
+
+# Print the processor-minutes of each run to the log, then the bench's own figure
+report_minutes() {
+    local file
+    for file in *.cpu; do
+        [ -e "$file" ] || continue
+        awk -v name="${file%.cpu}" 'NF == 2 { sum += $1 + $2 } END { printf "%s %.1f, ", name, sum / 60 }' "$file"
+    done | sed 's/, $//' | while read -r line; do say "processor-minutes by run: $line"; done
+    print_processor_minutes
 }
 
 # Check the built tools
@@ -135,7 +146,7 @@ PART
 fit_band() {
     mkdir -p "fit$band"
     SIGNOFF_DIR=$run_dir/fit$band SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist SIGNOFF_CORNER=$corner \
-        bash "$root/benches/osc/run.sh" "$corner" --band "$band" >"fit$band/figures.txt" 2>"fit$band/progress.log" \
+        timed fit bash "$root/benches/osc/run.sh" "$corner" --band "$band" >"fit$band/figures.txt" 2>"fit$band/progress.log" \
         || fail "the oscillator fit failed, see $run_dir/fit$band"
     curve=$(awk -F' = ' '/^f_band_v[0-9]+_ghz/ { v = $1; sub(/^f_band_v/, "", v); sub(/_ghz$/, "", v);
         printf "%s %s\n", v / 100, $2 * 1e9 }' "fit$band/figures.txt" | sort -n)
@@ -213,7 +224,7 @@ print all > $run_dir/oscillator_op.txt
 .endc
 .end
 DECK
-    ngspice -b oscillator_op.sp >oscillator_op.log 2>&1 || fail "oscillator operating point failed"
+    timed operating_points ngspice -b oscillator_op.sp >oscillator_op.log 2>&1 || fail "oscillator operating point failed"
     [ -s oscillator_op.txt ] || fail "oscillator operating point wrote nothing"
 
     # Turn the node voltages into initial conditions inside the loop's instance. The varactor
@@ -256,7 +267,7 @@ print all > $run_dir/$name.txt
 .endc
 .end
 DECK
-    ngspice -b "$name.sp" >"$name.log" 2>&1 || fail "the pump's operating point $name failed"
+    timed operating_points ngspice -b "$name.sp" >"$name.log" 2>&1 || fail "the pump's operating point $name failed"
     [ -s "$name.txt" ] || fail "the pump's operating point $name wrote nothing"
 }
 
@@ -288,7 +299,7 @@ wrdata $run_dir/oscillator_start.txt v(tankp) v(tankn)
 .endc
 .end
 DECK
-    ngspice -b oscillator_start.sp >oscillator_start.log 2>&1 || fail "the oscillator's start run failed"
+    timed oscillator_start ngspice -b oscillator_start.sp >oscillator_start.log 2>&1 || fail "the oscillator's start run failed"
     "$meas" frequency --signal 'v(tankp),v(tankn)' --window 4e-9 oscillator_start.txt \
         | awk '$1 == "frequency" { print "osc_drift", $2, $3 }' >oscillator_drift.txt \
         || fail "no frequency from the oscillator's start run"
@@ -431,7 +442,7 @@ DECK
 simulate() {
     local name=$1 reversals
     say "ngspice $name"
-    ngspice -b "$name.sp" >"$name.log" 2>&1 || fail "ngspice failed on $name, see $run_dir/$name.log"
+    timed "$name" ngspice -b "$name.sp" >"$name.log" 2>&1 || fail "ngspice failed on $name, see $run_dir/$name.log"
 
     # The Icarus bridge reports a time reversal when the analog solver rejects a step after
     # the logic has run ahead. The shim then applies the input at its own later time, a few
@@ -592,6 +603,7 @@ if [ "$mode" = full ]; then
         echo "# full run: e over the last $window s of the closed loop, not the settled error"
     fi
     phase_error full_trimmed.txt "$window" $applied_ps || fail "phase measure failed"
+    report_minutes
     exit 0
 fi
 
@@ -614,7 +626,7 @@ if [[ " $parts " == *" ten "* ]]; then
     (
         mkdir -p model
         SIGNOFF_DIR=$run_dir/model SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist SIGNOFF_CORNER=$corner \
-            MODEL_CURVE_BANDS=$band MODEL_OSC_AMP=$amp bash "$root/benches/model/blocks.sh" "$corner" \
+            MODEL_CURVE_BANDS=$band MODEL_OSC_AMP=$amp timed model_blocks bash "$root/benches/model/blocks.sh" "$corner" \
             >model/blocks.log 2>&1 \
             || fail "the model's block runs failed, see $run_dir/model/blocks.log"
     ) &
@@ -648,7 +660,10 @@ if [[ " $parts " == *" settling "* ]]; then
     phase_error settling_trimmed.txt 1e-6 $applied_ps >settling_figures.txt || fail "phase measure failed"
     grep -E "^settled_error_ps" settling_figures.txt
 fi
-[[ " $parts " == *" ten "* ]] || exit 0
+if [[ " $parts " != *" ten "* ]]; then
+    report_minutes
+    exit 0
+fi
 
 # Report the ten-cycle run on transistors
 echo "# ten-cycle run: every analog block on transistors, started at the lock frequency, $corner"
@@ -698,3 +713,4 @@ say "agreement: the model from the state at $aligned_at s"
     --model model_response.txt ten.txt >agreement.txt 2>>agreement.log || fail "agreement measure failed, see $run_dir/agreement.log"
 echo "# agreement: ten-cycle run on transistors against the model from its state, with a $step_ps ps reference step, $corner"
 cat agreement.txt
+report_minutes
