@@ -27,8 +27,8 @@ report_minutes() {
     local file
     for file in *.cpu; do
         [ -e "$file" ] || continue
-        awk -v name="${file%.cpu}" 'NF == 2 { sum += $1 + $2 } END { printf "%s %.1f, ", name, sum / 60 }' "$file"
-    done | sed 's/, $//' | while read -r line; do say "processor-minutes by run: $line"; done
+        awk -v name="${file%.cpu}" 'NF == 2 { sum += $1 + $2 } END { printf "%s %.1f\n", name, sum / 60 }' "$file"
+    done | awk '{ line = line sep $0; sep = ", " } END { print line }' | while read -r line; do say "processor-minutes by run: $line"; done
     print_processor_minutes
 }
 
@@ -626,7 +626,7 @@ if [[ " $parts " == *" ten "* ]]; then
     (
         mkdir -p model
         SIGNOFF_DIR=$run_dir/model SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist SIGNOFF_CORNER=$corner \
-            MODEL_CURVE_BANDS=$band MODEL_OSC_AMP=$amp timed model_blocks bash "$root/benches/model/blocks.sh" "$corner" \
+            MODEL_CURVE_BANDS=$band MODEL_OSC_AMP=$amp MODEL_AMP_CODE=$fitted_amp timed model_blocks bash "$root/benches/model/blocks.sh" "$corner" \
             >model/blocks.log 2>&1 \
             || fail "the model's block runs failed, see $run_dir/model/blocks.log"
     ) &
