@@ -46,7 +46,7 @@ run_decks() {
         while [ "$(jobs -rp | wc -l)" -ge $max_jobs ]; do
             wait -n || true
         done
-        ( ngspice -b "$name.cir" > "$name.log" 2>&1; echo "model $corner: $name finished" >&2 ) &
+        ( timed "$name" ngspice -b "$name.cir" > "$name.log" 2>&1; echo "model $corner: $name finished" >&2 ) &
     done
     wait
     for name in "$@"; do
@@ -86,12 +86,13 @@ write_states() {
 }
 
 say "run folder $run_dir"
+rm -f ./*.cpu
 
 # Measure the PFD on its own bench first, because it runs two decks at once
 say "pfd: reset overlap and late threshold from the PFD bench"
 mkdir -p pfd
 SIGNOFF_DIR=$run_dir/pfd SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist SIGNOFF_CORNER=$corner \
-    bash "$root/benches/pfd/run.sh" "$corner" > pfd/figures.txt 2> pfd/progress.log \
+    timed pfd bash "$root/benches/pfd/run.sh" "$corner" > pfd/figures.txt 2> pfd/progress.log \
     || fail "the PFD bench failed, see $run_dir/pfd"
 
 # Survey every band at vtune 0.6 V
@@ -120,9 +121,17 @@ read -r target_band curve_bands <<< "$("$python" "$here/params.py" bands "$root/
     || fail "no band choice from the survey"
 [ -n "$curve_bands" ] || fail "no band choice from the survey"
 # The loop bench compares the model with its transistor run, which needs only the curve of
-# the band that the run uses
+# the band that the run uses. When it also gives the amp code that the oscillator bench
+# calibrated at that band, the band is taken as the target, and neither the amp search nor the
+# drift runs are made, because the comparison reads neither.
 if [ -n "${MODEL_CURVE_BANDS:-}" ]; then
     curve_bands=$MODEL_CURVE_BANDS
+fi
+known_amp_code=${MODEL_AMP_CODE:-}
+if [ -n "$known_amp_code" ]; then
+    [[ $curve_bands =~ ^[0-9]+$ ]] || fail "MODEL_AMP_CODE needs a single band in MODEL_CURVE_BANDS"
+    [[ $known_amp_code =~ ^[0-9]+$ ]] && ((known_amp_code <= 31)) || fail "amp code '$known_amp_code' is not 0 to 31"
+    target_band=$curve_bands
 fi
 say "oscillator: band $target_band locks N = 27.9; whole curves of bands $curve_bands"
 lowest_target=$(band_frequency $target_band 0.95)
@@ -161,6 +170,11 @@ next_amp_code() {
 # margins crosses zero, and the search ends when the bracket closes on one code.
 amp_search() {
     local low=-1 high=32 margin_low="" margin_high="" code margin level probed
+    if [ -n "$known_amp_code" ]; then
+        echo "$known_amp_code" > amp_search.txt
+        start_search
+        return
+    fi
     margin=$(point_margin survey_low.log "b${target_band}_v0.6_a$osc_amp" ||
         point_margin survey_high.log "b${target_band}_v0.6_a$osc_amp") \
         || { echo "error: no detector margin for band $target_band in the survey" >&2; return 1; }
@@ -179,7 +193,7 @@ amp_search() {
         [ $((high - low)) -gt 1 ] || break
         code=$(next_amp_code $low $high "${margin_low:-0}" "${margin_high:-0}")
         osc_deck "amp code $code at band $target_band" "$lowest_target" "$target_band:0.6:$code" > amp$code.cir
-        ngspice -b amp$code.cir > amp$code.log 2>&1 || true
+        timed amp_search ngspice -b amp$code.cir > amp$code.log 2>&1 || true
         check_deck amp$code || return 1
         margin=$(point_margin amp$code.log "b${target_band}_v0.6_a$code") \
             || { echo "error: no detector margin in amp$code.log" >&2; return 1; }
@@ -195,15 +209,20 @@ amp_search() {
     for osc_temperature in $drift_temperatures; do
         osc_deck "band $target_band at $osc_temperature C" "$lowest_target" "$target_band:0.6:$high" \
             > drift$osc_temperature.cir
-        ngspice -b drift$osc_temperature.cir > drift$osc_temperature.log 2>&1 || true
+        timed drift ngspice -b drift$osc_temperature.cir > drift$osc_temperature.log 2>&1 || true
         check_deck drift$osc_temperature || return 1
         echo "model $corner: band $target_band at $osc_temperature C finished" >&2
     done
     osc_temperature=""
+    start_search
+}
 
+# Find the lowest amp code at which the oscillator starts, one run after another
+start_search() {
+    local code
     for code in 0 1 2 4 8 16 31; do
         osc_start_deck "$target_band" "$code" 60 > start$code.cir
-        ngspice -b start$code.cir > start$code.log 2>&1 || true
+        timed start ngspice -b start$code.cir > start$code.log 2>&1 || true
         check_deck start$code || return 1
         if awk '$1 == "@" && $2 == "start" && $3 == "swing" { ok = ($4 > 0.3) } END { exit !ok }' start$code.log; then
             echo "model $corner: the oscillator starts at amp code $code" >&2
@@ -256,13 +275,24 @@ run_decks mmd kicks pump_charge "${curve_decks[@]}" pump_static pump_noise filte
 wait $amp_job 2>/dev/null || true
 [ -s amp_search.txt ] && [ -s osc_start.txt ] || fail "the amp search or the start-up run failed"
 read -r amp_code amp_probes < amp_search.txt
-say "oscillator: amp_hi sets from code $amp_code (probed$amp_probes), starts from code $(cat osc_start.txt)"
+if [ -n "$known_amp_code" ]; then
+    say "oscillator: amp_hi sets from code $amp_code as calibrated by the oscillator bench, starts from code $(cat osc_start.txt)"
+    amp_source=(--amp-calibrated --no-drift)
+else
+    say "oscillator: amp_hi sets from code $amp_code (probed$amp_probes), starts from code $(cat osc_start.txt)"
+    amp_source=(--amp-probes "$amp_probes")
+fi
 
 # Write the parameter file
 say "writing $run_dir/nahir.params"
 "$python" "$here/params.py" write --corner "$corner" --temperature "$temperature" --osc-bench "$root/benches/osc" \
     --meas "$meas" --target-band "$target_band" --osc-amp "$osc_amp" --amp-code "$amp_code" \
-    --amp-probes "$amp_probes" --osc-start "$(cat osc_start.txt)" --kick-charge $kick_charge \
+    "${amp_source[@]}" --osc-start "$(cat osc_start.txt)" --kick-charge $kick_charge \
     --kicks $kicks --kick-spacing $kick_spacing --kick-settle $kick_settle --frequency "$kick_frequency" \
     --supply "$supply" --output nahir.params || fail "the parameter file was not written"
+
+# Log the processor-minutes of each run
+for file in *.cpu; do
+    awk -v name="${file%.cpu}" 'NF == 2 { sum += $1 + $2 } END { printf "%s %.2f\n", name, sum / 60 }' "$file"
+done | awk '{ line = line sep $0; sep = ", " } END { print line }' | while read -r line; do say "processor-minutes by run: $line"; done
 say "done"
