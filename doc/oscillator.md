@@ -115,9 +115,10 @@ of a run at 0.6 V (within 0.21 MHz over the landing bands), and moves the reache
 the reaches moved by at most 0.18 MHz against the sweep of CI's run, and reach_min_mhz reads
 20.69 against 20.77.
 
-The bench runs at most two ngspice processes at once, one thread each. A run on the schematic at
-tt took 7.8 minutes, or 14.9 processor-minutes, with nothing else of its own on the machine and
-its load near 5. The minutes go as follows.
+The bench runs at most two ngspice processes at once, one thread each, and prints
+processor_minutes last, the processor time of every process that it waited for. A run on the
+schematic at tt took 7.8 minutes, or 14.9 processor-minutes, with nothing else of its own on the
+machine and its load near 5. The minutes go as follows.
 
 | stage | decks | points | minutes (wall) | processor-minutes |
 |---|---|---|---|---|

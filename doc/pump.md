@@ -210,6 +210,34 @@ mismatch run, and no row judges them. Note that the trapezoidal rule rings on th
 vcp by about 2 uA from step to step. The ringing integrates to nothing, which is why the LFS
 figures are net charges.
 
+## Run time
+
+The bench keeps two ngspice processes going, the longest decks first. A run at tt through
+signoff took 16.2 minutes and 32.0 processor-minutes, with the machine's other load near 7.
+Each deck's time is kept in DECK.cpu in the run folder.
+
+| decks | reference cycles | processor-seconds each |
+|---|---|---|
+| offset, three levels | 50 | 365 to 378 |
+| cold, three levels | 22 | 173 to 199 |
+| start | 12 after 16 us of bias | 98 |
+| switch held closed, three levels | 3 | 28 to 30 |
+| static, cold static, trim, hold | | 11 to 12 |
+| Icp*R, leakage | | 2 to 4 |
+
+A mismatch sample runs the static deck and the fine rows at the three levels, about 4
+processor-minutes. A reference cycle costs about 7 processor-seconds, so the cycle tables set
+the cost, and these were kept after a check at tt:
+
+- The settle rows after a 1.2 ns pulse carry 2.8, 0.0, -0.4 and 1.4 fC at 0.6 V (of 85 fC), and
+  0.3, 1.2, -0.2 and -0.5 fC at 0.35 V. Each of the four holds charge that the slopes need.
+- Without the rows at +-0.7 ns, the same run's slopes move by up to 0.05 points and the lines'
+  distance by 0.12 ps (0.56 to 0.44 ps at 0.35 V).
+- A sample with one lead cycle instead of two runs 7.5 % shorter, and its static phase error
+  moves from 3.30 to 3.34 ps.
+
+The 10 ps step must stay, because 50 ps moved the zero rows' charge by 0.3 fC.
+
 ## Results
 
 The pump bench's figures at each corner stand in README's table of results, with the run that

@@ -137,3 +137,10 @@ run to run with the machine's other load. At a load near 5 the bench took 7.6 mi
 processor-minutes) before the drift runs were added, and 8.8 minutes (16.3) with the curves of
 nine fixed bands and a binary amp search. In CI, where the osc, pump and model benches of three
 corners run side by side on eight cores, it took 12 to 18 minutes a corner before these cuts.
+
+The bench prints processor_minutes last, the processor time of every process that it waited
+for, and blocks.sh logs each run's share from the RUN.cpu files in its folder. The loop bench
+calls blocks.sh with MODEL_CURVE_BANDS and MODEL_AMP_CODE, the band of its run and the amp code
+that the oscillator bench calibrated there. blocks.sh then takes that band as the target and
+that code as amp_hi's threshold, and leaves out the amp search and the drift runs, so that
+parameter file has no osc_tempco.
