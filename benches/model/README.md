@@ -119,18 +119,19 @@ these bandwidths can be about 5 % high.
 ## Run time
 
 The bench keeps at most two ngspice processes going, one thread each, and the amp search holds
-one of the two while it runs. A run on the schematic at tt took 8.5 minutes (15.7
-processor-minutes) with nothing else of its own on the machine, while the machine's other load
-was about 13.
+one of the two while it runs. A run on the schematic at tt through signoff took 14.1 minutes
+(26.6 processor-minutes), while the machine's other load was about 7.
 
-| stage | decks | minutes (wall) | processor-minutes |
-|---|---|---|---|
-| PFD bench, two decks side by side | 2 | 1.3 | 2.2 |
-| band survey, 16 points a deck | 2 | 2.6 | 5.0 |
-| amp search, drift, start-up, MMD, kicks, pump charge, curves, pump currents and noise, filter, coil | 19 | 4.4 | 8.6 |
-| parameter file and the model | | 0.1 | |
+| stage | decks | processor-minutes |
+|---|---|---|
+| PFD bench | 2 at a time | 4.7 |
+| band survey, 16 points a deck | 2 | 8.6 |
+| curves of six bands | 6 | 5.7 |
+| pump charge, MMD, kicks | 3 | 5.6 |
+| amp search, drift, start-up | 6 | 1.4 |
+| pump currents and noise, filter, coil | 4 | 0.5 |
 
-A curve deck takes 34 to 51 seconds (five points of 32 cycles of its band at 50 steps a cycle of
+At a load near 5 a curve deck takes 34 to 51 seconds (five points of 32 cycles of its band at 50 steps a cycle of
 4.2 GHz), the MMD deck 85, the charge run 75, the kicks 50, a single oscillator point 6 to 11,
 and the pump's currents, noise and the filter 11 together. The decks vary by 10 to 30 % from
 run to run with the machine's other load. At a load near 5 the bench took 7.6 minutes (14.5
