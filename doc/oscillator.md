@@ -118,7 +118,8 @@ the reaches moved by at most 0.18 MHz against the sweep of CI's run, and reach_m
 The bench runs at most two ngspice processes at once, one thread each, and prints
 processor_minutes last, the processor time of every process that it waited for. A run on the
 schematic at tt took 7.8 minutes, or 14.9 processor-minutes, with nothing else of its own on the
-machine and its load near 5. The minutes go as follows.
+machine and its load near 5, and 12.1 minutes (23.2 processor-minutes) through signoff with the
+load near 7. The minutes of the first run go as follows.
 
 | stage | decks | points | minutes (wall) | processor-minutes |
 |---|---|---|---|---|
