@@ -25,7 +25,10 @@ processor_minutes. A run at tt through signoff, with the machine's other load ne
 | the model's block runs for the comparison | 2 to 3 | 18.3 (17.9 without the amp search and drift runs) |
 
 The settling probe and the settling run follow each other, so they set the bench's wall time
-(about 33 minutes at tt after the fit). Every band that the fit tries costs one fit, so the
+(about 33 minutes at tt after the fit). The settling deck keeps the truncation-error control
+that ngspice sets when XSPICE devices are present (trtol 1). The same deck at tt with
+xtrtol = 7 took 16.6 processor-minutes instead of 30.8, with 42,992 time points instead of
+89,283, but settled_error_ps moved from 2.94 to 7.35 ps, so the tolerance stays. Every band that the fit tries costs one fit, so the
 bench starts tt, ss and ff at the band that lands there (presets.sh). A band that is wrong for
 the present cells costs one more fit, and the search still moves to the right band.
 
