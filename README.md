@@ -4,8 +4,9 @@ NAHIR is a fractional-N sampling-clock PLL for a 2.1 GS/s data converter on IHP 
 multiplies a 150 MHz reference by N = 27.33 to 28.67 with an npn13G2 LC oscillator at 4.1 to
 4.3 GHz, halves that in a CML divider, and drives the converter's clock input at 2.05 to
 2.15 GHz. A loop-filter switch (LFS) between the charge pump and the filter opens while the
-pump's UP and DN currents overlap during the PFD reset, so the reset glitch and the pump's
-mismatch current never reach the control node.
+pump's UP and DN currents overlap during the PFD reset, so the pump's mismatch current during
+the overlap goes to a held node instead of the control node. What flows before the switch opens
+(the currents' turn-on, and any skew of UP against DN) still reaches the filter.
 
 ```
  ref 150M ─►┌─────┐ up/dn ┌──────────────┐ vcp  ┌──────┐ vtune ┌───────────────┐ 4.2G ┌──────┐ 2.1G ┌──────┐
@@ -44,14 +45,14 @@ built is listed in signoff/pending, which CI prints. Jitter is an estimate.
 | power at tt | at most 100 mW | 49.8 mW | the same run at tt, the three supplies |
 | model_agreement | at most 20 % | 17.0 % (tt), 9.5 % (ss), 32.8 % (ff); unmet at ff, listed | the same runs: the model from the transistor run's state at the alignment against the run's response to the 100 ps reference step |
 | logic_bench | 0 | 0 failed checks (21 reset checks in Icarus, 28 cases around the model) | logic bench by hand: the RTL in Icarus, and the model with the Verilated logic |
-| static phase error, nominal devices | at most 30 ps | 8.01 ps (ss), 4.95 ps (ff) | pump bench by hand on the schematic pump, driven by the PFD and biased by cpbias |
-| static phase error, 20 fixed-seed samples | at most 30 ps | 2.07 to 36.99 ps, sample 20 over the limit and five samples over the 24 ps that the design review leaves the schematic; unmet, listed | `signoff sim signoff/nahir.toml pump --corner tt --samples 20`, the sign-off's own samples at tt on the schematic |
-| lfs_linear (design review case S1, with the linearity table) | 1 | 0 at tt, ss and ff (slopes up to 4.78 % (ss) and 2.88 % (ff) short of Icp against 3 %); unmet after three attempts, listed | pump bench by hand |
-| lfs_blocked (case R19) | at most 0.5 fC | 0.549 fC (ss), 0.577 fC (ff), against 1.63 and 1.50 fC with the switch held closed; unmet, listed | pump bench by hand |
-| static phase error at 1.14 V and -40 C (case R14) | at most 30 ps | 14.39 ps (ss), 1.65 ps (ff) | pump bench by hand |
-| cold_side_offset (case R29) | at most 10 ps | 12.18 ps (ss), 2.41 ps (ff); unmet at ss, listed | pump bench by hand, the cold decks |
-| icp_r (case R28) | at most 3 % | 0.37 % (ss), 0.31 % (ff), the worse of the corner and its process with the other end's passives | pump bench by hand |
-| hold_level (case R31) | at most 5 mV | 3.24 mV (ss), 0.25 mV (ff) | pump bench by hand |
+| static phase error, nominal devices | at most 30 ps | 4.05 ps (tt), 6.90 ps (ss), 4.30 ps (ff) | pump bench by hand on the schematic pump, driven by the PFD and biased by cpbias |
+| static phase error, 20 fixed-seed samples | at most 30 ps | 0.90 to 36.94 ps, sample 20 over the limit and five samples over the 24 ps that the design review leaves the schematic; unmet after three attempts, listed | the sign-off's 20 samples at tt on the schematic, each run by hand from the header that signoff writes for its seed |
+| lfs_linear (design review case S1, with the linearity table) | 1 | 0 at tt, ss and ff (slopes up to 3.22 % (tt), 4.95 % (ss) and 2.95 % (ff) short of Icp against 3 %, and the two lines 10.66 ps apart at ff and vcp 0.85 V against 10 ps); unmet after three attempts, listed | pump bench by hand |
+| lfs_blocked (case R19) | at most 0.5 fC | 0.326 fC (tt), 0.430 fC (ss), 0.401 fC (ff), against 1.531, 1.651 and 1.427 fC with the switch held closed | pump bench by hand, worst of vcp 0.35, 0.6 and 0.85 V |
+| static phase error at 1.14 V and -40 C (case R14) | at most 30 ps | 8.77 ps (tt), 14.45 ps (ss), 2.55 ps (ff) | pump bench by hand |
+| cold_side_offset (case R29) | at most 10 ps | 5.96 ps (tt), 11.25 ps (ss), 6.64 ps (ff); unmet at ss after three attempts, listed | pump bench by hand, the cold decks |
+| icp_r (case R28) | at most 3 % | 0.00 % (tt), 0.37 % (ss), 0.31 % (ff), the worse of the corner and its process with the other end's passives | pump bench by hand |
+| hold_level (case R31) | at most 5 mV | 1.34 mV (tt), 3.24 mV (ss), 0.25 mV (ff) | pump bench by hand |
 | late_flag (case S6) | 1 | 1 at tt, ss and ff | PFD bench by hand |
 | late_margin (case R11) | at least 0.3 ns | 0.791 ns (tt), 1.192 ns (ss), 0.399 ns (ff) | PFD bench by hand |
 | late_margin_hot (case R27) | at least 0.3 ns | 0.443 ns (tt), 0.541 ns (ss), 0.399 ns (ff), at 125 C and 1.14 V with fast passives | PFD bench by hand |
@@ -70,7 +71,7 @@ Block figures on the schematic, from each block's bench at tt:
 | div2 and obuf | 8.7 mW and 18.1 mW driven at the oscillator's 0.5 V a side; obuf swing 519 mV single-ended into 0.4 pF a side, 46 ps edges (div2 bench by hand at tt) |
 | MMD | every cycle right (mmd_count_errors = 0) with moduli 10/18 alternating, 15/16 crossings and a MASH-like sequence at tt, ss, ff and the four crossings (runs/crossings.md); 10.2 mW; reload margin 4.1 ns; counts right up to 2.3 GHz at ss with -40 °C and miscounts at 2.6 GHz there |
 | PFD | reset overlap 753 ps (542 ps at ff, 1083 ps at ss); late threshold 2.54 ns, 1.94 to 3.40 ns over the corners and crossings, timed by an RC and a copy of the reset's kit cells (PFD bench by hand) |
-| pump | Icp 75.0 uA at trim 4 from cpbias, whose loop around a replica of the DN path holds Icp times R within 0.8 % of tt at the corners and crossings; the loop-filter switch timed from copies of the delay lines' stages, opening 0.34 to 0.74 ns after the later current; the UP gate settles 1.87 us (ss) and 1.11 us (ff) after bias_en with the switches idle (pump bench by hand); Q(dt) in doc/pump_charge.png and the current at zero offset in doc/pump_lfs.png (pump bench by hand at tt) |
+| pump | Icp 75.0 uA at trim 4 from cpbias, whose loop around a replica of the DN path holds Icp times R within 0.8 % of tt at the corners and crossings; the loop-filter switch timed from copies of the delay lines' stages, opening 0.34 to 0.74 ns after the later current; the UP gate settles 1.50 us (tt), 1.87 us (ss) and 1.11 us (ff) after bias_en with the switches idle (pump bench by hand); Q(dt) in doc/pump_charge.png and the current at zero offset in doc/pump_lfs.png (pump bench by hand at tt) |
 | filter | R 18.5 kOhm, C1 100 pF (0.067 mm2 of cap_cmim), C2 2.5 pF, third pole 15.5 kOhm and 1 pF; during the band search a follower holds C1 and vtune at cpbias's hold level, 0.598 to 0.602 V over the corners and crossings |
 | MASH | mean modulus within 2^-12 of NINT + FRAC over 2^16 cycles, output within -3 to +4 (tests/rtl) |
 

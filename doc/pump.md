@@ -14,8 +14,10 @@ after both have stopped, and these delays follow the current switches over proce
 temperature (0.34 to 0.74 ns at the opening over tt, ss and ff). While it is open a second gate
 of about the same size ties the pump node to vhold, which a unity-gain buffer holds at vcp.
 vhold's 6 pF decoupling capacitor sits behind 0.5 kOhm of rppd, which damps the buffer's ringing
-from one overlap to the next. The reset overlap and the mismatch current therefore flow into the
-buffer, and the filter sees the single-sided part of each pulse only. Because the switch opens
+from one overlap to the next. While the switch is open, the reset overlap and the mismatch
+current flow into the buffer. It does not stop what flows before it opens: the currents'
+turn-on and the first part of the overlap reach vcp, so a skew of UP against DN at the current
+switches still moves the static phase error (see Mismatch below). Because the switch opens
 after the later current is on, the charge of an early UP or DN pulse reaches vcp, and the pump
 has no dead zone. The charge still grows up to 5.0 % slower than Icp times the offset (see
 Linearity below).
