@@ -595,7 +595,8 @@ detection and the failure paths (R21 to R23, R30, R33) or on the model's noise a
      - CI's shares summed to 63 minutes against 60, and the second transistor run of R20 adds
        three long runs.
      - medium
-     - Later, with R20. The pump bench prints its processor-minutes, the others not yet.
+     - Later, with R20. Every bench prints processor_minutes, and .ci/run prints each stage's
+       processor-minutes beside its minutes. CI's minutes are still over the bound (listed).
      - CI's printed minutes.
    * - R37
      - At the linearity rows' limits the MASH's folded noise comes to about 0.7 ps against its
@@ -654,9 +655,17 @@ gives no lengths). The findings and what answers each:
        75 uA) in that time at ss, so the static phase error's 5 ps mismatch share needs a
        mismatch under 0.7 % there.
      - medium
-     - Open. The nominal mismatch is 0.25 % at worst. The 20 fixed-seed samples carry the
-       mismatch of the sources and of the lines, and judge the sum.
-     - Pump bench, static_phase_error over the 20 samples at tt; not yet at ss.
+     - Open. Read in the worst sample (20, 36.94 ps), the charge that the mismatch adds enters
+       at the currents' turn-on as a skew of UP against DN, and the both-on time before the
+       opening carries the same charge with and without mismatch. Over the 20 samples the PFD's
+       own lead (7.2 ps standard deviation) and the delay lines' (5.2 ps) explain 52 to 61 % of
+       the spread, the current mismatch none. A switch opened from a short tap cuts the samples
+       whose charge enters while both currents settle (four by 6 to 10 ps) but opens before the
+       pump node has settled at ss in the cold, where the two sides' lines move 23.7 ps apart,
+       so it was not kept. The samples draw mismatch in the netlist's order, so a cell's new
+       devices go last, or a change is judged over the samples as a set.
+     - Pump bench, static_phase_error over the 20 samples at tt (unmet, three attempts,
+       listed); not yet at ss.
    * - P4
      - With the residue of 8 MHz that the plan allows, a band found at -40 °C at ff lands up
        to 21.85 MHz off at 125 °C against a reach of 20.8 MHz.
