@@ -130,7 +130,8 @@ loop on transistors takes far longer than 30 minutes a corner (about 20 hours, s
 runs/loop-full-tt.md). The loop bench (benches/loop/run.sh, bench `loop`) makes these runs at
 each corner:
 
-1. The oscillator bench's tuning curve of one band at the corner. The bench starts from band 14
+1. The oscillator bench's tuning curve of one band at the corner. The bench starts from band 15
+   at tt, 8 at ss and 24 at ff (14 at the crossings), where the model's tuning curves land,
    and moves the band until 27.9 x 150 MHz falls between 0.45 and 0.75 V of vtune, and takes
    the amp code that the oscillator bench calibrates for it.
 2. The settling run. The oscillator and its /2 are one XSPICE d_osc that follows half that
@@ -165,7 +166,8 @@ each corner:
    The run prints count_errors, correction_sign (from the alignment on, against the mean error
    of fdiv there) and power_mw.
 4. The model's block runs at the corner (the same script as the model bench, with the tuning
-   curve of the run's band at the run's amp code only), and the model
+   curve of the run's band at the amp code that the oscillator bench calibrated there, without
+   the amp search and drift runs), and the model
    started from the transistor run's state at the alignment (`nahir_meas align`: the filter's
    nodes, the MASH's clock count and the reference's edges) with the same MASH seed. The run's
    oscillator sits a few MHz off the block runs' curve and keeps settling through the run
