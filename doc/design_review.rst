@@ -581,7 +581,10 @@ detection and the failure paths (R21 to R23, R30, R33) or on the model's noise a
      - Open. A temperature slope of the hold level from the bandgap can't serve tt, ss and ff
        together, because the drift rises 6.1 MHz over the range at ff and falls 2.2 MHz at tt.
        The residue must be cut in vco_core's temperature section. The crossings make it worse
-       (9.2 to 22.5 MHz, doc/failures/osc-drift-crossings.md).
+       (9.2 to 22.5 MHz, doc/failures/osc-drift-crossings.md). Two attempts (a steeper tail and
+       a larger section) showed that the drift to cancel depends on the band, and the corners
+       land on different bands, so a section that acts on every band alike trades ss for ff
+       (doc/failures/osc-drift-band-slope.md). A slice switched with the band bits is next.
      - The landing table in doc/oscillator.md; osc bench at the crossings (runs/crossings.md);
        listed as temperature-drift.
    * - R35
