@@ -446,8 +446,9 @@ detection and the failure paths (R21 to R23, R30, R33) or on the model's noise a
      - Fixed. The logic raises bias_en, which enables cpbias, as the bias wait begins, and
        cp_en enables only the pump's switches at release. While cp_en is low cpsw's delay lines
        are held at their first stage, so both currents run into vhold and the replica amplifier
-       settles the UP gate. It settles within 1 mV in 0.49 to 1.33 us over the corners and
-       crossings, inside the 2.03 us that band-hold gives (about 24 us in a full sequence).
+       settles the UP gate. On the present cells it settles within 1 mV in 1.11 to 1.87 us at
+       tt, ss and ff and in 2.16 us at the slow process with -40 °C, so the bias wait that
+       band-hold gives grew from 2.03 to 3.01 us (about 25 us in a full sequence).
        bias_en rises at the bias wait rather than at the band search, because band-hold skips
        the search.
      - Loop bench settling runs with the product's start (lock 3.21, 2.81 and 3.14 ps at tt, ss

@@ -59,7 +59,9 @@ module sequencer (
     output logic [3:0]  state_code
 );
 
-    localparam logic [9:0] BIAS_TICKS = 10'd76;
+    // The bias wait is all the settling that band-hold gives the pump's UP gate, which takes
+    // 2.2 us at the slow process and -40 C, so it lasts 113 ticks (3.0 us).
+    localparam logic [9:0] BIAS_TICKS = 10'd113;
     localparam logic [9:0] TIMEOUT_TICKS = 10'd600;
 
     // Trim steps against N', in units of 2^-20

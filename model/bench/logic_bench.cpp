@@ -200,7 +200,7 @@ Codes find_codes(const Parameters& p, double ndiv, double temperature_offset = 0
 }
 
 // The pump's bias enabled ahead of its switches: by the band search's 16 us from reset, and by
-// the 2 us bias wait in band-hold, which skips the searches
+// the 3 us bias wait in band-hold, which skips the searches
 Outcome pump_enables(const Parameters& p, Mode mode, double least_lead)
 {
     Codes codes;
@@ -236,7 +236,7 @@ Outcome band_hold_lock(const Parameters& p, double ndiv)
     Outcome outcome = check_lock(loop, watch);
     Status s = loop.status();
     double release = since_reset(watch, watch.release);
-    if (s.codes_stale || watch.release < 0 || release > 3)
+    if (s.codes_stale || watch.release < 0 || release > 3.5)
         outcome.pass = false;
     outcome.detail += format(" (stored band %d, amp %d)", codes.band, codes.amp);
     return outcome;
@@ -581,7 +581,7 @@ int main(int argc, char** argv)
     cases.push_back({"pump_enables_fractional",
                      [&tt] { return pump_enables(tt, Mode::fractional, 16 * us); }});
     cases.push_back({"pump_enables_band_hold",
-                     [&tt] { return pump_enables(tt, Mode::band_hold, 2 * us); }});
+                     [&tt] { return pump_enables(tt, Mode::band_hold, 3 * us); }});
 
     // Run them
     int passed = 0;

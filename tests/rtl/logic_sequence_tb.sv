@@ -14,7 +14,7 @@ module logic_sequence_tb;
     localparam real LATE_NS = 2.3;
     localparam real SETTLE_NS = 1000.0;
     localparam real STATIC_ERROR_NS = 0.02;
-    localparam real BIAS_WAIT_NS = 76 * 4 * REF_PERIOD;
+    localparam real BIAS_WAIT_NS = 113 * 4 * REF_PERIOD;
 
     logic        fdiv = 1'b0;
     logic        ref_clk = 1'b1;

@@ -53,6 +53,7 @@ built is listed in signoff/pending, which CI prints. Jitter is an estimate.
 | cold_side_offset (case R29) | at most 10 ps | 5.96 ps (tt), 11.25 ps (ss), 6.64 ps (ff); unmet at ss after three attempts, listed | pump bench by hand, the cold decks |
 | icp_r (case R28) | at most 3 % | 0.00 % (tt), 0.37 % (ss), 0.31 % (ff), the worse of the corner and its process with the other end's passives | pump bench by hand |
 | hold_level (case R31) | at most 5 mV | 1.34 mV (tt), 3.24 mV (ss), 0.25 mV (ff) | pump bench by hand |
+| bias_settle (case R18) | at most 3.0 us, the bias wait before band-hold releases the pump | 1.50 us (tt), 1.87 us (ss), 1.11 us (ff); 2.16 us at ss with -40 C | pump bench's start deck, by hand at the corners and by make crossings |
 | late_flag (case S6) | 1 | 1 at tt, ss and ff | PFD bench by hand |
 | late_margin (case R11) | at least 0.3 ns | 0.791 ns (tt), 1.192 ns (ss), 0.399 ns (ff) | PFD bench by hand |
 | late_margin_hot (case R27) | at least 0.3 ns | 0.443 ns (tt), 0.541 ns (ss), 0.399 ns (ff), at 125 C and 1.14 V with fast passives | PFD bench by hand |

@@ -72,7 +72,7 @@ reference domain through a synchroniser.
 | state | code | what happens | time |
 |---|---|---|---|
 | latch | 0 | copy the registers, band 16, amp 31, raise bias_en | one fdiv cycle |
-| bias wait | 1 | hold high, pump's bias on, its switches idle, modulus 16 | 2.03 us (76 ticks) |
+| bias wait | 1 | hold high, pump's bias on, its switches idle, modulus 16 | 3.01 us (113 ticks) |
 | amplitude calibration | 2 | binary search of amp for the lowest code with amp_hi high, 5 steps of 30 ticks | 4.0 us |
 | band search | 3 | binary search of band over 5 windows of 256 reference cycles, then the nearer of the two bands around the target over 512 reference cycles each | 16.4 us |
 | amplitude trim | 4 | at the new band, amp moves by one code toward the threshold, twice at most | 1.6 us |
@@ -80,18 +80,19 @@ reference domain through a synchroniser.
 | locked | 6 | lock high | |
 | stopped | 7 | a search or calibration failed, the loop stays released | until start |
 
-The loop is released about 24.1 us after rst_n, and lock follows once the loop has settled
+The loop is released about 25.1 us after rst_n, and lock follows once the loop has settled
 and two clean windows (3.4 us) have passed. In band-hold mode the sequencer loads band_stored
-and amp_stored after the bias wait and releases the loop at once, about 2.1 us after rst_n.
+and amp_stored after the bias wait and releases the loop at once, about 3.1 us after rst_n.
 
 The pump is started in two steps. bias_en enables cpbias as the bias wait begins, and the
 pump's currents then run into its hold node while the replica amplifier settles the UP gate.
 cp_en releases the current switches together with the fall of hold. The bias must be settled
 by then, because the replica amplifier slews the UP gate's 6 pF on a 5 uA tail and an early
 release gives the loop DN-only pulses until it is done. With the switches idle the UP gate
-comes within 1 mV of its final value 0.79 us after bias_en at tt, 0.98 us at ss, 0.56 us at ff
-and 1.30 us at ss with -40 °C. A full sequence gives the bias about 24 us, more than the band
-search's 16.4 us, and band-hold gives it the 2.03 us bias wait. bias_en is raised with the
+comes within 1 mV of its final value 1.50 us after bias_en at tt, 1.87 us at ss, 1.11 us at ff
+and 2.16 us at the slow process with -40 °C (the pump bench's start deck at the corners and at
+the crossings). A full sequence gives the bias about 25 us, more than the band search's
+16.4 us, and band-hold gives it the 3.01 us bias wait, which is sized for the slow-cold case. bias_en is raised with the
 bias wait rather than at the band search, because band-hold releases the loop straight from
 the bias wait. bias_en stays high through start commands, watchdog restarts, reruns and the
 stopped state, where the loop stays released, and only a reset lowers it.
@@ -200,7 +201,7 @@ writes from the block runs at each corner. A missing file counts as a failure.
 | case | pass condition |
 |---|---|
 | lock_fractional_27.4, 27.9, 28.6 | lock within 40 us of rst_n with no rerun, still locked 10 us later |
-| lock_band_hold_27.4, 27.9, 28.6 | the same with the codes of a fractional run, released within 3 us and codes_stale low |
+| lock_band_hold_27.4, 27.9, 28.6 | the same with the codes of a fractional run, released within 3.5 us (the 3.01 us bias wait and the latch) and codes_stale low |
 | lock_integer_26.0, 28.0 | the same in integer mode, which reaches only N = 26 and 28 because it ignores FRAC |
 | search_fail | oscillator 600 MHz high: search_fail, band 31 or 0, loop released, state 7, no lock and no rerun in 60 us |
 | amp_fail | amp_hi low at every code: amp_fail, amp 31, loop released, state 7, no rerun |
@@ -212,7 +213,7 @@ writes from the block runs at each corner. A missing file counts as a failure.
 | landing_sweep | every target from 4.1 to 4.3 GHz in 2 MHz steps: lock within 40 us with no rerun, with the span of vtune at lock printed |
 | rail_10mhz_high and low | oscillator held 10 MHz from the target whenever the loop is released: never lock in 80 us |
 | pump_enables_fractional | from rst_n at N = 27.9: bias_en at least 16 us ahead of the release, cp_en never high without it, bias_en still high in lock |
-| pump_enables_band_hold | the same in band-hold with the codes of a fractional run, with bias_en at least 2 us ahead |
+| pump_enables_band_hold | the same in band-hold with the codes of a fractional run, with bias_en at least 3 us ahead, longer than the UP gate takes to settle at the slow process and -40 °C |
 | late_isolated | 3 late events 2 us apart in lock: lock held, no rerun |
 | late_burst | 4 late events 30 ns apart in lock: lock lost and one rerun within 1 us |
 
