@@ -37,7 +37,7 @@ built is listed in signoff/pending, which CI prints. Jitter is an estimate.
 | bandwidth_low, bandwidth_high | 0.7 to 1.3 MHz | 0.892 to 1.166 MHz (tt), 1.037 to 1.335 MHz (ss) in the clean-clone run of 81c4fca; 0.719 to 1.099 MHz (ff) by hand with cpbias's reference loop before the switch was retimed; unmet at ss, listed | model bench: model over N swept in steps of 0.04 at both ends and the middle of the range, with the lock point also at both ends of the landing range |
 | peaking | at most 1.5 dB | 1.08 dB (tt), 1.06 dB (ss) in the run of 81c4fca; 1.42 dB (ff) by hand | model bench, the same sweep |
 | jitter, 10 kHz to 75 MHz, fractional mode | at most 1.5 ps | 1.06 ps (tt), 1.31 ps (ss) in the run of 81c4fca, estimates; the pump's noise dominates (1.03 ps at tt, up from 0.78 ps before cpbias's reference loop and the retimed switch); ff not seen | model bench at N = 27.9: the model's noise by source from .noise, the impulse sensitivity function and the measured Q(dt), with the assumed crystal reference |
-| lock_time, from reset | at most 40 us | 30.7 us (tt), 32.6 us (ss) in the run of 81c4fca; 29.7 us (ff) by hand | model bench: the model with the Verilated logic, from reset through the whole sequence to a phase error under 10 ps |
+| lock_time, from reset | at most 40 us | 30.7 us (tt), 32.6 us (ss) in the run of 81c4fca; 29.7 us (ff) by hand; the bias wait has since grown by 0.98 us, which adds as much | model bench: the model with the Verilated logic, from reset through the whole sequence to a phase error under 10 ps |
 | frac_spur (stretch) | at most -40 dBc | -72.6 dBc (tt), -72.8 dBc (ss) in the run of 81c4fca; -63.4 dBc (ff) by hand, at N = 27.9 | model bench |
 | lock_tt, lock | at most 10 ps | 3.21 ps (tt), 2.62 ps (ss), 3.14 ps (ff) | loop bench by hand (tt and ff before cpbias's reference loop and the retimed switch, ss on the present cells), settling run (3 us) with the pump's bias on from the start and its switches released at 200 ns: oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at the corner; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
 | lock_count | 0 | 0 at tt, ss and ff | loop bench by hand, 100 ns transistor run at each corner, every analog block as schematic transistors |
