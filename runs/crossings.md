@@ -227,4 +227,133 @@ Failures: none.
 
 ## pump
 
-Cells cpsw, cpbias and lf. Not run yet.
+Cells cpsw, cpbias and lf, bench benches/pump/run.sh, written by `make crossings BLOCKS="pump"` on commit be73715, 2026-12-21 17:56 UTC.
+
+| crossing | exit code | figures | minutes |
+|---|---|---|---|
+| ss_cold | 0 | 106 | 23.1 |
+| ff_hot_low | 0 | 106 | 21.6 |
+| ss_fast_passives | 0 | 106 | 17.0 |
+| ff_slow_passives | 0 | 106 | 16.6 |
+
+| figure | limit | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|---|
+| pump_up_ua_085 | no limit | 70.76 | 84.37 | 82.53 | 72.28 |
+| pump_dn_ua_085 | no limit | 70.64 | 84.19 | 82.08 | 72.25 |
+| pump_mismatch_pct_085 | no limit | 0.18 | 0.21 | 0.56 | 0.04 |
+| pump_hold_offset_mv_085 | no limit | 0.81 | 2.46 | 2.76 | 0.93 |
+| pump_replica_offset_mv_085 | no limit | -0.89 | 0.19 | -1.59 | -0.43 |
+| pump_drive_skew_ps_085 | no limit | 76.08 | 66.80 | 97.73 | 43.69 |
+| pump_input_skew_ps_085 | no limit | -3.20 | -3.11 | -4.29 | -2.26 |
+| pump_slope_up_pct_085 | no limit | -1.63 | -3.79 | -5.06 | -2.05 |
+| pump_slope_dn_pct_085 | no limit | -1.40 | -4.48 | -7.00 | -1.03 |
+| pump_slope_match_pct_085 | no limit | 0.23 | 0.72 | 2.06 | 1.03 |
+| pump_side_offset_ps_085 | no limit | 5.29 | 7.61 | 6.12 | 4.49 |
+| pump_up_ua_060 | no limit | 68.98 | 82.06 | 80.53 | 69.35 |
+| pump_dn_ua_060 | no limit | 69.29 | 82.16 | 80.70 | 69.50 |
+| pump_mismatch_pct_060 | no limit | 0.46 | 0.13 | 0.21 | 0.23 |
+| pump_hold_offset_mv_060 | no limit | 0.42 | 1.38 | 0.70 | 0.69 |
+| pump_replica_offset_mv_060 | no limit | -0.68 | -0.01 | -0.61 | -0.44 |
+| pump_drive_skew_ps_060 | no limit | 76.66 | 68.28 | 98.72 | 44.90 |
+| pump_input_skew_ps_060 | no limit | -3.20 | -3.11 | -4.29 | -2.26 |
+| pump_slope_up_pct_060 | no limit | -0.91 | -2.69 | -1.33 | -2.12 |
+| pump_slope_dn_pct_060 | no limit | 0.85 | -2.52 | -0.68 | -1.38 |
+| pump_slope_match_pct_060 | no limit | 1.76 | 0.17 | 0.66 | 0.75 |
+| pump_side_offset_ps_060 | no limit | 9.83 | 5.70 | 1.66 | 3.58 |
+| pump_up_ua_035 | no limit | 65.34 | 76.09 | 75.92 | 62.09 |
+| pump_dn_ua_035 | no limit | 65.60 | 76.23 | 76.15 | 62.19 |
+| pump_mismatch_pct_035 | no limit | 0.40 | 0.17 | 0.31 | 0.16 |
+| pump_hold_offset_mv_035 | no limit | -2.97 | -0.90 | -3.36 | -0.81 |
+| pump_replica_offset_mv_035 | no limit | -1.89 | -0.86 | -1.95 | -0.82 |
+| pump_drive_skew_ps_035 | no limit | 79.15 | 71.09 | 101.83 | 46.94 |
+| pump_input_skew_ps_035 | no limit | -3.20 | -3.11 | -4.29 | -2.26 |
+| pump_slope_up_pct_035 | no limit | -3.34 | -3.16 | -3.32 | -3.30 |
+| pump_slope_dn_pct_035 | no limit | -1.94 | -2.26 | -2.30 | -1.20 |
+| pump_slope_match_pct_035 | no limit | 1.44 | 0.93 | 1.05 | 2.16 |
+| pump_side_offset_ps_035 | no limit | 2.13 | 4.91 | 2.11 | 0.75 |
+| pump_offset_ps | no limit | 13.89 | 8.16 | 14.27 | 5.27 |
+| static_phase_error_ps | at most 30 ps (static_phase_error, judged over 20 samples in the sign-off); at most 30 ps (static_phase_error_corners) | 14.45 | 9.41 | 15.97 | 7.30 |
+| pump_slope_error_pct | no limit | 3.34 | 4.48 | 7.00 | 3.30 |
+| pump_slope_match_pct | no limit | 1.76 | 0.93 | 2.06 | 2.16 |
+| pump_side_offset_ps | no limit | 9.83 | 7.61 | 6.12 | 4.49 |
+| lfs_blocked_fc | at most 0.5 fC (lfs_blocked) | **0.893, fails** | **0.731, fails** | **1.169, fails** | 0.371 |
+| pump_linear_ok | at least 1 (lfs_linear) | **0, fails** | **0, fails** | **0, fails** | **0, fails** |
+| lfs_closed_fc | no limit | 2.937 | 1.730 | 1.921 | 1.687 |
+| cold_pump_up_ua_085 | no limit | 70.76 | 86.63 | 86.02 | 71.25 |
+| cold_pump_dn_ua_085 | no limit | 70.64 | 86.51 | 85.78 | 71.18 |
+| cold_pump_mismatch_pct_085 | no limit | 0.18 | 0.13 | 0.28 | 0.10 |
+| cold_pump_hold_offset_mv_085 | no limit | 0.81 | 0.99 | 0.95 | 0.92 |
+| cold_pump_replica_offset_mv_085 | no limit | -0.89 | -0.38 | -1.01 | -0.37 |
+| cold_pump_drive_skew_ps_085 | no limit | 76.08 | 51.40 | 76.11 | 51.20 |
+| cold_pump_input_skew_ps_085 | no limit | -3.20 | -2.46 | -3.24 | -2.54 |
+| cold_pump_slope_up_pct_085 | no limit | -2.39 | -3.86 | -3.63 | -2.40 |
+| cold_pump_slope_dn_pct_085 | no limit | -3.46 | -3.84 | -3.70 | -3.51 |
+| cold_pump_slope_match_pct_085 | no limit | 1.10 | 0.02 | 0.07 | 1.15 |
+| cold_pump_side_offset_ps_085 | no limit | 6.57 | 6.64 | 5.66 | 8.80 |
+| cold_pump_up_ua_060 | no limit | 68.98 | 84.72 | 83.82 | 69.64 |
+| cold_pump_dn_ua_060 | no limit | 69.29 | 84.92 | 84.18 | 69.80 |
+| cold_pump_mismatch_pct_060 | no limit | 0.46 | 0.24 | 0.42 | 0.23 |
+| cold_pump_hold_offset_mv_060 | no limit | 0.42 | 0.76 | 0.33 | 0.71 |
+| cold_pump_replica_offset_mv_060 | no limit | -0.68 | -0.58 | -0.71 | -0.55 |
+| cold_pump_drive_skew_ps_060 | no limit | 76.66 | 52.23 | 76.66 | 52.02 |
+| cold_pump_input_skew_ps_060 | no limit | -3.20 | -2.46 | -3.24 | -2.54 |
+| cold_pump_slope_up_pct_060 | no limit | -1.51 | -2.54 | -1.85 | -2.09 |
+| cold_pump_slope_dn_pct_060 | no limit | -1.07 | -2.27 | -1.16 | -2.35 |
+| cold_pump_slope_match_pct_060 | no limit | 0.45 | 0.27 | 0.70 | 0.27 |
+| cold_pump_side_offset_ps_060 | no limit | 11.25 | 2.76 | 9.43 | 5.04 |
+| cold_pump_up_ua_035 | no limit | 65.34 | 78.06 | 79.89 | 63.61 |
+| cold_pump_dn_ua_035 | no limit | 65.60 | 78.26 | 80.24 | 63.75 |
+| cold_pump_mismatch_pct_035 | no limit | 0.40 | 0.25 | 0.43 | 0.22 |
+| cold_pump_hold_offset_mv_035 | no limit | -2.97 | -1.57 | -3.53 | -1.11 |
+| cold_pump_replica_offset_mv_035 | no limit | -1.89 | -0.91 | -2.27 | -0.70 |
+| cold_pump_drive_skew_ps_035 | no limit | 79.15 | 54.47 | 79.14 | 54.44 |
+| cold_pump_input_skew_ps_035 | no limit | -3.20 | -2.46 | -3.24 | -2.54 |
+| cold_pump_slope_up_pct_035 | no limit | -4.48 | -3.48 | -4.72 | -3.20 |
+| cold_pump_slope_dn_pct_035 | no limit | -4.28 | -2.57 | -4.86 | -2.39 |
+| cold_pump_slope_match_pct_035 | no limit | 0.22 | 0.93 | 0.14 | 0.84 |
+| cold_pump_side_offset_ps_035 | no limit | 2.10 | 2.70 | 2.21 | 4.59 |
+| cold_pump_offset_ps | no limit | 13.89 | 2.48 | 12.31 | 4.65 |
+| cold_static_phase_error_ps | at most 30 ps (static_phase_error_cold) | 14.45 | 2.55 | 12.22 | 4.13 |
+| cold_pump_slope_error_pct | no limit | 4.48 | 3.86 | 4.86 | 3.51 |
+| cold_pump_slope_match_pct | no limit | 1.10 | 0.93 | 0.70 | 1.15 |
+| cold_pump_side_offset_ps | at most 10 ps (cold_side_offset) | **11.25, fails** | 6.64 | 9.43 | 8.80 |
+| cold_lfs_blocked_fc | no limit | 0.893 | 0.222 | 0.974 | 0.305 |
+| bias_settle_us | at most 3.0 us (bias_settle) | 2.16 | 1.05 | 1.44 | 1.55 |
+| bias_drift_mv | no limit | 0.005 | 0.022 | 0.015 | 0.001 |
+| start_first_fc | no limit | -0.148 | -0.573 | 0.067 | -0.725 |
+| start_charge_fc | no limit | -1.398 | -0.635 | 0.057 | -0.257 |
+| start_steady_fc | no limit | -0.003 | 1.487 | -0.109 | 1.081 |
+| cpbias_icp_ua_0 | no limit | 61.08 | 72.94 | 71.46 | 61.58 |
+| cpbias_icp_ua_1 | no limit | 63.07 | 75.23 | 73.74 | 63.53 |
+| cpbias_icp_ua_2 | no limit | 65.04 | 77.51 | 76.01 | 65.47 |
+| cpbias_icp_ua_3 | no limit | 67.02 | 79.79 | 78.27 | 67.42 |
+| cpbias_icp_ua_4 | no limit | 68.98 | 82.06 | 80.53 | 69.35 |
+| cpbias_icp_ua_5 | no limit | 70.95 | 84.33 | 82.79 | 71.28 |
+| cpbias_icp_ua_6 | no limit | 72.91 | 86.59 | 85.04 | 73.21 |
+| cpbias_icp_ua_7 | no limit | 74.88 | 88.86 | 87.30 | 75.14 |
+| cpbias_icp_ua | no limit | 69.14 | 82.11 | 80.61 | 69.43 |
+| lf_r_zero_kohm | no limit | 20.423 | 17.218 | 17.218 | 20.423 |
+| icp_r_v | no limit | 1.4119 | 1.4138 | 1.3880 | 1.4179 |
+| icp_r_tt_v | no limit | 1.4093 | 1.4093 | 1.4093 | 1.4093 |
+| icp_r_drift_pct_corner | no limit | 0.19 | 0.32 | 1.51 | 0.61 |
+| cpbias_icp_ua_crossed | no limit | 84.99 | 66.91 | 65.55 | 85.22 |
+| icp_r_drift_pct_crossed | no limit | 0.85 | 0.16 | 2.19 | 1.12 |
+| icp_r_drift_pct | at most 3 % (icp_r) | 0.85 | 0.32 | 2.19 | 1.12 |
+| hold_ok | at least 1 (the bench's own check) | 1 | 1 | **0, fails** | 1 |
+| hold_error_mv | at most 5 mV (hold_level) | 2.64 | 2.17 | **10.26, fails** | 3.55 |
+| cpbias_holdref_v | no limit | 0.6002 | 0.6020 | 0.5917 | 0.6006 |
+| lf_leak_125c_na | no limit | 2.696 | 2.598 | 2.696 | 2.978 |
+| processor_minutes | no limit | 36.9 | 34.5 | 33.7 | 33.0 |
+
+Failures (10):
+
+- ss_cold: lfs_blocked_fc = 0.893 against at most 0.5 fC (lfs_blocked)
+- ff_hot_low: lfs_blocked_fc = 0.731 against at most 0.5 fC (lfs_blocked)
+- ss_fast_passives: lfs_blocked_fc = 1.169 against at most 0.5 fC (lfs_blocked)
+- ss_cold: pump_linear_ok = 0 against at least 1 (lfs_linear)
+- ff_hot_low: pump_linear_ok = 0 against at least 1 (lfs_linear)
+- ss_fast_passives: pump_linear_ok = 0 against at least 1 (lfs_linear)
+- ff_slow_passives: pump_linear_ok = 0 against at least 1 (lfs_linear)
+- ss_cold: cold_pump_side_offset_ps = 11.25 against at most 10 ps (cold_side_offset)
+- ss_fast_passives: hold_ok = 0 against at least 1 (the bench's own check)
+- ss_fast_passives: hold_error_mv = 10.26 against at most 5 mV (hold_level)
