@@ -39,11 +39,11 @@ built is listed in signoff/pending, which CI prints. Jitter is an estimate.
 | jitter, 10 kHz to 75 MHz, fractional mode | at most 1.5 ps | 1.06 ps (tt), 1.31 ps (ss) in the run of 81c4fca, estimates; the pump's noise dominates (1.03 ps at tt, up from 0.78 ps before cpbias's reference loop and the retimed switch); ff not seen | model bench at N = 27.9: the model's noise by source from .noise, the impulse sensitivity function and the measured Q(dt), with the assumed crystal reference |
 | lock_time, from reset | at most 40 us | 30.7 us (tt), 32.6 us (ss) in the run of 81c4fca; 29.7 us (ff) by hand; the bias wait has since grown by 0.98 us, which adds as much | model bench: the model with the Verilated logic, from reset through the whole sequence to a phase error under 10 ps |
 | frac_spur (stretch) | at most -40 dBc | -72.6 dBc (tt), -72.8 dBc (ss) in the run of 81c4fca; -63.4 dBc (ff) by hand, at N = 27.9 | model bench |
-| lock_tt, lock | at most 10 ps | 3.21 ps (tt), 2.62 ps (ss), 3.14 ps (ff) | loop bench by hand (tt and ff before cpbias's reference loop and the retimed switch, ss on the present cells), settling run (3 us) with the pump's bias on from the start and its switches released at 200 ns: oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at the corner; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
+| lock_tt, lock | at most 10 ps | 3.21 ps (tt), 2.62 ps (ss), 3.05 ps (ff) | loop bench by hand (tt before cpbias's reference loop and the retimed switch, ss before the damped vhold, ff on the present cells), settling run (3 us) with the pump's bias on from the start and its switches released at 200 ns: oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at the corner; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
 | lock_count | 0 | 0 at tt, ss and ff | loop bench by hand, 100 ns transistor run at each corner, every analog block as schematic transistors |
 | lock_sign | 1 | 1 at tt and ff, -1 at ss; unmet, listed (the start's relaxation of the design review's R20) | the same runs, from the reference's alignment on |
 | power at tt | at most 100 mW | 49.8 mW | the same run at tt, the three supplies |
-| model_agreement | at most 20 % | 17.0 % (tt), 9.5 % (ss), 32.8 % (ff); unmet at ff, listed | the same runs: the model from the transistor run's state at the alignment against the run's response to the 100 ps reference step |
+| model_agreement | at most 20 % | 17.0 % (tt), 9.5 % (ss), 20.2 % (ff, present cells); unmet at ff, listed | the same runs: the model from the transistor run's state at the alignment against the run's response to the 100 ps reference step |
 | logic_bench | 0 | 0 failed checks (21 reset checks in Icarus, 28 cases around the model) | logic bench by hand: the RTL in Icarus, and the model with the Verilated logic |
 | static phase error, nominal devices | at most 30 ps | 4.05 ps (tt), 6.90 ps (ss), 4.30 ps (ff) | pump bench by hand on the schematic pump, driven by the PFD and biased by cpbias |
 | static phase error, 20 fixed-seed samples | at most 30 ps | 0.90 to 36.94 ps, sample 20 over the limit and five samples over the 24 ps that the design review leaves the schematic; unmet after three attempts, listed | the sign-off's 20 samples at tt on the schematic, each run by hand from the header that signoff writes for its seed |
