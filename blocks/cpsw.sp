@@ -105,8 +105,8 @@ xhold_n pump lfs_open vhold gnd sg13_lv_nmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p
 xhold_p pump lfs_open_b vhold vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
 * hold decap damping
-* Place the resistor after the pump's other devices, so that their mismatch draws in the fixed-seed
-* samples stay as they were before it was added.
+* Listed after the pump's other devices, because the fixed-seed samples draw mismatch in the
+* netlist's order.
 xhb_damp vhold hold_decap gnd rppd w=2u l=3.6u ; 0.5 kOhm, damps the ringing of vhold between the zero rows
 
 * wire loads
