@@ -88,12 +88,11 @@ timed() {
     /usr/bin/time -a -f "%U %S" -o "$run_dir/$name.cpu" "$@"
 }
 
-# Print the processor-minutes of every child that the bench has waited for. The builtin runs in
-# the bench's own shell, because a subshell starts with no children's time.
+# Print the processor-minutes of every child that the bench has waited for
+source "$root/benches/lib/times.sh"
 print_processor_minutes() {
+    local seconds
     times > "$run_dir/times.txt"
-    awk 'NR == 2 {
-            for (k = 1; k <= 2; k++) { split($k, part, "m"); sum += part[1] * 60 + part[2] }
-            printf "processor_minutes = %.1f\n", sum / 60; found = 1 }
-        END { if (!found) exit 1 }' "$run_dir/times.txt"
+    seconds=$(children_seconds_of "$run_dir/times.txt") || return 1
+    awk -v s="$seconds" 'BEGIN { printf "processor_minutes = %.1f\n", s / 60 }'
 }

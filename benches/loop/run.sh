@@ -622,15 +622,6 @@ if [[ " $parts " == *" settling "* ]]; then
     jobs+=($!)
 fi
 if [[ " $parts " == *" ten "* ]]; then
-    # the model's block runs at this corner, for the comparison with the ten-cycle run
-    (
-        mkdir -p model
-        SIGNOFF_DIR=$run_dir/model SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist SIGNOFF_CORNER=$corner \
-            MODEL_CURVE_BANDS=$band MODEL_OSC_AMP=$amp MODEL_AMP_CODE=$fitted_amp timed model_blocks bash "$root/benches/model/blocks.sh" "$corner" \
-            >model/blocks.log 2>&1 \
-            || fail "the model's block runs failed, see $run_dir/model/blocks.log"
-    ) &
-    jobs+=($!)
     (
         mean_error=$("$meas" frame --sequence mash_sequence.txt --ratio $ratio \
             | awk -F' = ' '$1 == "mean_error_cycles" { print $2 }') || fail "no frame from the MASH's sequence"
@@ -699,12 +690,25 @@ awk -F' = ' '$1 == "power_vcc_mw" || $1 == "power_vdd_mw" || $1 == "power_vdda_m
 echo "# ten-cycle run: the logic's kit buffers, beside the IP's power, $corner"
 grep -E "^power_logic_mw" power.txt
 
+# Take the model's parameters at this corner. Under signoff the model bench of the same run has
+# made its block runs by now, and they are read from it; run by hand, they are made here.
+source "$root/benches/lib/share.sh"
+blocks=$(shared_folder blocks "$header" "$netlist")
+say "agreement: the model's block runs in $blocks"
+shared_run "$blocks" timed model_blocks env SIGNOFF_DIR="$blocks" SIGNOFF_HEADER="$header" \
+    SIGNOFF_NETLIST="$netlist" SIGNOFF_CORNER="$corner" bash "$root/benches/model/blocks.sh" "$corner" \
+    >"$run_dir/model_blocks.log" 2>&1 || fail "the model's block runs failed, see $run_dir/model_blocks.log"
+params=$blocks/nahir.params
+[ -s "$params" ] || fail "no parameter file in $blocks"
+rows=$(awk -v band=$band '$1 == "osc" && $2 == band { n++ } END { print n + 0 }' "$params")
+[ "$rows" -ge 6 ] || fail "the model's parameter file has no whole curve of band $band, the run's band"
+
 # Start the model from the ten-cycle run's state where the reference was aligned, and compare
 # their responses to the reference step
 printf 'band %s\ntrim 4\nnint %s\nfrac %s\nseed %s\n' $band $nint $frac $seed >>agreement_state.txt
 cat oscillator_drift.txt >>agreement_state.txt
 say "agreement: the model from the state at $aligned_at s"
-"$model" --params model/nahir.params --agreement agreement_state.txt --agreement-out model_response.txt \
+"$model" --params "$params" --agreement agreement_state.txt --agreement-out model_response.txt \
     >>agreement.log 2>&1 || fail "the model's agreement run failed, see $run_dir/agreement.log"
 # The first reference edge after the alignment is the one that still followed fdiv, so the
 # stepped edge is one further on.

@@ -23,7 +23,7 @@ supply=${SIGNOFF_VDD:-$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$header
 temperature=${SIGNOFF_TEMP:-$(awk '/^\.temp / { print $2 }' "$header")}
 [ -n "$temperature" ] || fail "no temperature in $header"
 nominal_frequency=4.2e9
-osc_amp=${MODEL_OSC_AMP:-16}
+osc_amp=16
 curve_vtunes="0.35 0.45 0.55 0.7 0.85"
 kicks=24
 kick_spacing=7
@@ -120,19 +120,6 @@ band_frequency() {
 read -r target_band curve_bands <<< "$("$python" "$here/params.py" bands "$root/benches/osc" survey_low.log survey_high.log)" \
     || fail "no band choice from the survey"
 [ -n "$curve_bands" ] || fail "no band choice from the survey"
-# The loop bench compares the model with its transistor run, which needs only the curve of
-# the band that the run uses. When it also gives the amp code that the oscillator bench
-# calibrated at that band, the band is taken as the target, and neither the amp search nor the
-# drift runs are made, because the comparison reads neither.
-if [ -n "${MODEL_CURVE_BANDS:-}" ]; then
-    curve_bands=$MODEL_CURVE_BANDS
-fi
-known_amp_code=${MODEL_AMP_CODE:-}
-if [ -n "$known_amp_code" ]; then
-    [[ $curve_bands =~ ^[0-9]+$ ]] || fail "MODEL_AMP_CODE needs a single band in MODEL_CURVE_BANDS"
-    [[ $known_amp_code =~ ^[0-9]+$ ]] && ((known_amp_code <= 31)) || fail "amp code '$known_amp_code' is not 0 to 31"
-    target_band=$curve_bands
-fi
 say "oscillator: band $target_band locks N = 27.9; whole curves of bands $curve_bands"
 lowest_target=$(band_frequency $target_band 0.95)
 [ -n "$lowest_target" ] || fail "no survey frequency for band $target_band"
@@ -170,11 +157,6 @@ next_amp_code() {
 # margins crosses zero, and the search ends when the bracket closes on one code.
 amp_search() {
     local low=-1 high=32 margin_low="" margin_high="" code margin level probed
-    if [ -n "$known_amp_code" ]; then
-        echo "$known_amp_code" > amp_search.txt
-        start_search
-        return
-    fi
     margin=$(point_margin survey_low.log "b${target_band}_v0.6_a$osc_amp" ||
         point_margin survey_high.log "b${target_band}_v0.6_a$osc_amp") \
         || { echo "error: no detector margin for band $target_band in the survey" >&2; return 1; }
@@ -275,19 +257,13 @@ run_decks mmd kicks pump_charge "${curve_decks[@]}" pump_static pump_noise filte
 wait $amp_job 2>/dev/null || true
 [ -s amp_search.txt ] && [ -s osc_start.txt ] || fail "the amp search or the start-up run failed"
 read -r amp_code amp_probes < amp_search.txt
-if [ -n "$known_amp_code" ]; then
-    say "oscillator: amp_hi sets from code $amp_code as calibrated by the oscillator bench, starts from code $(cat osc_start.txt)"
-    amp_source=(--amp-calibrated --no-drift)
-else
-    say "oscillator: amp_hi sets from code $amp_code (probed$amp_probes), starts from code $(cat osc_start.txt)"
-    amp_source=(--amp-probes "$amp_probes")
-fi
+say "oscillator: amp_hi sets from code $amp_code (probed$amp_probes), starts from code $(cat osc_start.txt)"
 
 # Write the parameter file
 say "writing $run_dir/nahir.params"
 "$python" "$here/params.py" write --corner "$corner" --temperature "$temperature" --osc-bench "$root/benches/osc" \
     --meas "$meas" --target-band "$target_band" --osc-amp "$osc_amp" --amp-code "$amp_code" \
-    "${amp_source[@]}" --osc-start "$(cat osc_start.txt)" --kick-charge $kick_charge \
+    --amp-probes "$amp_probes" --osc-start "$(cat osc_start.txt)" --kick-charge $kick_charge \
     --kicks $kicks --kick-spacing $kick_spacing --kick-settle $kick_settle --frequency "$kick_frequency" \
     --supply "$supply" --output nahir.params || fail "the parameter file was not written"
 

@@ -384,36 +384,29 @@ def write(arguments):
                  "20 mV kick at vtune 0.6 V.")
     row("osc_start", int(arguments.osc_start))
     threshold = int(arguments.amp_code)
-    if arguments.amp_calibrated:
-        lines.append(f"# amp_hi at band {arguments.target_band}, vtune 0.6 V, from the threshold at code "
-                     f"{threshold} that the oscillator bench's amplitude calibration found at this band.")
-    else:
-        probes = dict(probe.split(":") for probe in arguments.amp_probes.split())
-        if not probes:
-            fail("no amp codes from the search")
-        for code, level in probes.items():
-            if (int(code) >= threshold) != (level == "1"):
-                fail(f"amp_hi at code {code} reads {level}, against a threshold at code {threshold}")
-        lines.append(f"# amp_hi at band {arguments.target_band}, vtune 0.6 V. The search simulated codes "
-                     f"{' '.join(sorted(probes, key=int))}; the detector's margin grows with the code, so the "
-                     f"others follow from the threshold at code {threshold}. Each code reads 1 when the "
-                     f"comparator's input margin is positive over the counted cycles, because its output is "
-                     f"still slewing there.")
+    probes = dict(probe.split(":") for probe in arguments.amp_probes.split())
+    if not probes:
+        fail("no amp codes from the search")
+    for code, level in probes.items():
+        if (int(code) >= threshold) != (level == "1"):
+            fail(f"amp_hi at code {code} reads {level}, against a threshold at code {threshold}")
+    lines.append(f"# amp_hi at band {arguments.target_band}, vtune 0.6 V. The search simulated codes "
+                 f"{' '.join(sorted(probes, key=int))}; the detector's margin grows with the code, so the "
+                 f"others follow from the threshold at code {threshold}. Each code reads 1 when the "
+                 f"comparator's input margin is positive over the counted cycles, because its output is "
+                 f"still slewing there.")
     for code in range(32):
         row("amp_hi", code, 1 if code >= threshold else 0)
 
     # drift between the ends of the temperature range
-    if arguments.no_drift:
-        lines.append("# No osc_tempco: the drift runs were left out, so the model can't move the temperature.")
-    else:
-        runs = drift_runs(arguments.osc_bench, arguments.target_band, threshold)
-        if len(runs) != 2 or runs[0][0] >= runs[1][0]:
-            fail("the drift runs need two temperatures")
-        (cold, cold_ghz, _), (hot, hot_ghz, _) = runs
-        lines.append(f"# osc_tempco is the frequency of band {arguments.target_band} at vtune 0.6 V and amp code "
-                     f"{threshold} at {hot:g} C less that at {cold:g} C ({(hot_ghz - cold_ghz) * 1e3:.2f} MHz), "
-                     f"over the {hot - cold:g} K between them. The drift between the ends is not linear.")
-        row("osc_tempco", (hot_ghz - cold_ghz) * 1e9 / (hot - cold))
+    runs = drift_runs(arguments.osc_bench, arguments.target_band, threshold)
+    if len(runs) != 2 or runs[0][0] >= runs[1][0]:
+        fail("the drift runs need two temperatures")
+    (cold, cold_ghz, _), (hot, hot_ghz, _) = runs
+    lines.append(f"# osc_tempco is the frequency of band {arguments.target_band} at vtune 0.6 V and amp code "
+                 f"{threshold} at {hot:g} C less that at {cold:g} C ({(hot_ghz - cold_ghz) * 1e3:.2f} MHz), "
+                 f"over the {hot - cold:g} K between them. The drift between the ends is not linear.")
+    row("osc_tempco", (hot_ghz - cold_ghz) * 1e9 / (hot - cold))
 
     # pump currents
     up = read_table("pump_up.txt", 2)
@@ -523,8 +516,6 @@ def main():
     output.add_argument("--osc-amp", type=int, required=True)
     output.add_argument("--amp-code", type=int, required=True)
     output.add_argument("--amp-probes", default="")
-    output.add_argument("--amp-calibrated", action="store_true",
-                        help="the amp code is the oscillator bench's calibration at the target band, not a search")
     output.add_argument("--osc-start", type=int, required=True)
     output.add_argument("--kick-charge", type=float, required=True)
     output.add_argument("--kicks", type=int, required=True)
@@ -533,7 +524,6 @@ def main():
     output.add_argument("--frequency", type=float, required=True)
     output.add_argument("--supply", type=float, required=True)
     output.add_argument("--output", required=True)
-    output.add_argument("--no-drift", action="store_true", help="leave out osc_tempco, for runs without drift decks")
     arguments = parser.parse_args()
     if arguments.command == "bands":
         choose_bands(arguments)

@@ -13,12 +13,15 @@ say() { echo "model $corner: $*" >&2; }
 model=${NAHIR_MODEL:-$root/build/model/nahir_model}
 [ -x "$model" ] || fail "$model is missing; run make build"
 
-# Measure the blocks at this corner and write the parameter file
-mkdir -p blocks
-SIGNOFF_DIR=$run_dir/blocks SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist SIGNOFF_CORNER=$corner \
-    bash "$here/blocks.sh" "$corner" || fail "the block runs failed, see $run_dir/blocks"
-params=$run_dir/blocks/nahir.params
-[ -s "$params" ] || fail "no parameter file in $run_dir/blocks"
+# Measure the blocks at this corner and write the parameter file, or take them from the loop
+# bench of the same sign-off run
+source "$here/../lib/share.sh"
+blocks=$(shared_folder blocks "$header" "$netlist")
+say "block runs in $blocks"
+shared_run "$blocks" env SIGNOFF_DIR="$blocks" SIGNOFF_HEADER="$header" SIGNOFF_NETLIST="$netlist" \
+    SIGNOFF_CORNER="$corner" bash "$here/blocks.sh" "$corner" || fail "the block runs failed, see $blocks"
+params=$blocks/nahir.params
+[ -s "$params" ] || fail "no parameter file in $blocks"
 
 # Run the model: the N sweep, then fractional mode at N = 27.9
 status=0

@@ -6,6 +6,23 @@ bench=pfd
 source "$(dirname "${BASH_SOURCE[0]}")/../lib/env.sh"
 cd "$run_dir"
 
+# Under signoff the model's block runs run this bench too, at the same corner and on the same
+# cell, so the first of the two in a sign-off run makes the figures and the other prints them
+source "$root/benches/lib/share.sh"
+if [ -n "${NAHIR_SHARED:-}" ] && [ -z "${PFD_SHARED_RUN:-}" ]; then
+    awk '/^\.subckt pfd / { keep = 1 } keep { print } /^\.ends/ { keep = 0 }' "$netlist" > pfd_cell.spice
+    [ -s pfd_cell.spice ] || { echo "pfd: error: no pfd cell in $netlist" >&2; exit 1; }
+    folder=$(shared_folder pfd "$header" pfd_cell.spice)
+    echo "pfd: bench run in $folder" >&2
+    shared_run "$folder" env PFD_SHARED_RUN=1 SIGNOFF_DIR="$folder" SIGNOFF_HEADER="$header" \
+        SIGNOFF_NETLIST="$netlist" bash "$root/benches/pfd/run.sh" "$@" > "$run_dir/shared.figures" \
+        || { echo "pfd: error: the bench run failed, see $folder" >&2; exit 1; }
+    [ -s "$folder/pfd.figures" ] || { echo "pfd: error: no figures in $folder" >&2; exit 1; }
+    grep -v '^processor_minutes = ' "$folder/pfd.figures"
+    print_processor_minutes
+    exit 0
+fi
+
 period=6.6667
 edge=0.1
 div_high=1
@@ -421,5 +438,5 @@ threshold_figures hot_late.values hot_late.cycles hot_late_fine.values hot_late_
 margin_figures hot_linear.figures hot_late.figures > hot_margin.figures || exit 1
 cat hot_linear.figures hot_late.figures hot_margin.figures | sed 's/^pfd_//; s/^/hot_/' > hot.figures
 
-cat linear.figures late.figures margin.figures hot.figures
+cat linear.figures late.figures margin.figures hot.figures | tee pfd.figures
 print_processor_minutes

@@ -298,16 +298,10 @@ buffer still ringing at the next zero row), and the switch's PMOS is 9.75 um to 
 charge that the resistor added at ss and 0.85 V. Note that the resistor is listed after the
 pump's other devices, because the fixed-seed samples draw mismatch in the netlist's order.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| lfs_blocked_fc, worst level and zero row | 0.326 fC (0.6 V) | 0.430 fC (0.85 V) | 0.401 fC (0.6 V) |
-| lfs_closed_fc, the switch held closed | 1.531 fC | 1.651 fC | 1.427 fC |
-| cold_lfs_blocked_fc, 1.14 V and -40 C | 0.548 fC (0.35 V) | 0.893 fC (0.35 V) | 0.222 fC (0.35 V) |
-
-These come from `signoff sim signoff/nahir.toml pump --corner CORNER --samples 0` on the present
-cell (the fourth attempt record for lfs_blocked), so lfs_blocked is met at tt, ss and ff. The
-cold figure, which no row judges, is over the 0.5 fC of the architecture's pump table at tt and
-at the slow process.
+README's table of results gives lfs_blocked_fc at tt, ss and ff beside lfs_closed_fc, the same
+charge with the switch held closed. The bench also prints cold_lfs_blocked_fc, the charge at
+1.14 V and -40 C, which no row judges. It is over the 0.5 fC of the architecture's pump table at
+tt and at the slow process, and runs/crossings.md gives it at the crossings.
 
 With tests/faults/lfs_undelayed.patch (a deliberate test bug that opens the switch on the
 undelayed overlap through its gates alone) applied to a copy of the project, the bench at tt on
@@ -320,20 +314,18 @@ crossing has not been run on the bench.
 ## Start after enable
 
 cpbias is enabled at the start of the band search and the pump's en at release, about 16 us
-later. In the start deck the UP gate settles within 1 mV of its level at release 1.50 us (tt),
-1.87 us (ss) and 1.11 us (ff) after cpbias's en, and it moves by at most 0.032 mV over the last
-2 us before release. The first four reference cycles after release differ from the settled
-cycles by -0.32, -0.11 and -0.07 fC in all (the pump bench at each corner on the present cell),
+later. The start deck gives the time from cpbias's en until the UP gate stays within 1 mV of
+its level at release (bias_settle_us, in README's table of results), the gate's drift over the
+last 2 us before release (bias_drift_mv), and the charge of the first four cycles after release
+less the settled cycles' (start_charge_fc). That charge is a fraction of a fC at every corner,
 against about 56 fC a cycle while the UP side is still off (the design review's R18), so the
 loop sees no DN-only pulses at release.
 
 ## Low supply and cold
 
-The cold decks run at 1.14 V and -40 C. The static phase error is 14.45 ps at the slow process,
-8.77 ps at tt and 2.55 ps at ff. The two sides' lines are 5.96 ps (tt), 11.25 ps (ss) and 6.64
-ps (ff) apart at the worst level, so cold_side_offset is met at tt and ff and missed at ss, at
-vcp 0.6 V, where the design review found 26.8 ps (the pump bench at each corner on the present
-cell). On the cell before the damping resistor a 50 ps pulse there delivered 85 % of Icp times
+The cold decks run at 1.14 V and -40 C. README's table of results gives their static phase
+error and the distance of the two sides' lines (cold_side_offset), which is met at tt and ff and
+missed at ss, at vcp 0.6 V, where the design review found 26.8 ps. On the cell before the damping resistor a 50 ps pulse there delivered 85 % of Icp times
 the offset with UP first and 92 % with DN first, against 99 to 100 % at 1.2 ns (the first
 attempt record for cold_side_offset). The pump node has not settled after a single-sided pulse
 when the switch opens, and the switch can't open much later either, because its slow stage is
@@ -347,11 +339,11 @@ switches the pump node had not settled when the switch opened, and the static ph
 
 The sign-off judges the static phase error over 20 fixed-seed mismatch samples at tt, each the
 fine rows at the three levels with the kit's mismatch libraries on the PFD, cpbias, cpsw and lf
-together. On the present cell the samples give 0.90 to 36.94 ps (mean 14.9 ps). Sample 20 is
-over the 30 ps limit, and samples 3, 9, 11 and 19 (27.2 to 28.1 ps) are over the 24 ps that the
-design review's R16 leaves the schematic before the layout. Each sample was run by hand with the
-header that signoff writes for its seed and the bench's own decks and analysis, which reproduced
-the sign-off's 36.99 ps for sample 20 on the cell before.
+together. README's table of results gives their range. Each sample below was run by hand on the
+present cell with the header that signoff writes for its seed and the bench's own decks and
+analysis (mean 14.9 ps), which reproduced the sign-off's 36.99 ps for sample 20 on the cell
+before. Sample 20 is over the 30 ps limit, and samples 3, 9, 11 and 19 are over the 24 ps that
+the design review's R16 leaves the schematic before the layout.
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|

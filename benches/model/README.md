@@ -140,8 +140,10 @@ nine fixed bands and a binary amp search. In CI, where the osc, pump and model b
 corners run side by side on eight cores, it took 12 to 18 minutes a corner before these cuts.
 
 The bench prints processor_minutes last, the processor time of every process that it waited
-for, and blocks.sh logs each run's share from the RUN.cpu files in its folder. The loop bench
-calls blocks.sh with MODEL_CURVE_BANDS and MODEL_AMP_CODE, the band of its run and the amp code
-that the oscillator bench calibrated there. blocks.sh then takes that band as the target and
-that code as amp_hi's threshold, and leaves out the amp search and the drift runs, so that
-parameter file has no osc_tempco.
+for, and blocks.sh logs each run's share from the RUN.cpu files in its folder.
+
+The loop bench's comparison reads the same parameter file. Under signoff, blocks.sh runs once a
+corner in a sign-off run, in a folder beside the benches' own (build/signoff/nahir/shared), made
+by whichever of the two benches asks first while the other waits for it (benches/lib/share.sh).
+The model bench starts first, so the loop bench finds the file made. Run by hand, each bench
+makes its own.
