@@ -21,6 +21,10 @@ module amp_cal (
 
     localparam logic [4:0] STEP_TICKS = 5'd30;
 
+    // An abort leaves the middle code, as the watchdog forces while fdiv is stopped. Code 31
+    // at 2.625 V drives the oscillator's Vcb to 3.0 V.
+    localparam logic [4:0] MIDDLE_CODE = 5'd16;
+
     typedef enum logic [1:0] {
         IDLE,
         SEARCH_STEP,
@@ -81,7 +85,7 @@ module amp_cal (
                     floor_valid <= 1'b1;
                 end
                 state <= IDLE;
-                code <= 5'd31;
+                code <= MIDDLE_CODE;
             end else if (clear_floor) begin
                 floor_valid <= 1'b0;
                 floor_code <= '0;

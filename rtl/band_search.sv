@@ -22,7 +22,9 @@ module band_search (
 
     output logic [4:0]  band,
     output logic        done,
-    output logic        fail
+
+    // the target lies past the centre of the end band that the search ended at
+    output logic        outside
 );
 
     typedef enum logic [2:0] {
@@ -109,11 +111,12 @@ module band_search (
             error_upper <= '0;
             error_lower <= '0;
             done <= 1'b0;
-            fail <= 1'b0;
+            outside <= 1'b0;
         end else begin
             done <= 1'b0;
             if (abort) begin
                 state <= IDLE;
+                band <= 5'd16;
             end else begin
                 case (state)
                     IDLE: begin
@@ -123,7 +126,7 @@ module band_search (
                             fast_band <= '0;
                             bit_index <= 3'd4;
                             band <= 5'd16;
-                            fail <= 1'b0;
+                            outside <= 1'b0;
                             state <= COARSE;
                         end
                     end
@@ -137,7 +140,7 @@ module band_search (
                                 band <= (too_fast ? trial : fast_band) | (5'd1 << (bit_index - 3'd1));
                             end else if (too_fast && trial == 5'd31) begin
                                 band <= 5'd31;
-                                fail <= 1'b1;
+                                outside <= 1'b1;
                                 done <= 1'b1;
                                 state <= IDLE;
                             end else begin
@@ -167,7 +170,7 @@ module band_search (
                         done <= 1'b1;
                         state <= IDLE;
                         if (band == 5'd0 && error_lower != '0 && !too_fast_fine) begin
-                            fail <= 1'b1;
+                            outside <= 1'b1;
                         end else if (error_upper < error_lower) begin
                             band <= band + 5'd1;
                         end

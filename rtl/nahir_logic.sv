@@ -14,6 +14,8 @@ module nahir_logic (
     input  logic        late,
     input  logic        amp_hi,
     input  logic [10:0] fcnt_count,
+    input  logic        vtune_low,
+    input  logic        vtune_high,
 
     output logic [4:0]  modulus,
     output logic [4:0]  band,
@@ -29,10 +31,16 @@ module nahir_logic (
     output logic        lock,
     output logic        search_fail,
     output logic        amp_fail,
-    output logic        codes_stale
+    output logic        codes_stale,
+    output logic        fdiv_lost,
+    output logic [2:0]  reruns
 );
 
     localparam logic [22:0] MASH_SEED = 23'h2a5f3c;
+
+    // Tail code while fdiv is stopped
+    // A middle code, because code 31 at 2.625 V drives the oscillator's Vcb to 3.0 V.
+    localparam logic [4:0] STARVED_AMP = 5'd16;
 
     logic        loop_rst_n;
     logic        fdiv_rst_n;
@@ -88,11 +96,14 @@ module nahir_logic (
     logic        band_search_start;
     logic        band_abort;
     logic        band_done;
-    logic        band_fail;
+    logic        band_outside;
 
     logic        released;
     logic        lock_enable;
+    logic        lock_detected;
     logic        loss;
+    logic [1:0]  vtune_sync;
+    logic        window_flag;
     logic [3:0]  state_code;
 
     // Reset each clock domain
@@ -107,7 +118,7 @@ module nahir_logic (
         .por_n, .sclk, .csb, .mosi, .miso,
         .mode, .dither_enable, .nint, .frac, .trim_base, .band_stored, .amp_stored,
         .start_toggle,
-        .lock, .search_fail, .amp_fail, .codes_stale,
+        .lock, .search_fail, .amp_fail, .codes_stale, .fdiv_lost, .reruns,
         .band, .amp, .state (state_code)
     );
 
@@ -163,8 +174,8 @@ module nahir_logic (
 
     watchdog fdiv_watchdog (
         .ref_clk, .rst_n (ref_rst_n),
-        .activity_toggle,
-        .starved, .starved_ack
+        .activity_toggle, .start_toggle,
+        .starved, .starved_ack, .fdiv_lost
     );
 
     sync2 starved_synchroniser (.clk(fdiv), .rst_n(fdiv_rst_n), .d(starved), .q(starved_sync));
@@ -179,9 +190,9 @@ module nahir_logic (
         .amp_load, .amp_load_code, .amp_search, .amp_trim, .amp_abort, .amp_clear_floor,
         .amp_done, .amp_cal_fail,
         .band_load, .band_load_code, .band_search (band_search_start), .band_abort,
-        .band_done, .band_fail,
-        .released, .hold, .bias_en, .cp_en, .lock_enable, .lock, .loss,
-        .search_fail, .amp_fail, .codes_stale, .state_code
+        .band_done, .band_outside,
+        .released, .hold, .bias_en, .cp_en, .lock_enable, .lock (lock_detected), .loss,
+        .search_fail, .amp_fail, .codes_stale, .reruns, .state_code
     );
 
     amp_cal amplitude (
@@ -197,19 +208,31 @@ module nahir_logic (
         .abort (band_abort),
         .target_coarse, .target_fine,
         .window_req, .window_long, .window_done, .fcnt_count,
-        .band, .done (band_done), .fail (band_fail)
+        .band, .done (band_done), .outside (band_outside)
     );
 
-    // Full tail current while fdiv is stopped
+    // Middle tail current while fdiv is stopped
     // The watchdog's flag drives the pins directly, because the fdiv domain cannot act
     // until the oscillator runs again.
-    assign amp = amp_code | {5{starved}};
+    assign amp = starved ? STARVED_AMP : amp_code;
+
+    // Bring the vtune window flags into fdiv
+    sync2 #(.WIDTH(2)) vtune_synchroniser (
+        .clk (fdiv), .rst_n (fdiv_rst_n), .d ({vtune_high, vtune_low}), .q (vtune_sync)
+    );
+
+    assign window_flag = |vtune_sync;
 
     // Lock
     lock_detect lock_detector (
-        .fdiv, .rst_n (fdiv_rst_n), .enable (lock_enable), .tick, .late,
-        .late_clear, .lock, .loss
+        .fdiv, .rst_n (fdiv_rst_n), .enable (lock_enable), .tick, .late, .window_flag,
+        .late_clear, .lock (lock_detected), .loss
     );
+
+    // Gate lock with the watchdog
+    // The fdiv domain holds its lock while fdiv is stopped, and clears it two fdiv cycles after
+    // the restart, while starved_ack is still high.
+    assign lock = lock_detected & ~starved & ~starved_ack;
 
     // MASH, held at modulus 16 until release
     assign mash_rst_n = fdiv_rst_n & released;

@@ -42,7 +42,7 @@ module sequencer (
     output logic        band_search,
     output logic        band_abort,
     input  logic        band_done,
-    input  logic        band_fail,
+    input  logic        band_outside,
 
     // loop
     output logic        released,
@@ -56,6 +56,7 @@ module sequencer (
     output logic        search_fail,
     output logic        amp_fail,
     output logic        codes_stale,
+    output logic [2:0]  reruns,
     output logic [3:0]  state_code
 );
 
@@ -79,7 +80,8 @@ module sequencer (
         AMP_TRIM    = 4'd4,
         LOCKING     = 4'd5,
         LOCKED      = 4'd6,
-        STOPPED     = 4'd7
+        STOPPED     = 4'd7,
+        RERUN_WAIT  = 4'd8
     } sequence_state_t;
 
     sequence_state_t state;
@@ -89,6 +91,7 @@ module sequencer (
     logic [24:0] ratio;
     logic [9:0]  timer;
     logic        band_hold;
+    logic        outside;
     logic        restart;
     logic        latching;
     logic        timeout;
@@ -177,6 +180,8 @@ module sequencer (
             search_fail <= 1'b0;
             amp_fail <= 1'b0;
             codes_stale <= 1'b0;
+            reruns <= '0;
+            outside <= 1'b0;
             amp_load <= 1'b0;
             amp_load_code <= 5'd31;
             amp_search <= 1'b0;
@@ -207,6 +212,8 @@ module sequencer (
                 search_fail <= 1'b0;
                 amp_fail <= 1'b0;
                 codes_stale <= 1'b0;
+                reruns <= '0;
+                outside <= 1'b0;
                 released <= 1'b0;
                 hold <= 1'b1;
                 cp_en <= 1'b0;
@@ -214,12 +221,11 @@ module sequencer (
                 latching <= 1'b1;
                 state <= LATCH;
             end else if (restart) begin
-                // fdiv stopped: full tail current and the whole sequence again
-                // Stored codes that let the oscillator stop are not trusted again.
+                // fdiv stopped: the whole sequence again from band 16, flags kept
+                // The aborts leave band 16 and the middle amp code. Stored codes that let the
+                // oscillator stop are not trusted again.
                 amp_abort <= 1'b1;
                 band_abort <= 1'b1;
-                search_fail <= 1'b0;
-                amp_fail <= 1'b0;
                 if (band_hold)
                     codes_stale <= 1'b1;
                 released <= 1'b0;
@@ -251,6 +257,7 @@ module sequencer (
                                 amp_load_code <= amp_stored_latched;
                                 band_load <= 1'b1;
                                 band_load_code <= band_stored_latched;
+                                outside <= 1'b0;
                                 released <= 1'b1;
                                 hold <= 1'b0;
                                 cp_en <= 1'b1;
@@ -266,7 +273,7 @@ module sequencer (
 
                     AMP_SEARCH: begin
                         if (amp_done) begin
-                            amp_fail <= amp_cal_fail;
+                            amp_fail <= amp_fail | amp_cal_fail;
                             band_search <= 1'b1;
                             state <= BAND_SEARCH;
                         end
@@ -274,7 +281,7 @@ module sequencer (
 
                     BAND_SEARCH: begin
                         if (band_done) begin
-                            search_fail <= band_fail;
+                            outside <= band_outside;
                             if (amp_fail) begin
                                 released <= 1'b1;
                                 hold <= 1'b0;
@@ -288,12 +295,13 @@ module sequencer (
                         end
                     end
 
+                    // Release the loop, or go back to the stop that a restart left
                     AMP_TRIM: begin
                         if (amp_done) begin
                             released <= 1'b1;
                             hold <= 1'b0;
                             cp_en <= 1'b1;
-                            lock_enable <= 1'b1;
+                            lock_enable <= !search_fail;
                             timer <= '0;
                             if (search_fail)
                                 state <= STOPPED;
@@ -305,12 +313,29 @@ module sequencer (
                     LOCKING, LOCKED: begin
                         if (state == LOCKING && lock) begin
                             state <= LOCKED;
+                        end else if (state == LOCKING && timeout && outside) begin
+                            // No lock at an end band past its centre: stop there released
+                            search_fail <= 1'b1;
+                            lock_enable <= 1'b0;
+                            state <= STOPPED;
                         end else if ((state == LOCKING && timeout) || (state == LOCKED && loss)) begin
-                            // Search again, or in band-hold run the whole sequence
+                            // Hold vtune for the bias time, then search again
                             released <= 1'b0;
                             hold <= 1'b1;
                             cp_en <= 1'b0;
                             lock_enable <= 1'b0;
+                            if (reruns != '1)
+                                reruns <= reruns + 3'd1;
+                            timer <= '0;
+                            state <= RERUN_WAIT;
+                        end
+                    end
+
+                    // Search again, or in band-hold run the whole sequence
+                    // C1 takes up to 2 us to reach the hold level, so the count waits the bias
+                    // time.
+                    RERUN_WAIT: begin
+                        if (tick && timer == BIAS_TICKS - 10'd1) begin
                             if (band_hold) begin
                                 codes_stale <= 1'b1;
                                 amp_search <= 1'b1;

@@ -22,6 +22,8 @@ module spi_registers (
     input  logic        search_fail,
     input  logic        amp_fail,
     input  logic        codes_stale,
+    input  logic        fdiv_lost,
+    input  logic [2:0]  reruns,
     input  logic [4:0]  band,
     input  logic [4:0]  amp,
     input  logic [3:0]  state
@@ -41,7 +43,9 @@ module spi_registers (
     localparam logic [6:0] ADDR_AMP         = 7'h12;
     localparam logic [6:0] ADDR_STATE       = 7'h13;
 
-    logic        frame_reset;
+    logic        frame_toggle;
+    logic        frame_seen;
+    logic        frame_new;
     logic [4:0]  bit_count;
     logic [14:0] shift;
     logic [15:0] frame;
@@ -49,17 +53,33 @@ module spi_registers (
     logic [7:0]  read_value;
     logic [7:0]  read_data;
     logic        miso_q;
-    logic [17:0] status_sync;
+    logic [21:0] status_sync;
 
-    // Clear the bit count between frames
-    // csb and por_n are both pins, so their OR is a clean asynchronous reset.
-    assign frame_reset = csb | ~por_n;
+    // Mark the end of each frame
+    // Every flop of the block is reset from por_n's level alone. A reset from csb would not
+    // take effect while csb sits high through power-on, so the end of a frame is a toggle
+    // on csb's rise instead, and the first sclk edge after it starts the count again.
+    always_ff @(posedge csb or negedge por_n) begin
+        if (!por_n)
+            frame_toggle <= 1'b0;
+        else
+            frame_toggle <= ~frame_toggle;
+    end
 
-    always_ff @(posedge sclk or posedge frame_reset) begin
-        if (frame_reset)
+    assign frame_new = frame_toggle != frame_seen;
+
+    // Count the bits of the frame
+    always_ff @(posedge sclk or negedge por_n) begin
+        if (!por_n) begin
+            frame_seen <= 1'b0;
             bit_count <= '0;
-        else if (bit_count != 5'd16)
-            bit_count <= bit_count + 5'd1;
+        end else begin
+            frame_seen <= frame_toggle;
+            if (frame_new)
+                bit_count <= 5'd1;
+            else if (bit_count != 5'd16)
+                bit_count <= bit_count + 5'd1;
+        end
     end
 
     // Shift in, MSB first
@@ -83,7 +103,7 @@ module spi_registers (
             band_stored <= 5'd16;
             amp_stored <= 5'd16;
             start_toggle <= 1'b0;
-        end else if (!csb && bit_count == 5'd15 && frame[15]) begin
+        end else if (!csb && !frame_new && bit_count == 5'd15 && frame[15]) begin
             case (frame[14:8])
                 ADDR_CONTROL:     if (frame[0]) start_toggle <= ~start_toggle;
                 ADDR_MODE:        {dither_enable, mode} <= frame[2:0];
@@ -102,10 +122,10 @@ module spi_registers (
     // Bring the status into sclk
     // A frame gives seven sclk edges before the read data is loaded, enough for the two
     // flops. band and amp may change mid-frame only while the sequencer is searching.
-    sync2 #(.WIDTH(18)) status_synchroniser (
+    sync2 #(.WIDTH(22)) status_synchroniser (
         .clk   (sclk),
         .rst_n (por_n),
-        .d     ({state, amp, band, codes_stale, amp_fail, search_fail, lock}),
+        .d     ({reruns, fdiv_lost, state, amp, band, codes_stale, amp_fail, search_fail, lock}),
         .q     (status_sync)
     );
 
@@ -117,7 +137,7 @@ module spi_registers (
     assign frac_high_value = {4'd0, frac[19:16]};
     assign frac_mid_value = frac[15:8];
     assign frac_low_value = frac[7:0];
-    assign status_value = {4'd0, status_sync[3:0]};
+    assign status_value = {status_sync[21:18], status_sync[3:0]};
     assign band_value = {3'd0, status_sync[8:4]};
     assign amp_value = {3'd0, status_sync[13:9]};
     assign state_value = {4'd0, status_sync[17:14]};
@@ -144,13 +164,13 @@ module spi_registers (
     always_ff @(posedge sclk or negedge por_n) begin
         if (!por_n)
             read_data <= '0;
-        else if (!csb && bit_count == 5'd7)
+        else if (!csb && !frame_new && bit_count == 5'd7)
             read_data <= read_value;
     end
 
     // Shift out on the falling edges of bits 7 to 0
-    always_ff @(negedge sclk or posedge frame_reset) begin
-        if (frame_reset)
+    always_ff @(negedge sclk or negedge por_n) begin
+        if (!por_n)
             miso_q <= 1'b0;
         else if (bit_count >= 5'd8 && bit_count <= 5'd15)
             miso_q <= read_data[3'd7 - bit_count[2:0]];

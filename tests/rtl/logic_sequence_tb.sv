@@ -27,6 +27,8 @@ module logic_sequence_tb;
     logic        late = 1'b0;
     logic        amp_hi;
     logic [10:0] fcnt_count = '0;
+    logic        vtune_low = 1'b0;
+    logic        vtune_high = 1'b0;
     logic [4:0]  modulus;
     logic [4:0]  band;
     logic [4:0]  amp;
@@ -41,6 +43,8 @@ module logic_sequence_tb;
     logic        search_fail;
     logic        amp_fail;
     logic        codes_stale;
+    logic        fdiv_lost;
+    logic [2:0]  reruns;
 
     int passed = 0;
     int failed = 0;
@@ -138,6 +142,28 @@ module logic_sequence_tb;
         end
     end
 
+    // vtune stand-in for the window flags
+    // A band that reaches the target holds vtune where it gives the target; otherwise, and
+    // with the oscillator held, vtune sits past the nearer window end.
+    function automatic real vtune_now();
+        real target_ghz;
+        if (!released_q)
+            return 0.6;
+        target_ghz = ndiv_loop * 0.15;
+        if (held_ghz > 0.0)
+            return held_ghz > target_ghz ? 0.2 : 1.0;
+        if (target_ghz < osc_ghz(band, VTUNE_LOW))
+            return 0.2;
+        if (target_ghz > osc_ghz(band, VTUNE_HIGH))
+            return 1.0;
+        return 0.6 + (target_ghz - osc_ghz(band, 0.6)) / KVCO_GHZ;
+    endfunction
+
+    always @(posedge ref_clk) begin
+        vtune_low <= vtune_now() < VTUNE_LOW;
+        vtune_high <= vtune_now() > VTUNE_HIGH;
+    end
+
     // PFD stand-in: the late flag sets on a pulse past the threshold
     real up_start = -1.0;
     real dn_start = -1.0;
@@ -165,7 +191,7 @@ module logic_sequence_tb;
     always @(posedge late_forced) late = 1'b1;
 
     // Watch the sequence
-    int   reruns = 0;
+    int   reruns_seen = 0;
     logic seen_lock = 1'b0;
     real  lock_time = 0.0;
     real  start_time = 0.0;
@@ -173,10 +199,51 @@ module logic_sequence_tb;
     int   amp_forced_checks = 0;
     int   amp_forced_misses = 0;
 
+    int   rerun_total = 0;
+    real  rerun_hold_rise = -1.0;
+    real  shortest_rerun_wait = 1.0e9;
+    int   lock_with_search_fail = 0;
+    int   band_before_calibration_misses = 0;
+    int   restarts_checked = 0;
+    logic restarting = 1'b0;
+
     always @(posedge fdiv) begin
-        if (was_released && hold)
-            reruns++;
+        if (was_released && hold) begin
+            reruns_seen++;
+            rerun_total++;
+            rerun_hold_rise = $realtime;
+        end
         was_released = !hold;
+    end
+
+    // Time each rerun's first count from the rise of hold
+    always @(posedge fcnt_gate) begin
+        if (rerun_hold_rise >= 0.0) begin
+            if ($realtime - rerun_hold_rise < shortest_rerun_wait)
+                shortest_rerun_wait = $realtime - rerun_hold_rise;
+            rerun_hold_rise = -1.0;
+        end
+    end
+
+    // Time search_fail from the last release
+    real  fail_after_release = -1.0;
+
+    always @(posedge search_fail) fail_after_release = $realtime - release_time;
+
+    // Status never shows lock and search_fail together
+    always @(posedge ref_clk)
+        if (lock === 1'b1 && search_fail === 1'b1)
+            lock_with_search_fail++;
+
+    // A restart loads band 16 before the amplitude calibration
+    always @(posedge dut.starved) restarting = 1'b1;
+    always @(dut.control.state) begin
+        if (restarting && dut.control.state == 4'd2) begin
+            restarts_checked++;
+            if (band !== 5'd16)
+                band_before_calibration_misses++;
+            restarting = 1'b0;
+        end
     end
 
     always @(posedge lock) begin
@@ -255,7 +322,7 @@ module logic_sequence_tb;
     always @(posedge ref_clk) begin
         if (fdiv_stopped && dut.starved) begin
             amp_forced_checks++;
-            if (amp !== 5'd31)
+            if (amp !== 5'd16)
                 amp_forced_misses++;
         end
     end
@@ -323,7 +390,7 @@ module logic_sequence_tb;
 
     task automatic clear_watch();
         ndiv_loop = ndiv_pending;
-        reruns = 0;
+        reruns_seen = 0;
         seen_lock = 1'b0;
         lock_time = 0.0;
         start_time = $realtime;
@@ -372,7 +439,7 @@ module logic_sequence_tb;
         #40000;
         expected_band = nearest_band(ndiv_loop);
         record({name, " lock"}, seen_lock && lock_time < 40000.0 && lock,
-               $sformatf("lock %b after %0.2f us, %0d reruns", seen_lock, lock_time / 1000.0, reruns));
+               $sformatf("lock %b after %0.2f us, %0d reruns", seen_lock, lock_time / 1000.0, reruns_seen));
         record({name, " band"}, band_error_mhz(band) <= band_error_mhz(expected_band) + 2.5,
                $sformatf("band %0d %0.1f MHz off, nearest %0d", band, band_error_mhz(band),
                          expected_band));
@@ -431,12 +498,12 @@ module logic_sequence_tb;
         release_phase_ns = 6.5;
         pulse_reset();
         #40000;
-        record("worst phase", seen_lock && lock_time < 40000.0 && reruns == 0,
-               $sformatf("lock after %0.2f us, %0d reruns", lock_time / 1000.0, reruns));
+        record("worst phase", seen_lock && lock_time < 40000.0 && reruns_seen == 0,
+               $sformatf("lock after %0.2f us, %0d reruns", lock_time / 1000.0, reruns_seen));
         release_phase_ns = 0.0;
 
-        // Isolated late events, then a burst
-        $display("case late: isolated events, then a burst");
+        // Isolated late events, a burst, then late that persists
+        $display("case late: isolated events, a burst, then late in every block");
         repeat (3) begin
             #700;
             late_forced = 1'b1;
@@ -444,17 +511,26 @@ module logic_sequence_tb;
             late_forced = 1'b0;
         end
         #2000;
-        record("isolated late", lock && reruns == 0, $sformatf("lock %b, %0d reruns", lock, reruns));
+        record("isolated late", lock && reruns_seen == 0, $sformatf("lock %b, %0d reruns", lock, reruns_seen));
         repeat (4) begin
             #40;
             late_forced = 1'b1;
             #1;
             late_forced = 1'b0;
         end
+        #2000;
+        record("late burst", lock && reruns_seen == 0, $sformatf("lock %b, %0d reruns", lock, reruns_seen));
+        repeat (20) begin
+            #200;
+            late_forced = 1'b1;
+            #1;
+            late_forced = 1'b0;
+        end
         #200;
-        record("late burst", !lock && reruns == 1, $sformatf("lock %b, %0d reruns", lock, reruns));
+        record("late persisting", !lock && reruns_seen == 1 && reruns == 3'd1,
+               $sformatf("lock %b, %0d reruns, count %0d", lock, reruns_seen, reruns));
         #30000;
-        record("relock after burst", lock, $sformatf("lock %b", lock));
+        record("relock after late", lock, $sformatf("lock %b", lock));
 
         // Band-hold with good and with stale codes
         $display("case band-hold: stored codes");
@@ -470,6 +546,28 @@ module logic_sequence_tb;
         record("band-hold stale", codes_stale && lock && band == nearest_band(28.6),
                $sformatf("codes_stale %b, lock %b, band %0d", codes_stale, lock, band));
 
+        // Targets past an end band's centre, inside and outside its reach
+        // Band 31's centre in the stand-in is at 3.868 GHz and its reach 27.5 MHz.
+        $display("case end band: 10 MHz past band 31's centre");
+        configure(0, (BAND0_GHZ - 31 * BAND_STEP_GHZ - 0.010) / 0.15, 16, 16);
+        pulse_reset();
+        #45000;
+        record("past centre lands", seen_lock && lock && band == 31 && !search_fail
+               && reruns_seen == 0,
+               $sformatf("lock %b band %0d search_fail %b reruns %0d", lock, band, search_fail,
+                         reruns_seen));
+        $display("case end band: 30 MHz past band 31's centre");
+        configure(0, (BAND0_GHZ - 31 * BAND_STEP_GHZ - 0.030) / 0.15, 16, 16);
+        pulse_reset();
+        fail_after_release = -1.0;
+        #60000;
+        record("past reach waits the time-out", fail_after_release >= 600 * 4 * REF_PERIOD - 50.0,
+               $sformatf("search_fail %0.2f us after the release", fail_after_release / 1000.0));
+        record("past reach stops", search_fail && band == 31 && !hold && cp_en && !lock
+               && dut.control.state == 4'd7 && reruns_seen == 0 && !seen_lock,
+               $sformatf("search_fail %b band %0d hold %b cp_en %b state %0d reruns %0d",
+                         search_fail, band, hold, cp_en, dut.control.state, reruns_seen));
+
         // Band search that cannot bracket
         $display("case search_fail: oscillator 0.6 GHz high");
         offset_ghz = 0.6;
@@ -477,14 +575,25 @@ module logic_sequence_tb;
         pulse_reset();
         #60000;
         record("search_fail", search_fail && band == 31 && !hold && cp_en && !lock
-               && dut.control.state == 4'd7 && reruns == 0,
+               && dut.control.state == 4'd7 && reruns_seen == 0,
                $sformatf("search_fail %b band %0d hold %b cp_en %b state %0d reruns %0d",
-                         search_fail, band, hold, cp_en, dut.control.state, reruns));
+                         search_fail, band, hold, cp_en, dut.control.state, reruns_seen));
+
+        // fdiv stopped in the stop: the flag stays and the restart stops again
+        $display("case search_fail: fdiv stopped for 2 us in the stop");
+        fdiv_stopped = 1'b1;
+        #2000;
+        fdiv_stopped = 1'b0;
+        #60000;
+        record("search_fail kept through a restart", search_fail && fdiv_lost && band == 31
+               && !hold && cp_en && !lock && dut.control.state == 4'd7,
+               $sformatf("search_fail %b fdiv_lost %b band %0d hold %b cp_en %b state %0d",
+                         search_fail, fdiv_lost, band, hold, cp_en, dut.control.state));
         offset_ghz = 0.0;
         start_command();
         #40000;
-        record("retry on start", lock && !search_fail, $sformatf("lock %b search_fail %b",
-               lock, search_fail));
+        record("retry on start", lock && !search_fail && !fdiv_lost,
+               $sformatf("lock %b search_fail %b fdiv_lost %b", lock, search_fail, fdiv_lost));
 
         // Amplitude calibration that cannot succeed
         $display("case amp_fail: amp_hi never high");
@@ -515,9 +624,14 @@ module logic_sequence_tb;
         fdiv_stopped = 1'b0;
         clear_watch();
         #40000;
-        record("watchdog", amp_forced_checks > 100 && amp_forced_misses == 0 && lock,
-               $sformatf("amp forced in %0d of %0d reference cycles, lock %b",
-                         amp_forced_checks - amp_forced_misses, amp_forced_checks, lock));
+        record("watchdog", amp_forced_checks > 100 && amp_forced_misses == 0 && lock && fdiv_lost,
+               $sformatf("amp at the middle code in %0d of %0d reference cycles, lock %b, fdiv_lost %b",
+                         amp_forced_checks - amp_forced_misses, amp_forced_checks, lock,
+                         fdiv_lost));
+        record("band 16 before the calibration", restarts_checked > 2
+               && band_before_calibration_misses == 0,
+               $sformatf("%0d of %0d restarts calibrated at another band",
+                         band_before_calibration_misses, restarts_checked));
 
         // Oscillator held 10 MHz above the target
         $display("case rail: oscillator held 10 MHz off after release");
@@ -525,9 +639,23 @@ module logic_sequence_tb;
         pulse_reset();
         held_ghz = ndiv_loop * 0.15 + 0.010;
         #80000;
-        record("rail never locks", !seen_lock && reruns > 0,
-               $sformatf("lock seen %b, %0d reruns in 80 us", seen_lock, reruns));
+        record("rail never locks", !seen_lock && reruns_seen > 0
+               && reruns == 3'(reruns_seen > 7 ? 7 : reruns_seen),
+               $sformatf("lock seen %b, %0d reruns in 80 us, count %0d", seen_lock, reruns_seen,
+                         reruns));
+        #240000;
+        record("rerun count saturates", reruns_seen > 7 && reruns == 3'd7,
+               $sformatf("%0d reruns in 320 us, count %0d", reruns_seen, reruns));
         held_ghz = 0.0;
+
+        // Reruns and status over every case above
+        $display("case reruns: bias wait and status over every case above");
+        record("rerun waits the bias time", rerun_total > 5 && shortest_rerun_wait >= BIAS_WAIT_NS,
+               $sformatf("%0d reruns, first count %0.2f us after hold rose at the soonest",
+                         rerun_total, shortest_rerun_wait / 1000.0));
+        record("never lock with search_fail", lock_with_search_fail == 0,
+               $sformatf("lock and search_fail both high on %0d reference edges",
+                         lock_with_search_fail));
 
         // The pump's enables over every case above
         $display("case pump enables: every release of the cases above");
