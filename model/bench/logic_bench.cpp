@@ -1,4 +1,6 @@
 // Logic bench around the loop model
+#include "analysis.hpp"
+#include "blocks.hpp"
 #include "loop.hpp"
 #include "params.hpp"
 
@@ -21,6 +23,15 @@ constexpr double ns = 1e-9;
 constexpr double poll = 40 * ns;
 constexpr double lock_limit = 40 * us;
 
+// Detector and sequencer times, in reference cycles of rtl/lock_detect.sv and rtl/sequencer.sv
+constexpr double flag_loss_cycles = 150 * 4;
+constexpr int late_loss_blocks = 8;
+constexpr double bias_wait_cycles = 113 * 4;
+constexpr double timeout_cycles = 600 * 4;
+
+// Tail code that the watchdog forces
+constexpr int starved_amp = 16;
+
 struct Corners {
     Parameters tt;
     Parameters ss;
@@ -40,6 +51,7 @@ struct Watch {
     double bias_lead = -1;
     int bias_falls = 0;
     int switches_without_bias = 0;
+    int lock_with_search_fail = 0;
 };
 
 struct Outcome {
@@ -92,6 +104,8 @@ void advance(Loop& loop, Watch& watch, double duration,
             watch.released = false;
             watch.reruns++;
         }
+        if (s.lock && s.search_fail)
+            watch.lock_with_search_fail++;
         if (s.lock && watch.first_lock < 0)
             watch.first_lock = s.time;
         if (!s.lock && watch.first_lock >= 0)
@@ -342,7 +356,7 @@ Outcome watchdog(const Parameters& p)
     advance(loop, after, 45 * us);
     Status s = loop.status();
     Outcome outcome;
-    outcome.pass = amp_stopped == 31 && after.first_lock >= 0 && s.lock;
+    outcome.pass = amp_stopped == starved_amp && after.first_lock >= 0 && s.lock;
     outcome.detail = format("fdiv stopped 1.5 us in lock: amp %d while stopped, lock again %.2f us "
                             "after fdiv returned, %s",
                             amp_stopped,
@@ -427,7 +441,21 @@ Outcome rail(const Parameters& p, double offset)
     return outcome;
 }
 
-// Isolated late events keep lock, a burst of four loses it
+// Reference cycles in seconds at the corner's reference
+double cycles_of(const Parameters& p, double cycles)
+{
+    return cycles / p.ref_hz;
+}
+
+// Locks a fractional loop from reset; false when it does not lock within 40 us
+bool lock_first(Loop& loop, Watch& watch, double ndiv)
+{
+    power_up(loop, watch, setting_of(Mode::fractional, ndiv));
+    advance(loop, watch, lock_limit);
+    return loop.status().lock;
+}
+
+// Isolated late events and a short burst keep lock, late that persists loses it
 Outcome late_events(const Parameters& p, bool burst)
 {
     Loop loop(p);
@@ -457,11 +485,40 @@ Outcome late_events(const Parameters& p, bool burst)
         loop.inject_late();
         loop.run_for(30 * ns);
     }
-    advance(loop, after, 1 * us);
+    advance(loop, after, 5 * us);
     Outcome outcome;
-    outcome.pass = after.lock_lost && after.reruns == 1;
-    outcome.detail = format("4 late events 30 ns apart: lock %s, %d reruns within 1 us",
+    outcome.pass = !after.lock_lost && after.reruns == 0 && loop.status().lock;
+    outcome.detail = format("4 late events 30 ns apart: lock %s, %d reruns within 5 us",
                             after.lock_lost ? "lost" : "held", after.reruns);
+    return outcome;
+}
+
+// late read in every block of 64 fdiv cycles loses lock within the detector's blocks and one more
+Outcome late_persistent(const Parameters& p)
+{
+    Loop loop(p);
+    Watch watch;
+    if (!lock_first(loop, watch, 27.9))
+        return {false, "no lock before the late events, " + describe(loop.status())};
+
+    Watch after;
+    after.first_lock = loop.status().time;
+    after.released = true;
+    double start = loop.status().time;
+    double drop = -1;
+    for (int i = 0; i < 60 && !after.lock_lost; ++i) {
+        loop.inject_late();
+        advance(loop, after, 0.2 * us);
+        if (after.lock_lost)
+            drop = loop.status().time - start;
+    }
+    advance(loop, after, 1 * us);
+    double limit = cycles_of(p, (late_loss_blocks + 1) * 64) + 0.2 * us;
+    Outcome outcome;
+    outcome.pass = after.lock_lost && drop <= limit && after.reruns == 1;
+    outcome.detail = format("late every 0.2 us in lock: lock lost %.2f us after the first (at "
+                            "most %.2f), %d reruns",
+                            micro(drop), micro(limit), after.reruns);
     return outcome;
 }
 
@@ -499,6 +556,505 @@ Outcome landing_sweep(const Parameters& p)
                             runs - misses, runs, slowest, vtune_low, vtune_high);
     if (misses)
         outcome.detail += ", " + first_miss;
+    return outcome;
+}
+
+// What a reference phase step did to a loop locked near one end of its landing range
+struct StepRun {
+    bool ran = false;
+    bool pass = false;
+    double vtune = 0;
+    double flag_longest = 0;
+    double late_span = 0;
+    std::string detail;
+};
+
+// Moves the lock point to the end of the landing range on one side, by a slow frequency offset
+// as the temperature gives it, then steps the reference phase
+StepRun step_run(const Parameters& p, double ndiv, int side, double cycles, bool continued = false)
+{
+    StepRun run;
+    Loop loop(p);
+    Watch watch;
+    loop.continue_tuning_curves(continued);
+    if (!lock_first(loop, watch, ndiv)) {
+        run.detail = "no lock before the step, " + describe(loop.status());
+        return run;
+    }
+
+    // Find the lock point
+    Oscillator oscillator(p);
+    Status locked = loop.status();
+    int band = locked.band;
+    double centre = oscillator.frequency(band, p.hold_v);
+    double point_hz = centre + side * landing_range(p, band);
+    double point_v = oscillator.vtune_for(band, point_hz);
+    if (!std::isfinite(point_v)) {
+        run.detail = format("band %d can't reach the landing end %.1f MHz from its centre", band,
+                            side * landing_range(p, band) / 1e6);
+        return run;
+    }
+    double offset = ndiv * p.ref_hz - oscillator.frequency(band, point_v);
+
+    // Ramp the offset over 10 us, then settle for 10 us
+    double ramp_start = loop.status().time;
+    advance(loop, watch, 10 * us, [&](Loop& l, const Status& s) {
+        l.set_frequency_offset(offset * std::min((s.time - ramp_start) / (10 * us), 1.0));
+    });
+    loop.set_frequency_offset(offset);
+    advance(loop, watch, 10 * us);
+    Status before = loop.status();
+    run.vtune = before.vtune;
+    if (!before.lock || watch.lock_lost || watch.reruns != 0) {
+        run.detail = format("lock lost while the lock point moved to %.3f V, %s", point_v,
+                            describe(before).c_str());
+        return run;
+    }
+
+    // Step and watch the flag and the late reads
+    run.ran = true;
+    Watch after;
+    after.first_lock = before.time;
+    after.released = true;
+    loop.step_reference_phase(cycles);
+    double step_time = before.time;
+    double flag_since = -1;
+    double first_late = -1;
+    double last_late = -1;
+    std::int64_t late_reads = before.late_reads;
+    double lowest = before.monitored;
+    double highest = before.monitored;
+    advance(loop, after, 60 * us, [&](Loop&, const Status& s) {
+        bool flag = s.vtune_low || s.vtune_high;
+        if (flag && flag_since < 0)
+            flag_since = s.time;
+        if (flag_since >= 0)
+            run.flag_longest = std::max(run.flag_longest, s.time - flag_since);
+        if (!flag)
+            flag_since = -1;
+        if (s.late_reads != late_reads) {
+            if (first_late < 0)
+                first_late = s.time;
+            last_late = s.time;
+            late_reads = s.late_reads;
+        }
+        lowest = std::min(lowest, s.monitored);
+        highest = std::max(highest, s.monitored);
+    });
+    Status s = loop.status();
+    run.late_span = first_late < 0 ? 0 : last_late - first_late;
+    run.pass = !after.lock_lost && s.lock && after.reruns == 0 && s.band == band
+               && !s.vtune_low && !s.vtune_high;
+    run.detail = format("band %d, lock point %.3f V (landing end %+.1f MHz), monitored vtune %.3f to "
+                        "%.3f V, flag set %.2f us at most, late reads over %.2f us from %.2f us "
+                        "after the step, lock %s, %d reruns, band %d after",
+                        band, before.vtune, side * landing_range(p, band) / 1e6, lowest, highest,
+                        micro(run.flag_longest), micro(run.late_span),
+                        first_late < 0 ? 0.0 : micro(first_late - step_time),
+                        after.lock_lost ? "lost" : "held", after.reruns, s.band);
+    return run;
+}
+
+Outcome reference_step(const Parameters& p, double ndiv, int side)
+{
+    StepRun run = step_run(p, ndiv, side, 0.2);
+    return {run.pass, run.detail};
+}
+
+// The step's excursion with the tuning curves continued past the window at their end slopes,
+// against the detector's times
+Outcome step_flag_time(const std::vector<const Parameters*>& corners)
+{
+    double flag_worst = 0;
+    double late_worst = 0;
+    int lost = 0;
+    std::string flag_at;
+    std::string late_at;
+    std::string first_loss;
+    for (const Parameters* p : corners) {
+        for (double ndiv : {27.34, 27.9, 28.01, 28.66}) {
+            for (int side : {-1, 1}) {
+                StepRun run = step_run(*p, ndiv, side, 0.2, true);
+                std::string where = format("%s, N = %.2f, %s end", p->corner.c_str(), ndiv,
+                                           side < 0 ? "low" : "high");
+                if (!run.pass && lost++ == 0)
+                    first_loss = where + ": " + run.detail;
+                if (run.flag_longest > flag_worst) {
+                    flag_worst = run.flag_longest;
+                    flag_at = where;
+                }
+                if (run.late_span > late_worst) {
+                    late_worst = run.late_span;
+                    late_at = where;
+                }
+            }
+        }
+    }
+    const Parameters& p = *corners.front();
+    double flag_time = cycles_of(p, flag_loss_cycles);
+    double late_time = cycles_of(p, late_loss_blocks * 64);
+    Outcome outcome;
+    outcome.pass = lost == 0 && flag_worst < flag_time && late_worst < late_time;
+    outcome.detail = format("curves continued past the window: flag set %.2f us at most (%s) "
+                            "against %.2f us, late reads over %.2f us at most (%s) against %.2f "
+                            "us, %d of 24 lost lock",
+                            micro(flag_worst), flag_at.c_str(), micro(flag_time),
+                            micro(late_worst), late_at.c_str(), micro(late_time), lost);
+    if (!first_loss.empty())
+        outcome.detail += ", first " + first_loss;
+    return outcome;
+}
+
+// Largest step of 0.05-cycle resolution that keeps lock at every corner, N and landing end
+Outcome largest_step(const std::vector<const Parameters*>& corners, bool continued)
+{
+    double kept = 0;
+    std::string first_loss;
+    for (int k = 1; k <= 19 && first_loss.empty(); ++k) {
+        double cycles = 0.05 * k;
+        for (const Parameters* p : corners) {
+            for (double ndiv : {27.34, 27.9, 28.01, 28.66}) {
+                for (int side : {-1, 1}) {
+                    if (!first_loss.empty())
+                        continue;
+                    StepRun run = step_run(*p, ndiv, side, cycles, continued);
+                    if (!run.pass && first_loss.empty())
+                        first_loss = format("%.2f cycles lose lock at %s, N = %.2f, %s end: %s",
+                                            cycles, p->corner.c_str(), ndiv,
+                                            side < 0 ? "low" : "high", run.detail.c_str());
+                }
+            }
+        }
+        if (first_loss.empty())
+            kept = cycles;
+    }
+    Outcome outcome;
+    outcome.pass = kept >= 0.2;
+    outcome.detail = format("%s: largest step kept at every corner, N and landing end %.2f cycles",
+                            continued ? "curves continued past the window" : "curves as measured",
+                            kept);
+    if (!first_loss.empty())
+        outcome.detail += ", " + first_loss;
+    return outcome;
+}
+
+// Oscillator held off the target from lock on, and again at every later release
+Outcome held_off(const Parameters& p, double offset)
+{
+    Loop loop(p);
+    Watch watch;
+    double ndiv = 27.9;
+    if (!lock_first(loop, watch, ndiv))
+        return {false, "no lock before the hold, " + describe(loop.status())};
+
+    double pinned = ndiv * p.ref_hz + offset;
+    double allowance = cycles_of(p, flag_loss_cycles) + 0.15 * us;
+    double hold_time = loop.status().time;
+    double drop = -1;
+    double flag_since = -1;
+    double lock_time = 0;
+    double lock_since = -1;
+    double longest_lock = 0;
+    double longest_flag_in_lock = 0;
+    bool held = true;
+    loop.hold_oscillator_frequency(pinned);
+    Watch after;
+    after.first_lock = hold_time;
+    after.released = true;
+    advance(loop, after, 100 * us, [&](Loop& l, const Status& s) {
+        if (!s.hold && !held) {
+            l.hold_oscillator_frequency(pinned);
+            held = true;
+        } else if (s.hold && held) {
+            l.release_oscillator();
+            held = false;
+        }
+        bool flag = s.vtune_low || s.vtune_high;
+        if (flag && flag_since < 0)
+            flag_since = s.time;
+        if (!flag)
+            flag_since = -1;
+        if (s.lock && lock_since < 0)
+            lock_since = s.time;
+        if (!s.lock)
+            lock_since = -1;
+        if (s.lock) {
+            lock_time += poll;
+            longest_lock = std::max(longest_lock, s.time - lock_since);
+            if (flag_since >= 0)
+                longest_flag_in_lock = std::max(longest_flag_in_lock, s.time - flag_since);
+        } else if (drop < 0) {
+            drop = s.time - hold_time;
+        }
+    });
+    Outcome outcome;
+    outcome.pass = drop >= 0 && longest_flag_in_lock <= allowance;
+    outcome.detail = format("oscillator held %+.0f MHz off: lock fell %.2f us after the hold, lock "
+                            "high %.2f us of 100 us and %.2f us at most in one stretch, flag set "
+                            "in lock for %.2f us at most (allowed %.2f), %d reruns",
+                            offset / 1e6, drop < 0 ? -1.0 : micro(drop), micro(lock_time),
+                            micro(longest_lock), micro(longest_flag_in_lock), micro(allowance),
+                            after.reruns);
+    return outcome;
+}
+
+// fdiv stopped in lock for a while; the restart loads band 16 before the amplitude calibration
+Outcome fdiv_stop(const Parameters& p, double stop)
+{
+    Loop loop(p);
+    Watch watch;
+    if (!lock_first(loop, watch, 27.9))
+        return {false, "no lock before fdiv stopped, " + describe(loop.status())};
+
+    // Stop fdiv and watch lock, amp and fdiv_lost
+    double stop_time = loop.status().time;
+    double gate = cycles_of(p, 64 + 8) + 0.1 * us;
+    int lock_late = 0;
+    int amp_wrong = 0;
+    int lost_missing = 0;
+    loop.stop_fdiv(true);
+    auto stopped_watch = [&](Loop&, const Status& s) {
+        if (s.time - stop_time < gate)
+            return;
+        lock_late += s.lock;
+        amp_wrong += s.amp != starved_amp;
+        lost_missing += !s.fdiv_lost;
+    };
+    advance(loop, watch, std::min(stop, 1 * us), stopped_watch);
+    int status_read = loop.spi_read(reg::status);
+    if (stop > loop.status().time - stop_time)
+        advance(loop, watch, stop - (loop.status().time - stop_time), stopped_watch);
+    loop.stop_fdiv(false);
+
+    // Follow the restart
+    int band_at_calibration = -1;
+    int state = -1;
+    for (int i = 0; i < 8 && band_at_calibration < 0; ++i) {
+        state = loop.spi_read(reg::state);
+        if (state == 2)
+            band_at_calibration = loop.status().band;
+    }
+    Watch restart;
+    restart.reset = loop.status().time;
+    advance(loop, restart, 45 * us);
+    Status s = loop.status();
+    bool flags_kept = s.fdiv_lost && !s.search_fail && !s.amp_fail;
+
+    // A start command clears fdiv_lost
+    loop.start();
+    advance(loop, restart, 1 * us);
+    bool cleared = !loop.status().fdiv_lost;
+
+    Outcome outcome;
+    outcome.pass = lock_late == 0 && amp_wrong == 0 && lost_missing == 0
+                   && (status_read & 0x11) == 0x10 && band_at_calibration == 16
+                   && restart.first_lock >= 0 && s.lock && flags_kept && cleared;
+    outcome.detail = format("fdiv stopped %.1f us in lock: after %.2f us, lock high at %d polls, "
+                            "amp off %d at %d, fdiv_lost low at %d; status 0x%02x while stopped; "
+                            "band %d in the amplitude calibration; lock again %.2f us after fdiv "
+                            "returned; fdiv_lost %d, search_fail %d, amp_fail %d; fdiv_lost after "
+                            "start %d",
+                            micro(stop), micro(gate), lock_late, starved_amp, amp_wrong,
+                            lost_missing, status_read, band_at_calibration,
+                            restart.first_lock < 0 ? -1.0 : since_reset(restart, restart.first_lock),
+                            s.fdiv_lost, s.search_fail, s.amp_fail, !cleared);
+    return outcome;
+}
+
+// fdiv stopped for good in lock: lock gated, fdiv_lost, the middle amp code held
+Outcome fdiv_dead(const Parameters& p)
+{
+    Loop loop(p);
+    Watch watch;
+    if (!lock_first(loop, watch, 27.9))
+        return {false, "no lock before fdiv stopped, " + describe(loop.status())};
+    double stop_time = loop.status().time;
+    double gate = cycles_of(p, 64 + 8) + 0.1 * us;
+    int lock_late = 0;
+    int amp_wrong = 0;
+    int lost_missing = 0;
+    loop.stop_fdiv(true);
+    advance(loop, watch, 50 * us, [&](Loop&, const Status& s) {
+        if (s.time - stop_time < gate)
+            return;
+        lock_late += s.lock;
+        amp_wrong += s.amp != starved_amp;
+        lost_missing += !s.fdiv_lost;
+    });
+    int status_read = loop.spi_read(reg::status);
+
+    // The start command can't clear the record while fdiv stays stopped
+    loop.start();
+    advance(loop, watch, 5 * us);
+    Status s = loop.status();
+    Outcome outcome;
+    outcome.pass = lock_late == 0 && amp_wrong == 0 && lost_missing == 0
+                   && (status_read & 0x11) == 0x10 && s.fdiv_lost && !s.lock
+                   && s.amp == starved_amp;
+    outcome.detail = format("fdiv stopped for 50 us: from %.2f us on, lock high at %d polls, amp "
+                            "off %d at %d, fdiv_lost low at %d; status 0x%02x; after a start "
+                            "command fdiv_lost %d, amp %d",
+                            micro(gate), lock_late, starved_amp, amp_wrong, lost_missing,
+                            status_read, s.fdiv_lost, s.amp);
+    return outcome;
+}
+
+// fdiv stopped in the stop after search_fail: the flags stay, and the restart stops again
+Outcome fdiv_stop_after_fail(const Parameters& p)
+{
+    Loop loop(p);
+    Watch watch;
+    loop.set_frequency_offset(600e6);
+    power_up(loop, watch, setting_of(Mode::fractional, 27.9));
+    advance(loop, watch, 60 * us);
+    Status failed = loop.status();
+    if (!failed.search_fail)
+        return {false, "no search_fail before fdiv stopped, " + describe(failed)};
+
+    int fail_dropped = 0;
+    bool band_16 = false;
+    loop.stop_fdiv(true);
+    auto keep = [&](Loop&, const Status& s) {
+        fail_dropped += !s.search_fail;
+        band_16 = band_16 || (s.hold && s.band == 16);
+    };
+    advance(loop, watch, 3 * us, keep);
+    loop.stop_fdiv(false);
+    advance(loop, watch, 60 * us, keep);
+    Status s = loop.status();
+    int state = loop.spi_read(reg::state);
+    Outcome outcome;
+    outcome.pass = fail_dropped == 0 && band_16 && s.fdiv_lost && state == 7 && !s.hold
+                   && s.cp_en && (s.band == 31 || s.band == 0) && watch.first_lock < 0
+                   && watch.lock_with_search_fail == 0;
+    outcome.detail = format("search_fail low at %d polls, band 16 through the restart %d, "
+                            "fdiv_lost %d, state %d, hold %d, cp_en %d, lock seen %d, %s",
+                            fail_dropped, band_16, s.fdiv_lost, state, s.hold, s.cp_en,
+                            watch.first_lock >= 0, describe(s).c_str());
+    return outcome;
+}
+
+// Target past an end band's centre by offset: lands at that band and locks
+Outcome past_centre(const Parameters& p, int band, double offset)
+{
+    Oscillator oscillator(p);
+    int side = band == 0 ? 1 : -1;
+    double target = oscillator.frequency(band, p.hold_v) + side * offset;
+    Loop loop(p);
+    Watch watch;
+    power_up(loop, watch, setting_of(Mode::fractional, target / p.ref_hz));
+    Outcome outcome = check_lock(loop, watch);
+    Status s = loop.status();
+    if (s.band != band || s.search_fail || watch.lock_with_search_fail != 0)
+        outcome.pass = false;
+    double reach = oscillator.frequency(band, side > 0 ? 0.85 : 0.35)
+                   - oscillator.frequency(band, p.hold_v);
+    outcome.detail = format("target %.4f GHz, %.0f MHz past band %d's centre (reach %+.1f MHz): ",
+                            target / 1e9, offset / 1e6, band, reach / 1e6) + outcome.detail;
+    return outcome;
+}
+
+// Target 1 MHz past an end band's reach: search_fail at the time-out, then the stop
+Outcome past_reach(const Parameters& p, int band)
+{
+    Oscillator oscillator(p);
+    double target = band == 0 ? oscillator.frequency(band, 0.85) + 1e6
+                              : oscillator.frequency(band, 0.35) - 1e6;
+    Loop loop(p);
+    Watch watch;
+    double fail_time = -1;
+    power_up(loop, watch, setting_of(Mode::fractional, target / p.ref_hz));
+    advance(loop, watch, 80 * us, [&](Loop&, const Status& s) {
+        if (s.search_fail && fail_time < 0)
+            fail_time = s.time;
+    });
+    Status s = loop.status();
+    int state = loop.spi_read(reg::state);
+    double after_release = fail_time < 0 || watch.release < 0 ? -1 : fail_time - watch.release;
+    Outcome outcome;
+    outcome.pass = s.search_fail && s.band == band && state == 7 && !s.hold && s.cp_en
+                   && watch.first_lock < 0 && watch.reruns == 0 && s.reruns == 0
+                   && after_release >= cycles_of(p, timeout_cycles) - 0.1 * us;
+    outcome.detail = format("target %.4f GHz, 1 MHz past band %d's reach: search_fail %.2f us "
+                            "after the release, state %d, hold %d, cp_en %d, lock seen %d, "
+                            "%d reruns, %s",
+                            target / 1e9, band, micro(after_release), state, s.hold, s.cp_en,
+                            watch.first_lock >= 0, watch.reruns, describe(s).c_str());
+    return outcome;
+}
+
+// A rerun holds vtune for the bias time before the band search counts
+Outcome rerun_wait(const Parameters& p, bool after_loss)
+{
+    Loop loop(p);
+    Watch watch;
+    double ndiv = 27.9;
+    double pinned = ndiv * p.ref_hz + 5e6;
+    if (after_loss) {
+        if (!lock_first(loop, watch, ndiv))
+            return {false, "no lock before the loss, " + describe(loop.status())};
+        loop.hold_oscillator_frequency(pinned);
+    } else {
+        power_up(loop, watch, setting_of(Mode::fractional, ndiv));
+    }
+
+    // Hold the oscillator off while released, and time the first count after the rerun
+    bool held = after_loss;
+    double hold_rise = -1;
+    double first_gate = -1;
+    advance(loop, watch, 80 * us, [&](Loop& l, const Status& s) {
+        if (!s.hold && s.cp_en && !held && hold_rise < 0) {
+            l.hold_oscillator_frequency(pinned);
+            held = true;
+        } else if (s.hold && held) {
+            l.release_oscillator();
+            held = false;
+            if (hold_rise < 0)
+                hold_rise = s.time;
+        }
+        if (hold_rise >= 0 && first_gate < 0 && s.fcnt_gate)
+            first_gate = s.time;
+    });
+    Status s = loop.status();
+    int status_read = loop.spi_read(reg::status);
+    double wait = first_gate < 0 || hold_rise < 0 ? -1 : first_gate - hold_rise;
+    Outcome outcome;
+    outcome.pass = wait >= cycles_of(p, bias_wait_cycles) && s.reruns == 1
+                   && (status_read >> 5) == 1 && s.lock;
+    outcome.detail = format("rerun after a %s: first count %.2f us after hold rose (bias time "
+                            "%.2f us), reruns %d, status 0x%02x, lock %d at the end",
+                            after_loss ? "loss" : "time-out", micro(wait),
+                            micro(cycles_of(p, bias_wait_cycles)), s.reruns, status_read, s.lock);
+    return outcome;
+}
+
+// The rerun count saturates at 7
+Outcome rerun_count(const Parameters& p)
+{
+    Loop loop(p);
+    Watch watch;
+    double pinned = 27.9 * p.ref_hz + 10e6;
+    bool held = false;
+    int highest = 0;
+    int wrapped = 0;
+    power_up(loop, watch, setting_of(Mode::fractional, 27.9));
+    advance(loop, watch, 320 * us, [&](Loop& l, const Status& s) {
+        if (!s.hold && !held) {
+            l.hold_oscillator_frequency(pinned);
+            held = true;
+        } else if (s.hold && held) {
+            l.release_oscillator();
+            held = false;
+        }
+        wrapped += s.reruns < highest;
+        highest = std::max(highest, s.reruns);
+    });
+    int status_read = loop.spi_read(reg::status);
+    Outcome outcome;
+    outcome.pass = watch.reruns >= 8 && highest == 7 && wrapped == 0 && (status_read >> 5) == 7;
+    outcome.detail = format("oscillator held 10 MHz off at every release: %d reruns in 320 us, "
+                            "count %d at most, fell %d times, status 0x%02x",
+                            watch.reruns, highest, wrapped, status_read);
     return outcome;
 }
 
@@ -578,6 +1134,47 @@ int main(int argc, char** argv)
     cases.push_back({"rail_10mhz_low", [&tt] { return rail(tt, -10e6); }});
     cases.push_back({"late_isolated", [&tt] { return late_events(tt, false); }});
     cases.push_back({"late_burst", [&tt] { return late_events(tt, true); }});
+    cases.push_back({"late_persistent", [&tt] { return late_persistent(tt); }});
+
+    // Lock detection and failures at the corners
+    std::vector<const Parameters*> all = {&corners.tt, &corners.ss, &corners.ff};
+    for (const Parameters* corner : all) {
+        const Parameters& p = *corner;
+        for (double ndiv : {27.34, 27.9, 28.01, 28.66})
+            for (int side : {-1, 1})
+                cases.push_back({format("step_0.2_%s_%.2f_%s", p.corner.c_str(), ndiv,
+                                        side < 0 ? "low" : "high"),
+                                 [&p, ndiv, side] { return reference_step(p, ndiv, side); }});
+    }
+    cases.push_back({"step_flag_time", [all] { return step_flag_time(all); }});
+    cases.push_back({"step_largest", [all] { return largest_step(all, false); }});
+    cases.push_back({"step_largest_continued", [all] { return largest_step(all, true); }});
+    cases.push_back({"held_off_+1mhz_tt", [&tt] { return held_off(tt, 1e6); }});
+    cases.push_back({"held_off_-1mhz_tt", [&tt] { return held_off(tt, -1e6); }});
+    for (auto* corner : {&corners.ss, &corners.ff}) {
+        const Parameters& p = *corner;
+        for (double mhz : {1.0, 2.0, 3.0, 5.0})
+            for (double sign : {1.0, -1.0})
+                cases.push_back({format("held_off_%+.0fmhz_%s", sign * mhz, p.corner.c_str()),
+                                 [&p, mhz, sign] { return held_off(p, sign * mhz * 1e6); }});
+        cases.push_back({"fdiv_stop_3us_" + p.corner, [&p] { return fdiv_stop(p, 3 * us); }});
+        cases.push_back({"fdiv_dead_" + p.corner, [&p] { return fdiv_dead(p); }});
+        cases.push_back({"fdiv_stop_after_search_fail_" + p.corner,
+                         [&p] { return fdiv_stop_after_fail(p); }});
+    }
+    for (const Parameters* corner : all) {
+        const Parameters& p = *corner;
+        for (int band : {0, 31}) {
+            for (double mhz : {1.0, 5.0, 26.0})
+                cases.push_back({format("past_centre_%.0fmhz_band%d_%s", mhz, band, p.corner.c_str()),
+                                 [&p, band, mhz] { return past_centre(p, band, mhz * 1e6); }});
+            cases.push_back({format("past_reach_band%d_%s", band, p.corner.c_str()),
+                             [&p, band] { return past_reach(p, band); }});
+        }
+    }
+    cases.push_back({"rerun_wait_after_loss", [&tt] { return rerun_wait(tt, true); }});
+    cases.push_back({"rerun_wait_after_timeout", [&tt] { return rerun_wait(tt, false); }});
+    cases.push_back({"rerun_count", [&tt] { return rerun_count(tt); }});
     cases.push_back({"pump_enables_fractional",
                      [&tt] { return pump_enables(tt, Mode::fractional, 16 * us); }});
     cases.push_back({"pump_enables_band_hold",

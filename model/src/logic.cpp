@@ -46,6 +46,8 @@ public:
         pins.search_fail = false;
         pins.amp_fail = false;
         pins.codes_stale = false;
+        pins.fdiv_lost = false;
+        pins.reruns = 0;
     }
 
 private:
@@ -80,6 +82,8 @@ public:
         top->late = pins.late;
         top->amp_hi = pins.amp_hi;
         top->fcnt_count = pins.fcnt_count & 0x7FF;
+        top->vtune_low = pins.vtune_low;
+        top->vtune_high = pins.vtune_high;
         top->eval();
         pins.miso = top->miso;
         pins.modulus = top->modulus;
@@ -96,6 +100,8 @@ public:
         pins.search_fail = top->search_fail;
         pins.amp_fail = top->amp_fail;
         pins.codes_stale = top->codes_stale;
+        pins.fdiv_lost = top->fdiv_lost;
+        pins.reruns = top->reruns;
     }
 
 private:

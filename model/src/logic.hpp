@@ -19,6 +19,8 @@ struct LogicPins {
     bool late = false;
     bool amp_hi = false;
     int fcnt_count = 0;
+    bool vtune_low = false;
+    bool vtune_high = false;
 
     // Outputs
     bool miso = false;
@@ -36,6 +38,8 @@ struct LogicPins {
     bool search_fail = false;
     bool amp_fail = false;
     bool codes_stale = false;
+    bool fdiv_lost = false;
+    int reruns = 0;
 };
 
 class Logic {

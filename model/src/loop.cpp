@@ -23,6 +23,13 @@ constexpr std::size_t frame_run = 32768;
 constexpr std::size_t frame_match = 256;
 constexpr std::size_t frame_search = 64;
 
+// vtmon's design values
+// The window monitor's thresholds and first-order response stay the cell's design values until
+// the model reads them from the cell's bench.
+constexpr double vtmon_low_v = 0.35;
+constexpr double vtmon_high_v = 0.85;
+constexpr double vtmon_response_s = 0.2e-6;
+
 enum class Pin { csb, sclk, mosi, sample };
 
 struct PinEvent {
@@ -57,6 +64,7 @@ struct Loop::Engine {
           ref_period(1 / parameters.ref_hz)
     {
         node = {p.hold_v, p.hold_v, p.hold_v};
+        monitored = p.hold_v;
         moduli_in_flight.assign(p.mmd_latency, 16);
         registers = {{reg::mode, 0x04}, {reg::nint, 14}, {reg::frac_high, 0}, {reg::frac_mid, 0},
                      {reg::frac_low, 0}, {reg::trim, 4}, {reg::band_stored, 16}, {reg::amp_stored, 16}};
@@ -92,6 +100,7 @@ struct Loop::Engine {
     double temperature_offset = 0;
     Override override_kind = Override::none;
     double override_value = 0;
+    bool continued_curves = false;
     std::int64_t fdiv_cycles = 0;
 
     // Band-search counter
@@ -110,6 +119,10 @@ struct Loop::Engine {
     bool dn_late_checked = false;
     bool late = false;
     bool late_clear_was = false;
+    std::int64_t late_reads = 0;
+
+    // Window monitor
+    double monitored = 0;
 
     // SPI
     std::deque<PinEvent> spi;
@@ -155,6 +168,14 @@ struct Loop::Engine {
         if (override_kind == Override::vtune)
             v = override_value;
         double hz = oscillator.frequency(pins.band, v) + frequency_offset;
+        if (continued_curves) {
+            double low = oscillator.vtune_low(pins.band);
+            double high = oscillator.vtune_high(pins.band);
+            if (v < low)
+                hz += oscillator.gain(pins.band, low) * (v - low);
+            else if (v > high)
+                hz += oscillator.gain(pins.band, high) * (v - high);
+        }
         if (temperature_offset != 0)
             hz += p.osc_tempco * temperature_offset;
         return std::max(hz, 0.0);
@@ -225,8 +246,10 @@ struct Loop::Engine {
     void settle_outputs()
     {
         // Clear late on the rising edge of late_clear, unless a pulse still holds it set
-        if (pins.late_clear && !late_clear_was)
+        if (pins.late_clear && !late_clear_was) {
             late = late_condition();
+            ++late_reads;
+        }
         late_clear_was = pins.late_clear;
 
         // Count while the gate is high
@@ -569,7 +592,10 @@ struct Loop::Engine {
             node = {p.hold_v, p.hold_v, p.hold_v};
         else if (tau > 0)
             node = filter.advance(node, current, tau);
+        double moved = edge ? tau : target - now;
         now = edge ? now + tau : target;
+        if (monitor(moved) && !edge)
+            evaluate();
 
         if (edge) {
             fdiv_edge(edge_rising);
@@ -588,6 +614,21 @@ struct Loop::Engine {
             pfd_reset();
         if (next_late_check() <= now)
             late_check();
+    }
+
+    // Follows vtune through vtmon's response and sets its two flags; true when a flag changed
+    bool monitor(double moved)
+    {
+        double vtune = pins.hold ? p.hold_v : node.vtune;
+        if (moved > 0)
+            monitored = vtune + (monitored - vtune) * std::exp(-moved / vtmon_response_s);
+        bool low = monitored < vtmon_low_v;
+        bool high = monitored > vtmon_high_v;
+        if (low == pins.vtune_low && high == pins.vtune_high)
+            return false;
+        pins.vtune_low = low;
+        pins.vtune_high = high;
+        return true;
     }
 
     Status status() const
@@ -609,7 +650,14 @@ struct Loop::Engine {
         s.hold = pins.hold;
         s.bias_en = pins.bias_en;
         s.cp_en = pins.cp_en;
+        s.fcnt_gate = pins.fcnt_gate;
         s.late = late;
+        s.late_reads = late_reads;
+        s.monitored = monitored;
+        s.vtune_low = pins.vtune_low;
+        s.vtune_high = pins.vtune_high;
+        s.fdiv_lost = pins.fdiv_lost;
+        s.reruns = pins.reruns;
         s.phase_error = phase_error();
         s.ref_cycles = ref_cycles;
         s.fdiv_cycles = fdiv_cycles;
@@ -740,6 +788,11 @@ void Loop::release_oscillator()
 void Loop::stop_fdiv(bool stopped)
 {
     engine->fdiv_stopped = stopped;
+}
+
+void Loop::continue_tuning_curves(bool on)
+{
+    engine->continued_curves = on;
 }
 
 void Loop::inject_late()

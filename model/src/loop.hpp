@@ -51,7 +51,18 @@ struct Status {
     bool hold = false;
     bool bias_en = false;
     bool cp_en = false;
+    bool fcnt_gate = false;
     bool late = false;
+    bool fdiv_lost = false;
+    int reruns = 0;
+
+    // late flags that the logic has read and cleared since time 0
+    std::int64_t late_reads = 0;
+
+    // vtune as vtmon sees it through its response, and vtmon's two flags
+    double monitored = 0;
+    bool vtune_low = false;
+    bool vtune_high = false;
 
     // Phase error e of the architecture's Verification section, mean of the last 8 reference
     // cycles, positive when fdiv is late; NaN while the frame is not yet known
@@ -134,6 +145,10 @@ public:
     void hold_oscillator_frequency(double hz);
     void release_oscillator();
     void stop_fdiv(bool stopped);
+
+    // Continues each tuning curve past the measured window at its end slope, in place of
+    // holding it flat there
+    void continue_tuning_curves(bool on);
 
     // PFD
     void inject_late();

@@ -753,6 +753,35 @@ void preset_pump_needs_bias(const Context& c)
     check(unbiased.status().cp_en && !unbiased.status().bias_en, "cp_en high and bias_en low in the run without the bias");
 }
 
+void preset_window_flags(const Context& c)
+{
+    // Hold vtune still without the bias, and watch vtmon's flags follow from the hold level
+    Parameters p = typical(c);
+    for (double vtune : {0.30, 0.60, 0.90}) {
+        Preset preset;
+        preset.ndiv = 27.9;
+        preset.band = nearest_band(p, 27.9 * p.ref_hz);
+        preset.vtune = vtune;
+        preset.bias_en = false;
+        preset.mash_cycles = 4;
+        Loop loop(p, preset);
+
+        // The first-order response crosses the threshold after 0.2 us x ln(6), 0.358 us
+        loop.run_for(0.30e-6);
+        Status early = loop.status();
+        loop.run_for(0.12e-6);
+        Status late = loop.status();
+        bool low = vtune < 0.35;
+        bool high = vtune > 0.85;
+        check(!early.vtune_low && !early.vtune_high,
+              "no flag 0.30 us after vtune moved to " + text(vtune) + " V (monitored "
+                  + text(early.monitored) + " V)");
+        check(late.vtune_low == low && late.vtune_high == high,
+              "flags " + text(late.vtune_low) + text(late.vtune_high) + " 0.42 us after vtune moved to "
+                  + text(vtune) + " V (monitored " + text(late.monitored) + " V)");
+    }
+}
+
 void sequenced_bias_before_release(const Context& c)
 {
     if (!have_sequenced_logic()) {
@@ -981,6 +1010,7 @@ int main(int argc, char** argv)
         {"preset_lock_fractional", preset_lock_fractional},
         {"preset_static_error_balance", preset_static_error_balance},
         {"preset_pump_needs_bias", preset_pump_needs_bias},
+        {"preset_window_flags", preset_window_flags},
         {"sequenced_bias_before_release", sequenced_bias_before_release},
         {"sequenced_spi_and_lock", sequenced_spi_and_lock},
         {"tool_missing_params", tool_missing_params},
