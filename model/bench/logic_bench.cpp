@@ -32,6 +32,9 @@ constexpr double timeout_cycles = 600 * 4;
 // Tail code that the watchdog forces
 constexpr int starved_amp = 16;
 
+// Step cases with the tuning curves continued past the window, from --continued
+bool continued_steps = false;
+
 struct Corners {
     Parameters tt;
     Parameters ss;
@@ -657,7 +660,7 @@ StepRun step_run(const Parameters& p, double ndiv, int side, double cycles, bool
 
 Outcome reference_step(const Parameters& p, double ndiv, int side)
 {
-    StepRun run = step_run(p, ndiv, side, 0.2);
+    StepRun run = step_run(p, ndiv, side, 0.2, continued_steps);
     return {run.pass, run.detail};
 }
 
@@ -1078,8 +1081,11 @@ int main(int argc, char** argv)
             ff_path = argv[++i];
         else if (i + 1 < argc && arg == "--case")
             only = argv[++i];
+        else if (arg == "--continued")
+            continued_steps = true;
         else {
-            std::fprintf(stderr, "usage: logic_bench --tt FILE --ss FILE --ff FILE [--case NAME]\n");
+            std::fprintf(stderr, "usage: logic_bench --tt FILE --ss FILE --ff FILE [--case NAME] "
+                                 "[--continued]\n");
             return 2;
         }
     }
