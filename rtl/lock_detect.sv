@@ -21,7 +21,8 @@ module lock_detect (
 
     // The window flag must stay set for FLAG_TICKS ticks (26.7 ns each) to drop lock. A
     // 0.2-cycle reference step at the worst corner and lock point holds it set for 1.52 us in
-    // the model, so 150 ticks (4.0 us) leave 2.5 us of margin.
+    // the model with the tuning curves continued past the window, so 150 ticks (4.0 us) leave
+    // 2.5 us of margin.
     localparam logic [7:0] FLAG_TICKS = 8'd150;
 
     // late must be read in LATE_BLOCKS blocks of 64 fdiv cycles in a row to drop lock. The
