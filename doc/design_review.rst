@@ -424,9 +424,10 @@ N = 27.34, 28.01 and 28.66, the logic around its own stand-in with faults of the
 the reference and the SPI, and the PFD, pump and div2 benches at slow-cold and at
 fast-hot-low-supply with fast passives. The revised plan was then given to a fresh reviewer
 with the specification alone (R33 to R37), and one more case came from reading the pump's
-netlist against its slopes (R38). Rows marked "later" are answered by the work on lock
-detection and the failure paths (R21 to R23, R30, R33) or on the model's noise and coverage
-(R20, R24 to R26, R35 to R37), and are not covered yet.
+netlist against its slopes (R38). The logic's findings (R21 to R23, R30, R33) are answered
+by the lock detection and failure paths of the logic and the vtmon cell. Rows marked "later"
+are answered by the work on the model's noise and coverage (R20, R24 to R26, R35 to R37), and
+are not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -480,23 +481,36 @@ detection and the failure paths (R21 to R23, R30, R33) or on the model's noise a
      - lock stayed high while fdiv was stopped, an oscillator 1 to 5 MHz off showed lock for
        up to a quarter of the time, and a 0.2-cycle reference step dropped lock at ff.
      - high
-     - Later: lock gated by the watchdog with a sticky fdiv_lost bit, a vtune window flag, and
-       loss of lock from the flag's duration or a persistent late flag.
-     - Not covered yet.
+     - Fixed in the logic. lock is gated by the watchdog, fdiv_lost (status bit 4) is set in
+       the reference domain and cleared by start, lock needs vtmon's window flag clear, and lock
+       is lost when the flag stays set for 4.0 us or late persists for about 3.4 us. In the
+       model a 1 MHz error drops lock in 6.4 to 7.7 us. The 0.2-cycle step at the lower end of
+       the landing range still drops lock at tt and ff in the model, whose tuning curves are
+       flat below 0.35 V (listed with logic_bench).
+     - Logic bench cases fdiv_stop_3us, fdiv_dead, held_off and step_0.2 at the ss and ff
+       parameter files; the step of make model at tt, ss and ff and N = 27.34, 27.9, 28.01
+       and 28.66.
    * - R22
      - A target past an end band's centre set search_fail beside lock, a watchdog restart
        cleared the fail flags, a rerun counted before C1 reached the hold level, and reruns
        left no status.
      - medium
-     - Later, in the sequencer.
-     - Not covered yet.
+     - Fixed. A target past an end band's centre lands at that band, and search_fail is set
+       only when the 16 us time-out fires. The fail flags stay through a watchdog restart,
+       which loads band 16 before the amplitude calibration. A rerun waits the 3.01 us bias
+       time before the search counts, and reruns are counted in status bits 7 to 5.
+     - Logic bench cases past_centre, past_reach, fdiv_stop_after_search_fail, rerun_wait and
+       rerun_count; the sequence test's checks that lock and search_fail never stand together
+       and that band 16 is loaded before the calibration.
    * - R23
      - The SPI's bit count and miso were unknown until csb first rose, so the first write after
        power-on was lost, and the reset test did not see it.
      - medium
-     - Later: the frame logic is reset from por_n's level and the reset test checks every
-       output through frames.
-     - Not covered yet.
+     - Fixed. Every flop of the SPI is reset from por_n alone, and the reset test checks every
+       output of the top at every edge of every clock through reset and through SPI frames,
+       writing values other than the reset values first.
+     - tests/rtl/logic_reset_tb.sv (43 checks), which on the old frame logic read 0x04 for 0x06
+       and saw miso unknown.
    * - R24
      - The model added the plan's constant 8 MHz temperature residue where the osc bench
        measures up to 10.2 MHz.
@@ -552,8 +566,10 @@ detection and the failure paths (R21 to R23, R30, R33) or on the model's noise a
        varactor's gate to 1.7 V at 2.625 V, and nothing checked these against the kit's
        limits.
      - medium
-     - Later: a middle code, and the osc bench prints the peaks against the kit's limits.
-     - Not covered yet.
+     - The watchdog and an aborted calibration now force code 16. The osc bench does not yet
+       print the peaks against the kit's limits.
+     - Logic bench cases fdiv_stop_3us, fdiv_dead and watchdog, and the sequence test's
+       watchdog case, for the code; the peaks are not covered yet.
    * - R31
      - The hold level was vdd/2, 25 to 36 mV from 0.6 V at the supply ends.
      - low
@@ -572,9 +588,11 @@ detection and the failure paths (R21 to R23, R30, R33) or on the model's noise a
      - A frequency check can't both keep lock through a 0.2-cycle step and see 1 MHz: the step
        moves vtune about 0.2 V for 1 to 2 us, while a count sees 1 MHz only after 28 us.
      - high
-     - Later: a vtune window flag that drops lock only when set longer than the step's
-       excursion.
-     - Not covered yet.
+     - A window flag from the vtmon cell (0.35 and 0.85 V) drops lock only when set for 4.0 us,
+       2.5 us over the longest excursion of a 0.2-cycle step in the model with its tuning
+       curves continued at their end slopes (1.52 us at ff, N = 28.01). With the curves flat
+       past the window, as the parameter files give them, seven step cases still lose lock.
+     - Logic bench cases step_0.2, step_flag_time and held_off; the vtmon bench for the cell.
    * - R34
      - At ff the landing with the measured residue needed about 22 MHz against a reach of
        20.8 MHz.
