@@ -166,9 +166,10 @@ each corner:
    MASH's swing of about ±0.8 ns. The reference steps by 100 ps at its second edge after that.
    The run prints count_errors, correction_sign (from the alignment on, against the mean error
    of fdiv there) and power_mw.
-4. The model's block runs at the corner (the same script as the model bench, with the tuning
-   curve of the run's band at the amp code that the oscillator bench calibrated there, without
-   the amp search and drift runs), and the model
+4. The model's parameters at the corner, from the model bench's block runs. Under signoff the
+   model bench and the loop bench share one set of block runs a corner in a sign-off run
+   (benches/lib/share.sh), and the loop bench checks that the run's band has a whole curve
+   there. The model is
    started from the transistor run's state at the alignment (`nahir_meas align`: the filter's
    nodes, the MASH's clock count and the reference's edges) with the same MASH seed. The run's
    oscillator sits a few MHz off the block runs' curve and keeps settling through the run
