@@ -346,7 +346,7 @@ vfclear fcnt_clear 0 pwl(0 0 1n {vdd})
 
 xnahir vcc vdd vdda 0 ref m4 m3 m2 m1 m0 band4 band3 band2 band1 band0 amp4 amp3 amp2 amp1 amp0
 + bias_en cp_en trim2 trim1 trim0 hold late_clear fcnt_gate fcnt_clear outp outn fdiv late amp_hi
-+ count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 nahir
++ count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 vtune_low vtune_high nahir
 
 * converter clock input
 xloadp outp 0 cap_cmim w=16u l=16u
