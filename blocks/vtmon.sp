@@ -49,7 +49,7 @@ xn_hin hdiode vtune_f htail gnd sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.
 xn_href hout tap_high htail gnd sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; matches hin
 xp_hdiode hdiode hdiode vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; low Vsg, keeps the pair saturated at 1.14 V
 xp_hout hout hdiode vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; matches hdiode
-xc_hout hout gnd cap_cmim w=11.5u l=11.5u  ; about 0.2 pF, filters the pump's ripple, slews in about 60 ns
+xc_hout hout gnd cap_cmim w=11.5u l=11.5u  ; about 0.2 pF, averages the pump's ripple, the flag follows a 0.2 V step within 0.2 us
 xp_hgain high_b hout vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; copy of the diode, trips where the pair balances
 xn_hload high_b nbias gnd gnd sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 0.5 uA, half the tail
 xn_hdrive high high_b gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small driver, a synchroniser input and its wire
