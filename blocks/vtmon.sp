@@ -12,8 +12,8 @@ xp_bias pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u m=2 as=1.36p ad=1.36p ps=8.68
 * A loop holds the ladder's middle tap at vref, so the two thresholds are 7/12 and 17/12 of the
 * bandgap level and vref sees one gate only.
 xn_rtail rtail nbias gnd gnd sg13_lv_nmos w=1u l=2u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1 uA
-xn_rfb rdiode tap_mid rtail gnd sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; matches rref
-xn_rref rout vref rtail gnd sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; small gate, about 2.6 mV on vref while vdd rises
+xn_rfb rdiode tap_mid rtail gnd sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; matches rref
+xn_rref rout vref rtail gnd sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 4 um2 for matching, its offset reaches the high threshold times 17/12
 xp_rdiode rdiode rdiode vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; the bias's PMOS unit
 xp_rout rout rdiode vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; matches rdiode
 xp_pass tap_high rout vdd vdd sg13_lv_pmos w=4u l=1u m=5 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; five units for the 2.5 uA ladder, its gate near rdiode
@@ -45,8 +45,8 @@ xr_input vtune vtune_f gnd rppd w=0.5u l=300u  ; about 150 kOhm, corner near 50 
 * vtune drives the diode side of the mirror, whose node moves little, so the output's swing
 * does not couple back into vtune.
 xn_htail htail nbias gnd gnd sg13_lv_nmos w=1u l=2u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1 uA
-xn_hin hdiode vtune_f htail gnd sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; small gate, its channel charge reaches vtune while vdd rises
-xn_href hout tap_high htail gnd sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; matches hin
+xn_hin hdiode vtune_f htail gnd sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2 um2, matching weighed against the channel charge that reaches vtune while vdd rises
+xn_href hout tap_high htail gnd sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; matches hin
 xp_hdiode hdiode hdiode vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; low Vsg, keeps the pair saturated at 1.14 V
 xp_hout hout hdiode vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; matches hdiode
 xc_hout hout gnd cap_cmim w=11.5u l=11.5u  ; about 0.2 pF, averages the pump's ripple, the flag follows a 0.2 V step within 0.2 us

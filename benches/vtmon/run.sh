@@ -25,8 +25,11 @@ log "running vtmon.sp"
 status=0
 ngspice -b vtmon.sp > vtmon.log 2>&1 || status=$?
 [ "$status" = 0 ] || fail "ngspice exited with $status (see $run_dir/vtmon.log)"
-if grep -qiE '^ *error|failed' vtmon.log; then
-    grep -iE '^ *error|failed' vtmon.log | head -5 >&2
+# Gmin stepping may fail on the way to an operating point that source stepping then finds, so a
+# failed gmin step alone is not an error.
+problems='^ *error|failed!|aborted|too small|source stepping failed'
+if grep -qiE "$problems" vtmon.log; then
+    grep -iE "$problems" vtmon.log | head -5 >&2
     fail "ngspice reported an error or a failed measure (see $run_dir/vtmon.log)"
 fi
 sed -nE 's/^([a-z_0-9]+) *= *([^ ]+).*/\1 \2/p' vtmon.log > vtmon.values

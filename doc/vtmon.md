@@ -48,20 +48,23 @@ the bias wait before the band search already covers.
 ## Loads on vtune and vref
 
 vtune sees the input resistor's body and, through it, the two gates. The charge of a 0.2 V step
-gives 35 fF over the corners, against the filter's C3 of 1 pF and the varactor load of about 1
-pF, so the filter's third pole moves by under 2 %. There is no DC path, and the bench reads at
-most 4.3 pA into vtune at 0.2, 0.6 and 1.0 V (gate leakage, highest at 125 C). When a flag
-switches after a step, the comparator puts at most 0.22 fC into vtune over the next 1.9 us (the
-charge after the step's first 30 ns). On the 2 pF of vtune that is 0.1 mV, so the comparator
-does not kick the loop.
+gives 39 fF over the corners, against the filter's C3 of 1 pF and the varactor load of about 1
+pF, so the filter's third pole moves by about 2 %. There is no DC path, and the bench reads at
+most 6.3 pA into vtune at 0.2, 0.6 and 1.0 V (gate leakage, highest at 125 C). When a flag
+switches after a step, the comparator puts at most 0.38 fC into vtune over the next 1.9 us (the
+charge after the step's first 30 ns). On the 2 pF of vtune that is under 0.2 mV, so the
+comparator does not kick the loop.
 
-vref takes under 0.6 pA. Behind cpbias's 60 kOhm and 1 pF it moves by under 0.03 mV while the
+vref takes under 1.9 pA. Behind cpbias's 60 kOhm and 1 pF it moves by under 0.15 mV while the
 flags switch.
 
 While vdd rises with the filter and cpbias already settled, as at the start of the loop bench's
-transistor deck, the pairs' channels change their charge as their sources rise. With vdd ramped
-in 1 ns at tt, holdref moves by up to 2.6 mV (0.7 mV after 100 ns), vtune by up to 1.7 mV with 1
-pF on it, vcp by 0.5 mV and cp_ibias by 4 uV. On the chip vdd rises long before the loop closes.
+transistor deck, the pairs' channels give up charge as their sources rise from ground. With vdd
+ramped in 1 ns at tt, holdref moves by up to 9.9 mV (2.8 mV after 100 ns), vtune by up to 4.9 mV
+with 1 pF on it (0.9 mV after 100 ns), vcp by 1.4 mV and cp_ibias by 15 uV. On the chip holdref
+is zero while vdd rises, because the sequencer enables cpbias later, so this appears only in
+such a deck. Smaller pairs cut it by three to four times but nearly double the high threshold's
+spread from mismatch (doc/failures/vtmon-power-up-charge.md).
 
 ## Figures
 
@@ -74,25 +77,26 @@ crossings.
 
 | figure | tt | ss | ff | ss_cold | ff_hot_low |
 |---|---|---|---|---|---|
-| low rising threshold (V) | 0.3553 | 0.3564 | 0.3544 | 0.3562 | 0.3549 |
-| low falling threshold (V) | 0.3441 | 0.3428 | 0.3451 | 0.3432 | 0.3436 |
-| high rising threshold (V) | 0.8550 | 0.8554 | 0.8553 | 0.8536 | 0.8569 |
-| high falling threshold (V) | 0.8447 | 0.8442 | 0.8447 | 0.8452 | 0.8440 |
-| low hysteresis (mV) | 11.21 | 13.51 | 9.35 | 12.90 | 11.24 |
-| high hysteresis (mV) | 10.25 | 11.16 | 10.60 | 8.38 | 12.86 |
-| delay, low sets (ns) | 126.3 | 178.5 | 87.2 | 160.1 | 113.4 |
-| delay, low clears (ns) | 80.3 | 106.8 | 56.2 | 123.4 | 56.3 |
-| delay, high sets (ns) | 103.1 | 121.5 | 88.0 | 118.6 | 80.2 |
-| delay, high clears (ns) | 102.5 | 128.0 | 76.9 | 162.4 | 68.2 |
-| largest charge into vtune after a step (fC) | 0.2052 | 0.1975 | 0.2181 | 0.2075 | 0.2001 |
-| vtune load (fF) | 35.2 | 35.3 | 34.5 | 35.5 | 34.7 |
+| low rising threshold (V) | 0.3553 | 0.3564 | 0.3544 | 0.3562 | 0.3548 |
+| low falling threshold (V) | 0.3441 | 0.3428 | 0.3451 | 0.3433 | 0.3431 |
+| high rising threshold (V) | 0.8549 | 0.8555 | 0.8551 | 0.8536 | 0.8569 |
+| high falling threshold (V) | 0.8449 | 0.8444 | 0.8450 | 0.8455 | 0.8441 |
+| low hysteresis (mV) | 11.20 | 13.56 | 9.35 | 12.95 | 11.77 |
+| high hysteresis (mV) | 10.01 | 11.11 | 10.10 | 8.15 | 12.76 |
+| delay, low sets (ns) | 126.5 | 179.0 | 87.3 | 160.8 | 114.1 |
+| delay, low clears (ns) | 81.2 | 107.4 | 56.3 | 124.2 | 57.0 |
+| delay, high sets (ns) | 92.6 | 106.3 | 81.1 | 101.6 | 73.4 |
+| delay, high clears (ns) | 101.7 | 127.6 | 76.4 | 159.6 | 68.7 |
+| largest charge into vtune after a step (fC) | 0.3296 | 0.3244 | 0.3294 | 0.2504 | 0.3764 |
+| vtune load (fF) | 39.3 | 39.3 | 38.7 | 39.5 | 39.3 |
 | ripple cases that set a flag | 0 | 0 | 0 | 0 | 0 |
-| supply current (uA) | 9.31 | 8.05 | 11.11 | 7.25 | 10.77 |
-| DC current into vtune (pA) | 0.77 | 0.38 | 2.18 | 0.21 | 4.31 |
-| DC current into vref (pA) | 0.17 | 0.07 | 0.35 | 0.07 | 0.56 |
+| supply current (uA) | 9.34 | 8.08 | 11.14 | 7.29 | 10.79 |
+| DC current into vtune (pA) | 1.15 | 0.57 | 2.31 | 0.32 | 6.30 |
+| DC current into vref (pA) | 0.44 | 0.18 | 0.94 | 0.13 | 1.87 |
+| vref disturbance during the steps (mV) | 0.126 | 0.098 | 0.106 | 0.058 | 0.140 |
 
 The logic and the loop model should take low as set below 0.3428 to 0.3451 V and clear above
-0.3544 to 0.3564 V, and high as set above 0.8536 to 0.8569 V and clear below 0.8440 to 0.8452 V
+0.3544 to 0.3564 V, and high as set above 0.8536 to 0.8569 V and clear below 0.8441 to 0.8455 V
 (the spread over the five runs), and a delay of up to 0.18 us from a step of 0.2 V. A smaller
 step, or a slow drift past a threshold, takes longer, because the pair's output then charges
 with only part of its tail current.
@@ -100,6 +104,12 @@ with only part of its tail current.
 Every ripple case left both flags clear at every corner and crossing run: 0.3 V amplitude at 4.2
 GHz and 20 mV amplitude at 150 MHz, each around 0.6 V and 30 mV inside each threshold (0.38 and
 0.82 V), for 1 us.
+
+Mismatch is not in the rows. In 20 samples at tt (the kit's mos_tt_mismatch and res_typ_mismatch
+sections in the header, seeds 1 to 20, the ramps of the deck alone) the standard deviation of
+each threshold was 4.5 to 4.6 mV for low and 7.2 mV for high. The high threshold spread from
+0.834 to 0.873 V over the samples, so a part can miss 0.85 V by a little more than 20 mV. Its
+two pairs set it, the loop's pair through the ratio 17/12.
 
 The cell draws 7.3 to 11.1 uA from vdd. The bias is a 900 kOhm rppd into an NMOS diode, so the
 current follows vdd and the res corner.
