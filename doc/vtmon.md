@@ -95,9 +95,13 @@ crossings.
 | DC current into vref (pA) | 0.44 | 0.18 | 0.94 | 0.13 | 1.87 |
 | vref disturbance during the steps (mV) | 0.126 | 0.098 | 0.106 | 0.058 | 0.140 |
 
+At the other two crossings, run by hand, the worst threshold is 6.84 mV from its level
+(ss_fast_passives) and 5.29 mV (ff_slow_passives), the longest delay 0.134 and 0.117 us, the
+largest charge after a step 0.33 fC, and the supply current 9.64 and 9.29 uA.
+
 The logic and the loop model should take low as set below 0.3428 to 0.3451 V and clear above
 0.3544 to 0.3564 V, and high as set above 0.8536 to 0.8569 V and clear below 0.8441 to 0.8455 V
-(the spread over the five runs), and a delay of up to 0.18 us from a step of 0.2 V. A smaller
+(the spread over the seven runs), and a delay of up to 0.18 us from a step of 0.2 V. A smaller
 step, or a slow drift past a threshold, takes longer, because the pair's output then charges
 with only part of its tail current.
 
