@@ -9,4 +9,4 @@ of vtune gives. Hysteresis of a few mV can't hold against that.
 A 150 kOhm rppd now feeds both pairs' gates. With its body capacitance and the gates it is a
 low-pass with its corner near 50 MHz, so 0.6 V peak to peak on vtune leaves 7 mV at the gates,
 and no ripple case sets a flag at tt, ss, ff, ss_cold or ff_hot_low. vtune still sees
-capacitance only (about 35 fF).
+capacitance only (about 39 fF).
