@@ -13,7 +13,7 @@ JOBS ?= 2
 # TEMP names a temporary folder to some tools (iverilog), so the benches get it as TEMPERATURE
 unexport TEMP
 
-.PHONY: all build meas cosim model-build model model-params model-bench plots test test-meas test-rtl test-model test-model-bench logic loop osc div2 mmd pfd pump crossings cosim-demo signoff clean
+.PHONY: all build meas cosim model-build model model-params model-bench plots test test-meas test-rtl test-model test-model-bench logic loop osc div2 mmd pfd pump vtmon crossings cosim-demo signoff clean
 
 all: build
 
@@ -76,10 +76,10 @@ loop: build
 	CORNER=$(CORNER) TEMPERATURE=$(TEMP) bash benches/loop/run.sh --full
 
 # Run one block bench
-osc div2 mmd pfd pump:
+osc div2 mmd pfd pump vtmon:
 	CORNER=$(CORNER) TEMPERATURE=$(TEMP) bash benches/$@/run.sh
 
-# Run each block's bench at the crossings of the ranges (BLOCKS picks some of osc div2 mmd pfd pump)
+# Run each block's bench at the crossings of the ranges (BLOCKS picks some of osc div2 mmd pfd pump vtmon)
 crossings: meas
 	bash benches/crossings/run.sh --jobs $(JOBS) $(BLOCKS)
 

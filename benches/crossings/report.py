@@ -9,13 +9,14 @@ import sys
 import tomllib
 from pathlib import Path
 
-ALL_BLOCKS = ["osc", "div2", "mmd", "pfd", "pump"]
+ALL_BLOCKS = ["osc", "div2", "mmd", "pfd", "pump", "vtmon"]
 CELLS = {
     "osc": "vco_core, vco_tail and ampdet (with div2 as their load)",
     "div2": "div2 and obuf",
     "mmd": "mmd23_cml, cml2cmos, cmos2cml, mmd23_cmos, mmd_ext and fcnt",
     "pfd": "pfd",
     "pump": "cpsw, cpbias and lf",
+    "vtmon": "vtmon",
 }
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (.*)$")
 CORNER_LINE = re.compile(

@@ -3,7 +3,7 @@
 
 set -u
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
-all_blocks=(osc div2 mmd pfd pump)
+all_blocks=(osc div2 mmd pfd pump vtmon)
 crossings=(ss_cold ff_hot_low ss_fast_passives ff_slow_passives)
 jobs_at_once=2
 results=$root/build/crossings

@@ -58,6 +58,7 @@ built is listed in signoff/pending, which CI prints. Jitter is an estimate.
 | late_margin (case R11) | at least 0.3 ns | 0.791 ns (tt), 1.192 ns (ss), 0.399 ns (ff) | PFD bench by hand |
 | late_margin_hot (case R27) | at least 0.3 ns | 0.443 ns (tt), 0.541 ns (ss), 0.399 ns (ff), at 125 C and 1.14 V with fast passives | PFD bench by hand |
 | osc_drift (case R13) | at most 8 MHz | 6.34 (tt), 4.60 (ss), 6.68 MHz (ff), read 5 to 10 ns after the kick, which hides up to 1.3 MHz at ff (listed) | osc bench in CI's run of e78b39b, amp code calibrated at the corner's temperature |
+| vtmon_threshold, vtmon_ripple, vtmon_delay, vtmon_vtune_current (case R33) | within 20 mV of 0.35 and 0.85 V, no flag from ripple, at most 0.5 us, at most 1 nA | 5.85, 7.17, 5.09 mV (tt, ss, ff); no flag from any ripple case; 0.127, 0.179, 0.087 us; 1.15, 0.57, 2.31 pA | vtmon bench by hand (signoff sim) at tt, ss and ff, schematic; the four crossings in runs/crossings.md |
 
 The pump's bias is enabled with the bias wait, so in the settling runs vtune rises as soon as
 cp_en releases the switches (at ss it peaks at 0.614 V and is within 0.5 mV of its final value
@@ -74,6 +75,7 @@ Block figures on the schematic, from each block's bench at tt:
 | PFD | reset overlap 753 ps (542 ps at ff, 1083 ps at ss); late threshold 2.54 ns, 1.94 to 3.40 ns over the corners and crossings, timed by an RC and a copy of the reset's kit cells (PFD bench by hand) |
 | pump | Icp 75.0 uA at trim 4 from cpbias, whose loop around a replica of the DN path holds Icp times R within 0.8 % of tt at the corners and crossings; the loop-filter switch timed from copies of the delay lines' stages, opening 0.34 to 0.74 ns after the later current; the UP gate settles 1.50 us (tt), 1.87 us (ss) and 1.11 us (ff) after bias_en with the switches idle (pump bench by hand); Q(dt) in doc/pump_charge.png and the current at zero offset in doc/pump_lfs.png (pump bench by hand at tt) |
 | filter | R 18.5 kOhm, C1 100 pF (0.067 mm2 of cap_cmim), C2 2.5 pF, third pole 15.5 kOhm and 1 pF; during the band search a follower holds C1 and vtune at cpbias's hold level, 0.598 to 0.602 V over the corners and crossings |
+| vtmon | vtune window flags vtune_low and vtune_high for lock detection, thresholds 7/12 and 17/12 of holdref from an rppd ladder held at holdref, vtune through a 150 kOhm low-pass to two comparators with 8 to 14 mV of hysteresis; 9.3 uA, 39 fF on vtune (vtmon bench by hand at tt, doc/vtmon.md) |
 | MASH | mean modulus within 2^-12 of NINT + FRAC over 2^16 cycles, output within -3 to +4 (tests/rtl) |
 
 
@@ -115,11 +117,11 @@ doc/phase_noise.png from the model at tt (it needs matplotlib in $PYTHON_EXE). `
 runs the logic bench, the Icarus reset test and the sequence cases around the model, and ends
 with `failures = N`. `make model-bench` runs the model bench at a corner.
 
-Each block has its own bench (`make osc`, `make div2`, `make mmd`, `make pfd`, `make pump`,
+Each block has its own bench (`make osc`, `make div2`, `make mmd`, `make pfd`, `make pump`, `make vtmon`,
 with `CORNER=tt`, `ss`, `ff`, or one of the crossings `ss_cold`, `ff_hot_low`,
 `ss_fast_passives` and `ff_slow_passives`). A bench prints its figures as
 `name = value` and works in build/bench/NAME/CORNER. `make crossings` runs the osc, div2, mmd,
-pfd and pump benches at the four crossings (`BLOCKS="pfd pump"` runs some of them, `JOBS=1` one
+pfd, pump and vtmon benches at the four crossings (`BLOCKS="pfd pump"` runs some of them, `JOBS=1` one
 bench at a time) and writes runs/crossings.md, failures too; it takes several hours of
 processor time and is not part of CI. `make signoff` runs the whole sign-off. .ci/run does
 everything that CI does, from installing packages to `signoff run`.
