@@ -24,7 +24,7 @@ temperature=${SIGNOFF_TEMP:-$(awk '/^\.temp / { print $2 }' "$header")}
 [ -n "$temperature" ] || fail "no temperature in $header"
 nominal_frequency=4.2e9
 osc_amp=16
-curve_vtunes="0.35 0.45 0.55 0.7 0.85"
+curve_vtunes="0.15 0.25 0.35 0.45 0.55 0.7 0.85 1.05"
 kicks=24
 kick_spacing=7
 kick_settle=20
@@ -239,7 +239,7 @@ mmd_deck 2.1e9 mmd.states "$(echo $moduli | tr ' ' '\n' | awk '{ s += $1 } END {
 kick_frequency=$(band_frequency $target_band 1)
 osc_kick_deck "$target_band" "$osc_amp" $kicks $kick_spacing $kick_charge $kick_steps $kick_settle $kick_frequency > kicks.cir
 
-# curves of the chosen bands, one deck a band, each run long enough for the band at 0.35 V
+# curves of the chosen bands, one deck a band, each run long enough for the band at 0.15 V
 curve_decks=()
 for band_code in $curve_bands; do
     points=()

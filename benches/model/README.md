@@ -29,7 +29,7 @@ below it fails the measure instead of giving a short count.
 | band survey | every band at vtune 0.6 V, amp code 16 | osc rows at 0.6 V |
 | amp search | a search of the amp code on amp_hi at the band that locks N = 27.9, then start-up runs from code 0 up | amp_hi, osc_start |
 | drift | the target band at vtune 0.6 V and the searched amp code at -40 and 125 °C, after the amp search | osc_tempco |
-| curves | vtune 0.35, 0.45, 0.55, 0.7 and 0.85 V of every band that the band search can end on for the model's N sweep and for N = 27.9, one deck a band | osc rows |
+| curves | vtune 0.15, 0.25, 0.35, 0.45, 0.55, 0.7, 0.85 and 1.05 V of every band that the band search can end on for the model's N sweep and for N = 27.9, one deck a band | osc rows |
 | pump | DC sweeps of the UP and DN currents over vcp 0.35 to 0.85 V, every trim code, .noise with each current on | pump_up, pump_dn, pump_trim, pump_noise |
 | pump charge | PFD, bias and pump on transistors into the filter held at 0.6 V through 10 kOhm, one offset of fdiv against the reference a cycle, 0 to ±1.2 ns | pump_q, and the switch timing for pump_noise |
 | filter | AC impedance of lf loaded by vco_core's vtune input, fitted from 10 kHz to 300 MHz | filter |
