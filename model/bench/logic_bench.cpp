@@ -32,9 +32,6 @@ constexpr double timeout_cycles = 600 * 4;
 // Tail code that the watchdog forces
 constexpr int starved_amp = 16;
 
-// Step cases with the tuning curves continued past the window, from --continued
-bool continued_steps = false;
-
 struct Corners {
     Parameters tt;
     Parameters ss;
@@ -574,12 +571,11 @@ struct StepRun {
 
 // Moves the lock point to the end of the landing range on one side, by a slow frequency offset
 // as the temperature gives it, then steps the reference phase
-StepRun step_run(const Parameters& p, double ndiv, int side, double cycles, bool continued = false)
+StepRun step_run(const Parameters& p, double ndiv, int side, double cycles)
 {
     StepRun run;
     Loop loop(p);
     Watch watch;
-    loop.continue_tuning_curves(continued);
     if (!lock_first(loop, watch, ndiv)) {
         run.detail = "no lock before the step, " + describe(loop.status());
         return run;
@@ -660,12 +656,11 @@ StepRun step_run(const Parameters& p, double ndiv, int side, double cycles, bool
 
 Outcome reference_step(const Parameters& p, double ndiv, int side)
 {
-    StepRun run = step_run(p, ndiv, side, 0.2, continued_steps);
+    StepRun run = step_run(p, ndiv, side, 0.2);
     return {run.pass, run.detail};
 }
 
-// The step's excursion with the tuning curves continued past the window at their end slopes,
-// against the detector's times
+// The step's longest flag and late stretches against the detector's times
 Outcome step_flag_time(const std::vector<const Parameters*>& corners)
 {
     double flag_worst = 0;
@@ -677,7 +672,7 @@ Outcome step_flag_time(const std::vector<const Parameters*>& corners)
     for (const Parameters* p : corners) {
         for (double ndiv : {27.34, 27.9, 28.01, 28.66}) {
             for (int side : {-1, 1}) {
-                StepRun run = step_run(*p, ndiv, side, 0.2, true);
+                StepRun run = step_run(*p, ndiv, side, 0.2);
                 std::string where = format("%s, N = %.2f, %s end", p->corner.c_str(), ndiv,
                                            side < 0 ? "low" : "high");
                 if (!run.pass && lost++ == 0)
@@ -698,9 +693,8 @@ Outcome step_flag_time(const std::vector<const Parameters*>& corners)
     double late_time = cycles_of(p, late_loss_blocks * 64);
     Outcome outcome;
     outcome.pass = lost == 0 && flag_worst < flag_time && late_worst < late_time;
-    outcome.detail = format("curves continued past the window: flag set %.2f us at most (%s) "
-                            "against %.2f us, late reads over %.2f us at most (%s) against %.2f "
-                            "us, %d of 24 lost lock",
+    outcome.detail = format("flag set %.2f us at most (%s) against %.2f us, late reads over %.2f "
+                            "us at most (%s) against %.2f us, %d of 24 lost lock",
                             micro(flag_worst), flag_at.c_str(), micro(flag_time),
                             micro(late_worst), late_at.c_str(), micro(late_time), lost);
     if (!first_loss.empty())
@@ -709,7 +703,7 @@ Outcome step_flag_time(const std::vector<const Parameters*>& corners)
 }
 
 // Largest step of 0.05-cycle resolution that keeps lock at every corner, N and landing end
-Outcome largest_step(const std::vector<const Parameters*>& corners, bool continued)
+Outcome largest_step(const std::vector<const Parameters*>& corners)
 {
     double kept = 0;
     std::string first_loss;
@@ -720,7 +714,7 @@ Outcome largest_step(const std::vector<const Parameters*>& corners, bool continu
                 for (int side : {-1, 1}) {
                     if (!first_loss.empty())
                         continue;
-                    StepRun run = step_run(*p, ndiv, side, cycles, continued);
+                    StepRun run = step_run(*p, ndiv, side, cycles);
                     if (!run.pass && first_loss.empty())
                         first_loss = format("%.2f cycles lose lock at %s, N = %.2f, %s end: %s",
                                             cycles, p->corner.c_str(), ndiv,
@@ -733,9 +727,7 @@ Outcome largest_step(const std::vector<const Parameters*>& corners, bool continu
     }
     Outcome outcome;
     outcome.pass = kept >= 0.2;
-    outcome.detail = format("%s: largest step kept at every corner, N and landing end %.2f cycles",
-                            continued ? "curves continued past the window" : "curves as measured",
-                            kept);
+    outcome.detail = format("largest step kept at every corner, N and landing end %.2f cycles", kept);
     if (!first_loss.empty())
         outcome.detail += ", " + first_loss;
     return outcome;
@@ -1081,11 +1073,8 @@ int main(int argc, char** argv)
             ff_path = argv[++i];
         else if (i + 1 < argc && arg == "--case")
             only = argv[++i];
-        else if (arg == "--continued")
-            continued_steps = true;
         else {
-            std::fprintf(stderr, "usage: logic_bench --tt FILE --ss FILE --ff FILE [--case NAME] "
-                                 "[--continued]\n");
+            std::fprintf(stderr, "usage: logic_bench --tt FILE --ss FILE --ff FILE [--case NAME]\n");
             return 2;
         }
     }
@@ -1153,8 +1142,7 @@ int main(int argc, char** argv)
                                  [&p, ndiv, side] { return reference_step(p, ndiv, side); }});
     }
     cases.push_back({"step_flag_time", [all] { return step_flag_time(all); }});
-    cases.push_back({"step_largest", [all] { return largest_step(all, false); }});
-    cases.push_back({"step_largest_continued", [all] { return largest_step(all, true); }});
+    cases.push_back({"step_largest", [all] { return largest_step(all); }});
     cases.push_back({"held_off_+1mhz_tt", [&tt] { return held_off(tt, 1e6); }});
     cases.push_back({"held_off_-1mhz_tt", [&tt] { return held_off(tt, -1e6); }});
     for (auto* corner : {&corners.ss, &corners.ff}) {

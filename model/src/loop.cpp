@@ -100,7 +100,6 @@ struct Loop::Engine {
     double temperature_offset = 0;
     Override override_kind = Override::none;
     double override_value = 0;
-    bool continued_curves = false;
     std::int64_t fdiv_cycles = 0;
 
     // Band-search counter
@@ -168,14 +167,6 @@ struct Loop::Engine {
         if (override_kind == Override::vtune)
             v = override_value;
         double hz = oscillator.frequency(pins.band, v) + frequency_offset;
-        if (continued_curves) {
-            double low = oscillator.vtune_low(pins.band);
-            double high = oscillator.vtune_high(pins.band);
-            if (v < low)
-                hz += oscillator.gain(pins.band, low) * (v - low);
-            else if (v > high)
-                hz += oscillator.gain(pins.band, high) * (v - high);
-        }
         if (temperature_offset != 0)
             hz += p.osc_tempco * temperature_offset;
         return std::max(hz, 0.0);
@@ -788,11 +779,6 @@ void Loop::release_oscillator()
 void Loop::stop_fdiv(bool stopped)
 {
     engine->fdiv_stopped = stopped;
-}
-
-void Loop::continue_tuning_curves(bool on)
-{
-    engine->continued_curves = on;
 }
 
 void Loop::inject_late()

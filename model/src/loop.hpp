@@ -146,10 +146,6 @@ public:
     void release_oscillator();
     void stop_fdiv(bool stopped);
 
-    // Continues each tuning curve past the measured window at its end slope, in place of
-    // holding it flat there
-    void continue_tuning_curves(bool on);
-
     // PFD
     void inject_late();
 
