@@ -174,46 +174,46 @@ landing range (half a band step, one count and 8 MHz of temperature residue from
 centre) by a slow frequency offset. The step delays the reference, so the loop pulls vtune down
 and only the low ends set the flag.
 
-The model's tuning curves are measured from 0.35 to 0.85 V and held flat past those ends. With
-no gain below 0.35 V, a loop pushed there returns only at the slope that the lock point leaves
-inside the window, which is a few mV at ff. To time the excursion as the varactor gives it, the
-step was also run with each curve continued past the window at its end slope
-(`logic_bench --continued`, `Loop::continue_tuning_curves`).
+The block runs measure the model's tuning curves from 0.15 to 1.05 V, past both ends of the
+window, so the loop keeps the varactor's own gain while the step holds vtune under 0.35 V. The
+gain falls below the window. Between 0.25 and 0.35 V it is 66 to 81 % of the gain between 0.35
+and 0.45 V, and between 0.15 and 0.25 V it is 34 to 52 %. Past 0.15 and 1.05 V the curves are
+held flat, which no 0.2-cycle step reaches.
 
-| corner | N | band | lock point (V) | flag set, curves continued (us) | late reads over (us) | flag set, curves flat (us) |
+| corner | N | band | lock point (V) | monitored vtune, lowest (V) | flag set (us) | late reads over (us) |
 |---|---|---|---|---|---|---|
-| tt | 27.34 | 19 | 0.369 | 1.04 | 0.16 | 4.92 |
-| tt | 27.9 | 15 | 0.367 | 1.08 | 0.04 | 5.64 |
-| tt | 28.01 | 14 | 0.373 | 0.92 | 0.12 | 3.76 |
-| tt | 28.66 | 10 | 0.371 | 0.96 | 0.04 | 4.04 |
-| ss | 27.34 | 11 | 0.390 | 0.68 | 0.00 | 1.64 |
-| ss | 27.9 | 8 | 0.391 | 0.68 | 0.00 | 1.56 |
-| ss | 28.01 | 7 | 0.391 | 0.68 | 0.00 | 1.56 |
-| ss | 28.66 | 4 | 0.390 | 0.68 | 0.00 | 1.60 |
-| ff | 27.34 | 29 | 0.367 | 1.16 | 0.28 | 6.80 |
-| ff | 27.9 | 24 | 0.354 | 1.48 | 0.20 | 29.1 |
-| ff | 28.01 | 23 | 0.353 | 1.52 | 0.28 | 36.2 |
-| ff | 28.66 | 18 | 0.361 | 1.32 | 0.20 | 9.92 |
+| tt | 27.34 | 19 | 0.371 | 0.261 | 1.16 | 0.00 |
+| tt | 27.9 | 15 | 0.368 | 0.263 | 1.24 | 0.00 |
+| tt | 28.01 | 14 | 0.375 | 0.269 | 1.08 | 0.00 |
+| tt | 28.66 | 10 | 0.372 | 0.272 | 1.08 | 0.04 |
+| ss | 27.34 | 11 | 0.392 | 0.285 | 0.76 | 0.00 |
+| ss | 27.9 | 8 | 0.393 | 0.290 | 0.72 | 0.00 |
+| ss | 28.01 | 7 | 0.393 | 0.290 | 0.72 | 0.00 |
+| ss | 28.66 | 4 | 0.391 | 0.292 | 0.72 | 0.00 |
+| ff | 27.34 | 29 | 0.369 | 0.251 | 1.48 | 0.40 |
+| ff | 27.9 | 24 | 0.354 | 0.246 | 1.76 | 0.32 |
+| ff | 28.01 | 23 | 0.354 | 0.246 | 1.76 | 0.28 |
+| ff | 28.66 | 18 | 0.362 | 0.259 | 1.48 | 0.16 |
 
-The continued columns come from `logic_bench --continued --case step_0.2_CORNER_N_low` with the
-parameter files in model/params. The flat column was taken with loss of lock disabled in a local
-build, so that the flag could run its whole course. The high ends never set the flag (monitored
-vtune 0.81 to 0.83 V at its highest).
+The rows come from `logic_bench --case step_0.2_CORNER_N_low` with the parameter files in
+model/params. vtune itself, ahead of vtmon's 0.2 us response, falls to 0.221 V at its lowest (ff,
+N = 27.9), as logged from the same runs in a local build. The high ends never set the flag
+(monitored vtune 0.81 to 0.83 V at its highest).
 
-With the curves continued, the worst case is ff at N = 28.01 with the lock point at 0.353 V: the
-flag stays set for 1.52 us and late is read over 0.28 us. The flag time of 4.0 us leaves 2.5 us
-of margin over it, and the 8 late blocks (3.4 us) leave 3.1 us. With the curves held flat, the
-flag stays set for up to 36.2 us, and a detector that waited that long kept lock for over
-100 us with the oscillator held 1 MHz off at ss (doc/failures/logic-flag-time-flat-curves.md).
+The worst case is ff at N = 27.9 and 28.01 with the lock point at 0.354 V, where the flag stays
+set for 1.76 us, and late is read over 0.40 us at most (ff, N = 27.34). The flag time of 4.0 us
+leaves 2.2 us of margin, and the 8 late blocks (3.4 us) leave 3.0 us. Every step case keeps
+lock, and the largest reference step that keeps lock at every corner, N and landing end is
+0.95 cycles, the largest tried. The 0.2-cycle step at the lock point that the search finds
+(`make model`) keeps lock at every N and corner above.
 
-| figure | curves continued | curves flat |
-|---|---|---|
-| largest reference step that keeps lock at every corner, N and landing end | 0.95 cycles (the largest tried) | under 0.05 cycles (lost at ff, N = 27.9, lock point 0.354 V) |
-| 0.2-cycle step at the lock point that the search finds (`make model`, every N and corner above) | kept | kept |
+Before the curves reached past the window they were held flat below 0.35 V, and a loop pushed
+there returned only at the slope that the lock point left inside the window. The flag then
+stayed set for up to 36.2 us at ff (doc/failures/logic-flag-time-flat-curves.md).
 
 A frequency error of 1 MHz that the loop can't correct (the oscillator held 1 MHz off its
-target in lock) drops lock 6.8 to 7.3 us after it appears at tt, 7.7 us at ss and 6.4 us at ff.
-vtune takes about 3 us to leave the window, and the flag time adds 4 us.
+target in lock) drops lock 7.0 to 7.7 us after it appears at tt, 7.6 to 7.7 us at ss and 6.4
+to 6.8 us at ff. vtune takes about 3 us to leave the window, and the flag time adds 4 us.
 
 ## Recovery and failures
 
@@ -319,8 +319,8 @@ are the cell's design values, which the model keeps until it reads them from the
 | late_burst | 4 late events 30 ns apart in lock: lock held, no rerun within 5 us |
 | late_persistent | a late event every 0.2 us in lock: lock lost within 9 blocks of 64 fdiv cycles and 0.2 us, one rerun |
 | step_0.2_CORNER_N_END (tt, ss, ff; N = 27.34, 27.9, 28.01, 28.66; low and high) | lock point moved to that end of the landing range, then a 0.2-cycle reference step: lock held and no rerun for 60 us, the band untouched, the flag clear at the end |
-| step_flag_time | the same 24 steps with the tuning curves continued past the window: every one keeps lock, and the longest flag and late stretches are under the detector's 4.0 and 3.4 us |
-| step_largest, step_largest_continued | the largest step in 0.05-cycle steps that keeps lock at all 24 points, with the curves as measured and continued; at least 0.2 cycles |
+| step_flag_time | the same 24 steps: every one keeps lock, and the longest flag and late stretches are under the detector's 4.0 and 3.4 us |
+| step_largest | the largest step in 0.05-cycle steps that keeps lock at all 24 points; at least 0.2 cycles |
 | held_off_1mhz, tt; held_off_1, 2, 3, 5mhz, ss and ff; both signs | oscillator held that far off its target from lock on and at every later release: lock falls, and lock is never high with the model's window flag set for longer than the flag time and 0.15 us |
 | fdiv_stop_3us, ss and ff | fdiv stopped 3 us in lock: lock low, amp 16 and fdiv_lost high from 0.58 us after the stop, status 0x10 over SPI while stopped, band 16 during the restart's calibration, lock again within 45 us with fdiv_lost kept, fdiv_lost cleared by a start command |
 | fdiv_dead, ss and ff | fdiv stopped for good: lock low, amp 16 and fdiv_lost over 50 us, status 0x10, and fdiv_lost kept through a start command while fdiv stays stopped |
@@ -331,35 +331,29 @@ are the cell's design values, which the model keeps until it reads them from the
 | rerun_count | oscillator held 10 MHz off at every release for 320 us: 8 reruns or more, the count reaches 7 and never falls, status reads 7 in bits 7:5 |
 
 Every case and the tests above ran on the committed parameter files, which were written from
-the schematic block runs. The bench reports failures = 11, all of them in the model cases:
+the schematic block runs. The bench reports failures = 3, all of them in the model cases:
 
 | case | reason |
 |---|---|
-| step_0.2_tt_27.34_low, tt_27.90_low, tt_28.66_low | the flag stays set 4.0 to 4.1 us, because the model's curve is flat below 0.35 V; lock is lost and the search reruns |
-| step_0.2_ff_27.34_low, ff_27.90_low, ff_28.01_low, ff_28.66_low | the same, with the lock point 3 to 17 mV inside the window |
-| step_largest | the same cause: at ff, N = 27.9 (lock point 0.354 V), a 0.05-cycle step already drops lock |
-| past_centre_26mhz_band31, tt, ss and ff | band 31 reaches only 19.0, 19.5 and 19.7 MHz below its centre, so the target is past its reach; the loop rails, the time-out fires and search_fail is set as for the past_reach cases |
+| past_centre_26mhz_band31, tt, ss and ff | band 31 reaches only 18.9, 19.3 and 19.6 MHz below its centre inside the window, so the target is past its reach; the loop settles on it with vtune at 0.20 to 0.21 V, the window flag holds lock off, the time-out fires and search_fail is set as for the past_reach cases |
 
 At tt the loop was released 25.1 us after rst_n and locked 30.2 us after it in fractional mode
-(31.9 us in integer mode at N = 28), and 8.2 us after it in band-hold mode. Over the landing
-sweep vtune sat between 0.487 and 0.720 V at lock. A rerun's first count came 3.08 us after hold
-rose. A 1 MHz error drops lock as given under Flag time, and with the oscillator held off at
-every release lock was high for 7.2 to 25.6 us of 100 us at 1 MHz and 3.8 to 10.6 us at 2 to
-5 MHz, in stretches of 9.4 us at most. These figures come from the model. Lock here means the
+and in integer mode at N = 28, and 8.2 us after it in band-hold mode. Over the landing sweep
+vtune sat between 0.487 and 0.719 V at lock. A rerun's first count came 3.08 us after hold rose.
+A 1 MHz error drops lock as given under Flag time, and with the oscillator held off at every
+release lock was high for 6.8 to 18.9 us of 100 us at 1 MHz and 3.8 to 15.2 us at 2 to 5 MHz,
+in stretches of 15.2 us at most. These figures come from the model. Lock here means the
 logic's lock output, not the settled phase error of the specification's lock-time row, which
 the model bench measures.
 
 The planted fault tests/faults/band_search_reversed.patch reverses the band search's coarse
-comparison. With the same parameters the bench then reports failures = 101, because the search
+comparison. With the same parameters the bench then reports failures = 100, because the search
 ends at the wrong band and no lock case locks.
 
 ## Open points
 
 - The model takes vtmon's thresholds and response from the cell's design values (0.35 V,
   0.85 V, 0.2 us) until it reads them from the cell's bench.
-- The osc bench measures the tuning curves from 0.35 to 0.85 V only. Until it measures them past
-  the window, the model can't time a step's excursion at a lock point near a window end, and the
-  flag time rests on the curves continued at their end slopes.
 - The amplitude calibration still sets amp_fail as soon as it fails, rather than only when the
   lock time-out fires, as the architecture's failures row asks for search_fail and amp_fail
   alike.
