@@ -357,3 +357,51 @@ Failures (10):
 - ss_cold: cold_pump_side_offset_ps = 11.25 against at most 10 ps (cold_side_offset)
 - ss_fast_passives: hold_ok = 0 against at least 1 (the bench's own check)
 - ss_fast_passives: hold_error_mv = 10.26 against at most 5 mV (hold_level)
+
+## vtmon
+
+Cells vtmon, bench benches/vtmon/run.sh, written by `make crossings BLOCKS="vtmon"` on commit d8f433a, 2026-12-21 22:03 UTC.
+
+| crossing | exit code | figures | minutes |
+|---|---|---|---|
+| ss_cold | 0 | 32 | 2.9 |
+| ff_hot_low | 0 | 32 | 2.6 |
+| ss_fast_passives | 0 | 32 | 2.6 |
+| ff_slow_passives | 0 | 32 | 2.9 |
+
+| figure | limit | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|---|
+| low_rise_threshold_v | no limit | 0.3562 | 0.3548 | 0.3561 | 0.3546 |
+| low_fall_threshold_v | no limit | 0.3433 | 0.3431 | 0.3432 | 0.3449 |
+| high_rise_threshold_v | no limit | 0.8536 | 0.8569 | 0.8552 | 0.8553 |
+| high_fall_threshold_v | no limit | 0.8455 | 0.8441 | 0.8444 | 0.8448 |
+| low_hysteresis_mv | no limit | 12.95 | 11.77 | 12.94 | 9.75 |
+| high_hysteresis_mv | no limit | 8.15 | 12.76 | 10.80 | 10.49 |
+| threshold_error_mv | at most 20 mV (vtmon_threshold) | 6.75 | 6.93 | 6.84 | 5.29 |
+| low_set_delay_ns | no limit | 160.8 | 114.1 | 133.6 | 117.2 |
+| low_clear_delay_ns | no limit | 124.2 | 57.0 | 83.6 | 74.2 |
+| high_set_delay_ns | no limit | 101.6 | 73.4 | 79.4 | 110.5 |
+| high_clear_delay_ns | no limit | 159.6 | 68.7 | 95.9 | 104.0 |
+| delay_max_us | at most 0.5 us (vtmon_delay) | 0.1608 | 0.1141 | 0.1336 | 0.1172 |
+| low_set_kick_fc | no limit | 0.2069 | -0.3325 | -0.2823 | -0.2641 |
+| low_clear_kick_fc | no limit | 0.2504 | 0.2722 | 0.2375 | 0.2465 |
+| high_set_kick_fc | no limit | -0.0031 | 0.0592 | 0.0237 | 0.0534 |
+| high_clear_kick_fc | no limit | -0.2385 | -0.3764 | -0.3261 | -0.3301 |
+| kick_max_fc | no limit | 0.2504 | 0.3764 | 0.3261 | 0.3301 |
+| vtune_load_ff | no limit | 39.5 | 39.3 | 39.2 | 38.8 |
+| ripple_fast_mid_flag | no limit | 0 | 0 | 0 | 0 |
+| ripple_fast_low_flag | no limit | 0 | 0 | 0 | 0 |
+| ripple_fast_high_flag | no limit | 0 | 0 | 0 | 0 |
+| ripple_slow_mid_flag | no limit | 0 | 0 | 0 | 0 |
+| ripple_slow_low_flag | no limit | 0 | 0 | 0 | 0 |
+| ripple_slow_high_flag | no limit | 0 | 0 | 0 | 0 |
+| ripple_flags | at most 0 (vtmon_ripple) | 0 | 0 | 0 | 0 |
+| ripple_fast_swing_v | no limit | 0.5976 | 0.5976 | 0.5976 | 0.5976 |
+| ripple_slow_swing_v | no limit | 0.0398 | 0.0398 | 0.0398 | 0.0398 |
+| supply_current_ua | no limit | 7.29 | 10.79 | 9.64 | 9.29 |
+| vtune_dc_current_na | at most 1 nA (vtmon_vtune_current) | 0.00032 | 0.00630 | 0.00062 | 0.00212 |
+| vref_dc_current_na | no limit | 0.00013 | 0.00187 | 0.00021 | 0.00079 |
+| vref_disturbance_mv | no limit | 0.058 | 0.140 | 0.128 | 0.073 |
+| processor_minutes | no limit | 2.9 | 2.6 | 2.6 | 2.9 |
+
+Failures: none.
