@@ -484,9 +484,8 @@ are not covered yet.
      - Fixed in the logic. lock is gated by the watchdog, fdiv_lost (status bit 4) is set in
        the reference domain and cleared by start, lock needs vtmon's window flag clear, and lock
        is lost when the flag stays set for 4.0 us or late persists for about 3.4 us. In the
-       model a 1 MHz error drops lock in 6.4 to 7.7 us. The 0.2-cycle step at the lower end of
-       the landing range still drops lock at tt and ff in the model, whose tuning curves are
-       flat below 0.35 V (listed with logic_bench).
+       model a 1 MHz error drops lock in 6.4 to 7.7 us, and the 0.2-cycle step keeps lock at
+       both ends of the landing range at tt, ss and ff.
      - Logic bench cases fdiv_stop_3us, fdiv_dead, held_off and step_0.2 at the ss and ff
        parameter files; the step of make model at tt, ss and ff and N = 27.34, 27.9, 28.01
        and 28.66.
@@ -589,9 +588,9 @@ are not covered yet.
        moves vtune about 0.2 V for 1 to 2 us, while a count sees 1 MHz only after 28 us.
      - high
      - A window flag from the vtmon cell (0.35 and 0.85 V) drops lock only when set for 4.0 us,
-       2.5 us over the longest excursion of a 0.2-cycle step in the model with its tuning
-       curves continued at their end slopes (1.52 us at ff, N = 28.01). With the curves flat
-       past the window, as the parameter files give them, seven step cases still lose lock.
+       2.2 us over the longest excursion of a 0.2-cycle step in the model with the tuning
+       curves measured from 0.15 to 1.05 V (1.76 us at ff, N = 27.9 and 28.01). Every step
+       case keeps lock.
      - Logic bench cases step_0.2, step_flag_time and held_off; the vtmon bench for the cell.
    * - R34
      - At ff the landing with the measured residue needed about 22 MHz against a reach of

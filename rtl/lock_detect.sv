@@ -20,13 +20,13 @@ module lock_detect (
     localparam logic [9:0] COUNT_HIGH = 10'd256;
 
     // The window flag must stay set for FLAG_TICKS ticks (26.7 ns each) to drop lock. A
-    // 0.2-cycle reference step at the worst corner and lock point holds it set for 1.52 us in
-    // the model with the tuning curves continued past the window, so 150 ticks (4.0 us) leave
-    // 2.5 us of margin.
+    // 0.2-cycle reference step at the worst corner and lock point holds it set for 1.76 us in
+    // the model, with the tuning curves measured from 0.15 to 1.05 V, so 150 ticks (4.0 us)
+    // leave 2.2 us of margin.
     localparam logic [7:0] FLAG_TICKS = 8'd150;
 
     // late must be read in LATE_BLOCKS blocks of 64 fdiv cycles in a row to drop lock. The
-    // same step gives late reads over 0.28 us at most, and 8 blocks last about 3.4 us.
+    // same step gives late reads over 0.40 us at most, and 8 blocks last about 3.4 us.
     localparam logic [3:0] LATE_BLOCKS = 4'd8;
 
     logic       late_sync;

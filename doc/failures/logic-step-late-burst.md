@@ -8,5 +8,5 @@ at N = 28.01 (the design review's R21).
 Late now drops lock only when it is read in 8 blocks of 64 fdiv cycles in a row (about 3.4 us),
 and a short burst keeps lock. After the change `make model` keeps lock through its 0.2-cycle
 step at tt, ss and ff at N = 27.34, 27.9, 28.01 and 28.66. With the lock point moved to a
-landing end and the curves continued past the window, the step gives late reads over 0.28 us at
-most.
+landing end, with the tuning curves measured from 0.15 to 1.05 V, the step gives late reads
+over 0.40 us at most.
