@@ -44,7 +44,7 @@ built is listed in signoff/pending, which CI prints. Jitter is an estimate.
 | lock_sign | 1 | 1 at tt and ff, -1 at ss; unmet, listed (the start's relaxation of the design review's R20) | the same runs, from the reference's alignment on |
 | power at tt | at most 100 mW | 49.9 mW | the same run at tt, the three supplies |
 | model_agreement | at most 20 % | 15.7 % (tt), 9.7 % (ss), 20.2 % (ff); unmet at ff, listed | the same runs: the model from the transistor run's state at the alignment against the run's response to the 100 ps reference step |
-| logic_bench | 0 | 3 failed checks (the reset test's 43 pass; 100 of 103 cases around the model pass), unmet, listed: a target 26 MHz below band 31's centre is past that band's reach | `make logic` by hand: the RTL in Icarus, and the model with the Verilated logic on the tt, ss and ff parameter files |
+| logic_bench | 0 | 3 failed checks (the reset test's 43 pass; 103 of 106 cases around the model pass), unmet, listed: a target 26 MHz below band 31's centre is past that band's reach | `make logic` by hand: the RTL in Icarus, and the model with the Verilated logic on the tt, ss and ff parameter files |
 | static phase error, nominal devices | at most 30 ps | 4.05 ps (tt), 6.90 ps (ss), 4.30 ps (ff) | pump bench in CI's run of e78b39b on the schematic pump, driven by the PFD and biased by cpbias |
 | static phase error, 20 fixed-seed samples | at most 30 ps | 0.90 to 36.94 ps, sample 20 over the limit and five samples over the 24 ps that the design review leaves the schematic; unmet after three attempts, listed | the sign-off's 20 samples at tt in CI's run of e78b39b, schematic |
 | lfs_linear (design review case S1, with the linearity table) | 1 | 0 at tt, ss and ff (slopes up to 3.22 % (tt), 4.95 % (ss) and 2.95 % (ff) short of Icp against 3 %, and the two lines 10.66 ps apart at ff and vcp 0.85 V against 10 ps); unmet after three attempts, listed | pump bench in CI's run of e78b39b |
