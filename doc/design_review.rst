@@ -616,9 +616,12 @@ are not covered yet.
      - CI's shares summed to 63 minutes against 60, and the second transistor run of R20 adds
        three long runs.
      - medium
-     - Later, with R20. Every bench prints processor_minutes, and .ci/run prints each stage's
-       processor-minutes beside its minutes. CI's minutes are still over the bound (listed).
-     - CI's printed minutes.
+     - Every bench prints processor_minutes, and .ci/run prints each stage's processor-minutes
+       beside its minutes. The loop bench's comparison and the PFD bench take the model bench's
+       block runs of the same sign-off run, which brought CI from 88.3 to 65.5 minutes (588 to
+       419 processor-minutes). It is still over the bound after three attempts (listed), and
+       the second transistor run of R20 is not built yet.
+     - CI's printed minutes; the attempt records for ci-minutes.
    * - R37
      - At the linearity rows' limits the MASH's folded noise comes to about 0.7 ps against its
        0.5 ps share.

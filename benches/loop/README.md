@@ -7,48 +7,39 @@ You run it with `CORNER=tt bash benches/loop/run.sh`, or through signoff with
 
 ## Run time
 
-The bench runs the oscillator fit first, then the settling run, the ten-cycle run with the
-oscillator's start run beside it, and the model's block runs, all side by side. It holds up to
-five ngspice processes at once, one thread each. Each run's processor time is kept in
-RUN.cpu in the run folder, the log lists them at the end, and the bench prints its total as
-processor_minutes. A run at tt through signoff, with the machine's other load near 7, took
-39.3 minutes and 84.3 processor-minutes.
+The bench runs the oscillator fit first, then the settling run beside the ten-cycle run with
+the oscillator's start run, and last the model's comparison. It holds up to three ngspice
+processes at once, one thread each. Each run's processor time is kept in RUN.cpu in the run
+folder, the log lists them at the end, and the bench prints its total as processor_minutes.
+In CI's run of 5556ba6 the bench took 47.1, 43.5 and 46.6 processor-minutes at tt, ss and ff.
 
-| run | processes | processor-minutes at tt |
+| run | processes | processor-minutes at tt, CI's run of 5556ba6 |
 |---|---|---|
-| oscillator fit, one band (the osc bench with --band) | 2 | 2.7 |
-| operating points of the oscillator side and the pump side | 1 | 0.1 |
-| settling probe, 200 ns with the pump's switches idle | 1 | 1.7 |
-| settling run, 3 us | 1 | 30.8 |
-| ten-cycle run on transistors, 100 ns | 1 | 26.0 |
-| oscillator start run, 100 ns | 1 | 1.9 |
-| the model's block runs for the comparison | 2 to 3 | 18.3 (17.9 without the amp search and drift runs) |
+| oscillator fit, one band (the osc bench with --band) | 2 | 1.8 |
+| operating points of the oscillator side and the pump side | 1 | 0.0 |
+| settling probe, 200 ns with the pump's switches idle | 1 | 1.2 |
+| settling run, 3 us | 1 | 21.6 |
+| ten-cycle run on transistors, 100 ns | 1 | 20.6 |
+| oscillator start run, 100 ns | 1 | 1.7 |
 
-The settling probe and the settling run follow each other, so they set the bench's wall time
-(about 33 minutes at tt after the fit). The settling deck keeps the truncation-error control
-that ngspice sets when XSPICE devices are present (trtol 1). The same deck at tt with
-xtrtol = 7 took 16.6 processor-minutes instead of 30.8, with 42,992 time points instead of
-89,283, but settled_error_ps moved from 2.94 to 7.35 ps, so the tolerance stays. Every band that the fit tries costs one fit, so the
-bench starts tt, ss and ff at the band that lands there (presets.sh). A band that is wrong for
-the present cells costs one more fit, and the search still moves to the right band.
+A run's processor time grows with the machine's load, by up to about 1.7 times with every
+core busy. The ten-cycle run at tt took 14.8 processor-minutes by hand with a few other runs
+beside it and 25.6 in CI's earlier run of e78b39b.
 
-The comparison reads the tuning curve of the run's band, the pump's currents and charge table,
-the filter, the PFD's reset overlap and late threshold and the MMD's latency. The bench gives
-the model's block runs its band and the amp code that the oscillator bench calibrated there,
-so they make neither the amp search nor the drift runs. Their parameter file then differs only
-by the missing osc_tempco, and the comparison at tt gives the same agreement_pct (14.84). Run
-by hand at tt they took 17.9 processor-minutes (9.6 minutes).
+The settling probe and the settling run follow each other, so they and the ten-cycle run set
+the bench's wall time. The settling deck keeps the truncation-error control that ngspice sets
+when XSPICE devices are present (trtol 1). The same deck at tt with xtrtol = 7 took 16.6
+processor-minutes instead of 30.8 (both under load), with 42,992 time points instead of 89,283,
+but settled_error_ps moved from 2.94 to 7.35 ps, so the tolerance stays. Most time points fall
+in the 3 ns after each reference edge, where the PFD, pump and filter switch, so a settling deck
+whose solver sees events at fdiv's rate only costs the same (the third attempt record for
+ci-minutes). Every band that the fit tries costs one fit, so the bench starts tt, ss and ff at
+the band that lands there (presets.sh). A band that is wrong for the present cells costs one
+more fit, and the search still moves to the right band.
 
-| block run | processor-minutes at tt | read by the comparison |
-|---|---|---|
-| band survey, 32 points | 6.6 | one band's point at 0.6 V |
-| PFD bench | 4.4 | reset overlap and late threshold at the corner |
-| pump charge | 2.3 | yes |
-| MMD | 1.9 | yes |
-| kicks | 1.0 | no |
-| curve of the run's band | 0.9 | yes |
-| pump currents, noise, filter, coil, start-up | 0.7 | currents, trims and filter |
-
-The model's parameter reader needs every band's row at 0.6 V, amp_hi, osc_start, the pump's
-noise and the oscillator's phase noise, so the survey, the kicks and the noise runs stay,
-although the comparison reads none of them.
+The comparison takes the model's parameter file at the corner from the model bench's block
+runs. Under signoff the model bench and the loop bench share one set of block runs a corner in
+a sign-off run (benches/lib/share.sh): the model bench, which signoff starts first, makes them,
+and the loop bench reads them once its ten-cycle run is done, so it spends no processor time
+on them. Run by hand, the bench makes them itself after the ten-cycle run (about 12
+processor-minutes at tt). It checks that the run's band has a whole curve in the file.
