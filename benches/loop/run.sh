@@ -463,7 +463,7 @@ simulate() {
 # behavioural MMD tells a resent edge from a new one by that gap alone
 check_resent() {
     local name=$1 depth
-    depth=$(grep -o "time reversal ([0-9.e+-]*->[0-9.e+-]*)" "$name.log" | sed 's/time reversal (//; s/)//' \
+    depth=$( (grep -o "time reversal ([0-9.e+-]*->[0-9.e+-]*)" "$name.log" || true) | sed 's/time reversal (//; s/)//' \
         | awk -F'->' '{ d = ($1 - $2) * 1e12; if (d > m) m = d } END { printf "%.1f", m }')
     say "$name: deepest step rejected after the logic ran ahead: $depth ps"
     awk -v d=$depth -v p=$half_period_ns 'BEGIN { exit !(d < 500 * p) }' \

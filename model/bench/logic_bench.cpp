@@ -298,13 +298,20 @@ Outcome stale_codes(const Parameters& p)
     return outcome;
 }
 
+// Power up with the oscillator 600 MHz off, so that no band reaches the target, and run past
+// the lock time-out
+void run_past_reach(Loop& loop, Watch& watch)
+{
+    loop.set_frequency_offset(600e6);
+    power_up(loop, watch, setting_of(Mode::fractional, 27.9));
+    advance(loop, watch, 60 * us);
+}
+
 Outcome search_fail(const Parameters& p)
 {
     Loop loop(p);
     Watch watch;
-    loop.set_frequency_offset(600e6);
-    power_up(loop, watch, setting_of(Mode::fractional, 27.9));
-    advance(loop, watch, 60 * us);
+    run_past_reach(loop, watch);
     Status s = loop.status();
     int state = loop.spi_read(reg::state);
     Outcome outcome;
@@ -793,6 +800,33 @@ Outcome held_off(const Parameters& p, double offset)
     return outcome;
 }
 
+// Polls of a stopped fdiv, once the watchdog has had its time, that show lock, an amp code
+// other than the watchdog's, or fdiv_lost low
+struct StoppedFdiv {
+    double start = 0;
+    double gate = 0;
+    int lock_late = 0;
+    int amp_wrong = 0;
+    int lost_missing = 0;
+
+    StoppedFdiv(const Parameters& p, Loop& loop)
+        : start(loop.status().time), gate(cycles_of(p, 64 + 8) + 0.1 * us)
+    {
+        loop.stop_fdiv(true);
+    }
+
+    void operator()(Loop&, const Status& s)
+    {
+        if (s.time - start < gate)
+            return;
+        lock_late += s.lock;
+        amp_wrong += s.amp != starved_amp;
+        lost_missing += !s.fdiv_lost;
+    }
+
+    bool clean() const { return lock_late == 0 && amp_wrong == 0 && lost_missing == 0; }
+};
+
 // fdiv stopped in lock for a while; the restart loads band 16 before the amplitude calibration
 Outcome fdiv_stop(const Parameters& p, double stop)
 {
@@ -802,23 +836,12 @@ Outcome fdiv_stop(const Parameters& p, double stop)
         return {false, "no lock before fdiv stopped, " + describe(loop.status())};
 
     // Stop fdiv and watch lock, amp and fdiv_lost
-    double stop_time = loop.status().time;
-    double gate = cycles_of(p, 64 + 8) + 0.1 * us;
-    int lock_late = 0;
-    int amp_wrong = 0;
-    int lost_missing = 0;
-    loop.stop_fdiv(true);
-    auto stopped_watch = [&](Loop&, const Status& s) {
-        if (s.time - stop_time < gate)
-            return;
-        lock_late += s.lock;
-        amp_wrong += s.amp != starved_amp;
-        lost_missing += !s.fdiv_lost;
-    };
+    StoppedFdiv stopped(p, loop);
+    auto stopped_watch = [&stopped](Loop& l, const Status& s) { stopped(l, s); };
     advance(loop, watch, std::min(stop, 1 * us), stopped_watch);
     int status_read = loop.spi_read(reg::status);
-    if (stop > loop.status().time - stop_time)
-        advance(loop, watch, stop - (loop.status().time - stop_time), stopped_watch);
+    if (stop > loop.status().time - stopped.start)
+        advance(loop, watch, stop - (loop.status().time - stopped.start), stopped_watch);
     loop.stop_fdiv(false);
 
     // Follow the restart
@@ -841,16 +864,15 @@ Outcome fdiv_stop(const Parameters& p, double stop)
     bool cleared = !loop.status().fdiv_lost;
 
     Outcome outcome;
-    outcome.pass = lock_late == 0 && amp_wrong == 0 && lost_missing == 0
-                   && (status_read & 0x11) == 0x10 && band_at_calibration == 16
+    outcome.pass = stopped.clean() && (status_read & 0x11) == 0x10 && band_at_calibration == 16
                    && restart.first_lock >= 0 && s.lock && flags_kept && cleared;
     outcome.detail = format("fdiv stopped %.1f us in lock: after %.2f us, lock high at %d polls, "
                             "amp off %d at %d, fdiv_lost low at %d; status 0x%02x while stopped; "
                             "band %d in the amplitude calibration; lock again %.2f us after fdiv "
                             "returned; fdiv_lost %d, search_fail %d, amp_fail %d; fdiv_lost after "
                             "start %d",
-                            micro(stop), micro(gate), lock_late, starved_amp, amp_wrong,
-                            lost_missing, status_read, band_at_calibration,
+                            micro(stop), micro(stopped.gate), stopped.lock_late, starved_amp,
+                            stopped.amp_wrong, stopped.lost_missing, status_read, band_at_calibration,
                             restart.first_lock < 0 ? -1.0 : since_reset(restart, restart.first_lock),
                             s.fdiv_lost, s.search_fail, s.amp_fail, !cleared);
     return outcome;
@@ -863,19 +885,8 @@ Outcome fdiv_dead(const Parameters& p)
     Watch watch;
     if (!lock_first(loop, watch, 27.9))
         return {false, "no lock before fdiv stopped, " + describe(loop.status())};
-    double stop_time = loop.status().time;
-    double gate = cycles_of(p, 64 + 8) + 0.1 * us;
-    int lock_late = 0;
-    int amp_wrong = 0;
-    int lost_missing = 0;
-    loop.stop_fdiv(true);
-    advance(loop, watch, 50 * us, [&](Loop&, const Status& s) {
-        if (s.time - stop_time < gate)
-            return;
-        lock_late += s.lock;
-        amp_wrong += s.amp != starved_amp;
-        lost_missing += !s.fdiv_lost;
-    });
+    StoppedFdiv stopped(p, loop);
+    advance(loop, watch, 50 * us, [&stopped](Loop& l, const Status& s) { stopped(l, s); });
     int status_read = loop.spi_read(reg::status);
 
     // The start command can't clear the record while fdiv stays stopped
@@ -883,14 +894,13 @@ Outcome fdiv_dead(const Parameters& p)
     advance(loop, watch, 5 * us);
     Status s = loop.status();
     Outcome outcome;
-    outcome.pass = lock_late == 0 && amp_wrong == 0 && lost_missing == 0
-                   && (status_read & 0x11) == 0x10 && s.fdiv_lost && !s.lock
+    outcome.pass = stopped.clean() && (status_read & 0x11) == 0x10 && s.fdiv_lost && !s.lock
                    && s.amp == starved_amp;
     outcome.detail = format("fdiv stopped for 50 us: from %.2f us on, lock high at %d polls, amp "
                             "off %d at %d, fdiv_lost low at %d; status 0x%02x; after a start "
                             "command fdiv_lost %d, amp %d",
-                            micro(gate), lock_late, starved_amp, amp_wrong, lost_missing,
-                            status_read, s.fdiv_lost, s.amp);
+                            micro(stopped.gate), stopped.lock_late, starved_amp, stopped.amp_wrong,
+                            stopped.lost_missing, status_read, s.fdiv_lost, s.amp);
     return outcome;
 }
 
@@ -899,9 +909,7 @@ Outcome fdiv_stop_after_fail(const Parameters& p)
 {
     Loop loop(p);
     Watch watch;
-    loop.set_frequency_offset(600e6);
-    power_up(loop, watch, setting_of(Mode::fractional, 27.9));
-    advance(loop, watch, 60 * us);
+    run_past_reach(loop, watch);
     Status failed = loop.status();
     if (!failed.search_fail)
         return {false, "no search_fail before fdiv stopped, " + describe(failed)};

@@ -396,6 +396,16 @@ module logic_sequence_tb;
         start_time = $realtime;
     endtask
 
+    // Raise late for 1 ns, count times, each after gap ns
+    task automatic pulse_late(input int count, input int gap);
+        repeat (count) begin
+            #(gap);
+            late_forced = 1'b1;
+            #1;
+            late_forced = 1'b0;
+        end
+    endtask
+
     task automatic pulse_reset();
         rst_n = 1'b0;
         #100;
@@ -504,28 +514,13 @@ module logic_sequence_tb;
 
         // Isolated late events, a burst, then late that persists
         $display("case late: isolated events, a burst, then late in every block");
-        repeat (3) begin
-            #700;
-            late_forced = 1'b1;
-            #1;
-            late_forced = 1'b0;
-        end
+        pulse_late(3, 700);
         #2000;
         record("isolated late", lock && reruns_seen == 0, $sformatf("lock %b, %0d reruns", lock, reruns_seen));
-        repeat (4) begin
-            #40;
-            late_forced = 1'b1;
-            #1;
-            late_forced = 1'b0;
-        end
+        pulse_late(4, 40);
         #2000;
         record("late burst", lock && reruns_seen == 0, $sformatf("lock %b, %0d reruns", lock, reruns_seen));
-        repeat (20) begin
-            #200;
-            late_forced = 1'b1;
-            #1;
-            late_forced = 1'b0;
-        end
+        pulse_late(20, 200);
         #200;
         record("late persisting", !lock && reruns_seen == 1 && reruns == 3'd1,
                $sformatf("lock %b, %0d reruns, count %0d", lock, reruns_seen, reruns));
