@@ -618,8 +618,8 @@ are not covered yet.
      - medium
      - Every bench prints processor_minutes, and .ci/run prints each stage's processor-minutes
        beside its minutes. The loop bench's comparison and the PFD bench take the model bench's
-       block runs of the same sign-off run, which brought CI from 88.3 to 65.5 minutes (588 to
-       419 processor-minutes). It is still over the bound after three attempts (listed), and
+       block runs of the same sign-off run, which brought CI from 88.3 to 65.2 minutes (588 to
+       408 processor-minutes). It is still over the bound after three attempts (listed), and
        the second transistor run of R20 is not built yet.
      - CI's printed minutes; the attempt records for ci-minutes.
    * - R37

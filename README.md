@@ -24,41 +24,41 @@ the overlap goes to a held node instead of the control node. What flows before t
 
 Every figure below is from a simulation of the schematics (no block is drawn yet) or from the
 C++ model with parameters from block simulations of the schematics at the same corner, and
-names the bench, the corner and the run that made it. "CI's run of 5556ba6" is the `.ci/run` of
-that commit on a clean clone (SIGNOFF OPEN, 65.5 minutes and 419 processor-minutes on 8 cores).
+names the bench, the corner and the run that made it. "CI's run of 5db0435" is the `.ci/run` of
+that commit on a clean clone (SIGNOFF OPEN, 65.2 minutes and 408 processor-minutes on 8 cores).
 "By hand" is `signoff sim signoff/nahir.toml BENCH --corner CORNER` or the bench's script at the
 corner, on the present schematics. What is not met or not
 built is listed in signoff/pending, which CI prints. Jitter is an estimate.
 
 | row of the specification | limit | figure | run and source |
 |---|---|---|---|
-| range_low, range_high | 4.1 GHz covered, 4.3 GHz covered | 3.853 to 4.603 GHz (tt), 3.688 to 4.437 GHz (ss), 4.034 to 4.782 GHz (ff) | osc bench at each corner in CI's run of 5556ba6, schematic |
-| band_overlap | at least 30 % | 97 % (tt), 77.8 % (ss), 116.3 % (ff) | osc bench in CI's run of 5556ba6, schematic |
-| bandwidth_low, bandwidth_high | 0.7 to 1.3 MHz | 0.868 to 1.160 MHz (tt), 1.049 to 1.332 MHz (ss), 0.675 to 1.107 MHz (ff) in CI's run of 5556ba6; unmet at ss (high) and ff (low), listed | model bench: model over N swept in steps of 0.04 at both ends and the middle of the range, with the lock point also at both ends of the landing range, on tuning curves measured from 0.15 to 1.05 V |
-| peaking | at most 1.5 dB | 1.10 dB (tt), 1.05 dB (ss), 1.48 dB (ff) in CI's run of 5556ba6 | model bench, the same sweep |
-| jitter, 10 kHz to 75 MHz, fractional mode | at most 1.5 ps | 1.07 ps (tt), 1.34 ps (ss), 0.90 ps (ff) in CI's run of 5556ba6, estimates; the pump's noise dominates (jitter_pump_ps 1.02 ps at tt, from the bench's fractional.txt) | model bench at N = 27.9: the model's noise by source from .noise, the impulse sensitivity function and the measured Q(dt), with the assumed crystal reference |
-| lock_time, from reset | at most 40 us | 27.3 us (tt), 28.2 us (ss), 30.2 us (ff) in CI's run of 5556ba6 | model bench: the model with the Verilated logic, from reset through the whole sequence to a phase error under 10 ps |
-| frac_spur (stretch) | at most -40 dBc | -66.4 dBc (tt), -63.5 dBc (ss), -65.6 dBc (ff) in CI's run of 5556ba6, at N = 27.9 | model bench |
-| lock_tt, lock | at most 10 ps | 2.71 ps (tt), 3.14 ps (ss), 3.05 ps (ff) | loop bench in CI's run of 5556ba6, settling run (3 us) with the pump's bias on from the start and its switches released at 200 ns: oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at the corner; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
-| lock_count | 0 | 0 at tt, ss and ff | loop bench in CI's run of 5556ba6, 100 ns transistor run at each corner, every analog block as schematic transistors |
+| range_low, range_high | 4.1 GHz covered, 4.3 GHz covered | 3.853 to 4.603 GHz (tt), 3.688 to 4.437 GHz (ss), 4.034 to 4.782 GHz (ff) | osc bench at each corner in CI's run of 5db0435, schematic |
+| band_overlap | at least 30 % | 97 % (tt), 77.8 % (ss), 116.3 % (ff) | osc bench in CI's run of 5db0435, schematic |
+| bandwidth_low, bandwidth_high | 0.7 to 1.3 MHz | 0.868 to 1.160 MHz (tt), 1.049 to 1.332 MHz (ss), 0.675 to 1.107 MHz (ff) in CI's run of 5db0435; unmet at ss (high) and ff (low), listed | model bench: model over N swept in steps of 0.04 at both ends and the middle of the range, with the lock point also at both ends of the landing range, on tuning curves measured from 0.15 to 1.05 V |
+| peaking | at most 1.5 dB | 1.10 dB (tt), 1.05 dB (ss), 1.48 dB (ff) in CI's run of 5db0435 | model bench, the same sweep |
+| jitter, 10 kHz to 75 MHz, fractional mode | at most 1.5 ps | 1.07 ps (tt), 1.34 ps (ss), 0.90 ps (ff) in CI's run of 5db0435, estimates; the pump's noise dominates (jitter_pump_ps 1.02 ps at tt, from the bench's fractional.txt) | model bench at N = 27.9: the model's noise by source from .noise, the impulse sensitivity function and the measured Q(dt), with the assumed crystal reference |
+| lock_time, from reset | at most 40 us | 27.3 us (tt), 28.2 us (ss), 30.2 us (ff) in CI's run of 5db0435 | model bench: the model with the Verilated logic, from reset through the whole sequence to a phase error under 10 ps |
+| frac_spur (stretch) | at most -40 dBc | -66.4 dBc (tt), -63.5 dBc (ss), -65.6 dBc (ff) in CI's run of 5db0435, at N = 27.9 | model bench |
+| lock_tt, lock | at most 10 ps | 2.71 ps (tt), 3.14 ps (ss), 3.05 ps (ff) | loop bench in CI's run of 5db0435, settling run (3 us) with the pump's bias on from the start and its switches released at 200 ns: oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at the corner; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
+| lock_count | 0 | 0 at tt, ss and ff | loop bench in CI's run of 5db0435, 100 ns transistor run at each corner, every analog block as schematic transistors |
 | lock_sign | 1 | 1 at tt and ff, -1 at ss; unmet, listed (the start's relaxation of the design review's R20) | the same runs, from the reference's alignment on |
 | power at tt | at most 100 mW | 49.93 mW | the same run at tt, the three supplies |
 | model_agreement | at most 20 % | 16.7 % (tt), 12.0 % (ss), 25.1 % (ff); unmet at ff, listed | the same runs: the model from the transistor run's state at the alignment against the run's response to the 100 ps reference step |
-| logic_bench | 0 | 3 failed checks (the reset test's 43 pass; 103 of 106 cases around the model pass), unmet, listed: a target 26 MHz below band 31's centre is past that band's reach | logic bench in CI's run of 5556ba6: the RTL in Icarus, and the model with the Verilated logic on the tt, ss and ff parameter files |
-| static phase error, nominal devices | at most 30 ps | 4.05 ps (tt), 6.90 ps (ss), 4.30 ps (ff) | pump bench in CI's run of 5556ba6 on the schematic pump, driven by the PFD and biased by cpbias |
-| static phase error, 20 fixed-seed samples | at most 30 ps | 0.90 to 36.94 ps, sample 20 over the limit and five samples over the 24 ps that the design review leaves the schematic; unmet after three attempts, listed | the sign-off's 20 samples at tt in CI's run of 5556ba6, schematic |
-| lfs_linear (design review case S1, with the linearity table) | 1 | 0 at tt, ss and ff (slopes up to 3.22 % (tt), 4.95 % (ss) and 2.95 % (ff) short of Icp against 3 %, and the two lines 10.66 ps apart at ff and vcp 0.85 V against 10 ps); unmet after three attempts, listed | pump bench in CI's run of 5556ba6 |
-| lfs_blocked (case R19) | at most 0.5 fC | 0.326 fC (tt), 0.430 fC (ss), 0.401 fC (ff), against 1.531, 1.651 and 1.427 fC with the switch held closed | pump bench in CI's run of 5556ba6, worst of vcp 0.35, 0.6 and 0.85 V |
-| static phase error at 1.14 V and -40 C (case R14) | at most 30 ps | 8.77 ps (tt), 14.45 ps (ss), 2.55 ps (ff) | pump bench in CI's run of 5556ba6 |
-| cold_side_offset (case R29) | at most 10 ps | 5.96 ps (tt), 11.25 ps (ss), 6.64 ps (ff); unmet at ss after three attempts, listed | pump bench in CI's run of 5556ba6, the cold decks |
-| icp_r (case R28) | at most 3 % | 0.00 % (tt), 0.37 % (ss), 0.31 % (ff), the worse of the corner and its process with the other end's passives | pump bench in CI's run of 5556ba6 |
-| hold_level (case R31) | at most 5 mV | 1.34 mV (tt), 3.24 mV (ss), 0.25 mV (ff) | pump bench in CI's run of 5556ba6 |
-| bias_settle (case R18) | at most 3.0 us, the bias wait before band-hold releases the pump | 1.50 us (tt), 1.87 us (ss), 1.11 us (ff); 2.16 us at ss with -40 C | pump bench's start deck in CI's run of 5556ba6, and make crossings |
+| logic_bench | 0 | 3 failed checks (the reset test's 43 pass; 103 of 106 cases around the model pass), unmet, listed: a target 26 MHz below band 31's centre is past that band's reach | logic bench in CI's run of 5db0435: the RTL in Icarus, and the model with the Verilated logic on the tt, ss and ff parameter files |
+| static phase error, nominal devices | at most 30 ps | 4.05 ps (tt), 6.90 ps (ss), 4.30 ps (ff) | pump bench in CI's run of 5db0435 on the schematic pump, driven by the PFD and biased by cpbias |
+| static phase error, 20 fixed-seed samples | at most 30 ps | 0.90 to 36.94 ps, sample 20 over the limit and five samples over the 24 ps that the design review leaves the schematic; unmet after three attempts, listed | the sign-off's 20 samples at tt in CI's run of 5db0435, schematic |
+| lfs_linear (design review case S1, with the linearity table) | 1 | 0 at tt, ss and ff (slopes up to 3.22 % (tt), 4.95 % (ss) and 2.95 % (ff) short of Icp against 3 %, and the two lines 10.66 ps apart at ff and vcp 0.85 V against 10 ps); unmet after three attempts, listed | pump bench in CI's run of 5db0435 |
+| lfs_blocked (case R19) | at most 0.5 fC | 0.326 fC (tt), 0.430 fC (ss), 0.401 fC (ff), against 1.531, 1.651 and 1.427 fC with the switch held closed | pump bench in CI's run of 5db0435, worst of vcp 0.35, 0.6 and 0.85 V |
+| static phase error at 1.14 V and -40 C (case R14) | at most 30 ps | 8.77 ps (tt), 14.45 ps (ss), 2.55 ps (ff) | pump bench in CI's run of 5db0435 |
+| cold_side_offset (case R29) | at most 10 ps | 5.96 ps (tt), 11.25 ps (ss), 6.64 ps (ff); unmet at ss after three attempts, listed | pump bench in CI's run of 5db0435, the cold decks |
+| icp_r (case R28) | at most 3 % | 0.00 % (tt), 0.37 % (ss), 0.31 % (ff), the worse of the corner and its process with the other end's passives | pump bench in CI's run of 5db0435 |
+| hold_level (case R31) | at most 5 mV | 1.34 mV (tt), 3.24 mV (ss), 0.25 mV (ff) | pump bench in CI's run of 5db0435 |
+| bias_settle (case R18) | at most 3.0 us, the bias wait before band-hold releases the pump | 1.50 us (tt), 1.87 us (ss), 1.11 us (ff); 2.16 us at ss with -40 C | pump bench's start deck in CI's run of 5db0435, and make crossings |
 | late_flag (case S6) | 1 | 1 at tt, ss and ff | PFD bench by hand |
 | late_margin (case R11) | at least 0.3 ns | 0.791 ns (tt), 1.192 ns (ss), 0.399 ns (ff) | PFD bench by hand |
 | late_margin_hot (case R27) | at least 0.3 ns | 0.443 ns (tt), 0.541 ns (ss), 0.399 ns (ff), at 125 C and 1.14 V with fast passives | PFD bench by hand |
-| osc_drift (case R13) | at most 8 MHz | 6.34 (tt), 4.60 (ss), 6.68 MHz (ff), read 5 to 10 ns after the kick, which hides up to 1.3 MHz at ff (listed) | osc bench in CI's run of 5556ba6, amp code calibrated at the corner's temperature |
-| vtmon_threshold, vtmon_ripple, vtmon_delay, vtmon_vtune_current (case R33) | within 20 mV of 0.35 and 0.85 V, no flag from ripple, at most 0.5 us, at most 1 nA | 5.85, 7.17, 5.09 mV (tt, ss, ff); no flag from any ripple case; 0.127, 0.179, 0.087 us; 1.15, 0.57, 2.31 pA | vtmon bench in CI's run of 5556ba6, schematic; the four crossings in runs/crossings.md |
+| osc_drift (case R13) | at most 8 MHz | 6.34 (tt), 4.60 (ss), 6.68 MHz (ff), read 5 to 10 ns after the kick, which hides up to 1.3 MHz at ff (listed) | osc bench in CI's run of 5db0435, amp code calibrated at the corner's temperature |
+| vtmon_threshold, vtmon_ripple, vtmon_delay, vtmon_vtune_current (case R33) | within 20 mV of 0.35 and 0.85 V, no flag from ripple, at most 0.5 us, at most 1 nA | 5.85, 7.17, 5.09 mV (tt, ss, ff); no flag from any ripple case; 0.127, 0.179, 0.087 us; 1.15, 0.57, 2.31 pA | vtmon bench in CI's run of 5db0435, schematic; the four crossings in runs/crossings.md |
 
 The pump's bias is enabled with the bias wait, so in the settling runs vtune rises as soon as
 cp_en releases the switches (at ss it peaks at 0.614 V and is within 0.5 mV of its final value

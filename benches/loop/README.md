@@ -11,16 +11,16 @@ The bench runs the oscillator fit first, then the settling run beside the ten-cy
 the oscillator's start run, and last the model's comparison. It holds up to three ngspice
 processes at once, one thread each. Each run's processor time is kept in RUN.cpu in the run
 folder, the log lists them at the end, and the bench prints its total as processor_minutes.
-In CI's run of 5556ba6 the bench took 47.1, 43.5 and 46.6 processor-minutes at tt, ss and ff.
+In CI's run of 5db0435 the bench took 46.7, 42.3 and 49.6 processor-minutes at tt, ss and ff.
 
-| run | processes | processor-minutes at tt, CI's run of 5556ba6 |
+| run | processes | processor-minutes at tt, CI's run of 5db0435 |
 |---|---|---|
-| oscillator fit, one band (the osc bench with --band) | 2 | 1.8 |
-| operating points of the oscillator side and the pump side | 1 | 0.0 |
-| settling probe, 200 ns with the pump's switches idle | 1 | 1.2 |
-| settling run, 3 us | 1 | 21.6 |
-| ten-cycle run on transistors, 100 ns | 1 | 20.6 |
-| oscillator start run, 100 ns | 1 | 1.7 |
+| oscillator fit, one band (the osc bench with --band) | 2 | 2.1 |
+| operating points of the oscillator side and the pump side | 1 | 0.1 |
+| settling probe, 200 ns with the pump's switches idle | 1 | 1.4 |
+| settling run, 3 us | 1 | 21.1 |
+| ten-cycle run on transistors, 100 ns | 1 | 20.3 |
+| oscillator start run, 100 ns | 1 | 1.6 |
 
 A run's processor time grows with the machine's load, by up to about 1.7 times with every
 core busy. The ten-cycle run at tt took 14.8 processor-minutes by hand with a few other runs

@@ -28,7 +28,12 @@ other ngspice run shared the machine.
 | pfd | 0.0 at each corner, read from the model's block runs | 4.5 to 4.9 |
 | vtmon | 3.2, 3.2, 3.5 | not built |
 
-The loop bench at ff started 36.5 minutes into the sign-off (46 minutes before) and its
+A second clean-clone run, of 5db0435 (the same benches, with the logic bench's code shared
+between cases and the settling run's check of rejected steps mended), took 65.2 minutes and 408
+processor-minutes with no other run on the machine, and gave the same figures in every row.
+
+The loop bench at ff started 36.5 minutes into the sign-off of 5556ba6 (34 minutes in the run of
+5db0435) (46 minutes before) and its
 ten-cycle run ended the sign-off 25 minutes later. The figures of every row equal those of the
 run before, apart from the rows that the new curves and vtmon moved (bandwidth, peaking and
 the model's agreement at ff, 25.1 %).
