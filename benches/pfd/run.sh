@@ -15,7 +15,7 @@ if [ -n "${NAHIR_SHARED:-}" ] && [ -z "${PFD_SHARED_RUN:-}" ]; then
     folder=$(shared_folder pfd "$header" pfd_cell.spice)
     echo "pfd: bench run in $folder" >&2
     shared_run "$folder" env PFD_SHARED_RUN=1 SIGNOFF_DIR="$folder" SIGNOFF_HEADER="$header" \
-        SIGNOFF_NETLIST="$netlist" bash "$root/benches/pfd/run.sh" "$@" > "$run_dir/shared.figures" \
+        SIGNOFF_NETLIST="$netlist" bash "$root/benches/pfd/run.sh" "$@" > /dev/null \
         || { echo "pfd: error: the bench run failed, see $folder" >&2; exit 1; }
     [ -s "$folder/pfd.figures" ] || { echo "pfd: error: no figures in $folder" >&2; exit 1; }
     grep -v '^processor_minutes = ' "$folder/pfd.figures"

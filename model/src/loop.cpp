@@ -23,11 +23,8 @@ constexpr std::size_t frame_run = 32768;
 constexpr std::size_t frame_match = 256;
 constexpr std::size_t frame_search = 64;
 
-// vtmon's design values
-// The window monitor's thresholds and first-order response stay the cell's design values until
-// the model reads them from the cell's bench.
-constexpr double vtmon_low_v = 0.35;
-constexpr double vtmon_high_v = 0.85;
+// vtmon's first-order response, the cell's design value until the model reads it from the
+// cell's bench
 constexpr double vtmon_response_s = 0.2e-6;
 
 enum class Pin { csb, sclk, mosi, sample };

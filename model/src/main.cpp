@@ -32,11 +32,6 @@ constexpr double step_window = 15e-6;
 constexpr double low_hz = 10e3;
 constexpr double high_hz = 75e6;
 
-// A lock point outside vtmon's window sets the window flag, so the sweep's reach ends there and
-// not at the curve's own ends, which the block runs measure past the window
-constexpr double window_low_v = 0.35;
-constexpr double window_high_v = 0.85;
-
 struct Options {
     std::string params;
     std::string mode = "frac";
@@ -469,7 +464,9 @@ int run_sweep(const Options& o, const Parameters& p)
         for (const Where& where : {Where{"searched", target}, Where{"landing-", at_hold - landing},
                                    Where{"landing+", at_hold + landing}}) {
             double vtune = oscillator.vtune_for(band, where.hz);
-            if (!std::isfinite(vtune) || vtune < window_low_v || vtune > window_high_v) {
+            // A lock point outside vtmon's window sets the window flag, so the reach ends
+            // there and not at the curve's own ends, which the block runs measure past it
+            if (!std::isfinite(vtune) || vtune < vtmon_low_v || vtune > vtmon_high_v) {
                 ++unreachable;
                 std::fprintf(stderr, "%7.2f %-10s %4d %4d  out of the band's reach (%.1f MHz)\n", n, where.name, band,
                              trim, where.hz / 1e6);
