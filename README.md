@@ -85,10 +85,20 @@ The project needs the `signoff` command of this machine, which is the project's 
 its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 on the list of open items in signoff/pending.
 
-Set up and build (ngspice 45, Icarus Verilog 13, CMake and the kit under $PDK_ROOT):
+You need these tools on the machine, besides the kit under $PDK_ROOT: ngspice 45, Icarus
+Verilog 13, Verilator 5, CMake 3.19 with a C++17 compiler, GNU make, patch, and Python 3 with
+NumPy, and matplotlib for the plots (Debian's packages python3-numpy and python3-matplotlib;
+.ci/run installs the Debian packages it uses). Set up and build:
 
 ```
 make build
+```
+
+Run the tests (the measurement tool's and the model's ctest cases, the logic's Icarus benches and
+the model bench's parameter writer); they take a few minutes:
+
+```
+make test
 ```
 
 Run the closed loop with every analog block on transistors, at a corner of your choice:
@@ -97,12 +107,9 @@ Run the closed loop with every analog block on transistors, at a corner of your 
 make loop CORNER=tt TEMP=27
 ```
 
-Run the tests (the measurement tool's and the model's ctest cases, the logic's Icarus benches and
-the model bench's parameter writer):
-
-```
-make test
-```
+It costs about 1.1 hours of one core for each 0.3 us of simulated loop at tt (3935 s for
+0.3 us under KLU), so the 5 us that it runs by default take about 20 hours
+(runs/loop-full-tt.md); start it in the background. CI judges the loop by the shorter runs described under "The loop runs".
 
 Run the loop model at a corner's parameter file (model/params/CORNER.params; the tt, ss and ff
 files are committed, and `make model-params CORNER=ss` writes one again from the block runs):
@@ -113,7 +120,8 @@ make model CORNER=tt MODE=frac NDIV=27.9 REF=150e6 STEP_PHASE=0.2
 
 It prints the lock time from reset, the closed-loop bandwidth and peaking, the jitter by source
 (an estimate) and the largest fractional spur. `make plots` draws doc/lock_transient.png and
-doc/phase_noise.png from the model at tt (it needs matplotlib in $PYTHON_EXE). `make logic`
+doc/phase_noise.png from the model at tt (it needs matplotlib in $PYTHON_EXE, which is
+/usr/bin/python3 with Debian's python3-matplotlib). `make logic`
 runs the logic bench, the Icarus reset test and the sequence cases around the model, and ends
 with `failures = N`. `make model-bench` runs the model bench at a corner.
 
