@@ -2,6 +2,7 @@
 # Generates doc/tuning_curves.png from the oscillator bench's tuning tables
 
 import csv
+import subprocess
 import sys
 from pathlib import Path
 
@@ -13,9 +14,15 @@ import matplotlib.pyplot as plt
 root = Path(__file__).resolve().parents[2]
 output = root / "doc" / "tuning_curves.png"
 
+# name the run that made the tables (RUN=TEXT), by hand at the work tree's commit unless given
+commit = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+run = f"osc bench by hand at {commit.stdout.strip() or 'an unknown commit'}"
+arguments = [argument for argument in sys.argv[1:] if not argument.startswith("RUN=")]
+run = next((argument[4:] for argument in sys.argv[1:] if argument.startswith("RUN=")), run)
+
 # take each corner's table from the bench's own folder unless given as CORNER=TABLE
 sources = {}
-for argument in sys.argv[1:] or ["tt", "ss", "ff"]:
+for argument in arguments or ["tt", "ss", "ff"]:
     corner, _, table = argument.partition("=")
     sources[corner] = Path(table) if table else root / "build" / "bench" / "osc" / corner / "tuning.csv"
 corners = list(sources)
@@ -61,6 +68,6 @@ for axis, corner in zip(axes[0], corners):
 axes[0][0].set_ylabel("oscillator frequency (GHz)")
 scale = plt.cm.ScalarMappable(cmap=colours, norm=plt.Normalize(0, 31))
 figure.colorbar(scale, ax=axes[0].tolist(), label="band code")
-figure.suptitle("Oscillator tuning curves, 32 bands over the tuning window", fontsize=10)
+figure.suptitle(f"Oscillator tuning curves, 32 bands over the tuning window\n{run}", fontsize=9)
 figure.savefig(output, dpi=90)
 print(f"plot: wrote {output}", file=sys.stderr)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Pump bench plots
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -51,7 +52,7 @@ def load_charges(path):
     return levels
 
 
-def draw_overlap(run_dir, corner, target):
+def draw_overlap(run_dir, corner, run, target):
     design = load_overlap(run_dir / "offset_060.current")
     closed = load_overlap(run_dir / "fault_060.current")
     start, end = load_overlap_window(run_dir / "offset_060.log")
@@ -61,7 +62,7 @@ def draw_overlap(run_dir, corner, target):
     axes.axvspan(start, end, color="0.9", label="UP at the pump (PFD reset overlap)")
     axes.set_xlabel("time after the reference and divider edges (ns)")
     axes.set_ylabel("current into vcp (uA)")
-    axes.set_title(f"Pump current into vcp, zero phase error, vcp 0.6 V ({corner}, schematic)")
+    axes.set_title(f"Pump current into vcp, zero phase error, vcp 0.6 V ({corner}, schematic)\n{run}", fontsize=9)
     axes.grid(linewidth=0.3)
     axes.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
@@ -69,7 +70,7 @@ def draw_overlap(run_dir, corner, target):
     plt.close(figure)
 
 
-def draw_charge(run_dir, corner, target):
+def draw_charge(run_dir, corner, run, target):
     levels = load_charges(run_dir / "charge.table")
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True)
     for tag in sorted(levels):
@@ -83,7 +84,7 @@ def draw_charge(run_dir, corner, target):
         lower.plot(offset * 1e9, (charge - zero - icp * offset) / icp * 1e12, marker=".", linewidth=0.8, label=label)
 
     upper.set_ylabel("Q into vcp (fC)")
-    upper.set_title(f"Pump charge per cycle ({corner}, schematic)", fontsize=9)
+    upper.set_title(f"Pump charge per cycle ({corner}, schematic)\n{run}", fontsize=8)
     lower.set_ylabel("Q - Q0 - Icp dt (ps of Icp)")
     lower.set_xlabel("UP ahead of DN, dt (ns)")
     for axes in (upper, lower):
@@ -101,14 +102,18 @@ def main():
     run_dir = Path(sys.argv[2]) if len(sys.argv) > 2 else root / "build" / "bench" / "pump" / corner
     print(f"pump plot: reading {run_dir}", file=sys.stderr)
 
+    # name the run that made the folder, by hand at the work tree's commit unless given
+    commit = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    run = sys.argv[3] if len(sys.argv) > 3 else f"pump bench by hand at {commit.stdout.strip() or 'an unknown commit'}"
+
     # draw the current around the overlap
     target = root / "doc" / "pump_lfs.png"
-    draw_overlap(run_dir, corner, target)
+    draw_overlap(run_dir, corner, run, target)
     print(f"pump plot: wrote {target}", file=sys.stderr)
 
     # draw the charge against the offset
     target = root / "doc" / "pump_charge.png"
-    draw_charge(run_dir, corner, target)
+    draw_charge(run_dir, corner, run, target)
     print(f"pump plot: wrote {target}", file=sys.stderr)
 
 

@@ -121,7 +121,10 @@ make model CORNER=tt MODE=frac NDIV=27.9 REF=150e6 STEP_PHASE=0.2
 It prints the lock time from reset, the closed-loop bandwidth and peaking, the jitter by source
 (an estimate) and the largest fractional spur. `make plots` draws doc/lock_transient.png and
 doc/phase_noise.png from the model at tt (it needs matplotlib in $PYTHON_EXE, which is
-/usr/bin/python3 with Debian's python3-matplotlib). `make logic`
+/usr/bin/python3 with Debian's python3-matplotlib). The tuning curves (doc/tuning_curves.png) and the pump's
+current and charge (doc/pump_lfs.png, doc/pump_charge.png) are drawn from a bench's folder by
+`python3 benches/osc/plot.py` after `make osc` at tt, ss and ff, and by
+`python3 benches/pump/plot.py` after `make pump`; each plot names the run that it shows. `make logic`
 runs the logic bench, the Icarus reset test and the sequence cases around the model, and ends
 with `failures = N`. `make model-bench` runs the model bench at a corner.
 
