@@ -49,7 +49,7 @@ done
 
 # Run the Icarus reset test
 log "compile and run tests/rtl/logic_reset_tb.sv"
-if iverilog -g2012 -Wall -Wno-timescale -o reset_tb.vvp \
+if iverilog -g2012 -Wall -Wno-timescale -I "$root/tests/rtl" -o reset_tb.vvp \
         "$root/tests/rtl/logic_reset_tb.sv" "${logic_sources[@]}" >reset_compile.log 2>&1; then
     if ! vvp -N reset_tb.vvp >reset.log 2>&1; then
         miss reset_test "vvp exited with an error (see $run_dir/reset.log)"

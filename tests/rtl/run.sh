@@ -52,7 +52,7 @@ run_bench() {
     local summary
 
     echo "compile tests/rtl/$name.sv" >&2
-    if ! iverilog -g2012 -Wall -Wno-timescale -o "$build/$name.vvp" \
+    if ! iverilog -g2012 -Wall -Wno-timescale -I "$root/tests/rtl" -o "$build/$name.vvp" \
             "$root/tests/rtl/$name.sv" "$@" 2>"$build/$name.compile.log"; then
         cat "$build/$name.compile.log"
         echo "FAIL $name compile"
