@@ -26,24 +26,12 @@ osdi '$osdi/r3_cmc.osdi'
 osdi '$osdi/mosvar.osdi'
 INIT
 
-# write the corner header when run by hand
-if [ -n "${SIGNOFF_HEADER:-}" ]; then
-    header=$SIGNOFF_HEADER
-else
-    header=$run_dir/header.spice
-    models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
-    case $corner in
-        tt) mos=mos_tt; res=res_typ; cap=cap_typ; hbt=hbt_typ; dio=dio_tt; temp=27; vdd=1.2; vcc=2.5 ;;
-        ss) mos=mos_ss; res=res_wcs; cap=cap_wcs; hbt=hbt_wcs; dio=dio_ss; temp=125; vdd=1.14; vcc=2.375 ;;
-        ff) mos=mos_ff; res=res_bcs; cap=cap_bcs; hbt=hbt_bcs; dio=dio_ff; temp=-40; vdd=1.26; vcc=2.625 ;;
-        ss_cold) mos=mos_ss; res=res_wcs; cap=cap_wcs; hbt=hbt_wcs; dio=dio_ss; temp=-40; vdd=1.14; vcc=2.375 ;;
-        ff_hot_low) mos=mos_ff; res=res_bcs; cap=cap_bcs; hbt=hbt_bcs; dio=dio_ff; temp=125; vdd=1.14; vcc=2.375 ;;
-        ss_fast_passives) mos=mos_ss; res=res_bcs; cap=cap_bcs; hbt=hbt_bcs; dio=dio_ss; temp=125; vdd=1.14; vcc=2.375 ;;
-        ff_slow_passives) mos=mos_ff; res=res_wcs; cap=cap_wcs; hbt=hbt_wcs; dio=dio_ff; temp=-40; vdd=1.26; vcc=2.625 ;;
-        *) echo "error: unknown corner $corner" >&2; exit 1 ;;
-    esac
-    cat > "$header" <<HDR
-* $corner
+# Write a kit header for a process, temperature and supplies
+write_kit_header() {
+    local file=$1 mos=$2 res=$3 cap=$4 hbt=$5 dio=$6 temp=$7 vdd=$8 vcc=$9
+    local models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+    cat > "$file" <<HDR
+* $mos $res $cap $hbt $dio, $temp C, vdd $vdd V, vcc $vcc V
 .lib $models/cornerMOSlv.lib $mos
 .lib $models/cornerMOShv.lib $mos
 .lib $models/cornerRES.lib $res
@@ -54,8 +42,26 @@ else
 .temp $temp
 .param vdd=$vdd
 .param vcc=$vcc
-.include "$root/models/coil.sp"
 HDR
+}
+
+# write the corner header when run by hand
+if [ -n "${SIGNOFF_HEADER:-}" ]; then
+    header=$SIGNOFF_HEADER
+else
+    header=$run_dir/header.spice
+    case $corner in
+        tt) mos=mos_tt; res=res_typ; cap=cap_typ; hbt=hbt_typ; dio=dio_tt; temp=27; vdd=1.2; vcc=2.5 ;;
+        ss) mos=mos_ss; res=res_wcs; cap=cap_wcs; hbt=hbt_wcs; dio=dio_ss; temp=125; vdd=1.14; vcc=2.375 ;;
+        ff) mos=mos_ff; res=res_bcs; cap=cap_bcs; hbt=hbt_bcs; dio=dio_ff; temp=-40; vdd=1.26; vcc=2.625 ;;
+        ss_cold) mos=mos_ss; res=res_wcs; cap=cap_wcs; hbt=hbt_wcs; dio=dio_ss; temp=-40; vdd=1.14; vcc=2.375 ;;
+        ff_hot_low) mos=mos_ff; res=res_bcs; cap=cap_bcs; hbt=hbt_bcs; dio=dio_ff; temp=125; vdd=1.14; vcc=2.375 ;;
+        ss_fast_passives) mos=mos_ss; res=res_bcs; cap=cap_bcs; hbt=hbt_bcs; dio=dio_ss; temp=125; vdd=1.14; vcc=2.375 ;;
+        ff_slow_passives) mos=mos_ff; res=res_wcs; cap=cap_wcs; hbt=hbt_wcs; dio=dio_ff; temp=-40; vdd=1.26; vcc=2.625 ;;
+        *) echo "error: unknown corner $corner" >&2; exit 1 ;;
+    esac
+    write_kit_header "$header" $mos $res $cap $hbt $dio $temp $vdd $vcc
+    echo ".include \"$root/models/coil.sp\"" >> "$header"
     # take another temperature when asked, as in make loop CORNER=ss TEMP=-40
     if [ -n "${TEMPERATURE:-}" ]; then
         if ! [[ $TEMPERATURE =~ ^-?[0-9]+([.][0-9]+)?$ ]]; then

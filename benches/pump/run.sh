@@ -499,26 +499,6 @@ echo "leak_high = \$&i(vhigh)"
 DECK
 }
 
-# write a kit header for a process and temperature, as benches/lib/env.sh does, for the
-# reference and crossed cases of the Icp*R deck
-write_kit_header() {
-    local file=$1 mos=$2 res=$3 cap=$4 hbt=$5 dio=$6 temp=$7 vdd=$8 vcc=$9
-    local models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
-    cat > "$file" <<HDR
-* $file
-.lib $models/cornerMOSlv.lib $mos
-.lib $models/cornerMOShv.lib $mos
-.lib $models/cornerRES.lib $res
-.lib $models/cornerCAP.lib $cap
-.lib $models/cornerHBT.lib $hbt
-.lib $models/cornerDIO.lib $dio
-.option seed=1 method=trap
-.temp $temp
-.param vdd=$vdd
-.param vcc=$vcc
-HDR
-}
-
 # write an Icp*R deck on one header: Icp at trim code 4 from cpbias into cpsw, UP and then DN
 # held on into vcp at 0.6 V, and the filter's zero resistor measured in the same deck with hold
 # high and vcp and vtune forced together 50 mV above the hold level
