@@ -239,6 +239,20 @@ mmd_deck 2.1e9 mmd.states "$(echo $moduli | tr ' ' '\n' | awk '{ s += $1 } END {
 kick_frequency=$(band_frequency $target_band 1)
 osc_kick_deck "$target_band" "$osc_amp" $kicks $kick_spacing $kick_charge $kick_steps $kick_settle $kick_frequency > kicks.cir
 
+# Write the noise decks of the PFD, MMD, /2 and output buffer, and the oscillator's cycle run for
+# its bias points, with the tank's swing at the target band from the survey
+write_noise_decks() {
+    local swing
+    swing=$(awk -v tag="b${target_band}_v0.6_a$osc_amp" '$1 == "@" && $2 == tag && $3 == "amp_v" {
+        printf "%.4g", $4 / 2 }' survey_low.log survey_high.log)
+    [ -n "$swing" ] || { echo "error: no swing for band $target_band in the survey" >&2; return 1; }
+    pfd_noise_deck > pfd_noise.cir
+    mmd_noise_deck > mmd_noise.cir
+    div2_noise_deck "$kick_frequency" "$swing" > div2_noise.cir
+    osc_cycle_deck "$target_band" "$osc_amp" "$kick_frequency" > osc_cycle.cir
+}
+write_noise_decks || fail "the noise decks were not written"
+
 # curves of the chosen bands, one deck a band, each run long enough for the band at 0.15 V
 curve_decks=()
 for band_code in $curve_bands; do
@@ -252,8 +266,17 @@ done
 
 # Run them beside the amp search, longest first
 say "pump, filter, MMD, kicks and curves of bands $curve_bands, beside the amp search"
-run_decks mmd kicks pump_charge "${curve_decks[@]}" pump_static pump_noise filter coil_noise \
-    || fail "a block run failed"
+run_decks mmd kicks pump_charge "${curve_decks[@]}" osc_cycle pfd_noise mmd_noise pump_static pump_noise filter \
+    coil_noise div2_noise || fail "a block run failed"
+
+# Run .noise of the oscillator at bias points of its cycle
+bias_point_noise() {
+    "$python" "$here/params.py" bias-points osc_cycle.txt 12 > osc_points.txt || return 1
+    osc_bias_noise_deck "$target_band" "$osc_amp" osc_points.txt > osc_bias_noise.cir
+    run_decks osc_bias_noise
+}
+say "oscillator: .noise at 12 bias points of the cycle"
+bias_point_noise || fail "the oscillator's bias point runs failed"
 wait $amp_job 2>/dev/null || true
 [ -s amp_search.txt ] && [ -s osc_start.txt ] || fail "the amp search or the start-up run failed"
 read -r amp_code amp_probes < amp_search.txt

@@ -239,3 +239,196 @@ echo "@ done"
 .end
 DECK
 }
+
+# write the /2 and output buffer's noise deck: both at the operating point that a balanced tank
+# gives them, then a transient from a sine of the tank's swing for their slopes at the crossings
+# The latches of the /2 sit at their balanced point there, as at each crossing of the clock.
+div2_noise_deck() {
+    local frequency=$1 amplitude=$2
+    local step stop
+    step=$(osc_calc "1 / $frequency / 100")
+    stop=$(osc_calc "14 / $frequency")
+    cat <<DECK
+* model bench, /2 and output buffer noise at the crossing
+.include "$header"
+.include "$netlist"
+.options method=trap
+
+Vcc_div2 vcc_div2 0 {vcc}
+Vcc_obuf vcc_obuf 0 {vcc}
+
+* tank, a sine on vcc behind a kit resistor and part of the tank capacitance
+Vtank_p source_p 0 dc {vcc} ac 1 sin({vcc} $amplitude $frequency 0 0 0)
+Vtank_n source_n 0 dc {vcc} sin({vcc} $amplitude $frequency 0 0 180)
+XRtank_p source_p tankp 0 rppd w=4u l=0.7u b=0
+XRtank_n source_n tankn 0 rppd w=4u l=0.7u b=0
+XCtank_p tankp 0 cap_cmim w=8u l=8u
+XCtank_n tankn 0 cap_cmim w=8u l=8u
+
+Xdiv2 vcc_div2 0 tankp tankn ip in qp qn div2
+Xobuf vcc_obuf 0 ip in converter_p converter_n obuf
+
+* converter clock input, 0.4 pF a side
+XCconverter_p converter_p 0 cap_cmim w=16.3u l=16.3u
+XCconverter_n converter_n 0 cap_cmim w=16.3u l=16.3u
+
+* first CML 2/3 cell of the MMD, 30 fF a side
+XCmmd_p qp 0 cap_cmim w=4.45u l=4.45u
+XCmmd_n qn 0 cap_cmim w=4.45u l=4.45u
+XWmmd_p qp 0 cparasitic c=10f
+XWmmd_n qn 0 cparasitic c=10f
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+op
+let offset = v(ip) - v(in)
+echo "@ div2 offset \$&offset"
+let offset = v(converter_p) - v(converter_n)
+echo "@ obuf offset \$&offset"
+noise v(ip,in) vtank_p dec 10 1k 20g
+setplot previous
+wrdata div2_noise.txt onoise_spectrum
+setplot const
+noise v(converter_p,converter_n) vtank_p dec 10 1k 20g
+setplot previous
+wrdata obuf_noise.txt onoise_spectrum
+setplot const
+
+* slopes at the rising crossings after the start
+tran $step $stop 0 $step
+let span = time[length(time) - 1] / $stop
+echo "@ div2 span \$&span"
+let out = v(ip) - v(in)
+let rate = deriv(out)
+let slope = -1
+meas tran slope find rate when out=0 rise=3
+echo "@ div2 slope \$&slope"
+let out = v(converter_p) - v(converter_n)
+let rate = deriv(out)
+let slope = -1
+meas tran slope find rate when out=0 rise=3
+echo "@ obuf slope \$&slope"
+echo "@ done"
+.endc
+.end
+DECK
+}
+
+# write the cycle deck: the oscillator at one band and amp code, settled as for the kicks, with
+# the tank, base and tail nodes of its last cycles written out
+osc_cycle_deck() {
+    local band_code=$1 amp=$2 frequency=$3 cycles=24
+    local step stop
+    step=$(osc_calc "1 / $frequency / 60")
+    stop=$(osc_calc "$cycles / $frequency")
+    echo "* model bench oscillator cycle, band $band_code, amp code $amp"
+    osc_circuit
+    echo ".control"
+    echo "let vdd_level = 0"
+    echo "op"
+    echo "let vdd_level = v(vdd)"
+    echo "alter vtune_source dc = 0.6"
+    osc_codes "$band_code" "$amp"
+    cat <<DECK
+save v(outp) v(outn) v(xvco.basep) v(xvco.basen) v(itail)
+tran $step $stop $(osc_calc "($cycles - 4) / $frequency") $step
+let span = time[length(time) - 1] / $stop
+echo "@ cycle span \$&span"
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata osc_cycle.txt v(outp) v(outn) v(xvco.basep) v(xvco.basen) v(itail)
+echo "@ done"
+.endc
+.end
+DECK
+}
+
+# write the bias point deck: the core with its tank, base and tail nodes held by sources at
+# points of the cycle, each line of the points file holding the phase and the five voltages,
+# and .noise of the currents into outp, into outn and of their difference at each point
+# The base nodes are internal to vco_core, so a copy of the cell takes them out as ports. The
+# tail DAC's own noise comes from a second DAC held at the tail's mean voltage, because the
+# held tail node takes up the first DAC's noise. The coil is left out, its noise being taken from
+# its own run.
+osc_bias_noise_deck() {
+    local band_code=$1 amp=$2 points=$3
+    local bit level tail k=0 phase vp vn vbp vbn vt output
+    tail=$(awk '{ sum += $6 } END { printf "%.6g", sum / NR }' "$points")
+    echo "* model bench oscillator noise at bias points of the cycle, band $band_code, amp code $amp"
+    echo ".include \"$header\""
+    echo ".include \"$netlist\""
+    awk 'tolower($1) == ".subckt" && tolower($2) == "vco_core" { copy = 1; $2 = "vco_core_held"; print $0, "basep basen"; next }
+        copy { print } copy && tolower($1) ~ /^\.ends/ { exit }' "$netlist"
+    cat <<DECK
+
+Vcc_osc vcc_osc 0 {vcc}
+Vtune_source tune_source 0 dc 0.6 ac 1
+XRtune tune_source vtune 0 rppd w=0.5u l=9.6u
+XCtune vtune 0 cap_cmim w=40.8u l=40.8u
+DECK
+    for bit in 4 3 2 1 0; do
+        level=0
+        (( (band_code >> bit) & 1 )) && level="{vdd}"
+        echo "Vband$bit band$bit 0 $level"
+        level=0
+        (( (amp >> bit) & 1 )) && level="{vdd}"
+        echo "Vamp$bit amp$bit 0 $level"
+    done
+    cat <<DECK
+Xvco vcc_osc 0 vtune band4 band3 band2 band1 band0 itail outp outn basep basen vco_core_held
+Xtail vcc_osc 0 amp4 amp3 amp2 amp1 amp0 ibias itail vco_tail
+XCibias ibias 0 cap_cmim w=40.8u l=40.8u
+Xtail_copy vcc_osc 0 amp4 amp3 amp2 amp1 amp0 ibias_copy tail_copy vco_tail
+XCibias_copy ibias_copy 0 cap_cmim w=40.8u l=40.8u
+
+* held nodes, each current read through a noiseless transresistance of 1 ohm
+Vhold_p outp 0 0
+Vhold_n outn 0 0
+Vhold_bp basep 0 0
+Vhold_bn basen 0 0
+Vhold_tail itail 0 0
+Vhold_copy tail_copy 0 $tail
+Hsense_p sense_p 0 Vhold_p 1
+Hsense_n sense_n 0 Vhold_n 1
+Hsense_tail sense_tail 0 Vhold_copy 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+noise v(sense_tail) Vtune_source dec 5 1k 10g
+setplot previous
+wrdata osc_tail_noise.txt onoise_spectrum
+setplot const
+DECK
+    while read -r phase vp vn vbp vbn vt; do
+        cat <<DECK
+alter Vhold_p dc = $vp
+alter Vhold_n dc = $vn
+alter Vhold_bp dc = $vbp
+alter Vhold_bn dc = $vbn
+alter Vhold_tail dc = $vt
+op
+echo "@ bias $k $phase \$&@q.xvco.xqp.qnpn13g2[ic] \$&@q.xvco.xqn.qnpn13g2[ic]"
+setplot const
+DECK
+        for output in "sense_p p" "sense_n n" "sense_p,sense_n d"; do
+            set -- $output
+            cat <<DECK
+noise v($1) Vtune_source dec 5 1k 10g
+setplot previous
+wrdata osc_bias${k}_$2.txt onoise_spectrum
+setplot const
+DECK
+                done
+        k=$((k + 1))
+    done < "$points"
+    cat <<DECK
+echo "@ done"
+.endc
+.end
+DECK
+}

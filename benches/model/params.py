@@ -16,6 +16,7 @@ FRACTIONAL_N = 27.9
 SWEEP_STEP = 0.04
 SEARCH_COUNT_HZ = 8 * REFERENCE_HZ / 2 ** 8
 BOLTZMANN = 1.380649e-23
+OFFSETS = [10 ** (3 + k / 5) for k in range(26)]
 ELECTRON = 1.602176634e-19
 
 
@@ -279,33 +280,104 @@ def kick_response(path, frequency, kicks, spacing, settle, charge):
     return phases, sensitivity, cycle_phase, table[inside, 3], table[inside, 4], measured_period
 
 
-def phase_noise(arguments, tank_density):
-    phases, sensitivity, cycle_phase, collector_p, collector_n, period = kick_response(
+def noise_table(path):
+    """Frequencies and densities of a .noise spectrum (the file holds the root densities)."""
+    table = read_table(path, 2)
+    return table[:, 0], table[:, 1] ** 2
+
+
+def split_density(frequency, density, white_hz):
+    """The density at white_hz, held flat, and what lies above it at each frequency."""
+    white = float(np.exp(np.interp(math.log(white_hz), np.log(frequency), np.log(density))))
+    return white, np.maximum(density - white, 0.0)
+
+
+def phase_noise(arguments, tank_density, offsets):
+    phases, sensitivity, cycle_phase, _, _, period = kick_response(
         "kicks.txt", arguments.frequency, arguments.kicks, arguments.kick_spacing, arguments.kick_settle,
         arguments.kick_charge)
 
-    # sensitivity of outp at each sample of the cycle, and of outn half a cycle on
+    # sensitivity of outp at a phase, and of outn half a cycle on
     def sensitivity_at(x):
-        return np.interp(x % (2 * math.pi), phases, sensitivity, period=2 * math.pi)
+        return np.interp(np.asarray(x) % (2 * math.pi), phases, sensitivity, period=2 * math.pi)
 
-    h_p = sensitivity_at(cycle_phase)
-    h_n = sensitivity_at(cycle_phase + math.pi)
+    # coil, over the simulated cycle
     weight = np.gradient(cycle_phase)
     weight /= weight.sum()
-    shot_p = 2 * ELECTRON * np.abs(collector_p)
-    shot_n = 2 * ELECTRON * np.abs(collector_n)
-    white = np.sum(weight * (h_p ** 2 * (shot_p + tank_density) + h_n ** 2 * (shot_n + tank_density)))
+    tank = np.sum(weight * (sensitivity_at(cycle_phase) ** 2 + sensitivity_at(cycle_phase + math.pi) ** 2))
+    tank *= tank_density
+
+    # pair, base and tail at the bias points
+    points = {int(words[0]): (float(words[1]), float(words[2]), float(words[3]))
+              for words in at_lines("osc_bias_noise.log", "bias")}
+    if not points or sorted(points) != list(range(len(points))):
+        fail("osc_bias_noise.log lacks a bias point")
+    count = len(points)
+    theta = np.array([points[k][0] for k in range(count)])
+    collector_p = np.array([abs(points[k][1]) for k in range(count)])
+    collector_n = np.array([abs(points[k][2]) for k in range(count)])
+    h_p = sensitivity_at(theta)
+    h_n = sensitivity_at(theta + math.pi)
+    share_p = collector_p / np.mean(collector_p + collector_n)
+    share_n = collector_n / np.mean(collector_p + collector_n)
+    tail_frequency, tail_density = noise_table("osc_tail_noise.txt")
+    white_tail, slow_tail = split_density(tail_frequency, tail_density, arguments.frequency)
+
+    white = tank + np.mean((h_p * share_p + h_n * share_n) ** 2) * white_tail
+    slow_p = np.zeros((count, len(tail_frequency)))
+    slow_n = np.zeros_like(slow_p)
+    for k in range(count):
+        frequency, density_p = noise_table(f"osc_bias{k}_p.txt")
+        _, density_n = noise_table(f"osc_bias{k}_n.txt")
+        _, density_d = noise_table(f"osc_bias{k}_d.txt")
+        if len(frequency) != len(tail_frequency) or np.any(frequency != tail_frequency):
+            fail(f"osc_bias{k}_*.txt and osc_tail_noise.txt differ in frequency")
+        cross = (density_p + density_n - density_d) / 2
+        white_p, slow_p[k] = split_density(frequency, density_p, arguments.frequency)
+        white_n, slow_n[k] = split_density(frequency, density_n, arguments.frequency)
+        white_cross = float(np.interp(math.log(arguments.frequency), np.log(frequency), cross))
+        white += (h_p[k] ** 2 * white_p + h_n[k] ** 2 * white_n + 2 * h_p[k] * h_n[k] * white_cross) / count
+
+    # Slow noise moves the phase through the cycle's mean of its own weighted sensitivity
+    slow = (np.mean(h_p[:, None] * np.sqrt(slow_p), axis=0) ** 2
+            + np.mean(h_n[:, None] * np.sqrt(slow_n), axis=0) ** 2
+            + np.mean(h_p * share_p + h_n * share_n) ** 2 * slow_tail)
+
     rows = []
-    for offset in (1e3, 1e4, 1e5, 1e6, 1e7, 1e8):
-        phase_density = white / (2 * math.pi * offset) ** 2
-        rows.append((offset, 10 * math.log10(phase_density / 2)))
+    for offset in offsets:
+        rate = white + float(np.exp(np.interp(math.log(offset), np.log(tail_frequency),
+                                              np.log(slow + 1e-300))))
+        rows.append((offset, 10 * math.log10(rate / (2 * math.pi * offset) ** 2 / 2)))
+    parts = {"coil": tank, "pair and base": white - tank - np.mean((h_p * share_p + h_n * share_n) ** 2) * white_tail,
+             "tail": np.mean((h_p * share_p + h_n * share_n) ** 2) * white_tail}
     say(f"oscillator: kick sensitivity {sensitivity.min():.3g} to {sensitivity.max():.3g} rad/C, "
-        f"rms {math.sqrt(np.mean(sensitivity ** 2)):.3g} rad/C, period {period * 1e12:.2f} ps")
+        f"rms {math.sqrt(np.mean(sensitivity ** 2)):.3g} rad/C, mean {np.mean(sensitivity):.3g} rad/C, "
+        f"period {period * 1e12:.2f} ps")
+    say("oscillator: white phase rate " + ", ".join(f"{name} {value:.3g}" for name, value in parts.items())
+        + " rad^2/s^2/Hz")
     return rows, sensitivity
 
 
+def bias_points(path, count):
+    """Tank, base and tail voltages at count even phases of the last whole cycle, from outp's
+    rising crossing as the kicks take it."""
+    table = read_table(path, 6)
+    time = table[:, 0]
+    rises = crossings(time, table[:, 1] - table[:, 2], 0.0)
+    if len(rises) < 2:
+        fail(f"no whole cycle in {path}")
+    start, stop = rises[-2:]
+    rows = []
+    for k in range(count):
+        phase = 2 * math.pi * k / count
+        when = start + (stop - start) * k / count
+        rows.append([phase] + [float(np.interp(when, time, table[:, column])) for column in range(1, 6)])
+    return rows
+
+
 def mash_spread(ratio, reference, cycles=4096, skip=64):
-    """Mean magnitude of the PFD time error of an undithered MASH 1-1-1 at one N."""
+    """Mean late and mean early PFD time error of an undithered MASH 1-1-1 at one N, each
+    averaged over every cycle."""
     half = ratio / 2
     nint = int(half)
     frac = round((half - nint) * 2 ** 20)
@@ -323,7 +395,49 @@ def mash_spread(ratio, reference, cycles=4096, skip=64):
         carry3_before, carry3_last, carry2_last = carry3_last, carry3, carry2
     error = np.cumsum(np.array(moduli[skip:]) - (nint + frac / 2 ** 20))
     time_error = (error - error.mean()) * 2 / (ratio * reference)
-    return float(np.mean(np.abs(time_error)))
+    return float(np.mean(np.maximum(time_error, 0))), float(np.mean(np.maximum(-time_error, 0)))
+
+
+def harmonic_mean_density(frequency, density, duty, reference):
+    """Density at the reference's harmonics, weighted as a pulse of that duty folds them down."""
+    total = weight_sum = 0.0
+    k = 1
+    while k * reference <= frequency[-1]:
+        weight = 2 * (duty * np.sinc(k * duty)) ** 2
+        total += weight * float(np.exp(np.interp(math.log(k * reference), np.log(frequency), np.log(density))))
+        weight_sum += weight
+        k += 1
+    if weight_sum == 0:
+        fail("the pump noise runs stop below the reference frequency")
+    return total / weight_sum
+
+
+def edge_timing(name, path, slope, edge_rate, offsets, input_slope=None, swing=None):
+    """Timing density of a block's edges from .noise at its switching point, with the noise above
+    half the edge rate folded evenly below it, because each edge samples the node once.
+
+    A CMOS stage's static gain at its threshold far exceeds the gain that it has during a fast
+    edge, so its noise is taken at its input over the input's slope, and only up to the edge's
+    own bandwidth, 1 / (2 t) with t the time the output takes to cross its swing. A CML stage's
+    noise is taken at its output over the output's slope."""
+    table = read_table(path, 3 if input_slope else 2)
+    frequency = table[:, 0]
+    if input_slope:
+        timing = table[:, 2] ** 2 / input_slope ** 2
+        top = slope / (2 * swing)
+    else:
+        timing = table[:, 1] ** 2 / slope ** 2
+        top = frequency[-1]
+    if top <= edge_rate / 2:
+        fail(f"{name}'s edge is too slow for its rate")
+    grid = np.geomspace(edge_rate / 2, top, 400)
+    folded = np.trapezoid(np.exp(np.interp(np.log(grid), np.log(frequency), np.log(timing))), grid) / (edge_rate / 2)
+    density = np.array([float(np.exp(np.interp(math.log(offset), np.log(frequency), np.log(timing)))) + folded
+                        for offset in offsets])
+    say(f"{name}: {math.sqrt(folded * edge_rate / 2) * 1e15:.1f} fs rms an edge folded from "
+        f"{edge_rate / 2e6:.0f} to {top / 1e6:.0f} MHz, {math.sqrt(timing[0]) * 1e15:.2f} fs/rtHz at "
+        f"{frequency[0]:.0f} Hz, output slope {slope / 1e9:.1f} V/ns")
+    return density
 
 
 def reference_noise():
@@ -438,7 +552,8 @@ def write(arguments):
     for _, offset, charge in sorted(kept, key=lambda entry: entry[1]):
         row("pump_q", offset * 1e-9, charge)
 
-    # pump noise, on only while a current flows into vcp
+    # pump noise, each source's own .noise with its current on, and the share of a cycle in which
+    # it reaches vcp
     pfd = figures("pfd/figures.txt")
     for key in ("pfd_reset_ps", "late_threshold_ns"):
         if key not in pfd:
@@ -448,20 +563,32 @@ def write(arguments):
     if len(edges) != 6 or min(edges) <= 0:
         fail("pump_charge.log lacks an edge of the delayed drives or the switch")
     up_rise, dn_rise, open_rise, up_fall, dn_fall, open_fall = edges
-    both = max(0.0, open_rise - max(up_rise, dn_rise)) + max(0.0, max(up_fall, dn_fall) - open_fall)
-    spread = mash_spread(FRACTIONAL_N, REFERENCE_HZ)
-    duty = (both + spread / 2) * REFERENCE_HZ
+    late, early = mash_spread(FRACTIONAL_N, REFERENCE_HZ)
+    both_up = max(0.0, open_rise - up_rise) + max(0.0, up_fall - open_fall)
+    both_dn = max(0.0, open_rise - dn_rise) + max(0.0, dn_fall - open_fall)
+    duty_up = (both_up + late) * REFERENCE_HZ
+    duty_dn = (both_dn + early) * REFERENCE_HZ
     noise_up = read_table("pump_noise_up.txt", 2)
     noise_dn = read_table("pump_noise_dn.txt", 2)
     if noise_up.shape != noise_dn.shape or np.any(noise_up[:, 0] != noise_dn[:, 0]):
         fail("the two pump noise runs differ in frequency")
-    lines.append(f"# Pump noise, an estimate: .noise of cpbias and cpsw with UP, then DN, on into vcp at 0.6 V, "
-                 f"each times the share of a cycle in which it reaches vcp ({duty:.4f}). That share is the "
-                 f"{both * 1e12:.0f} ps in which both currents flow with the loop-filter switch closed, taken "
-                 f"from the charge run's aligned cycle, plus half the mean MASH time error at N = 27.9 "
-                 f"({spread * 1e12:.0f} ps), in which the earlier current flows alone.")
-    for (frequency, up_density), (_, dn_density) in zip(noise_up, noise_dn):
-        row("pump_noise", frequency, (up_density ** 2 + dn_density ** 2) * duty)
+    white_up = harmonic_mean_density(noise_up[:, 0], noise_up[:, 1] ** 2, duty_up, REFERENCE_HZ)
+    white_dn = harmonic_mean_density(noise_dn[:, 0], noise_dn[:, 1] ** 2, duty_dn, REFERENCE_HZ)
+    lines.append(f"# Pump noise: .noise of cpbias and cpsw with UP, then DN, on into vcp at 0.6 V. Each source "
+                 f"reaches vcp for its share D of a cycle, the time in which it flows with the loop-filter switch "
+                 f"closed in the charge run's aligned cycle (UP {both_up * 1e12:.0f} ps, DN {both_dn * 1e12:.0f} ps) "
+                 f"plus its mean single-sided time under an undithered MASH 1-1-1 at N = 27.9 "
+                 f"(UP {late * 1e12:.0f} ps, DN {early * 1e12:.0f} ps).")
+    for frequency, density in noise_up:
+        row("pump_noise_up", frequency, density ** 2)
+    for frequency, density in noise_dn:
+        row("pump_noise_dn", frequency, density ** 2)
+    row("pump_duty", duty_up, duty_dn)
+    lines.append("# pump_white is each source's density at the reference's harmonics, weighted as its pulse "
+                 "folds them down.")
+    row("pump_white", white_up, white_dn)
+    say(f"pump: D {duty_up:.4f} (UP) and {duty_dn:.4f} (DN), harmonic densities {white_up:.3g} and "
+        f"{white_dn:.3g} A^2/Hz")
 
     # filter
     parts, rms = fit_filter("filter_ac.txt", 1 / 10e6)
@@ -482,14 +609,52 @@ def write(arguments):
     # oscillator phase noise
     tank = read_table("coil_noise.txt", 2)
     tank_density = float(tank[0, 1] ** 2)
-    rows, _ = phase_noise(arguments, tank_density)
+    rows, _ = phase_noise(arguments, tank_density, OFFSETS)
     lines.append(f"# Oscillator phase noise, an estimate: the sensitivity of outp's phase to {arguments.kicks} "
                  f"charge kicks of {arguments.kick_charge:.3g} C in one transient at band {arguments.target_band}, "
-                 f"applied to the collector shot noise of the pair over the simulated cycle and the coil's "
-                 f"thermal noise from .noise. Flicker upconversion and the noise of the base and tail "
-                 f"networks are not included.")
+                 f"applied to the coil's thermal noise and to .noise of the core and tail with the tank, base and "
+                 f"tail nodes held at points of the cycle (collector shot, base resistance and flicker noise). "
+                 f"Noise that is slow against the cycle moves the phase through the cycle's mean sensitivity.")
     for offset, level in rows:
         row("osc_pn", offset, level)
+
+    # edge timing noise of the PFD, MMD, /2 and output buffer
+    output_rate = arguments.frequency / 2
+    slopes = {}
+    for log, tags in (("pfd_noise.log", ("pfd",)), ("mmd_noise.log", ("mmd_convert", "mmd_latch", "mmd_buffer")),
+                      ("div2_noise.log", ("div2", "obuf"))):
+        for tag in tags:
+            for words in at_lines(log, tag):
+                if words[0] in ("slope", "input_slope"):
+                    slopes[(tag, words[0])] = abs(float(words[1]))
+    needed = [("pfd", "slope"), ("pfd", "input_slope"), ("mmd_convert", "slope"), ("mmd_convert", "input_slope"),
+              ("mmd_latch", "slope"), ("mmd_buffer", "slope"), ("div2", "slope"), ("obuf", "slope")]
+    for key in needed:
+        if slopes.get(key, 1.0) == 1.0:
+            fail(f"no {key[1].replace('_', ' ')} for {key[0]} in its noise log")
+
+    # Each CMOS stage's input is the output of the stage before it. The DN side's input inverter
+    # matches the UP side's, so the PFD counts it twice.
+    swing = arguments.supply
+    pfd_timing = 2 * edge_timing("pfd", "pfd_noise.txt", slopes["pfd", "slope"], REFERENCE_HZ, OFFSETS,
+                                 slopes["pfd", "input_slope"], swing)
+    mmd_timing = (edge_timing("mmd_convert", "mmd_convert_noise.txt", slopes["mmd_convert", "slope"], REFERENCE_HZ,
+                              OFFSETS, slopes["mmd_convert", "input_slope"], swing)
+                  + edge_timing("mmd_latch", "mmd_latch_noise.txt", slopes["mmd_latch", "slope"], REFERENCE_HZ,
+                                OFFSETS, slopes["mmd_convert", "slope"], swing)
+                  + edge_timing("mmd_buffer", "mmd_buffer_noise.txt", slopes["mmd_buffer", "slope"], REFERENCE_HZ,
+                                OFFSETS, slopes["mmd_latch", "slope"], swing))
+    div2_timing = edge_timing("div2", "div2_noise.txt", slopes["div2", "slope"], output_rate, OFFSETS)
+    obuf_timing = edge_timing("obuf", "obuf_noise.txt", slopes["obuf", "slope"], output_rate, OFFSETS)
+    lines.append("# Edge timing noise (s^2/Hz) from .noise at each block's switching point: the PFD's two "
+                 "reference input inverters, the MMD's converter, retiming latch and fdiv buffer, each referred to "
+                 "its input over the input's slope up to its edge's bandwidth, and the /2 and the output buffer at "
+                 "their balanced points over their output slopes. Noise above half the edge rate is folded below "
+                 "it.")
+    for key, values in (("pfd_timing", pfd_timing), ("mmd_timing", mmd_timing), ("div2_timing", div2_timing),
+                        ("obuf_timing", obuf_timing)):
+        for offset, value in zip(OFFSETS, values):
+            row(key, offset, float(value))
 
     # reference
     lines.append("# Reference: an assumed 150 MHz crystal oscillator, -130 dBc/Hz at 10 kHz on a "
@@ -507,6 +672,9 @@ def main():
     bands = commands.add_parser("bands")
     bands.add_argument("osc_bench")
     bands.add_argument("logs", nargs="+")
+    points = commands.add_parser("bias-points")
+    points.add_argument("cycle")
+    points.add_argument("count", type=int)
     output = commands.add_parser("write")
     output.add_argument("--corner", required=True)
     output.add_argument("--osc-bench", required=True)
@@ -527,6 +695,9 @@ def main():
     arguments = parser.parse_args()
     if arguments.command == "bands":
         choose_bands(arguments)
+    elif arguments.command == "bias-points":
+        for row in bias_points(arguments.cycle, arguments.count):
+            print(" ".join(f"{value:.6g}" for value in row))
     else:
         write(arguments)
 

@@ -106,7 +106,7 @@ set wr_vecnames
 option numdgt=9
 alter vup dc = $supply
 alter vupb dc = 0
-noise v(noise_out) vfilter dec 5 1k 100meg
+noise v(noise_out) vfilter dec 5 1k 10g
 setplot noise1
 wrdata pump_noise_up.txt onoise_spectrum
 setplot const
@@ -114,7 +114,7 @@ alter vup dc = 0
 alter vupb dc = $supply
 alter vdn dc = $supply
 alter vdnb dc = 0
-noise v(noise_out) vfilter dec 5 1k 100meg
+noise v(noise_out) vfilter dec 5 1k 10g
 setplot noise3
 wrdata pump_noise_dn.txt onoise_spectrum
 echo "@ done"
@@ -329,6 +329,179 @@ tran $step $stop 0 $step
 let span = time[length(time) - 1] / $stop
 echo "@ span \$&span"
 wrdata mmd.txt v(fdiv) v(f8) v(inp) v(inn) v(m4) v(m3) v(m2) v(m1) v(m0)
+echo "@ done"
+.endc
+.end
+DECK
+}
+
+# write the control lines that find where a node crosses mid-swing as a source's level is swept,
+# each sweep a hundred times finer than the last, and take .noise of the node there, at the node
+# and referred to the source
+# The paths have gains of a thousand or more, so a coarse step alone leaves the node near a rail.
+switching_noise() {
+    local name=$1 source=$2 node=$3 low=$4 high=$5 step=$6 fine
+    cat <<DECK
+dc $source $low $high $step
+let level = -1
+meas dc level when v($node)=\$&half cross=1
+DECK
+    for fine in 1e-2 1e-4; do
+        cat <<DECK
+let from = level - 2 * $step * $fine * 100
+let to = level + 2 * $step * $fine * 100
+dc $source \$&from \$&to $(awk -v s="$step" -v f="$fine" 'BEGIN { printf "%.6g", s * f }')
+let level = -1
+meas dc level when v($node)=\$&half cross=1
+DECK
+    done
+    cat <<DECK
+echo "@ $name level \$&level"
+alter $source dc = \$&level
+op
+echo "@ $name output \$&v($node)"
+noise v($node) $source dec 10 1k 20g
+setplot previous
+wrdata ${name}_noise.txt onoise_spectrum inoise_spectrum
+setplot const
+alter $source dc = 0
+DECK
+}
+
+# write the PFD's noise deck: the reference input inverter at the reference level that puts its
+# output at mid-swing, and one edge for its slope there
+# The clock gate after it follows the flop's state, which an operating point does not keep, so
+# the gate, the flop and the drivers are not in this run.
+pfd_noise_deck() {
+    cat <<DECK
+* model bench, PFD noise at the switching point
+.include "$header"
+.include "$stdcells"
+.include "$netlist"
+
+vsup vdd 0 {vdd}
+
+* a reset, then a lone reference edge, behind a level for the sweep
+* The reference comes straight from the sources, so that no driver's noise is counted.
+vref_level ref_level 0 dc 0 ac 1
+vref_edge ref ref_level pwl(0 0 0.95n 0 1.05n {vdd} 2.45n {vdd} 2.55n 0 3.95n 0 4.05n {vdd})
+vdiv_src div_src 0 pwl(0 0 0.95n 0 1.05n {vdd} 1.95n {vdd} 2.05n 0)
+rdiv_src div_src div_in 50
+xdiv_buf fdiv div_in vdd 0 sg13g2_buf_2
+vclear clear_in 0 0
+xclear_buf late_clear clear_in vdd 0 sg13g2_buf_2
+
+* detector, its outputs loaded by the pump's inverters
+xpfd vdd 0 ref fdiv up upb dn dnb late late_clear pfd
+XWup up 0 cparasitic c=8f
+XWupb upb 0 cparasitic c=8f
+XWdn dn 0 cparasitic c=8f
+XWdnb dnb 0 cparasitic c=8f
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+let half = $supply / 2
+
+DECK
+    switching_noise pfd vref_level xpfd.refb 0 "$supply" 0.02
+    cat <<DECK
+
+* slope of the inverter's output at its falling crossing after the reset
+* The transient comes last, because the sweeps after a transient read wrong node voltages.
+tran 5p 4.6n
+let rate = deriv(v(xpfd.refb))
+let slope = -1
+meas tran slope find rate when v(xpfd.refb)=\$&half fall=1 td=3.5n
+echo "@ pfd slope \$&slope"
+let rate = deriv(v(ref))
+let slope = -1
+meas tran slope find rate when v(ref)=\$&half rise=1 td=3.5n
+echo "@ pfd input_slope \$&slope"
+echo "@ done"
+.endc
+.end
+DECK
+}
+
+# write the MMD's noise deck: the converter that clocks fdiv's retiming latch, the latch and the
+# fdiv buffer, each with its input at the level that puts its output at mid-swing
+# A copy of the buffer with the same loads takes its own input level, because the latch and
+# buffer together have too much gain for a sweep to hold fdiv at mid-swing.
+# The converter is driven as the MMD run drives the MMD, 0.3 V under vcc behind 190 ohm with
+# edges of a quarter of a 2.1 GHz cycle.
+mmd_noise_deck() {
+    local edge=119p
+    cat <<DECK
+* model bench, MMD noise at the switching points
+.include "$header"
+.include "$stdcells"
+.include "$netlist"
+
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+
+* converter behind the toggle latch's loads
+vconvert_level convert_level 0 dc 0 ac 1
+vconvert_p source_p convert_level pulse({vcc - 0.3} {vcc} 0.5n $edge $edge 1.5n 3.5n)
+vconvert_n source_n 0 pulse({vcc} {vcc - 0.3} 0.5n $edge $edge 1.5n 3.5n)
+XRsource_p source_p cml_p 0 rppd w=4u l=2.7u b=0
+XRsource_n source_n cml_n 0 rppd w=4u l=2.7u b=0
+xconvert vcc vdd 0 cml_p cml_n f8 f8b cml2cmos
+xf8_load cell3_clock f8 vdd 0 sg13g2_inv_1
+xf8_pin fcnt_pin f8 vdd 0 sg13g2_inv_1
+XWf8 f8 0 cparasitic c=10f
+
+* retiming latch and fdiv buffer, loaded as in mmd_ext and the MMD run
+vclock_level clock_level 0 dc 0 ac 1
+vclock_edge clock clock_level pwl(0 0 1.95n 0 2.05n {vdd})
+xlatch retimed old_value new_value clock vdd 0 sg13g2_mux2_1
+vold old_value 0 0
+vnew new_value 0 {vdd}
+xfdiv_buffer fdiv retimed vdd 0 sg13g2_buf_2
+XWfdiv_ext fdiv 0 cparasitic c=3f
+xpfd_pin pfd_pin fdiv vdd 0 sg13g2_inv_1
+xlogic_pin logic_pin fdiv vdd 0 sg13g2_inv_1
+XWfdiv fdiv 0 cparasitic c=5f
+vbuffer_level buffer_in 0 dc 0 ac 1
+xbuffer_copy fdiv_copy buffer_in vdd 0 sg13g2_buf_2
+XWcopy_ext fdiv_copy 0 cparasitic c=3f
+xcopy_pfd_pin copy_pfd_pin fdiv_copy vdd 0 sg13g2_inv_1
+xcopy_logic_pin copy_logic_pin fdiv_copy vdd 0 sg13g2_inv_1
+XWcopy fdiv_copy 0 cparasitic c=5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+let half = $supply / 2
+
+DECK
+    switching_noise mmd_convert vconvert_level f8b 0 0.6 0.0005
+    switching_noise mmd_latch vclock_level retimed 0 "$supply" 0.002
+    switching_noise mmd_buffer vbuffer_level fdiv_copy 0 "$supply" 0.002
+    cat <<DECK
+
+* slopes at the crossings, last as in the PFD deck
+tran 1p 3n
+let rate = deriv(v(f8b))
+let slope = -1
+meas tran slope find rate when v(f8b)=\$&half fall=1
+echo "@ mmd_convert slope \$&slope"
+let input = v(cml_p) - v(cml_n)
+let rate = deriv(input)
+let slope = -1
+meas tran slope find rate when input=0 rise=1
+echo "@ mmd_convert input_slope \$&slope"
+let rate = deriv(v(retimed))
+let slope = -1
+meas tran slope find rate when v(retimed)=\$&half rise=1
+echo "@ mmd_latch slope \$&slope"
+let rate = deriv(v(fdiv))
+let slope = -1
+meas tran slope find rate when v(fdiv)=\$&half rise=1
+echo "@ mmd_buffer slope \$&slope"
 echo "@ done"
 .endc
 .end

@@ -102,10 +102,45 @@ with tempfile.TemporaryDirectory() as folder:
     flipped = params.kick_response("kicks.txt", frequency_hz, kicks, spacing, settle, -charge)[1]
     check("kick response keeps the sign of the charge", np.max(np.abs(flipped + expected)) / 2e11 < 0.02)
 
-    # MASH time error: zero at an integer N, about a quarter of a nanosecond at N = 27.9
-    check("MASH spread is zero at an integer N", params.mash_spread(28.0, 150e6) == 0.0)
-    spread = params.mash_spread(27.9, 150e6)
-    check("MASH spread at N = 27.9 lies within the MASH's reach", 0.1e-9 < spread < 0.95e-9, f"({spread * 1e12:.0f} ps)")
+    # MASH time error: zero at an integer N, about a quarter of a nanosecond at N = 27.9, split
+    # evenly between late and early
+    check("MASH spread is zero at an integer N", params.mash_spread(28.0, 150e6) == (0.0, 0.0))
+    late, early = params.mash_spread(27.9, 150e6)
+    check("MASH spread at N = 27.9 lies within the MASH's reach", 0.1e-9 < late + early < 0.95e-9,
+          f"({(late + early) * 1e12:.0f} ps)")
+    check("MASH spread is as late as it is early", abs(late - early) < 0.05 * (late + early),
+          f"({late * 1e12:.0f} and {early * 1e12:.0f} ps)")
+
+    # Pump noise at the harmonics: a flat density reads back, and a rising one reads above its
+    # value at the reference
+    frequency = np.logspace(3, 10, 36)
+    flat = params.harmonic_mean_density(frequency, np.full(36, 3e-23), 0.09, 150e6)
+    check("a flat pump density reads back at the harmonics", abs(flat / 3e-23 - 1) < 1e-9, f"({flat:.4g})")
+    rising = params.harmonic_mean_density(frequency, 3e-23 * frequency / 1e8, 0.09, 150e6)
+    check("a rising pump density weighs the higher harmonics", rising > 3e-23 * 1.5, f"({rising:.4g})")
+
+    # Edge timing: a flat output noise over a CML slope folds what lies above half the edge rate
+    write_table("flat_noise.txt", ["frequency", "onoise"], [frequency, np.full(36, 1e-8)])
+    density = params.edge_timing("flat", "flat_noise.txt", 1e10, 2e9, [1e4, 1e6])
+    expected = 1e-16 / 1e20 * (1 + (1e10 - 1e9) / 1e9)
+    check("flat edge noise folds below half the edge rate", np.allclose(density, expected, rtol=0.01, atol=0),
+          f"({density[0]:.4g} against {expected:.4g} s^2/Hz)")
+    write_table("cmos_noise.txt", ["frequency", "onoise", "inoise"],
+                [frequency, np.full(36, 1e-6), np.full(36, 1e-8)])
+    density = params.edge_timing("cmos", "cmos_noise.txt", 2.4e10, 1.5e8, [1e4], 1e10, 1.2)
+    expected = 1e-16 / 1e20 * (1 + (1e10 - 7.5e7) / 7.5e7)
+    check("a CMOS stage is taken at its input up to its edge's bandwidth", abs(density[0] / expected - 1) < 0.01,
+          f"({density[0]:.4g} against {expected:.4g} s^2/Hz)")
+
+    # Bias points of a sine cycle start at outp's rising crossing
+    time = np.linspace(0, 4e-9, 4001)
+    swing = 0.5 * np.sin(2 * math.pi * 1e9 * time)
+    write_table("cycle.txt", ["time", "outp", "outn", "basep", "basen", "tail"],
+                [time, 2.5 + swing, 2.5 - swing, 1.5 - swing, 1.5 + swing, np.full(len(time), 0.9)])
+    points = params.bias_points("cycle.txt", 4)
+    check("bias points start at the crossing and reach the peak a quarter later",
+          abs(points[0][1] - 2.5) < 1e-3 and abs(points[1][1] - 3.0) < 1e-3 and abs(points[2][4] - 1.5) < 1e-3,
+          f"({[round(row[1], 3) for row in points]})")
 
     # Bands for whole curves: every band nearest a target of the N sweep, and a band within one
     # search count of the nearest
