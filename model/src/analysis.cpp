@@ -117,38 +117,57 @@ double integer_balance(const Pump& pump, int trim, double vcp)
     return balance_of(pump, trim, vcp, {0.0});
 }
 
-Jitter jitter_estimate(const Parameters& parameters, const LinearLoop& loop, double fvco, int trim,
-                       const MashNoise* mash, double low, double high)
+OutputNoise output_noise(const Parameters& parameters, const LinearLoop& loop, double fvco, int trim,
+                         const MashNoise* mash, double hz)
 {
     Pump pump(parameters);
     double kt4 = 4 * boltzmann * (parameters.temp_c + 273.15);
-    Jitter j;
+    double in_band = std::norm(loop.closed_loop(hz));
+    double from_pump = std::norm(loop.pump_to_output(hz));
+    OutputNoise n;
 
-    auto rms = [&](const std::function<double(double)>& density) {
-        return std::sqrt(integrate(density, low, high));
-    };
-    j.oscillator = rms([&](double f) {
-        return timing_density(phase_noise_dbc(parameters.osc_pn, f), fvco) * std::norm(loop.error(f));
-    });
-    j.reference = rms([&](double f) {
-        return timing_density(phase_noise_dbc(parameters.ref_pn, f), parameters.ref_hz)
-               * std::norm(loop.closed_loop(f));
-    });
-    j.pump = rms([&](double f) { return pump.noise(f, trim) * std::norm(loop.pump_to_output(f)); });
-    j.filter = rms([&](double f) {
-        return kt4 * parameters.filter.r1 * std::norm(loop.r1_to_output(f))
-               + kt4 * parameters.filter.r3 * std::norm(loop.r3_to_output(f));
-    });
+    n.oscillator = timing_density(phase_noise_dbc(parameters.osc_pn, hz), fvco) * std::norm(loop.error(hz));
+    n.reference = timing_density(phase_noise_dbc(parameters.ref_pn, hz), parameters.ref_hz) * in_band;
+    n.pump = pump.noise(hz, trim) * from_pump;
+    n.filter = kt4 * parameters.filter.r1 * std::norm(loop.r1_to_output(hz))
+               + kt4 * parameters.filter.r3 * std::norm(loop.r3_to_output(hz));
     if (mash) {
-        j.mash = rms([&](double f) {
-            return density_at(mash->total, mash->rate, mash->segment, f) * std::norm(loop.pump_to_output(f));
-        });
-        j.mash_folded = rms([&](double f) {
-            return density_at(mash->folded, mash->rate, mash->segment, f) * std::norm(loop.pump_to_output(f));
-        });
+        n.mash = density_at(mash->total, mash->rate, mash->segment, hz) * from_pump;
+        n.mash_linear = density_at(mash->linear, mash->rate, mash->segment, hz) * from_pump;
+        n.mash_folded = density_at(mash->folded, mash->rate, mash->segment, hz) * from_pump;
     }
-    j.total = std::sqrt(j.oscillator * j.oscillator + j.reference * j.reference + j.pump * j.pump
-                        + j.filter * j.filter + j.mash * j.mash);
+
+    // The PFD's and divider's edges stand beside the reference's, and the /2 and buffer follow the loop
+    n.pfd = interpolate(parameters.pfd_timing, hz) * in_band;
+    n.divider = interpolate(parameters.mmd_timing, hz) * in_band;
+    n.div2 = interpolate(parameters.div2_timing, hz);
+    n.obuf = interpolate(parameters.obuf_timing, hz);
+
+    n.total = n.oscillator + n.reference + n.pump + n.filter + n.mash + n.pfd + n.divider + n.div2 + n.obuf;
+    return n;
+}
+
+Jitter jitter_estimate(const Parameters& parameters, const LinearLoop& loop, double fvco, int trim,
+                       const MashNoise* mash, double low, double high)
+{
+    auto rms = [&](double OutputNoise::*part) {
+        return std::sqrt(integrate([&](double f) { return output_noise(parameters, loop, fvco, trim, mash, f).*part; },
+                                   low, high));
+    };
+    Jitter j;
+    j.oscillator = rms(&OutputNoise::oscillator);
+    j.reference = rms(&OutputNoise::reference);
+    j.pump = rms(&OutputNoise::pump);
+    j.filter = rms(&OutputNoise::filter);
+    j.mash = rms(&OutputNoise::mash);
+    j.mash_linear = rms(&OutputNoise::mash_linear);
+    j.mash_folded = rms(&OutputNoise::mash_folded);
+    j.pfd = rms(&OutputNoise::pfd);
+    j.divider = rms(&OutputNoise::divider);
+    j.div2 = rms(&OutputNoise::div2);
+    j.obuf = rms(&OutputNoise::obuf);
+    j.in_band = std::sqrt(j.reference * j.reference + j.pfd * j.pfd + j.divider * j.divider + j.pump * j.pump);
+    j.total = rms(&OutputNoise::total);
     return j;
 }
 

@@ -37,15 +37,42 @@ MashNoise spread_noise(const Pump& pump, int trim, double vcp, const std::vector
 double local_charge_gain(const Pump& pump, int trim, double vcp, double dt);
 double integer_balance(const Pump& pump, int trim, double vcp);
 
+// Each source's jitter at the output, seconds rms. The MASH's share is its whole spectrum
+// through the measured Q(dt), which holds both its linear and its folded part.
 struct Jitter {
     double oscillator = 0;
     double pump = 0;
     double filter = 0;
     double mash = 0;
+    double mash_linear = 0;
     double mash_folded = 0;
     double reference = 0;
+    double pfd = 0;
+    double divider = 0;
+    double div2 = 0;
+    double obuf = 0;
+    double in_band = 0;   // reference, PFD, divider and pump together
     double total = 0;
 };
+
+// Timing density of each source at the output, s^2/Hz
+struct OutputNoise {
+    double oscillator = 0;
+    double reference = 0;
+    double pump = 0;
+    double filter = 0;
+    double mash = 0;
+    double mash_linear = 0;
+    double mash_folded = 0;
+    double pfd = 0;
+    double divider = 0;
+    double div2 = 0;
+    double obuf = 0;
+    double total = 0;
+};
+
+OutputNoise output_noise(const Parameters& parameters, const LinearLoop& loop, double fvco, int trim,
+                         const MashNoise* mash, double hz);
 
 // Estimate at the output over [low, high], in seconds rms
 Jitter jitter_estimate(const Parameters& parameters, const LinearLoop& loop, double fvco, int trim,

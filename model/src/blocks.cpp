@@ -182,7 +182,12 @@ Pump::Pump(const Parameters& parameters)
     : up_table(parameters.pump_up),
       down_table(parameters.pump_dn),
       q(parameters.pump_q),
-      noise_table(parameters.pump_noise),
+      noise_up(parameters.pump_noise_up),
+      noise_dn(parameters.pump_noise_dn),
+      duty_up(parameters.pump_duty_up),
+      duty_dn(parameters.pump_duty_dn),
+      white_up(parameters.pump_white_up),
+      white_dn(parameters.pump_white_dn),
       scale(parameters.pump_trim),
       vdd(parameters.vdd)
 {
@@ -226,7 +231,9 @@ double Pump::charge(double dt, double vcp, int trim) const
 double Pump::noise(double hz, int trim) const
 {
     // Density at the default trim, taken to scale with the current
-    return interpolate(noise_table, hz) * trim_scale(trim);
+    double up = duty_up * duty_up * interpolate(noise_up, hz) + duty_up * (1 - duty_up) * white_up;
+    double dn = duty_dn * duty_dn * interpolate(noise_dn, hz) + duty_dn * (1 - duty_dn) * white_dn;
+    return (up + dn) * trim_scale(trim);
 }
 
 }  // namespace nahir

@@ -71,6 +71,9 @@ public:
     // Charge that the pulse currents alone leave out of charge(), given at the pulse's end
     double correction(double dt, int trim) const;
 
+    // Noise current into vcp, averaged over a reference cycle. Each source reaches vcp for its
+    // share D of the cycle, so its part that is slow against the cycle scales by D^2 and the
+    // density at the reference's harmonics folds down with D (1 - D).
     double noise(double hz, int trim) const;
     double dt_low() const { return q.front().first; }
     double dt_high() const { return q.back().first; }
@@ -79,7 +82,12 @@ private:
     Table up_table;
     Table down_table;
     Table q;
-    Table noise_table;
+    Table noise_up;
+    Table noise_dn;
+    double duty_up = 0;
+    double duty_dn = 0;
+    double white_up = 0;
+    double white_dn = 0;
     std::map<int, double> scale;
     double q_vcp = 0.6;
     double vdd = 1.2;

@@ -203,46 +203,45 @@ void write_noise(const std::string& path, const Parameters& p, const Linearised&
     std::ofstream out(path);
     if (!out)
         throw std::runtime_error(path + ": cannot write the noise table");
-    Pump pump(p);
-    double kt4 = 4 * 1.380649e-23 * (p.temp_c + 273.15);
     double fout = lin.fvco / 2;
     auto dbc = [&](double timing_density) {
         // Timing density to single-sideband phase noise at the output
         double omega = 2 * pi * fout;
         return 10 * std::log10(std::max(timing_density * omega * omega / 2, 1e-300));
     };
-    out << "# phase noise at the output by source, dBc/Hz, estimate\n";
-    out << "hz oscillator reference pump filter mash total\n";
+    out << "# phase noise at the output by source, dBc/Hz, estimate; the mash column holds its linear and "
+           "folded parts\n";
+    out << "hz oscillator reference pfd divider pump filter mash mash_linear mash_folded div2 obuf total\n";
+    const MashNoise* mash = lin.fractional ? &lin.mash : nullptr;
     for (double f = low_hz; f <= high_hz * 1.0001; f *= std::pow(10.0, 0.02)) {
-        double osc = timing_density(phase_noise_dbc(p.osc_pn, f), lin.fvco) * std::norm(lin.loop.error(f));
-        double ref = timing_density(phase_noise_dbc(p.ref_pn, f), p.ref_hz) * std::norm(lin.loop.closed_loop(f));
-        double pmp = pump.noise(f, trim) * std::norm(lin.loop.pump_to_output(f));
-        double flt = kt4 * p.filter.r1 * std::norm(lin.loop.r1_to_output(f))
-                     + kt4 * p.filter.r3 * std::norm(lin.loop.r3_to_output(f));
-        double mash = lin.fractional
-                          ? density_at(lin.mash.total, lin.mash.rate, lin.mash.segment, f)
-                                * std::norm(lin.loop.pump_to_output(f))
-                          : 0;
-        char line[256];
-        std::snprintf(line, sizeof line, "%.6g %.3f %.3f %.3f %.3f %.3f %.3f\n", f, dbc(osc), dbc(ref),
-                      dbc(pmp), dbc(flt), dbc(mash), dbc(osc + ref + pmp + flt + mash));
+        OutputNoise n = output_noise(p, lin.loop, lin.fvco, trim, mash, f);
+        char line[512];
+        std::snprintf(line, sizeof line, "%.6g %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f\n", f,
+                      dbc(n.oscillator), dbc(n.reference), dbc(n.pfd), dbc(n.divider), dbc(n.pump), dbc(n.filter),
+                      dbc(n.mash), dbc(n.mash_linear), dbc(n.mash_folded), dbc(n.div2), dbc(n.obuf), dbc(n.total));
         out << line;
     }
 }
 
 void print_jitter(const Jitter& j, bool fractional)
 {
-    std::printf("# jitter is an estimate: oscillator and pump noise from the block benches' noise "
-                "estimates, the reference assumed, 10 kHz to 75 MHz at the output\n");
+    std::printf("# jitter is an estimate, 10 kHz to 75 MHz at the output: every source from the block runs, the "
+                "reference assumed (-130 dBc/Hz at 10 kHz, -155 dBc/Hz floor)\n");
     print("jitter_ps", j.total * 1e12);
-    print("jitter_osc_ps", j.oscillator * 1e12);
-    print("jitter_pump_ps", j.pump * 1e12);
-    print("jitter_filter_ps", j.filter * 1e12);
+    print("jitter_in_band_ps", j.in_band * 1e12);
     print("jitter_ref_ps", j.reference * 1e12);
+    print("jitter_pfd_ps", j.pfd * 1e12);
+    print("jitter_divider_ps", j.divider * 1e12);
+    print("jitter_pump_ps", j.pump * 1e12);
+    print("jitter_osc_ps", j.oscillator * 1e12);
+    print("jitter_filter_ps", j.filter * 1e12);
     if (fractional) {
         print("jitter_mash_ps", j.mash * 1e12);
+        print("jitter_mash_linear_ps", j.mash_linear * 1e12);
         print("jitter_mash_folded_ps", j.mash_folded * 1e12);
     }
+    print("jitter_div2_ps", j.div2 * 1e12);
+    print("jitter_obuf_ps", j.obuf * 1e12);
 }
 
 int run_single(const Options& o, const Parameters& p)

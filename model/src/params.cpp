@@ -117,9 +117,10 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
     std::map<std::string, Line> last_row;
     std::set<std::string> single_keys = {"corner", "ref_hz", "osc_start", "filter", "pfd_reset",
                                          "pfd_late", "mmd_latency", "fcnt_div", "hold_v",
-                                         "osc_tempco", "temp_c", "vdd"};
+                                         "osc_tempco", "temp_c", "vdd", "pump_duty", "pump_white"};
     std::set<std::string> table_keys = {"osc", "amp_hi", "pump_up", "pump_dn", "pump_trim",
-                                        "pump_q", "pump_noise", "osc_pn", "ref_pn"};
+                                        "pump_q", "pump_noise_up", "pump_noise_dn", "osc_pn", "ref_pn",
+                                        "pfd_timing", "mmd_timing", "div2_timing", "obuf_timing"};
 
     // Read every line
     std::istringstream in(text);
@@ -188,9 +189,27 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
                 reader.fail(line, "charge " + line.words[1] + " has the wrong sign for dt "
                                       + line.words[0] + " (UP first must give positive charge)");
             p.pump_q.emplace_back(dt, charge);
-        } else if (key == "pump_noise") {
+        } else if (key == "pump_noise_up" || key == "pump_noise_dn") {
             reader.count(line, 2);
-            p.pump_noise.emplace_back(reader.positive(line, 0), reader.positive(line, 1));
+            (key == "pump_noise_up" ? p.pump_noise_up : p.pump_noise_dn)
+                .emplace_back(reader.positive(line, 0), reader.positive(line, 1));
+        } else if (key == "pump_duty") {
+            reader.count(line, 2);
+            p.pump_duty_up = reader.positive(line, 0);
+            p.pump_duty_dn = reader.positive(line, 1);
+            if (p.pump_duty_up >= 1 || p.pump_duty_dn >= 1)
+                reader.fail(line, "a share of the cycle must be below 1");
+        } else if (key == "pump_white") {
+            reader.count(line, 2);
+            p.pump_white_up = reader.positive(line, 0);
+            p.pump_white_dn = reader.positive(line, 1);
+        } else if (key == "pfd_timing" || key == "mmd_timing" || key == "div2_timing" || key == "obuf_timing") {
+            reader.count(line, 2);
+            Table& table = key == "pfd_timing"   ? p.pfd_timing
+                           : key == "mmd_timing" ? p.mmd_timing
+                           : key == "div2_timing" ? p.div2_timing
+                                                  : p.obuf_timing;
+            table.emplace_back(reader.positive(line, 0), reader.positive(line, 1));
         } else if (key == "filter") {
             reader.count(line, 5);
             p.filter.r1 = reader.positive(line, 0);
@@ -237,8 +256,9 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
 
     // Check that every required key is there
     for (const char* key : {"corner", "ref_hz", "osc", "osc_start", "amp_hi", "pump_up", "pump_dn",
-                            "pump_trim", "pump_q", "pump_noise", "filter", "pfd_reset", "pfd_late",
-                            "mmd_latency", "fcnt_div", "osc_pn", "ref_pn"})
+                            "pump_trim", "pump_q", "pump_noise_up", "pump_noise_dn", "pump_duty",
+                            "pump_white", "filter", "pfd_reset", "pfd_late", "mmd_latency", "fcnt_div", "osc_pn",
+                            "ref_pn", "pfd_timing", "mmd_timing", "div2_timing", "obuf_timing"})
         if (!first_line.count(key))
             reader.fail_missing(key, "missing");
 
@@ -253,9 +273,14 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
     check_table("pump_up", p.pump_up, 2);
     check_table("pump_dn", p.pump_dn, 2);
     check_table("pump_q", p.pump_q, 4);
-    check_table("pump_noise", p.pump_noise, 1);
+    check_table("pump_noise_up", p.pump_noise_up, 1);
+    check_table("pump_noise_dn", p.pump_noise_dn, 1);
     check_table("osc_pn", p.osc_pn, 2);
     check_table("ref_pn", p.ref_pn, 2);
+    check_table("pfd_timing", p.pfd_timing, 1);
+    check_table("mmd_timing", p.mmd_timing, 1);
+    check_table("div2_timing", p.div2_timing, 1);
+    check_table("obuf_timing", p.obuf_timing, 1);
 
     const double reach = 1.2e-9 - 1e-12;
     if (p.pump_q.front().first > -reach || p.pump_q.back().first < reach)

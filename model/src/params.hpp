@@ -38,7 +38,14 @@ struct Parameters {
     Table pump_dn;
     std::map<int, double> pump_trim;
     Table pump_q;
-    Table pump_noise;
+
+    // Pump noise with each current on, and the share of a cycle in which it reaches vcp
+    Table pump_noise_up;
+    Table pump_noise_dn;
+    double pump_duty_up = 0;
+    double pump_duty_dn = 0;
+    double pump_white_up = 0;   // density at the reference's harmonics, A^2/Hz
+    double pump_white_dn = 0;
 
     FilterParts filter;
     double hold_v = 0.6;
@@ -51,6 +58,12 @@ struct Parameters {
     double fcnt_div = 0;
 
     Table ref_pn;
+
+    // Timing noise of the edges, s^2/Hz
+    Table pfd_timing;
+    Table mmd_timing;
+    Table div2_timing;
+    Table obuf_timing;
 };
 
 class ParameterError : public std::runtime_error {

@@ -630,6 +630,51 @@ void noise_mash_closed_form(const Context& c)
                                              + " ps)");
 }
 
+void noise_pump_duty_scaling(const Context& c)
+{
+    // A source flat to the harmonics reaches vcp with D of its density, and a slow one with D^2
+    Parameters p = typical(c);
+    p.pump_noise_up = {{1e3, 4e-22}, {1e8, 4e-22}};
+    p.pump_noise_dn = {{1e3, 1e-22}, {1e8, 1e-22}};
+    p.pump_duty_up = 0.1;
+    p.pump_duty_dn = 0.05;
+    p.pump_white_up = 4e-22;
+    p.pump_white_dn = 1e-22;
+    double white = Pump(p).noise(1e6, 4);
+    check(near(white, 0.1 * 4e-22 + 0.05 * 1e-22, 1e-9), "white sources scale by D (" + text(white) + " A^2/Hz)");
+
+    p.pump_white_up = 1e-40;
+    p.pump_white_dn = 1e-40;
+    double slow = Pump(p).noise(1e6, 4);
+    check(near(slow, 0.01 * 4e-22 + 0.0025 * 1e-22, 1e-9), "slow sources scale by D^2 (" + text(slow)
+                                                                + " A^2/Hz)");
+}
+
+void noise_every_source_in_total(const Context& c)
+{
+    // The total is every source's share together, and the edge timing rows reach the output
+    Parameters p = typical(c);
+    LockPoint point;
+    point.ndiv = 27.9;
+    point.band = nearest_band(p, 27.9 * p.ref_hz);
+    point.vtune = Oscillator(p).vtune_for(point.band, 27.9 * p.ref_hz);
+    Linearised lin = linearise(p, point);
+    Jitter j = jitter_estimate(p, lin.loop, lin.fvco, 4, &lin.mash);
+    double sum = 0;
+    for (double part : {j.oscillator, j.reference, j.pump, j.filter, j.mash, j.pfd, j.divider, j.div2, j.obuf})
+        sum += part * part;
+    check(near(j.total, std::sqrt(sum), 1e-3), "total " + text(j.total * 1e12) + " ps against the sum of shares "
+                                                   + text(std::sqrt(sum) * 1e12));
+    check(j.pfd > 0 && j.divider > 0 && j.div2 > 0 && j.obuf > 0, "the PFD, divider, /2 and buffer count");
+
+    // A flat edge timing density of the /2 passes straight to the output
+    p.div2_timing = {{1e3, 1e-33}, {1e8, 1e-33}};
+    Jitter flat = jitter_estimate(p, lin.loop, lin.fvco, 4, &lin.mash);
+    double expected = std::sqrt(1e-33 * (75e6 - 10e3));
+    check(near(flat.div2, expected, 1e-3), "/2 share " + text(flat.div2 * 1e15) + " fs against "
+                                               + text(expected * 1e15));
+}
+
 // ---- MASH and preset runs ----
 
 void mash_sequence_mean(const Context&)
@@ -1005,6 +1050,8 @@ int main(int argc, char** argv)
         {"noise_asymmetric_pump_folding", noise_asymmetric_pump_folding},
         {"noise_symmetric_pump_no_folding", noise_symmetric_pump_no_folding},
         {"noise_mash_closed_form", noise_mash_closed_form},
+        {"noise_pump_duty_scaling", noise_pump_duty_scaling},
+        {"noise_every_source_in_total", noise_every_source_in_total},
         {"mash_sequence_mean", mash_sequence_mean},
         {"preset_lock_integer", preset_lock_integer},
         {"preset_lock_fractional", preset_lock_fractional},

@@ -43,8 +43,11 @@ for code in range(8):
 for step in range(-30, 31):
     dt = step * 0.05e-9
     lines.append(f"pump_q {dt:.4e} {75e-6 * dt:.6e}")
-for hz, density in ((1e3, 3e-22), (1e4, 3e-23), (1e5, 6e-24), (1e6, 3e-24), (1e8, 3e-24)):
-    lines.append(f"pump_noise {hz:.0e} {density:.1e}")
+for hz, density in ((1e3, 3e-21), (1e4, 3e-22), (1e5, 6e-23), (1e6, 3e-23), (1e8, 3e-23)):
+    lines.append(f"pump_noise_up {hz:.0e} {density:.1e}")
+    lines.append(f"pump_noise_dn {hz:.0e} {density:.1e}")
+lines.append("pump_duty 0.09 0.09")
+lines.append("pump_white 3e-23 3e-23")
 
 lines += [
     "filter 15e3 100e-12 2.5e-12 15.5e3 2e-12",
@@ -58,6 +61,10 @@ for hz, level in ((1e4, -65), (1e5, -93), (1e6, -115), (1e7, -135), (1e8, -150))
 # The assumed crystal reference
 for hz, level in ((1e3, -120), (1e4, -130), (1e5, -150), (1e6, -155), (1e8, -155)):
     lines.append(f"ref_pn {hz:.0e} {level}")
+# Edge timing noise of the PFD, MMD, /2 and output buffer
+for key, density in (("pfd_timing", 1e-33), ("mmd_timing", 4e-33), ("div2_timing", 2e-36), ("obuf_timing", 5e-36)):
+    for hz in (1e3, 1e5, 1e8):
+        lines.append(f"{key} {hz:.0e} {density * (1 + 1e3 / hz):.2e}")
 lines.append("hold_v 0.6")
 
 (here / "typical.params").write_text("\n".join(lines) + "\n")
