@@ -46,16 +46,33 @@ for line in run.stdout.splitlines():
     if "=" in line and not line.startswith("#"):
         name, value = line.split("=", 1)
         figures[name.strip()] = float(value)
-for name in ("lock_time_us", "static_error_ps", "jitter_ps", "jitter_osc_ps", "jitter_pump_ps", "jitter_filter_ps",
-             "jitter_ref_ps", "jitter_mash_ps"):
+sources = (("oscillator", "oscillator", "jitter_osc_ps"),
+           ("reference", "reference (assumed)", "jitter_ref_ps"),
+           ("pfd", "PFD", "jitter_pfd_ps"),
+           ("divider", "MMD", "jitter_divider_ps"),
+           ("pump", "pump", "jitter_pump_ps"),
+           ("filter", "filter resistors", "jitter_filter_ps"),
+           ("mash_linear", "MASH through a linear pump", "jitter_mash_linear_ps"),
+           ("mash_folded", "MASH folded by the pump", "jitter_mash_folded_ps"),
+           ("div2", "/2", "jitter_div2_ps"),
+           ("obuf", "output buffer", "jitter_obuf_ps"))
+for name in ["lock_time_us", "static_error_ps", "jitter_ps"] + [figure for _, _, figure in sources]:
     if name not in figures:
         sys.exit(f"plots.py: the model printed no {name}")
 
+# Name the run: corner, parameter file and commit
 try:
     shown = params.relative_to(root)
 except ValueError:
     shown = params
-source = f"model, {shown}, N = {args.ndiv}, fractional mode"
+corner = next((line.split()[1] for line in params.read_text().splitlines() if line.startswith("corner ")), "?")
+commit = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+changed = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no", "model", "rtl"],
+                         capture_output=True, text=True)
+revision = commit.stdout.strip() or "unknown commit"
+if changed.stdout.strip():
+    revision += " with local changes"
+source = f"model at {revision}, corner {corner}, {shown}, N = {args.ndiv}, fractional mode"
 
 # Draw the lock from reset
 print("draw lock_transient.png", flush=True)
@@ -83,21 +100,19 @@ plt.close(fig)
 # Draw the phase noise by source
 print("draw phase_noise.png", flush=True)
 noise = np.genfromtxt(noise_file, names=True, skip_header=1)
-fig, axis = plt.subplots(figsize=(6.4, 4.2))
-for column, label, figure in (("oscillator", "oscillator", "jitter_osc_ps"),
-                              ("reference", "reference (assumed)", "jitter_ref_ps"),
-                              ("pump", "pump", "jitter_pump_ps"),
-                              ("filter", "filter resistors", "jitter_filter_ps"),
-                              ("mash", "MASH through Q(dt)", "jitter_mash_ps")):
-    axis.semilogx(noise["hz"], noise[column], label=f"{label}, {figures[figure]:.3f} ps")
+fig, axis = plt.subplots(figsize=(7.2, 5.0))
+colours = plt.get_cmap("tab10")
+for index, (column, label, figure) in enumerate(sources):
+    axis.semilogx(noise["hz"], noise[column], color=colours(index), label=f"{label}, {figures[figure]:.3f} ps")
 axis.semilogx(noise["hz"], noise["total"], color="black", linewidth=1.5,
-              label=f"total, {figures['jitter_ps']:.3f} ps rms")
+              label=f"total, {figures['jitter_ps']:.3f} ps rms (estimate)")
 axis.set_xlabel("offset from the 2.1 GHz output (Hz)")
 axis.set_ylabel("L(f) (dBc/Hz)")
-axis.set_ylim(-180, -80)
+axis.set_ylim(-200, -80)
 axis.grid(True, which="both", linewidth=0.3)
-axis.legend(fontsize=7, loc="lower left")
-axis.set_title(f"Phase noise by source, estimate, 10 kHz to 75 MHz\n{source}", fontsize=9)
+axis.legend(fontsize=6.5, loc="lower left", ncol=2)
+axis.set_title(f"Phase noise by source at the output, estimate, 10 kHz to 75 MHz; reference assumed\n"
+               f"(-130 dBc/Hz at 10 kHz, -155 dBc/Hz floor); {source}", fontsize=8)
 fig.tight_layout()
 fig.savefig(out / "phase_noise.png", dpi=80)
 plt.close(fig)
