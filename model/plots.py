@@ -111,8 +111,8 @@ axis.set_ylabel("L(f) (dBc/Hz)")
 axis.set_ylim(-200, -80)
 axis.grid(True, which="both", linewidth=0.3)
 axis.legend(fontsize=6.5, loc="lower left", ncol=2)
-axis.set_title(f"Phase noise by source at the output, estimate, 10 kHz to 75 MHz; reference assumed\n"
-               f"(-130 dBc/Hz at 10 kHz, -155 dBc/Hz floor); {source}", fontsize=8)
+axis.set_title(f"Phase noise by source at the output, estimate, 10 kHz to 75 MHz\n"
+               f"reference assumed (-130 dBc/Hz at 10 kHz, -155 dBc/Hz floor)\n{source}", fontsize=8)
 fig.tight_layout()
 fig.savefig(out / "phase_noise.png", dpi=80)
 plt.close(fig)
