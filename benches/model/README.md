@@ -30,11 +30,13 @@ below it fails the measure instead of giving a short count.
 | amp search | a search of the amp code on amp_hi at the band that locks N = 27.9, then start-up runs from code 0 up | amp_hi, osc_start |
 | drift | the target band at vtune 0.6 V and the searched amp code at -40 and 125 °C, after the amp search | osc_tempco |
 | curves | vtune 0.15, 0.25, 0.35, 0.45, 0.55, 0.7, 0.85 and 1.05 V of every band that the band search can end on for the model's N sweep and for N = 27.9, one deck a band | osc rows |
-| pump | DC sweeps of the UP and DN currents over vcp 0.35 to 0.85 V, every trim code, .noise with each current on | pump_up, pump_dn, pump_trim, pump_noise |
-| pump charge | PFD, bias and pump on transistors into the filter held at 0.6 V through 10 kOhm, one offset of fdiv against the reference a cycle, 0 to ±1.2 ns | pump_q, and the switch timing for pump_noise |
+| pump | DC sweeps of the UP and DN currents over vcp 0.35 to 0.85 V, every trim code, .noise from 1 kHz to 10 GHz with each current on | pump_up, pump_dn, pump_trim, pump_noise_up, pump_noise_dn, pump_white |
+| pump charge | PFD, bias and pump on transistors into the filter held at 0.6 V through 10 kOhm, one offset of fdiv against the reference a cycle, 0 to ±1.2 ns | pump_q, and the switch timing for pump_duty |
 | filter | AC impedance of lf loaded by vco_core's vtune input, fitted from 10 kHz to 300 MHz | filter |
 | MMD | the MMD behind a /2-like source with moduli 16 16 10 18 13, counted at latencies 0 to 3 | mmd_latency, fcnt_div |
 | kicks | 24 charge kicks of 30 fC into outp, one every 7 cycles of the band's own frequency, each 1/24 of a cycle later than the last | osc_pn |
+| bias points | 24 cycles of the target band, then .noise of the core and tail with the tank, base and tail nodes held at 12 points of the last cycle | osc_pn |
+| edge noise | .noise of the PFD's reference inverter, the MMD's converter, retiming latch and fdiv buffer at their switching points, and of the /2 and output buffer at their balanced points, each with one transient for its slopes | pfd_timing, mmd_timing, div2_timing, obuf_timing |
 
 The oscillator decks use the oscillator bench's circuit and loads, and its reader (tuning.py)
 parses their logs. Note that every tuning row is taken at amp code 16. The file records how far
@@ -61,17 +63,39 @@ period while the modulus is 16.
 
 ## Estimates
 
-The pump noise is the sum of the UP and DN noise currents into vcp, each from .noise with that
-current on, times the share of a reference cycle in which it reaches vcp. That share is the
-time in which both currents flow while the loop-filter switch is still closed (about 0.25 ns,
-from the charge run's aligned cycle), plus half the mean PFD time error of an undithered MASH
-1-1-1 at N = 27.9 (about 0.27 ns), in which the earlier current flows alone.
+The pump noise is kept apart for UP and DN, each from .noise with its current on. Each source
+reaches vcp for its share D of a reference cycle: the time in which it flows while the
+loop-filter switch is closed in the charge run's aligned cycle (UP 514 ps, DN 484 ps at tt),
+plus its mean single-sided time under an undithered MASH 1-1-1 at N = 27.9 (137 ps each). The
+file gives D and each source's density at the reference's harmonics, weighted as its pulse
+folds them (the sinc^2 of its duty), and the model applies D^2 to the slow part and D to the
+white part.
 
-The oscillator's phase noise is an estimate. The kicks give the phase step per coulomb at outp
-against the point of the cycle, and the same sensitivity half a cycle later serves for outn.
-It is applied to the collector shot noise of the pair over the simulated cycle and to the
-coil's thermal noise from .noise. Flicker upconversion and the noise of the base and tail
-networks are left out, so the figure is optimistic close to the carrier.
+The oscillator's phase noise is an estimate from the impulse sensitivity function. The kicks
+give the phase step per coulomb at outp against the point of the cycle, and the same
+sensitivity half a cycle later serves for outn. A transient of the target band gives the tank,
+base and tail voltages at 12 points of one cycle. At each point a copy of vco_core with its base
+nodes as ports is held there by sources, and .noise gives the currents into outp and outn and
+their difference, with collector shot, base resistance and flicker noise. A second tail DAC,
+held at the tail's mean voltage, gives the DAC's own noise, which the pair takes in proportion
+to its collector currents. The coil's thermal noise comes from its own .noise run. Noise at the
+oscillation frequency is taken as white and weighted by the sensitivity squared at each point.
+Whatever lies above it at lower frequencies is slow against the cycle, so it moves the phase
+through the cycle's mean of the sensitivity weighted by its own amplitude. At tt that slow part
+is mostly the tail DAC's noise (about 3.7e-10 A/rtHz up to 10 MHz), and it sets the phase noise
+below about 20 MHz.
+
+The edge noise of the PFD, MMD, /2 and output buffer is .noise at each stage's switching point,
+found by a DC sweep of its input to mid-swing of its output, divided by the slope there from a
+short transient. A CMOS stage's static gain at its threshold is far above the gain it has
+during a fast edge, so its noise is referred to its input and divided by the input's slope, and
+it is counted only up to its edge's bandwidth, 1 / (2 t) with t the time its output takes to
+cross the supply. The noise above half the edge rate folds evenly below it. The PFD counts its
+reference input inverter twice, for the UP and DN sides. The flops and drivers after it have no
+static crossing, since an operating point does not keep the flop's state, and they are not in
+the figure. The MMD counts the converter that clocks fdiv's retiming latch, the latch and the
+fdiv buffer. Its CML cells are not in the figure. The /2 and the output buffer sit at their
+balanced points with a balanced tank, and their output noise is divided by their output slope.
 
 The reference is not simulated. The file states the assumed crystal oscillator: -130 dBc/Hz at
 10 kHz on a -155 dBc/Hz floor, with a 1/f² skirt.
@@ -96,14 +120,35 @@ estimate. The ss and ff runs wrote model/params/ss.params and ff.params.
 | bw_min_mhz | 0.881 | 0.975 | 0.755 | at least 0.7 |
 | bw_max_mhz | 1.158 | 1.261 | 1.153 | at most 1.3 |
 | peaking_db | 1.09 | 0.97 | 1.38 | at most 1.5 |
-| jitter_ps | 1.59 | 2.25 | 1.25 | at most 1.5 |
+| jitter_ps | 0.63 | 0.77 | 0.48 | at most 1.5 |
 | lock_time_us | 30.7 | 32.6 | 29.8 | at most 40 |
 | frac_spur_dbc | -60.0 | -55.8 | -66.3 | at most -40 (stretch) |
 
 Kvco at the searched lock points of the sweep is 93 to 106 MHz/V at tt, 103 to 128 at ss and
 77 to 97 at ff. At the searched lock points near N = 28.0 the bandwidth at tt is 0.98 to
-1.11 MHz. The pump's noise dominates the jitter (1.56 ps of 1.59 at tt), and cpbias carries
-about 80 % of that noise.
+1.11 MHz.
+
+The jitter figures below are from the model built at commit 6533104 on the block runs of CI's
+run of 5db0435, with the new noise runs added at each corner, at N = 27.9 (ps rms, estimates).
+
+| source | tt | ss | ff | budget share |
+|---|---|---|---|---|
+| reference (assumed) | 0.061 | 0.062 | 0.061 | in-band |
+| PFD | 0.024 | 0.036 | 0.018 | in-band |
+| MMD | 0.088 | 0.117 | 0.076 | in-band |
+| pump | 0.379 | 0.558 | 0.280 | in-band |
+| in-band together | 0.394 | 0.575 | 0.297 | 0.7 |
+| oscillator | 0.393 | 0.369 | 0.246 | 0.2 |
+| filter resistors | 0.137 | 0.186 | 0.111 | 0.2 |
+| MASH through a linear pump | 0.129 | 0.122 | 0.163 | 0.15 |
+| MASH folded by the pump | 0.227 | 0.292 | 0.208 | 0.5 |
+| output buffer | 0.022 | 0.038 | 0.015 | 0.2 |
+| /2 | 0.009 | 0.027 | 0.004 | beside the buffer |
+| total | 0.629 | 0.775 | 0.477 | 0.95 of 1.5 |
+
+The oscillator is over its share at every corner, and the MASH through a linear pump at ff.
+The oscillator's phase noise below about 20 MHz comes mostly from the tail DAC's noise, which
+the pair's current pulses carry to the tank away from the zero of the sensitivity.
 
 The ff figures moved when the curves came to follow the band search. The earlier bench measured
 the band nearest each of N = 27.33, 28.0 and 28.67 and one band either side, which left out
@@ -130,6 +175,7 @@ one of the two while it runs. A run on the schematic at tt through signoff took 
 | pump charge, MMD, kicks | 3 | 5.6 |
 | amp search, drift, start-up | 6 | 1.4 |
 | pump currents and noise, filter, coil | 4 | 0.5 |
+| oscillator cycle and bias points, edge noise | 5 | 0.7 to 0.9 |
 
 At a load near 5 a curve deck takes 34 to 51 seconds (five points of 32 cycles of its band at 50 steps a cycle of
 4.2 GHz), the MMD deck 85, the charge run 75, the kicks 50, a single oscillator point 6 to 11,
