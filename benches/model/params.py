@@ -17,7 +17,6 @@ SWEEP_STEP = 0.04
 SEARCH_COUNT_HZ = 8 * REFERENCE_HZ / 2 ** 8
 BOLTZMANN = 1.380649e-23
 OFFSETS = [10 ** (3 + k / 5) for k in range(26)]
-ELECTRON = 1.602176634e-19
 
 
 def fail(message):
@@ -632,6 +631,17 @@ def write(arguments):
     for key in needed:
         if slopes.get(key, 1.0) == 1.0:
             fail(f"no {key[1].replace('_', ' ')} for {key[0]} in its noise log")
+
+    # check that each stage sat at its switching point
+    for log, tag, key, centre in (("pfd_noise.log", "pfd", "output", arguments.supply / 2),
+                                  ("mmd_noise.log", "mmd_convert", "output", arguments.supply / 2),
+                                  ("mmd_noise.log", "mmd_latch", "output", arguments.supply / 2),
+                                  ("mmd_noise.log", "mmd_buffer", "output", arguments.supply / 2),
+                                  ("div2_noise.log", "div2", "offset", 0.0),
+                                  ("div2_noise.log", "obuf", "offset", 0.0)):
+        values = [float(words[1]) for words in at_lines(log, tag) if words[0] == key]
+        if not values or abs(values[-1] - centre) > 0.05 * arguments.supply:
+            fail(f"{tag} is not at its switching point in {log} ({key} {values[-1] if values else 'missing'} V)")
 
     # Each CMOS stage's input is the output of the stage before it. The DN side's input inverter
     # matches the UP side's, so the PFD counts it twice.

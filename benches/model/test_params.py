@@ -102,6 +102,45 @@ with tempfile.TemporaryDirectory() as folder:
     flipped = params.kick_response("kicks.txt", frequency_hz, kicks, spacing, settle, -charge)[1]
     check("kick response keeps the sign of the charge", np.max(np.abs(flipped + expected)) / 2e11 < 0.02)
 
+    # Phase noise from the kicks and the bias points: flat noise gives the white sum of the
+    # sensitivity squared, and a slow tail adds its weighted mean squared
+    class Run:
+        pass
+
+    run = Run()
+    run.kicks, run.kick_spacing, run.kick_settle, run.kick_charge, run.frequency = kicks, spacing, settle, charge, \
+        frequency_hz
+    spectrum = np.logspace(3, 10, 36)
+    write_table("coil_noise.txt", ["frequency", "onoise"], [[frequency_hz], [1e-11]])
+    count = 12
+    theta = 2 * math.pi * np.arange(count) / count
+    current_p = 0.01 * np.maximum(np.cos(theta - 1.2), 0) ** 2
+    current_n = 0.01 * np.maximum(np.cos(theta - 1.2 - math.pi), 0) ** 2
+    with open("osc_bias_noise.log", "w") as log:
+        for k in range(count):
+            log.write(f"@ bias {k} {theta[k]:.9f} {current_p[k]:.9e} {current_n[k]:.9e}\n")
+    for k in range(count):
+        for side, density in (("p", 4e-21), ("n", 4e-21), ("d", 8e-21)):
+            write_table(f"osc_bias{k}_{side}.txt", ["frequency", "onoise"], [spectrum, np.full(36, math.sqrt(density))])
+    write_table("osc_tail_noise.txt", ["frequency", "onoise"], [spectrum, np.full(36, 1e-11)])
+    h_p = np.interp(theta, places, measured, period=2 * math.pi)
+    h_n = np.interp(theta + math.pi, places, measured, period=2 * math.pi)
+    share = (h_p * current_p + h_n * current_n) / np.mean(current_p + current_n)
+    cycle = np.linspace(0, 2 * math.pi, 4000, endpoint=False)
+    tank = 1e-22 * np.mean(np.interp(cycle, places, measured, period=2 * math.pi) ** 2
+                           + np.interp(cycle + math.pi, places, measured, period=2 * math.pi) ** 2)
+    white = tank + np.mean(h_p ** 2 + h_n ** 2) * 4e-21 + np.mean(share ** 2) * 1e-22
+    rows, _ = params.phase_noise(run, 1e-22, [1e6])
+    expected = 10 * math.log10(white / (2 * math.pi * 1e6) ** 2 / 2)
+    check("flat noise gives the sensitivity's white sum", abs(rows[0][1] - expected) < 0.1,
+          f"({rows[0][1]:.2f} against {expected:.2f} dBc/Hz)")
+    write_table("osc_tail_noise.txt", ["frequency", "onoise"], [spectrum, np.sqrt(1e-22 + 1e-19 * 1e6 / spectrum)])
+    rows, _ = params.phase_noise(run, 1e-22, [1e4])
+    slow = np.mean(share) ** 2 * 1e-19 * 1e6 / 1e4
+    expected = 10 * math.log10((white + slow) / (2 * math.pi * 1e4) ** 2 / 2)
+    check("a slow tail adds through the mean of its weighted sensitivity", abs(rows[0][1] - expected) < 0.1,
+          f"({rows[0][1]:.2f} against {expected:.2f} dBc/Hz)")
+
     # MASH time error: zero at an integer N, about a quarter of a nanosecond at N = 27.9, split
     # evenly between late and early
     check("MASH spread is zero at an integer N", params.mash_spread(28.0, 150e6) == (0.0, 0.0))
