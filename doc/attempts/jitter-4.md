@@ -30,10 +30,11 @@ The same block runs with the former estimate gave 1.07 ps at tt (pump 1.02, osci
 
 The row is met at every corner, with 0.73 ps to spare at ss. Two shares of the budget are not:
 the oscillator's 0.2 ps at every corner, and the MASH through a linear pump's 0.15 ps at ff
-(0.163 ps). The oscillator's phase noise at 1 MHz is -108.4 dBc/Hz at tt before the /2, against
--122.9 dBc/Hz from the coil and the collector shot noise alone. Below about 20 MHz it is set by
-the tail DAC's noise, about 3.7e-10 A/rtHz at tt up to 10 MHz, which the pair's current pulses
-deliver about 0.4 rad of a cycle before the zero of the sensitivity. The mean of the sensitivity
-weighted by the pulses is -8.8e10 rad/C at tt against an rms sensitivity of 2.2e11 rad/C.
-Filtering the DAC's reference below 1 MHz, or centring the pulses on the sensitivity's zero, is
-the next thing to try.
+(0.163 ps). The oscillator's phase noise at 1 MHz is -108.4 dBc/Hz at tt before the /2, where the
+former estimate from the coil and the collector shot noise alone gave -122.9 dBc/Hz. Below about
+20 MHz it is set by the tail DAC's noise, about 3.7e-10 A/rtHz at tt up to 10 MHz, which the
+pair's current pulses deliver about half a radian before the sensitivity's zero. The collector
+current into outp peaks near 4.2 rad from outp's rising crossing, and outp's sensitivity crosses
+zero near 4.7 rad. The mean of the sensitivity weighted by the pulses is -8.8e10 rad/C at tt,
+against an rms sensitivity of 2.2e11 rad/C. Filtering the DAC's reference below 1 MHz, or
+centring the pulses on the sensitivity's zero, is the next thing to try.
