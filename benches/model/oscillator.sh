@@ -355,7 +355,7 @@ DECK
 # its own run.
 osc_bias_noise_deck() {
     local band_code=$1 amp=$2 points=$3
-    local bit level tail k=0 phase vp vn vbp vbn vt output
+    local bit level tail k=0 phase vp vn vbp vbn vt output node side
     tail=$(awk '{ sum += $6 } END { printf "%.6g", sum / NR }' "$points")
     echo "* model bench oscillator noise at bias points of the cycle, band $band_code, amp code $amp"
     echo ".include \"$header\""
@@ -416,14 +416,14 @@ echo "@ bias $k $phase \$&@q.xvco.xqp.qnpn13g2[ic] \$&@q.xvco.xqn.qnpn13g2[ic]"
 setplot const
 DECK
         for output in "sense_p p" "sense_n n" "sense_p,sense_n d"; do
-            set -- $output
+            read -r node side <<< "$output"
             cat <<DECK
-noise v($1) Vtune_source dec 5 1k 10g
+noise v($node) Vtune_source dec 5 1k 10g
 setplot previous
-wrdata osc_bias${k}_$2.txt onoise_spectrum
+wrdata osc_bias${k}_$side.txt onoise_spectrum
 setplot const
 DECK
-                done
+        done
         k=$((k + 1))
     done < "$points"
     cat <<DECK
