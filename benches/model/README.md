@@ -105,8 +105,9 @@ The reference is not simulated. The file states the assumed crystal oscillator: 
 A deck that stops early, a failed measure, a missing figure or a log that cannot be parsed stops
 the bench with an error that names the file. The parameter writer also fails when a chosen band
 lacks a point of its curve, when a probed amp code disagrees with the threshold, when a current
-has the wrong sign, or when the kicks leave more than three kick spacings of the cycle
-unsampled. The bench fails as well when the model locks, in its sweep or its fractional run, in
+has the wrong sign, when the kicks leave more than three kick spacings of the cycle
+unsampled, or when a stage of the edge noise runs is more than 5 % of the supply away from its
+switching point. The bench fails as well when the model locks, in its sweep or its fractional run, in
 a band that has no curve of its own, because such a band borrows its neighbour's shape.
 
 ## Results
