@@ -19,6 +19,9 @@ The figures are estimates.
 | ss | 0.77 | 0.56 | 0.37 | 0.31 (0.29) | 0.19 | 0.12 | 0.04 | 0.06 | 0.04 | 0.03 |
 | ff | 0.48 | 0.28 | 0.25 | 0.26 (0.21) | 0.11 | 0.08 | 0.02 | 0.06 | 0.02 | 0.00 |
 
+With 24 bias points in place of 12 at tt, the oscillator's phase noise moves by at most 0.12 dB
+from 10 kHz to 10 MHz and jitter_osc_ps from 0.393 to 0.388 ps.
+
 The same block runs with the former estimate gave 1.07 ps at tt (pump 1.02, oscillator 0.07),
 1.34 ps at ss (pump 1.28, oscillator 0.10) and 0.90 ps at ff (pump 0.85, oscillator 0.06).
 
