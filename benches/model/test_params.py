@@ -102,10 +102,84 @@ with tempfile.TemporaryDirectory() as folder:
     flipped = params.kick_response("kicks.txt", frequency_hz, kicks, spacing, settle, -charge)[1]
     check("kick response keeps the sign of the charge", np.max(np.abs(flipped + expected)) / 2e11 < 0.02)
 
-    # MASH time error: zero at an integer N, about a quarter of a nanosecond at N = 27.9
-    check("MASH spread is zero at an integer N", params.mash_spread(28.0, 150e6) == 0.0)
-    spread = params.mash_spread(27.9, 150e6)
-    check("MASH spread at N = 27.9 lies within the MASH's reach", 0.1e-9 < spread < 0.95e-9, f"({spread * 1e12:.0f} ps)")
+    # Phase noise from the kicks and the bias points: flat noise gives the white sum of the
+    # sensitivity squared, and a slow tail adds its weighted mean squared
+    class Run:
+        pass
+
+    run = Run()
+    run.kicks, run.kick_spacing, run.kick_settle, run.kick_charge, run.frequency = kicks, spacing, settle, charge, \
+        frequency_hz
+    spectrum = np.logspace(3, 10, 36)
+    write_table("coil_noise.txt", ["frequency", "onoise"], [[frequency_hz], [1e-11]])
+    count = 12
+    theta = 2 * math.pi * np.arange(count) / count
+    current_p = 0.01 * np.maximum(np.cos(theta - 1.2), 0) ** 2
+    current_n = 0.01 * np.maximum(np.cos(theta - 1.2 - math.pi), 0) ** 2
+    with open("osc_bias_noise.log", "w") as log:
+        for k in range(count):
+            log.write(f"@ bias {k} {theta[k]:.9f} {current_p[k]:.9e} {current_n[k]:.9e}\n")
+    for k in range(count):
+        for side, density in (("p", 4e-21), ("n", 4e-21), ("d", 8e-21)):
+            write_table(f"osc_bias{k}_{side}.txt", ["frequency", "onoise"], [spectrum, np.full(36, math.sqrt(density))])
+    write_table("osc_tail_noise.txt", ["frequency", "onoise"], [spectrum, np.full(36, 1e-11)])
+    h_p = np.interp(theta, places, measured, period=2 * math.pi)
+    h_n = np.interp(theta + math.pi, places, measured, period=2 * math.pi)
+    share = (h_p * current_p + h_n * current_n) / np.mean(current_p + current_n)
+    cycle = np.linspace(0, 2 * math.pi, 4000, endpoint=False)
+    tank = 1e-22 * np.mean(np.interp(cycle, places, measured, period=2 * math.pi) ** 2
+                           + np.interp(cycle + math.pi, places, measured, period=2 * math.pi) ** 2)
+    white = tank + np.mean(h_p ** 2 + h_n ** 2) * 4e-21 + np.mean(share ** 2) * 1e-22
+    rows, _ = params.phase_noise(run, 1e-22, [1e6])
+    expected = 10 * math.log10(white / (2 * math.pi * 1e6) ** 2 / 2)
+    check("flat noise gives the sensitivity's white sum", abs(rows[0][1] - expected) < 0.1,
+          f"({rows[0][1]:.2f} against {expected:.2f} dBc/Hz)")
+    write_table("osc_tail_noise.txt", ["frequency", "onoise"], [spectrum, np.sqrt(1e-22 + 1e-19 * 1e6 / spectrum)])
+    rows, _ = params.phase_noise(run, 1e-22, [1e4])
+    slow = np.mean(share) ** 2 * 1e-19 * 1e6 / 1e4
+    expected = 10 * math.log10((white + slow) / (2 * math.pi * 1e4) ** 2 / 2)
+    check("a slow tail adds through the mean of its weighted sensitivity", abs(rows[0][1] - expected) < 0.1,
+          f"({rows[0][1]:.2f} against {expected:.2f} dBc/Hz)")
+
+    # MASH time error: zero at an integer N, about a quarter of a nanosecond at N = 27.9, split
+    # evenly between late and early
+    check("MASH spread is zero at an integer N", params.mash_spread(28.0, 150e6) == (0.0, 0.0))
+    late, early = params.mash_spread(27.9, 150e6)
+    check("MASH spread at N = 27.9 lies within the MASH's reach", 0.1e-9 < late + early < 0.95e-9,
+          f"({(late + early) * 1e12:.0f} ps)")
+    check("MASH spread is as late as it is early", abs(late - early) < 0.05 * (late + early),
+          f"({late * 1e12:.0f} and {early * 1e12:.0f} ps)")
+
+    # Pump noise at the harmonics: a flat density reads back, and a rising one reads above its
+    # value at the reference
+    frequency = np.logspace(3, 10, 36)
+    flat = params.harmonic_mean_density(frequency, np.full(36, 3e-23), 0.09, 150e6)
+    check("a flat pump density reads back at the harmonics", abs(flat / 3e-23 - 1) < 1e-9, f"({flat:.4g})")
+    rising = params.harmonic_mean_density(frequency, 3e-23 * frequency / 1e8, 0.09, 150e6)
+    check("a rising pump density weighs the higher harmonics", rising > 3e-23 * 1.5, f"({rising:.4g})")
+
+    # Edge timing: a flat output noise over a CML slope folds what lies above half the edge rate
+    write_table("flat_noise.txt", ["frequency", "onoise"], [frequency, np.full(36, 1e-8)])
+    density = params.edge_timing("flat", "flat_noise.txt", 1e10, 2e9, [1e4, 1e6])
+    expected = 1e-16 / 1e20 * (1 + (1e10 - 1e9) / 1e9)
+    check("flat edge noise folds below half the edge rate", np.allclose(density, expected, rtol=0.01, atol=0),
+          f"({density[0]:.4g} against {expected:.4g} s^2/Hz)")
+    write_table("cmos_noise.txt", ["frequency", "onoise", "inoise"],
+                [frequency, np.full(36, 1e-6), np.full(36, 1e-8)])
+    density = params.edge_timing("cmos", "cmos_noise.txt", 2.4e10, 1.5e8, [1e4], 1e10, 1.2)
+    expected = 1e-16 / 1e20 * (1 + (1e10 - 7.5e7) / 7.5e7)
+    check("a CMOS stage is taken at its input up to its edge's bandwidth", abs(density[0] / expected - 1) < 0.01,
+          f"({density[0]:.4g} against {expected:.4g} s^2/Hz)")
+
+    # Bias points of a sine cycle start at outp's rising crossing
+    time = np.linspace(0, 4e-9, 4001)
+    swing = 0.5 * np.sin(2 * math.pi * 1e9 * time)
+    write_table("cycle.txt", ["time", "outp", "outn", "basep", "basen", "tail"],
+                [time, 2.5 + swing, 2.5 - swing, 1.5 - swing, 1.5 + swing, np.full(len(time), 0.9)])
+    points = params.bias_points("cycle.txt", 4)
+    check("bias points start at the crossing and reach the peak a quarter later",
+          abs(points[0][1] - 2.5) < 1e-3 and abs(points[1][1] - 3.0) < 1e-3 and abs(points[2][4] - 1.5) < 1e-3,
+          f"({[round(row[1], 3) for row in points]})")
 
     # Bands for whole curves: every band nearest a target of the N sweep, and a band within one
     # search count of the nearest
