@@ -521,8 +521,15 @@ are not covered yet.
        oscillator's base resistance, tail and flicker noise and the PFD, MMD, /2 and output
        buffer.
      - high
-     - Later.
-     - Not covered yet.
+     - Fixed. Each pump source has its own share D of the reference period, with D² on its
+       slow part and D on its white part. The oscillator's noise has base resistance, tail
+       and flicker noise from .noise at twelve bias points of its cycle, weighted by the
+       impulse sensitivity function. The PFD, MMD, /2 and output buffer have .noise at their
+       switching points, referred to the 2.1 GHz output. The tail DAC's noise now sets the
+       oscillator's share, which is over its budget (listed as vco-noise-share), and the PFD's
+       flops and the MMD's CML cells are not in the edge runs yet (jitter-edge-sources).
+     - Model bench jitter by source at tt, ss and ff (jitter_pump_ps, jitter_osc_ps,
+       jitter_pfd_ps, jitter_divider_ps, jitter_div2_ps, jitter_obuf_ps), doc/phase_noise.png.
    * - R26
      - The bandwidth sweep stopped short of N = 28.67, and jitter, spur and lock were judged at
        N = 27.9 only.
@@ -610,8 +617,9 @@ are not covered yet.
        opens and after it closes, about three times the noise power of the single-sided time
        in fractional mode.
      - medium
-     - Later, in the model's noise.
-     - Not covered yet.
+     - Fixed. Each source's D is its single-sided time plus the both-on time while the switch
+       is closed, taken from the pump's charge run at the corner.
+     - Model bench jitter_pump_ps; the pump_duty rows of the parameter files.
    * - R36
      - CI's shares summed to 63 minutes against 60, and the second transistor run of R20 adds
        three long runs.
@@ -626,8 +634,8 @@ are not covered yet.
      - At the linearity rows' limits the MASH's folded noise comes to about 0.7 ps against its
        0.5 ps share.
      - low
-     - Later: judged on the model's own figure from the measured Q(dt).
-     - Not covered yet.
+     - Fixed. The model prints the folded share on its own from the measured Q(dt).
+     - Model bench jitter_mash_folded_ps at tt, ss and ff, against the 0.5 ps share.
    * - R38
      - lfs_linear's slopes fell 3.3 to 4.6 % short of Icp on both sides alike, because the
        pump node's capacitance (about 80 fF) trades C·dv with vcp when the switch closes.
