@@ -14,7 +14,6 @@ namespace nahir {
 namespace {
 
 constexpr double boltzmann = 1.380649e-23;
-constexpr double temperature_residue = 8e6;
 constexpr std::size_t mash_run = 65536 + 2048;
 constexpr std::size_t gain_run = 16384 + 2048;
 constexpr std::size_t mash_start_up = 2048;
@@ -213,8 +212,11 @@ double band_step(const Parameters& parameters, int band)
 
 double landing_range(const Parameters& parameters, int band)
 {
+    if (!parameters.has_osc_residue)
+        throw std::runtime_error(parameters.source + ": the landing range needs the key 'osc_residue', which the "
+                                                     "block runs write");
     double count = parameters.fcnt_div * parameters.ref_hz / 512;
-    return band_step(parameters, band) / 2 + count + temperature_residue;
+    return band_step(parameters, band) / 2 + count + parameters.osc_residue;
 }
 
 }  // namespace nahir

@@ -83,7 +83,8 @@ struct SweepCase {
     bool reachable = true;
 };
 
-// Half a band step, one count of the 2^9 window, and the temperature residue
+// Half a band step, one count of the 2^9 window, and the oscillator's measured temperature
+// residue (osc_residue)
 double landing_range(const Parameters& parameters, int band);
 double band_step(const Parameters& parameters, int band);
 

@@ -117,7 +117,7 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
     std::map<std::string, Line> last_row;
     std::set<std::string> single_keys = {"corner", "ref_hz", "osc_start", "filter", "pfd_reset",
                                          "pfd_late", "mmd_latency", "fcnt_div", "hold_v",
-                                         "osc_tempco", "temp_c", "vdd"};
+                                         "osc_tempco", "osc_residue", "temp_c", "vdd"};
     std::set<std::string> table_keys = {"osc", "amp_hi", "pump_up", "pump_dn", "pump_trim",
                                         "pump_q", "pump_noise", "osc_pn", "ref_pn"};
 
@@ -227,6 +227,12 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
             reader.count(line, 1);
             p.osc_tempco = reader.number(line, 0);
             p.has_osc_tempco = true;
+        } else if (key == "osc_residue") {
+            reader.count(line, 1);
+            p.osc_residue = reader.number(line, 0);
+            if (p.osc_residue < 0)
+                reader.fail(line, "'" + line.words[0] + "' must not be negative");
+            p.has_osc_residue = true;
         } else if (key == "temp_c") {
             reader.count(line, 1);
             p.temp_c = reader.number(line, 0);

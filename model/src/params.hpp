@@ -32,6 +32,8 @@ struct Parameters {
     Table osc_pn;
     double osc_tempco = 0;
     bool has_osc_tempco = false;
+    double osc_residue = 0;
+    bool has_osc_residue = false;
 
     // Pump at the default trim
     Table pump_up;

@@ -212,6 +212,25 @@ void params_typical(const Context& c)
     check(p.mmd_latency == 1 && p.fcnt_div == 8, "divider keys read");
     check(p.pump_trim.size() == 8, "every trim code read");
     check(p.hold_v == 0.6, "hold_v read");
+
+    // Refuse a landing range without the measured residue
+    check(!p.has_osc_residue, "the typical file has no osc_residue");
+    std::string refusal;
+    try {
+        landing_range(p, 14);
+    } catch (const std::runtime_error& error) {
+        refusal = error.what();
+    }
+    check(refusal.find("osc_residue") != std::string::npos, "the landing range fails without osc_residue");
+
+    // Add the residue to the landing range, and refuse a negative one
+    Parameters with = parse_parameters(typical_text(c) + "osc_residue 6.5e6\n", "residue.params");
+    check(with.has_osc_residue && with.osc_residue == 6.5e6, "osc_residue read");
+    double count = with.fcnt_div * with.ref_hz / 512;
+    check(std::fabs(landing_range(with, 14) - band_step(with, 14) / 2 - count - 6.5e6) < 1,
+          "the landing range holds half a step, a count and the residue");
+    expect_error(parse_error(typical_text(c) + "osc_residue -1e6\n", "residue.params"),
+                 {"residue.params:", "osc_residue", "negative"});
 }
 
 void params_missing_file(const Context& c)
