@@ -116,7 +116,7 @@ band_frequency() {
         printf "%.6e", $4 * 1e9 * factor }' survey_low.log survey_high.log
 }
 
-# Pick the bands of the three sweep regions and of the fractional run
+# Pick every band that the model's N sweep and its fractional runs can land on
 read -r target_band curve_bands <<< "$("$python" "$here/params.py" bands "$root/benches/osc" survey_low.log survey_high.log)" \
     || fail "no band choice from the survey"
 [ -n "$curve_bands" ] || fail "no band choice from the survey"

@@ -11,9 +11,9 @@ import sys
 import numpy as np
 
 REFERENCE_HZ = 150e6
-REGIONS = (27.33, 28.0, 28.67)
+SWEEP_HUNDREDTHS = (2733, 2867)
 FRACTIONAL_N = 27.9
-SWEEP_STEP = 0.04
+JUDGED_N = (27.33, 27.9, 27.998, 28.002, 28.67)
 SEARCH_COUNT_HZ = 8 * REFERENCE_HZ / 2 ** 8
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
@@ -96,26 +96,38 @@ def drift_runs(osc_bench, band, amp):
     return tuning.drift(sorted(glob.glob("drift*.log")), band, amp)
 
 
+def residue_point(arguments, frequencies, code):
+    """Frequency of the target band at vtune 0.6 V and the searched code at the corner's temperature."""
+    if code == arguments.osc_amp:
+        return frequencies[arguments.target_band]
+    _, points = survey(arguments.osc_bench, [f"amp{code}.log"])
+    values = points.get((arguments.target_band, 0.6, code))
+    if values is None:
+        fail(f"amp{code}.log has no run of band {arguments.target_band} at amp code {code}")
+    return values["f_ghz"] * 1e9
+
+
+def temperature_residue(runs, temperature, at_corner):
+    """Largest less smallest frequency over the drift runs and the corner's own run, in Hz."""
+    temperatures = [entry[0] for entry in runs]
+    if len(runs) < 2 or min(temperatures) > -40 or max(temperatures) < 125:
+        fail(f"the drift runs at {temperatures} C do not reach both ends of -40 to 125 C")
+    if not min(temperatures) <= temperature <= max(temperatures):
+        fail(f"the corner's temperature {temperature:g} C lies outside the drift runs")
+    values = [ghz * 1e9 for _, ghz, _ in runs] + [at_corner]
+    return max(values) - min(values)
+
+
 def nearest_band(frequencies, target):
     return min(frequencies, key=lambda band: abs(frequencies[band] - target))
 
 
 # Bands
 
-def sweep_grid(frequencies):
-    """The model's N sweep: one band step and one grid step wide at each end and about the middle."""
-    low, middle, high = REGIONS
-    centre = nearest_band(frequencies, middle * REFERENCE_HZ)
-    below, above = max(centre - 1, 0), min(centre + 1, 31)
-    step = abs(frequencies[above] - frequencies[below]) / (above - below)
-    width = step / REFERENCE_HZ + SWEEP_STEP
-    grid = set()
-    for start, stop in ((low, low + width), (middle - width / 2, middle + width / 2), (high - width, high)):
-        n = start
-        while n <= stop + 1e-9:
-            grid.add(round(n, 2))
-            n += SWEEP_STEP
-    return sorted(grid)
+def sweep_grid():
+    """The model's N sweep, every hundredth from 27.33 to 28.67."""
+    low, high = SWEEP_HUNDREDTHS
+    return [hundredths / 100 for hundredths in range(low, high + 1)]
 
 
 def landing_bands(frequencies, ratio):
@@ -130,7 +142,7 @@ def choose_bands(arguments):
     if sorted(frequencies) != list(range(32)):
         fail("the survey lacks a band")
     chosen = set()
-    for ratio in sweep_grid(frequencies) + [FRACTIONAL_N]:
+    for ratio in sweep_grid() + list(JUDGED_N):
         chosen.update(landing_bands(frequencies, ratio))
     target = nearest_band(frequencies, FRACTIONAL_N * REFERENCE_HZ)
     print(target, " ".join(str(band) for band in sorted(chosen)))
@@ -407,6 +419,17 @@ def write(arguments):
                  f"{threshold} at {hot:g} C less that at {cold:g} C ({(hot_ghz - cold_ghz) * 1e3:.2f} MHz), "
                  f"over the {hot - cold:g} K between them. The drift between the ends is not linear.")
     row("osc_tempco", (hot_ghz - cold_ghz) * 1e9 / (hot - cold))
+
+    # residue after the search, at the searched amp code
+    at_corner = residue_point(arguments, frequencies, threshold)
+    residue = temperature_residue(runs, arguments.temperature, at_corner)
+    measured = {temperature: ghz for temperature, ghz, _ in runs}
+    measured.setdefault(arguments.temperature, at_corner / 1e9)
+    listed = ", ".join(f"{measured[temperature]:.6f} GHz at {temperature:g} C" for temperature in sorted(measured))
+    lines.append(f"# osc_residue is the largest less the smallest frequency of band {arguments.target_band} at "
+                 f"vtune 0.6 V and amp code {threshold}, the code that the amp search finds at "
+                 f"{arguments.temperature:g} C, held over the temperature range ({listed}).")
+    row("osc_residue", residue)
 
     # pump currents
     up = read_table("pump_up.txt", 2)

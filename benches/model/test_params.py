@@ -107,21 +107,33 @@ with tempfile.TemporaryDirectory() as folder:
     spread = params.mash_spread(27.9, 150e6)
     check("MASH spread at N = 27.9 lies within the MASH's reach", 0.1e-9 < spread < 0.95e-9, f"({spread * 1e12:.0f} ps)")
 
-    # Bands for whole curves: every band nearest a target of the N sweep, and a band within one
-    # search count of the nearest
+    # Bands for whole curves: every band nearest an N of the sweep or of the judged runs, and a
+    # band within one search count of the nearest
     survey = {band: 4.6e9 - 23e6 * band for band in range(32)}
-    grid = params.sweep_grid(survey)
-    check("the N sweep covers both ends and the middle of the range",
-          grid[0] == 27.33 and grid[-1] > 28.6 and any(abs(ratio - 28.0) < 0.03 for ratio in grid), f"({grid})")
+    grid = params.sweep_grid()
+    check("the N sweep steps by hundredths from 27.33 to 28.67 inclusive",
+          len(grid) == 135 and grid[0] == 27.33 and grid[-1] == 28.67
+          and all(abs(b - a - 0.01) < 1e-9 for a, b in zip(grid, grid[1:])), f"({len(grid)} points)")
+    ratios = grid + list(params.JUDGED_N)
     chosen = set()
-    for ratio in grid + [params.FRACTIONAL_N]:
+    for ratio in ratios:
         chosen |= params.landing_bands(survey, ratio)
-    nearest = {params.nearest_band(survey, ratio * params.REFERENCE_HZ) for ratio in grid + [params.FRACTIONAL_N]}
+    nearest = {params.nearest_band(survey, ratio * params.REFERENCE_HZ) for ratio in ratios}
     check("every nearest band of the sweep gets a curve", nearest <= chosen, f"({sorted(nearest)} in {sorted(chosen)})")
-    check("bands far from every target get none", len(chosen) < 12, f"({sorted(chosen)})")
+    check("bands far from every target get none", len(chosen) < 14, f"({sorted(chosen)})")
     ratio = (survey[10] - 11e6) / params.REFERENCE_HZ
     check("a band one count farther than the nearest is kept, and the next is not",
           params.landing_bands(survey, ratio) == {10, 11}, f"({sorted(params.landing_bands(survey, ratio))})")
+
+    # Temperature residue over the drift runs and the corner's own run
+    runs = [(-40.0, 4.18414, 1.1), (125.0, 4.18134, 1.0)]
+    residue = params.temperature_residue(runs, 27.0, 4.18784e9)
+    check("the residue takes the peak at the corner's temperature", abs(residue - 6.5e6) < 1e3, f"({residue:.0f} Hz)")
+    residue = params.temperature_residue(runs, 125.0, 4.18134e9)
+    check("the residue at an end of the range is the drift between the ends", abs(residue - 2.8e6) < 1e3,
+          f"({residue:.0f} Hz)")
+    check("drift runs that miss an end fail", fails(params.temperature_residue, runs[:1], 27.0, 4.18784e9))
+    check("a corner outside the drift runs fails", fails(params.temperature_residue, runs, 150.0, 4.18784e9))
 
     # The writer's reader of figures ignores unreadable lines but a missing log fails
     check("a missing log fails", fails(params.at_lines, "missing.log", "trim_up"))
