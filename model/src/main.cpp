@@ -16,6 +16,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <tuple>
 #include <vector>
 
 namespace {
@@ -31,6 +32,8 @@ constexpr int spur_cycles = 8192;
 constexpr double step_window = 15e-6;
 constexpr double low_hz = 10e3;
 constexpr double high_hz = 75e6;
+constexpr int sweep_first = 2733;
+constexpr int sweep_last = 2867;
 
 struct Options {
     std::string params;
@@ -290,7 +293,12 @@ int run_single(const Options& o, const Parameters& p)
             lock_flag = point.time;
             break;
         }
+    double absolute = 0;
+    for (const auto& point : loop.trace_points())
+        if (point.time >= settled.since && std::isfinite(point.phase_error))
+            absolute = std::max(absolute, std::fabs(point.phase_error));
     print("lock_time_us", (settled.since - release) * 1e6);
+    print("lock_abs_error_ps", absolute * 1e12);
     print("static_error_ps", settled.final_mean * 1e12);
     if (lock_flag >= 0)
         print("lock_flag_us", (lock_flag - release) * 1e6);
@@ -407,32 +415,31 @@ int run_single(const Options& o, const Parameters& p)
 int run_sweep(const Options& o, const Parameters& p)
 {
     Oscillator oscillator(p);
-    double ndiv_low = 27.33;
-    double ndiv_high = 28.67;
-    double middle = 28.0;
     bool with_logic = have_sequenced_logic();
     if (!with_logic)
         std::fprintf(stderr, "note: no rtl/nahir_logic.sv in this build, so the band is the nearest at %.2f V "
                              "and the trim is the register default\n", p.hold_v);
 
-    // Lay the N grid, one band step and one grid step wide at each end and about the middle
+    // Step N in whole hundredths, so that both ends are met exactly
     std::vector<double> grid;
-    auto add_region = [&](double from, double to) {
-        for (double n = from; n <= to + 1e-9; n += 0.04)
-            grid.push_back(std::round(n * 100) / 100);
-    };
-    double width = band_step(p, nearest_band(p, middle * p.ref_hz)) / p.ref_hz + 0.04;
-    add_region(ndiv_low, ndiv_low + width);
-    add_region(middle - width / 2, middle + width / 2);
-    add_region(ndiv_high - width, ndiv_high);
-    std::sort(grid.begin(), grid.end());
-    grid.erase(std::unique(grid.begin(), grid.end()), grid.end());
+    for (int hundredths = sweep_first; hundredths <= sweep_last; ++hundredths)
+        grid.push_back(hundredths / 100.0);
 
-    double bw_min = 1e30;
-    double bw_max = 0;
-    double peaking = -1e30;
-    int unreachable = 0;
-    std::fprintf(stderr, "sweep over %zu values of N\n", grid.size());
+    struct Extreme {
+        double value = std::nan("");
+        double ndiv = 0;
+        int band = 0;
+        const char* where = "";
+    };
+    Extreme bw_min;
+    Extreme bw_max;
+    Extreme peaking;
+    auto keep = [](Extreme& extreme, double value, bool larger, double n, int band, const char* where) {
+        if (std::isnan(extreme.value) || (larger ? value > extreme.value : value < extreme.value))
+            extreme = Extreme{value, n, band, where};
+    };
+    std::vector<std::string> unreachable;
+    std::fprintf(stderr, "sweep over %zu values of N, %.2f to %.2f\n", grid.size(), grid.front(), grid.back());
     std::fprintf(stderr, "%7s %-10s %4s %4s %7s %9s %8s %8s\n", "N", "point", "band", "trim", "vtune", "Kvco MHz/V",
                  "bw MHz", "peak dB");
     for (double n : grid) {
@@ -467,9 +474,15 @@ int run_sweep(const Options& o, const Parameters& p)
             // A lock point outside vtmon's window sets the window flag, so the reach ends
             // there and not at the curve's own ends, which the block runs measure past it
             if (!std::isfinite(vtune) || vtune < vtmon_low_v || vtune > vtmon_high_v) {
-                ++unreachable;
-                std::fprintf(stderr, "%7.2f %-10s %4d %4d  out of the band's reach (%.1f MHz)\n", n, where.name, band,
-                             trim, where.hz / 1e6);
+                char text[160];
+                std::snprintf(text, sizeof text, "N = %.2f, band %d, %s at %.1f MHz", n, band, where.name,
+                              where.hz / 1e6);
+                unreachable.push_back(text);
+                char reach[32] = "past the curve";
+                if (std::isfinite(vtune))
+                    std::snprintf(reach, sizeof reach, "vtune %.3f V", vtune);
+                std::fprintf(stderr, "%7.2f %-10s %4d %4d  out of vtmon's window (%.1f MHz, %s)\n", n, where.name,
+                             band, trim, where.hz / 1e6, reach);
                 continue;
             }
             LockPoint point;
@@ -482,20 +495,30 @@ int run_sweep(const Options& o, const Parameters& p)
             Linearised lin = linearise(p, point, false);
             double bw = lin.loop.bandwidth();
             double pk = lin.loop.peaking_db();
-            bw_min = std::min(bw_min, bw);
-            bw_max = std::max(bw_max, bw);
-            peaking = std::max(peaking, pk);
+            keep(bw_min, bw, false, n, band, where.name);
+            keep(bw_max, bw, true, n, band, where.name);
+            keep(peaking, pk, true, n, band, where.name);
             std::fprintf(stderr, "%7.2f %-10s %4d %4d %7.3f %9.1f %8.3f %8.3f\n", n, where.name, band, trim, vtune,
                          lin.loop.kvco / 1e6, bw / 1e6, pk);
         }
     }
-    print("bw_min_mhz", bw_min / 1e6);
-    print("bw_max_mhz", bw_max / 1e6);
-    print("peaking_db", peaking);
+
+    // Name where each extreme falls
+    for (auto [name, extreme, scale] : {std::tuple{"bw_min", bw_min, 1e6}, std::tuple{"bw_max", bw_max, 1e6},
+                                        std::tuple{"peaking", peaking, 1.0}})
+        std::fprintf(stderr, "%s %.4g at N = %.2f, band %d, %s\n", name, extreme.value / scale, extreme.ndiv,
+                     extreme.band, extreme.where);
+    print("bw_min_mhz", bw_min.value / 1e6);
+    print("bw_max_mhz", bw_max.value / 1e6);
+    print("peaking_db", peaking.value);
     print("sweep_points", static_cast<double>(grid.size()));
-    print("landing_out_of_reach", unreachable);
-    if (unreachable > 0) {
-        std::fprintf(stderr, "nahir_model: %d lock points fall outside their band's tuning curve\n", unreachable);
+    print("landing_out_of_reach", static_cast<double>(unreachable.size()));
+    print("osc_residue_mhz", p.osc_residue / 1e6);
+    if (!unreachable.empty()) {
+        std::fprintf(stderr, "nahir_model: %zu lock points fall outside vtmon's window (%.2f to %.2f V):\n",
+                     unreachable.size(), vtmon_low_v, vtmon_high_v);
+        for (const auto& text : unreachable)
+            std::fprintf(stderr, "nahir_model:   %s\n", text.c_str());
         return 1;
     }
     return 0;
