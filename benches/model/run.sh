@@ -23,26 +23,38 @@ shared_run "$blocks" env SIGNOFF_DIR="$blocks" SIGNOFF_HEADER="$header" SIGNOFF_
 params=$blocks/nahir.params
 [ -s "$params" ] || fail "no parameter file in $blocks"
 
-# Run the model: the N sweep, then fractional mode at N = 27.9
+# Run the model: the N sweep, then fractional mode at each judged N
 status=0
 say "model: N sweep"
 if ! "$model" --params "$params" --sweep > sweep.txt 2> sweep.log; then
     echo "error: the model's sweep failed, see $run_dir/sweep.log:" >&2
-    grep -iE 'error|out of' sweep.log | head -5 >&2 || true
+    grep -E '^nahir_model' sweep.log | head -20 >&2 || true
     status=1
 fi
-say "model: fractional mode at N = 27.9"
-if ! "$model" --params "$params" --mode frac --ndiv 27.9 --ref 150e6 --step-phase 0.015 > fractional.txt 2> fractional.log; then
-    echo "error: the model's fractional run failed, see $run_dir/fractional.log:" >&2
-    grep -iE 'error' fractional.log | head -5 >&2 || true
-    status=1
-fi
+grep -E '^(bw_min|bw_max|peaking) ' sweep.log | while read -r line; do say "model: sweep's $line"; done
+
+# The fractional runs step the reference by 0.015 cycles (100 ps), which keeps the PFD's
+# pulses inside the late threshold at every N
+judged_n="27.33 27.9 27.998 28.002 28.67"
+for n in $judged_n; do
+    say "model: fractional mode at N = $n"
+    if ! "$model" --params "$params" --mode frac --ndiv "$n" --ref 150e6 --step-phase 0.015 \
+        > "fractional-$n.txt" 2> "fractional-$n.log"; then
+        echo "error: the model's fractional run at N = $n failed, see $run_dir/fractional-$n.log:" >&2
+        grep -E '^nahir_model' "fractional-$n.log" | head -5 >&2 || true
+        status=1
+    fi
+    say "model: N = $n: $(awk -F' = ' '$1 ~ /^(lock_band|lock_time_us|lock_abs_error_ps|static_error_ps|jitter_ps|jitter_mash_folded_ps|frac_spur_dbc)$/ {
+        printf "%s%s %s", sep, $1, $2; sep = ", " }' "fractional-$n.txt")"
+done
 
 # Check that every band the model locked in has a curve of its own, because a band without one
 # borrows the shape of its neighbour and its Kvco is then not measured
 whole_bands=$(awk '$1 == "osc" { rows[$2]++ } END { for (band in rows) if (rows[band] >= 6) print band }' "$params")
 used_bands=$({ awk '$2 ~ /^(searched|landing[-+])$/ { print $3 }' sweep.log
-    awk -F' = ' '$1 == "lock_band" { print $2 }' fractional.txt; } | sort -un)
+    for n in $judged_n; do
+        awk -F' = ' '$1 == "lock_band" { print $2 }' "fractional-$n.txt"
+    done; } | sort -un)
 if [ -z "$used_bands" ]; then
     echo "error: the model's output names no lock band" >&2
     status=1
@@ -56,18 +68,35 @@ for band in $used_bands; do
     fi
 done
 
-# Print each figure once, the loop's from the sweep and the rest from the fractional run,
-# failing on a missing or unreadable one
-for entry in sweep:bw_min_mhz sweep:bw_max_mhz sweep:peaking_db fractional:jitter_ps \
-    fractional:lock_time_us fractional:frac_spur_dbc; do
-    name=${entry#*:}
-    value=$(awk -F' = ' -v name="$name" '$1 == name { print $2 }' "${entry%%:*}.txt" | tail -1)
+# read one figure from a model output, failing on a missing or unreadable one
+figure() {
+    local value
+    value=$(awk -F' = ' -v name="$1" '$1 == name { print $2 }' "$2" | tail -1)
     if ! [[ $value =~ ^-?[0-9]+([.][0-9]*)?([eE][-+]?[0-9]+)?$ ]]; then
-        echo "error: the model gave no number for $name" >&2
-        status=1
-        continue
+        echo "error: the model gave no number for $1 in $run_dir/$2" >&2
+        return 1
     fi
+    echo "$value"
+}
+
+# Print the sweep's figures, then the largest of each fractional figure over the judged N
+for name in bw_min_mhz bw_max_mhz peaking_db landing_out_of_reach osc_residue_mhz; do
+    value=$(figure "$name" sweep.txt) || { status=1; continue; }
     echo "$name = $value"
+done
+for name in jitter_ps lock_time_us lock_abs_error_ps frac_spur_dbc; do
+    worst=""
+    worst_n=""
+    for n in $judged_n; do
+        value=$(figure "$name" "fractional-$n.txt") || { status=1; worst=""; break; }
+        if [ -z "$worst" ] || awk -v a="$value" -v b="$worst" 'BEGIN { exit !(a > b) }'; then
+            worst=$value
+            worst_n=$n
+        fi
+    done
+    [ -n "$worst" ] || continue
+    say "model: largest $name at N = $worst_n"
+    echo "$name = $worst"
 done
 print_processor_minutes
 exit $status
