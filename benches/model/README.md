@@ -12,7 +12,8 @@ bash benches/model/run.sh tt
 ```
 
 or through signoff with `signoff sim signoff/nahir.toml model --corner tt`. It prints the
-model's figures as `name = value`. The block runs alone are `benches/model/blocks.sh`, which the
+model's figures as `name = value`: the sweep's bandwidth and peaking, and the largest jitter,
+lock time and fractional spur over the fractional runs. The block runs alone are `benches/model/blocks.sh`, which the
 loop bench calls as well, and `make model-params CORNER=tt` turns them into the committed
 model/params/tt.params.
 
@@ -28,8 +29,8 @@ below it fails the measure instead of giving a short count.
 | PFD | the PFD bench in pfd/ | pfd_reset, pfd_late |
 | band survey | every band at vtune 0.6 V, amp code 16 | osc rows at 0.6 V |
 | amp search | a search of the amp code on amp_hi at the band that locks N = 27.9, then start-up runs from code 0 up | amp_hi, osc_start |
-| drift | the target band at vtune 0.6 V and the searched amp code at -40 and 125 °C, after the amp search | osc_tempco |
-| curves | vtune 0.15, 0.25, 0.35, 0.45, 0.55, 0.7, 0.85 and 1.05 V of every band that the band search can end on for the model's N sweep and for N = 27.9, one deck a band | osc rows |
+| drift | the target band at vtune 0.6 V and the searched amp code at -40 and 125 °C, after the amp search | osc_tempco, osc_residue |
+| curves | vtune 0.15, 0.25, 0.35, 0.45, 0.55, 0.7, 0.85 and 1.05 V of every band that the band search can end on for the model's N sweep and its fractional runs, one deck a band | osc rows |
 | pump | DC sweeps of the UP and DN currents over vcp 0.35 to 0.85 V, every trim code, .noise with each current on | pump_up, pump_dn, pump_trim, pump_noise |
 | pump charge | PFD, bias and pump on transistors into the filter held at 0.6 V through 10 kOhm, one offset of fdiv against the reference a cycle, 0 to ±1.2 ns | pump_q, and the switch timing for pump_noise |
 | filter | AC impedance of lf loaded by vco_core's vtune input, fitted from 10 kHz to 300 MHz | filter |
@@ -43,17 +44,19 @@ over codes 7 to 16 at tt), which the band search absorbs and the loop's lock poi
 
 The band search ends on the band nearest the target at vtune 0.6 V, or on its neighbour when the
 two are within one count of the search (4.7 MHz). The bench therefore measures whole curves of
-every band that lies within one count of the nearest band for an N of the model's sweep or for
-N = 27.9, which are six to eight bands. The sweep's grid is laid out from the survey as the
-model lays it out. The amp search takes the survey's point of the target band as its first
+every band that lies within one count of the nearest band for an N of the model's sweep (every
+hundredth from 27.33 to 28.67) or of its fractional runs (27.33, 27.9, 27.998, 28.002 and 28.67).
+Since the sweep covers the whole range, these are every band from the one nearest 28.67 times
+the reference to the one nearest 27.33 times it, nine to twelve bands at tt, ss and ff. The amp search takes the survey's point of the target band as its first
 probe, and puts each further probe where the straight line through the detector margins at the
 ends of its bracket crosses zero. It usually ends after two or three runs.
 
 The drift runs give osc_tempco, the slope of the chord between the target band's frequencies
 at -40 and 125 °C. The logic bench applies it in its cases that find the codes at one end of the
 temperature range and hold them at the other. The drift is not linear between the ends, so the
-slope serves only for those two ends. The chord is -0.63 MHz at ss (band 8) and +7.24 MHz at
-ff (band 24).
+slope serves only for those two ends. The same runs and the amp search's run of the searched
+code at the corner's own temperature give osc_residue, the largest of the three frequencies less
+the smallest, which model/README.rst defines for the sweep's landing range.
 
 The MMD latency is the only one of the four under which no checked cycle is miscounted, and
 the run fails when none or more than one fits. fcnt_div is twice the period of f8 over the input
@@ -87,34 +90,10 @@ a band that has no curve of its own, because such a band borrows its neighbour's
 
 ## Results
 
-The figures below are from the model (a build of model/ in this tree) on parameter files that
-the block runs wrote from the schematics at each corner, with R1 at 18.5 kOhm. Jitter is an
-estimate. The ss and ff runs wrote model/params/ss.params and ff.params.
-
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| bw_min_mhz | 0.881 | 0.975 | 0.755 | at least 0.7 |
-| bw_max_mhz | 1.158 | 1.261 | 1.153 | at most 1.3 |
-| peaking_db | 1.09 | 0.97 | 1.38 | at most 1.5 |
-| jitter_ps | 1.59 | 2.25 | 1.25 | at most 1.5 |
-| lock_time_us | 30.7 | 32.6 | 29.8 | at most 40 |
-| frac_spur_dbc | -60.0 | -55.8 | -66.3 | at most -40 (stretch) |
-
-Kvco at the searched lock points of the sweep is 93 to 106 MHz/V at tt, 103 to 128 at ss and
-77 to 97 at ff. At the searched lock points near N = 28.0 the bandwidth at tt is 0.98 to
-1.11 MHz. The pump's noise dominates the jitter (1.56 ps of 1.59 at tt), and cpbias carries
-about 80 % of that noise.
-
-The ff figures moved when the curves came to follow the band search. The earlier bench measured
-the band nearest each of N = 27.33, 28.0 and 28.67 and one band either side, which left out
-band 20 at ff and band 10 at ss, although the search lands on both. The model then borrowed a
-neighbour's shape for them. With band 20's own curve, the least bandwidth at ff (its lower
-landing point at N = 28.49) reads 0.755 MHz instead of 0.749, and the peaking 1.38 dB instead
-of 1.39. Band 10 at ss sets none of the extremes, and its lock points moved by less than 1 %.
-
-Note that the tuning curves read from 18 settling cycles run up to 2.2 MHz above the
-oscillator bench's at vtune 0.85 V (band 14 at tt spans 48.8 MHz against 46.2 MHz there), so
-these bandwidths can be about 5 % high.
+The model bench's figures at each corner are in the table of the project's README. The bench
+log gives, for each N of the fractional runs, its lock band, lock time, absolute and static
+phase error, jitter and spur, and for each extreme of the sweep the N, band and lock point at
+which it falls. sweep.log in the run folder lists every case of the sweep.
 
 ## Run time
 
@@ -138,6 +117,13 @@ run to run with the machine's other load. At a load near 5 the bench took 7.6 mi
 processor-minutes) before the drift runs were added, and 8.8 minutes (16.3) with the curves of
 nine fixed bands and a binary amp search. In CI, where the osc, pump and model benches of three
 corners run side by side on eight cores, it took 12 to 18 minutes a corner before these cuts.
+
+The table predates the sweep in hundredths, which needs the curves of every band between the
+ends of the range: ten bands at tt, nine at ss and twelve at ff, against six, seven and eight
+before. The added decks took 50 to 97 processor-seconds each (about 4 processor-minutes at tt and
+ff and 2 at ss) with the machine's load near 5. The model's own part, the sweep of 135 values of
+N and the five fractional runs one after another in one process each, took 0.6 to 0.7
+processor-minutes a corner.
 
 The bench prints processor_minutes last, the processor time of every process that it waited
 for, and blocks.sh logs each run's share from the RUN.cpu files in its folder.
