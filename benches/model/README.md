@@ -12,10 +12,11 @@ bash benches/model/run.sh tt
 ```
 
 or through signoff with `signoff sim signoff/nahir.toml model --corner tt`. It prints the
-model's figures as `name = value`: the sweep's bandwidth and peaking, and the largest jitter,
-lock time and fractional spur over the fractional runs. The block runs alone are `benches/model/blocks.sh`, which the
-loop bench calls as well, and `make model-params CORNER=tt` turns them into the committed
-model/params/tt.params.
+model's figures as `name = value`: the sweep's bandwidth and peaking over N = 27.33 to 28.67,
+and the largest jitter, lock time, absolute phase error at lock and fractional spur of the
+fractional runs at N = 27.33, 27.9, 27.998, 28.002 and 28.67. The block runs alone are
+`benches/model/blocks.sh`, which the loop bench calls as well, and `make model-params CORNER=tt`
+turns them into the committed model/params/tt.params.
 
 ## Block runs
 
@@ -45,7 +46,7 @@ over codes 7 to 16 at tt), which the band search absorbs and the loop's lock poi
 The band search ends on the band nearest the target at vtune 0.6 V, or on its neighbour when the
 two are within one count of the search (4.7 MHz). The bench therefore measures whole curves of
 every band that lies within one count of the nearest band for an N of the model's sweep (every
-hundredth from 27.33 to 28.67) or of its fractional runs (27.33, 27.9, 27.998, 28.002 and 28.67).
+hundredth from 27.33 to 28.67) or of its fractional runs.
 Since the sweep covers the whole range, these are every band from the one nearest 28.67 times
 the reference to the one nearest 27.33 times it, nine to twelve bands at tt, ss and ff. The amp search takes the survey's point of the target band as its first
 probe, and puts each further probe where the straight line through the detector margins at the
@@ -85,7 +86,7 @@ A deck that stops early, a failed measure, a missing figure or a log that cannot
 the bench with an error that names the file. The parameter writer also fails when a chosen band
 lacks a point of its curve, when a probed amp code disagrees with the threshold, when a current
 has the wrong sign, or when the kicks leave more than three kick spacings of the cycle
-unsampled. The bench fails as well when the model locks, in its sweep or its fractional run, in
+unsampled. The bench fails as well when the model locks, in its sweep or a fractional run, in
 a band that has no curve of its own, because such a band borrows its neighbour's shape.
 
 ## Results
