@@ -31,7 +31,7 @@ if ! "$model" --params "$params" --sweep > sweep.txt 2> sweep.log; then
     grep -E '^nahir_model' sweep.log | head -20 >&2 || true
     status=1
 fi
-grep -E '^(bw_min|bw_max|peaking) ' sweep.log | while read -r line; do say "model: sweep's $line"; done
+{ grep -E '^(bw_min|bw_max|peaking) ' sweep.log || true; } | while read -r line; do say "model: sweep's $line"; done
 
 # The fractional runs step the reference by 0.015 cycles (100 ps), which keeps the PFD's
 # pulses inside the late threshold at every N
