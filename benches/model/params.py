@@ -14,6 +14,7 @@ REFERENCE_HZ = 150e6
 SWEEP_HUNDREDTHS = (2733, 2867)
 FRACTIONAL_N = 27.9
 JUDGED_N = (27.33, 27.9, 27.998, 28.002, 28.67)
+AMP_TRIM_CODES = 2
 SEARCH_COUNT_HZ = 8 * REFERENCE_HZ / 2 ** 8
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
@@ -420,16 +421,22 @@ def write(arguments):
                  f"over the {hot - cold:g} K between them. The drift between the ends is not linear.")
     row("osc_tempco", (hot_ghz - cold_ghz) * 1e9 / (hot - cold))
 
-    # residue after the search, at the searched amp code
+    # move after the band search: the drift at the searched amp code, and the amplitude trim's pull
     at_corner = residue_point(arguments, frequencies, threshold)
-    residue = temperature_residue(runs, arguments.temperature, at_corner)
+    drift = temperature_residue(runs, arguments.temperature, at_corner)
+    if threshold - 1 not in map(int, probes):
+        fail(f"the amp search did not run code {threshold - 1}, so the pull of one amp code is unknown")
+    pull = abs(at_corner - residue_point(arguments, frequencies, threshold - 1))
     measured = {temperature: ghz for temperature, ghz, _ in runs}
     measured.setdefault(arguments.temperature, at_corner / 1e9)
     listed = ", ".join(f"{measured[temperature]:.6f} GHz at {temperature:g} C" for temperature in sorted(measured))
-    lines.append(f"# osc_residue is the largest less the smallest frequency of band {arguments.target_band} at "
-                 f"vtune 0.6 V and amp code {threshold}, the code that the amp search finds at "
-                 f"{arguments.temperature:g} C, held over the temperature range ({listed}).")
-    row("osc_residue", residue)
+    lines.append(f"# osc_residue is how far the oscillator moves after the band search: the drift of band "
+                 f"{arguments.target_band} at vtune 0.6 V and amp code {threshold}, the code that the amp search "
+                 f"finds at {arguments.temperature:g} C, over the temperature range ({listed}; "
+                 f"{drift / 1e6:.2f} MHz), plus the pull of the amplitude trim, which moves amp by up to "
+                 f"{AMP_TRIM_CODES} codes after the search, at {pull / 1e6:.2f} MHz a code (codes {threshold - 1} "
+                 f"and {threshold} at {arguments.temperature:g} C).")
+    row("osc_residue", drift + AMP_TRIM_CODES * pull)
 
     # pump currents
     up = read_table("pump_up.txt", 2)

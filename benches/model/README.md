@@ -56,8 +56,9 @@ The drift runs give osc_tempco, the slope of the chord between the target band's
 at -40 and 125 °C. The logic bench applies it in its cases that find the codes at one end of the
 temperature range and hold them at the other. The drift is not linear between the ends, so the
 slope serves only for those two ends. The same runs and the amp search's run of the searched
-code at the corner's own temperature give osc_residue, the largest of the three frequencies less
-the smallest, which model/README.rst defines for the sweep's landing range.
+code at the corner's own temperature give the drift part of osc_residue, the largest of the
+three frequencies less the smallest. The amp search's last two codes give its other part, the
+amplitude trim's pull. model/README.rst defines the residue for the sweep's landing range.
 
 The MMD latency is the only one of the four under which no checked cycle is miscounted, and
 the run fails when none or more than one fits. fcnt_div is twice the period of f8 over the input
