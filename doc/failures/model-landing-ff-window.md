@@ -10,7 +10,6 @@ ff falls to 0.665 MHz at the lower end of band 28 (N = 27.48, vtune 0.352 V), wh
 curve's gain is 66.9 MHz/V, and the peaking there is 1.495 dB.
 
 No fix has been made. The oscillator is unchanged, and the cause is the one of the design
-review's R34: the drift must be cut in vco_core's temperature section. A smaller step of the
-amplitude trim's pull, or a trim that ends before the band search, would take back the
-1.24 MHz, which alone would bring every lock point inside the window (7.24 MHz of residue leaves
-none outside).
+review's R34: the drift must be cut in vco_core's temperature section. The amplitude trim's
+share alone decides the case, because the same sweep with 7.24 MHz of residue leaves every lock
+point inside the window (least bandwidth 0.711 MHz, peaking 1.43 dB).
