@@ -124,7 +124,7 @@ The table predates the sweep in hundredths, which needs the curves of every band
 ends of the range: ten bands at tt, nine at ss and twelve at ff, against six, seven and eight
 before. The added decks took 50 to 97 processor-seconds each (about 4 processor-minutes at tt and
 ff and 2 at ss) with the machine's load near 5. The model's own part, the sweep of 135 values of
-N and the five fractional runs one after another in one process each, took 0.6 to 0.7
+N and the five fractional runs one after another in one process each, took 0.6 to 0.8
 processor-minutes a corner.
 
 The bench prints processor_minutes last, the processor time of every process that it waited
