@@ -14,7 +14,7 @@ REFERENCE_HZ = 150e6
 SWEEP_HUNDREDTHS = (2733, 2867)
 FRACTIONAL_N = 27.9
 JUDGED_N = (27.33, 27.9, 27.998, 28.002, 28.67)
-AMP_TRIM_CODES = 2
+AMP_TRIM_CODES = 2  # rtl/amp_cal.sv steps amp by one code after the band search, twice at most
 SEARCH_COUNT_HZ = 8 * REFERENCE_HZ / 2 ** 8
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
@@ -98,7 +98,7 @@ def drift_runs(osc_bench, band, amp):
 
 
 def residue_point(arguments, frequencies, code):
-    """Frequency of the target band at vtune 0.6 V and the searched code at the corner's temperature."""
+    """Frequency of the target band at vtune 0.6 V and one probed amp code, at the corner's temperature."""
     if code == arguments.osc_amp:
         return frequencies[arguments.target_band]
     _, points = survey(arguments.osc_bench, [f"amp{code}.log"])
