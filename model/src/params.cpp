@@ -117,7 +117,8 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
     std::map<std::string, Line> last_row;
     std::set<std::string> single_keys = {"corner", "ref_hz", "osc_start", "filter", "pfd_reset",
                                          "pfd_late", "mmd_latency", "fcnt_div", "hold_v",
-                                         "osc_tempco", "temp_c", "vdd", "pump_duty", "pump_white"};
+                                         "osc_tempco", "osc_residue", "temp_c", "vdd", "pump_duty",
+                                         "pump_white"};
     std::set<std::string> table_keys = {"osc", "amp_hi", "pump_up", "pump_dn", "pump_trim",
                                         "pump_q", "pump_noise_up", "pump_noise_dn", "osc_pn", "ref_pn",
                                         "pfd_timing", "mmd_timing", "div2_timing", "obuf_timing"};
@@ -246,6 +247,12 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
             reader.count(line, 1);
             p.osc_tempco = reader.number(line, 0);
             p.has_osc_tempco = true;
+        } else if (key == "osc_residue") {
+            reader.count(line, 1);
+            p.osc_residue = reader.number(line, 0);
+            if (p.osc_residue < 0)
+                reader.fail(line, "'" + line.words[0] + "' must not be negative");
+            p.has_osc_residue = true;
         } else if (key == "temp_c") {
             reader.count(line, 1);
             p.temp_c = reader.number(line, 0);
