@@ -30,7 +30,7 @@ kick_spacing=7
 kick_settle=20
 kick_steps=60
 kick_charge=30e-15
-drift_temperatures="-40 125"
+drift_temperatures="-40 27 125"
 max_jobs=2
 
 source "$here/oscillator.sh"
@@ -186,9 +186,11 @@ amp_search() {
     fi
     echo "$high$probed" > amp_search.txt
 
-    # the target band at the ends of the temperature range, at the searched code
+    # the target band at the ends and the middle of the temperature range, at the searched code
     local osc_temperature
+    # The amp search's own run of the searched code stands for the corner's temperature.
     for osc_temperature in $drift_temperatures; do
+        awk -v a="$osc_temperature" -v b="$temperature" 'BEGIN { exit !(a + 0 == b + 0) }' && continue
         osc_deck "band $target_band at $osc_temperature C" "$lowest_target" "$target_band:0.6:$high" \
             > drift$osc_temperature.cir
         timed drift ngspice -b drift$osc_temperature.cir > drift$osc_temperature.log 2>&1 || true

@@ -526,9 +526,9 @@ def write(arguments):
 
     # drift between the ends of the temperature range
     runs = drift_runs(arguments.osc_bench, arguments.target_band, threshold)
-    if len(runs) != 2 or runs[0][0] >= runs[1][0]:
-        fail("the drift runs need two temperatures")
-    (cold, cold_ghz, _), (hot, hot_ghz, _) = runs
+    if len(runs) < 2 or runs[0][0] >= runs[-1][0]:
+        fail("the drift runs need two temperatures or more")
+    (cold, cold_ghz, _), (hot, hot_ghz, _) = runs[0], runs[-1]
     lines.append(f"# osc_tempco is the frequency of band {arguments.target_band} at vtune 0.6 V and amp code "
                  f"{threshold} at {hot:g} C less that at {cold:g} C ({(hot_ghz - cold_ghz) * 1e3:.2f} MHz), "
                  f"over the {hot - cold:g} K between them. The drift between the ends is not linear.")

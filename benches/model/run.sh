@@ -84,7 +84,7 @@ for name in bw_min_mhz bw_max_mhz peaking_db landing_out_of_reach osc_residue_mh
     value=$(figure "$name" sweep.txt) || { status=1; continue; }
     echo "$name = $value"
 done
-for name in jitter_ps lock_time_us lock_abs_error_ps frac_spur_dbc; do
+for name in jitter_ps jitter_mash_folded_ps lock_time_us lock_abs_error_ps frac_spur_dbc; do
     worst=""
     worst_n=""
     for n in $judged_n; do
