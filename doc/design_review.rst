@@ -514,8 +514,12 @@ are not covered yet.
      - The model added the plan's constant 8 MHz temperature residue where the osc bench
        measures up to 10.2 MHz.
      - high
-     - Later: the residue comes from the osc bench at the corner.
-     - Not covered yet.
+     - Fixed in the model. The parameter file's osc_residue is the drift of the target band
+       at vtune 0.6 V and the searched amp code over -40, 27 and 125 °C, as the osc bench takes
+       it, plus the pull of the two amp codes that the amplitude trim may move after the band
+       search, from the block runs at the corner. A lock point of the sweep outside vtmon's
+       window fails the model bench and names its N and band. R34 stays open for the landing.
+     - Model bench at tt, ss and ff (osc_residue_mhz, landing_out_of_reach, sweep.log).
    * - R25
      - The jitter estimate scaled the pump's slow noise by D instead of D², and left out the
        oscillator's base resistance, tail and flicker noise and the PFD, MMD, /2 and output
@@ -534,9 +538,11 @@ are not covered yet.
      - The bandwidth sweep stopped short of N = 28.67, and jitter, spur and lock were judged at
        N = 27.9 only.
      - medium
-     - Later: N from 27.33 to 28.67 in steps of at most 0.01, and the other rows at 27.9,
-       27.998, 28.002 and both ends.
-     - Not covered yet.
+     - Fixed. The sweep takes every hundredth of N from 27.33 to 28.67 at the default trim,
+       with the lock point at the searched band and at both ends of its landing range, and
+       every band that it lands on has a measured curve. Jitter, lock time and the fractional
+       spur are the worst of N = 27.33, 27.9, 27.998, 28.002 and 28.67.
+     - Model bench at tt, ss and ff; the bench log names the N and band of each extreme.
    * - R27
      - The late margin was 0.154 ns at the fast process, 125 °C and 1.14 V with fast passives,
        against 0.3 ns, because the timer was an rppd and cap_cmim RC while the reset overlap
