@@ -92,6 +92,7 @@ module sequencer (
     logic [9:0]  timer;
     logic        band_hold;
     logic        outside;
+    logic        amp_cal_failed;
     logic        restart;
     logic        latching;
     logic        timeout;
@@ -182,6 +183,7 @@ module sequencer (
             codes_stale <= 1'b0;
             reruns <= '0;
             outside <= 1'b0;
+            amp_cal_failed <= 1'b0;
             amp_load <= 1'b0;
             amp_load_code <= 5'd31;
             amp_search <= 1'b0;
@@ -214,6 +216,7 @@ module sequencer (
                 codes_stale <= 1'b0;
                 reruns <= '0;
                 outside <= 1'b0;
+                amp_cal_failed <= 1'b0;
                 released <= 1'b0;
                 hold <= 1'b1;
                 cp_en <= 1'b0;
@@ -271,39 +274,39 @@ module sequencer (
                         end
                     end
 
+                    // Search the band even after a failed calibration, which is kept for later
                     AMP_SEARCH: begin
                         if (amp_done) begin
-                            amp_fail <= amp_fail | amp_cal_fail;
+                            amp_cal_failed <= amp_cal_fail;
                             band_search <= 1'b1;
                             state <= BAND_SEARCH;
                         end
                     end
 
+                    // Trim at the new band, or calibrate again there after a failure
+                    // The swing depends on the band, so a calibration that failed at band 16
+                    // can pass at the band that the search found.
                     BAND_SEARCH: begin
                         if (band_done) begin
                             outside <= band_outside;
-                            if (amp_fail) begin
-                                released <= 1'b1;
-                                hold <= 1'b0;
-                                cp_en <= 1'b1;
-                                lock_enable <= 1'b1;
-                                state <= STOPPED;
-                            end else begin
+                            if (amp_cal_failed)
+                                amp_search <= 1'b1;
+                            else
                                 amp_trim <= 1'b1;
-                                state <= AMP_TRIM;
-                            end
+                            state <= AMP_TRIM;
                         end
                     end
 
                     // Release the loop, or go back to the stop that a restart left
                     AMP_TRIM: begin
                         if (amp_done) begin
+                            amp_cal_failed <= amp_cal_failed && amp_cal_fail;
                             released <= 1'b1;
                             hold <= 1'b0;
                             cp_en <= 1'b1;
-                            lock_enable <= !search_fail;
+                            lock_enable <= !(search_fail || amp_fail);
                             timer <= '0;
-                            if (search_fail)
+                            if (search_fail || amp_fail)
                                 state <= STOPPED;
                             else
                                 state <= LOCKING;
@@ -313,9 +316,10 @@ module sequencer (
                     LOCKING, LOCKED: begin
                         if (state == LOCKING && lock) begin
                             state <= LOCKED;
-                        end else if (state == LOCKING && timeout && outside) begin
-                            // No lock at an end band past its centre: stop there released
-                            search_fail <= 1'b1;
+                        end else if (state == LOCKING && timeout && (outside || amp_cal_failed)) begin
+                            // No lock at an end band or after a failed calibration: stop released
+                            search_fail <= outside;
+                            amp_fail <= amp_cal_failed;
                             lock_enable <= 1'b0;
                             state <= STOPPED;
                         end else if ((state == LOCKING && timeout) || (state == LOCKED && loss)) begin
@@ -331,13 +335,14 @@ module sequencer (
                         end
                     end
 
-                    // Search again, or in band-hold run the whole sequence
+                    // Search again, or calibrate first in band-hold and after a failed calibration
                     // C1 takes up to 2 us to reach the hold level, so the count waits the bias
                     // time.
                     RERUN_WAIT: begin
                         if (tick && timer == BIAS_TICKS - 10'd1) begin
-                            if (band_hold) begin
-                                codes_stale <= 1'b1;
+                            if (band_hold || amp_cal_failed) begin
+                                if (band_hold)
+                                    codes_stale <= 1'b1;
                                 amp_search <= 1'b1;
                                 state <= AMP_SEARCH;
                             end else begin

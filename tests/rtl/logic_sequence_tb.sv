@@ -202,7 +202,7 @@ module logic_sequence_tb;
     int   rerun_total = 0;
     real  rerun_hold_rise = -1.0;
     real  shortest_rerun_wait = 1.0e9;
-    int   lock_with_search_fail = 0;
+    int   lock_with_fail = 0;
     int   band_before_calibration_misses = 0;
     int   restarts_checked = 0;
     logic restarting = 1'b0;
@@ -225,15 +225,35 @@ module logic_sequence_tb;
         end
     end
 
-    // Time search_fail from the last release
+    // Time the fail flags from the last release
     real  fail_after_release = -1.0;
+    real  amp_fail_after_release = -1.0;
+    int   amp_fail_rises = 0;
 
     always @(posedge search_fail) fail_after_release = $realtime - release_time;
 
-    // Status never shows lock and search_fail together
+    always @(posedge amp_fail) begin
+        amp_fail_after_release = $realtime - release_time;
+        amp_fail_rises++;
+    end
+
+    // Status never shows lock with a fail flag
     always @(posedge ref_clk)
-        if (lock === 1'b1 && search_fail === 1'b1)
-            lock_with_search_fail++;
+        if (lock === 1'b1 && (search_fail === 1'b1 || amp_fail === 1'b1))
+            lock_with_fail++;
+
+    // Count reference edges without amp_fail while it must stay
+    logic amp_fail_kept = 1'b0;
+    int   amp_fail_dropped = 0;
+
+    always @(posedge ref_clk)
+        if (amp_fail_kept && amp_fail !== 1'b1)
+            amp_fail_dropped++;
+
+    // Note each failed calibration
+    int   amp_cal_failures = 0;
+
+    always @(posedge dut.control.amp_cal_failed) amp_cal_failures++;
 
     // A restart loads band 16 before the amplitude calibration
     always @(posedge dut.starved) restarting = 1'b1;
@@ -566,15 +586,87 @@ module logic_sequence_tb;
         record("retry on start", lock && !search_fail && !fdiv_lost,
                $sformatf("lock %b search_fail %b fdiv_lost %b", lock, search_fail, fdiv_lost));
 
-        // Amplitude calibration that cannot succeed
-        $display("case amp_fail: amp_hi never high");
+        // Amplitude calibration that cannot succeed, with an oscillator that can't lock
+        $display("case amp_fail: amp_hi never high, oscillator held 10 MHz off");
         amp_threshold = 40;
+        configure(0, 27.9, 16, 16);
+        amp_fail_after_release = -1.0;
+        amp_fail_rises = 0;
+        amp_cal_failures = 0;
+        pulse_reset();
+        held_ghz = ndiv_loop * 0.15 + 0.010;
+        #60000;
+        record("amp_fail waits the time-out", amp_fail_rises == 1 && amp_cal_failures == 1
+               && amp_fail_after_release >= 600 * 4 * REF_PERIOD - 50.0
+               && amp_fail_after_release <= 601 * 4 * REF_PERIOD + 50.0,
+               $sformatf("amp_fail rose %0d times, last %0.2f us after the release, %0d failed calibrations",
+                         amp_fail_rises, amp_fail_after_release / 1000.0, amp_cal_failures));
+        record("amp_fail stops", amp_fail && !search_fail && amp == 31 && !hold && cp_en && !lock
+               && dut.control.state == 4'd7 && reruns_seen == 0 && !seen_lock,
+               $sformatf("amp_fail %b search_fail %b amp %0d hold %b cp_en %b state %0d reruns %0d lock seen %b",
+                         amp_fail, search_fail, amp, hold, cp_en, dut.control.state, reruns_seen,
+                         seen_lock));
+
+        // fdiv stopped in the stop: amp_fail stays and the restart stops again
+        $display("case amp_fail: fdiv stopped for 2 us in the stop");
+        amp_fail_kept = 1'b1;
+        amp_fail_dropped = 0;
+        fdiv_stopped = 1'b1;
+        #2000;
+        fdiv_stopped = 1'b0;
+        #60000;
+        amp_fail_kept = 1'b0;
+        record("amp_fail kept through a restart", amp_fail && amp_fail_dropped == 0 && fdiv_lost
+               && amp == 31 && !hold && cp_en && !lock && dut.control.state == 4'd7,
+               $sformatf("amp_fail %b, low on %0d reference edges, fdiv_lost %b amp %0d hold %b cp_en %b state %0d",
+                         amp_fail, amp_fail_dropped, fdiv_lost, amp, hold, cp_en,
+                         dut.control.state));
+        held_ghz = 0.0;
+        amp_threshold = 12;
+        start_command();
+        #40000;
+        record("amp retry on start", lock && !amp_fail && !fdiv_lost && amp == 12,
+               $sformatf("lock %b amp_fail %b fdiv_lost %b amp %0d", lock, amp_fail, fdiv_lost,
+                         amp));
+
+        // Calibration that cannot succeed at a loop that still locks
+        $display("case amp_fail: amp_hi never high, loop locks");
+        amp_threshold = 40;
+        amp_fail_rises = 0;
+        amp_cal_failures = 0;
         pulse_reset();
         #60000;
-        record("amp_fail", amp_fail && amp == 31 && !hold && cp_en && dut.control.state == 4'd7,
-               $sformatf("amp_fail %b amp %0d hold %b cp_en %b state %0d", amp_fail, amp, hold,
-                         cp_en, dut.control.state));
+        record("failed calibration locks", seen_lock && lock && lock_time < 40000.0 && amp == 31
+               && amp_fail_rises == 0 && amp_cal_failures == 1 && reruns_seen == 0
+               && dut.control.state == 4'd6,
+               $sformatf("lock %b after %0.2f us, amp %0d, amp_fail rose %0d times, %0d failed calibrations, %0d reruns, state %0d",
+                         lock, lock_time / 1000.0, amp, amp_fail_rises, amp_cal_failures,
+                         reruns_seen, dut.control.state));
+
+        // A loss after such a lock calibrates again before the band search
+        $display("case amp_fail: loss of lock after a failed calibration, amp_hi back");
         amp_threshold = 12;
+        pulse_late(20, 200);
+        #40000;
+        record("rerun calibrates again", lock && amp == 12 && reruns_seen == 1
+               && amp_fail_rises == 0,
+               $sformatf("lock %b amp %0d, %0d reruns, amp_fail rose %0d times", lock, amp,
+                         reruns_seen, amp_fail_rises));
+
+        // The first calibration fails, and the second at the found band passes
+        $display("case amp_fail: amp_hi low for the first 10 us only");
+        amp_threshold = 40;
+        amp_fail_rises = 0;
+        amp_cal_failures = 0;
+        pulse_reset();
+        #10000;
+        amp_threshold = 12;
+        #35000;
+        record("failed calibration recovers", seen_lock && lock && lock_time < 40000.0
+               && amp == 12 && amp_fail_rises == 0 && amp_cal_failures == 1 && reruns_seen == 0,
+               $sformatf("lock %b after %0.2f us, amp %0d, amp_fail rose %0d times, %0d failed calibrations, %0d reruns",
+                         lock, lock_time / 1000.0, amp, amp_fail_rises, amp_cal_failures,
+                         reruns_seen));
 
         // A trial code that stops the oscillator
         $display("case amp floor: threshold 8, start at 6");
@@ -624,9 +716,9 @@ module logic_sequence_tb;
         record("rerun waits the bias time", rerun_total > 5 && shortest_rerun_wait >= BIAS_WAIT_NS,
                $sformatf("%0d reruns, first count %0.2f us after hold rose at the soonest",
                          rerun_total, shortest_rerun_wait / 1000.0));
-        record("never lock with search_fail", lock_with_search_fail == 0,
-               $sformatf("lock and search_fail both high on %0d reference edges",
-                         lock_with_search_fail));
+        record("never lock with a fail flag", lock_with_fail == 0,
+               $sformatf("lock with search_fail or amp_fail high on %0d reference edges",
+                         lock_with_fail));
 
         // The pump's enables over every case above
         $display("case pump enables: every release of the cases above");
