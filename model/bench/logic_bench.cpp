@@ -11,6 +11,7 @@
 #include <cstring>
 #include <exception>
 #include <functional>
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -51,7 +52,7 @@ struct Watch {
     double bias_lead = -1;
     int bias_falls = 0;
     int switches_without_bias = 0;
-    int lock_with_search_fail = 0;
+    int lock_with_fail = 0;
 };
 
 struct Outcome {
@@ -74,6 +75,12 @@ std::string format(const char* pattern, ...)
 double micro(double seconds)
 {
     return seconds / us;
+}
+
+// Reference cycles in seconds at the corner's reference
+double cycles_of(const Parameters& p, double cycles)
+{
+    return cycles / p.ref_hz;
 }
 
 // Advances the loop in small steps and records releases, reruns and lock
@@ -104,8 +111,8 @@ void advance(Loop& loop, Watch& watch, double duration,
             watch.released = false;
             watch.reruns++;
         }
-        if (s.lock && s.search_fail)
-            watch.lock_with_search_fail++;
+        if (s.lock && (s.search_fail || s.amp_fail))
+            watch.lock_with_fail++;
         if (s.lock && watch.first_lock < 0)
             watch.first_lock = s.time;
         if (!s.lock && watch.first_lock >= 0)
@@ -324,23 +331,90 @@ Outcome search_fail(const Parameters& p)
     return outcome;
 }
 
-Outcome amp_fail(const Parameters& p)
+// Parameters whose detector never reads the swing as high
+Parameters amp_hi_never(const Parameters& p)
 {
     Parameters never_high = p;
     for (auto& entry : never_high.amp_hi)
         entry.second = 0;
+    return never_high;
+}
 
-    Loop loop(never_high);
-    Watch watch;
+// Holds the oscillator offset from the target whenever the loop is released
+std::function<void(Loop&, const Status&)> hold_off_when_released(double pinned)
+{
+    auto held = std::make_shared<bool>(false);
+    return [pinned, held](Loop& l, const Status& s) {
+        if (!s.hold && s.cp_en && !*held) {
+            l.hold_oscillator_frequency(pinned);
+            *held = true;
+        } else if (s.hold && *held) {
+            l.release_oscillator();
+            *held = false;
+        }
+    };
+}
+
+// Calibrations that fail at a loop that can't lock: amp_fail at the time-out, then the stop
+void run_amp_fail(Loop& loop, Watch& watch, double& fail_time, int& fail_rises)
+{
+    const Parameters& p = loop.parameters();
+    auto hold_off = hold_off_when_released(27.9 * p.ref_hz + 10e6);
+    bool was_failed = false;
     power_up(loop, watch, setting_of(Mode::fractional, 27.9));
-    advance(loop, watch, 60 * us);
+    advance(loop, watch, 60 * us, [&](Loop& l, const Status& s) {
+        hold_off(l, s);
+        if (s.amp_fail && !was_failed) {
+            fail_rises++;
+            fail_time = s.time;
+        }
+        was_failed = s.amp_fail;
+    });
+}
+
+Outcome amp_fail(const Parameters& p)
+{
+    Loop loop(amp_hi_never(p));
+    Watch watch;
+    double fail_time = -1;
+    int fail_rises = 0;
+    run_amp_fail(loop, watch, fail_time, fail_rises);
     Status s = loop.status();
     int state = loop.spi_read(reg::state);
+    double after_release = fail_time < 0 || watch.release < 0 ? -1 : fail_time - watch.release;
+    double timeout = cycles_of(p, timeout_cycles);
     Outcome outcome;
-    outcome.pass = s.amp_fail && s.amp == 31 && !s.hold && s.cp_en && watch.reruns == 0
+    outcome.pass = s.amp_fail && fail_rises == 1 && after_release >= timeout - 0.1 * us
+                   && after_release <= timeout + 0.2 * us && s.amp == 31 && !s.search_fail
+                   && !s.hold && s.cp_en && watch.first_lock < 0 && watch.reruns == 0
                    && state == 7;
-    outcome.detail = format("amp_hi low at every code: state %d, hold %d, cp_en %d, %d reruns, %s",
-                            state, s.hold, s.cp_en, watch.reruns, describe(s).c_str());
+    outcome.detail = format("amp_hi low at every code, oscillator 10 MHz off when released: "
+                            "amp_fail %.2f us after the release (time-out %.2f us), rose %d "
+                            "times, state %d, hold %d, cp_en %d, lock seen %d, %d reruns, %s",
+                            micro(after_release), micro(timeout), fail_rises, state, s.hold,
+                            s.cp_en, watch.first_lock >= 0, watch.reruns, describe(s).c_str());
+    return outcome;
+}
+
+// Calibrations that fail at a loop that locks all the same: no amp_fail
+Outcome amp_fail_lock(const Parameters& p)
+{
+    Loop loop(amp_hi_never(p));
+    Watch watch;
+    int fail_polls = 0;
+    power_up(loop, watch, setting_of(Mode::fractional, 27.9));
+    advance(loop, watch, 60 * us, [&](Loop&, const Status& s) { fail_polls += s.amp_fail; });
+    Status s = loop.status();
+    int state = loop.spi_read(reg::state);
+    double lock_time = watch.first_lock < 0 ? -1 : since_reset(watch, watch.first_lock);
+    Outcome outcome;
+    outcome.pass = watch.first_lock >= 0 && lock_time <= micro(lock_limit) && s.lock
+                   && !watch.lock_lost && fail_polls == 0 && s.amp == 31 && watch.reruns == 0
+                   && state == 6;
+    outcome.detail = format("amp_hi low at every code: lock %.2f us after reset, release %.2f "
+                            "us, amp_fail high at %d polls in 60 us, state %d, %d reruns, %s",
+                            lock_time, watch.release < 0 ? -1.0 : since_reset(watch, watch.release),
+                            fail_polls, state, watch.reruns, describe(s).c_str());
     return outcome;
 }
 
@@ -446,12 +520,6 @@ Outcome rail(const Parameters& p, double offset)
                             "releases, %d reruns in 80 us",
                             pinned / 1e9, watch.first_lock >= 0, watch.releases, watch.reruns);
     return outcome;
-}
-
-// Reference cycles in seconds at the corner's reference
-double cycles_of(const Parameters& p, double cycles)
-{
-    return cycles / p.ref_hz;
 }
 
 // Locks a fractional loop from reset; false when it does not lock within 40 us
@@ -929,8 +997,44 @@ Outcome fdiv_stop_after_fail(const Parameters& p)
     Outcome outcome;
     outcome.pass = fail_dropped == 0 && band_16 && s.fdiv_lost && state == 7 && !s.hold
                    && s.cp_en && (s.band == 31 || s.band == 0) && watch.first_lock < 0
-                   && watch.lock_with_search_fail == 0;
+                   && watch.lock_with_fail == 0;
     outcome.detail = format("search_fail low at %d polls, band 16 through the restart %d, "
+                            "fdiv_lost %d, state %d, hold %d, cp_en %d, lock seen %d, %s",
+                            fail_dropped, band_16, s.fdiv_lost, state, s.hold, s.cp_en,
+                            watch.first_lock >= 0, describe(s).c_str());
+    return outcome;
+}
+
+// fdiv stopped in the stop after amp_fail: the flag stays, and the restart stops again
+Outcome fdiv_stop_after_amp_fail(const Parameters& p)
+{
+    Loop loop(amp_hi_never(p));
+    Watch watch;
+    double fail_time = -1;
+    int fail_rises = 0;
+    run_amp_fail(loop, watch, fail_time, fail_rises);
+    Status failed = loop.status();
+    if (!failed.amp_fail)
+        return {false, "no amp_fail before fdiv stopped, " + describe(failed)};
+
+    auto hold_off = hold_off_when_released(27.9 * p.ref_hz + 10e6);
+    int fail_dropped = 0;
+    bool band_16 = false;
+    loop.stop_fdiv(true);
+    auto keep = [&](Loop& l, const Status& s) {
+        hold_off(l, s);
+        fail_dropped += !s.amp_fail;
+        band_16 = band_16 || (s.hold && s.band == 16);
+    };
+    advance(loop, watch, 3 * us, keep);
+    loop.stop_fdiv(false);
+    advance(loop, watch, 60 * us, keep);
+    Status s = loop.status();
+    int state = loop.spi_read(reg::state);
+    Outcome outcome;
+    outcome.pass = fail_dropped == 0 && band_16 && s.fdiv_lost && state == 7 && !s.hold
+                   && s.cp_en && s.amp == 31 && watch.first_lock < 0 && watch.lock_with_fail == 0;
+    outcome.detail = format("amp_fail low at %d polls, band 16 through the restart %d, "
                             "fdiv_lost %d, state %d, hold %d, cp_en %d, lock seen %d, %s",
                             fail_dropped, band_16, s.fdiv_lost, state, s.hold, s.cp_en,
                             watch.first_lock >= 0, describe(s).c_str());
@@ -948,7 +1052,7 @@ Outcome past_centre(const Parameters& p, int band, double offset)
     power_up(loop, watch, setting_of(Mode::fractional, target / p.ref_hz));
     Outcome outcome = check_lock(loop, watch);
     Status s = loop.status();
-    if (s.band != band || s.search_fail || watch.lock_with_search_fail != 0)
+    if (s.band != band || s.search_fail || watch.lock_with_fail != 0)
         outcome.pass = false;
     double reach = oscillator.frequency(band, side > 0 ? 0.85 : 0.35)
                    - oscillator.frequency(band, p.hold_v);
@@ -1118,7 +1222,6 @@ int main(int argc, char** argv)
         cases.push_back({format("lock_integer_%.1f", ndiv),
                          [&tt, ndiv] { return lock_from_reset(tt, Mode::integer, ndiv); }});
     cases.push_back({"search_fail", [&tt] { return search_fail(tt); }});
-    cases.push_back({"amp_fail", [&tt] { return amp_fail(tt); }});
     cases.push_back({"watchdog", [&tt] { return watchdog(tt); }});
     cases.push_back({"start_4.1_to_4.3", [&tt] { return start_command(tt); }});
     for (auto* corner : {&corners.ss, &corners.ff}) {
@@ -1163,6 +1266,13 @@ int main(int argc, char** argv)
         cases.push_back({"fdiv_dead_" + p.corner, [&p] { return fdiv_dead(p); }});
         cases.push_back({"fdiv_stop_after_search_fail_" + p.corner,
                          [&p] { return fdiv_stop_after_fail(p); }});
+        cases.push_back({"fdiv_stop_after_amp_fail_" + p.corner,
+                         [&p] { return fdiv_stop_after_amp_fail(p); }});
+    }
+    for (const Parameters* corner : all) {
+        const Parameters& p = *corner;
+        cases.push_back({"amp_fail_" + p.corner, [&p] { return amp_fail(p); }});
+        cases.push_back({"amp_fail_lock_" + p.corner, [&p] { return amp_fail_lock(p); }});
     }
     for (const Parameters* corner : all) {
         const Parameters& p = *corner;

@@ -71,9 +71,9 @@ The status bits are also on the pins of the same names. Each is 0 after por_n an
 
 | bit | name | set by | cleared by |
 |---|---|---|---|
-| 0 | lock | two clean windows in a row with the window flag clear (see Lock detection) | loss of lock, a rerun, a start command, and at once by the watchdog; held low in the stop after search_fail |
+| 0 | lock | two clean windows in a row with the window flag clear (see Lock detection) | loss of lock, a rerun, a start command, and at once by the watchdog; held low in the stop after search_fail or amp_fail |
 | 1 | search_fail | the lock time-out at an end band whose centre the target lies past | a start command (kept through watchdog restarts) |
-| 2 | amp_fail | amp_hi low at every code of an amplitude calibration | a start command (kept through watchdog restarts) |
+| 2 | amp_fail | the lock time-out after a release whose last amplitude calibration found amp_hi low at every code | a start command (kept through watchdog restarts) |
 | 3 | codes_stale | in band-hold, a time-out, a loss of lock or a watchdog restart | a start command |
 | 4 | fdiv_lost | the watchdog, when fdiv has had no edge for 64 reference cycles | a start command while fdiv runs |
 | 7:5 | reruns | each rerun after a time-out or a loss of lock, saturating at 7 | a start command |
@@ -94,11 +94,11 @@ reference domain through a synchroniser.
 | bias wait | 1 | hold high, pump's bias on, its switches idle, modulus 16 | 3.01 us (113 ticks) |
 | amplitude calibration | 2 | binary search of amp for the lowest code with amp_hi high, 5 steps of 30 ticks | 4.0 us |
 | band search | 3 | binary search of band over 5 windows of 256 reference cycles, then the nearer of the two bands around the target over 512 reference cycles each | 16.4 us |
-| amplitude trim | 4 | at the new band, amp moves by one code toward the threshold, twice at most | 1.6 us |
+| amplitude trim | 4 | at the new band, amp moves by one code toward the threshold, twice at most; after a failed calibration the whole calibration runs again instead | 1.6 us (4.0 us) |
 | locking | 5 | hold low, pump's switches on, modulus from the MASH, lock detector on | up to 16 us |
 | locked | 6 | lock high | |
-| stopped | 7 | search_fail or amp_fail, the loop stays released | until start |
-| rerun wait | 8 | after a time-out or a loss of lock: hold high, switches idle, then the band search (band-hold: the amplitude calibration) | 3.01 us (113 ticks) |
+| stopped | 7 | search_fail or amp_fail, the loop stays released with lock held low | until start |
+| rerun wait | 8 | after a time-out or a loss of lock: hold high, switches idle, then the band search (in band-hold and after a failed calibration, the amplitude calibration first) | 3.01 us (113 ticks) |
 
 The loop is released about 25.1 us after rst_n, and lock follows once the loop has settled
 and two clean windows (3.4 us) have passed. In band-hold mode the sequencer loads band_stored
@@ -223,16 +223,26 @@ to 6.8 us at ff. vtune takes about 3 us to leave the window, and the flag time a
 | loss of lock | as above | as above |
 | target past the centre of band 0 or 31 | lands at that band and releases the loop with the normal time-out | none while it locks |
 | no lock 16 us after release at such an end band | stop (state 7) with the loop released at that band, lock held low | search_fail |
-| amp_hi low at every code | amp 31, band search, stop with the loop released | amp_fail |
+| amp_hi low at every code of the calibration | amp 31, band search, the calibration again at the new band, release with the normal time-out | none while it locks |
+| no lock 16 us after release with the last calibration failed | stop (state 7) with the loop released, lock held low | amp_fail |
 | no fdiv edge in 64 reference cycles | lock low and amp 16 on the pins at once; when fdiv returns, band 16, bias wait, amplitude calibration, band search, trim and release; with search_fail or amp_fail set, the stop again after the release | fdiv_lost; fail flags kept; codes_stale in band-hold |
 | start command | new setting, flags and count cleared, whole sequence | all cleared |
 
 A target lies past an end band's centre when band 31 still counts above it, or when band 0
 counts at or below it. The search then ends at that band, and the loop locks if the band
-reaches the target. search_fail is set only when the lock time-out fires, so
-status never shows lock and search_fail together. After search_fail or amp_fail only a start
-command or a reset starts the sequence again. A watchdog restart keeps both flags, runs the
-sequence to the release and stops there again.
+reaches the target. search_fail is set only when the lock time-out fires.
+
+A calibration fails when amp_hi stays low up to code 31. The sequencer notes the failure, leaves
+amp at 31 and searches the band all the same. At the new band it runs the whole calibration
+again in place of the trim, because the swing depends on the band. If that calibration passes,
+the sequence goes on as usual. If it fails too, the loop is released at code 31 with the normal
+time-out. A loop that locks there reports nothing, and a later loss of lock reruns the
+calibration before the band search. amp_fail is set only if the time-out fires.
+
+Both flags are therefore raised together with the stop, and status never shows lock with
+either of them. After search_fail or amp_fail only a start command or a reset starts the
+sequence again. A watchdog restart keeps both flags, runs the sequence to the release and stops
+there again.
 
 The watchdog runs on ref_clk, because the fdiv domain cannot act while fdiv is stopped. It
 forces amp to the middle code 16 on the pins and holds it until the fdiv domain has acknowledged
@@ -273,12 +283,12 @@ searching.
 
 You run the RTL tests with `bash tests/rtl/run.sh` (or `make test-rtl`). The script lints the
 MASH and the whole logic with Verilator, runs the MASH testbench, and runs two logic testbenches
-in Icarus Verilog. It ends with a line such as `159 passed, 0 failed`.
+in Icarus Verilog. It ends with a line such as `165 passed, 0 failed`.
 
 | testbench | what it checks |
 |---|---|
 | tests/rtl/logic_reset_tb.sv | no unknown or floating output on either edge of fdiv, ref_clk and sclk from the fall of por_n on, through por_n, rst_n and every SPI frame, with the analog inputs unknown during reset; every register written with a value other than its reset value (band-hold first) and read back at once; 40 us after rst_n in band-hold, integer and fractional mode; a power-on with csb low whose first frame must be taken; bias_en and cp_en low in reset, and cp_en never high without bias_en |
-| tests/rtl/logic_sequence_tb.sv | the sequence against a behavioural stand-in of the oscillator, counter, PFD and vtmon: lock from reset at N = 27.4, 27.9, 28.6 and integer 28, status over SPI, a start command from 4.1 to 4.3 GHz, release at 6.5 ns of phase, isolated late events and a burst that keep lock, late in every block that drops it, band-hold with good and stale codes, targets 10 and 30 MHz past band 31's centre, search_fail and a watchdog restart in its stop, amp_fail, a trial amp code that stops the oscillator, the watchdog (amp 16, fdiv_lost, band 16 before each restart's calibration), and an oscillator held 10 MHz off that must never lock, with the rerun count up to 7; over all of these, every rerun waits the bias time before it counts, lock and search_fail are never high together, every rise of cp_en comes with bias_en high for at least the band search's time (the bias wait in band-hold), and bias_en never falls outside a reset |
+| tests/rtl/logic_sequence_tb.sv | the sequence against a behavioural stand-in of the oscillator, counter, PFD and vtmon: lock from reset at N = 27.4, 27.9, 28.6 and integer 28, status over SPI, a start command from 4.1 to 4.3 GHz, release at 6.5 ns of phase, isolated late events and a burst that keep lock, late in every block that drops it, band-hold with good and stale codes, targets 10 and 30 MHz past band 31's centre, search_fail and a watchdog restart in its stop, amp_fail at the time-out with amp_hi never high and an oscillator that can't lock, and a watchdog restart in that stop, a failed calibration whose loop locks at amp 31, a loss of lock after it that calibrates again, a first calibration that fails and a second at the found band that passes, a trial amp code that stops the oscillator, the watchdog (amp 16, fdiv_lost, band 16 before each restart's calibration), and an oscillator held 10 MHz off that must never lock, with the rerun count up to 7; over all of these, every rerun waits the bias time before it counts, lock is never high with search_fail or amp_fail, every rise of cp_en comes with bias_en high for at least the band search's time (the bias wait in band-hold), and bias_en never falls outside a reset |
 
 The stand-in follows the reference once the chosen band reaches the target, so the lock times
 of the sequence testbench do not include the loop's settling. The loop's own lock times come
@@ -305,7 +315,6 @@ are the cell's design values, which the model keeps until it reads them from the
 | lock_band_hold_27.4, 27.9, 28.6 | the same with the codes of a fractional run, released within 3.5 us (the 3.01 us bias wait and the latch) and codes_stale low |
 | lock_integer_26.0, 28.0 | the same in integer mode, which reaches only N = 26 and 28 because it ignores FRAC |
 | search_fail | oscillator 600 MHz high: search_fail, band 31 or 0, loop released, state 7, no lock and no rerun in 60 us |
-| amp_fail | amp_hi low at every code: amp_fail, amp 31, loop released, state 7, no rerun |
 | watchdog | fdiv stopped 1.5 us in lock: amp 16 while stopped, lock again within 45 us |
 | start_4.1_to_4.3 | lock at N = 27.4, then a start command with N = 28.6: lock within 40 us, a new band, fvco within 1 MHz of 4.29 GHz |
 | cold_codes_hot and hot_codes_cold, ss and ff | codes found at -40 °C (125 °C) and used in band-hold at 125 °C (-40 °C): lock within 40 us, codes_stale low |
@@ -325,6 +334,9 @@ are the cell's design values, which the model keeps until it reads them from the
 | fdiv_stop_3us, ss and ff | fdiv stopped 3 us in lock: lock low, amp 16 and fdiv_lost high from 0.58 us after the stop, status 0x10 over SPI while stopped, band 16 during the restart's calibration, lock again within 45 us with fdiv_lost kept, fdiv_lost cleared by a start command |
 | fdiv_dead, ss and ff | fdiv stopped for good: lock low, amp 16 and fdiv_lost over 50 us, status 0x10, and fdiv_lost kept through a start command while fdiv stays stopped |
 | fdiv_stop_after_search_fail, ss and ff | oscillator 600 MHz high until search_fail, then fdiv stopped 3 us: search_fail never falls, the restart shows band 16, and the sequence ends in state 7 released at band 31 or 0 with fdiv_lost and no lock |
+| amp_fail, tt, ss and ff | amp_hi low at every code and the oscillator held 10 MHz off whenever the loop is released: amp_fail rises once, at the 16 us time-out after the release (0.1 us early to 0.2 us late), with amp 31, the loop released, state 7, no lock and no rerun |
+| amp_fail_lock, tt, ss and ff | amp_hi low at every code with a sound oscillator: lock within 40 us at amp 31 with no rerun, state 6, and amp_fail never high in 60 us |
+| fdiv_stop_after_amp_fail, ss and ff | as amp_fail, then fdiv stopped 3 us: amp_fail never falls, the restart shows band 16, and the sequence ends in state 7 released at amp 31 with fdiv_lost and no lock |
 | past_centre_1, 5, 26mhz_band0 and band31, tt, ss and ff | target that far past the end band's centre: lock within 40 us with no rerun at that band, no search_fail |
 | past_reach_band0 and band31, tt, ss and ff | target 1 MHz past the end band's reach (its frequency at 0.85 or 0.35 V): search_fail no sooner than the 16 us time-out after the release, state 7, released at that band, no lock, no rerun |
 | rerun_wait_after_loss and after_timeout | oscillator held 5 MHz off until a loss (or a time-out): the first count of the rerun at least the bias time after hold rose, reruns 1 on the pins and in status, lock at the end |
@@ -340,6 +352,8 @@ the schematic block runs. The bench reports failures = 3, all of them in the mod
 At tt the loop was released 25.1 us after rst_n and locked 30.2 us after it in fractional mode
 and in integer mode at N = 28, and 8.2 us after it in band-hold mode. Over the landing sweep
 vtune sat between 0.487 and 0.719 V at lock. A rerun's first count came 3.08 us after hold rose.
+After failed calibrations the loop was released 27.5 us after rst_n and locked 32.6 us after
+it at tt, ss and ff, and with the oscillator held off amp_fail rose 16.00 us after the release.
 A 1 MHz error drops lock as given under Flag time, and with the oscillator held off at every
 release lock was high for 6.8 to 18.9 us of 100 us at 1 MHz and 3.8 to 15.2 us at 2 to 5 MHz,
 in stretches of 15.2 us at most. These figures come from the model. Lock here means the
@@ -354,6 +368,6 @@ ends at the wrong band and no lock case locks.
 
 - The model takes vtmon's thresholds and response from the cell's design values (0.35 V,
   0.85 V, 0.2 us) until it reads them from the cell's bench.
-- The amplitude calibration still sets amp_fail as soon as it fails, rather than only when the
-  lock time-out fires, as the architecture's failures row asks for search_fail and amp_fail
-  alike.
+- The model's amp_hi depends on the amp code alone, so the logic bench can't show a
+  calibration that fails at band 16 and passes at the band that the search finds. The sequence
+  testbench covers that case with its stand-in.
