@@ -361,7 +361,7 @@ logic's lock output, not the settled phase error of the specification's lock-tim
 the model bench measures.
 
 The planted fault tests/faults/band_search_reversed.patch reverses the band search's coarse
-comparison. With the same parameters the bench then reports failures = 100, because the search
+comparison. With the same parameters the bench then reports failures = 105, because the search
 ends at the wrong band and no lock case locks.
 
 ## Open points
