@@ -239,8 +239,8 @@ the sequence goes on as usual. If it fails too, the loop is released at code 31 
 time-out. A loop that locks there reports nothing, and a later loss of lock reruns the
 calibration before the band search. amp_fail is set only if the time-out fires.
 
-Both flags are therefore raised together with the stop, and status never shows lock with
-either of them. After search_fail or amp_fail only a start command or a reset starts the
+Each flag is raised only as the sequencer stops, so status never shows lock with either of
+them. After search_fail or amp_fail only a start command or a reset starts the
 sequence again. A watchdog restart keeps both flags, runs the sequence to the release and stops
 there again.
 
