@@ -222,7 +222,21 @@ rm -f amp_search.txt osc_start.txt drift*.log
 amp_search &
 amp_job=$!
 
+# Write vtmon's deck: the vtmon bench's own deck with its ramps and steps, on the corner's header
+# and netlist, without the ripple cases, which would take most of its run time
+vtmon_deck() {
+    awk -v header="$header" -v netlist="$netlist" '
+        $0 == ".include \"header.spice\"" { print ".include \"" header "\""; included++; next }
+        $0 == ".include \"cells.spice\"" { print ".include \"" netlist "\""; included++; next }
+        /^\* ripple/ { cut = 1; next }
+        $0 == ".endc" { if (cut) print "echo \"@ done\""; cut = 0; closed++ }
+        !cut { print }
+        END { exit !(included == 2 && closed == 1) }' "$root/benches/vtmon/vtmon.sp"
+}
+
 # Write the other decks
+vtmon_deck > vtmon.cir || fail "benches/vtmon/vtmon.sp lacks its includes or its .endc"
+grep -q '^echo "@ done"' vtmon.cir || fail "no ripple section found to cut in benches/vtmon/vtmon.sp"
 pump_static_deck > pump_static.cir
 pump_noise_deck > pump_noise.cir
 filter_deck "$target_band" "$osc_amp" > filter.cir
@@ -267,9 +281,9 @@ for band_code in $curve_bands; do
 done
 
 # Run them beside the amp search, longest first
-say "pump, filter, MMD, kicks and curves of bands $curve_bands, beside the amp search"
-run_decks mmd kicks pump_charge "${curve_decks[@]}" osc_cycle pfd_noise mmd_noise pump_static pump_noise filter \
-    coil_noise div2_noise || fail "a block run failed"
+say "pump, filter, MMD, kicks, vtmon and curves of bands $curve_bands, beside the amp search"
+run_decks mmd kicks pump_charge "${curve_decks[@]}" osc_cycle vtmon pfd_noise mmd_noise pump_static pump_noise \
+    filter coil_noise div2_noise || fail "a block run failed"
 
 # Run .noise of the oscillator at bias points of its cycle
 bias_point_noise() {

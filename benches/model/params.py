@@ -5,6 +5,7 @@ import argparse
 import glob
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -461,6 +462,111 @@ def reference_noise():
     return rows
 
 
+# Window comparator
+
+# each step of the vtmon bench: the threshold parameter that it is centred on, and its direction
+VTMON_STEPS = {
+    "low_set": ("threshold_low", -1),
+    "low_clear": ("threshold_low", 1),
+    "high_set": ("threshold_high", 1),
+    "high_clear": ("threshold_high", -1),
+}
+
+
+SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+                "f": 1e-15}
+
+
+def spice_number(word):
+    """A SPICE number with its scale suffix, None when the word is not one."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", word.lower())
+    if not match:
+        return None
+    return float(match[1]) * SPICE_SCALES.get(match[2], 1.0)
+
+
+def deck_parameters(path):
+    """Values of a deck's .param lines."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        fail(f"cannot read {path}: {error}")
+    values = {}
+    for line in lines:
+        words = line.split()
+        if not words or words[0].lower() != ".param":
+            continue
+        for word in words[1:]:
+            name, _, value = word.partition("=")
+            number = spice_number(value)
+            if number is not None:
+                values[name] = number
+    return values
+
+
+def log_values(path):
+    """Every value of each 'name = value' line of an ngspice log."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        fail(f"cannot read {path}: {error}")
+    values = {}
+    for line in lines:
+        match = re.match(r"([a-z_0-9]+)\s*=\s*(\S+)", line)
+        if match:
+            try:
+                value = float(match[2])
+            except ValueError:
+                value = math.nan
+            values.setdefault(match[1], []).append(value)
+    return values
+
+
+def lag_time_constant(delay, start, final, threshold):
+    """Time constant of a first-order lag that, after a step from start to final, passes
+    threshold after delay; None when the step does not cross it."""
+    share = (threshold - final) / (start - final)
+    if not 0 < share < 1 or delay <= 0:
+        return None
+    return delay / -math.log(share)
+
+
+def vtmon_window(log, deck):
+    """vtmon's four thresholds, and the time constant that fits each step's delay."""
+    stimulus = deck_parameters(deck)
+    for name in ("threshold_low", "threshold_high", "step", "ramp_span", "ramp_time"):
+        if name not in stimulus:
+            fail(f"{deck} has no .param {name}")
+    values = log_values(log)
+    measured = {}
+    for step in VTMON_STEPS:
+        for name in (f"{step}_v", f"{step}_delay"):
+            found = values.get(name, [])
+            if len(found) != 1 or not math.isfinite(found[0]):
+                fail(f"{name} found {len(found)} times in {log}, or not as a number")
+            measured[name] = found[0]
+
+    # check that each set threshold lies outside its clear threshold, and low below high
+    order = [measured[name] for name in ("low_set_v", "low_clear_v", "high_clear_v", "high_set_v")]
+    if not all(a < b for a, b in zip(order, order[1:])):
+        fail(f"vtmon's thresholds in {log} are out of order (low set, low clear, high clear, high set: "
+             f"{', '.join(f'{value:.4f}' for value in order)} V)")
+
+    # Take each step as ideal at the instant the bench's edge crosses the level it is centred on,
+    # where the delay starts
+    responses = {}
+    for step, (level, direction) in VTMON_STEPS.items():
+        start = stimulus[level] - direction * stimulus["step"] / 2
+        final = stimulus[level] + direction * stimulus["step"] / 2
+        threshold = measured[f"{step}_v"]
+        time_constant = lag_time_constant(measured[f"{step}_delay"], start, final, threshold)
+        if time_constant is None:
+            fail(f"the {step} step of {deck} from {start:g} to {final:g} V does not pass the threshold "
+                 f"{threshold:.4f} V with a positive delay")
+        responses[step] = time_constant
+    return measured, responses, stimulus
+
+
 # Parameter file
 
 def write(arguments):
@@ -626,6 +732,25 @@ def write(arguments):
     row("filter", *[float(value) for value in parts])
     say(f"filter: R1 {parts[0]:.4g}, C1 {parts[1]:.4g}, C2 {parts[2]:.4g}, R3 {parts[3]:.4g}, "
         f"C3 {parts[4]:.4g}, {rms:.2f} % rms error")
+
+    # vtmon's window
+    window, responses, stimulus = vtmon_window("vtmon.log", "vtmon.cir")
+    slowest = max(responses, key=responses.get)
+    fits = ", ".join(f"{step.replace('_', ' ')} {window[step + '_delay'] * 1e9:.1f} ns ({responses[step] * 1e9:.1f} ns)"
+                     for step in VTMON_STEPS)
+    lines.append(f"# vtmon: thresholds from the vtmon bench's ramps at "
+                 f"{stimulus['ramp_span'] / stimulus['ramp_time'] * 1e-3:.1f} mV/us. "
+                 f"vtmon_response is the time constant of a first-order lag that passes the measured threshold "
+                 f"after the measured delay of the bench's {stimulus['step']:g} V step across it, taken from the "
+                 f"step's crossing of its centre level, and the slowest of the four: {fits}.")
+    row("vtmon_low_set", window["low_set_v"])
+    row("vtmon_low_clear", window["low_clear_v"])
+    row("vtmon_high_set", window["high_set_v"])
+    row("vtmon_high_clear", window["high_clear_v"])
+    row("vtmon_response", responses[slowest])
+    say(f"vtmon: low sets below {window['low_set_v']:.4f} V and clears above {window['low_clear_v']:.4f} V, "
+        f"high sets above {window['high_set_v']:.4f} V and clears below {window['high_clear_v']:.4f} V, "
+        f"response {responses[slowest] * 1e9:.1f} ns ({slowest.replace('_', ' ')})")
 
     # PFD and dividers
     row("pfd_reset", overlap)

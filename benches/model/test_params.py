@@ -209,6 +209,44 @@ with tempfile.TemporaryDirectory() as folder:
     check("drift runs that miss an end fail", fails(params.temperature_residue, runs[:1], 27.0, 4.18784e9))
     check("a corner outside the drift runs fails", fails(params.temperature_residue, runs, 150.0, 4.18784e9))
 
+    # vtmon: a first-order lag of known time constant gives back that constant from every step,
+    # and thresholds out of order or a missing measure fail
+    with open("vtmon.cir", "w") as deck:
+        deck.write("* vtmon bench\n.param threshold_low=0.35 threshold_high=0.85 inset=0.03 step=0.2\n"
+                   ".param ramp_span=0.1 ramp_time=40u\n")
+    window = {"low_set": 0.3441, "low_clear": 0.3553, "high_set": 0.8549, "high_clear": 0.8449}
+    time_constant = 150e-9
+
+    def write_vtmon(levels, skip=""):
+        with open("vtmon.log", "w") as log:
+            log.write("vdd_level = 1.200000e+00\n")
+            for step, (level, direction) in params.VTMON_STEPS.items():
+                centre = {"threshold_low": 0.35, "threshold_high": 0.85}[level]
+                start, final = centre - direction * 0.1, centre + direction * 0.1
+                delay = time_constant * math.log((start - final) / (levels[step] - final))
+                if step != skip:
+                    log.write(f"{step}_v = {levels[step]:.6e}\n")
+                log.write(f"{step}_delay = {delay:.6e} targ= 2.1e-06 trig= 2.0e-06\n")
+
+    write_vtmon(window)
+    measured, responses, _ = params.vtmon_window("vtmon.log", "vtmon.cir")
+    worst = max(abs(value / time_constant - 1) for value in responses.values())
+    check("vtmon's response fits the lag of every step", worst < 1e-5, f"(worst {worst * 100:.4f} %)")
+    check("vtmon's thresholds read", all(measured[f"{step}_v"] == window[step] for step in window))
+    check("a ramp time with a SPICE suffix reads", math.isclose(params.deck_parameters("vtmon.cir")["ramp_time"], 40e-6))
+    write_vtmon(dict(window, low_set=0.3560))
+    check("a low set threshold above its clear threshold fails", fails(params.vtmon_window, "vtmon.log", "vtmon.cir"))
+    write_vtmon(dict(window, high_set=0.8440))
+    check("a high set threshold below its clear threshold fails",
+          fails(params.vtmon_window, "vtmon.log", "vtmon.cir"))
+    write_vtmon(window, skip="high_clear")
+    check("a missing vtmon measure fails", fails(params.vtmon_window, "vtmon.log", "vtmon.cir"))
+    write_vtmon(window)
+    with open("vtmon.log", "a") as log:
+        log.write("low_set_v = 3.5e-01\n")
+    check("a vtmon measure given twice fails", fails(params.vtmon_window, "vtmon.log", "vtmon.cir"))
+    check("a step that does not pass its threshold fails", params.lag_time_constant(1e-7, 0.45, 0.25, 0.2) is None)
+
     # The writer's reader of figures ignores unreadable lines but a missing log fails
     check("a missing log fails", fails(params.at_lines, "missing.log", "trim_up"))
 

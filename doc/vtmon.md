@@ -103,7 +103,9 @@ The logic and the loop model should take low as set below 0.3428 to 0.3451 V and
 0.3544 to 0.3564 V, and high as set above 0.8536 to 0.8569 V and clear below 0.8441 to 0.8455 V
 (the spread over the seven runs), and a delay of up to 0.18 us from a step of 0.2 V. A smaller
 step, or a slow drift past a threshold, takes longer, because the pair's output then charges
-with only part of its tail current.
+with only part of its tail current. The loop model takes the four thresholds of its corner from
+this bench's deck, which the model bench runs without the ripple cases, and a first-order time
+constant fitted to the slowest of the four steps (the keys vtmon_low_set to vtmon_response).
 
 Every ripple case left both flags clear at every corner and crossing run: 0.3 V amplitude at 4.2
 GHz and 20 mV amplitude at 150 MHz, each around 0.6 V and 30 mV inside each threshold (0.38 and

@@ -35,6 +35,7 @@ below it fails the measure instead of giving a short count.
 | pump | DC sweeps of the UP and DN currents over vcp 0.35 to 0.85 V, every trim code, .noise from 1 kHz to 10 GHz with each current on | pump_up, pump_dn, pump_trim, pump_noise_up, pump_noise_dn, pump_white |
 | pump charge | PFD, bias and pump on transistors into the filter held at 0.6 V through 10 kOhm, one offset of fdiv against the reference a cycle, 0 to ±1.2 ns | pump_q, and the switch timing for pump_duty |
 | filter | AC impedance of lf loaded by vco_core's vtune input, fitted from 10 kHz to 300 MHz | filter |
+| vtmon | the vtmon bench's deck without its ripple cases: vtune ramped at 2.5 mV/us through each threshold and back, and stepped by 0.2 V across each | vtmon_low_set, vtmon_low_clear, vtmon_high_set, vtmon_high_clear, vtmon_response |
 | MMD | the MMD behind a /2-like source with moduli 16 16 10 18 13, counted at latencies 0 to 3 | mmd_latency, fcnt_div |
 | kicks | 24 charge kicks of 30 fC into outp, one every 7 cycles of the band's own frequency, each 1/24 of a cycle later than the last | osc_pn |
 | bias points | 24 cycles of the target band, then .noise of the core and tail with the tank, base and tail nodes held at 12 points of the last cycle | osc_pn |
@@ -61,6 +62,11 @@ slope serves only for those two ends. The same runs and the amp search's run of 
 code at the corner's own temperature give the drift part of osc_residue, the largest of the
 three frequencies less the smallest. The amp search's last two codes give its other part, the
 amplitude trim's pull. model/README.rst defines the residue for the sweep's landing range.
+
+The vtmon run takes benches/vtmon/vtmon.sp with the corner's header and netlist in place of its
+two includes, and cuts the ripple cases, which take most of that bench's run time. The thresholds
+are the ramps' crossings, and vtmon_response is fitted to the steps' delays as model/README.rst
+describes. The run took 15 to 21 processor-seconds a corner.
 
 The MMD latency is the only one of the four under which no checked cycle is miscounted, and
 the run fails when none or more than one fits. fcnt_div is twice the period of f8 over the input
@@ -111,7 +117,8 @@ A deck that stops early, a failed measure, a missing figure or a log that cannot
 the bench with an error that names the file. The parameter writer also fails when a chosen band
 lacks a point of its curve, when a probed amp code disagrees with the threshold, when a current
 has the wrong sign, when the kicks leave more than three kick spacings of the cycle
-unsampled, or when a stage of the edge noise runs is more than 5 % of the supply away from its
+unsampled, when vtmon's set thresholds do not lie outside their clear thresholds or a step does
+not pass its threshold, or when a stage of the edge noise runs is more than 5 % of the supply away from its
 switching point. The bench fails as well when the model locks, in its sweep or a fractional run, in
 a band that has no curve of its own, because such a band borrows its neighbour's shape.
 
