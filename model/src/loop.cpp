@@ -23,10 +23,6 @@ constexpr std::size_t frame_run = 32768;
 constexpr std::size_t frame_match = 256;
 constexpr std::size_t frame_search = 64;
 
-// vtmon's first-order response, the cell's design value until the model reads it from the
-// cell's bench
-constexpr double vtmon_response_s = 0.2e-6;
-
 enum class Pin { csb, sclk, mosi, sample };
 
 struct PinEvent {
@@ -604,14 +600,15 @@ struct Loop::Engine {
             late_check();
     }
 
-    // Follows vtune through vtmon's response and sets its two flags; true when a flag changed
+    // Follows vtune through vtmon's response and sets its two flags with their hysteresis; true
+    // when a flag changed
     bool monitor(double moved)
     {
         double vtune = pins.hold ? p.hold_v : node.vtune;
         if (moved > 0)
-            monitored = vtune + (monitored - vtune) * std::exp(-moved / vtmon_response_s);
-        bool low = monitored < vtmon_low_v;
-        bool high = monitored > vtmon_high_v;
+            monitored = vtune + (monitored - vtune) * std::exp(-moved / p.vtmon_response);
+        bool low = pins.vtune_low ? monitored <= p.vtmon_low_clear : monitored < p.vtmon_low_set;
+        bool high = pins.vtune_high ? monitored >= p.vtmon_high_clear : monitored > p.vtmon_high_set;
         if (low == pins.vtune_low && high == pins.vtune_high)
             return false;
         pins.vtune_low = low;

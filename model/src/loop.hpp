@@ -31,11 +31,6 @@ constexpr int amp = 0x12;
 constexpr int state = 0x13;
 }  // namespace reg
 
-// vtmon's window thresholds, the cell's design values until the model reads them from the
-// cell's bench
-constexpr double vtmon_low_v = 0.35;
-constexpr double vtmon_high_v = 0.85;
-
 // Loop state at one instant. Times in seconds, voltages in volts.
 struct Status {
     double time = 0;

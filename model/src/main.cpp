@@ -433,6 +433,8 @@ int run_sweep(const Options& o, const Parameters& p)
     Extreme bw_min;
     Extreme bw_max;
     Extreme peaking;
+    Extreme low_margin;
+    Extreme high_margin;
     auto keep = [](Extreme& extreme, double value, bool larger, double n, int band, const char* where) {
         if (std::isnan(extreme.value) || (larger ? value > extreme.value : value < extreme.value))
             extreme = Extreme{value, n, band, where};
@@ -470,9 +472,15 @@ int run_sweep(const Options& o, const Parameters& p)
         for (const Where& where : {Where{"searched", target}, Where{"landing-", at_hold - landing},
                                    Where{"landing+", at_hold + landing}}) {
             double vtune = oscillator.vtune_for(band, where.hz);
-            // A lock point outside vtmon's window sets the window flag, so the reach ends
-            // there and not at the curve's own ends, which the block runs measure past it
-            if (!std::isfinite(vtune) || vtune < vtmon_low_v || vtune > vtmon_high_v) {
+            if (std::isfinite(vtune)) {
+                keep(low_margin, vtune - p.vtmon_low_set, false, n, band, where.name);
+                keep(high_margin, p.vtmon_high_set - vtune, false, n, band, where.name);
+            }
+
+            // A lock point past a set threshold sets the window flag, so the reach ends there
+            // and not at the curve's own ends, which the block runs measure past it. vtune
+            // comes from the hold level inside the window, so the clear thresholds don't apply.
+            if (!std::isfinite(vtune) || vtune < p.vtmon_low_set || vtune > p.vtmon_high_set) {
                 char text[160];
                 std::snprintf(text, sizeof text, "N = %.2f, band %d, %s at %.1f MHz", n, band, where.name,
                               where.hz / 1e6);
@@ -504,7 +512,9 @@ int run_sweep(const Options& o, const Parameters& p)
 
     // Name where each extreme falls
     for (auto [name, extreme, scale] : {std::tuple{"bw_min", bw_min, 1e6}, std::tuple{"bw_max", bw_max, 1e6},
-                                        std::tuple{"peaking", peaking, 1.0}})
+                                        std::tuple{"peaking", peaking, 1.0},
+                                        std::tuple{"window_low_margin_mv", low_margin, 1e-3},
+                                        std::tuple{"window_high_margin_mv", high_margin, 1e-3}})
         std::fprintf(stderr, "%s %.4g at N = %.2f, band %d, %s\n", name, extreme.value / scale, extreme.ndiv,
                      extreme.band, extreme.where);
     print("bw_min_mhz", bw_min.value / 1e6);
@@ -513,9 +523,11 @@ int run_sweep(const Options& o, const Parameters& p)
     print("sweep_points", static_cast<double>(grid.size()));
     print("landing_out_of_reach", static_cast<double>(unreachable.size()));
     print("osc_residue_mhz", p.osc_residue / 1e6);
+    print("window_low_margin_mv", low_margin.value * 1e3);
+    print("window_high_margin_mv", high_margin.value * 1e3);
     if (!unreachable.empty()) {
-        std::fprintf(stderr, "nahir_model: %zu lock points fall outside vtmon's window (%.2f to %.2f V):\n",
-                     unreachable.size(), vtmon_low_v, vtmon_high_v);
+        std::fprintf(stderr, "nahir_model: %zu lock points fall outside vtmon's window (%.4f to %.4f V):\n",
+                     unreachable.size(), p.vtmon_low_set, p.vtmon_high_set);
         for (const auto& text : unreachable)
             std::fprintf(stderr, "nahir_model:   %s\n", text.c_str());
         return 1;

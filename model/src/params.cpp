@@ -118,7 +118,8 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
     std::set<std::string> single_keys = {"corner", "ref_hz", "osc_start", "filter", "pfd_reset",
                                          "pfd_late", "mmd_latency", "fcnt_div", "hold_v",
                                          "osc_tempco", "osc_residue", "temp_c", "vdd", "pump_duty",
-                                         "pump_white"};
+                                         "pump_white", "vtmon_low_set", "vtmon_low_clear", "vtmon_high_set",
+                                         "vtmon_high_clear", "vtmon_response"};
     std::set<std::string> table_keys = {"osc", "amp_hi", "pump_up", "pump_dn", "pump_trim",
                                         "pump_q", "pump_noise_up", "pump_noise_dn", "osc_pn", "ref_pn",
                                         "pfd_timing", "mmd_timing", "div2_timing", "obuf_timing"};
@@ -237,6 +238,20 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
             if (level >= 0)
                 reader.fail(line, "phase noise " + line.words[1] + " dBc/Hz must be negative");
             (key == "osc_pn" ? p.osc_pn : p.ref_pn).emplace_back(hz, level);
+        } else if (key == "vtmon_low_set" || key == "vtmon_low_clear" || key == "vtmon_high_set"
+                   || key == "vtmon_high_clear" || key == "vtmon_response") {
+            reader.count(line, 1);
+            double value = reader.positive(line, 0);
+            if (key == "vtmon_low_set")
+                p.vtmon_low_set = value;
+            else if (key == "vtmon_low_clear")
+                p.vtmon_low_clear = value;
+            else if (key == "vtmon_high_set")
+                p.vtmon_high_set = value;
+            else if (key == "vtmon_high_clear")
+                p.vtmon_high_clear = value;
+            else
+                p.vtmon_response = value;
         } else if (key == "hold_v") {
             reader.count(line, 1);
             p.hold_v = reader.positive(line, 0);
@@ -265,7 +280,8 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
     for (const char* key : {"corner", "ref_hz", "osc", "osc_start", "amp_hi", "pump_up", "pump_dn",
                             "pump_trim", "pump_q", "pump_noise_up", "pump_noise_dn", "pump_duty",
                             "pump_white", "filter", "pfd_reset", "pfd_late", "mmd_latency", "fcnt_div", "osc_pn",
-                            "ref_pn", "pfd_timing", "mmd_timing", "div2_timing", "obuf_timing"})
+                            "ref_pn", "pfd_timing", "mmd_timing", "div2_timing", "obuf_timing", "vtmon_low_set",
+                            "vtmon_low_clear", "vtmon_high_set", "vtmon_high_clear", "vtmon_response"})
         if (!first_line.count(key))
             reader.fail_missing(key, "missing");
 
@@ -324,6 +340,14 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
 
     if (p.pump_up.back().first >= p.vdd || p.pump_dn.back().first >= p.vdd)
         reader.fail(last_row["pump_up"], "pump table reaches vdd " + std::to_string(p.vdd));
+
+    // Check that each flag's hysteresis points outward and that the window is open
+    if (p.vtmon_low_set >= p.vtmon_low_clear)
+        reader.fail(last_row["vtmon_low_set"], "low's set threshold must lie below its clear threshold");
+    if (p.vtmon_high_set <= p.vtmon_high_clear)
+        reader.fail(last_row["vtmon_high_set"], "high's set threshold must lie above its clear threshold");
+    if (p.vtmon_low_clear >= p.vtmon_high_clear)
+        reader.fail(last_row["vtmon_high_clear"], "the window between low's and high's clear thresholds is empty");
 
     if (p.pfd_late <= p.pfd_reset)
         reader.fail(last_row["pfd_late"], "late threshold must exceed the reset overlap");

@@ -49,6 +49,13 @@ struct Parameters {
     double pump_white_up = 0;   // density at the reference's harmonics, A^2/Hz
     double pump_white_dn = 0;
 
+    // vtmon's window with its hysteresis, in volts, and its first-order response in seconds
+    double vtmon_low_set = 0;
+    double vtmon_low_clear = 0;
+    double vtmon_high_set = 0;
+    double vtmon_high_clear = 0;
+    double vtmon_response = 0;
+
     FilterParts filter;
     double hold_v = 0.6;
     double vdd = 1.2;

@@ -231,6 +231,26 @@ void params_typical(const Context& c)
           "the landing range holds half a step, a count and the residue");
     expect_error(parse_error(typical_text(c) + "osc_residue -1e6\n", "residue.params"),
                  {"residue.params:", "osc_residue", "negative"});
+
+    // Read vtmon's window, and refuse a set threshold on the wrong side of its clear threshold
+    check(p.vtmon_low_set == 0.345 && p.vtmon_low_clear == 0.355 && p.vtmon_high_set == 0.855
+              && p.vtmon_high_clear == 0.845 && p.vtmon_response == 0.2e-6,
+          "vtmon's thresholds and response read");
+    auto replaced = [&](const std::string& key, const std::string& value) {
+        return edit_lines(typical_text(c), [&](const std::string& line) {
+            return line.rfind(key + " ", 0) == 0 ? key + " " + value : line;
+        });
+    };
+    std::string edited = replaced("vtmon_low_set", "0.36");
+    expect_error(parse_error(edited, "window.params"),
+                 {"window.params:" + std::to_string(line_of(edited, "vtmon_low_set")) + ":", "vtmon_low_set",
+                  "below its clear"});
+    edited = replaced("vtmon_high_set", "0.84");
+    expect_error(parse_error(edited, "window.params"),
+                 {"window.params:" + std::to_string(line_of(edited, "vtmon_high_set")) + ":", "vtmon_high_set",
+                  "above its clear"});
+    expect_error(parse_error(replaced("vtmon_response", "0"), "window.params"),
+                 {"window.params:", "vtmon_response", "positive"});
 }
 
 void params_missing_file(const Context& c)
@@ -246,10 +266,13 @@ void params_missing_file(const Context& c)
 
 void params_missing_key(const Context& c)
 {
-    std::string text = edit_lines(typical_text(c), [](const std::string& line) {
-        return line.rfind("pfd_late", 0) == 0 ? std::string() : line;
-    });
-    expect_error(parse_error(text, "missing_key.params"), {"missing_key.params", "pfd_late", "missing"});
+    for (std::string key : {"pfd_late", "vtmon_low_set", "vtmon_low_clear", "vtmon_high_set", "vtmon_high_clear",
+                            "vtmon_response"}) {
+        std::string text = edit_lines(typical_text(c), [&](const std::string& line) {
+            return line.rfind(key + " ", 0) == 0 ? std::string() : line;
+        });
+        expect_error(parse_error(text, "missing_key.params"), {"missing_key.params", key, "missing"});
+    }
 }
 
 void params_garbled_line(const Context& c)
@@ -830,19 +853,50 @@ void preset_window_flags(const Context& c)
         preset.mash_cycles = 4;
         Loop loop(p, preset);
 
-        // The first-order response crosses the threshold after 0.2 us x ln(6), 0.358 us
+        // The first-order response passes the set threshold after tau ln(0.3 / 0.045), 0.379 us
+        double threshold = vtune < 0.6 ? p.vtmon_low_set : p.vtmon_high_set;
+        double crossing = p.vtmon_response * std::log((p.hold_v - vtune) / (threshold - vtune));
         loop.run_for(0.30e-6);
         Status early = loop.status();
         loop.run_for(0.12e-6);
         Status late = loop.status();
-        bool low = vtune < 0.35;
-        bool high = vtune > 0.85;
+        bool low = vtune < p.vtmon_low_set;
+        bool high = vtune > p.vtmon_high_set;
         check(!early.vtune_low && !early.vtune_high,
               "no flag 0.30 us after vtune moved to " + text(vtune) + " V (monitored "
                   + text(early.monitored) + " V)");
+        if (vtune != 0.60)
+            check(crossing > 0.30e-6 && crossing < 0.42e-6,
+                  "the flag is due at " + text(crossing * 1e6) + " us, between the two looks");
         check(late.vtune_low == low && late.vtune_high == high,
               "flags " + text(late.vtune_low) + text(late.vtune_high) + " 0.42 us after vtune moved to "
                   + text(vtune) + " V (monitored " + text(late.monitored) + " V)");
+    }
+
+    // Start the monitor outside a threshold or at mid-window, and let vtune sit between that
+    // threshold's set and clear levels: a set flag stays set there and a clear one stays clear
+    struct Case {
+        double start;
+        double vtune;
+        bool low;
+        bool high;
+    };
+    for (const Case& item : {Case{0.60, 0.348, false, false}, Case{0.30, 0.352, true, false},
+                             Case{0.60, 0.852, false, false}, Case{0.90, 0.848, false, true}}) {
+        Parameters from = p;
+        from.hold_v = item.start;
+        Preset preset;
+        preset.ndiv = 27.9;
+        preset.band = nearest_band(p, 27.9 * p.ref_hz);
+        preset.vtune = item.vtune;
+        preset.bias_en = false;
+        preset.mash_cycles = 4;
+        Loop loop(from, preset);
+        loop.run_for(3e-6);
+        Status s = loop.status();
+        check(std::fabs(s.monitored - item.vtune) < 1e-4 && s.vtune_low == item.low && s.vtune_high == item.high,
+              "flags " + text(s.vtune_low) + text(s.vtune_high) + " with the monitor moved from " + text(item.start)
+                  + " to " + text(item.vtune) + " V (monitored " + text(s.monitored) + " V)");
     }
 }
 

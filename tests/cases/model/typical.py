@@ -67,5 +67,14 @@ for key, density in (("pfd_timing", 1e-33), ("mmd_timing", 4e-33), ("div2_timing
         lines.append(f"{key} {hz:.0e} {density * (1 + 1e3 / hz):.2e}")
 lines.append("hold_v 0.6")
 
+# vtmon's window at 0.35 and 0.85 V, 10 mV of hysteresis about each, and a 0.2 us response
+lines += [
+    "vtmon_low_set 0.345",
+    "vtmon_low_clear 0.355",
+    "vtmon_high_set 0.855",
+    "vtmon_high_clear 0.845",
+    "vtmon_response 0.2e-6",
+]
+
 (here / "typical.params").write_text("\n".join(lines) + "\n")
 print(f"wrote {here / 'typical.params'}")
