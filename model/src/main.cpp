@@ -440,6 +440,7 @@ int run_sweep(const Options& o, const Parameters& p)
             extreme = Extreme{value, n, band, where};
     };
     std::vector<std::string> unreachable;
+    int in_hysteresis = 0;
     std::fprintf(stderr, "sweep over %zu values of N, %.2f to %.2f\n", grid.size(), grid.front(), grid.back());
     std::fprintf(stderr, "%7s %-10s %4s %4s %7s %9s %8s %8s\n", "N", "point", "band", "trim", "vtune", "Kvco MHz/V",
                  "bw MHz", "peak dB");
@@ -492,6 +493,15 @@ int run_sweep(const Options& o, const Parameters& p)
                              band, trim, where.hz / 1e6, reach);
                 continue;
             }
+
+            // Count a point between a set and a clear threshold, where a flag that an excursion
+            // sets stays set
+            if (vtune <= p.vtmon_low_clear || vtune >= p.vtmon_high_clear) {
+                ++in_hysteresis;
+                std::fprintf(stderr, "%7.2f %-10s %4d %4d  inside vtmon's hysteresis (vtune %.4f V)\n", n,
+                             where.name, band, trim, vtune);
+            }
+
             LockPoint point;
             point.ndiv = n;
             point.band = band;
@@ -525,6 +535,7 @@ int run_sweep(const Options& o, const Parameters& p)
     print("osc_residue_mhz", p.osc_residue / 1e6);
     print("window_low_margin_mv", low_margin.value * 1e3);
     print("window_high_margin_mv", high_margin.value * 1e3);
+    print("landing_in_hysteresis", static_cast<double>(in_hysteresis));
     if (!unreachable.empty()) {
         std::fprintf(stderr, "nahir_model: %zu lock points fall outside vtmon's window (%.4f to %.4f V):\n",
                      unreachable.size(), p.vtmon_low_set, p.vtmon_high_set);
