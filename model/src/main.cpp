@@ -474,13 +474,12 @@ int run_sweep(const Options& o, const Parameters& p)
                                    Where{"landing+", at_hold + landing}}) {
             double vtune = oscillator.vtune_for(band, where.hz);
             if (std::isfinite(vtune)) {
-                keep(low_margin, vtune - p.vtmon_low_set, false, n, band, where.name);
-                keep(high_margin, p.vtmon_high_set - vtune, false, n, band, where.name);
+                keep(low_margin, vtune - p.vtmon_low_clear, false, n, band, where.name);
+                keep(high_margin, p.vtmon_high_clear - vtune, false, n, band, where.name);
             }
 
             // A lock point past a set threshold sets the window flag, so the reach ends there
-            // and not at the curve's own ends, which the block runs measure past it. vtune
-            // comes from the hold level inside the window, so the clear thresholds don't apply.
+            // and not at the curve's own ends, which the block runs measure past it.
             if (!std::isfinite(vtune) || vtune < p.vtmon_low_set || vtune > p.vtmon_high_set) {
                 char text[160];
                 std::snprintf(text, sizeof text, "N = %.2f, band %d, %s at %.1f MHz", n, band, where.name,
@@ -494,10 +493,14 @@ int run_sweep(const Options& o, const Parameters& p)
                 continue;
             }
 
-            // Count a point between a set and a clear threshold, where a flag that an excursion
-            // sets stays set
+            // A point between a set and a clear threshold is out of reach too: a step or an
+            // overshoot sets the flag there, and it stays set while the loop holds lock off
             if (vtune <= p.vtmon_low_clear || vtune >= p.vtmon_high_clear) {
                 ++in_hysteresis;
+                char text[160];
+                std::snprintf(text, sizeof text, "N = %.2f, band %d, %s at vtune %.4f V, inside the hysteresis", n,
+                              band, where.name, vtune);
+                unreachable.push_back(text);
                 std::fprintf(stderr, "%7.2f %-10s %4d %4d  inside vtmon's hysteresis (vtune %.4f V)\n", n,
                              where.name, band, trim, vtune);
             }
@@ -537,8 +540,8 @@ int run_sweep(const Options& o, const Parameters& p)
     print("window_high_margin_mv", high_margin.value * 1e3);
     print("landing_in_hysteresis", static_cast<double>(in_hysteresis));
     if (!unreachable.empty()) {
-        std::fprintf(stderr, "nahir_model: %zu lock points fall outside vtmon's window (%.4f to %.4f V):\n",
-                     unreachable.size(), p.vtmon_low_set, p.vtmon_high_set);
+        std::fprintf(stderr, "nahir_model: %zu lock points fall outside vtmon's clear thresholds (%.4f to %.4f V):\n",
+                     unreachable.size(), p.vtmon_low_clear, p.vtmon_high_clear);
         for (const auto& text : unreachable)
             std::fprintf(stderr, "nahir_model:   %s\n", text.c_str());
         return 1;
