@@ -11,7 +11,83 @@
 if [ -z "${NAHIR_SHARED:-}" ] && [ -n "${SIGNOFF_PROCESS:-}" ]; then
     NAHIR_SHARED=$(cd "$SIGNOFF_DIR/../../.." && pwd)/shared
     export NAHIR_SHARED
+
+    # A fault's rerun works in a copy of the project, and signoff writes its results under
+    # faults/NAME/run in the folder of the sign-off run that planted it. That run emptied its
+    # folder when it started, so its shared runs, and those of its clean copy, are its own.
+    case $NAHIR_SHARED in
+        */faults/*/run/shared)
+            NAHIR_ENCLOSING=${NAHIR_SHARED%/faults/*/run/shared}
+            NAHIR_ENCLOSING_SHARED="$NAHIR_ENCLOSING/shared $NAHIR_ENCLOSING/faults/clean-spec/run/shared"
+            export NAHIR_ENCLOSING_SHARED ;;
+    esac
 fi
+
+# Print a file's lines that a simulation reads, with the project's own includes in place
+# The kit's files are named by their path alone, because the kit is never patched.
+key_lines() {
+    awk -v kit="${PDK_ROOT:-/opt/pdk}" '
+        /^\*/ { next }
+        tolower($1) == ".include" {
+            path = $2
+            gsub(/"/, "", path)
+            if (index(path, kit) != 1) {
+                while ((getline line < path) > 0)
+                    if (line !~ /^\*/) print line
+                close(path)
+                next
+            }
+        }
+        { print }' "$@"
+}
+
+# Print the key of a run: its files, and the benches' scripts that write and read its decks
+run_key() {
+    {
+        key_lines "$@"
+        (cd "$root" && find benches -type f \( -name '*.sh' -o -name '*.py' -o -name '*.sv' -o -name '*.sp' \) \
+            -not -path '*/__pycache__/*' | LC_ALL=C sort | xargs cat)
+    } | sha256sum | cut -c1-16
+}
+
+# Print the named subcircuits and every subcircuit that they instantiate, from netlists. The
+# lines outside any subcircuit come along, because they reach every cell.
+cell_netlist() {
+    local cells=$1 file
+    shift
+    local first=() second=()
+    for file in "$@"; do
+        first+=(pass=1 "$file")
+        second+=(pass=2 "$file")
+    done
+    awk -v roots="$cells" '
+        function use(text,   words, count, i) {
+            sub(/ [;$] .*/, "", text)
+            count = split(text, words)
+            if (count == 0) return
+            if (tolower(words[1]) == ".subckt") { current = words[2]; return }
+            if (tolower(words[1]) == ".ends") { current = ""; return }
+            if (current == "" || words[1] !~ /^[xX]/) return
+            for (i = count; i > 1 && words[i] ~ /=/; i--) ;
+            uses[current] = uses[current] " " words[i]
+        }
+        function close_set(   count, i, j, used, more) {
+            count = split(roots, queue)
+            for (i = 1; i <= count; i++) keep[queue[i]] = 1
+            for (i = 1; i <= count; i++) {
+                more = split(uses[queue[i]], used)
+                for (j = 1; j <= more; j++)
+                    if (!(used[j] in keep)) { keep[used[j]] = 1; queue[++count] = used[j] }
+            }
+            closed = 1
+        }
+        pass == 1 && /^\+/ { logical = logical " " substr($0, 2); next }
+        pass == 1 { use(logical); logical = $0; next }
+        !closed { use(logical); close_set() }
+        tolower($1) == ".subckt" { inside = 1; name = $2 }
+        !inside || (name in keep) { print }
+        tolower($1) == ".ends" { inside = 0 }' "${first[@]}" "${second[@]}"
+}
 
 # Print the folder of a shared run: its name, then the files that it simulates
 shared_folder() {
@@ -21,10 +97,21 @@ shared_folder() {
         echo "$run_dir/$name"
         return
     fi
-
-    # The netlist's comment lines name the bench, so they are left out of the key
-    key=$(grep -hv '^\*' "$@" | sha256sum | cut -c1-16)
+    key=$(run_key "$@")
     echo "$NAHIR_SHARED/$name-$corner-$key"
+}
+
+# Print a finished run of the same name in the sign-off run that holds this fault's rerun
+enclosing_run() {
+    local name place
+    name=$(basename "$1")
+    for place in ${NAHIR_ENCLOSING_SHARED:-}; do
+        if [ -f "$place/$name/done" ]; then
+            echo "$place/$name"
+            return 0
+        fi
+    done
+    return 1
 }
 
 # Make a shared run once: the folder, then the command that fills it. The first caller runs

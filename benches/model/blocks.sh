@@ -35,6 +35,7 @@ max_jobs=2
 
 source "$here/oscillator.sh"
 source "$here/pump.sh"
+source "$here/../lib/share.sh"
 
 # run decks at most max_jobs at a time, and check that each reached its end
 run_decks() {
@@ -85,30 +86,85 @@ write_states() {
     done
 }
 
+# Groups of runs
+# Under signoff each group of runs is kept in a shared folder keyed by the corner's header, the
+# subcircuits that its decks simulate and the benches' scripts, so a bench whose netlist differs
+# only in other cells takes the group's runs done. A fault's rerun takes them from the sign-off
+# run that planted it as well, and makes every group whose cells the fault touches.
+declare -A group_folders
+made_groups=()
+
+# take a group's runs into the run folder, or return 1 when they must be made
+take_group() {
+    local name=$1 folder source
+    shift
+    made_groups+=("$name")
+    [ -n "${NAHIR_SHARED:-}" ] || return 1
+    folder=$(shared_folder "model_$name" "$@")
+    group_folders[$name]=$folder
+    if [ -f "$folder/done" ]; then
+        source=$folder
+    else
+        source=$(enclosing_run "$folder") || return 1
+    fi
+    (cd "$source" && find . -mindepth 1 -maxdepth 1 ! -name done ! -name '*.cpu' -exec cp -a {} "$run_dir/" \;) \
+        || fail "the $name runs in $source could not be copied"
+    unset 'made_groups[-1]'
+    say "$name: runs taken from $source"
+}
+
+# keep the files of a group made here in its shared folder
+store_group() {
+    local name=$1 folder partial
+    shift
+    [ -n "${NAHIR_SHARED:-}" ] || return 0
+    folder=${group_folders[$name]}
+    [ -f "$folder/done" ] && return 0
+    partial=$(mktemp -d "$folder.partial.XXXXXX")
+    cp -a "$@" "$partial/" || fail "the $name runs could not be kept in $partial"
+    touch "$partial/done"
+    mv -T "$partial" "$folder" 2>/dev/null || rm -rf "$partial"
+}
+
+group_made() {
+    local name
+    for name in "${made_groups[@]}"; do
+        [ "$name" = "$1" ] && return 0
+    done
+    return 1
+}
+
 say "run folder $run_dir"
 rm -f ./*.cpu
 
 # Measure the PFD on its own bench first, because it runs two decks at once
-say "pfd: reset overlap and late threshold from the PFD bench"
-mkdir -p pfd
-SIGNOFF_DIR=$run_dir/pfd SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist SIGNOFF_CORNER=$corner \
-    timed pfd bash "$root/benches/pfd/run.sh" "$corner" > pfd/figures.txt 2> pfd/progress.log \
-    || fail "the PFD bench failed, see $run_dir/pfd"
+cell_netlist pfd "$netlist" > pfd_cells.spice
+if ! take_group pfd "$header" pfd_cells.spice; then
+    say "pfd: reset overlap and late threshold from the PFD bench"
+    mkdir -p pfd
+    SIGNOFF_DIR=$run_dir/pfd SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist SIGNOFF_CORNER=$corner \
+        timed pfd bash "$root/benches/pfd/run.sh" "$corner" > pfd/figures.txt 2> pfd/progress.log \
+        || fail "the PFD bench failed, see $run_dir/pfd"
+    store_group pfd pfd pfd.cpu
+fi
 
 # Survey every band at vtune 0.6 V
-say "oscillator: every band at vtune 0.6 V, amp code $osc_amp"
-points_low=()
-points_high=()
-for ((code = 0; code < 32; code++)); do
-    if ((code < 16)); then
-        points_low+=("$code:0.6:$osc_amp")
-    else
-        points_high+=("$code:0.6:$osc_amp")
-    fi
-done
-osc_deck "bands 0 to 15" 3.8e9 "${points_low[@]}" > survey_low.cir
-osc_deck "bands 16 to 31" 3.3e9 "${points_high[@]}" > survey_high.cir
-run_decks survey_low survey_high || fail "the band survey failed"
+cell_netlist "vco_core vco_tail ampdet div2" "$netlist" > oscillator_cells.spice
+if ! take_group oscillator "$header" oscillator_cells.spice; then
+    say "oscillator: every band at vtune 0.6 V, amp code $osc_amp"
+    points_low=()
+    points_high=()
+    for ((code = 0; code < 32; code++)); do
+        if ((code < 16)); then
+            points_low+=("$code:0.6:$osc_amp")
+        else
+            points_high+=("$code:0.6:$osc_amp")
+        fi
+    done
+    osc_deck "bands 0 to 15" 3.8e9 "${points_low[@]}" > survey_low.cir
+    osc_deck "bands 16 to 31" 3.3e9 "${points_high[@]}" > survey_high.cir
+    run_decks survey_low survey_high || fail "the band survey failed"
+fi
 
 # read a band's frequency at vtune 0.6 V from the survey, times a factor
 band_frequency() {
@@ -216,46 +272,82 @@ start_search() {
     echo "error: the oscillator starts at no amp code" >&2
     return 1
 }
-rm -f amp_search.txt osc_start.txt drift*.log
-amp_search &
-amp_job=$!
+amp_job=""
+if group_made oscillator; then
+    rm -f amp_search.txt osc_start.txt drift*.log
+    amp_search &
+    amp_job=$!
+fi
 
-# Write the other decks
-pump_static_deck > pump_static.cir
-pump_noise_deck > pump_noise.cir
-filter_deck "$target_band" "$osc_amp" > filter.cir
-coil_noise_deck > coil_noise.cir
+# Find the other groups done, or write their decks
+cell_netlist "cpbias cpsw" "$netlist" > pump_cells.spice
+take_group pump "$header" pump_cells.spice || {
+    pump_static_deck > pump_static.cir
+    pump_noise_deck > pump_noise.cir
+}
+
+echo "target_band $target_band amp $osc_amp" > filter.key
+cell_netlist "vco_core vco_tail lf" "$netlist" > filter_cells.spice
+take_group filter "$header" filter_cells.spice filter.key || filter_deck "$target_band" "$osc_amp" > filter.cir
+
+take_group coil "$header" || coil_noise_deck > coil_noise.cir
 
 # offsets of fdiv against the reference in ns, leads first, then both signs in turn
-echo "0 0 0 0 0 0.05 -0.05 0.2 -0.2 0.4 -0.4 0.7 -0.7 1.0 -1.0 1.2 -1.2" | tr ' ' '\n' > charge.cycles
-pump_charge_deck charge.cycles > pump_charge.cir
+cell_netlist "pfd cpbias cpsw lf" "$netlist" > charge_cells.spice
+take_group charge "$header" charge_cells.spice || {
+    echo "0 0 0 0 0 0.05 -0.05 0.2 -0.2 0.4 -0.4 0.7 -0.7 1.0 -1.0 1.2 -1.2" | tr ' ' '\n' > charge.cycles
+    pump_charge_deck charge.cycles > pump_charge.cir
+}
 
 # moduli: two cycles at 16 for the count ratio, then changes of both signs
-moduli="16 16 10 18 13"
-write_states mmd.states $moduli
-echo "$moduli" > mmd.moduli
-mmd_deck 2.1e9 mmd.states "$(echo $moduli | tr ' ' '\n' | awk '{ s += $1 } END { print s }')" > mmd.cir
+cell_netlist mmd "$netlist" "$root/blocks/top/mmd.sp" > mmd_cells.spice
+take_group mmd "$header" mmd_cells.spice || {
+    moduli="16 16 10 18 13"
+    write_states mmd.states $moduli
+    echo "$moduli" > mmd.moduli
+    mmd_deck 2.1e9 mmd.states "$(echo $moduli | tr ' ' '\n' | awk '{ s += $1 } END { print s }')" > mmd.cir
+}
 
 kick_frequency=$(band_frequency $target_band 1)
-osc_kick_deck "$target_band" "$osc_amp" $kicks $kick_spacing $kick_charge $kick_steps $kick_settle $kick_frequency > kicks.cir
-
-# curves of the chosen bands, one deck a band, each run long enough for the band at 0.15 V
 curve_decks=()
-for band_code in $curve_bands; do
-    points=()
-    for vtune in $curve_vtunes; do
-        points+=("$band_code:$vtune:$osc_amp")
-    done
-    osc_deck "curve of band $band_code" "$(band_frequency $band_code 0.95)" "${points[@]}" > curve$band_code.cir
-    curve_decks+=("curve$band_code")
-done
+if group_made oscillator; then
+    osc_kick_deck "$target_band" "$osc_amp" $kicks $kick_spacing $kick_charge $kick_steps $kick_settle $kick_frequency > kicks.cir
 
-# Run them beside the amp search, longest first
-say "pump, filter, MMD, kicks and curves of bands $curve_bands, beside the amp search"
-run_decks mmd kicks pump_charge "${curve_decks[@]}" pump_static pump_noise filter coil_noise \
-    || fail "a block run failed"
-wait $amp_job 2>/dev/null || true
+    # curves of the chosen bands, one deck a band, each run long enough for the band at 0.15 V
+    for band_code in $curve_bands; do
+        points=()
+        for vtune in $curve_vtunes; do
+            points+=("$band_code:$vtune:$osc_amp")
+        done
+        osc_deck "curve of band $band_code" "$(band_frequency $band_code 0.95)" "${points[@]}" > curve$band_code.cir
+        curve_decks+=("curve$band_code")
+    done
+fi
+
+# Run the decks of the groups to make beside the amp search, longest first
+decks=()
+group_made mmd && decks+=(mmd)
+group_made oscillator && decks+=(kicks)
+group_made charge && decks+=(pump_charge)
+decks+=("${curve_decks[@]}")
+group_made pump && decks+=(pump_static pump_noise)
+group_made filter && decks+=(filter)
+group_made coil && decks+=(coil_noise)
+say "runs to make: ${made_groups[*]:-none}"
+run_decks "${decks[@]}" || fail "a block run failed"
+if [ -n "$amp_job" ]; then
+    wait $amp_job 2>/dev/null || true
+fi
 [ -s amp_search.txt ] && [ -s osc_start.txt ] || fail "the amp search or the start-up run failed"
+
+# Keep the groups made here
+group_made oscillator && store_group oscillator survey_low.* survey_high.* amp[0-9]*.cir amp[0-9]*.log amp_search.* \
+    drift* start* osc_start.txt curve[0-9]*.* kicks.*
+group_made pump && store_group pump pump_static.* pump_noise.* pump_up.txt pump_dn.txt pump_noise_up.txt pump_noise_dn.txt
+group_made filter && store_group filter filter.* filter_ac.txt
+group_made coil && store_group coil coil_noise.*
+group_made charge && store_group charge charge.cycles pump_charge.*
+group_made mmd && store_group mmd mmd.*
 read -r amp_code amp_probes < amp_search.txt
 say "oscillator: amp_hi sets from code $amp_code (probed$amp_probes), starts from code $(cat osc_start.txt)"
 
