@@ -292,16 +292,16 @@ take_group filter "$header" filter_cells.spice filter.key || filter_deck "$targe
 
 take_group coil "$header" || coil_noise_deck > coil_noise.cir
 
-# offsets of fdiv against the reference in ns, leads first, then both signs in turn
 cell_netlist "pfd cpbias cpsw lf" "$netlist" > charge_cells.spice
 take_group charge "$header" charge_cells.spice || {
+    # offsets of fdiv against the reference in ns, leads first, then both signs in turn
     echo "0 0 0 0 0 0.05 -0.05 0.2 -0.2 0.4 -0.4 0.7 -0.7 1.0 -1.0 1.2 -1.2" | tr ' ' '\n' > charge.cycles
     pump_charge_deck charge.cycles > pump_charge.cir
 }
 
-# moduli: two cycles at 16 for the count ratio, then changes of both signs
 cell_netlist mmd "$netlist" "$root/blocks/top/mmd.sp" > mmd_cells.spice
 take_group mmd "$header" mmd_cells.spice || {
+    # moduli: two cycles at 16 for the count ratio, then changes of both signs
     moduli="16 16 10 18 13"
     write_states mmd.states $moduli
     echo "$moduli" > mmd.moduli
@@ -361,6 +361,7 @@ say "writing $run_dir/nahir.params"
 
 # Log the processor-minutes of each run
 for file in *.cpu; do
+    [ -f "$file" ] || continue
     awk -v name="${file%.cpu}" 'NF == 2 { sum += $1 + $2 } END { printf "%s %.2f\n", name, sum / 60 }' "$file"
 done | awk '{ line = line sep $0; sep = ", " } END { print line }' | while read -r line; do say "processor-minutes by run: $line"; done
 say "done"
