@@ -14,11 +14,10 @@ if [ -z "${NAHIR_SHARED:-}" ] && [ -n "${SIGNOFF_PROCESS:-}" ]; then
 
     # A fault's rerun works in a copy of the project, and signoff writes its results under
     # faults/NAME/run in the folder of the sign-off run that planted it. That run emptied its
-    # folder when it started, so its shared runs, and those of its clean copy, are its own.
+    # folder when it started, so the shared runs found there are its own.
     case $NAHIR_SHARED in
         */faults/*/run/shared)
-            NAHIR_ENCLOSING=${NAHIR_SHARED%/faults/*/run/shared}
-            NAHIR_ENCLOSING_SHARED="$NAHIR_ENCLOSING/shared $NAHIR_ENCLOSING/faults/clean-spec/run/shared"
+            NAHIR_ENCLOSING_SHARED=${NAHIR_SHARED%/faults/*/run/shared}/shared
             export NAHIR_ENCLOSING_SHARED ;;
     esac
 fi
@@ -103,15 +102,11 @@ shared_folder() {
 
 # Print a finished run of the same name in the sign-off run that holds this fault's rerun
 enclosing_run() {
-    local name place
-    name=$(basename "$1")
-    for place in ${NAHIR_ENCLOSING_SHARED:-}; do
-        if [ -f "$place/$name/done" ]; then
-            echo "$place/$name"
-            return 0
-        fi
-    done
-    return 1
+    local found
+    [ -n "${NAHIR_ENCLOSING_SHARED:-}" ] || return 1
+    found=$NAHIR_ENCLOSING_SHARED/$(basename "$1")
+    [ -f "$found/done" ] || return 1
+    echo "$found"
 }
 
 # Make a shared run once: the folder, then the command that fills it. The first caller runs

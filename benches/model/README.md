@@ -147,3 +147,32 @@ corner in a sign-off run, in a folder beside the benches' own (build/signoff/nah
 by whichever of the two benches asks first while the other waits for it (benches/lib/share.sh).
 The model bench starts first, so the loop bench finds the file made. Run by hand, each bench
 makes its own.
+
+## Shared groups of runs
+
+Under signoff the block runs are also kept in groups, each in a shared folder of its own, and
+the parameter file is always written anew from them. A group's key is made of the corner's
+header with the project's own includes (the coil model) read in, the subcircuits that its decks
+simulate together with every subcircuit that these instantiate, and the benches' scripts. A
+bench whose netlist differs only in other cells therefore finds the group done and copies its
+files.
+
+| group | runs | subcircuits in the key |
+|---|---|---|
+| pfd | the PFD bench | pfd |
+| oscillator | band survey, amp search, drift, start-up, curves, kicks | vco_core, vco_tail, ampdet, div2 |
+| pump | pump currents and noise | cpbias, cpsw |
+| charge | pump charge | pfd, cpbias, cpsw, lf |
+| filter | filter, keyed by the target band as well | vco_core, vco_tail, lf |
+| mmd | MMD | mmd of blocks/top/mmd.sp |
+| coil | coil noise | none (the coil is in the header) |
+
+A fault's rerun works in a copy of the project. signoff does not copy its own output folder
+there, so the rerun's shared folder starts empty. The bench therefore also takes finished groups
+from the shared folder of the sign-off run that planted the fault. signoff empties that run's
+folder when it starts, so a rerun reads only results of the run that holds it. Note that
+`signoff run --only faults` makes no spec runs before the faults (it runs a clean copy after
+them), so there the rerun makes every group, about 70 processor-minutes for the model bench.
+
+With tests/faults/lf_zero_half.patch, which changes lf alone, the rerun makes the charge and
+filter groups, writes the parameter file and runs the model, and takes the other groups.
