@@ -40,7 +40,7 @@ key_lines() {
         { print }' "$@"
 }
 
-# Print the key of a run: its files, and the benches' scripts that write and read its decks
+# Print the key of a run: its files and every bench script
 run_key() {
     {
         key_lines "$@"
