@@ -18,12 +18,14 @@ runs shared the machine.
 |---|---|---|---|---|---|
 | tt | model bench, every group made | 20.5 | about 11 | 1.10122 | 0.867632 |
 | tt | fault's rerun, charge and filter made | 2.0 | 2.0 | 2.77998 | 0.475825 |
+| ss | model bench, every group made | 19.3 | 10.1 | 1.05303 | 1.04894 |
+| ss | fault's rerun, charge and filter made | 2.1 | 2.0 | 2.16370 | 0.535243 |
 | ff | model bench, every group made | 26.6 | 14.2 | 1.48026 | 0.67518 |
 | ff | fault's rerun, charge and filter made | 2.0 | 2.0 | 3.66079 | 0.424314 |
 
-At tt and at ff the parameter file of the grouped runs equals that of CI's run of 5db0435 byte
+At every corner the parameter file of the grouped runs equals that of CI's run of 5db0435 byte
 for byte, and so does every figure of the model bench. The rerun's filter fit gives R1 =
-9301 Ohm at tt and 8272 Ohm at ff. The tt runs were made before the last change to share.sh,
+9301 Ohm at tt, 10.46 kOhm at ss and 8272 Ohm at ff. The tt runs were made before the last change to share.sh,
 which only stopped looking in the folder of the clean copy that `signoff run --only faults`
 makes, because signoff runs that copy after the faults.
 
@@ -43,7 +45,7 @@ well. The model bench's guide notes that 18 settling cycles read a curve up to 2
 oscillator bench's 24, so a deck that served both would move one of the two benches' figures.
 
 Why it is not enough: the fault now adds about 6 processor-minutes and 2 minutes after the spec
-runs, where it would have added about 70 and 20, but CI's run of 5db0435 took 63.5 minutes for
+runs, where it would have added about 70 and 14 to 27, but CI's run of 5db0435 took 63.5 minutes for
 signoff alone, and nothing in the main spec run got cheaper. The second ten-cycle run of the
 design review's R20 adds about 20 processor-minutes a corner to the loop bench, whose ff corner
 starts 34 minutes in and ends the sign-off.
