@@ -11,8 +11,8 @@ CI's run of 5db0435.
 Run: `signoff sim signoff/nahir.toml model --corner CORNER` on the present cells, then the model
 bench as signoff starts it for the fault: the patch applied to a copy of the tree under
 /var/tmp, the sim's netlist with R1's line patched, the header naming the copy's coil model,
-and SIGNOFF_DIR under faults/lf_zero_half/run in the sim's folder. Two to four other ngspice
-runs shared the machine.
+and SIGNOFF_DIR under faults/lf_zero_half/run in the sim's folder. Other ngspice runs shared
+the machine.
 
 | corner | run | processor-minutes | minutes | peaking_db | bw_min_mhz |
 |---|---|---|---|---|---|
@@ -25,9 +25,9 @@ runs shared the machine.
 
 At every corner the parameter file of the grouped runs equals that of CI's run of 5db0435 byte
 for byte, and so does every figure of the model bench. The rerun's filter fit gives R1 =
-9301 Ohm at tt, 10.46 kOhm at ss and 8272 Ohm at ff. The tt runs were made before the last change to share.sh,
-which only stopped looking in the folder of the clean copy that `signoff run --only faults`
-makes, because signoff runs that copy after the faults.
+9301 Ohm at tt, 10.46 kOhm at ss and 8272 Ohm at ff. The tt runs were made before the last
+change to share.sh, which only stopped looking in the folder of the clean copy that
+`signoff run --only faults` makes, because signoff runs that copy after the faults.
 
 The oscillator bench and the model's block runs make no run in common, so nothing was shared
 between them. At tt they simulate these operating points:
