@@ -6,6 +6,7 @@
 #include <cmath>
 #include <fstream>
 #include <sstream>
+#include <utility>
 
 namespace nahir {
 
@@ -26,6 +27,17 @@ double alignment_edge(const Waveform& wave, const std::vector<double>& div_edges
     if (after == div_edges.begin())
         throw MeasError("no fdiv edge before the reference was aligned");
     return *(after - 1);
+}
+
+// the same fdiv or reference edge in two runs that are alike up to the step
+const double same_time = 1e-12;
+
+std::vector<double> vtune_before(const Waveform& wave, const std::string& vtune, const std::vector<double>& instants)
+{
+    std::vector<double> values;
+    for (double at : instants)
+        values.push_back(mean_over(wave.time(), wave.signal(vtune), at - ripple_window, at));
+    return values;
 }
 
 std::vector<double> edges_after(const std::vector<double>& edges, double from)
@@ -121,7 +133,6 @@ AlignResult measure_align(const Waveform& wave, const AlignSettings& settings, s
         periods += 2 * moduli[c];
     }
     result.osc_hz = periods / (div_edges[to] - div_edges[from]);
-    result.osc_time = 0.5 * (div_edges[from] + div_edges[to]);
     result.osc_vtune = mean_over(time, wave.signal(settings.vtune), div_edges[from], div_edges[to]);
 
     log << "align: reference aligned at fdiv edge " << to_text(result.t0) << " s, the MASH's clock " << clocks
@@ -194,48 +205,104 @@ Response read_model_response(const std::string& path, double t0)
     return response;
 }
 
-// Step figures of one response. The step reaches the reference at its edge step_edge, so the
-// edges up to it show the loop before the step and the later ones its response.
-StepFigures step_figures(const Response& response, int step_edge, const std::string& source)
+std::pair<Response, Response> transistor_pair(const Waveform& stepped, const Waveform& base,
+                                              const AgreementSettings& settings)
+{
+    Response with_step = transistor_response(stepped, settings);
+    Response without = transistor_response(base, settings);
+    if (std::fabs(with_step.t0 - without.t0) > same_time)
+        throw MeasError("the two runs were aligned at different fdiv edges (" + to_text(with_step.t0) + " and "
+                        + to_text(without.t0) + " s)");
+
+    // Read vtune in both runs before the earlier of their two edges, so that both means cover
+    // the same stretch of the ripple and neither holds the stepped pulse's start.
+    std::size_t edges = std::min(with_step.ref_time.size(), without.ref_time.size());
+    std::vector<double> instants(edges);
+    for (std::size_t k = 0; k < edges; ++k)
+        instants[k] = std::min(with_step.ref_time[k], without.ref_time[k]);
+    with_step.ref_time.resize(edges);
+    without.ref_time.resize(edges);
+    with_step.ref_vtune = vtune_before(stepped, settings.vtune, instants);
+    without.ref_vtune = vtune_before(base, settings.vtune, instants);
+    return {with_step, without};
+}
+
+// Step figures of the stepped response less the one without the step. The step reaches the
+// reference at its edge step_edge, so the edges up to it show the pair alike and the later ones
+// the step's response.
+StepFigures step_difference(const Response& stepped, const Response& base, int step_edge, const std::string& source)
 {
     if (step_edge < 1)
         throw MeasError("the step edge must be 1 or more");
     std::size_t step = static_cast<std::size_t>(step_edge) - 1;
-    std::size_t edges = response.ref_time.size();
+    std::size_t edges = std::min(stepped.ref_time.size(), base.ref_time.size());
     if (edges < step + 5)
-        throw MeasError(source + " has " + std::to_string(edges) + " reference edges, fewer than the step's "
+        throw MeasError(source + " has " + std::to_string(edges) + " reference edges in both runs, fewer than the step's "
                         + std::to_string(step + 5));
+    if (std::fabs(stepped.t0 - base.t0) > same_time)
+        throw MeasError(source + " starts its two runs at different times");
 
-    // proportional step: vtune two edges after the step against the edges before it
+    // check that the reference moves at the step and not before
     StepFigures figures;
-    figures.proportional = mean(response.ref_vtune, step + 1, step + 2) - mean(response.ref_vtune, 0, step);
+    for (std::size_t k = 0; k < step; ++k)
+        if (std::fabs(stepped.ref_time[k] - base.ref_time[k]) > same_time)
+            throw MeasError(source + ": reference edge " + std::to_string(k + 1) + " differs between the two runs ("
+                            + to_text(stepped.ref_time[k]) + " and " + to_text(base.ref_time[k]) + " s) before the step");
+    for (std::size_t k = step; k < edges; ++k)
+        figures.applied += (stepped.ref_time[k] - base.ref_time[k]) / static_cast<double>(edges - step);
+    if (std::fabs(figures.applied) < same_time)
+        throw MeasError(source + ": the reference does not move between the two runs from edge "
+                        + std::to_string(step_edge) + " on");
 
-    // integral slope: a straight line through vtune at the edges after the step
+    // difference of vtune, placed at the earlier edge of each pair
+    std::vector<double> time(edges);
+    std::vector<double> change(edges);
+    for (std::size_t k = 0; k < edges; ++k) {
+        time[k] = std::min(stepped.ref_time[k], base.ref_time[k]);
+        change[k] = stepped.ref_vtune[k] - base.ref_vtune[k];
+    }
+
+    // proportional step: two edges after the step against the edges up to it
+    figures.proportional = mean(change, step + 1, step + 2) - mean(change, 0, step);
+
+    // integral slope: a straight line through the edges after the step
     double sum_t = 0, sum_v = 0, sum_tt = 0, sum_tv = 0, count = 0;
     for (std::size_t i = step + 1; i < edges; ++i) {
-        double t = response.ref_time[i] - response.ref_time[step];
+        double t = time[i] - time[step];
         sum_t += t;
-        sum_v += response.ref_vtune[i];
+        sum_v += change[i];
         sum_tt += t * t;
-        sum_tv += t * response.ref_vtune[i];
+        sum_tv += t * change[i];
         count += 1;
     }
     figures.slope = (count * sum_tv - sum_t * sum_v) / (count * sum_tt - sum_t * sum_t);
 
-    // frequency deviation: oscillator frequency of each fdiv cycle, after the step against before
+    // frequency deviation: each fdiv cycle's frequency in the stepped run less the same cycle's
+    // in the other, after the step against before it
+    std::size_t cycles = std::min(stepped.div_time.size(), base.div_time.size());
     double before = 0, after = 0;
     int before_count = 0, after_count = 0;
-    double start = response.t0;
-    for (std::size_t i = 0; i < response.div_time.size(); ++i) {
-        double frequency = 2.0 * response.div_modulus[i] / (response.div_time[i] - start);
-        if (response.div_time[i] <= response.ref_time[step]) {
-            before += frequency;
+    double stepped_start = stepped.t0, base_start = base.t0;
+    for (std::size_t i = 0; i < cycles; ++i) {
+        if (stepped.div_modulus[i] != base.div_modulus[i])
+            throw MeasError(source + ": fdiv cycle " + std::to_string(i + 1) + " after the alignment has modulus "
+                            + std::to_string(stepped.div_modulus[i]) + " in the stepped run and "
+                            + std::to_string(base.div_modulus[i]) + " in the other");
+        double end = std::min(stepped.div_time[i], base.div_time[i]);
+        if (end <= time[step] && std::fabs(stepped.div_time[i] - base.div_time[i]) > same_time)
+            throw MeasError(source + ": the fdiv edge at " + to_text(base.div_time[i])
+                            + " s differs between the two runs before the step");
+        double deviation = 2.0 * stepped.div_modulus[i] / (stepped.div_time[i] - stepped_start)
+                           - 2.0 * base.div_modulus[i] / (base.div_time[i] - base_start);
+        if (end <= time[step]) {
+            before += deviation;
             ++before_count;
-        } else if (response.div_time[i] > response.ref_time[step + 1]) {
-            after += frequency;
+        } else if (end > time[step + 1]) {
+            after += deviation;
             ++after_count;
         }
-        start = response.div_time[i];
+        stepped_start = stepped.div_time[i];
+        base_start = base.div_time[i];
     }
     if (before_count == 0 || after_count < 2)
         throw MeasError(source + " has too few fdiv cycles before or after the step");
@@ -251,6 +318,9 @@ AgreementResult compare_step(const StepFigures& model, const StepFigures& transi
     result.proportional = relative_difference(model.proportional, transistor.proportional, "proportional step");
     result.slope = relative_difference(model.slope, transistor.slope, "integral slope");
     result.frequency = relative_difference(model.frequency, transistor.frequency, "frequency deviation");
+    if (std::fabs(model.applied - transistor.applied) > same_time)
+        throw MeasError("the model's step (" + to_text(model.applied) + " s) is not the transistor runs' ("
+                        + to_text(transistor.applied) + " s)");
     result.worst = std::max({result.proportional, result.slope, result.frequency});
     return result;
 }

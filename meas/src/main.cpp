@@ -59,6 +59,9 @@ commands:
     --threshold V         threshold of up and dn (0.6)
     --applied-sign S      1 when ref is early, -1 when it is late, required
     --from T, --to T      window (the whole run)
+    --base FILE           the same run without the phase step; the figures are
+                          then the stepped run's less this run's, with vtune
+                          read as its mean over the nanosecond before each end
     prints correction_sign, up_minus_dn_ps, vtune_change_mv
 
   power   mean power of each supply
@@ -97,23 +100,28 @@ commands:
     --latency L           as for phase, required
     --step-edge S         reference edge after the alignment that the step
                           first moves, required
-    prints the lines t0, stop, v_c1, v_vcp, v_vtune, osc_hz, osc_vtune and
-    osc_time (the oscillator's mean frequency, vtune's mean and the middle of
-    the fdiv cycles before the step), mash_cycles and one ref_edge line for
-    each reference edge after t0, as "key value"
+    prints the lines t0, stop, v_c1, v_vcp, v_vtune, osc_hz and osc_vtune (the
+    oscillator's mean frequency and vtune's mean over the fdiv cycles before
+    the step), mash_cycles and one ref_edge line for each reference edge after
+    t0, as "key value"
 
-  agreement  model against transistors on a reference phase step
+  agreement  model against transistors on a reference phase step, each as a
+          stepped run less the same run without the step; FILE is the
+          stepped transistor run
     --ref, --div, --vtune, --aligned, --bits, --threshold
                           as for align
     --latency L           as for phase, required
     --step-edge S         reference edge after the alignment that the step
                           first moves, required
-    --model FILE          the model's response: lines "ref TIME VTUNE" and
-                          "fdiv TIME MODULUS", required
-    prints each response's proportional_step_mv (vtune at the two edges after
-    the step against the edges before it), integral_slope_mv_us and
-    frequency_deviation_mhz (oscillator frequency after the step against
-    before it), each difference, and agreement_pct, the largest
+    --base FILE           the transistor run without the step, required
+    --model FILE          the model's stepped response: lines "ref TIME VTUNE"
+                          and "fdiv TIME MODULUS", required
+    --model-base FILE     the model's response without the step, required
+    prints applied_step_ps, each pair's proportional_step_mv (the difference
+    of vtune at the two edges after the step against the edges before it),
+    integral_slope_mv_us and frequency_deviation_mhz (the difference of the
+    oscillator frequency after the step against before it), each figure's
+    relative difference, and agreement_pct, the largest
 
 Exit status is 0 with figures, 1 when a measurement cannot be made and 2 on a
 usage error.
@@ -308,7 +316,7 @@ int run_count(int argc, char** argv)
 
 int run_sign(int argc, char** argv)
 {
-    Options options(argc, argv, {"up", "dn", "vtune", "threshold", "applied-sign", "from", "to"});
+    Options options(argc, argv, {"up", "dn", "vtune", "threshold", "applied-sign", "from", "to", "base"});
     nahir::SignSettings settings;
     settings.up = options.text("up", settings.up);
     settings.dn = options.text("dn", settings.dn);
@@ -323,7 +331,13 @@ int run_sign(int argc, char** argv)
     settings.to = options.number("to", 0);
 
     nahir::Waveform wave = nahir::Waveform::read(options.file());
-    nahir::SignResult result = nahir::measure_sign(wave, settings, std::cerr);
+    nahir::SignResult result;
+    if (options.has("base")) {
+        nahir::Waveform base = nahir::Waveform::read(options.text("base", ""));
+        result = nahir::measure_sign_pair(wave, base, settings, std::cerr);
+    } else {
+        result = nahir::measure_sign(wave, settings, std::cerr);
+    }
     print("correction_sign", result.correction_sign);
     print("up_minus_dn_ps", result.up_minus_dn * 1e12);
     print("vtune_change_mv", result.vtune_change * 1e3);
@@ -414,7 +428,7 @@ int run_align(int argc, char** argv)
     nahir::AlignResult result = nahir::measure_align(wave, settings, std::cerr);
     std::printf("t0 %.12e\nstop %.12e\n", result.t0, result.stop);
     std::printf("v_c1 %.6f\nv_vcp %.6f\nv_vtune %.6f\n", result.v_c1, result.v_vcp, result.v_vtune);
-    std::printf("osc_hz %.9e\nosc_vtune %.6f\nosc_time %.12e\n", result.osc_hz, result.osc_vtune, result.osc_time);
+    std::printf("osc_hz %.9e\nosc_vtune %.6f\n", result.osc_hz, result.osc_vtune);
     std::printf("mash_cycles %d\n", result.mash_cycles);
     for (double edge : result.ref_edges)
         std::printf("ref_edge %.12e\n", edge);
@@ -424,7 +438,7 @@ int run_align(int argc, char** argv)
 int run_agreement(int argc, char** argv)
 {
     Options options(argc, argv, {"ref", "div", "vtune", "aligned", "bits", "threshold", "latency", "step-edge",
-                                 "model"});
+                                 "base", "model", "model-base"});
     nahir::AgreementSettings settings;
     settings.ref = options.text("ref", settings.ref);
     settings.div = options.text("div", settings.div);
@@ -435,15 +449,19 @@ int run_agreement(int argc, char** argv)
     settings.threshold = options.number("threshold", settings.threshold);
     settings.latency = options.integer("latency", 0, true);
     settings.step_edge = options.integer("step-edge", 0, true);
-    if (!options.has("model"))
-        throw UsageError("--model is required");
+    for (const char* name : {"base", "model", "model-base"})
+        if (!options.has(name))
+            throw UsageError("--" + std::string(name) + " is required");
 
-    nahir::Waveform wave = nahir::Waveform::read(options.file());
-    nahir::Response transistor = nahir::transistor_response(wave, settings);
-    nahir::Response model = nahir::read_model_response(options.text("model", ""), transistor.t0);
+    nahir::Waveform stepped = nahir::Waveform::read(options.file());
+    nahir::Waveform base = nahir::Waveform::read(options.text("base", ""));
+    auto [transistor_stepped, transistor_base] = nahir::transistor_pair(stepped, base, settings);
+    nahir::Response model_stepped = nahir::read_model_response(options.text("model", ""), transistor_stepped.t0);
+    nahir::Response model_base = nahir::read_model_response(options.text("model-base", ""), transistor_stepped.t0);
     nahir::AgreementResult result = nahir::compare_step(
-        nahir::step_figures(model, settings.step_edge, "the model's response"),
-        nahir::step_figures(transistor, settings.step_edge, "the transistor run"));
+        nahir::step_difference(model_stepped, model_base, settings.step_edge, "the model's pair"),
+        nahir::step_difference(transistor_stepped, transistor_base, settings.step_edge, "the transistor pair"));
+    print("applied_step_ps", result.transistor.applied * 1e12);
     print("transistor_proportional_step_mv", result.transistor.proportional * 1e3);
     print("model_proportional_step_mv", result.model.proportional * 1e3);
     print("transistor_integral_slope_mv_us", result.transistor.slope * 1e-3);

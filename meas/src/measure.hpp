@@ -6,6 +6,7 @@
 #include <cstddef>
 #include <ostream>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace nahir {
@@ -128,7 +129,6 @@ struct AlignResult {
     double v_vtune = 0;
     double osc_hz = 0;
     double osc_vtune = 0;
-    double osc_time = 0;
     int mash_cycles = 0;
     std::vector<double> ref_edges;
 };
@@ -154,6 +154,7 @@ struct Response {
 };
 
 struct StepFigures {
+    double applied = 0;
     double proportional = 0;
     double slope = 0;
     double frequency = 0;
@@ -182,13 +183,18 @@ double sequence_mean(const std::vector<int>& sequence, double ratio);
 PhaseResult measure_phase(const Waveform& wave, const PhaseSettings& settings, std::ostream& log);
 CountResult measure_count(const Waveform& wave, const CountSettings& settings, std::ostream& log);
 SignResult measure_sign(const Waveform& wave, const SignSettings& settings, std::ostream& log);
+SignResult measure_sign_pair(const Waveform& stepped, const Waveform& base, const SignSettings& settings,
+                             std::ostream& log);
 PowerResult measure_power(const Waveform& wave, const PowerSettings& settings, std::ostream& log);
 std::vector<FrequencyPoint> measure_frequency(const Waveform& wave, const FrequencySettings& settings);
 
 AlignResult measure_align(const Waveform& wave, const AlignSettings& settings, std::ostream& log);
 Response transistor_response(const Waveform& wave, const AgreementSettings& settings);
 Response read_model_response(const std::string& path, double t0);
-StepFigures step_figures(const Response& response, int step_edge, const std::string& source);
+// responses of a stepped run and a run without the step, vtune read at the same instants in both
+std::pair<Response, Response> transistor_pair(const Waveform& stepped, const Waveform& base,
+                                              const AgreementSettings& settings);
+StepFigures step_difference(const Response& stepped, const Response& base, int step_edge, const std::string& source);
 AgreementResult compare_step(const StepFigures& model, const StepFigures& transistor);
 
 }

@@ -545,7 +545,22 @@ struct StepCase {
     bool aligned = true;
     double ripple = 0;
     double sample = 0.1e-9;
+
+    // the reference's move from the stepped edge on, and drifts from t0 that a pair shares
+    double ref_step = 0;
+    double drift = 0;
+    double f_drift = 0;
 };
+
+// the same run without the step
+StepCase base_of(StepCase spec)
+{
+    spec.proportional = 0;
+    spec.slope = 0;
+    spec.f_after = spec.f_before;
+    spec.ref_step = 0;
+    return spec;
+}
 
 struct StepData {
     std::string path;
@@ -565,15 +580,19 @@ StepData make_step(const Context& context, const std::string& name, const StepCa
     double t = 10e-9;
     for (int i = 0; i < spec.cycles; ++i) {
         data.div_edges.push_back(t);
+        double drifted = spec.f_drift * std::max(t - spec.t0, 0.0);
         if (data.div_edges.size() == 5)
             t = spec.t0;
         else
-            t += 2.0 * spec.modulus / (t < spec.t0 + spec.ref_offset + step_edge * ref_period ? spec.f_before
-                                                                                                 : spec.f_after);
+            t += 2.0 * spec.modulus / (drifted + (t < spec.t0 + spec.ref_offset + step_edge * ref_period
+                                                      ? spec.f_before
+                                                      : spec.f_after));
     }
     for (int k = 1; k <= 9; ++k)
         data.ref_edges.push_back(spec.t0 + spec.ref_offset + k * ref_period);
     data.step_time = data.ref_edges[step_edge - 1];
+    for (int k = step_edge - 1; k < 9; ++k)
+        data.ref_edges[k] += spec.ref_step;
     double end_time = data.div_edges.back() + 1e-9;
 
     synth::Pwl div = synth::clock(data.div_edges, 2e-9, 1.2, 20e-12);
@@ -594,6 +613,9 @@ StepData make_step(const Context& context, const std::string& name, const StepCa
     }
     for (double edge : data.ref_edges)
         times.push_back(edge);
+    for (double edge : data.ref_edges)
+        times.push_back(edge - spec.ref_step);
+    times.push_back(data.step_time + 0.05e-9);
     times.push_back(end_time);
 
     // hold vtune, then step it and ramp it from just after the step's edge
@@ -601,9 +623,10 @@ StepData make_step(const Context& context, const std::string& name, const StepCa
     // the oscillator's ripple at twice 4.2 GHz, at its peak at the alignment
     auto vtune = [spec, step_time](double at) {
         double ripple = spec.ripple * std::cos(2 * M_PI * 8.4e9 * (at - spec.t0));
+        double drifted = spec.drift * std::max(at - spec.t0, 0.0);
         if (at <= step_time + 0.05e-9)
-            return spec.v0 + ripple;
-        return spec.v0 + spec.proportional + spec.slope * (at - step_time) + ripple;
+            return spec.v0 + drifted + ripple;
+        return spec.v0 + drifted + spec.proportional + spec.slope * (at - step_time) + ripple;
     };
     std::vector<synth::Column> columns = {{"v(ref)", [ref](double at) { return ref.at(at); }},
                                           {"v(fdiv)", [div](double at) { return div.at(at); }},
@@ -622,7 +645,8 @@ StepData make_step(const Context& context, const std::string& name, const StepCa
     return data;
 }
 
-// the model's response, as the transistor run's with each figure scaled
+// the model's response, as the transistor run's with each figure scaled. vtune is given at the
+// reference edges of the run without the step.
 std::string make_model_response(const Context& context, const std::string& name, const StepData& data,
                                 const StepCase& spec, double proportional_scale, double slope_scale,
                                 double frequency_scale)
@@ -630,16 +654,17 @@ std::string make_model_response(const Context& context, const std::string& name,
     std::string path = context.work + "/" + name + "_model.txt";
     std::ofstream out(path);
     double step_time = data.step_time;
-    for (double edge : data.ref_edges) {
-        double v = spec.v0;
-        if (edge > step_time + 0.05e-9)
-            v += spec.proportional * proportional_scale + spec.slope * slope_scale * (edge - step_time);
-        out << "ref " << exact(edge) << " " << exact(v) << "\n";
+    for (std::size_t k = 0; k < data.ref_edges.size(); ++k) {
+        double instant = data.ref_edges[k] - ((static_cast<int>(k) >= step_edge - 1) ? spec.ref_step : 0.0);
+        double v = spec.v0 + spec.drift * (instant - spec.t0);
+        if (instant > step_time + 0.05e-9)
+            v += spec.proportional * proportional_scale + spec.slope * slope_scale * (instant - step_time);
+        out << "ref " << exact(data.ref_edges[k]) << " " << exact(v) << "\n";
     }
     double f_after = spec.f_before + (spec.f_after - spec.f_before) * frequency_scale;
     double t = spec.t0;
     while (t < data.div_edges.back()) {
-        t += 2.0 * spec.modulus / (t < step_time ? spec.f_before : f_after);
+        t += 2.0 * spec.modulus / (spec.f_drift * (t - spec.t0) + (t < step_time ? spec.f_before : f_after));
         out << "fdiv " << exact(t) << " " << spec.modulus << "\n";
     }
     std::printf("  wrote %s (model at %g, %g and %g of the run)\n", path.c_str(), proportional_scale, slope_scale,
@@ -647,9 +672,38 @@ std::string make_model_response(const Context& context, const std::string& name,
     return path;
 }
 
-std::vector<std::string> agreement_args(const std::string& path, const std::string& model)
+// A stepped run, the same run without the step, and the model's two responses
+struct StepPair {
+    StepData stepped;
+    StepData base;
+    std::string model;
+    std::string model_base;
+};
+
+StepPair make_pair(const Context& context, const std::string& name, StepCase spec, double proportional_scale,
+                   double slope_scale, double frequency_scale)
 {
-    return {"agreement", "--latency", "1", "--step-edge", std::to_string(step_edge), "--model", model, path};
+    if (spec.ref_step == 0)
+        spec.ref_step = 100e-12;
+    StepPair pair;
+    pair.stepped = make_step(context, name, spec);
+    pair.base = make_step(context, name + "_base", base_of(spec));
+    pair.model = make_model_response(context, name, pair.stepped, spec, proportional_scale, slope_scale,
+                                     frequency_scale);
+    pair.model_base = make_model_response(context, name + "_base", pair.base, base_of(spec), 1, 1, 1);
+    return pair;
+}
+
+std::vector<std::string> agreement_args(const std::string& path, const std::string& base, const std::string& model,
+                                        const std::string& model_base)
+{
+    return {"agreement", "--latency", "1", "--step-edge", std::to_string(step_edge), "--base", base,
+            "--model", model, "--model-base", model_base, path};
+}
+
+std::vector<std::string> agreement_args(const StepPair& pair)
+{
+    return agreement_args(pair.stepped.path, pair.base.path, pair.model, pair.model_base);
 }
 
 std::string constant_sequence(const Context& context, const std::string& name, int modulus, int changed_at = -1)
@@ -703,8 +757,6 @@ std::map<std::string, Case> cases()
         check(std::fabs(state["osc_hz"] / spec.f_before - 1) < 1e-7,
               "osc_hz = " + text(state["osc_hz"]) + ", expected " + text(spec.f_before));
         check(std::fabs(state["osc_vtune"] - spec.v0) < 1e-6, "osc_vtune = " + text(state["osc_vtune"]));
-        check(state["osc_time"] > spec.t0 && state["osc_time"] < data.step_time,
-              "osc_time = " + text(state["osc_time"]) + " between the alignment and the step");
     };
 
     // A single sample of vtune at the alignment would read the ripple's 7 mV peak
@@ -837,12 +889,12 @@ std::map<std::string, Case> cases()
 
     all["agreement_known"] = [](const Context& context) {
         StepCase spec;
-        StepData data = make_step(context, "agreement_known", spec);
-        std::string model = make_model_response(context, "agreement_known", data, spec, 1.10, 0.95, 1.02);
-        Run run = run_tool(context, "agreement_known", agreement_args(data.path, model));
+        StepPair pair = make_pair(context, "agreement_known", spec, 1.10, 0.95, 1.02);
+        Run run = run_tool(context, "agreement_known", agreement_args(pair));
         expect_success(run);
         // the run's vtune is taken as its mean over the nanosecond before each edge
         double proportional = (spec.proportional + (1.5 * ref_period - 0.5e-9) * spec.slope) * 1e3;
+        expect_figure(run, "applied_step_ps", 100, 1e-3);
         expect_figure(run, "transistor_proportional_step_mv", proportional, 1e-4);
         expect_figure(run, "transistor_integral_slope_mv_us", spec.slope * 1e-3, 1e-4);
         expect_figure(run, "transistor_frequency_deviation_mhz", 10, 1e-3);
@@ -856,28 +908,23 @@ std::map<std::string, Case> cases()
     };
 
     all["agreement_worst_slope"] = [](const Context& context) {
-        StepCase spec;
-        StepData data = make_step(context, "agreement_worst_slope", spec);
-        std::string model = make_model_response(context, "agreement_worst_slope", data, spec, 1.0, 1.3, 1.05);
-        Run run = run_tool(context, "agreement_worst_slope", agreement_args(data.path, model));
+        StepPair pair = make_pair(context, "agreement_worst_slope", StepCase(), 1.0, 1.3, 1.05);
+        Run run = run_tool(context, "agreement_worst_slope", agreement_args(pair));
         expect_success(run);
         expect_figure(run, "agreement_pct", 30, 0.01);
     };
 
     all["agreement_worst_frequency"] = [](const Context& context) {
-        StepCase spec;
-        StepData data = make_step(context, "agreement_worst_frequency", spec);
-        std::string model = make_model_response(context, "agreement_worst_frequency", data, spec, 1.0, 1.02, 0.85);
-        Run run = run_tool(context, "agreement_worst_frequency", agreement_args(data.path, model));
+        StepPair pair = make_pair(context, "agreement_worst_frequency", StepCase(), 1.0, 1.02, 0.85);
+        Run run = run_tool(context, "agreement_worst_frequency", agreement_args(pair));
         expect_success(run);
         expect_figure(run, "agreement_pct", 15, 0.01);
     };
 
     all["agreement_sign_swapped"] = [](const Context& context) {
         StepCase spec;
-        StepData data = make_step(context, "agreement_sign_swapped", spec);
-        std::string model = make_model_response(context, "agreement_sign_swapped", data, spec, -1, -1, -1);
-        Run run = run_tool(context, "agreement_sign_swapped", agreement_args(data.path, model));
+        StepPair pair = make_pair(context, "agreement_sign_swapped", spec, -1, -1, -1);
+        Run run = run_tool(context, "agreement_sign_swapped", agreement_args(pair));
         expect_success(run);
         double at_edges = spec.proportional + 1.5 * ref_period * spec.slope;
         double windowed = at_edges - 0.5e-9 * spec.slope;
@@ -885,17 +932,90 @@ std::map<std::string, Case> cases()
     };
 
     all["agreement_model_missing"] = [](const Context& context) {
-        StepData data = make_step(context, "agreement_model_missing", StepCase());
-        Run run = run_tool(context, "agreement_model_missing",
-                           agreement_args(data.path, context.work + "/no_such_model.txt"));
-        expect_failure(run, "cannot read the model's response");
+        StepPair pair = make_pair(context, "agreement_model_missing", StepCase(), 1, 1, 1);
+        pair.model = context.work + "/no_such_model.txt";
+        expect_failure(run_tool(context, "agreement_model_missing", agreement_args(pair)),
+                       "cannot read the model's response");
     };
 
     all["agreement_model_garbled"] = [](const Context& context) {
-        StepData data = make_step(context, "agreement_model_garbled", StepCase());
-        std::string model = small_file(context, "agreement_model_garbled_model", "ref 4.5e-8 0.6\nfdiv 4.6e-8 fourteen\n");
-        Run run = run_tool(context, "agreement_model_garbled", agreement_args(data.path, model));
-        expect_failure(run, "is not 'ref TIME VTUNE' or 'fdiv TIME MODULUS'");
+        StepPair pair = make_pair(context, "agreement_model_garbled", StepCase(), 1, 1, 1);
+        pair.model = small_file(context, "agreement_model_garbled_model", "ref 4.5e-8 0.6\nfdiv 4.6e-8 fourteen\n");
+        expect_failure(run_tool(context, "agreement_model_garbled", agreement_args(pair)),
+                       "is not 'ref TIME VTUNE' or 'fdiv TIME MODULUS'");
+    };
+
+    // Both runs of the pair drift from the start as a run that relaxes after its start does:
+    // vtune rises by 120 mV/us, against the step's -60 mV/us, and the oscillator falls by
+    // 10 MHz/us, with 7 mV of ripple. The stepped run alone would give a slope of +60 mV/us.
+    // Only the difference, read at the same instants in both runs, gives the step's own
+    // response, here within 0.1 uV, 0.1 mV/us and 1 kHz.
+    all["agreement_pair_known"] = [](const Context& context) {
+        StepCase spec;
+        spec.proportional = -5e-3;
+        spec.slope = -60e3;
+        spec.f_after = spec.f_before - 1e6;
+        spec.drift = 120e3;
+        spec.f_drift = -10e6 / 1e-6;
+        spec.ripple = 7e-3;
+        spec.sample = 5e-12;
+        StepPair pair = make_pair(context, "agreement_pair_known", spec, 1.10, 0.90, 1.05);
+        Run run = run_tool(context, "agreement_pair_known", agreement_args(pair));
+        expect_success(run);
+        double proportional = (spec.proportional + (1.5 * ref_period - 0.5e-9) * spec.slope) * 1e3;
+        double model_proportional = (spec.proportional * 1.10 + 1.5 * ref_period * spec.slope * 0.90) * 1e3;
+        expect_figure(run, "applied_step_ps", 100, 1e-3);
+        expect_figure(run, "transistor_proportional_step_mv", proportional, 1e-4);
+        expect_figure(run, "transistor_integral_slope_mv_us", -60, 0.1);
+        expect_figure(run, "transistor_frequency_deviation_mhz", -1, 1e-3);
+        expect_figure(run, "model_proportional_step_mv", model_proportional, 1e-4);
+        expect_figure(run, "model_integral_slope_mv_us", -54, 0.1);
+        expect_figure(run, "model_frequency_deviation_mhz", -1.05, 1e-3);
+        expect_figure(run, "proportional_step_difference_pct",
+                      (model_proportional - proportional) / proportional * 100, 0.01);
+        expect_figure(run, "integral_slope_difference_pct", 10, 0.01);
+        expect_figure(run, "frequency_deviation_difference_pct", 5, 0.05);
+        expect_figure(run, "agreement_pct", 10, 0.01);
+    };
+
+    // A second file that is missing, garbled, the stepped run itself, or a run from another start
+    // must stop the tool
+    all["agreement_pair_bad_second"] = [](const Context& context) {
+        StepCase spec;
+        StepPair pair = make_pair(context, "agreement_pair_bad_second", spec, 1, 1, 1);
+        auto with = [&](const std::string& base, const std::string& model_base) {
+            return agreement_args(pair.stepped.path, base, pair.model, model_base);
+        };
+        expect_failure(run_tool(context, "agreement_base_missing", with(context.work + "/no_such_base.txt", pair.model_base)),
+                       "cannot open the file");
+        std::string garbled = small_file(context, "agreement_base_garbled_run", slurp(pair.base.path));
+        write_text(garbled, slurp(garbled) + " 9.9e-08 x\n");
+        expect_failure(run_tool(context, "agreement_base_garbled", with(garbled, pair.model_base)), "expected 12 columns");
+        expect_failure(run_tool(context, "agreement_base_is_stepped", with(pair.stepped.path, pair.model_base)),
+                       "the reference does not move");
+        expect_failure(run_tool(context, "agreement_model_base_missing",
+                                with(pair.base.path, context.work + "/no_such_model_base.txt")),
+                       "cannot read the model's response");
+        std::string model_garbled = small_file(context, "agreement_model_base_garbled_model",
+                                               slurp(pair.model_base) + "fdiv 9.9e-08\n");
+        expect_failure(run_tool(context, "agreement_model_base_garbled", with(pair.base.path, model_garbled)),
+                       "is not 'ref TIME VTUNE' or 'fdiv TIME MODULUS'");
+        expect_failure(run_tool(context, "agreement_model_base_is_stepped", with(pair.base.path, pair.model)),
+                       "the reference does not move");
+
+        StepCase other = base_of(spec);
+        other.f_before += 1e6;
+        other.f_after = other.f_before;
+        StepData other_start = make_step(context, "agreement_base_other_start", other);
+        expect_failure(run_tool(context, "agreement_base_other_start", with(other_start.path, pair.model_base)),
+                       "differs between the two runs before the step");
+
+        StepCase late = spec;
+        late.ref_step = 200e-12;
+        StepPair wider = make_pair(context, "agreement_model_other_step", late, 1, 1, 1);
+        expect_failure(run_tool(context, "agreement_model_other_step",
+                                agreement_args(pair.stepped.path, pair.base.path, wider.model, wider.model_base)),
+                       "is not the transistor runs'");
     };
 
     all["edges_interpolated"] = [](const Context&) {
@@ -1219,6 +1339,26 @@ std::map<std::string, Case> cases()
         Run early = run_tool(context, "sign_ref_late_read_as_early", sign_args(path, 1));
         expect_success(early);
         expect_figure(early, "correction_sign", -1, 0);
+    };
+
+    // The run without the step drifts up by 20 mV and has equal UP and DN pulses. The stepped run
+    // rises 12 mV with DN 150 ps longer a cycle, so alone it reads -1, and the pair reads 1.
+    all["sign_pair_difference"] = [](const Context& context) {
+        std::string stepped = make_sign(context, "sign_pair_stepped", 180e-12, 330e-12, 12e-3);
+        std::string base = make_sign(context, "sign_pair_base", 180e-12, 180e-12, 20e-3);
+        Run alone = run_tool(context, "sign_pair_alone", sign_args(stepped, -1));
+        expect_figure(alone, "correction_sign", -1, 0);
+        std::vector<std::string> args = sign_args(stepped, -1);
+        args.insert(args.begin() + 1, {"--base", base});
+        Run run = run_tool(context, "sign_pair_difference", args);
+        expect_success(run);
+        expect_figure(run, "correction_sign", 1, 0);
+        expect_figure(run, "up_minus_dn_ps", -1500, 0.5);
+        expect_figure(run, "vtune_change_mv", -8 * (1 - 0.5e-9 / (10 * ref_period)), 0.01);
+
+        std::vector<std::string> missing = sign_args(stepped, -1);
+        missing.insert(missing.begin() + 1, {"--base", context.work + "/no_such_base.txt"});
+        expect_failure(run_tool(context, "sign_pair_missing", missing), "cannot open the file");
     };
 
     all["sign_vtune_against"] = [](const Context& context) {
