@@ -509,7 +509,6 @@ int run_agreement(const Options& o, const Parameters& p)
         throw std::runtime_error(o.agreement + ": cannot open the state file");
     std::map<std::string, double> values;
     std::vector<double> ref_edges;
-    Table drift;
     std::uint32_t seed = 0;
     bool has_seed = false;
     std::string line;
@@ -525,16 +524,6 @@ int run_agreement(const Options& o, const Parameters& p)
         if (!(words >> key))
             continue;
         std::string rest;
-        if (key == "osc_drift") {
-            // time and the oscillator's frequency in a run of the oscillator alone from the same start
-            double at = 0;
-            double hz = 0;
-            if (!(words >> at >> hz) || (words >> rest) || !std::isfinite(at) || !std::isfinite(hz) || hz <= 0)
-                throw std::runtime_error(o.agreement + ":" + std::to_string(number)
-                                         + ": key 'osc_drift' needs a time and a frequency");
-            drift.emplace_back(at, hz);
-            continue;
-        }
         if (!(words >> text) || (words >> rest))
             throw std::runtime_error(o.agreement + ":" + std::to_string(number) + ": key '" + key
                                      + "' needs exactly one value");
@@ -552,22 +541,19 @@ int run_agreement(const Options& o, const Parameters& p)
             ref_edges.push_back(value);
         else if (key == "t0" || key == "v_c1" || key == "v_vcp" || key == "v_vtune" || key == "band"
                  || key == "trim" || key == "nint" || key == "frac" || key == "mash_cycles" || key == "stop"
-                 || key == "osc_hz" || key == "osc_vtune" || key == "osc_time")
+                 || key == "osc_hz" || key == "osc_vtune")
             values[key] = value;
         else
             throw std::runtime_error(o.agreement + ":" + std::to_string(number) + ": unknown key '" + key + "'");
     }
     for (const char* key : {"t0", "v_c1", "v_vcp", "v_vtune", "band", "trim", "nint", "frac", "mash_cycles", "stop",
-                            "osc_hz", "osc_vtune", "osc_time"})
+                            "osc_hz", "osc_vtune"})
         if (!values.count(key))
             throw std::runtime_error(o.agreement + ": key '" + std::string(key) + "' missing");
     if (!has_seed)
         throw std::runtime_error(o.agreement + ": key 'seed' missing");
     if (ref_edges.empty())
         throw std::runtime_error(o.agreement + ": no ref_edge rows");
-    if (drift.size() < 2)
-        throw std::runtime_error(o.agreement + ": fewer than two osc_drift rows");
-    std::sort(drift.begin(), drift.end());
 
     Preset preset;
     preset.mode = Mode::fractional;
@@ -593,20 +579,11 @@ int run_agreement(const Options& o, const Parameters& p)
     double offset = values["osc_hz"] - oscillator.frequency(preset.band, values["osc_vtune"]);
     print("agreement_osc_offset_hz", offset);
 
-    // The run's oscillator keeps settling after its start, as the oscillator alone does from the
-    // same start, so the offset follows that drift about its value at osc_time, a nanosecond at
-    // a time.
-    double drift_origin = interpolate(drift, values["osc_time"]);
-
     Loop loop(p, preset);
     loop.trace(true);
     loop.set_reference_edges(ref_edges);
-    const double chunk = 1e-9;
-    for (double at = values["t0"]; at < values["stop"]; at += chunk) {
-        double until = std::min(at + chunk, values["stop"]);
-        loop.set_frequency_offset(offset + interpolate(drift, 0.5 * (at + until)) - drift_origin);
-        loop.run_until(until);
-    }
+    loop.set_frequency_offset(offset);
+    loop.run_until(values["stop"]);
 
     // Write reference edges with vtune, then fdiv edges with the cycle's modulus
     std::ofstream out(o.agreement_out);

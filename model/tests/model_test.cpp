@@ -892,8 +892,7 @@ std::string agreement_state(const Parameters& p, int mash_cycles, double step, d
     std::ostringstream out;
     out.precision(15);
     out << "t0 1e-6\nv_c1 " << vtune << "\nv_vcp " << vtune << "\nv_vtune " << vtune << "\n";
-    out << "osc_hz " << 27.9 * p.ref_hz + osc_offset << "\nosc_vtune " << vtune << "\nosc_time 1e-6\n";
-    out << "osc_drift 0 " << 27.9 * p.ref_hz << "\nosc_drift 5e-6 " << 27.9 * p.ref_hz << "\n";
+    out << "osc_hz " << 27.9 * p.ref_hz + osc_offset << "\nosc_vtune " << vtune << "\n";
     out << "band " << band << "\ntrim 4\nnint 13\nfrac " << frac_of(27.9) << "\nseed 2a5f3c\n";
     out << "mash_cycles " << mash_cycles << "\nstop 4e-6\n";
     for (int k = 0; k < 460; ++k)
@@ -964,15 +963,36 @@ void tool_agreement(const Context& c)
     double moved = figure(offset.out, "agreement_osc_offset_hz");
     check(std::fabs(moved + 2.5e6) < 1e3, "curve moved by " + std::to_string(moved) + " Hz, expected -2.5 MHz");
 
-    // The oscillator's drift is required, as the loop bench always measures it
-    std::string no_drift = edit_lines(agreement_state(p, mash_cycles, 0), [](const std::string& line) {
-        return line.rfind("osc_drift", 0) == 0 ? std::string() : line;
-    });
-    write_text("no_drift.state", no_drift);
-    Run undrifted = run_tool(c.tool + " --params " + c.cases + "/typical.params --agreement no_drift.state"
-                             + " --agreement-out no_drift.out");
-    check(undrifted.status != 0 && undrifted.err.find("osc_drift") != std::string::npos,
-          "missing drift named: " + undrifted.err);
+    // The run without the step is the stepped run's twin up to the step's first edge
+    write_text("unstepped.state", agreement_state(p, mash_cycles, 0));
+    Run unstepped = run_tool(c.tool + " --params " + c.cases + "/typical.params --agreement unstepped.state"
+                             + " --agreement-out unstepped.out");
+    check(unstepped.status == 0, "runs without the step (status " + std::to_string(unstepped.status) + ")");
+    auto rows_of = [](const std::string& path) {
+        std::map<std::string, std::vector<std::string>> rows;
+        std::istringstream lines(slurp(path));
+        for (std::string line; std::getline(lines, line);)
+            rows[line.substr(0, line.find(' '))].push_back(line);
+        return rows;
+    };
+    auto stepped_rows = rows_of("agreement.out");
+    auto unstepped_rows = rows_of("unstepped.out");
+    double step_time = 1e-6 + 150 / p.ref_hz;
+    bool alike = true;
+    bool apart = false;
+    for (const char* kind : {"ref", "fdiv"}) {
+        const auto& a = stepped_rows[kind];
+        const auto& b = unstepped_rows[kind];
+        for (std::size_t i = 0; i < std::min(a.size(), b.size()); ++i) {
+            double time = std::stod(b[i].substr(b[i].find(' ') + 1));
+            if (time < step_time)
+                alike = alike && a[i] == b[i];
+            else
+                apart = apart || a[i] != b[i];
+        }
+    }
+    check(alike, "the two runs agree row for row before the step");
+    check(apart, "the two runs part after the step");
 }
 
 }  // namespace
