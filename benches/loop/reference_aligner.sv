@@ -7,7 +7,7 @@ module reference_aligner #(
     parameter real RATIO = 13.95,
     parameter real MEAN_ERROR = 0.0,
     parameter int ALIGN_EDGE = 6,
-    parameter int STEP_EDGE = 2,
+    parameter int STEP_EDGE = 1,
     parameter real STEP_NS = 0.1
 ) (
     input  logic       fdiv,

@@ -58,14 +58,16 @@ applied_ps=200
 # its bias has stood since the band search
 close_time=200e-9
 
-# Ten-cycle run: fifteen reference cycles. The reference follows fdiv through the dividers'
-# and the MASH's start-up, runs at its own period from fdiv's sixth edge, and steps by 100 ps
-# at its second edge after that.
+# Ten-cycle runs: fifteen reference cycles, a pair from the same start with and without the
+# step. The reference follows fdiv through the dividers' and the MASH's start-up, runs at its
+# own period from fdiv's sixth edge, and in the stepped run moves by 100 ps from its first
+# edge after that. The alignment comes 28 to 33 ns into the run, so 100 ns leaves ten
+# reference cycles after it.
 ten_from=30e-9
 ten_stop=100n
 skip_cycles=3
 align_edge=6
-step_edge=2
+step_edge=1
 step_ps=100
 supply_vdd=${SIGNOFF_VDD:-$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$header")}
 supply_vcc=${SIGNOFF_VCC:-$(awk '/^\.param vcc=/ { sub(/.*=/, ""); print }' "$header")}
@@ -87,7 +89,7 @@ mash_inputs="fdiv_d rst_n_d lo hi$(bits $nint 5)$(bits $frac 20)$(bits $((16#$se
 
 # Write the logic's part of a deck: the MASH clocked by fdiv, and its bits through kit buffers
 logic_part() {
-    local fdiv_node=$1 design=${2:-mash}
+    local fdiv_node=$1 design=${2:-mash} step_design=${3:-}
     cat <<PART
 * reset of the logic, released on the first falling edge of fdiv
 abridge_in [$fdiv_node] [fdiv_d] bridge_in
@@ -105,7 +107,7 @@ alo lo tie_lo
 $(if [ "$design" = step ]; then cat <<STEP
 abridge_seen [ref] [ref_seen] bridge_in
 amash [$mash_inputs ref_seen] [q4 q3 q2 q1 q0 ref_d aligned_d] step_vvp
-.model step_vvp d_cosim(simulation="ivlng" sim_args=["$run_dir/step_logic.vvp"] delay=1p)
+.model step_vvp d_cosim(simulation="ivlng" sim_args=["$step_design"] delay=1p)
 
 * reference from the logic's aligner through 50 ohm into a kit buffer
 abridge_ref [ref_d aligned_d] [ref_src aligned] bridge_ref
@@ -279,36 +281,10 @@ pump_ic_of() {
         $1 == "cp_ibias" { printf ".ic v(%scp_ibias)=%s\n", p, $2 }' "$name.txt"
 }
 
-# Run the oscillator side alone from the same start as the transistor run, at its vtune. Its
-# frequency still falls by about 2 MHz over the first 100 ns while the bias networks settle to
-# the oscillation (doc/failures/osc-frequency-before-settling.md), and the model follows this
-# drift in the comparison.
-oscillator_start() {
-    cat >oscillator_start.sp <<DECK
-* NAHIR oscillator side from its operating point and a kick
-$oscillator_circuit
-.ic v(xvco.basep)=$oscillator_kick
-.tran 2p $ten_stop 0 4.5p
-.control
-set xtrtol=7
-save v(tankp) v(tankn)
-run
-set wr_singlescale
-set wr_vecnames
-wrdata $run_dir/oscillator_start.txt v(tankp) v(tankn)
-.endc
-.end
-DECK
-    timed oscillator_start ngspice -b oscillator_start.sp >oscillator_start.log 2>&1 || fail "the oscillator's start run failed"
-    "$meas" frequency --signal 'v(tankp),v(tankn)' --window 4e-9 oscillator_start.txt \
-        | awk '$1 == "frequency" { print "osc_drift", $2, $3 }' >oscillator_drift.txt \
-        || fail "no frequency from the oscillator's start run"
-    [ "$(wc -l <oscillator_drift.txt)" -ge 10 ] || fail "too few windows in the oscillator's start run"
-}
-
-# Write the transistor deck of the whole loop, with the pump's switches enabled as given
+# Write the transistor deck of the whole loop, with the pump's switches enabled as given. An
+# aligned reference comes from the logic given last.
 transistor_deck() {
-    local name=$1 ref_delay=$2 stop=$3 switches=$4
+    local name=$1 ref_delay=$2 stop=$3 switches=$4 step_design=${5:-}
     local vectors="v(ref) v(fdiv) v(m4) v(m3) v(m2) v(m1) v(m0) v(xnahir.up) v(xnahir.dn) v(xnahir.vtune) v(xnahir.vcp) v(xnahir.xfilter.c1top) v(xnahir.divqp) v(xnahir.divqn) v(vcc) i(vvcc) v(vdd) i(vvdd) v(vdda) i(vvdda) v(vddl) i(vvddl)"
     [ "$ref_delay" = aligned ] && vectors+=" v(aligned)"
     cat >"$name.sp" <<DECK
@@ -329,7 +305,7 @@ vvdda vdda 0 {vdd}
 vvddl vddl 0 pwl(0 0 1n {vdd})
 vvddb vddb 0 pwl(0 0 1n {vdd})
 
-$(if [ "$ref_delay" = aligned ]; then logic_part fdiv step; else reference_part "$ref_delay"; logic_part fdiv; fi)
+$(if [ "$ref_delay" = aligned ]; then logic_part fdiv step "$step_design"; else reference_part "$ref_delay"; logic_part fdiv; fi)
 
 * preset codes and controls
 $(i=4; for bit in $(bits $band 5); do [ $bit = hi ] && level="{vdd}" || level=0; echo "vband$i band$i 0 $level"; i=$((i - 1)); done)
@@ -627,17 +603,28 @@ if [[ " $parts " == *" ten "* ]]; then
             | awk -F' = ' '$1 == "mean_error_cycles" { print $2 }') || fail "no frame from the MASH's sequence"
         [ -n "$mean_error" ] || fail "no frame from the MASH's sequence"
         say "ten: the MASH's accumulated error has a long-run mean of $mean_error cycles"
-        iverilog -g2012 -Wall -Wno-timescale -s step_logic -P step_logic.ALIGN_EDGE=$align_edge \
-            -P step_logic.RATIO=$ratio -P step_logic.MEAN_ERROR=$mean_error \
-            -P step_logic.STEP_EDGE=$step_edge -P "step_logic.STEP_NS=$(awk -v s=$step_ps 'BEGIN { print s / 1000 }')" \
-            -P "step_logic.PERIOD_NS=$(awk -v t=$tref 'BEGIN { printf "%.7f", t * 1e9 }')" -o step_logic.vvp \
-            "$here/step_logic.sv" "$here/reference_aligner.sv" "$root/rtl/mash.sv" \
-            >step_logic.log 2>&1 || fail "step logic build failed, see $run_dir/step_logic.log"
-        oscillator_start &
-        start_job=$!
-        transistor_deck ten aligned "$ten_stop" "{vdd}"
-        simulate ten
-        wait $start_job || fail "the oscillator's start run failed"
+
+        # Build the logic of the pair, alike but for the step
+        for run in step base; do
+            shift_ps=$([ $run = step ] && echo $step_ps || echo 0)
+            iverilog -g2012 -Wall -Wno-timescale -s step_logic -P step_logic.ALIGN_EDGE=$align_edge \
+                -P step_logic.RATIO=$ratio -P step_logic.MEAN_ERROR=$mean_error \
+                -P step_logic.STEP_EDGE=$step_edge -P "step_logic.STEP_NS=$(awk -v s=$shift_ps 'BEGIN { print s / 1000 }')" \
+                -P "step_logic.PERIOD_NS=$(awk -v t=$tref 'BEGIN { printf "%.7f", t * 1e9 }')" -o step_logic_$run.vvp \
+                "$here/step_logic.sv" "$here/reference_aligner.sv" "$root/rtl/mash.sv" \
+                >step_logic_$run.log 2>&1 || fail "step logic build failed, see $run_dir/step_logic_$run.log"
+        done
+
+        # Run the pair side by side
+        pair=()
+        for run in step base; do
+            transistor_deck ten_$run aligned "$ten_stop" "{vdd}" "$run_dir/step_logic_$run.vvp"
+            simulate ten_$run &
+            pair+=($!)
+        done
+        for job in "${pair[@]}"; do
+            wait $job || fail "a ten-cycle run failed"
+        done
     ) &
     jobs+=($!)
 fi
@@ -656,34 +643,57 @@ if [[ " $parts " != *" ten "* ]]; then
     exit 0
 fi
 
-# Report the ten-cycle run on transistors
+# Report the ten-cycle runs on transistors. The count and the power are taken from the stepped
+# run.
 echo "# ten-cycle run: every analog block on transistors, started at the lock frequency, $corner"
 "$meas" count --div 'v(fdiv)' --input 'v(xnahir.divqp),v(xnahir.divqn)' \
     --bits 'v(m4),v(m3),v(m2),v(m1),v(m0)' --threshold "$threshold" --latency $latency \
-    --skip $skip_cycles --min-cycles 10 ten.txt >count.txt || fail "count measure failed"
+    --skip $skip_cycles --min-cycles 10 ten_step.txt >count.txt || fail "count measure failed"
 grep -E "^count_errors" count.txt
 
-# Take the state where the reference was aligned, for the model and for the sign window
-"$meas" align --ref 'v(ref)' --div 'v(fdiv)' --vtune 'v(xnahir.vtune)' --vcp 'v(xnahir.vcp)' \
-    --c1 'v(xnahir.xfilter.c1top)' --aligned 'v(aligned)' --bits 'v(m4),v(m3),v(m2),v(m1),v(m0)' \
-    --threshold "$threshold" --sequence mash_sequence.txt --latency $latency --step-edge $((step_edge + 1)) \
-    ten.txt >agreement_state.txt 2>>agreement.log \
-    || fail "no state at the alignment, see $run_dir/agreement.log"
-aligned_at=$(awk '$1 == "t0" { print $2 }' agreement_state.txt)
+# Take the state where the reference was aligned from both runs. They are the same run up to the
+# step, so their states must match.
+# The first reference edge after the alignment is the one that still followed fdiv, so the
+# stepped edge is one further on.
+stepped_edge=$((step_edge + 1))
+for run in step base; do
+    "$meas" align --ref 'v(ref)' --div 'v(fdiv)' --vtune 'v(xnahir.vtune)' --vcp 'v(xnahir.vcp)' \
+        --c1 'v(xnahir.xfilter.c1top)' --aligned 'v(aligned)' --bits 'v(m4),v(m3),v(m2),v(m1),v(m0)' \
+        --threshold "$threshold" --sequence mash_sequence.txt --latency $latency --step-edge $stepped_edge \
+        ten_$run.txt >state_$run.txt 2>>agreement.log \
+        || fail "no state at the alignment of ten_$run, see $run_dir/agreement.log"
+done
+awk '
+    FNR == NR && $1 != "ref_edge" { state[$1] = $2; next }
+    $1 == "ref_edge" || !($1 in state) { next }
+    {
+        gap = $2 - state[$1]
+        gap = gap < 0 ? -gap : gap
+        limit = ($1 == "t0" || $1 == "stop") ? 1e-12 : ($1 == "osc_hz") ? 1e4 : ($1 == "mash_cycles") ? 0 : 1e-4
+        if (gap > limit) { print "ten_step and ten_base differ in " $1 " at the alignment: " state[$1] " against " $2; bad = 1 }
+        seen++
+    }
+    END { exit bad || seen < 8 }' state_step.txt state_base.txt >&2 \
+    || fail "the two ten-cycle runs do not start alike"
+aligned_at=$(awk '$1 == "t0" { print $2 }' state_step.txt)
 
-# The sign that the correction must have is taken from the run itself after the alignment,
-# where the PFD sees the MASH's swing about its mean and the reference step.
-error_ps=$(paired_error_ps ten.txt "$aligned_at") || fail "no phase error in the ten-cycle run"
+# Take the sign of the correction from the pair. The step moves the reference alone, so the
+# mean phase of fdiv against its nearest reference edge moves the other way, and the difference
+# has the sign of the PFD's added error, which the correction must oppose.
+error_step=$(paired_error_ps ten_step.txt "$aligned_at") || fail "no phase error in ten_step"
+error_base=$(paired_error_ps ten_base.txt "$aligned_at") || fail "no phase error in ten_base"
+error_ps=$(awk -v a=$error_step -v b=$error_base 'BEGIN { printf "%.3f", a - b }')
 sign=$(awk -v e=$error_ps 'BEGIN { print (e > 0) ? 1 : -1 }')
-say "ten: fdiv $error_ps ps after the reference on average from the alignment at $aligned_at s, so the correction must have sign $sign"
-echo "# ten-cycle run: every analog block on transistors, started at the lock frequency, $corner"
+say "ten: the step moves fdiv's mean phase against the reference by $error_ps ps from the alignment at $aligned_at s, so the correction must have sign $sign"
+echo "# ten-cycle runs: the stepped run less the run without the step, every analog block on transistors, $corner"
 "$meas" sign --up 'v(xnahir.up)' --dn 'v(xnahir.dn)' --vtune 'v(xnahir.vtune)' \
-    --threshold "$threshold" --applied-sign $sign --from "$aligned_at" ten.txt >sign.txt || fail "sign measure failed"
+    --threshold "$threshold" --applied-sign $sign --from "$aligned_at" --base ten_base.txt ten_step.txt \
+    >sign.txt || fail "sign measure failed"
 grep -E "^correction_sign" sign.txt
 
 "$meas" power --supply 'vcc,i(vvcc),v(vcc)' --supply 'vdd,i(vvdd),v(vdd)' \
     --supply 'vdda,i(vvdda),v(vdda)' --supply 'logic,i(vvddl),v(vddl)' \
-    --from "$ten_from" ten.txt >power.txt || fail "power measure failed"
+    --from "$ten_from" ten_step.txt >power.txt || fail "power measure failed"
 echo "# ten-cycle run: power of the IP's three supplies, every analog block on transistors, $corner"
 awk -F' = ' '$1 == "power_vcc_mw" || $1 == "power_vdd_mw" || $1 == "power_vdda_mw" { sum += $2; n++ }
     END { if (n != 3) exit 1; printf "power_mw = %.4g\n", sum }' power.txt || fail "power figures missing"
@@ -691,30 +701,43 @@ echo "# ten-cycle run: the logic's kit buffers, beside the IP's power, $corner"
 grep -E "^power_logic_mw" power.txt
 
 # Take the model's parameters at this corner. Under signoff the model bench of the same run has
-# made its block runs by now, and they are read from it; run by hand, they are made here.
-source "$root/benches/lib/share.sh"
-blocks=$(shared_folder blocks "$header" "$netlist")
-say "agreement: the model's block runs in $blocks"
-shared_run "$blocks" timed model_blocks env SIGNOFF_DIR="$blocks" SIGNOFF_HEADER="$header" \
-    SIGNOFF_NETLIST="$netlist" SIGNOFF_CORNER="$corner" bash "$root/benches/model/blocks.sh" "$corner" \
-    >"$run_dir/model_blocks.log" 2>&1 || fail "the model's block runs failed, see $run_dir/model_blocks.log"
-params=$blocks/nahir.params
-[ -s "$params" ] || fail "no parameter file in $blocks"
+# made its block runs by now, and they are read from it; run by hand, they are made here unless
+# LOOP_PARAMS names a parameter file of the same cells and corner.
+if [ -n "${LOOP_PARAMS:-}" ]; then
+    params=$LOOP_PARAMS
+    say "agreement: the model's parameters from $params"
+else
+    source "$root/benches/lib/share.sh"
+    blocks=$(shared_folder blocks "$header" "$netlist")
+    say "agreement: the model's block runs in $blocks"
+    shared_run "$blocks" timed model_blocks env SIGNOFF_DIR="$blocks" SIGNOFF_HEADER="$header" \
+        SIGNOFF_NETLIST="$netlist" SIGNOFF_CORNER="$corner" bash "$root/benches/model/blocks.sh" "$corner" \
+        >"$run_dir/model_blocks.log" 2>&1 || fail "the model's block runs failed, see $run_dir/model_blocks.log"
+    params=$blocks/nahir.params
+fi
+[ -s "$params" ] || fail "no parameter file at $params"
+file_corner=$(awk '$1 == "corner" { print $2 }' "$params")
+[ "$file_corner" = "$corner" ] || fail "the parameter file $params is of corner '$file_corner', not $corner"
 rows=$(awk -v band=$band '$1 == "osc" && $2 == band { n++ } END { print n + 0 }' "$params")
 [ "$rows" -ge 6 ] || fail "the model's parameter file has no whole curve of band $band, the run's band"
 
-# Start the model from the ten-cycle run's state where the reference was aligned, and compare
-# their responses to the reference step
-printf 'band %s\ntrim 4\nnint %s\nfrac %s\nseed %s\n' $band $nint $frac $seed >>agreement_state.txt
-cat oscillator_drift.txt >>agreement_state.txt
-say "agreement: the model from the state at $aligned_at s"
-"$model" --params "$params" --agreement agreement_state.txt --agreement-out model_response.txt \
-    >>agreement.log 2>&1 || fail "the model's agreement run failed, see $run_dir/agreement.log"
-# The first reference edge after the alignment is the one that still followed fdiv, so the
-# stepped edge is one further on.
+# Run the model twice from the stepped run's state at the alignment, once with the stepped
+# run's reference edges and once with those of the run without the step
+printf 'band %s\ntrim 4\nnint %s\nfrac %s\nseed %s\n' $band $nint $frac $seed >>state_step.txt
+grep -v "^ref_edge" state_step.txt >state_model_base.txt
+grep "^ref_edge" state_base.txt >>state_model_base.txt
+for run in step base; do
+    state=$([ $run = step ] && echo state_step.txt || echo state_model_base.txt)
+    say "agreement: the model from the state at $aligned_at s with the reference edges of ten_$run"
+    "$model" --params "$params" --agreement $state --agreement-out model_$run.txt \
+        >>agreement.log 2>&1 || fail "the model's agreement run $run failed, see $run_dir/agreement.log"
+done
+
+# Compare the step's response, the stepped run less the run without it, in both
 "$meas" agreement --ref 'v(ref)' --div 'v(fdiv)' --vtune 'v(xnahir.vtune)' --aligned 'v(aligned)' \
-    --bits 'v(m4),v(m3),v(m2),v(m1),v(m0)' --threshold "$threshold" --latency $latency --step-edge $((step_edge + 1)) \
-    --model model_response.txt ten.txt >agreement.txt 2>>agreement.log || fail "agreement measure failed, see $run_dir/agreement.log"
-echo "# agreement: ten-cycle run on transistors against the model from its state, with a $step_ps ps reference step, $corner"
+    --bits 'v(m4),v(m3),v(m2),v(m1),v(m0)' --threshold "$threshold" --latency $latency --step-edge $stepped_edge \
+    --base ten_base.txt --model model_step.txt --model-base model_base.txt ten_step.txt \
+    >agreement.txt 2>>agreement.log || fail "agreement measure failed, see $run_dir/agreement.log"
+echo "# agreement: the response to a $step_ps ps reference step, the stepped run less the run without it, on transistors and in the model from the same state, $corner"
 cat agreement.txt
 report_minutes

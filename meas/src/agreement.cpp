@@ -277,8 +277,9 @@ StepFigures step_difference(const Response& stepped, const Response& base, int s
     }
     figures.slope = (count * sum_tv - sum_t * sum_v) / (count * sum_tt - sum_t * sum_t);
 
-    // frequency deviation: each fdiv cycle's frequency in the stepped run less the same cycle's
-    // in the other, after the step against before it
+    // Frequency deviation: each fdiv cycle's frequency in the stepped run less the same cycle's in
+    // the other, after the step against before it. The MASH's swing can put fdiv behind the
+    // stepped edge, so no cycle may end before it.
     std::size_t cycles = std::min(stepped.div_time.size(), base.div_time.size());
     double before = 0, after = 0;
     int before_count = 0, after_count = 0;
@@ -304,9 +305,9 @@ StepFigures step_difference(const Response& stepped, const Response& base, int s
         stepped_start = stepped.div_time[i];
         base_start = base.div_time[i];
     }
-    if (before_count == 0 || after_count < 2)
-        throw MeasError(source + " has too few fdiv cycles before or after the step");
-    figures.frequency = after / after_count - before / before_count;
+    if (after_count < 2)
+        throw MeasError(source + " has too few fdiv cycles after the step");
+    figures.frequency = after / after_count - (before_count > 0 ? before / before_count : 0.0);
     return figures;
 }
 
