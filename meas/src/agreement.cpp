@@ -179,13 +179,18 @@ Response read_model_response(const std::string& path, double t0)
         std::istringstream fields(line);
         std::string kind, rest;
         double at = 0, value = 0;
-        if (!(fields >> kind >> at >> value) || (fields >> rest) || !std::isfinite(at) || !std::isfinite(value)
-            || (kind != "ref" && kind != "fdiv"))
-            throw MeasError(path + " line " + std::to_string(number) + " is not 'ref TIME VTUNE' or 'fdiv TIME MODULUS': '"
-                            + line + "'");
+        bool read = static_cast<bool>(fields >> kind >> at);
+        if (read && kind != "ref")
+            read = static_cast<bool>(fields >> value);
+        if (!read || (fields >> rest) || !std::isfinite(at) || !std::isfinite(value)
+            || (kind != "ref" && kind != "fdiv" && kind != "vtune"))
+            throw MeasError(path + " line " + std::to_string(number)
+                            + " is not 'ref TIME', 'fdiv TIME MODULUS' or 'vtune TIME VOLTS': '" + line + "'");
         if (kind == "ref") {
             response.ref_time.push_back(at);
-            response.ref_vtune.push_back(value);
+        } else if (kind == "vtune") {
+            response.vtune_time.push_back(at);
+            response.vtune_value.push_back(value);
         } else {
             if (value != std::floor(value))
                 throw MeasError(path + " line " + std::to_string(number) + " gives a modulus that is not whole");
@@ -200,9 +205,37 @@ Response read_model_response(const std::string& path, double t0)
     for (std::size_t i = 1; i < response.div_time.size(); ++i)
         if (response.div_time[i] <= response.div_time[i - 1])
             throw MeasError(path + ": the fdiv edges are not in order");
+    for (std::size_t i = 1; i < response.vtune_time.size(); ++i)
+        if (response.vtune_time[i] <= response.vtune_time[i - 1])
+            throw MeasError(path + ": the vtune samples are not in order");
     if (!response.div_time.empty() && response.div_time.front() <= t0)
         throw MeasError(path + ": an fdiv edge lies before the alignment");
+    if (response.vtune_time.size() < 2 || response.vtune_time.front() > t0 + same_time)
+        throw MeasError(path + ": vtune is not sampled from the alignment on");
     return response;
+}
+
+std::pair<Response, Response> model_pair(const std::string& stepped_path, const std::string& base_path, double t0)
+{
+    Response with_step = read_model_response(stepped_path, t0);
+    Response without = read_model_response(base_path, t0);
+
+    // Read vtune as on the transistor runs, from the model's start when the window reaches
+    // back past it
+    std::size_t edges = std::min(with_step.ref_time.size(), without.ref_time.size());
+    with_step.ref_time.resize(edges);
+    without.ref_time.resize(edges);
+    for (std::size_t k = 0; k < edges; ++k) {
+        double at = std::min(with_step.ref_time[k], without.ref_time[k]);
+        for (Response* response : {&with_step, &without}) {
+            if (at > response->vtune_time.back())
+                throw MeasError("the model's vtune ends before the reference edge at " + to_text(at) + " s");
+            double from = std::max(at - ripple_window, response->vtune_time.front());
+            response->ref_vtune.push_back(at > from ? mean_over(response->vtune_time, response->vtune_value, from, at)
+                                                    : value_at(response->vtune_time, response->vtune_value, at));
+        }
+    }
+    return {with_step, without};
 }
 
 std::pair<Response, Response> transistor_pair(const Waveform& stepped, const Waveform& base,

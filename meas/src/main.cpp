@@ -114,8 +114,8 @@ commands:
     --step-edge S         reference edge after the alignment that the step
                           first moves, required
     --base FILE           the transistor run without the step, required
-    --model FILE          the model's stepped response: lines "ref TIME VTUNE"
-                          and "fdiv TIME MODULUS", required
+    --model FILE          the model's stepped response: lines "ref TIME",
+                          "fdiv TIME MODULUS" and "vtune TIME VOLTS", required
     --model-base FILE     the model's response without the step, required
     prints applied_step_ps, each pair's proportional_step_mv (the difference
     of vtune at the two edges after the step against the edges before it),
@@ -456,8 +456,8 @@ int run_agreement(int argc, char** argv)
     nahir::Waveform stepped = nahir::Waveform::read(options.file());
     nahir::Waveform base = nahir::Waveform::read(options.text("base", ""));
     auto [transistor_stepped, transistor_base] = nahir::transistor_pair(stepped, base, settings);
-    nahir::Response model_stepped = nahir::read_model_response(options.text("model", ""), transistor_stepped.t0);
-    nahir::Response model_base = nahir::read_model_response(options.text("model-base", ""), transistor_stepped.t0);
+    auto [model_stepped, model_base] = nahir::model_pair(options.text("model", ""), options.text("model-base", ""),
+                                                          transistor_stepped.t0);
     nahir::AgreementResult result = nahir::compare_step(
         nahir::step_difference(model_stepped, model_base, settings.step_edge, "the model's pair"),
         nahir::step_difference(transistor_stepped, transistor_base, settings.step_edge, "the transistor pair"));

@@ -144,13 +144,16 @@ struct AgreementSettings {
     int step_edge = 0;
 };
 
-// reference edges with vtune just before each, and fdiv edges with the modulus of the cycle each ends
+// reference edges with vtune just before each, fdiv edges with the modulus of the cycle each ends,
+// and the model's samples of vtune
 struct Response {
     double t0 = 0;
     std::vector<double> ref_time;
     std::vector<double> ref_vtune;
     std::vector<double> div_time;
     std::vector<int> div_modulus;
+    std::vector<double> vtune_time;
+    std::vector<double> vtune_value;
 };
 
 struct StepFigures {
@@ -191,6 +194,9 @@ std::vector<FrequencyPoint> measure_frequency(const Waveform& wave, const Freque
 AlignResult measure_align(const Waveform& wave, const AlignSettings& settings, std::ostream& log);
 Response transistor_response(const Waveform& wave, const AgreementSettings& settings);
 Response read_model_response(const std::string& path, double t0);
+
+// the model's two responses, vtune read as on the transistor runs at the same instants
+std::pair<Response, Response> model_pair(const std::string& stepped_path, const std::string& base_path, double t0);
 // responses of a stepped run and a run without the step, vtune read at the same instants in both
 std::pair<Response, Response> transistor_pair(const Waveform& stepped, const Waveform& base,
                                               const AgreementSettings& settings);

@@ -645,8 +645,8 @@ StepData make_step(const Context& context, const std::string& name, const StepCa
     return data;
 }
 
-// the model's response, as the transistor run's with each figure scaled. vtune is given at the
-// reference edges of the run without the step.
+// the model's response, as the transistor run's with each figure scaled, with vtune every 10 ps
+// and at the reference edges of the run without the step
 std::string make_model_response(const Context& context, const std::string& name, const StepData& data,
                                 const StepCase& spec, double proportional_scale, double slope_scale,
                                 double frequency_scale)
@@ -654,18 +654,28 @@ std::string make_model_response(const Context& context, const std::string& name,
     std::string path = context.work + "/" + name + "_model.txt";
     std::ofstream out(path);
     double step_time = data.step_time;
-    for (std::size_t k = 0; k < data.ref_edges.size(); ++k) {
-        double instant = data.ref_edges[k] - ((static_cast<int>(k) >= step_edge - 1) ? spec.ref_step : 0.0);
-        double v = spec.v0 + spec.drift * (instant - spec.t0);
-        if (instant > step_time + 0.05e-9)
-            v += spec.proportional * proportional_scale + spec.slope * slope_scale * (instant - step_time);
-        out << "ref " << exact(data.ref_edges[k]) << " " << exact(v) << "\n";
-    }
+    for (double edge : data.ref_edges)
+        out << "ref " << exact(edge) << "\n";
     double f_after = spec.f_before + (spec.f_after - spec.f_before) * frequency_scale;
     double t = spec.t0;
     while (t < data.div_edges.back()) {
         t += 2.0 * spec.modulus / (spec.f_drift * (t - spec.t0) + (t < step_time ? spec.f_before : f_after));
         out << "fdiv " << exact(t) << " " << spec.modulus << "\n";
+    }
+    std::vector<double> times;
+    for (double at = spec.t0; at < data.div_edges.back(); at += 10e-12)
+        times.push_back(at);
+    for (std::size_t k = 0; k < data.ref_edges.size(); ++k)
+        times.push_back(data.ref_edges[k] - ((static_cast<int>(k) >= step_edge - 1) ? spec.ref_step : 0.0));
+    times.push_back(step_time + 0.05e-9);
+    times.push_back(data.div_edges.back());
+    std::sort(times.begin(), times.end());
+    times.erase(std::unique(times.begin(), times.end()), times.end());
+    for (double at : times) {
+        double v = spec.v0 + spec.drift * (at - spec.t0);
+        if (at > step_time + 0.05e-9)
+            v += spec.proportional * proportional_scale + spec.slope * slope_scale * (at - step_time);
+        out << "vtune " << exact(at) << " " << exact(v) << "\n";
     }
     std::printf("  wrote %s (model at %g, %g and %g of the run)\n", path.c_str(), proportional_scale, slope_scale,
                 frequency_scale);
@@ -898,7 +908,7 @@ std::map<std::string, Case> cases()
         expect_figure(run, "transistor_proportional_step_mv", proportional, 1e-4);
         expect_figure(run, "transistor_integral_slope_mv_us", spec.slope * 1e-3, 1e-4);
         expect_figure(run, "transistor_frequency_deviation_mhz", 10, 1e-3);
-        double model_proportional = (spec.proportional * 1.10 + 1.5 * ref_period * spec.slope * 0.95) * 1e3;
+        double model_proportional = (spec.proportional * 1.10 + (1.5 * ref_period - 0.5e-9) * spec.slope * 0.95) * 1e3;
         expect_figure(run, "model_proportional_step_mv", model_proportional, 1e-4);
         expect_figure(run, "model_frequency_deviation_mhz", 10.2, 1e-3);
         double worst = (model_proportional - proportional) / proportional * 100;
@@ -926,9 +936,7 @@ std::map<std::string, Case> cases()
         StepPair pair = make_pair(context, "agreement_sign_swapped", spec, -1, -1, -1);
         Run run = run_tool(context, "agreement_sign_swapped", agreement_args(pair));
         expect_success(run);
-        double at_edges = spec.proportional + 1.5 * ref_period * spec.slope;
-        double windowed = at_edges - 0.5e-9 * spec.slope;
-        expect_figure(run, "agreement_pct", (at_edges + windowed) / windowed * 100, 0.01);
+        expect_figure(run, "agreement_pct", 200, 0.01);
     };
 
     all["agreement_model_missing"] = [](const Context& context) {
@@ -942,7 +950,7 @@ std::map<std::string, Case> cases()
         StepPair pair = make_pair(context, "agreement_model_garbled", StepCase(), 1, 1, 1);
         pair.model = small_file(context, "agreement_model_garbled_model", "ref 4.5e-8 0.6\nfdiv 4.6e-8 fourteen\n");
         expect_failure(run_tool(context, "agreement_model_garbled", agreement_args(pair)),
-                       "is not 'ref TIME VTUNE' or 'fdiv TIME MODULUS'");
+                       "is not 'ref TIME', 'fdiv TIME MODULUS' or 'vtune TIME VOLTS'");
     };
 
     // Both runs of the pair drift from the start as a run that relaxes after its start does:
@@ -963,7 +971,7 @@ std::map<std::string, Case> cases()
         Run run = run_tool(context, "agreement_pair_known", agreement_args(pair));
         expect_success(run);
         double proportional = (spec.proportional + (1.5 * ref_period - 0.5e-9) * spec.slope) * 1e3;
-        double model_proportional = (spec.proportional * 1.10 + 1.5 * ref_period * spec.slope * 0.90) * 1e3;
+        double model_proportional = (spec.proportional * 1.10 + (1.5 * ref_period - 0.5e-9) * spec.slope * 0.90) * 1e3;
         expect_figure(run, "applied_step_ps", 100, 1e-3);
         expect_figure(run, "transistor_proportional_step_mv", proportional, 1e-4);
         expect_figure(run, "transistor_integral_slope_mv_us", -60, 0.1);
@@ -999,7 +1007,7 @@ std::map<std::string, Case> cases()
         std::string model_garbled = small_file(context, "agreement_model_base_garbled_model",
                                                slurp(pair.model_base) + "fdiv 9.9e-08\n");
         expect_failure(run_tool(context, "agreement_model_base_garbled", with(pair.base.path, model_garbled)),
-                       "is not 'ref TIME VTUNE' or 'fdiv TIME MODULUS'");
+                       "is not 'ref TIME', 'fdiv TIME MODULUS' or 'vtune TIME VOLTS'");
         expect_failure(run_tool(context, "agreement_model_base_is_stepped", with(pair.base.path, pair.model)),
                        "the reference does not move");
 

@@ -583,21 +583,36 @@ int run_agreement(const Options& o, const Parameters& p)
     loop.trace(true);
     loop.set_reference_edges(ref_edges);
     loop.set_frequency_offset(offset);
-    loop.run_until(values["stop"]);
 
-    // Write reference edges with vtune, then fdiv edges with the cycle's modulus
+    // Sample vtune every 10 ps, so that the comparison can take its mean over the nanosecond
+    // before any instant, as it does on the transistor runs
+    const double spacing = 10e-12;
+    std::vector<std::pair<double, double>> samples;
+    for (long i = 0;; ++i) {
+        double at = std::min(values["t0"] + static_cast<double>(i) * spacing, values["stop"]);
+        loop.run_until(at);
+        samples.emplace_back(at, loop.status().vtune);
+        if (at >= values["stop"])
+            break;
+    }
+
+    // Write reference edges, fdiv edges with the cycle's modulus, then vtune
     std::ofstream out(o.agreement_out);
     if (!out)
         throw std::runtime_error(o.agreement_out + ": cannot write the agreement record");
     char row[96];
     for (const auto& point : loop.trace_points()) {
-        std::snprintf(row, sizeof row, "ref %.15e %.9f\n", point.time, point.vtune);
+        std::snprintf(row, sizeof row, "ref %.15e\n", point.time);
         out << row;
     }
     const auto& edges = loop.fdiv_edges();
     const auto& moduli = loop.fdiv_edge_moduli();
     for (std::size_t i = 0; i < edges.size(); ++i) {
         std::snprintf(row, sizeof row, "fdiv %.15e %d\n", edges[i], moduli[i]);
+        out << row;
+    }
+    for (const auto& [at, vtune] : samples) {
+        std::snprintf(row, sizeof row, "vtune %.15e %.9f\n", at, vtune);
         out << row;
     }
     print("agreement_ref_edges", static_cast<double>(loop.trace_points().size()));

@@ -913,20 +913,26 @@ void tool_agreement(const Context& c)
     std::vector<double> ref_times;
     std::vector<double> fdiv_times;
     std::vector<int> moduli;
+    std::vector<double> vtune_times;
     for (std::string kind; in >> kind;) {
         double time;
         in >> time;
         if (kind == "ref") {
-            double vtune;
-            in >> vtune;
             ref_times.push_back(time);
-        } else {
+        } else if (kind == "fdiv") {
             int modulus;
             in >> modulus;
             fdiv_times.push_back(time);
             moduli.push_back(modulus);
+        } else {
+            double vtune;
+            in >> vtune;
+            vtune_times.push_back(time);
         }
     }
+    check(vtune_times.size() >= 300001 && vtune_times.size() <= 300002 && vtune_times.front() == 1e-6
+              && vtune_times.back() == 4e-6,
+          "vtune every 10 ps from t0 to stop (" + std::to_string(vtune_times.size()) + " rows)");
     check(ref_times.size() == 450, "every reference edge before stop listed (" + std::to_string(ref_times.size())
                                        + ")");
     check(fdiv_times.size() >= 448 && fdiv_times.size() <= 452, "fdiv edges listed ("
