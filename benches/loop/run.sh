@@ -652,9 +652,10 @@ echo "# ten-cycle run: every analog block on transistors, started at the lock fr
 grep -E "^count_errors" count.txt
 
 # Take the state where the reference was aligned from both runs. They are the same run up to the
-# step, so their states must match.
-# The first reference edge after the alignment is the one that still followed fdiv, so the
-# stepped edge is one further on.
+# step, so their states must match. The oscillator's frequency is taken over the fdiv cycle that
+# ends nearest the stepped edge, which can end after it, so it is held to 100 kHz (0.16 ps over
+# the cycle). The first reference edge after the alignment is the one that still followed fdiv,
+# so the stepped edge is one further on.
 stepped_edge=$((step_edge + 1))
 for run in step base; do
     "$meas" align --ref 'v(ref)' --div 'v(fdiv)' --vtune 'v(xnahir.vtune)' --vcp 'v(xnahir.vcp)' \
@@ -669,7 +670,7 @@ awk '
     {
         gap = $2 - state[$1]
         gap = gap < 0 ? -gap : gap
-        limit = ($1 == "t0" || $1 == "stop") ? 1e-12 : ($1 == "osc_hz") ? 1e4 : ($1 == "mash_cycles") ? 0 : 1e-4
+        limit = ($1 == "t0" || $1 == "stop") ? 1e-12 : ($1 == "osc_hz") ? 1e5 : ($1 == "mash_cycles") ? 0 : 1e-4
         if (gap > limit) { print "ten_step and ten_base differ in " $1 " at the alignment: " state[$1] " against " $2; bad = 1 }
         seen++
     }
