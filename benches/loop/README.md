@@ -80,7 +80,7 @@ Per fdiv cycle, the model's frequency difference is 95.9 MHz/V times its vtune d
 the slope of band 15's curve at the lock point. On transistors the same ratio is 60 to 69 MHz/V
 in the first three cycles after the step and 81 to 89 MHz/V in the last six. A pair of runs of
 the oscillator side alone at tt (band 15, amp code 11, vtune 0.5788 V, one of them with vtune
-raised by 10 mV at 40 ns, 1.3 and 1.4 processor-minutes) shows why. The step moves the
+raised by 10 mV at 40 ns, 1.4 and 1.3 processor-minutes) shows why. The step moves the
 frequency by 0.78 MHz within 2 ns and by 0.89 MHz 30 to 40 ns later, so the oscillator follows
 a change of vtune by 78 MHz/V at once and by 89 MHz/V when settled. The slow part was not traced
 to a node. The varactors' gates, which sit on 31 kOhm to the bias ladder and couple to the tank
@@ -88,14 +88,15 @@ through 250 fF (vco_core), are one path with a time constant of that order. The 
 is static, and at tt its slope at the lock point is 96 MHz/V, so its frequency deviation reads
 high by about 8 % from the slope and by more early in the window from the lag.
 
-The static slope differs as well. The model's curves are measured at amp code 16, while the
-runs use the code that the oscillator bench calibrates (11 at tt, 16 at ss, 9 at ff). Over 0.45
-to 0.6 V the loop bench's own fit at the run's code rises by 108, 113 and 104 MHz/V at tt, ss
-and ff, and the model's curve by 95, 113 and 84 MHz/V. Both are read 5 to 10 ns after the
-oscillator's kick, before its bias settles. At ff the lower slope of the model's
-curve offsets the lag, and the ratios on transistors (51 to 82 MHz/V) straddle the model's
-80 MHz/V. At ss, where the codes are the same, the lag alone remains, and the frequency
-deviation misses by 36 %.
+The static slope differs as well. The model's curves are measured at amp code 16, while the runs
+use the code that the oscillator bench calibrates (11 at tt, 16 at ss, 9 at ff). Over 0.45 to
+0.6 V the loop bench's own fit at the run's code rises by 108, 113 and 104 MHz/V at tt, ss and
+ff, and the model's curve by 95, 113 and 84 MHz/V. Both are read 5 to 10 ns after the
+oscillator's kick, before its bias settles. At ff the lower slope of the model's curve offsets
+the lag, and the ratios on transistors (51 to 82 MHz/V) straddle the model's 80 MHz/V. At ss the
+codes are the same and so are the two slopes, while the ratios on transistors (66 to 95 MHz/V)
+stay under the model's 113 MHz/V, and the frequency deviation misses by 36 %. The oscillator
+alone was not run at ss.
 
 ## Run time
 
