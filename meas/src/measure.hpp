@@ -6,6 +6,7 @@
 #include <cstddef>
 #include <ostream>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace nahir {
@@ -128,7 +129,6 @@ struct AlignResult {
     double v_vtune = 0;
     double osc_hz = 0;
     double osc_vtune = 0;
-    double osc_time = 0;
     int mash_cycles = 0;
     std::vector<double> ref_edges;
 };
@@ -144,16 +144,20 @@ struct AgreementSettings {
     int step_edge = 0;
 };
 
-// reference edges with vtune just before each, and fdiv edges with the modulus of the cycle each ends
+// reference edges with vtune just before each, fdiv edges with the modulus of the cycle each ends,
+// and the model's samples of vtune
 struct Response {
     double t0 = 0;
     std::vector<double> ref_time;
     std::vector<double> ref_vtune;
     std::vector<double> div_time;
     std::vector<int> div_modulus;
+    std::vector<double> vtune_time;
+    std::vector<double> vtune_value;
 };
 
 struct StepFigures {
+    double applied = 0;
     double proportional = 0;
     double slope = 0;
     double frequency = 0;
@@ -182,13 +186,21 @@ double sequence_mean(const std::vector<int>& sequence, double ratio);
 PhaseResult measure_phase(const Waveform& wave, const PhaseSettings& settings, std::ostream& log);
 CountResult measure_count(const Waveform& wave, const CountSettings& settings, std::ostream& log);
 SignResult measure_sign(const Waveform& wave, const SignSettings& settings, std::ostream& log);
+SignResult measure_sign_pair(const Waveform& stepped, const Waveform& base, const SignSettings& settings,
+                             std::ostream& log);
 PowerResult measure_power(const Waveform& wave, const PowerSettings& settings, std::ostream& log);
 std::vector<FrequencyPoint> measure_frequency(const Waveform& wave, const FrequencySettings& settings);
 
 AlignResult measure_align(const Waveform& wave, const AlignSettings& settings, std::ostream& log);
 Response transistor_response(const Waveform& wave, const AgreementSettings& settings);
 Response read_model_response(const std::string& path, double t0);
-StepFigures step_figures(const Response& response, int step_edge, const std::string& source);
+
+// the model's two responses, vtune read as on the transistor runs at the same instants
+std::pair<Response, Response> model_pair(const std::string& stepped_path, const std::string& base_path, double t0);
+// responses of a stepped run and a run without the step, vtune read at the same instants in both
+std::pair<Response, Response> transistor_pair(const Waveform& stepped, const Waveform& base,
+                                              const AgreementSettings& settings);
+StepFigures step_difference(const Response& stepped, const Response& base, int step_edge, const std::string& source);
 AgreementResult compare_step(const StepFigures& model, const StepFigures& transistor);
 
 }
