@@ -164,35 +164,34 @@ each corner:
    modulus error is taken about its own long-run mean (R9), from a run of the MASH alone in
    Icarus with the loop's seed and setting (8192 cycles), and the probe's closing error is
    measured in the same frame.
-3. The transistor run, 100 ns (15 reference cycles) with every analog block on transistors,
-   started at the preset codes and vtune from the operating point of the oscillator side. vdd
-   ramps from zero in 1 ns, because the dividers' operating point does not converge at full
-   supply, while vdda, bias_en, cp_en and the trim stand from the start. The run starts in
-   lock, so the pump, its bias and the filter begin at their operating point with both enables
-   high, which a separate run of the pump side gives (doc/failures/pump-start-after-enable.md).
-   The
-   reference comes from the bench's aligner, which shares the co-simulated top with the MASH
-   (benches/loop/reference_aligner.sv). It copies fdiv's level through the dividers' and the
-   MASH's start-up, so that the PFD sees every power-up edge in a pair, then runs at its own period from fdiv's sixth edge, placed where that edge would
-   be with the MASH's accumulated error at its long-run mean and with the measured delay of
-   the reference's buffer taken off. The loop is then in lock, and the PFD sees only the
-   MASH's swing of about ±0.8 ns. The reference steps by 100 ps at its second edge after that.
-   The run prints count_errors, correction_sign (from the alignment on, against the mean error
-   of fdiv there) and power_mw.
+3. The transistor pair, two runs of 100 ns (15 reference cycles) side by side with every
+   analog block on transistors, started at the preset codes and vtune from the operating
+   point of the oscillator side. vdd ramps from zero in 1 ns, because the dividers' operating
+   point does not converge at full supply, while vdda, bias_en, cp_en and the trim stand from
+   the start. The pump, its bias and the filter begin at their operating point with both
+   enables high, which a separate run of the pump side gives
+   (doc/failures/pump-start-after-enable.md). The reference comes from the bench's aligner,
+   which shares the co-simulated top with the MASH (benches/loop/reference_aligner.sv). It
+   copies fdiv's level through the dividers' and the MASH's start-up, so that the PFD sees
+   every power-up edge in a pair, then runs at its own period from fdiv's sixth edge, placed
+   where that edge would be with the MASH's accumulated error at its long-run mean and with
+   the measured delay of the reference's buffer taken off. The loop is then in lock, and the
+   PFD sees only the MASH's swing of about ±0.8 ns. In one run of the pair the reference
+   steps by 100 ps at its first edge after the alignment; the other is the same deck without
+   the step, and the bench checks that both reach the alignment in the same state. The
+   stepped run prints count_errors and power_mw, and correction_sign comes from the
+   difference of the two runs (the design review's R20), so that what the start leaves
+   settling (vcp relaxing, the oscillator's bias, vtmon's start-up) cancels.
 4. The model's parameters at the corner, from the model bench's block runs. Under signoff the
    model bench and the loop bench share one set of block runs a corner in a sign-off run
    (benches/lib/share.sh), and the loop bench checks that the run's band has a whole curve
-   there. The model is
-   started from the transistor run's state at the alignment (`nahir_meas align`: the filter's
-   nodes, the MASH's clock count and the reference's edges) with the same MASH seed. The run's
-   oscillator sits a few MHz off the block runs' curve and keeps settling through the run
-   (doc/failures/osc-frequency-before-settling.md), so the model's curve is moved to the run's
-   own frequency over the fdiv cycles before the step, Kvco is kept from the curve, and the
-   offset follows the drift of a run of the oscillator alone from the same start
-   (`nahir_meas frequency`). vtune is read as its mean over the nanosecond before each edge,
-   because it carries the oscillator's ripple through the varactors. `nahir_meas agreement`
-   compares vtune's proportional step, its integral slope and the oscillator's frequency
-   deviation after the step, and prints agreement_pct.
+   there. The model is started twice from the stepped run's state at the alignment
+   (`nahir_meas align`: the filter's nodes, the MASH's clock count and the reference's edges)
+   with the same MASH seed, once with each run's reference edges. vtune is read as its mean
+   over the nanosecond before each edge, because it carries the oscillator's ripple through
+   the varactors. `nahir_meas agreement` compares the differences of the two pairs: vtune's
+   proportional step, its integral slope and the oscillator's frequency deviation after the
+   step, and prints agreement_pct.
 
 Before this aligner the run started with fdiv several ns early, partly because a start-up
 glitch of fdiv was counted as a reference period by the bench's own phase estimate, so the
