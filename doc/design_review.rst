@@ -305,9 +305,8 @@ that covers it. Figures are from the schematics; model figures are named so.
      - One transistor run of 15 reference cycles a corner (100 ns) under KLU gives count, sign,
        power and the agreement. Its reference is aligned to fdiv after the MASH's start-up and
        steps by 100 ps (doc/failures/ten-run-start-error.md). .ci/run prints each stage's
-       minutes. The model's block runs take 12 to 14 minutes a corner against the plan's 10,
-       so the filter's fault, which would rerun them at three corners, is built but not in
-       CI (listed).
+       minutes. The filter's fault runs in CI, its rerun taking the block runs that lf does
+       not enter from the same sign-off run (2.0 to 2.1 processor-minutes a corner).
      - CI's printed minutes (60.2 for commit 517e6fa, over the bound, listed);
        runs/loop-full-tt.md for the deck's cost per step.
    * - R16
@@ -474,9 +473,15 @@ are not covered yet.
        -57, -43 and -29 mV/us at tt, ss and ff against about 11 mV/us for the step, and at ss
        the start's relaxation flipped the sign (lock_sign -1).
      - high
-     - Later: the step's response is taken as the difference of two runs from the same start,
-       on transistors and in the model alike.
-     - Not covered yet (lock_sign at ss and model_agreement at ff stay listed).
+     - Fixed. The loop bench makes two transistor runs from one start, side by side, one with
+       the 100 ps step at the first reference edge after the alignment and one without, and
+       checks that they reach the alignment alike. The model runs twice from the stepped
+       run's state, and nothing from a separate oscillator run is added to it. The sign and
+       the agreement come from the two differences over the same window. The sign is 1 at
+       tt, ss and ff. The agreement still misses at ss, because the oscillator follows a vtune
+       step more slowly than the model's static curve (listed).
+     - Loop bench correction_sign and agreement_pct at tt, ss and ff; meas tests
+       agreement_pair_known, agreement_pair_bad_second and sign_pair_difference.
    * - R21
      - lock stayed high while fdiv was stopped, an oscillator 1 to 5 MHz off showed lock for
        up to a quarter of the time, and a 0.2-cycle reference step dropped lock at ff.
@@ -633,8 +638,12 @@ are not covered yet.
      - Every bench prints processor_minutes, and .ci/run prints each stage's processor-minutes
        beside its minutes. The loop bench's comparison and the PFD bench take the model bench's
        block runs of the same sign-off run, which brought CI from 88.3 to 65.2 minutes (588 to
-       408 processor-minutes). It is still over the bound after three attempts (listed), and
-       the second transistor run of R20 is not built yet.
+       408 processor-minutes). The model's block runs are kept in groups keyed by the cells
+       that each simulates, so the filter's fault reruns only the groups that lf enters. Each
+       run of R20's pair lasts 100 ns, ten reference cycles after the alignment, with the step
+       at the first edge after it, and the pair starts beside the settling run. CI is still over
+       the bound, and the pair adds about 20 processor-minutes a corner (listed, four
+       attempts).
      - CI's printed minutes; the attempt records for ci-minutes.
    * - R37
      - At the linearity rows' limits the MASH's folded noise comes to about 0.7 ps against its
