@@ -302,9 +302,10 @@ that covers it. Figures are from the schematics; model figures are named so.
      - The ten-cycle transistor run cost about 42 minutes a corner, and a separate agreement
        run would pass CI's time limit.
      - high
-     - One transistor run of 15 reference cycles a corner (100 ns) under KLU gives count, sign,
-       power and the agreement. Its reference is aligned to fdiv after the MASH's start-up and
-       steps by 100 ps (doc/failures/ten-run-start-error.md). .ci/run prints each stage's
+     - A pair of transistor runs of 15 reference cycles a corner (100 ns each, side by side)
+       under KLU gives count, sign, power and the agreement (R20). Their reference is aligned
+       to fdiv after the MASH's start-up, and one of them steps by 100 ps
+       (doc/failures/ten-run-start-error.md). .ci/run prints each stage's
        minutes. The filter's fault runs in CI, its rerun taking the block runs that lf does
        not enter from the same sign-off run (2.0 to 2.1 processor-minutes a corner).
      - CI's printed minutes (60.2 for commit 517e6fa, over the bound, listed);
