@@ -26,16 +26,21 @@ def fail(message):
     sys.exit(1)
 
 
+def read_lines(path):
+    """The lines of a text file, failing with its name when it can't be read."""
+    try:
+        return open(path).read().splitlines()
+    except OSError as error:
+        fail(f"cannot read {path}: {error}")
+
+
 def say(message):
     print(f"model: {message}", file=sys.stderr)
 
 
 def read_table(path, columns):
     """Numbers of a wrdata file with vector names, as an array of rows."""
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        fail(f"cannot read {path}: {error}")
+    lines = read_lines(path)
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
@@ -58,10 +63,7 @@ def read_table(path, columns):
 
 def at_lines(path, key):
     """Words after '@ key' in a log."""
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        fail(f"cannot read {path}: {error}")
+    lines = read_lines(path)
     found = [line.split()[2:] for line in lines if line.split()[:2] == ["@", key]]
     if not found:
         fail(f"no '@ {key}' line in {path}")
@@ -70,10 +72,7 @@ def at_lines(path, key):
 
 def figures(path):
     values = {}
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        fail(f"cannot read {path}: {error}")
+    lines = read_lines(path)
     for line in lines:
         words = line.split(" = ")
         if len(words) == 2:
@@ -487,10 +486,7 @@ def spice_number(word):
 
 def deck_parameters(path):
     """Values of a deck's .param lines."""
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        fail(f"cannot read {path}: {error}")
+    lines = read_lines(path)
     values = {}
     for line in lines:
         words = line.split()
@@ -506,10 +502,7 @@ def deck_parameters(path):
 
 def log_values(path):
     """Every value of each 'name = value' line of an ngspice log."""
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        fail(f"cannot read {path}: {error}")
+    lines = read_lines(path)
     values = {}
     for line in lines:
         match = re.match(r"([a-z_0-9]+)\s*=\s*(\S+)", line)
