@@ -368,6 +368,18 @@ alter $source dc = 0
 DECK
 }
 
+# write the control block's start for a switching point's noise runs
+noise_control() {
+    cat <<DECK
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+let half = $supply / 2
+
+DECK
+}
+
 # write the PFD's noise deck: the reference input inverter at the reference level that puts its
 # output at mid-swing, and one edge for its slope there
 # The clock gate after it follows the flop's state, which an operating point does not keep, so
@@ -398,13 +410,8 @@ XWupb upb 0 cparasitic c=8f
 XWdn dn 0 cparasitic c=8f
 XWdnb dnb 0 cparasitic c=8f
 
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-let half = $supply / 2
-
 DECK
+    noise_control
     switching_noise pfd vref_level xpfd.refb 0 "$supply" 0.02
     cat <<DECK
 
@@ -471,13 +478,8 @@ xcopy_pfd_pin copy_pfd_pin fdiv_copy vdd 0 sg13g2_inv_1
 xcopy_logic_pin copy_logic_pin fdiv_copy vdd 0 sg13g2_inv_1
 XWcopy fdiv_copy 0 cparasitic c=5f
 
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-let half = $supply / 2
-
 DECK
+    noise_control
     switching_noise mmd_convert vconvert_level f8b 0 0.6 0.0005
     switching_noise mmd_latch vclock_level retimed 0 "$supply" 0.002
     switching_noise mmd_buffer vbuffer_level fdiv_copy 0 "$supply" 0.002
