@@ -607,9 +607,11 @@ are not covered yet.
        moves vtune about 0.2 V for 1 to 2 us, while a count sees 1 MHz only after 28 us.
      - high
      - A window flag from the vtmon cell (0.35 and 0.85 V) drops lock only when set for 4.0 us,
-       2.2 us over the longest excursion of a 0.2-cycle step in the model with the tuning
-       curves measured from 0.15 to 1.05 V (1.76 us at ff, N = 27.9 and 28.01). Every step
-       case keeps lock.
+       2.4 us over the longest excursion of a 0.2-cycle step in the model with the tuning
+       curves measured from 0.15 to 1.05 V and vtmon's measured window (1.64 us at ff,
+       N = 28.66). The model takes vtmon's thresholds, hysteresis and response from the block
+       runs. At ff two lower landing ends lie inside the hysteresis and lose lock after the
+       step (R34, listed).
      - Logic bench cases step_0.2, step_flag_time and held_off; the vtmon bench for the cell.
    * - R34
      - At ff the landing with the measured residue needed about 22 MHz against a reach of
