@@ -972,6 +972,25 @@ Outcome fdiv_dead(const Parameters& p)
     return outcome;
 }
 
+// Stop fdiv for 3 us and run on for 60 us: the polls with the fail flag low, and whether the
+// watchdog's restart loaded band 16
+template <typename Flag, typename Hook>
+std::pair<int, bool> restart_with_fdiv_stopped(Loop& loop, Watch& watch, Flag flag, Hook hook)
+{
+    int dropped = 0;
+    bool band_16 = false;
+    loop.stop_fdiv(true);
+    auto keep = [&](Loop& l, const Status& s) {
+        hook(l, s);
+        dropped += !flag(s);
+        band_16 = band_16 || (s.hold && s.band == 16);
+    };
+    advance(loop, watch, 3 * us, keep);
+    loop.stop_fdiv(false);
+    advance(loop, watch, 60 * us, keep);
+    return {dropped, band_16};
+}
+
 // fdiv stopped in the stop after search_fail: the flags stay, and the restart stops again
 Outcome fdiv_stop_after_fail(const Parameters& p)
 {
@@ -982,16 +1001,8 @@ Outcome fdiv_stop_after_fail(const Parameters& p)
     if (!failed.search_fail)
         return {false, "no search_fail before fdiv stopped, " + describe(failed)};
 
-    int fail_dropped = 0;
-    bool band_16 = false;
-    loop.stop_fdiv(true);
-    auto keep = [&](Loop&, const Status& s) {
-        fail_dropped += !s.search_fail;
-        band_16 = band_16 || (s.hold && s.band == 16);
-    };
-    advance(loop, watch, 3 * us, keep);
-    loop.stop_fdiv(false);
-    advance(loop, watch, 60 * us, keep);
+    auto [fail_dropped, band_16] = restart_with_fdiv_stopped(
+        loop, watch, [](const Status& s) { return s.search_fail; }, [](Loop&, const Status&) {});
     Status s = loop.status();
     int state = loop.spi_read(reg::state);
     Outcome outcome;
@@ -1018,17 +1029,8 @@ Outcome fdiv_stop_after_amp_fail(const Parameters& p)
         return {false, "no amp_fail before fdiv stopped, " + describe(failed)};
 
     auto hold_off = hold_off_when_released(27.9 * p.ref_hz + 10e6);
-    int fail_dropped = 0;
-    bool band_16 = false;
-    loop.stop_fdiv(true);
-    auto keep = [&](Loop& l, const Status& s) {
-        hold_off(l, s);
-        fail_dropped += !s.amp_fail;
-        band_16 = band_16 || (s.hold && s.band == 16);
-    };
-    advance(loop, watch, 3 * us, keep);
-    loop.stop_fdiv(false);
-    advance(loop, watch, 60 * us, keep);
+    auto [fail_dropped, band_16] = restart_with_fdiv_stopped(
+        loop, watch, [](const Status& s) { return s.amp_fail; }, hold_off);
     Status s = loop.status();
     int state = loop.spi_read(reg::state);
     Outcome outcome;
