@@ -29,8 +29,8 @@ XRbase_n basen vbb gnd rppd w=0.5u l=9.97u                $ 5.2k, as XRbase_p
 XCtail itail gnd cap_cmim w=36.5u l=36.5u                 $ 2 pF, lets the pair draw its current in pulses at the peaks, 40 % more swing
 
 * fixed tank capacitance
-XCfixed_p outp gnd cap_cmim w=25.7u l=25.7u               $ 0.99 pF, centres the band set on 4.2 GHz
-XCfixed_n outn gnd cap_cmim w=25.7u l=25.7u               $ 0.99 pF, as XCfixed_p
+XCfixed_p outp gnd cap_cmim w=25.55u l=25.55u             $ 0.98 pF, centres the band set on 4.2 GHz with the slice off
+XCfixed_n outn gnd cap_cmim w=25.55u l=25.55u             $ 0.98 pF, as XCfixed_p
 
 * varactor section 1 (low vtune)
 XCvar1_p outp gate1p cap_cmim w=12.9u l=12.9u             $ 250 fF, with the section's own capacitance sets the swing on its gates
@@ -65,8 +65,23 @@ XCvar4_p outp gate4p cap_cmim w=11.5u l=11.5u             $ 200 fF, scaled with 
 XCvar4_n outn gate4n cap_cmim w=11.5u l=11.5u             $ 200 fF, as XCvar4_p
 XRvar4_p gate4p vgate3 gnd rppd w=0.5u l=59.6u            $ 31k, as XRvar1_p
 XRvar4_n gate4n vgate3 gnd rppd w=0.5u l=59.6u            $ 31k, as XRvar1_p
-XMvar4_p vctat gate4p vctat gnd sg13_lv_nmos w=2u l=0.2u ng=1 m=19 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ m sets the correction, about +4 MHz at -40 C and -8 MHz at 125 C
-XMvar4_n vctat gate4n vctat gnd sg13_lv_nmos w=2u l=0.2u ng=1 m=19 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as XMvar4_p
+XMvar4_p vctat gate4p vctat gnd sg13_lv_nmos w=2u l=0.2u ng=1 m=18 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ m sets the correction, about +4 MHz at -40 C and -7.5 MHz at 125 C, one finger less for the slice's load at band4 low
+XMvar4_n vctat gate4n vctat gnd sg13_lv_nmos w=2u l=0.2u ng=1 m=18 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as XMvar4_p
+
+* temperature slice for the upper bands
+* Its diode conducts only while band4 is high, so the slice's channel follows a falling Vbe there
+* and otherwise sits on a flat 1.15 V, where the slice has its least capacitance.
+XRslice_a vcc vslice gnd rppd w=0.5u l=292u               $ 152k, with XRslice_b 1.15 V behind 70k, about 5 uA into the diode
+XRslice_b vslice gnd gnd rppd w=0.5u l=249u               $ 130k
+XQslice vslice vslice slice_emitter gnd npn13G2 Nx=1      $ unit diode, holds vslice near 0.75 V with band4 high
+XMslice slice_emitter band4 gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 5 uA needs only a small switch
+XCslice vslice gnd cap_cmim w=36.5u l=36.5u               $ 2 pF, returns the slice's channel current
+XCvar5_p outp gate5p cap_cmim w=5.9u l=5.9u               $ 52 fF, scaled with m as section 1
+XCvar5_n outn gate5n cap_cmim w=5.9u l=5.9u               $ 52 fF, as XCvar5_p
+XRvar5_p gate5p vgate2 gnd rppd w=0.5u l=59.6u            $ 31k, as XRvar1_p
+XRvar5_n gate5n vgate2 gnd rppd w=0.5u l=59.6u            $ 31k, as XRvar1_p
+XMvar5_p vslice gate5p vslice gnd sg13_lv_nmos w=2u l=0.2u ng=1 m=5 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ m sets the extra slope, about +1 MHz at -40 C and -1.7 MHz at 125 C
+XMvar5_n vslice gate5n vslice gnd sg13_lv_nmos w=2u l=0.2u ng=1 m=5 rfmode=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as XMvar5_p
 
 * band capacitors, binary, 49 fF and a 48 um switch per unit
 XCband0_p outp plate0p cap_cmim w=5.72u l=5.72u m=1       $ 49 fF unit, about 22 MHz a step at 4.2 GHz
@@ -97,8 +112,8 @@ XMband3_n plate3n band3 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 m=96 as=1.36p ad=
 XRband3_p plate3p vplate gnd rppd w=0.5u l=192u           $ 100k
 XRband3_n plate3n vplate gnd rppd w=0.5u l=192u           $ 100k
 
-XCband4_p outp plate4p cap_cmim w=5.72u l=5.72u m=16      $ sixteen units
-XCband4_n outn plate4n cap_cmim w=5.72u l=5.72u m=16      $ sixteen units
+XCband4_p outp plate4p cap_cmim w=5.70u l=5.70u m=16      $ sixteen units less the slice's step at 27 C
+XCband4_n outn plate4n cap_cmim w=5.70u l=5.70u m=16      $ as XCband4_p
 XMband4_p plate4p band4 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 m=192 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sixteen units
 XMband4_n plate4n band4 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 m=192 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sixteen units
 XRband4_p plate4p vplate gnd rppd w=0.5u l=192u           $ 100k
@@ -113,5 +128,9 @@ XWitail itail gnd cparasitic c=10f                        $ estimated wire load
 XWgate4p gate4p gnd cparasitic c=3f                       $ estimated wire load
 XWgate4n gate4n gnd cparasitic c=3f                       $ estimated wire load
 XWvctat vctat gnd cparasitic c=10f                        $ estimated wire load
+XWgate5p gate5p gnd cparasitic c=3f                       $ estimated wire load
+XWgate5n gate5n gnd cparasitic c=3f                       $ estimated wire load
+XWvslice vslice gnd cparasitic c=10f                      $ estimated wire load
+XWslice_emitter slice_emitter gnd cparasitic c=2f          $ estimated wire load
 
 .ends vco_core
