@@ -65,7 +65,7 @@ symmetric pair does not start by itself, so a testbench must give it such an off
 
 Once the loop has locked, the band and amp codes stay fixed while the temperature moves, and
 the band landing budget allows 8 MHz of drift in the free-running frequency over -40 to 125 °C.
-Two parts of the design keep the drift small.
+Three parts of the design keep the drift small.
 
 The tail reference is PTAT, so the tail current rises by about 60 % over the range, close to
 the 58 % rise of the coil's series resistance. The swing at a fixed amp code then falls by only
@@ -76,13 +76,40 @@ followed the swing).
 
 With the PTAT tail alone, the frequency at fixed codes still rises with temperature, by 5 to
 20 MHz over the range depending on the corner. The temperature section cancels this rise. It
-is a fourth pair of varactor fingers (m = 19, 200 fF coupling capacitors) whose gates sit on
+is a fourth pair of varactor fingers (m = 18, 200 fF coupling capacitors) whose gates sit on
 vgate3 through 31 kΩ like the others, and whose channel sits on vctat, 50 mV above the
 Vbe of a diode-connected npn13G2 fed with about 27 µA from vcc. The Vbe falls with temperature
 while the gate bias follows the varactors' threshold, so the section's capacitance rises with
 temperature. The section does not see vtune, so it leaves the shape of the tuning curve alone.
-Its mean capacitance is given back by the fixed tank capacitors, which are 0.99 pF a side
+Its mean capacitance is given back by the fixed tank capacitors, which are 0.98 pF a side
 instead of 1.05 pF.
+
+The drift that remains depends on the band, because the frequency rises more with temperature
+the more bank capacitors are switched in. At ff, with amp code 9 and vtune 0.6 V, the frequency
+at 125 °C less that at -40 °C was -12.6 MHz on band 4, -2.6 MHz on band 14 and +7.7 MHz on
+band 24 before the slice below was added. The corners reach 4.2 GHz on band 8 (ss), 15 (tt)
+and 23 (ff), so ff needs a falling slope that tt and ss do not.
+
+The temperature slice gives the upper bands that slope. It is a fifth pair of varactor fingers
+(m = 5, 52 fF coupling capacitors) with their gates on vgate2 through 31 kΩ and its channel on
+vslice. A divider of vcc holds vslice at 1.15 V behind 70 kΩ, where the slice has its least
+capacitance and hardly moves with temperature. With band4 high, a small switch lets a
+diode-connected npn13G2 draw about 5 µA, which pulls vslice down to that diode's Vbe, about
+0.75 V at 27 °C. The slice then adds capacitance that rises with temperature, like the
+temperature section, on bands 16 to 31 only. At ff on band 24 it moves the frequency by about
++1 MHz at -40 °C and -1.7 MHz at 125 °C against 27 °C. The capacitance that the slice adds when
+band4 rises is taken from band4's own capacitors, whose units are 5.70 µm instead of 5.72 µm.
+The temperature section has one finger fewer than before, because the slice's capacitance with
+band4 low bends the drift of the lower bands down by about 0.2 MHz at both ends at tt.
+
+Note that vslice settles within about 140 ns (70 kΩ and 2 pF) after band4 falls and within
+about 10 ns after it rises. The slice's own capacitance steps by about 7 MHz's worth when band4
+switches, so a band search that counts a band over 2^8 reference cycles (1.7 µs) right after
+band4 falls can read up to about 0.6 MHz low, well under one count of the search (4.7 MHz).
+
+The slice also acts on the upper bands at tt, which do not need it. There bands 16 and 20 drift
+by about 6 MHz (6.10 and 5.89 MHz at code 11 in design runs) instead of about 4.7 MHz, which is
+no more than bands 14 and 15 drift (6.26 and 6.14 MHz).
 
 You can measure the drift with the osc bench, which holds the band for 4.2 GHz, vtune = 0.6 V and
 the amp code calibrated for that band at the corner's own temperature, and runs the same point

@@ -17,3 +17,8 @@ review's R34: the drift must be cut in vco_core's temperature section. The ampli
 share alone decides the case against the set threshold, because the same sweep with 7.24 MHz
 of residue leaves every lock point inside the design window (least bandwidth 0.711 MHz,
 peaking 1.43 dB); against the clear threshold the lowest end needs about 8.5 mV more.
+
+The temperature slice of the oscillator guide (section Temperature) cuts the drift of band 24 at
+ff and amp code 9 by about 1.9 MHz in the oscillator bench's decks, so the residue should fall to
+about 6.6 MHz. The model bench has not been rerun on that cell, so this failure stays open until
+it is.

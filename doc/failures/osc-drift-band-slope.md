@@ -15,6 +15,8 @@ amp code calibrated at the other end of the range the swing sensitivity (about 3
 125 °C) adds 1 to 3 MHz, so no section size and tail slope brings ss and ff within their reaches
 together (the oscillator guide, section Band landing).
 
-No fix has been made. A correction that follows the band, such as a slice of the temperature
-section switched with the upper band bits, or a plate bias for the switched-off capacitors with a
-temperature slope, is the next step.
+Fix: a temperature slice that band4 switches in gives bands 16 to 31 a falling slope of their
+own, which cuts the drift at ff (band 23) from 6.68 to 5.69 MHz and, with the code calibrated at
+125 °C, from 10.19 to 7.84 MHz, while tt and ss stay within 0.1 MHz of their drift before. The
+oscillator guide describes the slice under Temperature. Because it follows band4 only, the upper
+bands at tt take the same slope, which they do not need.
