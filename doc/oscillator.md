@@ -40,7 +40,7 @@ loads.
 
 A higher band code switches in more capacitance, so the frequency falls as the code rises. Band
 0 is the highest and band 31 the lowest. A step is about 22 MHz at 4.2 GHz, and adjacent bands
-overlap by at least 75 % of a step. Raising vtune raises the frequency. The gain is about
+overlap by at least 74 % of a step. Raising vtune raises the frequency. The gain is about
 110 MHz/V near 4.2 GHz and flat within ±7 % over vtune 0.4 to 0.8 V at tt, ss and ff.
 
 The varactor sections are sg13_lv_nmos devices with rfmode=1, their sources and drains on vtune
@@ -167,32 +167,9 @@ calibrating it. benches/osc/plot.py draws doc/tuning_curves.png from the tt, ss 
 
 ## Results
 
-The figures below come from the osc bench on the schematic, run through `signoff sim` at each
-corner with the oscillator bench added to a copy of the sign-off configuration.
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| lowest frequency, band 31 at 0.35 V (GHz) | 3.853 | 3.688 | 4.034 |
-| highest frequency, band 0 at 0.85 V (GHz) | 4.603 | 4.437 | 4.782 |
-| least band overlap (% of a step) | 97 | 78 | 116 |
-| band for 4.2 GHz, and vtune (V) | 14, 0.519 | 8, 0.719 | 23, 0.557 |
-| Kvco at 4.2 GHz (MHz/V) | 109.5 | 108.3 | 106.3 |
-| Kvco flatness, 0.4 to 0.8 V (±%) | 4.8 | 4.5 | 6.8 |
-| span of that band (MHz) | 53.2 | 53.9 | 49.6 |
-| least span of any band (MHz) | 43.7 | 39.8 | 47.0 |
-| band step at 4.2 GHz (MHz) | 22.2 | 25.3 | 20.3 |
-| landing bands, and their least reach at -10 % Kvco (MHz) | 10 to 20, 21.6 | 3 to 12, 22.0 | 18 to 29, 20.8 |
-| calibrated amp code, swing (V differential peak) | 11, 1.06 | 16, 1.03 | 9, 1.10 |
-| frequency at -40, 27 and 125 °C (GHz) | 4.2047, 4.2089, 4.2025 | 4.1866, 4.1908, 4.1862 | 4.2046, 4.2113, 4.2107 |
-| swing at -40, 27 and 125 °C (V differential peak) | 1.11, 1.06, 0.98 | 1.25, 1.16, 1.03 | 1.10, 1.06, 1.00 |
-| drift over -40 to 125 °C (MHz) | 6.34 | 4.60 | 6.68 |
-| start-up from a 20 mV base offset (ns) | 3.2 | 2.8 | 3.1 |
-| oscillator and tail power (mW) | 11.6 | 14.3 | 10.2 |
-| tail current at codes 0 and 31 (mA) | 1.87, 7.16 | 2.17, 7.72 | 1.64, 6.47 |
-
-The least reach falls at the last landing band at every corner (bands 20, 12 and 29, near
-4.1 GHz), where a band spans least. At ff, half a band step (10.2 MHz), one count of the search
-(2.3 MHz) and the drift (6.7 MHz) need 19.2 MHz, against the 20.8 MHz that band 29 reaches.
+The osc bench's figures at tt, ss and ff (range, overlap and drift) are in README's table of
+results. The least reach falls at the last landing band at every corner, near 4.1 GHz, where a
+band spans least.
 
 ## Band landing
 
@@ -204,12 +181,17 @@ pump bench measures at most 3.3 mV). All figures are in MHz.
 
 | corner | half step | count | hold error | residue, code from its own temperature | landing | residue, code from the other end | landing | reach |
 |---|---|---|---|---|---|---|---|---|
-| tt | 11.1 | 2.3 | 0.55 | 6.34 | 20.3 | 8.3 | 22.3 | 21.6 |
-| ss | 12.65 | 2.3 | 0.54 | 4.60 | 20.1 | not run | | 22.0 |
-| ff | 10.15 | 2.3 | 0.53 | 6.68 | 19.7 | 10.2 | 23.2 | 20.8 |
+| tt | 11.1 | 2.3 | 0.55 | 6.14 | 20.1 | 7.25 | 21.2 | 21.66 |
+| ss | 12.65 | 2.3 | 0.54 | 4.58 | 20.1 | 8.75 | 24.2 | 21.64 |
+| ff | 10.15 | 2.3 | 0.53 | 5.69 | 18.7 | 7.84 | 20.8 | 20.59 |
 
-With the amp code calibrated at the corner's own temperature every corner lands within its reach.
-With the code calibrated at the other end of the range, tt misses by 0.7 MHz and ff by 2.4 MHz.
+The residues and reaches come from the osc bench by hand on the cell with the temperature slice
+(doc/attempts/osc_drift-3.md), the other end's codes from its decks: code 10 calibrated at
+-40 °C at tt, code 11 at -40 °C at ss and code 12 at 125 °C at ff. With the amp code calibrated
+at the corner's own temperature every corner lands within its reach. With the code calibrated at
+the other end of the range, tt lands, ff misses by 0.2 MHz and ss by 2.6 MHz. The loop model
+takes its own residue from the model's block runs (the searched code over the three
+temperatures and two codes of the amplitude trim's pull, model/README.rst).
 
 A temperature slope on the hold level can't close the gap. It comes from the bandgap, so it is
 the same at every process, while the drift is not. From -40 to 125 °C the frequency at a fixed
@@ -226,11 +208,8 @@ be cut in the temperature section.
 
 The drift figure holds the amp code calibrated at the corner's own temperature, which is 27 °C
 at tt, 125 °C at ss and -40 °C at ff. A code calibrated at another temperature gives another
-swing and another residue. In design runs with the bench's decks (schematic, band for 4.2 GHz,
-vtune 0.6 V), the code calibrated at -40 °C left 8.3 MHz at tt (code 9) and the code
-calibrated at 125 °C left 10.2 MHz at ff (code 12), both over 8 MHz. A chip that calibrates
-hot at the fast corner, or cold at the typical one, can therefore drift by more than the
-landing budget allows. The same case at ss (calibrated at -40 °C) has not been run.
+swing and another residue (the table above), so a chip that calibrates cold at the slow corner,
+or hot at the fast one, can drift by more than the landing budget allows.
 
 Bands below about 4.1 GHz span less than 50 MHz of the window (44 MHz at 3.85 GHz at tt),
 because the tuning range of a band scales with the cube of its frequency. The reach is taken at
