@@ -196,7 +196,7 @@ temperatures and two codes of the amplitude trim's pull, model/README.rst).
 A temperature slope on the hold level can't close the gap. It comes from the bandgap, so it is
 the same at every process, while the drift is not. From -40 to 125 °C the frequency at a fixed
 code rises by 6.1 MHz at ff and falls by 2.2 MHz at tt and 0.4 MHz at ss, and at all three it
-peaks near 27 °C. With the three points of the table in Results, the slope that serves ff best
+peaks near 27 °C. With the osc bench's three points before the temperature slice, the slope that serves ff best
 (0.04 MHz/K, a hold level falling by 0.38 mV/K) cuts the ff residue only from 6.7 to 5.6 MHz,
 because most of it is the peak. The same slope raises the tt residue to at least 8.4 MHz and the
 ss residue to 6.6 MHz, which puts their landing at 22.3 and 22.1 MHz, past reaches of 21.6 and
