@@ -282,8 +282,9 @@ that covers it. Figures are from the schematics; model figures are named so.
      - At the lowest Kvco a band reaches ±24.75 MHz and the landing needs 25.3 MHz, so a band
        found at -40 °C rails vtune at 125 °C.
      - medium
-     - A fixed varactor section biased with a temperature slope is added to vco_core, and the
-       last two bands are counted over 2^9 reference cycles. The logic bench's cases of codes
+     - A fixed varactor section biased with a temperature slope is added to vco_core, with a
+       slice of it that band4 switches in for the upper bands, whose drift rises with
+       temperature, and the last two bands are counted over 2^9 reference cycles. The logic bench's cases of codes
        found cold and used hot, and the reverse, run on the project's own test parameters for
        ss and ff, not yet on parameter files from the block runs (listed).
      - Oscillator bench, drift at a fixed band and vtune over -40, 27 and 125 °C at each
@@ -623,7 +624,10 @@ are not covered yet.
        (9.2 to 22.5 MHz, doc/failures/osc-drift-crossings.md). Two attempts (a steeper tail and
        a larger section) showed that the drift to cancel depends on the band, and the corners
        land on different bands, so a section that acts on every band alike trades ss for ff
-       (doc/failures/osc-drift-band-slope.md). A slice switched with the band bits is next.
+       (doc/failures/osc-drift-band-slope.md). A third attempt added a slice of the section
+       that band4 switches in (doc/attempts/osc_drift-3.md): at ff the drift fell from 6.68 to
+       5.69 MHz with the corner's own amp code and from 10.19 to 7.84 MHz with the code from
+       125 °C, while ss with the code from -40 °C still needs 24.2 MHz against 21.6 MHz.
      - The landing table in doc/oscillator.md; osc bench at the crossings (runs/crossings.md);
        listed as temperature-drift.
    * - R35
