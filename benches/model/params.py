@@ -623,8 +623,12 @@ def write(arguments):
     for code in range(32):
         row("amp_hi", code, 1 if code >= threshold else 0)
 
-    # drift between the ends of the temperature range
+    # drift between the ends of the temperature range, with the amp search's run of the searched
+    # code standing for the corner's own temperature
+    at_corner = residue_point(arguments, frequencies, threshold)
     runs = drift_runs(arguments.osc_bench, arguments.target_band, threshold)
+    if all(abs(temperature - arguments.temperature) > 1e-9 for temperature, _, _ in runs):
+        runs = sorted(runs + [(arguments.temperature, at_corner / 1e9, None)])
     if len(runs) < 2 or runs[0][0] >= runs[-1][0]:
         fail("the drift runs need two temperatures or more")
     (cold, cold_ghz, _), (hot, hot_ghz, _) = runs[0], runs[-1]
@@ -634,7 +638,6 @@ def write(arguments):
     row("osc_tempco", (hot_ghz - cold_ghz) * 1e9 / (hot - cold))
 
     # move after the band search: the drift at the searched amp code, and the amplitude trim's pull
-    at_corner = residue_point(arguments, frequencies, threshold)
     drift = temperature_residue(runs, arguments.temperature, at_corner)
     if threshold - 1 not in map(int, probes):
         fail(f"the amp search did not run code {threshold - 1}, so the pull of one amp code is unknown")
