@@ -182,33 +182,33 @@ held flat, which no 0.2-cycle step reaches.
 
 | corner | N | band | lock point (V) | monitored vtune, lowest (V) | flag set (us) | late reads over (us) |
 |---|---|---|---|---|---|---|
-| tt | 27.34 | 19 | 0.372 | 0.257 | 1.16 | 0.00 |
-| tt | 27.90 | 15 | 0.369 | 0.259 | 1.20 | 0.00 |
-| tt | 28.01 | 14 | 0.376 | 0.266 | 1.08 | 0.00 |
-| tt | 28.66 | 10 | 0.374 | 0.269 | 1.08 | 0.04 |
-| ss | 27.34 | 11 | 0.405 | 0.302 | 0.64 | 0.00 |
-| ss | 27.90 | 8 | 0.405 | 0.307 | 0.60 | 0.00 |
-| ss | 28.01 | 7 | 0.406 | 0.307 | 0.60 | 0.00 |
-| ss | 28.66 | 4 | 0.404 | 0.308 | 0.60 | 0.00 |
-| ff | 27.34 | 29 | 0.362 | 0.233 | 1.60 | 0.40 |
-| ff | 27.90 | 24 | 0.347 | lock lost | | |
-| ff | 28.01 | 24 | 0.346 | lock lost | | |
-| ff | 28.66 | 18 | 0.356 | 0.242 | 1.64 | 0.20 |
+| tt | 27.34 | 19 | 0.373 | 0.257 | 1.16 | 0.00 |
+| tt | 27.90 | 15 | 0.366 | 0.256 | 1.24 | 0.00 |
+| tt | 28.01 | 15 | 0.366 | 0.256 | 1.32 | 0.08 |
+| tt | 28.66 | 10 | 0.370 | 0.266 | 1.16 | 0.00 |
+| ss | 27.34 | 12 | 0.402 | 0.298 | 0.68 | 0.00 |
+| ss | 27.90 | 8 | 0.402 | 0.302 | 0.68 | 0.00 |
+| ss | 28.01 | 7 | 0.402 | 0.303 | 0.68 | 0.00 |
+| ss | 28.66 | 4 | 0.401 | 0.306 | 0.64 | 0.00 |
+| ff | 27.34 | 29 | 0.379 | 0.249 | 1.20 | 0.44 |
+| ff | 27.90 | 24 | 0.369 | 0.245 | 1.40 | 0.24 |
+| ff | 28.01 | 23 | 0.368 | 0.246 | 1.36 | 0.28 |
+| ff | 28.66 | 18 | 0.374 | 0.256 | 1.20 | 0.16 |
 
 The rows come from `logic_bench --case step_0.2_CORNER_N_low` (the logic bench by hand at
-commit 9ac739d) with the parameter files in model/params, whose landing ends take the residue measured at each corner (osc_residue) and
-whose window flags take vtmon's thresholds, hysteresis and response from the block runs. The
-high ends never set the flag (monitored vtune 0.83 V at its highest).
+commit a33d1ad) with the parameter files in model/params, whose landing ends take the residue
+measured at each corner (osc_residue) and whose window flags take vtmon's thresholds,
+hysteresis and response from the block runs. The high ends never set the flag (monitored vtune
+0.819 V at its highest).
 
-The longest flag is 1.64 us (ff, N = 28.66), and late is read over 0.40 us at most (ff,
-N = 27.34). The flag time of 4.0 us leaves 2.4 us of margin, and the 8 late blocks (3.4 us)
-leave 3.0 us. At ff, N = 27.9 and 28.01, the lower landing end of band 24 needs vtune 0.347 and
-0.346 V, inside vtmon's hysteresis (set below 0.3451 V, cleared above 0.3544 V at ff). The
-overshoot of the bench's ramp to that lock point sets the flag, vtune settles short of the clear
-threshold, and lock drops. These two cases, and step_flag_time and step_largest with them, are
-the bench's listed misses at ff, from the oscillator's drift of the design review's R34. The
-0.2-cycle step at the lock point that the search finds (`make model`) keeps lock at every N and
-corner above.
+The longest flag is 1.40 us (ff, N = 27.9), and late is read over 0.44 us at most (ff,
+N = 27.34). The flag time of 4.0 us leaves 2.6 us of margin, and the 8 late blocks (3.4 us)
+leave 3.0 us. Every step case keeps lock, and the largest reference step that keeps lock at
+every corner, N and landing end is 0.95 cycles, the largest tried. The 0.2-cycle step at the
+lock point that the search finds (`make model`) keeps lock at every N and corner above. Before
+the oscillator's temperature slice, the lower landing end of band 24 at ff lay inside vtmon's
+hysteresis (0.346 and 0.347 V), and the two steps from there lost lock
+(doc/failures/model-landing-ff-window.md).
 
 Before the curves reached past the window they were held flat below 0.35 V, and a loop pushed
 there returned only at the slope that the lock point left inside the window. The flag then
@@ -346,12 +346,11 @@ are the cell's design values, which the model keeps until it reads them from the
 | rerun_count | oscillator held 10 MHz off at every release for 320 us: 8 reruns or more, the count reaches 7 and never falls, status reads 7 in bits 7:5 |
 
 Every case and the tests above ran on the committed parameter files, which were written from
-the schematic block runs. The bench reports failures = 7, all of them in the model cases:
+the schematic block runs. The bench reports failures = 3, all of them in the model cases:
 
 | case | reason |
 |---|---|
-| past_centre_26mhz_band31, tt, ss and ff | band 31 reaches only 18.9, 19.3 and 19.6 MHz below its centre inside the window, so the target is past its reach; the loop settles on it with vtune at 0.20 to 0.21 V, the window flag holds lock off, the time-out fires and search_fail is set as for the past_reach cases |
-| step_0.2_ff_27.90_low and step_0.2_ff_28.01_low, with step_flag_time and step_largest | the lower landing end of band 24 at ff lies inside vtmon's hysteresis, so the flag that the ramp's overshoot sets stays set and lock drops (see Flag time) |
+| past_centre_26mhz_band31, tt, ss and ff | band 31 reaches only 18.7, 19.0 and 19.2 MHz below its centre inside the window, so the target is past its reach; the loop settles on it with vtune at 0.18 to 0.20 V, the window flag holds lock off, the time-out fires and search_fail is set as for the past_reach cases |
 
 At tt the loop was released 25.1 us after rst_n and locked 30.2 us after it in fractional mode
 and in integer mode at N = 28, and 8.2 us after it in band-hold mode. Over the landing sweep
