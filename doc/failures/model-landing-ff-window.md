@@ -12,13 +12,14 @@ clear again. The logic bench shows it: its 0.2-cycle steps at ff from the lower 
 (N = 27.9 and 28.01) lose lock, and step_flag_time and step_largest fail with them. Counting
 those points, the least bandwidth at ff is 0.653 MHz and the peaking 1.513 dB.
 
-No fix has been made. The oscillator is unchanged, and the cause is the one of the design
+The cause is the one of the design
 review's R34: the drift must be cut in vco_core's temperature section. The amplitude trim's
 share alone decides the case against the set threshold, because the same sweep with 7.24 MHz
 of residue leaves every lock point inside the design window (least bandwidth 0.711 MHz,
 peaking 1.43 dB); against the clear threshold the lowest end needs about 8.5 mV more.
 
-The temperature slice of the oscillator guide (section Temperature) cuts the drift of band 24 at
-ff and amp code 9 by about 1.9 MHz in the oscillator bench's decks, so the residue should fall to
-about 6.6 MHz. The model bench has not been rerun on that cell, so this failure stays open until
-it is.
+The fix is the temperature slice of the oscillator guide (section Temperature), which band4
+switches in for the upper bands. On the block runs of the cell with the slice the residue at ff
+is 6.77 MHz, every lock point of the sweep lies inside vtmon's clear thresholds at tt, ss and
+ff, and the least bandwidth at ff is 0.714 MHz with 1.43 dB of peaking (model bench by hand at
+commit 46ff42d). The logic bench's step cases at ff keep lock.
