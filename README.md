@@ -32,19 +32,19 @@ built is listed in signoff/pending, which CI prints. Jitter is an estimate.
 
 | row of the specification | limit | figure | run and source |
 |---|---|---|---|
-| range_low, range_high | 4.1 GHz covered, 4.3 GHz covered | 3.853 to 4.603 GHz (tt), 3.688 to 4.437 GHz (ss), 4.034 to 4.782 GHz (ff) | osc bench at each corner in CI's run of 5db0435, schematic |
-| band_overlap | at least 30 % | 97 % (tt), 77.8 % (ss), 116.3 % (ff) | osc bench in CI's run of 5db0435, schematic |
-| bandwidth_low, bandwidth_high | 0.7 to 1.3 MHz | 0.868 to 1.160 MHz (tt), 1.049 to 1.332 MHz (ss), 0.675 to 1.107 MHz (ff) in CI's run of 5db0435; unmet at ss (high) and ff (low), listed | model bench: model over N swept in steps of 0.04 at both ends and the middle of the range, with the lock point also at both ends of the landing range, on tuning curves measured from 0.15 to 1.05 V |
-| peaking | at most 1.5 dB | 1.10 dB (tt), 1.05 dB (ss), 1.48 dB (ff) in CI's run of 5db0435 | model bench, the same sweep |
-| jitter, 10 kHz to 75 MHz, fractional mode | at most 1.5 ps | 1.07 ps (tt), 1.34 ps (ss), 0.90 ps (ff) in CI's run of 5db0435, estimates; the pump's noise dominates (jitter_pump_ps 1.02 ps at tt, from the bench's fractional.txt) | model bench at N = 27.9: the model's noise by source from .noise, the impulse sensitivity function and the measured Q(dt), with the assumed crystal reference |
-| lock_time, from reset | at most 40 us | 27.3 us (tt), 28.2 us (ss), 30.2 us (ff) in CI's run of 5db0435 | model bench: the model with the Verilated logic, from reset through the whole sequence to a phase error under 10 ps |
-| frac_spur (stretch) | at most -40 dBc | -66.4 dBc (tt), -63.5 dBc (ss), -65.6 dBc (ff) in CI's run of 5db0435, at N = 27.9 | model bench |
+| range_low, range_high | 4.1 GHz covered, 4.3 GHz covered | 3.854 to 4.604 GHz (tt), 3.689 to 4.439 GHz (ss), 4.036 to 4.782 GHz (ff) | osc bench at each corner in CI's run of 77c400d, schematic |
+| band_overlap | at least 30 % | 95.1 % (tt), 75.0 % (ss), 114.1 % (ff) | osc bench in CI's run of 77c400d, schematic |
+| bandwidth_low, bandwidth_high | 0.7 to 1.3 MHz | 0.836 to 1.201 MHz (tt), 1.056 to 1.337 MHz (ss), 0.714 to 1.127 MHz (ff) in CI's run of 77c400d; unmet at ss (high), listed | model bench: the model over N = 27.33 to 28.67 in steps of 0.01 at the default trim, with the lock point at the searched band and at both ends of its landing range, the residue measured at the corner (7.71, 6.58 and 6.77 MHz) and vtmon's measured window; every lock point lies inside vtmon's clear thresholds |
+| peaking | at most 1.5 dB | 1.13 dB (tt), 1.06 dB (ss), 1.43 dB (ff) in CI's run of 77c400d | model bench, the same sweep |
+| jitter, 10 kHz to 75 MHz, fractional mode | at most 1.5 ps | 0.93 ps (tt), 1.10 ps (ss), 0.81 ps (ff) in CI's run of 77c400d, estimates, the worst of N = 27.33, 27.9, 27.998, 28.002 and 28.67 (at 27.998 or 28.002); the MASH's noise folded by the pump is 0.77, 0.84 and 0.69 ps of it there, over its 0.5 ps share (listed) | model bench: every source of the architecture's budget from .noise at the corner (pump with D² on its slow part, oscillator with base, tail and flicker noise through the impulse sensitivity function, PFD, MMD, /2 and output buffer at their switching points), the MASH through the measured Q(dt), and the assumed crystal reference (-130 dBc/Hz at 10 kHz, -155 dBc/Hz floor); doc/phase_noise.png by source |
+| lock_time, from reset | at most 40 us | 32.7 us (tt), 32.9 us (ss), 31.2 us (ff) in CI's run of 77c400d, the worst of the five N; the absolute phase error at lock is 10.9, 16.0 and 9.0 ps (lock_abs_error_ps, static error included) | model bench: the model with the Verilated logic, from reset through the whole sequence to a phase error under 10 ps of its final mean |
+| frac_spur (stretch) | at most -40 dBc | -44.8 dBc (tt), -44.1 dBc (ss), -46.1 dBc (ff) in CI's run of 77c400d, the worst of the five N (near integer N) | model bench |
 | lock_tt, lock | at most 10 ps | 2.71 ps (tt), 3.14 ps (ss), 3.05 ps (ff) | loop bench in CI's run of 5db0435, settling run (3 us) with the pump's bias on from the start and its switches released at 200 ns: oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at the corner; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
 | lock_count | 0 | 0 at tt, ss and ff | loop bench in CI's run of 5db0435, 100 ns transistor run at each corner, every analog block as schematic transistors |
 | lock_sign | 1 | 1 at tt and ff, -1 at ss; unmet, listed (the start's relaxation of the design review's R20) | the same runs, from the reference's alignment on |
 | power at tt | at most 100 mW | 49.93 mW | the same run at tt, the three supplies |
 | model_agreement | at most 20 % | 16.7 % (tt), 12.0 % (ss), 25.1 % (ff); unmet at ff, listed | the same runs: the model from the transistor run's state at the alignment against the run's response to the 100 ps reference step |
-| logic_bench | 0 | 3 failed checks (the reset test's 43 pass; 103 of 106 cases around the model pass), unmet, listed: a target 26 MHz below band 31's centre is past that band's reach | logic bench in CI's run of 5db0435: the RTL in Icarus, and the model with the Verilated logic on the tt, ss and ff parameter files |
+| logic_bench | 0 | 3 failed checks (the reset test's 43 pass; 110 of 113 cases around the model pass), unmet, listed: a target 26 MHz below band 31's centre is past that band's reach | logic bench in CI's run of 77c400d: the RTL in Icarus, and the model with the Verilated logic on the tt, ss and ff parameter files |
 | static phase error, nominal devices | at most 30 ps | 4.05 ps (tt), 6.90 ps (ss), 4.30 ps (ff) | pump bench in CI's run of 5db0435 on the schematic pump, driven by the PFD and biased by cpbias |
 | static phase error, 20 fixed-seed samples | at most 30 ps | 0.90 to 36.94 ps, sample 20 over the limit and five samples over the 24 ps that the design review leaves the schematic; unmet after three attempts, listed | the sign-off's 20 samples at tt in CI's run of 5db0435, schematic |
 | lfs_linear (design review case S1, with the linearity table) | 1 | 0 at tt, ss and ff (slopes up to 3.22 % (tt), 4.95 % (ss) and 2.95 % (ff) short of Icp against 3 %, and the two lines 10.66 ps apart at ff and vcp 0.85 V against 10 ps); unmet after three attempts, listed | pump bench in CI's run of 5db0435 |
@@ -57,7 +57,7 @@ built is listed in signoff/pending, which CI prints. Jitter is an estimate.
 | late_flag (case S6) | 1 | 1 at tt, ss and ff | PFD bench by hand |
 | late_margin (case R11) | at least 0.3 ns | 0.791 ns (tt), 1.192 ns (ss), 0.399 ns (ff) | PFD bench by hand |
 | late_margin_hot (case R27) | at least 0.3 ns | 0.443 ns (tt), 0.541 ns (ss), 0.399 ns (ff), at 125 C and 1.14 V with fast passives | PFD bench by hand |
-| osc_drift (case R13) | at most 8 MHz | 6.34 (tt), 4.60 (ss), 6.68 MHz (ff), read 5 to 10 ns after the kick, which hides up to 1.3 MHz at ff (listed) | osc bench in CI's run of 5db0435, amp code calibrated at the corner's temperature |
+| osc_drift (case R13) | at most 8 MHz | 6.14 (tt), 4.58 (ss), 5.69 MHz (ff), read 5 to 10 ns after the kick, which hides up to 1.3 MHz at ff (listed) | osc bench in CI's run of 77c400d, amp code calibrated at the corner's temperature, on the cell with the band-switched temperature slice |
 | vtmon_threshold, vtmon_ripple, vtmon_delay, vtmon_vtune_current (case R33) | within 20 mV of 0.35 and 0.85 V, no flag from ripple, at most 0.5 us, at most 1 nA | 5.85, 7.17, 5.09 mV (tt, ss, ff); no flag from any ripple case; 0.127, 0.179, 0.087 us; 1.15, 0.57, 2.31 pA | vtmon bench in CI's run of 5db0435, schematic; the four crossings in runs/crossings.md |
 
 The pump's bias is enabled with the bias wait, so in the settling runs vtune rises as soon as
@@ -69,7 +69,7 @@ Block figures on the schematic, from each block's bench at tt:
 
 | block | figure |
 |---|---|
-| oscillator | band 14 tunes through 4.2 GHz at vtune 0.52 V (tt); Kvco 106 to 110 MHz/V at 4.2 GHz over tt, ss and ff, flat within 6.8 %; drift at a fixed band, vtune and amp code over -40 to 125 °C 6.34, 4.60 and 6.68 MHz (tt, ss, ff, code calibrated at the corner's temperature); least reach of a landing band at -10 % Kvco 20.8 MHz (ff); core and tail 11.6 mW |
+| oscillator | band 15 tunes through 4.2 GHz at vtune 0.705 V (tt); Kvco 105 to 112 MHz/V at 4.2 GHz over tt, ss and ff, flat within 6.7 %; a slice of the temperature section that band4 switches in gives the upper bands the falling slope that their drift needs; least reach of a landing band at -10 % Kvco 20.6 MHz (ff); core and tail 11.6 mW (osc bench by hand on the cell with the slice, doc/attempts/osc_drift-3.md) |
 | div2 and obuf | 8.7 mW and 18.1 mW driven at the oscillator's 0.5 V a side; obuf swing 519 mV single-ended into 0.4 pF a side, 46 ps edges (div2 bench by hand at tt) |
 | MMD | every cycle right (mmd_count_errors = 0) with moduli 10/18 alternating, 15/16 crossings and a MASH-like sequence at tt, ss, ff and the four crossings (runs/crossings.md); 10.2 mW; reload margin 4.1 ns; counts right up to 2.3 GHz at ss with -40 °C and miscounts at 2.6 GHz there |
 | PFD | reset overlap 753 ps (542 ps at ff, 1083 ps at ss); late threshold 2.54 ns, 1.94 to 3.40 ns over the corners and crossings, timed by an RC and a copy of the reset's kit cells (PFD bench by hand) |
