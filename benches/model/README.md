@@ -132,42 +132,11 @@ which it falls. sweep.log in the run folder lists every case of the sweep.
 ## Run time
 
 The bench keeps at most two ngspice processes going, one thread each, and the amp search holds
-one of the two while it runs. A run on the schematic at tt through signoff took 14.1 minutes
-(26.6 processor-minutes), while the machine's other load was about 7.
-
-| stage | decks | processor-minutes |
-|---|---|---|
-| PFD bench | 2 at a time | 4.7 |
-| band survey, 16 points a deck | 2 | 8.6 |
-| curves of six bands | 6 | 5.7 |
-| pump charge, MMD, kicks | 3 | 5.6 |
-| amp search, drift, start-up | 6 | 1.4 |
-| pump currents and noise, filter, coil | 4 | 0.5 |
-| oscillator cycle and bias points, edge noise | 5 | 0.7 to 0.9 |
-
-At a load near 5 a curve deck takes 34 to 51 seconds (five points of 32 cycles of its band at 50 steps a cycle of
-4.2 GHz), the MMD deck 85, the charge run 75, the kicks 50, a single oscillator point 6 to 11,
-and the pump's currents, noise and the filter 11 together. The decks vary by 10 to 30 % from
-run to run with the machine's other load. At a load near 5 the bench took 7.6 minutes (14.5
-processor-minutes) before the drift runs were added, and 8.8 minutes (16.3) with the curves of
-nine fixed bands and a binary amp search. In CI, where the osc, pump and model benches of three
-corners run side by side on eight cores, it took 12 to 18 minutes a corner before these cuts.
-
-The table predates the sweep in hundredths, which needs the curves of every band between the
-ends of the range: ten bands at tt, nine at ss and twelve at ff, against six, seven and eight
-before. The added decks took 50 to 97 processor-seconds each (about 4 processor-minutes at tt and
-ff and 2 at ss) with the machine's load near 5. The model's own part, the sweep of 135 values of
-N and the five fractional runs one after another in one process each, took 0.6 to 0.8
-processor-minutes a corner.
-
-The bench prints processor_minutes last, the processor time of every process that it waited
-for, and blocks.sh logs each run's share from the RUN.cpu files in its folder.
-
-The loop bench's comparison reads the same parameter file. Under signoff, blocks.sh runs once a
-corner in a sign-off run, in a folder beside the benches' own (build/signoff/nahir/shared), made
-by whichever of the two benches asks first while the other waits for it (benches/lib/share.sh).
-The model bench starts first, so the loop bench finds the file made. Run by hand, each bench
-makes its own.
+one of the two while it runs. It prints its processor-minutes at its end, and command.log gives
+them by run. The curve decks and the band survey take most of it, then the PFD bench, the MMD
+deck and the charge run; the model's own part (the sweep of 135 values of N and the five
+fractional runs) takes under a processor-minute. README gives the bench's cost in CI beside the
+other benches'.
 
 ## Shared groups of runs
 
