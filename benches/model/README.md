@@ -150,12 +150,14 @@ files.
 | group | runs | subcircuits in the key |
 |---|---|---|
 | pfd | the PFD bench | pfd |
-| oscillator | band survey, amp search, drift, start-up, curves, kicks | vco_core, vco_tail, ampdet, div2 |
+| oscillator | band survey, amp search, drift, start-up, curves, kicks, the cycle run and its bias points | vco_core, vco_tail, ampdet, div2 |
 | pump | pump currents and noise | cpbias, cpsw |
 | charge | pump charge | pfd, cpbias, cpsw, lf |
 | filter | filter, keyed by the target band as well | vco_core, vco_tail, lf |
 | mmd | MMD | mmd of blocks/top/mmd.sp |
 | coil | coil noise | none (the coil is in the header) |
+| vtmon | vtmon's thresholds and delays | vtmon |
+| edges | .noise of the PFD, MMD, /2 and output buffer at their switching points, keyed by the target band and the oscillator's cells as well | pfd, cml2cmos, div2, obuf |
 
 A fault's rerun works in a copy of the project. signoff does not copy its own output folder
 there, so the rerun's shared folder starts empty. The bench therefore also takes finished groups
