@@ -24,8 +24,15 @@ the overlap goes to a held node instead of the control node. What flows before t
 
 Every figure below is from a simulation of the schematics (no block is drawn yet) or from the
 C++ model with parameters from block simulations of the schematics at the same corner, and
-names the bench, the corner and the run that made it. "CI's run of 5db0435" is the `.ci/run` of
-that commit on a clean clone (SIGNOFF OPEN, 65.2 minutes and 408 processor-minutes on 8 cores).
+names the bench, the corner and the run that made it. "CI's run of 77c400d" is the `.ci/run` of
+that commit on a clean clone (SIGNOFF OPEN, both faults caught, 101.9 minutes and 710
+processor-minutes on 8 cores, over the 60-minute bound, listed as ci-minutes). The
+architecture's budget is 240 processor-minutes, so that CI also fits 120 minutes on a 2-core
+machine. The benches' own costs, run by hand with little else on the machine, add up to about
+440 processor-minutes (osc 15 to 18 a corner, pump 25 a corner and 58 for the 20 samples, model
+20 to 27, loop about 57 with the pair of R20, vtmon 3, the faults about 6), nearly twice the
+budget, and in CI, where the benches' own parallel runs put up to 16 runs on the 8 cores, each
+run's processor time about doubles.
 "By hand" is `signoff sim signoff/nahir.toml BENCH --corner CORNER` or the bench's script at the
 corner, on the present schematics. What is not met or not
 built is listed in signoff/pending, which CI prints. Jitter is an estimate.
@@ -39,26 +46,26 @@ built is listed in signoff/pending, which CI prints. Jitter is an estimate.
 | jitter, 10 kHz to 75 MHz, fractional mode | at most 1.5 ps | 0.93 ps (tt), 1.10 ps (ss), 0.81 ps (ff) in CI's run of 77c400d, estimates, the worst of N = 27.33, 27.9, 27.998, 28.002 and 28.67 (at 27.998 or 28.002); the MASH's noise folded by the pump is 0.77, 0.84 and 0.69 ps of it there, over its 0.5 ps share (listed) | model bench: every source of the architecture's budget from .noise at the corner (pump with D² on its slow part, oscillator with base, tail and flicker noise through the impulse sensitivity function, PFD, MMD, /2 and output buffer at their switching points), the MASH through the measured Q(dt), and the assumed crystal reference (-130 dBc/Hz at 10 kHz, -155 dBc/Hz floor); doc/phase_noise.png by source |
 | lock_time, from reset | at most 40 us | 32.7 us (tt), 32.9 us (ss), 31.2 us (ff) in CI's run of 77c400d, the worst of the five N; the absolute phase error at lock is 10.9, 16.0 and 9.0 ps (lock_abs_error_ps, static error included) | model bench: the model with the Verilated logic, from reset through the whole sequence to a phase error under 10 ps of its final mean |
 | frac_spur (stretch) | at most -40 dBc | -44.8 dBc (tt), -44.1 dBc (ss), -46.1 dBc (ff) in CI's run of 77c400d, the worst of the five N (near integer N) | model bench |
-| lock_tt, lock | at most 10 ps | 2.71 ps (tt), 3.14 ps (ss), 3.05 ps (ff) | loop bench in CI's run of 5db0435, settling run (3 us) with the pump's bias on from the start and its switches released at 200 ns: oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at the corner; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
-| lock_count | 0 | 0 at tt, ss and ff | loop bench in CI's run of 5db0435, 100 ns transistor run at each corner, every analog block as schematic transistors |
-| lock_sign | 1 | 1 at tt and ff, -1 at ss; unmet, listed (the start's relaxation of the design review's R20) | the same runs, from the reference's alignment on |
-| power at tt | at most 100 mW | 49.93 mW | the same run at tt, the three supplies |
-| model_agreement | at most 20 % | 16.7 % (tt), 12.0 % (ss), 25.1 % (ff); unmet at ff, listed | the same runs: the model from the transistor run's state at the alignment against the run's response to the 100 ps reference step |
+| lock_tt, lock | at most 10 ps | 2.93 ps (tt), 3.36 ps (ss), 3.48 ps (ff) | loop bench in CI's run of 77c400d, settling run (3 us) with the pump's bias on from the start and its switches released at 200 ns: oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at the corner; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
+| lock_count | 0 | 0 at tt, ss and ff | loop bench in CI's run of 77c400d, the stepped one of the pair of 100 ns transistor runs at each corner, every analog block as schematic transistors |
+| lock_sign | 1 | 1 at tt, ss and ff | the same pair: the stepped run less the run without the step, from the reference's alignment on (the design review's R20) |
+| power at tt | at most 100 mW | 49.94 mW | the stepped run at tt, the three supplies |
+| model_agreement | at most 20 % | 17.5 % (tt), 38.1 % (ss), 18.8 % (ff); unmet at ss, listed | the same pair against the model's pair from the stepped run's state: vtune's proportional step, integral slope and the frequency deviation of the differences |
 | logic_bench | 0 | 3 failed checks (the reset test's 43 pass; 110 of 113 cases around the model pass), unmet, listed: a target 26 MHz below band 31's centre is past that band's reach | logic bench in CI's run of 77c400d: the RTL in Icarus, and the model with the Verilated logic on the tt, ss and ff parameter files |
-| static phase error, nominal devices | at most 30 ps | 4.05 ps (tt), 6.90 ps (ss), 4.30 ps (ff) | pump bench in CI's run of 5db0435 on the schematic pump, driven by the PFD and biased by cpbias |
-| static phase error, 20 fixed-seed samples | at most 30 ps | 0.90 to 36.94 ps, sample 20 over the limit and five samples over the 24 ps that the design review leaves the schematic; unmet after three attempts, listed | the sign-off's 20 samples at tt in CI's run of 5db0435, schematic |
-| lfs_linear (design review case S1, with the linearity table) | 1 | 0 at tt, ss and ff (slopes up to 3.22 % (tt), 4.95 % (ss) and 2.95 % (ff) short of Icp against 3 %, and the two lines 10.66 ps apart at ff and vcp 0.85 V against 10 ps); unmet after three attempts, listed | pump bench in CI's run of 5db0435 |
-| lfs_blocked (case R19) | at most 0.5 fC | 0.326 fC (tt), 0.430 fC (ss), 0.401 fC (ff), against 1.531, 1.651 and 1.427 fC with the switch held closed | pump bench in CI's run of 5db0435, worst of vcp 0.35, 0.6 and 0.85 V |
-| static phase error at 1.14 V and -40 C (case R14) | at most 30 ps | 8.77 ps (tt), 14.45 ps (ss), 2.55 ps (ff) | pump bench in CI's run of 5db0435 |
-| cold_side_offset (case R29) | at most 10 ps | 5.96 ps (tt), 11.25 ps (ss), 6.64 ps (ff); unmet at ss after three attempts, listed | pump bench in CI's run of 5db0435, the cold decks |
-| icp_r (case R28) | at most 3 % | 0.00 % (tt), 0.37 % (ss), 0.31 % (ff), the worse of the corner and its process with the other end's passives | pump bench in CI's run of 5db0435 |
-| hold_level (case R31) | at most 5 mV | 1.34 mV (tt), 3.24 mV (ss), 0.25 mV (ff) | pump bench in CI's run of 5db0435 |
-| bias_settle (case R18) | at most 3.0 us, the bias wait before band-hold releases the pump | 1.50 us (tt), 1.87 us (ss), 1.11 us (ff); 2.16 us at ss with -40 C | pump bench's start deck in CI's run of 5db0435, and make crossings |
+| static phase error, nominal devices | at most 30 ps | 4.05 ps (tt), 6.90 ps (ss), 4.30 ps (ff) | pump bench in CI's run of 77c400d on the schematic pump, driven by the PFD and biased by cpbias |
+| static phase error, 20 fixed-seed samples | at most 30 ps | 0.90 to 36.94 ps, sample 20 over the limit and five samples over the 24 ps that the design review leaves the schematic; unmet after three attempts, listed | the sign-off's 20 samples at tt in CI's run of 77c400d, schematic |
+| lfs_linear (design review case S1, with the linearity table) | 1 | 0 at tt, ss and ff (slopes up to 3.22 % (tt), 4.95 % (ss) and 2.95 % (ff) short of Icp against 3 %, and the two lines 10.66 ps apart at ff and vcp 0.85 V against 10 ps); unmet after three attempts, listed | pump bench in CI's run of 77c400d |
+| lfs_blocked (case R19) | at most 0.5 fC | 0.326 fC (tt), 0.430 fC (ss), 0.401 fC (ff), against 1.531, 1.651 and 1.427 fC with the switch held closed | pump bench in CI's run of 77c400d, worst of vcp 0.35, 0.6 and 0.85 V |
+| static phase error at 1.14 V and -40 C (case R14) | at most 30 ps | 8.77 ps (tt), 14.45 ps (ss), 2.55 ps (ff) | pump bench in CI's run of 77c400d |
+| cold_side_offset (case R29) | at most 10 ps | 5.96 ps (tt), 11.25 ps (ss), 6.64 ps (ff); unmet at ss after three attempts, listed | pump bench in CI's run of 77c400d, the cold decks |
+| icp_r (case R28) | at most 3 % | 0.00 % (tt), 0.37 % (ss), 0.31 % (ff), the worse of the corner and its process with the other end's passives | pump bench in CI's run of 77c400d |
+| hold_level (case R31) | at most 5 mV | 1.34 mV (tt), 3.24 mV (ss), 0.25 mV (ff) | pump bench in CI's run of 77c400d |
+| bias_settle (case R18) | at most 3.0 us, the bias wait before band-hold releases the pump | 1.50 us (tt), 1.87 us (ss), 1.11 us (ff); 2.16 us at ss with -40 C | pump bench's start deck in CI's run of 77c400d, and make crossings |
 | late_flag (case S6) | 1 | 1 at tt, ss and ff | PFD bench by hand |
 | late_margin (case R11) | at least 0.3 ns | 0.791 ns (tt), 1.192 ns (ss), 0.399 ns (ff) | PFD bench by hand |
 | late_margin_hot (case R27) | at least 0.3 ns | 0.443 ns (tt), 0.541 ns (ss), 0.399 ns (ff), at 125 C and 1.14 V with fast passives | PFD bench by hand |
 | osc_drift (case R13) | at most 8 MHz | 6.14 (tt), 4.58 (ss), 5.69 MHz (ff), read 5 to 10 ns after the kick, which hides up to 1.3 MHz at ff (listed) | osc bench in CI's run of 77c400d, amp code calibrated at the corner's temperature, on the cell with the band-switched temperature slice |
-| vtmon_threshold, vtmon_ripple, vtmon_delay, vtmon_vtune_current (case R33) | within 20 mV of 0.35 and 0.85 V, no flag from ripple, at most 0.5 us, at most 1 nA | 5.85, 7.17, 5.09 mV (tt, ss, ff); no flag from any ripple case; 0.127, 0.179, 0.087 us; 1.15, 0.57, 2.31 pA | vtmon bench in CI's run of 5db0435, schematic; the four crossings in runs/crossings.md |
+| vtmon_threshold, vtmon_ripple, vtmon_delay, vtmon_vtune_current (case R33) | within 20 mV of 0.35 and 0.85 V, no flag from ripple, at most 0.5 us, at most 1 nA | 5.85, 7.17, 5.09 mV (tt, ss, ff); no flag from any ripple case; 0.127, 0.179, 0.087 us; 1.15, 0.57, 2.31 pA | vtmon bench in CI's run of 77c400d, schematic; the four crossings in runs/crossings.md |
 
 The pump's bias is enabled with the bias wait, so in the settling runs vtune rises as soon as
 cp_en releases the switches (at ss it peaks at 0.614 V and is within 0.5 mV of its final value
