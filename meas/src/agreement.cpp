@@ -12,10 +12,6 @@ namespace nahir {
 
 namespace {
 
-// vtune carries the oscillator's ripple through the varactors (about 14 mV peak to peak at twice
-// the oscillator's frequency), so its value at an edge is its mean over the nanosecond before.
-const double ripple_window = 1e-9;
-
 // fdiv's edge where the reference was aligned: the last one before the aligned flag rises
 double alignment_edge(const Waveform& wave, const std::vector<double>& div_edges, const std::string& aligned,
                       double threshold)
@@ -230,9 +226,7 @@ std::pair<Response, Response> model_pair(const std::string& stepped_path, const 
         for (Response* response : {&with_step, &without}) {
             if (at > response->vtune_time.back())
                 throw MeasError("the model's vtune ends before the reference edge at " + to_text(at) + " s");
-            double from = std::max(at - ripple_window, response->vtune_time.front());
-            response->ref_vtune.push_back(at > from ? mean_over(response->vtune_time, response->vtune_value, from, at)
-                                                    : value_at(response->vtune_time, response->vtune_value, at));
+            response->ref_vtune.push_back(mean_before(response->vtune_time, response->vtune_value, at));
         }
     }
     return {with_step, without};

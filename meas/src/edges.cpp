@@ -60,6 +60,12 @@ double mean_over(const std::vector<double>& time, const std::vector<double>& val
     return area / (to - from);
 }
 
+double mean_before(const std::vector<double>& time, const std::vector<double>& value, double at)
+{
+    double from = std::max(at - ripple_window, time.front());
+    return at > from ? mean_over(time, value, from, at) : value_at(time, value, at);
+}
+
 double time_above(const std::vector<double>& time, const std::vector<double>& value, double threshold,
                   double from, double to)
 {

@@ -8,10 +8,6 @@ namespace nahir {
 
 namespace {
 
-// vtune carries the oscillator's ripple, which two runs no longer share once the step has moved
-// one oscillator's phase, so a pair reads it as its mean over the nanosecond before an instant
-const double ripple_window = 1e-9;
-
 struct Window {
     double from = 0;
     double to = 0;
@@ -102,10 +98,9 @@ SignResult measure_sign_pair(const Waveform& stepped, const Waveform& base, cons
     SignResult base_result;
     result.up_minus_dn = net_on_time(stepped, settings, window, result, log)
                          - net_on_time(base, settings, window, base_result, log);
+    // The step moves one oscillator's phase, so the two runs no longer share vtune's ripple.
     auto vtune_at = [&](const Waveform& wave, double at) {
-        double from = std::max(at - ripple_window, wave.time().front());
-        return at > from ? mean_over(wave.time(), wave.signal(settings.vtune), from, at)
-                         : value_at(wave.time(), wave.signal(settings.vtune), at);
+        return mean_before(wave.time(), wave.signal(settings.vtune), at);
     };
     result.vtune_change = (vtune_at(stepped, window.to) - vtune_at(base, window.to))
                           - (vtune_at(stepped, window.from) - vtune_at(base, window.from));
