@@ -145,7 +145,7 @@ if ! take_group pfd "$header" pfd_cells.spice; then
     SIGNOFF_DIR=$run_dir/pfd SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist SIGNOFF_CORNER=$corner \
         timed pfd bash "$root/benches/pfd/run.sh" "$corner" > pfd/figures.txt 2> pfd/progress.log \
         || fail "the PFD bench failed, see $run_dir/pfd"
-    store_group pfd pfd pfd.cpu
+    store_group pfd pfd
 fi
 
 # Survey every band at vtune 0.6 V

@@ -10,8 +10,8 @@ cd "$run_dir"
 # cell, so the first of the two in a sign-off run makes the figures and the other prints them
 source "$root/benches/lib/share.sh"
 if [ -n "${NAHIR_SHARED:-}" ] && [ -z "${PFD_SHARED_RUN:-}" ]; then
-    awk '/^\.subckt pfd / { keep = 1 } keep { print } /^\.ends/ { keep = 0 }' "$netlist" > pfd_cell.spice
-    [ -s pfd_cell.spice ] || { echo "pfd: error: no pfd cell in $netlist" >&2; exit 1; }
+    cell_netlist pfd "$netlist" > pfd_cell.spice
+    grep -qi '^\.subckt pfd ' pfd_cell.spice || { echo "pfd: error: no pfd cell in $netlist" >&2; exit 1; }
     folder=$(shared_folder pfd "$header" pfd_cell.spice)
     echo "pfd: bench run in $folder" >&2
     shared_run "$folder" env PFD_SHARED_RUN=1 SIGNOFF_DIR="$folder" SIGNOFF_HEADER="$header" \
