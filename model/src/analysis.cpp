@@ -204,6 +204,8 @@ Linearised linearise(const Parameters& parameters, const LockPoint& point, bool 
     result.loop.filter = parameters.filter;
     result.loop.charge_gain = charge_gain;
     result.loop.kvco = oscillator.gain(point.band, point.vtune);
+    result.loop.immediate = parameters.osc_vtune_immediate;
+    result.loop.lags = parameters.osc_vtune_lag;
     result.loop.ndiv = point.ndiv;
     result.loop.ref_hz = parameters.ref_hz;
     return result;

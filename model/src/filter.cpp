@@ -1,7 +1,9 @@
 // Third-order loop filter
 #include "filter.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <utility>
 
 namespace nahir {
 
@@ -71,9 +73,51 @@ double grow_integral(double l, double t)
     return (std::expm1(x) - x) / (l * l);
 }
 
+// (e^(a t) - e^(b t)) / (a - b), which is t e^(a t) at a = b
+double divided(double a, double b, double t)
+{
+    double gap = std::fabs(a - b);
+    double x = gap * t;
+    double spread = x < 1e-6 ? t * (1 - x / 2 + x * x / 6) : -std::expm1(-x) / gap;
+    return std::exp(std::max(a, b) * t) * spread;
+}
+
+// Second divided difference of e^(x t) over the nodes a, b and c, from the three first ones
+double divided(double a, double b, double c, double ab, double bc, double ac, double t)
+{
+    // Sum the series about the nodes' mean when they lie close together
+    double low = std::min({a, b, c});
+    double high = std::max({a, b, c});
+    if ((high - low) * t < 1e-2) {
+        double mean = (a + b + c) / 3;
+        std::array<double, 7> h{1, 0, 0, 0, 0, 0, 0};
+        for (double node : {a, b, c})
+            for (std::size_t k = 1; k < h.size(); ++k)
+                h[k] += (node - mean) * t * h[k - 1];
+        double sum = 0;
+        double factorial = 2;
+        for (std::size_t k = 0; k < h.size(); ++k) {
+            sum += h[k] / factorial;
+            factorial *= k + 3;
+        }
+        return std::exp(mean * t) * t * t * sum;
+    }
+
+    // Otherwise divide by the widest gap, about the middle node
+    double gap_ab = std::fabs(a - b);
+    double gap_ac = std::fabs(a - c);
+    double gap_bc = std::fabs(b - c);
+    if (gap_ab >= gap_ac && gap_ab >= gap_bc)
+        return (ac - bc) / (a - b);
+    if (gap_ac >= gap_bc)
+        return (ab - bc) / (a - c);
+    return (ab - ac) / (b - c);
+}
+
 }  // namespace
 
-LoopFilter::LoopFilter(const FilterParts& parts) : part(parts)
+LoopFilter::LoopFilter(const FilterParts& parts, double immediate, std::vector<VtuneLag> lags)
+    : part(parts), immediate(immediate), lag(std::move(lags))
 {
     // Write the node equations
     //   C1 vc1'   = (vcp - vc1) / R1
@@ -110,12 +154,39 @@ std::array<double, 3> LoopFilter::modal(const FilterState& state) const
     return z;
 }
 
+double LoopFilter::lag_start(const FilterState& state, std::size_t i) const
+{
+    return i < state.lag.size() ? state.lag[i] : state.vtune;
+}
+
+// A mode's e^(l s) reaches the lag as D[l, r] / tau and its ramp grow(l, s) as D[l, 0, r] / tau,
+// with r = -1 / tau. The divided differences cover a mode at the lag's own rate and the
+// filter's zero mode, so neither needs a case of its own.
+double LoopFilter::lag_after(std::size_t i, double start, const std::array<double, 3>& z, double current,
+                             double duration) const
+{
+    double tau = lag[i].tau;
+    double rate = -1 / tau;
+    double settling = divided(0, rate, duration);
+    double x = start * std::exp(rate * duration);
+    for (int k = 0; k < 3; ++k) {
+        double l = lambda[k];
+        double through = divided(l, rate, duration);
+        double ramp = divided(l, 0, rate, grow(l, duration), settling, through, duration);
+        x += to_node[2][k] * (z[k] * through + input[k] * current * ramp) / tau;
+    }
+    return x;
+}
+
 FilterState LoopFilter::advance(const FilterState& start, double current, double duration) const
 {
     auto z = modal(start);
+    FilterState end;
+    for (std::size_t i = 0; i < lag.size(); ++i)
+        end.lag.push_back(lag_after(i, lag_start(start, i), z, current, duration));
+
     for (int i = 0; i < 3; ++i)
         z[i] = z[i] * std::exp(lambda[i] * duration) + input[i] * current * grow(lambda[i], duration);
-    FilterState end;
     end.vc1 = to_node[0][0] * z[0] + to_node[0][1] * z[1] + to_node[0][2] * z[2];
     end.vcp = to_node[1][0] * z[0] + to_node[1][1] * z[1] + to_node[1][2] * z[2];
     end.vtune = to_node[2][0] * z[0] + to_node[2][1] * z[1] + to_node[2][2] * z[2];
@@ -140,6 +211,35 @@ double LoopFilter::vtune_integral(const FilterState& start, double current, doub
         v += to_node[2][i]
              * (z[i] * grow(lambda[i], duration) + input[i] * current * grow_integral(lambda[i], duration));
     return v;
+}
+
+double LoopFilter::tank(const FilterState& state) const
+{
+    double v = immediate * state.vtune;
+    for (std::size_t i = 0; i < lag.size(); ++i)
+        v += lag[i].share * lag_start(state, i);
+    return v;
+}
+
+double LoopFilter::tank_at(const FilterState& start, double current, double duration) const
+{
+    if (lag.empty())
+        return vtune_at(start, current, duration);
+    auto z = modal(start);
+    double vtune = 0;
+    for (int i = 0; i < 3; ++i)
+        vtune += to_node[2][i]
+                 * (z[i] * std::exp(lambda[i] * duration) + input[i] * current * grow(lambda[i], duration));
+    double v = immediate * vtune;
+    for (std::size_t i = 0; i < lag.size(); ++i)
+        v += lag[i].share * lag_after(i, lag_start(start, i), z, current, duration);
+    return v;
+}
+
+FilterState LoopFilter::settle(FilterState state) const
+{
+    state.lag.assign(lag.size(), state.vtune);
+    return state;
 }
 
 FilterState LoopFilter::inject(const FilterState& state, double charge) const

@@ -59,10 +59,19 @@ Complex LinearLoop::from_r3(double hz) const
     return solve_filter(filter, hz, {0.0, g3, -g3})[2];
 }
 
+Complex LinearLoop::tuning_gain(double hz) const
+{
+    Complex s(0, 2 * pi * hz);
+    Complex share = immediate;
+    for (const auto& lag : lags)
+        share += lag.share / (1.0 + s * lag.tau);
+    return kvco * share;
+}
+
 Complex LinearLoop::open_loop(double hz) const
 {
     Complex s(0, 2 * pi * hz);
-    return charge_gain * impedance(hz) * kvco / (ndiv * s);
+    return charge_gain * impedance(hz) * tuning_gain(hz) / (ndiv * s);
 }
 
 Complex LinearLoop::closed_loop(double hz) const
@@ -85,14 +94,14 @@ Complex LinearLoop::pump_to_output(double hz) const
 Complex LinearLoop::r1_to_output(double hz) const
 {
     Complex s(0, 2 * pi * hz);
-    Complex to_output = -(kvco / (ref_hz * ndiv)) / s;
+    Complex to_output = -(tuning_gain(hz) / (ref_hz * ndiv)) / s;
     return to_output * from_r1(hz) * error(hz);
 }
 
 Complex LinearLoop::r3_to_output(double hz) const
 {
     Complex s(0, 2 * pi * hz);
-    Complex to_output = -(kvco / (ref_hz * ndiv)) / s;
+    Complex to_output = -(tuning_gain(hz) / (ref_hz * ndiv)) / s;
     return to_output * from_r3(hz) * error(hz);
 }
 
@@ -145,40 +154,49 @@ double LinearLoop::phase_margin() const
 
 std::vector<double> LinearLoop::step_response(const std::vector<double>& times) const
 {
-    // States c1, vcp, vtune and x_out; x_ref is one second from t = 0
+    // States c1, vcp, vtune, x_out and the lags; x_ref is one second from t = 0
+    using State = std::vector<double>;
+    std::size_t count = 4 + lags.size();
     double g1 = 1 / filter.r1;
     double g3 = 1 / filter.r3;
     double gain = charge_gain * ref_hz;
     double slope = kvco / (ref_hz * ndiv);
-    auto derivative = [&](const std::array<double, 4>& y) {
+    auto derivative = [&](const State& y, State& dy) {
         double current = gain * (y[3] - 1.0);
-        return std::array<double, 4>{g1 * (y[1] - y[0]) / filter.c1,
-                                     (current - g1 * (y[1] - y[0]) - g3 * (y[1] - y[2])) / filter.c2,
-                                     g3 * (y[1] - y[2]) / filter.c3, -slope * y[2]};
+        double tank = immediate * y[2];
+        for (std::size_t i = 0; i < lags.size(); ++i) {
+            tank += lags[i].share * y[4 + i];
+            dy[4 + i] = (y[2] - y[4 + i]) / lags[i].tau;
+        }
+        dy[0] = g1 * (y[1] - y[0]) / filter.c1;
+        dy[1] = (current - g1 * (y[1] - y[0]) - g3 * (y[1] - y[2])) / filter.c2;
+        dy[2] = g3 * (y[1] - y[2]) / filter.c3;
+        dy[3] = -slope * tank;
     };
 
-    // Integrate with fixed RK4 steps well under the filter's fastest mode
+    // Integrate with fixed RK4 steps well under the fastest mode
     double fastest = std::max({g1 / filter.c2, g3 / filter.c3, g3 / filter.c2, gain * slope});
+    for (const auto& lag : lags)
+        fastest = std::max(fastest, 1 / lag.tau);
     double h = 0.02 / fastest;
-    std::array<double, 4> y{0, 0, 0, 0};
+    State y(count, 0.0);
+    State k1(count), k2(count), k3(count), k4(count), probe(count);
     double t = 0;
     std::vector<double> result;
-    std::vector<double> sorted = times;
-    for (double target : sorted) {
+    for (double target : times) {
         while (t < target) {
             double step = std::min(h, target - t);
-            auto k1 = derivative(y);
-            std::array<double, 4> y2, y3, y4;
-            for (int i = 0; i < 4; ++i)
-                y2[i] = y[i] + step / 2 * k1[i];
-            auto k2 = derivative(y2);
-            for (int i = 0; i < 4; ++i)
-                y3[i] = y[i] + step / 2 * k2[i];
-            auto k3 = derivative(y3);
-            for (int i = 0; i < 4; ++i)
-                y4[i] = y[i] + step * k3[i];
-            auto k4 = derivative(y4);
-            for (int i = 0; i < 4; ++i)
+            derivative(y, k1);
+            for (std::size_t i = 0; i < count; ++i)
+                probe[i] = y[i] + step / 2 * k1[i];
+            derivative(probe, k2);
+            for (std::size_t i = 0; i < count; ++i)
+                probe[i] = y[i] + step / 2 * k2[i];
+            derivative(probe, k3);
+            for (std::size_t i = 0; i < count; ++i)
+                probe[i] = y[i] + step * k3[i];
+            derivative(probe, k4);
+            for (std::size_t i = 0; i < count; ++i)
                 y[i] += step / 6 * (k1[i] + 2 * k2[i] + 2 * k3[i] + k4[i]);
             t += step;
         }

@@ -53,10 +53,11 @@ std::uint32_t frac_of(double ndiv)
 
 struct Loop::Engine {
     Engine(const Parameters& parameters)
-        : p(parameters), oscillator(parameters), pump(parameters), filter(parameters.filter),
+        : p(parameters), oscillator(parameters), pump(parameters),
+          filter(parameters.filter, parameters.osc_vtune_immediate, parameters.osc_vtune_lag),
           ref_period(1 / parameters.ref_hz)
     {
-        node = {p.hold_v, p.hold_v, p.hold_v};
+        hold_nodes();
         monitored = p.hold_v;
         moduli_in_flight.assign(p.mmd_latency, 16);
         registers = {{reg::mode, 0x04}, {reg::nint, 14}, {reg::frac_high, 0}, {reg::frac_mid, 0},
@@ -150,13 +151,18 @@ struct Loop::Engine {
 
     // Oscillator
 
-    double frequency(double vtune) const
+    void hold_nodes() { node = filter.settle({p.hold_v, p.hold_v, p.hold_v}); }
+
+    // The voltage that the tank sees, after the lags between vtune and the varactors
+    double tank() const { return pins.hold ? p.hold_v : filter.tank(node); }
+
+    double frequency(double voltage) const
     {
         if (!oscillator.running(pins.amp))
             return 0;
         if (override_kind == Override::frequency)
             return override_value;
-        double v = vtune;
+        double v = voltage;
         if (override_kind == Override::vtune)
             v = override_value;
         double hz = oscillator.frequency(pins.band, v) + frequency_offset;
@@ -171,10 +177,10 @@ struct Loop::Engine {
     double phase_gain(double current, double tau) const
     {
         if (pins.hold || override_kind != Override::none)
-            return frequency(pins.hold ? p.hold_v : node.vtune) * tau;
+            return frequency(tank()) * tau;
         double sum = 0;
         for (int i = 0; i < 3; ++i)
-            sum += gauss_weight[i] * frequency(filter.vtune_at(node, current, gauss_node[i] * tau));
+            sum += gauss_weight[i] * frequency(filter.tank_at(node, current, gauss_node[i] * tau));
         return sum * tau;
     }
 
@@ -182,7 +188,7 @@ struct Loop::Engine {
     {
         if (pins.hold)
             return frequency(p.hold_v);
-        return frequency(filter.vtune_at(node, current, tau));
+        return frequency(filter.tank_at(node, current, tau));
     }
 
     // Pump
@@ -250,7 +256,7 @@ struct Loop::Engine {
         }
 
         if (pins.hold)
-            node = {p.hold_v, p.hold_v, p.hold_v};
+            hold_nodes();
 
         // Start the phase error's frame at release
         bool releasing = pins.cp_en && !pins.hold;
@@ -519,7 +525,7 @@ struct Loop::Engine {
         point.time = now;
         point.vtune = pins.hold ? p.hold_v : node.vtune;
         point.vcp = node.vcp;
-        point.fvco = frequency(point.vtune);
+        point.fvco = frequency(tank());
         point.pfd_error = last_pfd_error;
         point.error = frame_known ? last_error : unknown;
         point.error_time = last_error_time;
@@ -571,11 +577,13 @@ struct Loop::Engine {
             osc_total += gained;
         }
 
-        // Move the filter and the time
+        // Move the filter and the time, with the lags settled while the oscillator is held
         if (pins.hold)
-            node = {p.hold_v, p.hold_v, p.hold_v};
+            hold_nodes();
         else if (tau > 0)
             node = filter.advance(node, current, tau);
+        if (override_kind != Override::none)
+            node = filter.settle(node);
         double moved = edge ? tau : target - now;
         now = edge ? now + tau : target;
         if (monitor(moved) && !edge)
@@ -623,7 +631,7 @@ struct Loop::Engine {
         s.vc1 = node.vc1;
         s.vcp = node.vcp;
         s.vtune = pins.hold ? p.hold_v : node.vtune;
-        s.fvco = frequency(s.vtune);
+        s.fvco = frequency(tank());
         s.lock = pins.lock;
         s.search_fail = pins.search_fail;
         s.amp_fail = pins.amp_fail;
@@ -700,6 +708,7 @@ Loop::Loop(const Parameters& parameters, const Preset& preset)
     e.node.vtune = vtune;
     e.node.vcp = preset.vcp < 0 ? vtune : preset.vcp;
     e.node.vc1 = preset.vc1 < 0 ? vtune : preset.vc1;
+    e.node = e.filter.settle(e.node);
     e.now = preset.start_time;
     e.ref_origin = preset.start_time + (preset.mash_cycles > 0 ? 0 : e.ref_period);
     e.pins.por_n = true;
@@ -768,6 +777,7 @@ void Loop::hold_oscillator_frequency(double hz)
 void Loop::release_oscillator()
 {
     engine->override_kind = Override::none;
+    engine->node = engine->filter.settle(engine->node);
 }
 
 void Loop::stop_fdiv(bool stopped)

@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cerrno>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <functional>
@@ -119,8 +120,8 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
                                          "pfd_late", "mmd_latency", "fcnt_div", "hold_v",
                                          "osc_tempco", "osc_residue", "temp_c", "vdd", "pump_duty",
                                          "pump_white", "vtmon_low_set", "vtmon_low_clear", "vtmon_high_set",
-                                         "vtmon_high_clear", "vtmon_response"};
-    std::set<std::string> table_keys = {"osc", "amp_hi", "pump_up", "pump_dn", "pump_trim",
+                                         "vtmon_high_clear", "vtmon_response", "osc_vtune_immediate"};
+    std::set<std::string> table_keys = {"osc", "osc_vtune_lag", "amp_hi", "pump_up", "pump_dn", "pump_trim",
                                         "pump_q", "pump_noise_up", "pump_noise_dn", "osc_pn", "ref_pn",
                                         "pfd_timing", "mmd_timing", "div2_timing", "obuf_timing"};
 
@@ -161,6 +162,18 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
             double vtune = reader.positive(line, 1);
             double hz = reader.positive(line, 2);
             p.osc[band].emplace_back(vtune, hz);
+        } else if (key == "osc_vtune_immediate") {
+            reader.count(line, 1);
+            p.osc_vtune_immediate = reader.positive(line, 0);
+            if (p.osc_vtune_immediate > 1)
+                reader.fail(line, "share '" + line.words[0] + "' must not exceed 1");
+        } else if (key == "osc_vtune_lag") {
+            reader.count(line, 2);
+            double tau = reader.positive(line, 0);
+            double share = reader.number(line, 1);
+            if (share < 0)
+                reader.fail(line, "share '" + line.words[1] + "' must not be negative");
+            p.osc_vtune_lag.push_back({tau, share});
         } else if (key == "osc_start") {
             reader.count(line, 1);
             p.osc_start = reader.code(line, 0, 0, 31);
@@ -281,7 +294,8 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
                             "pump_trim", "pump_q", "pump_noise_up", "pump_noise_dn", "pump_duty",
                             "pump_white", "filter", "pfd_reset", "pfd_late", "mmd_latency", "fcnt_div", "osc_pn",
                             "ref_pn", "pfd_timing", "mmd_timing", "div2_timing", "obuf_timing", "vtmon_low_set",
-                            "vtmon_low_clear", "vtmon_high_set", "vtmon_high_clear", "vtmon_response"})
+                            "vtmon_low_clear", "vtmon_high_set", "vtmon_high_clear", "vtmon_response",
+                            "osc_vtune_immediate"})
         if (!first_line.count(key))
             reader.fail_missing(key, "missing");
 
@@ -333,6 +347,22 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
     }
     if (!whole_curve)
         reader.fail(last_row["osc"], "no band has a whole curve (at least 6 points)");
+
+    // Check that the shares of a vtune step add up, then scale them to exactly 1
+    double shares = p.osc_vtune_immediate;
+    for (const auto& lag : p.osc_vtune_lag)
+        shares += lag.share;
+    if (std::fabs(shares - 1) > 0.005) {
+        char sum[32];
+        std::snprintf(sum, sizeof sum, "%.4g", shares);
+        reader.fail(last_row["osc_vtune_immediate"], "the immediate and lag shares sum to " + std::string(sum)
+                                                         + ", not 1 within 0.005");
+    }
+    p.osc_vtune_immediate /= shares;
+    for (auto& lag : p.osc_vtune_lag)
+        lag.share /= shares;
+    std::sort(p.osc_vtune_lag.begin(), p.osc_vtune_lag.end(),
+              [](const VtuneLag& a, const VtuneLag& b) { return a.tau < b.tau; });
 
     for (int trim = 0; trim < 8; ++trim)
         if (!p.pump_trim.count(trim))

@@ -12,6 +12,12 @@ namespace nahir {
 // A table sorted by its first column
 using Table = std::vector<std::pair<double, double>>;
 
+// First-order lag between vtune and the tank, with its share of a vtune step
+struct VtuneLag {
+    double tau = 0;
+    double share = 0;
+};
+
 struct FilterParts {
     double r1 = 0;
     double c1 = 0;
@@ -34,6 +40,11 @@ struct Parameters {
     bool has_osc_tempco = false;
     double osc_residue = 0;
     bool has_osc_residue = false;
+
+    // Share of a vtune step that the tank sees at once, and the lags of the rest. The reader
+    // scales the shares to a sum of exactly 1, so that a settled tank sees vtune itself.
+    double osc_vtune_immediate = 1;
+    std::vector<VtuneLag> osc_vtune_lag;
 
     // Pump at the default trim
     Table pump_up;

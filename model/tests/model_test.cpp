@@ -267,7 +267,7 @@ void params_missing_file(const Context& c)
 void params_missing_key(const Context& c)
 {
     for (std::string key : {"pfd_late", "vtmon_low_set", "vtmon_low_clear", "vtmon_high_set", "vtmon_high_clear",
-                            "vtmon_response"}) {
+                            "vtmon_response", "osc_vtune_immediate"}) {
         std::string text = edit_lines(typical_text(c), [&](const std::string& line) {
             return line.rfind(key + " ", 0) == 0 ? std::string() : line;
         });
@@ -358,6 +358,70 @@ void params_table_unsorted(const Context& c)
     check(std::is_sorted(b.pump_up.begin(), b.pump_up.end()), "pump_up sorted");
 }
 
+// The typical file with its osc_vtune_immediate line replaced by lines
+std::string with_tank(const Context& c, const std::string& lines)
+{
+    return edit_lines(typical_text(c), [&](const std::string& line) {
+        return line.rfind("osc_vtune_immediate ", 0) == 0 ? lines : line;
+    });
+}
+
+void params_vtune_lag(const Context& c)
+{
+    // Read the typical tank, which follows vtune at once
+    Parameters p = typical(c);
+    check(p.osc_vtune_immediate == 1 && p.osc_vtune_lag.empty(), "the typical tank follows vtune at once");
+
+    // Read two lags in any order, sorted by tau
+    Parameters lagged = parse_parameters(
+        with_tank(c, "osc_vtune_lag 40e-9 0.2\nosc_vtune_immediate 0.7\nosc_vtune_lag 13e-9 0.1"), "lag.params");
+    const auto& lags = lagged.osc_vtune_lag;
+    check(lags.size() == 2 && lags[0].tau == 13e-9 && lags[1].tau == 40e-9, "two lags read, sorted by tau");
+    check(near(lagged.osc_vtune_immediate, 0.7, 1e-12) && near(lags[0].share, 0.1, 1e-12)
+              && near(lags[1].share, 0.2, 1e-12),
+          "shares read (" + text(lagged.osc_vtune_immediate) + ", " + text(lags[0].share) + ", "
+              + text(lags[1].share) + ")");
+
+    // Scale shares that sum to 1.003 to exactly 1
+    Parameters scaled = parse_parameters(with_tank(c, "osc_vtune_immediate 0.7\nosc_vtune_lag 40e-9 0.303"),
+                                         "scaled.params");
+    double sum = scaled.osc_vtune_immediate + scaled.osc_vtune_lag[0].share;
+    check(std::fabs(sum - 1) < 1e-15 && near(scaled.osc_vtune_immediate, 0.7 / 1.003, 1e-12),
+          "shares summing to 1.003 scaled to 1 (immediate " + text(scaled.osc_vtune_immediate) + ")");
+}
+
+void params_vtune_lag_refused(const Context& c)
+{
+    // Refuse shares that miss 1 by more than 0.005, at the immediate share's line
+    for (const char* lag : {"osc_vtune_lag 40e-9 0.2", "osc_vtune_lag 40e-9 0.31"}) {
+        std::string text = with_tank(c, "osc_vtune_immediate 0.7\n" + std::string(lag));
+        expect_error(parse_error(text, "sum.params"),
+                     {"sum.params:" + std::to_string(line_of(text, "osc_vtune_immediate")) + ":",
+                      "osc_vtune_immediate", "sum to"});
+    }
+
+    // Refuse a negative tau, a negative share and a short row, at the lag's line
+    struct Case {
+        const char* row;
+        const char* reason;
+    };
+    for (const Case& item : {Case{"osc_vtune_lag -40e-9 0.3", "positive"}, Case{"osc_vtune_lag 40e-9 -0.3", "negative"},
+                             Case{"osc_vtune_lag 40e-9", "expected 2"}}) {
+        std::string text = with_tank(c, "osc_vtune_immediate 0.7\n" + std::string(item.row));
+        expect_error(parse_error(text, "lag.params"),
+                     {"lag.params:" + std::to_string(line_of(text, "osc_vtune_lag")) + ":", "osc_vtune_lag",
+                      item.reason});
+    }
+
+    // Refuse an immediate share outside (0, 1]
+    for (const Case& item : {Case{"osc_vtune_immediate 0", "positive"}, Case{"osc_vtune_immediate 1.2", "exceed"}}) {
+        std::string text = with_tank(c, item.row);
+        expect_error(parse_error(text, "immediate.params"),
+                     {"immediate.params:" + std::to_string(line_of(text, "osc_vtune_immediate")) + ":",
+                      "osc_vtune_immediate", item.reason});
+    }
+}
+
 // ---- Filter ----
 
 void filter_charge_conserved(const Context&)
@@ -426,6 +490,92 @@ void filter_against_integration(const Context&)
     check(worst_integral < 1e-9, "vtune's integral matches (" + text(worst_integral) + " V mean)");
 }
 
+void filter_lag_against_integration(const Context&)
+{
+    // Lags at 40 ns, 13 ns and at the filter's fastest mode, where l + 1 / tau = 0
+    FilterParts part{15e3, 100e-12, 2.5e-12, 15.5e3, 2e-12};
+    auto rates = LoopFilter(part).rates();
+    double coincident = -1 / *std::min_element(rates.begin(), rates.end());
+    std::vector<VtuneLag> lags = {{40e-9, 0.2}, {13e-9, 0.05}, {coincident, 0.05}};
+    const double immediate = 0.7;
+    LoopFilter filter(part, immediate, lags);
+    std::printf("  lags at 40 ns, 13 ns and %.4g ns\n", coincident * 1e9);
+    double current = -40e-6;
+
+    // Fine RK4 of the node and lag equations
+    using Vector = std::array<double, 6>;
+    auto derivative = [&](const Vector& v) {
+        double i1 = (v[1] - v[0]) / part.r1;
+        double i3 = (v[1] - v[2]) / part.r3;
+        Vector d{i1 / part.c1, (current - i1 - i3) / part.c2, i3 / part.c3, 0, 0, 0};
+        for (int i = 0; i < 3; ++i)
+            d[3 + i] = (v[2] - v[3 + i]) / lags[i].tau;
+        return d;
+    };
+    auto tank_of = [&](const Vector& v) {
+        return immediate * v[2] + lags[0].share * v[3] + lags[1].share * v[4] + lags[2].share * v[5];
+    };
+
+    // Once from an unsettled start, and once from rest at 0 V, where every value is the current's own
+    // answer and is compared relative to its size
+    for (bool from_rest : {false, true}) {
+        FilterState start = from_rest ? FilterState{0, 0, 0} : FilterState{0.5, 0.7, 0.6};
+        start.lag = from_rest ? std::vector<double>{0, 0, 0} : std::vector<double>{0.45, 0.8, 0.62};
+        Vector v{start.vc1, start.vcp, start.vtune, start.lag[0], start.lag[1], start.lag[2]};
+        double h = 1e-12;
+        double worst = 0;
+        auto compare = [&](double exact, double integrated) {
+            double gap = std::fabs(exact - integrated);
+            worst = std::max(worst, from_rest ? gap / std::fabs(integrated) : gap);
+        };
+        for (int step = 1; step <= 100000; ++step) {
+            auto k1 = derivative(v);
+            Vector a, b, d;
+            for (int i = 0; i < 6; ++i)
+                a[i] = v[i] + h / 2 * k1[i];
+            auto k2 = derivative(a);
+            for (int i = 0; i < 6; ++i)
+                b[i] = v[i] + h / 2 * k2[i];
+            auto k3 = derivative(b);
+            for (int i = 0; i < 6; ++i)
+                d[i] = v[i] + h * k3[i];
+            auto k4 = derivative(d);
+            for (int i = 0; i < 6; ++i)
+                v[i] += h / 6 * (k1[i] + 2 * k2[i] + 2 * k3[i] + k4[i]);
+            if (step == 1 || step == 10 || step == 100 || step == 1000 || step % 5000 == 0) {
+                double t = step * h;
+                FilterState exact = filter.advance(start, current, t);
+                for (int i = 0; i < 3; ++i)
+                    compare(exact.lag[i], v[3 + i]);
+                compare(filter.tank_at(start, current, t), tank_of(v));
+            }
+        }
+        if (from_rest)
+            check(worst < 1e-6, "from rest, the lags and the tank match the integration within 1 ppm ("
+                                    + text(worst * 1e6) + " ppm)");
+        else
+            check(worst < 1e-9, "the lags and the tank match the integration within 1 nV (" + text(worst) + " V)");
+    }
+
+    // Chain 1000 short steps, as the engine does, against one long step
+    FilterState start{0.5, 0.7, 0.6};
+    start.lag = {0.45, 0.8, 0.62};
+    FilterState chained = start;
+    for (int i = 0; i < 1000; ++i)
+        chained = filter.advance(chained, current, 0.1e-9);
+    FilterState whole = filter.advance(start, current, 100e-9);
+    double gap = 0;
+    for (int i = 0; i < 3; ++i)
+        gap = std::max(gap, std::fabs(chained.lag[i] - whole.lag[i]));
+    check(gap < 1e-12, "1000 steps of 0.1 ns match one of 100 ns (" + text(gap) + " V)");
+
+    // A settled state stays settled
+    FilterState settled = filter.settle({0.6, 0.6, 0.6});
+    FilterState later = filter.advance(settled, 0, 1e-6);
+    check(std::fabs(filter.tank(later) - 0.6) < 1e-12 && std::fabs(later.lag[0] - 0.6) < 1e-12,
+          "a settled filter stays at 0.6 V (" + text(filter.tank(later)) + " V)");
+}
+
 // ---- Linear loop ----
 
 void linear_second_order_closed_form(const Context&)
@@ -452,6 +602,59 @@ void linear_bandwidth_peaking_closed_form(const Context&)
         check(near(pk, second.peaking_db(), 0.02), "R " + text(r) + ": peaking " + text(pk) + " dB against "
                                                        + text(second.peaking_db()));
     }
+}
+
+void linear_lag_closed_form(const Context& c)
+{
+    // A second-order loop with 30 % of the tuning through a 40 ns lag, at 1 MHz
+    SecondOrder second(15e3, 100e-12, 75e-6, 110e6, 28);
+    LinearLoop lagged = second.loop;
+    lagged.immediate = 0.7;
+    lagged.lags = {{40e-9, 0.3}};
+    const double hz = 1e6;
+    std::complex<double> s(0, 2 * pi * hz);
+    std::complex<double> tuning = 110e6 * (0.7 + 0.3 / (1.0 + s * 40e-9));
+    std::complex<double> expected = 75e-6 * (15e3 + 1.0 / (s * 100e-12)) * tuning / (28.0 * s);
+    std::complex<double> model = lagged.open_loop(hz);
+    double phase = std::arg(model / expected) * 180 / pi;
+    check(std::fabs(phase) < 0.02, "open loop's phase within 0.02 degrees of the closed form (" + text(phase)
+                                       + " degrees off, " + text(std::arg(model) * 180 / pi) + " degrees)");
+    check(near(std::abs(model), std::abs(expected), 1e-3), "open loop's magnitude within 0.1 % of the closed form");
+    double taken = (std::arg(second.loop.open_loop(hz)) - std::arg(model)) * 180 / pi;
+    double hand = -std::arg(tuning) * 180 / pi;
+    check(near(taken, hand, 1e-6), "the lag takes " + text(taken) + " degrees, by hand " + text(hand));
+    check(std::abs(lagged.tuning_gain(hz) - tuning) < 1e-9 * 110e6, "Kvco (a + b / (1 + j w tau)) at 1 MHz");
+
+    // A lag with no share leaves the typical loop as it was
+    Parameters p = typical(c);
+    LinearLoop plain;
+    plain.filter = p.filter;
+    plain.charge_gain = 75e-6;
+    plain.kvco = 110e6;
+    plain.ndiv = 28;
+    plain.ref_hz = p.ref_hz;
+    LinearLoop idle = plain;
+    idle.lags = {{40e-9, 0}};
+    check(near(idle.bandwidth(), plain.bandwidth(), 1e-9) && near(idle.crossover(), plain.crossover(), 1e-9),
+          "bandwidth " + text(idle.bandwidth() / 1e6) + " MHz and crossover unchanged");
+    check(std::fabs(idle.peaking_db() - plain.peaking_db()) < 1e-9
+              && std::fabs(idle.phase_margin() - plain.phase_margin()) < 1e-9,
+          "peaking " + text(idle.peaking_db()) + " dB and phase margin " + text(idle.phase_margin())
+              + " degrees unchanged");
+    bool same_noise = true;
+    for (double f : {1e4, 1e5, 1e6, 1e7})
+        same_noise = same_noise && std::abs(idle.r1_to_output(f) - plain.r1_to_output(f)) <= 1e-12 * std::abs(plain.r1_to_output(f))
+                     && std::abs(idle.r3_to_output(f) - plain.r3_to_output(f)) <= 1e-12 * std::abs(plain.r3_to_output(f));
+    check(same_noise, "R1's and R3's paths to the output unchanged");
+    std::vector<double> times;
+    for (int i = 1; i <= 1000; ++i)
+        times.push_back(i * 10e-9);
+    auto before = plain.step_response(times);
+    auto after = idle.step_response(times);
+    double gap = 0;
+    for (std::size_t i = 0; i < times.size(); ++i)
+        gap = std::max(gap, std::fabs(after[i] - before[i]));
+    check(gap < 1e-9, "step response unchanged over 10 us (" + text(gap) + " of the step)");
 }
 
 // ---- Transient ----
@@ -514,6 +717,90 @@ void transient_phase_step(const Context& c)
     check(count > 1000, "cycles compared: " + std::to_string(count));
     check(worst < 0.02 * amount, "transient within 2 % of the step of the closed form ("
                                      + text(worst / amount * 100) + " %, zeta " + text(second.zeta) + ")");
+}
+
+void transient_phase_step_lag(const Context& c)
+{
+    // The typical loop with 30 % of the tuning through a 40 ns lag
+    Parameters p = typical(c);
+    p.osc_vtune_immediate = 0.7;
+    p.osc_vtune_lag = {{40e-9, 0.3}};
+    Oscillator oscillator(p);
+
+    // Integer mode at N = 28, started close to lock
+    Preset preset;
+    preset.mode = Mode::integer;
+    preset.ndiv = 28;
+    preset.band = nearest_band(p, 28 * p.ref_hz);
+    preset.trim = 4;
+    preset.vtune = oscillator.vtune_for(preset.band, 28 * p.ref_hz);
+    preset.mash_cycles = 4;
+    Loop loop(p, preset);
+    double start_hz = oscillator.frequency(preset.band, preset.vtune);
+    check(std::fabs(loop.status().fvco - start_hz) < 1e-3, "the lag starts settled at the preset's vtune");
+
+    // Hold the oscillator at a rail, and find the lag settled at vtune on release
+    Loop held(p, preset);
+    held.hold_oscillator_at_rail(Rail::low);
+    held.run_for(1e-6);
+    held.release_oscillator();
+    Status released = held.status();
+    check(std::fabs(released.fvco - oscillator.frequency(preset.band, released.vtune)) < 1e-3,
+          "the lag is settled at vtune when the oscillator is released ("
+              + text(released.vtune) + " V)");
+
+    loop.run_for(20e-6);
+    Status settled = loop.status();
+    check(std::fabs(settled.phase_error) < 10e-12, "settled before the step (" + text(settled.phase_error * 1e12)
+                                                       + " ps)");
+
+    // Step, then linearise with the same lag
+    const double cycles = 0.05;
+    double amount = cycles / p.ref_hz;
+    loop.trace(true);
+    double step_time = settled.time;
+    loop.step_reference_phase(cycles);
+    loop.run_for(15e-6);
+    LockPoint point;
+    point.ndiv = 28;
+    point.band = preset.band;
+    point.vtune = loop.status().vtune;
+    point.trim = 4;
+    point.fractional = false;
+    LinearLoop lagged = linearise(p, point, false).loop;
+    check(lagged.immediate == 0.7 && lagged.lags.size() == 1 && lagged.lags[0].tau == 40e-9,
+          "the linear loop takes the lag from the parameters");
+    LinearLoop unlagged = lagged;
+    unlagged.immediate = 1;
+    unlagged.lags.clear();
+
+    // Compare each cycle's error from the first delayed reference edge
+    std::vector<double> times;
+    std::vector<double> errors;
+    double first = -1;
+    for (const auto& point : loop.trace_points()) {
+        if (!std::isfinite(point.error) || point.error_time <= step_time)
+            continue;
+        if (first < 0)
+            first = point.error_time;
+        times.push_back(point.error_time - first);
+        errors.push_back(point.error);
+    }
+    auto worst_against = [&](const LinearLoop& linear) {
+        auto response = linear.step_response(times);
+        double worst = 0;
+        for (std::size_t i = 0; i < times.size(); ++i)
+            worst = std::max(worst, std::fabs(errors[i] - settled.phase_error - amount * (response[i] - 1)));
+        return worst / amount;
+    };
+    double with_lag = worst_against(lagged);
+    double without_lag = worst_against(unlagged);
+    check(times.size() > 2000, "cycles compared: " + std::to_string(times.size()));
+    check(with_lag < 0.02, "transient within 2 % of the step of the linear loop with the lag ("
+                               + text(with_lag * 100) + " %, phase margin " + text(lagged.phase_margin())
+                               + " degrees)");
+    std::printf("  against the linear loop without the lag: %.3g %% (phase margin %.3g degrees)\n",
+                without_lag * 100, unlagged.phase_margin());
 }
 
 // ---- Noise ----
@@ -1138,11 +1425,16 @@ int main(int argc, char** argv)
         {"params_pump_sign_swapped", params_pump_sign_swapped},
         {"params_charge_sign_swapped", params_charge_sign_swapped},
         {"params_table_unsorted", params_table_unsorted},
+        {"params_vtune_lag", params_vtune_lag},
+        {"params_vtune_lag_refused", params_vtune_lag_refused},
         {"filter_charge_conserved", filter_charge_conserved},
         {"filter_against_integration", filter_against_integration},
+        {"filter_lag_against_integration", filter_lag_against_integration},
         {"linear_second_order_closed_form", linear_second_order_closed_form},
         {"linear_bandwidth_peaking_closed_form", linear_bandwidth_peaking_closed_form},
+        {"linear_lag_closed_form", linear_lag_closed_form},
         {"transient_phase_step", transient_phase_step},
+        {"transient_phase_step_lag", transient_phase_step_lag},
         {"noise_flat_integral", noise_flat_integral},
         {"noise_slope_integral", noise_slope_integral},
         {"spur_known_tone", spur_known_tone},

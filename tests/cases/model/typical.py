@@ -30,6 +30,9 @@ for band in range(32):
     else:
         lines.append(f"osc {band} 0.60 {f_hold:.6e}")
 
+# The tank follows vtune at once, with no lag
+lines.append("osc_vtune_immediate 1")
+
 lines.append("osc_start 6")
 for code in range(32):
     lines.append(f"amp_hi {code} {1 if code >= 14 else 0}")
