@@ -66,6 +66,7 @@ test-model: model-build
 # Test the model bench's parameter writer
 test-model-bench:
 	$(PYTHON_EXE) benches/model/test_params.py
+	$(PYTHON_EXE) benches/model/test_step_response.py
 
 # Run the logic bench (reset test and the cases around the loop model)
 logic: build

@@ -24,13 +24,15 @@ temperature=${SIGNOFF_TEMP:-$(awk '/^\.temp / { print $2 }' "$header")}
 [ -n "$temperature" ] || fail "no temperature in $header"
 nominal_frequency=4.2e9
 osc_amp=16
-curve_vtunes="0.15 0.25 0.35 0.45 0.55 0.7 0.85 1.05"
+curve_vtunes="0.15 0.25 0.35 0.45 0.55 0.6 0.7 0.85 1.05"
 kicks=24
 kick_spacing=7
 kick_settle=20
 kick_steps=60
 kick_charge=30e-15
 drift_temperatures="-40 27 125"
+charge_offsets="0.05 0.2 0.4 0.7 1.0 1.2"
+charge_hold=6
 max_jobs=2
 
 source "$here/oscillator.sh"
@@ -205,9 +207,7 @@ next_amp_code() {
     }'
 }
 
-# Search the amp code where amp_hi sets at the target band, as the calibration does, then run
-# the band at both ends of the temperature range and find the lowest code that starts, one run
-# after another
+# Search the amp code where amp_hi sets at the target band, as the calibration does
 # The survey's point of the target band is the first probe. The detector's margin grows about
 # linearly with the tail current, so the next code is put where the line through the bracket's
 # margins crosses zero, and the search ends when the bracket closes on one code.
@@ -241,9 +241,13 @@ amp_search() {
         return 1
     fi
     echo "$high$probed" > amp_search.txt
+}
 
-    # the target band at the ends and the middle of the temperature range, at the searched code
-    local osc_temperature
+# Run the target band at the ends of the temperature range at the searched code, then find the
+# lowest code that starts, one run after another
+drift_and_start() {
+    local high osc_temperature
+    read -r high _ < amp_search.txt
     # The amp search's own run of the searched code stands for the corner's temperature.
     for osc_temperature in $drift_temperatures; do
         awk -v a="$osc_temperature" -v b="$temperature" 'BEGIN { exit !(a + 0 == b + 0) }' && continue
@@ -293,6 +297,21 @@ vtmon_deck() {
         END { exit !(included == 2 && closed == 1) }' "$root/benches/vtmon/vtmon.sp"
 }
 
+# Write the vtune step deck at the target band and the searched amp code, with the step given
+# (0 for the reference run) and its output file
+osc_step_deck() {
+    local step=$1 output=$2
+    awk -v header="$header" -v netlist="$netlist" -v band="$target_band" -v amp="$curve_amp" -v step="$step" \
+        -v output="$output" '
+        $0 == ".include \"header.spice\"" { print ".include \"" header "\""; included++; next }
+        $0 == ".include \"cells.spice\"" { print ".include \"" netlist "\""; included++; next }
+        /^\.param band=/ { print ".param band=" band " amp=" amp; set++; next }
+        /^\.param vtune_start=/ { sub(/vtune_step=[^ ]*/, "vtune_step=" step); set++ }
+        /tank_voltage\.txt/ { gsub(/tank_voltage\.txt/, output); named++ }
+        { print }
+        END { exit !(included == 2 && set == 2 && named) }' "$here/osc_step.sp"
+}
+
 # Find the other groups done, or write their decks
 cell_netlist "cpbias cpsw" "$netlist" > pump_cells.spice
 take_group pump "$header" pump_cells.spice || {
@@ -314,9 +333,21 @@ take_group coil "$header" || coil_noise_deck > coil_noise.cir
 
 cell_netlist "pfd cpbias cpsw lf" "$netlist" > charge_cells.spice
 take_group charge "$header" charge_cells.spice || {
-    # offsets of fdiv against the reference in ns, leads first, then both signs in turn
-    echo "0 0 0 0 0 0.05 -0.05 0.2 -0.2 0.4 -0.4 0.7 -0.7 1.0 -1.0 1.2 -1.2" | tr ' ' '\n' > charge.cycles
-    pump_charge_deck charge.cycles > pump_charge.cir
+    # offsets of fdiv against the reference in ns, each held for charge_hold cycles, leads first
+    # A slow phase error sees the charge of an offset held from cycle to cycle, and the filter
+    # node carries each cycle's step into the next, so one side's offsets rise in turn and the
+    # reader takes each one's last cycle.
+    for side in up dn; do
+        sign=""
+        [ $side = dn ] && sign=-
+        for offset in 0 $charge_offsets; do
+            [ $offset = 0 ] && value=0 || value=$sign$offset
+            for ((cycle = 0; cycle < charge_hold; cycle++)); do
+                echo "$value"
+            done
+        done > pump_charge_$side.cycles
+        pump_charge_deck pump_charge_$side.cycles > pump_charge_$side.cir
+    done
 }
 
 cell_netlist mmd "$netlist" "$root/blocks/top/mmd.sp" > mmd_cells.spice
@@ -346,19 +377,8 @@ cell_netlist "pfd cml2cmos div2 obuf" "$netlist" > edges_cells.spice
 take_group edges "$header" edges_cells.spice edges.key oscillator_cells.spice || write_noise_decks \
     || fail "the noise decks were not written"
 
-curve_decks=()
 if group_made oscillator; then
     osc_kick_deck "$target_band" "$osc_amp" $kicks $kick_spacing $kick_charge $kick_steps $kick_settle $kick_frequency > kicks.cir
-
-    # curves of the chosen bands, one deck a band, each run long enough for the band at 0.15 V
-    for band_code in $curve_bands; do
-        points=()
-        for vtune in $curve_vtunes; do
-            points+=("$band_code:$vtune:$osc_amp")
-        done
-        osc_deck "curve of band $band_code" "$(band_frequency $band_code 0.95)" "${points[@]}" > curve$band_code.cir
-        curve_decks+=("curve$band_code")
-    done
     osc_cycle_deck "$target_band" "$osc_amp" "$kick_frequency" > osc_cycle.cir
 fi
 
@@ -366,15 +386,43 @@ fi
 decks=()
 group_made mmd && decks+=(mmd)
 group_made oscillator && decks+=(kicks osc_cycle)
+group_made charge && decks+=(pump_charge_up pump_charge_dn)
 group_made vtmon && decks+=(vtmon)
 group_made edges && decks+=(pfd_noise mmd_noise div2_noise)
-group_made charge && decks+=(pump_charge)
-decks+=("${curve_decks[@]}")
 group_made pump && decks+=(pump_static pump_noise)
 group_made filter && decks+=(filter)
 group_made coil && decks+=(coil_noise)
 say "runs to make: ${made_groups[*]:-none}"
 run_decks "${decks[@]}" || fail "a block run failed"
+
+# Run the curves at the searched amp code, beside the drift and start-up runs
+# The loop runs at the code that the calibration finds, and the larger swing of a higher code
+# flattens the varactors, so the curves wait for the amp search.
+if group_made oscillator; then
+    wait $amp_job 2>/dev/null || true
+    [ -s amp_search.txt ] || fail "the amp search failed"
+    read -r curve_amp _ < amp_search.txt
+    drift_and_start &
+    amp_job=$!
+
+    # curves of the chosen bands, one deck a band, each run long enough for the band at 0.15 V
+    curve_decks=()
+    for band_code in $curve_bands; do
+        points=()
+        for vtune in $curve_vtunes; do
+            points+=("$band_code:$vtune:$curve_amp")
+        done
+        osc_deck "curve of band $band_code" "$(band_frequency $band_code 0.95)" "${points[@]}" > curve$band_code.cir
+        curve_decks+=("curve$band_code")
+    done
+    # the target band's answer to a vtune step, and the same run without the step
+    step_size=$(awk '/^\.param vtune_start=/ { sub(/.*vtune_step=/, ""); print $1 }' "$here/osc_step.sp")
+    osc_step_deck "$step_size" osc_step.txt > osc_step.cir || fail "benches/model/osc_step.sp lacks a setting or its output"
+    osc_step_deck 0 osc_step_reference.txt > osc_step_reference.cir || fail "benches/model/osc_step.sp lacks a setting or its output"
+
+    say "oscillator: curves and the vtune step at amp code $curve_amp"
+    run_decks osc_step osc_step_reference "${curve_decks[@]}" || fail "a curve or step run failed"
+fi
 
 # Run .noise of the oscillator at bias points of its cycle
 bias_point_noise() {
@@ -393,7 +441,7 @@ fi
 
 # Keep the groups made here
 group_made oscillator && store_group oscillator survey_low.* survey_high.* amp[0-9]*.cir amp[0-9]*.log amp_search.* \
-    drift* start* osc_start.txt curve[0-9]*.* kicks.* osc_cycle.* osc_points.txt osc_bias_noise.* osc_bias*_?.txt \
+    drift* start* osc_start.txt curve[0-9]*.* osc_step* kicks.* osc_cycle.* osc_points.txt osc_bias_noise.* osc_bias*_?.txt \
     osc_tail_noise.txt
 group_made vtmon && store_group vtmon vtmon.*
 group_made edges && store_group edges edges.key pfd_noise.* mmd_noise.* div2_noise.* obuf_noise.txt \
@@ -401,7 +449,7 @@ group_made edges && store_group edges edges.key pfd_noise.* mmd_noise.* div2_noi
 group_made pump && store_group pump pump_static.* pump_noise.* pump_up.txt pump_dn.txt pump_noise_up.txt pump_noise_dn.txt
 group_made filter && store_group filter filter.* filter_ac.txt
 group_made coil && store_group coil coil_noise.*
-group_made charge && store_group charge charge.cycles pump_charge.*
+group_made charge && store_group charge pump_charge_*
 group_made mmd && store_group mmd mmd.*
 read -r amp_code amp_probes < amp_search.txt
 say "oscillator: amp_hi sets from code $amp_code (probed$amp_probes), starts from code $(cat osc_start.txt)"

@@ -11,6 +11,8 @@ import sys
 
 import numpy as np
 
+import step_response
+
 REFERENCE_HZ = 150e6
 SWEEP_HUNDREDTHS = (2733, 2867)
 FRACTIONAL_N = 27.9
@@ -19,6 +21,8 @@ AMP_TRIM_CODES = 2  # rtl/amp_cal.sv steps amp by one code after the band search
 SEARCH_COUNT_HZ = 8 * REFERENCE_HZ / 2 ** 8
 BOLTZMANN = 1.380649e-23
 OFFSETS = [10 ** (3 + k / 5) for k in range(26)]
+CHARGE_SETTLED = 0.005  # last two cycles of a held offset, as a share of its charge
+CHARGE_RESOLUTION = 0.05e-15  # the charge deck's resolution, which judges the offsets near zero
 
 
 def fail(message):
@@ -88,6 +92,23 @@ def survey(osc_bench, logs):
     import tuning
     points = tuning.read_logs(logs)
     return {band: values["f_ghz"] * 1e9 for (band, vtune, amp), values in points.items()}, points
+
+
+def held_charges(path):
+    """Each held offset of a charge run: the offset, its last cycle's charge and the change from the cycle before."""
+    try:
+        rows = [(int(words[0]), float(words[1]), float(words[2])) for words in at_lines(path, "charge")]
+    except (ValueError, IndexError):
+        fail(f"{path} holds a charge line that does not read")
+    runs = []
+    for cycle, offset, charge in rows:
+        if runs and runs[-1][0] == offset:
+            runs[-1][1].append(charge)
+        else:
+            runs.append((offset, [charge]))
+    if any(len(charges) < 2 for _, charges in runs) or runs[0][0] != 0:
+        fail(f"{path} lacks its lead cycles or holds an offset for one cycle only")
+    return [(offset, charges[-1], charges[-1] - charges[-2]) for offset, charges in runs]
 
 
 def drift_runs(osc_bench, band, amp):
@@ -581,8 +602,11 @@ def write(arguments):
     curve_logs = sorted(glob.glob("curve[0-9]*.log"))
     _, curve_points = survey(arguments.osc_bench, curve_logs)
     curve_bands = sorted({band for (band, vtune, amp) in curve_points})
-    lines.append(f"# Oscillator frequency before the /2 at amp code {arguments.osc_amp}: every band at vtune 0.6 V, "
-                 f"and whole curves of bands {' '.join(map(str, curve_bands))}.")
+    if {amp for (band, vtune, amp) in curve_points} != {int(arguments.amp_code)}:
+        fail(f"a curve was not run at the searched amp code {arguments.amp_code}")
+    lines.append(f"# Oscillator frequency before the /2: every band at vtune 0.6 V and amp code {arguments.osc_amp}, "
+                 f"and whole curves of bands {' '.join(map(str, curve_bands))} at amp code {arguments.amp_code}, "
+                 f"the code that the amp search finds at band {arguments.target_band}.")
     for band in range(32):
         curve = {0.6: frequencies[band]}
         for (code, vtune, amp), values in curve_points.items():
@@ -592,6 +616,37 @@ def write(arguments):
             fail(f"band {band} lacks its whole curve")
         for vtune in sorted(curve):
             row("osc", band, vtune, curve[vtune])
+
+    # answer to a vtune step at the target band, against the curve's chord over the step
+    settings = deck_parameters("osc_step.cir")
+    start, step = settings["vtune_start"], settings["vtune_step"]
+    target_curve = {vtune: values["f_ghz"] * 1e9 for (band, vtune, amp), values in curve_points.items()
+                    if band == arguments.target_band}
+    around = sorted(target_curve, key=lambda vtune: abs(vtune - (start + step / 2)))[:3]
+    if len(around) < 3:
+        fail(f"band {arguments.target_band} has no curve around vtune {start + step / 2:g} V")
+    fit = np.polyfit(around, [target_curve[vtune] for vtune in around], 2)
+    chord = (np.polyval(fit, start + step) - np.polyval(fit, start)) / step
+    try:
+        stepped = step_response.read_run("osc_step.txt")
+        reference = step_response.read_run("osc_step_reference.txt")
+        answer = step_response.analyse(stepped, reference, step, chord, settings["step_time"] + 1e-9, free_level=True)
+    except step_response.StepError as error:
+        fail(f"the oscillator's step runs: {error}")
+    if answer["static_gain_hz_per_v"] <= 0:
+        fail("the oscillator's step runs give a falling gain")
+    poles = ", ".join(f"{share * 100:.1f} % through {tau * 1e9:.1f} ns"
+                      for tau, share in zip(answer["taus_s"], answer["shares"]))
+    lines.append(f"# The oscillator's answer to a {step * 1e3:g} mV vtune step from {start:g} V at band "
+                 f"{arguments.target_band} and amp code {arguments.amp_code}, against a run without the step: "
+                 f"{answer['immediate_share'] * 100:.1f} % of its settled change at once, {poles}, fitted to the "
+                 f"{answer['window_s'] * 1e9:.0f} ns after the step within {answer['rms_hz_per_v'] / 1e6:.2f} MHz/V rms. "
+                 f"The run settles at {answer['static_gain_hz_per_v'] / 1e6:.1f} MHz/V, where the curve's chord over "
+                 f"the step reads {chord / 1e6:.1f} MHz/V. A part slower than the run is taken as settled.")
+    row("osc_vtune_immediate", answer["immediate_share"])
+    for tau, share in zip(answer["taus_s"], answer["shares"]):
+        row("osc_vtune_lag", tau, share)
+    say(f"oscillator: {answer['immediate_share'] * 100:.1f} % of a vtune step at once, {poles}")
 
     # frequency against the amp code at the target band, for the record
     spread = [(arguments.osc_amp, frequencies[arguments.target_band])]
@@ -673,14 +728,22 @@ def write(arguments):
     for code in range(8):
         row("pump_trim", code, trims[code] / trims[4])
 
-    # pump charge against the offset, the last lead row taken as the zero
-    charges = [(int(words[0]), float(words[1]), float(words[2])) for words in at_lines("pump_charge.log", "charge")]
-    leads = [entry for entry in charges if entry[1] == 0]
-    if len(leads) < 2:
-        fail("pump_charge.log lacks its lead rows")
-    kept = [leads[-1]] + [entry for entry in charges if entry[1] != 0]
-    lines.append("# Charge into vcp in one reference cycle against dt, PFD, cpbias and cpsw on transistors.")
-    for _, offset, charge in sorted(kept, key=lambda entry: entry[1]):
+    # pump charge against the offset, each offset's last held cycle
+    kept = []
+    changes = []
+    for side in ("up", "dn"):
+        for offset, charge, change in held_charges(f"pump_charge_{side}.log"):
+            if offset == 0 and side == "dn":
+                continue
+            kept.append((offset, charge))
+            if abs(change) > max(CHARGE_SETTLED * abs(charge), CHARGE_RESOLUTION):
+                fail(f"the charge at {offset:g} ns still moves by {change * 1e15:.3f} fC between its last two cycles")
+            if offset != 0:
+                changes.append(abs(change) / abs(charge))
+    lines.append(f"# Charge into vcp in one reference cycle against dt, PFD, cpbias and cpsw on transistors, each offset "
+                 f"held until its charge settles (the last two cycles within {max(changes) * 100:.2f} %, and "
+                 f"within {CHARGE_RESOLUTION * 1e15:g} fC at zero).")
+    for offset, charge in sorted(kept):
         row("pump_q", offset * 1e-9, charge)
 
     # pump noise, each source's own .noise with its current on, and the share of a cycle in which
@@ -690,9 +753,9 @@ def write(arguments):
         if key not in pfd:
             fail(f"pfd/figures.txt lacks {key}")
     overlap = pfd["pfd_reset_ps"] * 1e-12
-    edges = [float(word) for word in at_lines("pump_charge.log", "lfs")[0]]
+    edges = [float(word) for word in at_lines("pump_charge_up.log", "lfs")[0]]
     if len(edges) != 6 or min(edges) <= 0:
-        fail("pump_charge.log lacks an edge of the delayed drives or the switch")
+        fail("pump_charge_up.log lacks an edge of the delayed drives or the switch")
     up_rise, dn_rise, open_rise, up_fall, dn_fall, open_fall = edges
     late, early = mash_spread(FRACTIONAL_N, REFERENCE_HZ)
     both_up = max(0.0, open_rise - up_rise) + max(0.0, up_fall - open_fall)

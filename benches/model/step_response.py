@@ -15,6 +15,9 @@ slow_pole = 30e-9
 two_pole_departure = 0.01
 report_times = (20e-9, 50e-9, 100e-9)
 
+# Two poles lie at least this ratio apart.
+pole_ratio = 1.5
+
 
 class StepError(Exception):
     pass
@@ -113,12 +116,19 @@ def response(t, taus, shares):
     return total
 
 
-def solve_shares(t, y, taus):
-    """Shares of given poles by least squares, with the residual's sum of squares."""
+def solve_shares(t, y, taus, free_level=False):
+    """Shares of given poles by least squares, with the residual's sum of squares and the
+    settled level, which is 1 unless it is fitted too."""
     basis = np.exp(-np.outer(t, 1 / np.asarray(taus)))
-    shares, *_ = np.linalg.lstsq(basis, 1 - y, rcond=None)
-    residual = 1 - y - basis @ shares
-    return shares, float(residual @ residual)
+    if not free_level:
+        shares, *_ = np.linalg.lstsq(basis, 1 - y, rcond=None)
+        residual = 1 - y - basis @ shares
+        return shares, float(residual @ residual), 1.0
+    columns = np.column_stack([np.ones_like(t), -basis])
+    solution, *_ = np.linalg.lstsq(columns, y, rcond=None)
+    residual = y - columns @ solution
+    level = solution[0]
+    return solution[1:] / level, float(residual @ residual), float(level)
 
 
 def nelder_mead(cost, start, scale, tolerance=1e-7, limit=4000):
@@ -172,37 +182,45 @@ def nelder_mead(cost, start, scale, tolerance=1e-7, limit=4000):
     raise StepError(f"the fit did not converge within {limit} evaluations")
 
 
-def fit_poles(t, y, poles):
+def fit_poles(t, y, poles, free_level=False):
     """Fit poles to the normalized response y(t), searched in log tau between a tenth of a
-    nanosecond and ten times the window. Returns the taus, their shares, the rms error and
-    whether a tau lies on a bound of the search. The settled level is pinned by the static gain,
-    so a pole slower than the window still gives its share, though its tau is loose."""
-    lowest, highest = 0.1e-9, 10 * t[-1]
+    nanosecond and a hundred times the window. Returns the taus, their shares, the rms error,
+    whether a tau lies on a bound of the search, and the settled level. Where the level is pinned
+    by the static gain, a pole slower than the window still gives its share, though its tau is
+    loose. Where it is fitted, the poles must settle inside the window, so they are searched up
+    to half of it."""
+    lowest, highest = 0.1e-9, (0.5 if free_level else 100) * t[-1]
     grid = np.geomspace(lowest * 3, highest / 3, 40)
 
+    # Two poles closer than the ratio fit a bend with huge shares of opposite sign, so the
+    # search keeps them apart and every share within one settled change.
     def cost(logs):
-        taus = np.exp(logs)
-        if np.any(taus < lowest) or np.any(taus > highest):
+        taus = np.sort(np.exp(logs))
+        if np.any(taus < lowest) or np.any(taus > highest) or np.any(taus[1:] < pole_ratio * taus[:-1]):
             return math.inf
-        return solve_shares(t, y, np.sort(taus))[1]
+        shares, squares, _ = solve_shares(t, y, taus, free_level)
+        if np.any(np.abs(shares) > 1):
+            return math.inf
+        return squares
 
     # seed from a grid of taus, then refine
     if poles == 1:
         seeds = [(math.log(tau),) for tau in grid]
     else:
-        seeds = [(math.log(fast), math.log(slow)) for k, fast in enumerate(grid) for slow in grid[k + 2:]]
+        seeds = [(math.log(fast), math.log(slow)) for fast in grid for slow in grid if slow > 1.2 * pole_ratio * fast]
     start = min(seeds, key=cost)
     logs, _ = nelder_mead(cost, start, 0.3)
     taus = np.sort(np.exp(logs))
     bounded = bool(np.any(taus < lowest * 1.01) or np.any(taus > highest / 1.01))
-    shares, squares = solve_shares(t, y, taus)
-    return taus, shares, math.sqrt(squares / len(t)), bounded
+    shares, squares, level = solve_shares(t, y, taus, free_level)
+    return taus, shares, math.sqrt(squares / len(t)) / level, bounded, level
 
 
-def analyse(stepped, reference, step, gain, start, cycles=4):
+def analyse(stepped, reference, step, gain, start, cycles=4, free_level=False):
     """Fit the step response of two runs. gain is the static gain in Hz/V, signed as the
-    tuning curve gives it. The fit's settled level takes the sign of the measured change, so a
-    swapped pair gives a negative gain."""
+    tuning curve gives it, or only a first guess of it where free_level fits the settled level
+    too. The fit's settled level takes the sign of the measured change, so a swapped pair gives
+    a negative gain."""
     if step == 0 or gain == 0:
         raise StepError("the step and the static gain must not be zero")
     t, measured = gain_difference(stepped, reference, start, step, cycles)
@@ -214,11 +232,12 @@ def analyse(stepped, reference, step, gain, start, cycles=4):
 
     # One pole, and two where they fit clearly better. The simulator's own noise sets the rms
     # of either fit, so two poles must also move the curve by more than the accuracy sought.
-    one = fit_poles(t, y, 1)
-    two = fit_poles(t, y, 2)
+    one = fit_poles(t, y, 1, free_level)
+    two = fit_poles(t, y, 2, free_level)
     departure = np.max(np.abs(response(t, *two[:2]) - response(t, *one[:2])))
-    better = two[2] < 0.95 * one[2] and two[0][1] > 1.5 * two[0][0] and departure > two_pole_departure
-    taus, shares, rms, bounded = two if better else one
+    better = two[2] < 0.95 * one[2] and departure > two_pole_departure
+    taus, shares, rms, bounded, level = two if better else one
+    gain = gain * level
     print(f"step_response: {len(t)} groups of {cycles} cycles over {t[-1] * 1e9:.0f} ns, rms of one pole "
           f"{one[2] * abs(gain) / 1e6:.2f} and of two {two[2] * abs(gain) / 1e6:.2f} MHz/V, "
           f"{len(taus)} kept", file=sys.stderr)
@@ -268,6 +287,8 @@ def main(arguments=None):
     parser.add_argument("--from", dest="start", type=float, required=True,
                         help="time in seconds from which the response is taken, the end of the step's edge")
     parser.add_argument("--cycles", type=int, default=4, help="cycles in each frequency group")
+    parser.add_argument("--free-level", action="store_true",
+                        help="fit the settled gain too, taking --gain as a first guess")
     options = parser.parse_args(arguments)
     try:
         if options.cycles < 1:
@@ -275,7 +296,8 @@ def main(arguments=None):
         stepped = read_run(options.stepped)
         reference = read_run(options.reference)
         print(f"step_response: read {len(stepped[0])} and {len(reference[0])} rows", file=sys.stderr)
-        figures = analyse(stepped, reference, options.step, options.gain, options.start, options.cycles)
+        figures = analyse(stepped, reference, options.step, options.gain, options.start, options.cycles,
+                          options.free_level)
     except StepError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

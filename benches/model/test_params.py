@@ -247,6 +247,28 @@ with tempfile.TemporaryDirectory() as folder:
     check("a vtmon measure given twice fails", fails(params.vtmon_window, "vtmon.log", "vtmon.cir"))
     check("a step that does not pass its threshold fails", params.lag_time_constant(1e-7, 0.45, 0.25, 0.2) is None)
 
+    # Held charges: each offset's last cycle and its change from the cycle before, in the order
+    # of the run, with an unequal pair of offsets so that a swapped pick shows
+    def write_charges(path, cycles):
+        with open(path, "w") as log:
+            for number, (offset, charge) in enumerate(cycles, start=1):
+                log.write(f"@ charge {number} {offset} {charge:.6e}\n")
+
+    write_charges("held.log", [(0, -2e-16), (0, -1e-16), (0.2, 14.0e-15), (0.2, 14.6e-15), (0.2, 14.65e-15),
+                               (1.2, 89.6e-15), (1.2, 90.8e-15), (1.2, 90.9e-15)])
+    held = params.held_charges("held.log")
+    expected = [(0, -1e-16, 1e-16), (0.2, 14.65e-15, 0.05e-15), (1.2, 90.9e-15, 0.1e-15)]
+    check("each held offset gives its last cycle and its last change",
+          len(held) == 3 and all(a == c and math.isclose(b, d, rel_tol=1e-6) and math.isclose(e, f, rel_tol=1e-3)
+                                 for (a, b, e), (c, d, f) in zip(held, expected)), f"({held})")
+    write_charges("once.log", [(0, -2e-16), (0, -1e-16), (0.2, 14.0e-15), (1.2, 90.8e-15), (1.2, 90.9e-15)])
+    check("an offset held for one cycle fails", fails(params.held_charges, "once.log"))
+    write_charges("nolead.log", [(0.2, 14.0e-15), (0.2, 14.6e-15)])
+    check("a run without its lead cycles fails", fails(params.held_charges, "nolead.log"))
+    with open("garbled.log", "w") as log:
+        log.write("@ charge 1 0 x\n")
+    check("a garbled charge line fails", fails(params.held_charges, "garbled.log"))
+
     # The writer's reader of figures ignores unreadable lines but a missing log fails
     check("a missing log fails", fails(params.at_lines, "missing.log", "trim_up"))
 

@@ -101,6 +101,15 @@ with tempfile.TemporaryDirectory() as folder:
         check("slow share of two poles", abs(float(values["step_slow_share"]) - 0.12) < 0.01,
               f"({values['step_slow_share']})")
 
+    # Fit the settled level too, from a first guess 3 % low
+    figures = step_response.analyse(stepped, reference, step, 0.97 * gain, step_time, free_level=True)
+    check("a fitted level gives the settled gain", abs(figures["static_gain_hz_per_v"] / gain - 1) < 0.005,
+          f"({figures['static_gain_hz_per_v'] / 1e6:.2f} MHz/V)")
+    check("a fitted level keeps the immediate share", abs(figures["immediate_share"] - 0.7) < 0.01,
+          f"({figures['immediate_share']:.4f})")
+    check("a level pinned 3 % low does not fit", fails(step_response.analyse, stepped, reference, step, 0.97 * gain,
+                                                       step_time))
+
     # Swap the runs
     figures = step_response.analyse(reference, stepped, step, gain, step_time)
     check("a swapped pair gives a negative gain",

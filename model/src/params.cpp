@@ -171,8 +171,9 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
             reader.count(line, 2);
             double tau = reader.positive(line, 0);
             double share = reader.number(line, 1);
-            if (share < 0)
-                reader.fail(line, "share '" + line.words[1] + "' must not be negative");
+            // A negative share is a part that first moves against the step
+            if (std::fabs(share) > 1)
+                reader.fail(line, "share '" + line.words[1] + "' must lie within -1 to 1");
             p.osc_vtune_lag.push_back({tau, share});
         } else if (key == "osc_start") {
             reader.count(line, 1);

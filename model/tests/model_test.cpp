@@ -382,6 +382,13 @@ void params_vtune_lag(const Context& c)
           "shares read (" + text(lagged.osc_vtune_immediate) + ", " + text(lags[0].share) + ", "
               + text(lags[1].share) + ")");
 
+    // Read a part that first moves against the step
+    Parameters dipping = parse_parameters(
+        with_tank(c, "osc_vtune_immediate 0.74\nosc_vtune_lag 13e-9 -0.16\nosc_vtune_lag 48e-9 0.42"),
+        "dipping.params");
+    check(dipping.osc_vtune_lag.size() == 2 && near(dipping.osc_vtune_lag[0].share, -0.16, 1e-12),
+          "a negative share reads (" + text(dipping.osc_vtune_lag[0].share) + ")");
+
     // Scale shares that sum to 1.003 to exactly 1
     Parameters scaled = parse_parameters(with_tank(c, "osc_vtune_immediate 0.7\nosc_vtune_lag 40e-9 0.303"),
                                          "scaled.params");
@@ -400,12 +407,12 @@ void params_vtune_lag_refused(const Context& c)
                       "osc_vtune_immediate", "sum to"});
     }
 
-    // Refuse a negative tau, a negative share and a short row, at the lag's line
+    // Refuse a negative tau, a share past 1 and a short row, at the lag's line
     struct Case {
         const char* row;
         const char* reason;
     };
-    for (const Case& item : {Case{"osc_vtune_lag -40e-9 0.3", "positive"}, Case{"osc_vtune_lag 40e-9 -0.3", "negative"},
+    for (const Case& item : {Case{"osc_vtune_lag -40e-9 0.3", "positive"}, Case{"osc_vtune_lag 40e-9 -1.3", "within -1 to 1"},
                              Case{"osc_vtune_lag 40e-9", "expected 2"}}) {
         std::string text = with_tank(c, "osc_vtune_immediate 0.7\n" + std::string(item.row));
         expect_error(parse_error(text, "lag.params"),

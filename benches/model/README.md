@@ -29,11 +29,12 @@ below it fails the measure instead of giving a short count.
 |---|---|---|
 | PFD | the PFD bench in pfd/ | pfd_reset, pfd_late |
 | band survey | every band at vtune 0.6 V, amp code 16 | osc rows at 0.6 V |
-| amp search | a search of the amp code on amp_hi at the band that locks N = 27.9, then start-up runs from code 0 up | amp_hi, osc_start |
-| drift | the target band at vtune 0.6 V and the searched amp code at -40 and 125 °C, after the amp search | osc_tempco, osc_residue |
-| curves | vtune 0.15, 0.25, 0.35, 0.45, 0.55, 0.7, 0.85 and 1.05 V of every band that the band search can end on for the model's N sweep and its fractional runs, one deck a band | osc rows |
+| amp search | a search of the amp code on amp_hi at the band that locks N = 27.9 | amp_hi |
+| drift and start-up | the target band at vtune 0.6 V and the searched amp code at -40 and 125 °C, then start-up runs from code 0 up, after the amp search | osc_tempco, osc_residue, osc_start |
+| curves | vtune 0.15, 0.25, 0.35, 0.45, 0.55, 0.6, 0.7, 0.85 and 1.05 V of every band that the band search can end on for the model's N sweep and its fractional runs, one deck a band, at the searched amp code | osc rows |
+| vtune step | benches/model/osc_step.sp at the target band and the searched amp code, vtune stepped from 0.575 to 0.625 V at 30 ns, and the same run without the step, 205 ns each | osc_vtune_immediate, osc_vtune_lag |
 | pump | DC sweeps of the UP and DN currents over vcp 0.35 to 0.85 V, every trim code, .noise from 1 kHz to 10 GHz with each current on | pump_up, pump_dn, pump_trim, pump_noise_up, pump_noise_dn, pump_white |
-| pump charge | PFD, bias and pump on transistors into the filter held at 0.6 V through 10 kOhm, one offset of fdiv against the reference a cycle, 0 to ±1.2 ns | pump_q, and the switch timing for pump_duty |
+| pump charge | PFD, bias and pump on transistors into the filter held at 0.6 V through 10 kOhm, two runs (UP and DN), each offset of fdiv against the reference held for six cycles, 0, 0.05, 0.2, 0.4, 0.7, 1.0 and 1.2 ns of each sign | pump_q, and the switch timing for pump_duty |
 | filter | AC impedance of lf loaded by vco_core's vtune input, fitted from 10 kHz to 300 MHz | filter |
 | vtmon | the vtmon bench's deck without its ripple cases: vtune ramped at 2.5 mV/us through each threshold and back, and stepped by 0.2 V across each | vtmon_low_set, vtmon_low_clear, vtmon_high_set, vtmon_high_clear, vtmon_response |
 | MMD | the MMD behind a /2-like source with moduli 16 16 10 18 13, counted at latencies 0 to 3 | mmd_latency, fcnt_div |
@@ -42,9 +43,28 @@ below it fails the measure instead of giving a short count.
 | edge noise | .noise of the PFD's reference inverter, the MMD's converter, retiming latch and fdiv buffer at their switching points, and of the /2 and output buffer at their balanced points, each with one transient for its slopes | pfd_timing, mmd_timing, div2_timing, obuf_timing |
 
 The oscillator decks use the oscillator bench's circuit and loads, and its reader (tuning.py)
-parses their logs. Note that every tuning row is taken at amp code 16. The file records how far
-the frequency of the target band moves over the codes of the amp search and the survey (5.8 MHz
-over codes 7 to 16 at tt), which the band search absorbs and the loop's lock point follows.
+parses their logs. The curves are taken at the code that the amp search finds, because the
+loop runs there and a larger swing flattens the varactors. Band 15's chord from 0.575 to
+0.625 V reads 94.5 MHz/V at code 16 and 105.6 MHz/V at code 11 at tt (the committed parameter
+file before the change and the model bench by hand after it). Each curve has its own point at 0.6 V, which
+replaces the survey's point at code 16. The survey's other bands stay at code 16. The file
+records how far the frequency of the target band moves over the codes of the amp search and the
+survey (5.8 MHz over codes 7 to 16 at tt), which the band search absorbs and the loop's lock
+point follows.
+
+The vtune step deck holds the oscillator bench's circuit and loads, with vtune driven through
+about 110 Ohm instead of the filter's last section, so that only the tank's own lag is seen.
+step_response.py takes the frequency over groups of four cycles, subtracts the run without the
+step, and fits the share at once and one or two first-order poles, two only where they fit
+clearly better. The settled level is fitted too, because the curves are read within 10 ns of
+the oscillator's start and their chord over the step falls up to 3 % short of what the step run
+settles at. A part slower than the 175 ns after the step is taken as settled.
+
+The charge runs hold each offset, because a slow phase error sees the charge of a held offset
+and the filter node carries each cycle's step into the next. With the offsets alternating in
+sign from cycle to cycle, the charge at 0.2 ns read 13.8 fC at tt, where the same offset held
+settles at 14.6 fC after about six cycles (the model bench by hand before and after the change). Each offset's last cycle is kept, and the writer fails when the
+last two cycles of an offset differ by more than 0.5 % (0.05 fC at zero).
 
 The band search ends on the band nearest the target at vtune 0.6 V, or on its neighbour when the
 two are within one count of the search (4.7 MHz). The bench therefore measures whole curves of
