@@ -14,6 +14,14 @@ XRladder_c vgate2 vgate1 gnd rppd w=0.5u l=14.4u          $ 7.5k, 0.15 V between
 XRladder_d vgate1 vdiode gnd rppd w=0.5u l=47.1u          $ 24.5k, vgate1 near 0.97 V
 XMdiode vdiode vdiode gnd gnd sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ one varactor finger near threshold, so the biases follow the varactors over process and temperature
 
+* ladder tap capacitors
+* A vtune step couples charge through the varactors' gates into the taps, which return it
+* through tens of kOhm over hundreds of ns. 15 pF a tap keeps that slow part under about 3 % of
+* the gain at tt, ss and ff, and leaves the gates' own return through 31k (7 to 10 ns).
+XCvgate1 vgate1 gnd cap_cmim w=40.8u l=40.8u m=6          $ 15 pF
+XCvgate2 vgate2 gnd cap_cmim w=40.8u l=40.8u m=6          $ 15 pF
+XCvgate3 vgate3 gnd cap_cmim w=40.8u l=40.8u m=6          $ 15 pF
+
 * plate bias for switched-off capacitors
 XRplate_a vcc vplate gnd rppd w=0.5u l=34.4u              $ 17.9k, vplate near 0.7 V
 XRplate_b vplate gnd gnd rppd w=0.5u l=13.4u              $ 7k
