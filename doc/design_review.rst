@@ -308,7 +308,7 @@ that covers it. Figures are from the schematics; model figures are named so.
        to fdiv after the MASH's start-up, and one of them steps by 100 ps
        (doc/failures/ten-run-start-error.md). .ci/run prints each stage's
        minutes. The filter's fault runs in CI, its rerun taking the block runs that lf does
-       not enter from the same sign-off run (2.0 to 2.1 processor-minutes a corner).
+       not enter from the same sign-off run (about 3.8 processor-minutes a corner).
      - CI's printed minutes (60.2 for commit 517e6fa, over the bound, listed);
        runs/loop-full-tt.md for the deck's cost per step.
    * - R16
@@ -325,10 +325,9 @@ that covers it. Figures are from the schematics; model figures are named so.
    * - R17
      - The plan's own numbers left +17 % of upward loop gain before 1.3 MHz.
      - medium
-     - The loop is redesigned from the measured Kvco (93 to 106 MHz/V at tt over the sweep)
-       and the pump's measured charge gain in pulses (66 uA, against 74 uA static): R1 is now
-       18.5 kOhm with the default trim kept at 4 (doc/failures/loop-bandwidth-low.md).
-       At tt the searched lock points near N = 28.0 give 0.98 to 1.11 MHz (model).
+     - The loop is designed from the measured Kvco and the pump's measured charge gain with the
+       default trim kept at 4 (doc/failures/loop-bandwidth-low.md); R39 gives the filter's
+       present values.
      - Model bench, bandwidth and peaking over the fine N sweep at tt, ss and ff.
 
 
@@ -593,8 +592,8 @@ are not covered yet.
      - The hold level was vdd/2, 25 to 36 mV from 0.6 V at the supply ends.
      - low
      - Fixed. cpbias gives lf a hold level (holdref) from its core current into an rppd, and lf
-       holds C1 and vtune through a follower while hold is high. The hold error is at most 3.24
-       mV at tt, ss, ff and both crossings.
+       holds C1 and vtune through a follower while hold is high. The hold error is at most 3.46
+       mV at tt, ss, ff and the crossings but ss_fast_passives (listed).
      - Pump bench row hold_level (hold_ok at 5 mV).
    * - R32
      - The pump bench drove cpsw with a fixed 0.6 ns overlap while the PFD gives 0.54 to
@@ -666,6 +665,12 @@ are not covered yet.
        the slopes fall 3.9, 4.3 and 2.8 % short at tt, ss and ff; lfs_linear stays listed with
        its three attempts.
      - Pump bench slopes at tt, ss and ff (pump_slope_up_pct, pump_slope_dn_pct).
+   * - R39
+     - The model took a static Kvco at amp code 16 and Q(dt) from alternating offsets, which
+       hid up to 1.40 MHz and 1.80 dB.
+     - medium
+     - 15 pF on each varactor ladder tap; R1 15.9 kOhm, C1 140 pF.
+     - Model bench bandwidth and peaking.
 
 Review of the PFD-and-pump revision
 -----------------------------------

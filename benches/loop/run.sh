@@ -230,8 +230,8 @@ DECK
     [ -s oscillator_op.txt ] || fail "oscillator operating point wrote nothing"
 
     # Turn the node voltages into initial conditions inside the loop's instance. The varactor
-    # ladder's taps touch only rppd resistors, which leave KLU no diagonal entry to hold, so
-    # they are left to the operating point, which gives them the same values.
+    # ladder's taps are left to the operating point, which gives them the same values, because
+    # KLU refused .ic lines on them while they touched only rppd resistors.
     oscillator_ic=$(awk -F' = ' '
         $1 ~ /^xvco\.vgate[0-9]+$/ { next }
         $1 ~ /^(xtail|xvco|xcoil|xampdet|xdiv2|xobuf)\.[a-z0-9_]+$/ { printf ".ic v(xnahir.%s)=%s\n", $1, $2 }

@@ -41,11 +41,11 @@ built is listed in signoff/pending, which CI prints. Jitter is an estimate.
 |---|---|---|---|
 | range_low, range_high | 4.1 GHz covered, 4.3 GHz covered | 3.854 to 4.604 GHz (tt), 3.689 to 4.439 GHz (ss), 4.036 to 4.782 GHz (ff) | osc bench at each corner in CI's run of 77c400d, schematic |
 | band_overlap | at least 30 % | 95.1 % (tt), 75.0 % (ss), 114.1 % (ff) | osc bench in CI's run of 77c400d, schematic |
-| bandwidth_low, bandwidth_high | 0.7 to 1.3 MHz | 0.836 to 1.201 MHz (tt), 1.056 to 1.337 MHz (ss), 0.714 to 1.127 MHz (ff) in CI's run of 77c400d; unmet at ss (high), listed | model bench: the model over N = 27.33 to 28.67 in steps of 0.01 at the default trim, with the lock point at the searched band and at both ends of its landing range, the residue measured at the corner (7.71, 6.58 and 6.77 MHz) and vtmon's measured window; every lock point lies inside vtmon's clear thresholds |
-| peaking | at most 1.5 dB | 1.13 dB (tt), 1.06 dB (ss), 1.43 dB (ff) in CI's run of 77c400d | model bench, the same sweep |
-| jitter, 10 kHz to 75 MHz, fractional mode | at most 1.5 ps | 0.93 ps (tt), 1.10 ps (ss), 0.81 ps (ff) in CI's run of 77c400d, estimates, the worst of N = 27.33, 27.9, 27.998, 28.002 and 28.67 (at 27.998 or 28.002); the MASH's noise folded by the pump is 0.77, 0.84 and 0.69 ps of it there, over its 0.5 ps share (listed) | model bench: every source of the architecture's budget from .noise at the corner (pump with D² on its slow part, oscillator with base, tail and flicker noise through the impulse sensitivity function, PFD, MMD, /2 and output buffer at their switching points), the MASH through the measured Q(dt), and the assumed crystal reference (-130 dBc/Hz at 10 kHz, -155 dBc/Hz floor); doc/phase_noise.png by source |
-| lock_time, from reset | at most 40 us | 32.7 us (tt), 32.9 us (ss), 31.2 us (ff) in CI's run of 77c400d, the worst of the five N; the absolute phase error at lock is 10.9, 16.0 and 9.0 ps (lock_abs_error_ps, static error included) | model bench: the model with the Verilated logic, from reset through the whole sequence to a phase error under 10 ps of its final mean |
-| frac_spur (stretch) | at most -40 dBc | -44.8 dBc (tt), -44.1 dBc (ss), -46.1 dBc (ff) in CI's run of 77c400d, the worst of the five N (near integer N) | model bench |
+| bandwidth_low, bandwidth_high | 0.7 to 1.3 MHz | 0.897 to 1.201 MHz (tt), 0.977 to 1.235 MHz (ss), 0.744 to 1.169 MHz (ff) in the model bench by hand on the present schematics | model bench: the model over N = 27.33 to 28.67 in steps of 0.01 at the default trim, with the lock point at the searched band and at both ends of its landing range, the residue measured at the corner (7.57, 6.47 and 6.70 MHz), vtmon's measured window, the tuning curves at the calibrated amp code and the oscillator's measured answer to a vtune step; every lock point lies inside vtmon's clear thresholds |
+| peaking | at most 1.5 dB | 0.94 dB (tt), 1.00 dB (ss), 1.20 dB (ff) in the model bench by hand on the present schematics | model bench, the same sweep |
+| jitter, 10 kHz to 75 MHz, fractional mode | at most 1.5 ps | 0.93 ps (tt), 0.97 ps (ss), 0.78 ps (ff) in the model bench by hand on the present schematics, estimates, the worst of N = 27.33, 27.9, 27.998, 28.002 and 28.67 (at 27.998 or 28.002); the MASH's noise folded by the pump is 0.71, 0.63 and 0.67 ps of it there, over its 0.5 ps share (listed) | model bench: every source of the architecture's budget from .noise at the corner (pump with D² on its slow part, oscillator with base, tail and flicker noise through the impulse sensitivity function, PFD, MMD, /2 and output buffer at their switching points), the MASH through the measured Q(dt), and the assumed crystal reference (-130 dBc/Hz at 10 kHz, -155 dBc/Hz floor); doc/phase_noise.png by source |
+| lock_time, from reset | at most 40 us | 34.7 us (tt), 37.4 us (ss), 32.7 us (ff) in the model bench by hand on the present schematics, the worst of the five N; the absolute phase error at lock is 10.7, 15.4 and 10.6 ps (lock_abs_error_ps, static error included) | model bench: the model with the Verilated logic, from reset through the whole sequence to a phase error under 10 ps of its final mean |
+| frac_spur (stretch) | at most -40 dBc | -47.6 dBc (tt), -48.1 dBc (ss), -51.3 dBc (ff) in the model bench by hand on the present schematics, the worst of the five N (near integer N) | model bench |
 | lock_tt, lock | at most 10 ps | 2.93 ps (tt), 3.36 ps (ss), 3.48 ps (ff) | loop bench in CI's run of 77c400d, settling run (3 us) with the pump's bias on from the start and its switches released at 200 ns: oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at the corner; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
 | lock_count | 0 | 0 at tt, ss and ff | loop bench in CI's run of 77c400d, the stepped one of the pair of 100 ns transistor runs at each corner, every analog block as schematic transistors |
 | lock_sign | 1 | 1 at tt, ss and ff | the same pair: the stepped run less the run without the step, from the reference's alignment on (the design review's R20) |
@@ -76,12 +76,12 @@ Block figures on the schematic, from each block's bench at tt:
 
 | block | figure |
 |---|---|
-| oscillator | band 15 tunes through 4.2 GHz at vtune 0.705 V (tt); Kvco 105 to 112 MHz/V at 4.2 GHz over tt, ss and ff, flat within 6.7 %; a slice of the temperature section that band4 switches in gives the upper bands the falling slope that their drift needs; least reach of a landing band at -10 % Kvco 20.6 MHz (ff); core and tail 11.6 mW (osc bench by hand on the cell with the slice, doc/attempts/osc_drift-3.md) |
+| oscillator | band 15 tunes through 4.2 GHz at vtune 0.705 V (tt); Kvco 105 to 112 MHz/V at 4.2 GHz over tt, ss and ff, flat within 6.7 %; a slice of the temperature section that band4 switches in gives the upper bands the falling slope that their drift needs; least reach of a landing band at -10 % Kvco 20.6 MHz (ff); core and tail 11.6 mW (osc bench by hand on the cell with the slice, doc/attempts/osc_drift-3.md); a vtune step moves the frequency by 73 to 76 % of its settled change at once and the rest through 7 to 10 ns, with 15 pF on each varactor ladder tap (the model bench's step runs by hand at tt, ss and ff) |
 | div2 and obuf | 8.7 mW and 18.1 mW driven at the oscillator's 0.5 V a side; obuf swing 519 mV single-ended into 0.4 pF a side, 46 ps edges (div2 bench by hand at tt) |
 | MMD | every cycle right (mmd_count_errors = 0) with moduli 10/18 alternating, 15/16 crossings and a MASH-like sequence at tt, ss, ff and the four crossings (runs/crossings.md); 10.2 mW; reload margin 4.1 ns; counts right up to 2.3 GHz at ss with -40 °C and miscounts at 2.6 GHz there |
 | PFD | reset overlap 753 ps (542 ps at ff, 1083 ps at ss); late threshold 2.54 ns, 1.94 to 3.40 ns over the corners and crossings, timed by an RC and a copy of the reset's kit cells (PFD bench by hand) |
 | pump | Icp 75.0 uA at trim 4 from cpbias, whose loop around a replica of the DN path holds Icp times R within 0.8 % of tt at the corners and crossings; the loop-filter switch timed from copies of the delay lines' stages, opening 0.34 to 0.74 ns after the later current; the UP gate settles 1.50 us (tt), 1.87 us (ss) and 1.11 us (ff) after bias_en with the switches idle (pump bench by hand); Q(dt) in doc/pump_charge.png and the current at zero offset in doc/pump_lfs.png (pump bench by hand at tt) |
-| filter | R 18.5 kOhm, C1 100 pF (0.067 mm2 of cap_cmim), C2 2.5 pF, third pole 15.5 kOhm and 1 pF; during the band search a follower holds C1 and vtune at cpbias's hold level, 0.598 to 0.602 V over the corners and crossings |
+| filter | R 15.9 kOhm, C1 140 pF (0.093 mm2 of cap_cmim), C2 3.5 pF, third pole 15.5 kOhm and 1 pF; during the band search a follower holds C1 and vtune at cpbias's hold level, 0.598 to 0.602 V over the corners and crossings |
 | vtmon | vtune window flags vtune_low and vtune_high for lock detection, thresholds 7/12 and 17/12 of holdref from an rppd ladder held at holdref, vtune through a 150 kOhm low-pass to two comparators with 8 to 14 mV of hysteresis; 9.3 uA, 39 fF on vtune (vtmon bench by hand at tt, doc/vtmon.md) |
 | MASH | mean modulus within 2^-12 of NINT + FRAC over 2^16 cycles, output within -3 to +4 (tests/rtl) |
 

@@ -49,6 +49,15 @@ from a ladder that stands on one diode-connected varactor finger, so the section
 varactors' threshold over process and temperature. The top section sees only a third of the
 swing, which keeps every gate within 1.2 V of vtune at the target swing.
 
+Each ladder tap (vgate1 to vgate3) holds 15 pF of cap_cmim. A vtune step couples charge through
+the varactors' gate-to-channel capacitance into their gates and on into the taps, and without
+the capacitors the taps returned it through tens of kOhm, so a third of the gain arrived over
+about 50 ns. With them the frequency answers a vtune step by 73 to 76 % of its settled change at
+once and by the rest through one pole of 7 to 10 ns, as the gates return through their 31 kOhm
+(the model bench's step runs at tt, ss and ff, band 15, 8 and 24 at the calibrated amp code).
+About 2 to 3 % still follows over a few hundred ns as the taps settle. The loop model carries
+the answer that the step runs measure.
+
 The tail current is about 1.87 mA at amp code 0 and rises by about 0.17 mA a code to 7.2 mA at
 code 31 (tt). Its reference is a PTAT cell, kT/q ln 8 across rppd, so the whole range rises
 with temperature and moves with the resistor corner. The detector's target is a differential

@@ -96,7 +96,7 @@ loop-filter switch must be copied into the replica.
 
 lf assumes the oscillator's varactor sections load vtune with about 1 pF. R3 (15.5 kOhm) with
 C3 (1 pF) and that load puts the third pole at 5.1 MHz. The hold follower is powered only while
-hold is high (about 150 uA at tt). Its load is capacitive, so its output sits within the pair's
+hold is high (about 225 uA at tt). Its load is capacitive, so its output sits within the pair's
 offset of holdref. Its switches to C1 (24 um a side) are wide enough to settle C1 at mid-rail,
 1.14 V and -40 C, within 2 us of hold, with cpbias enabled at the same moment. holdref is zero
 while cpbias is disabled, and the follower then pulls vtune low, so cpbias's en must rise no later
@@ -107,7 +107,7 @@ fights the pump through R.
 |---|---|---|---|
 | cpsw | 71 | 1 rppd, 5 cap_cmim | 9,500 um2 |
 | cpbias | 47 | 2 npn13G2, 17 rppd, 5 cap_cmim | 13,400 um2 |
-| lf | 11 | 3 rppd, 3 cap_cmim (C1 as 20 tiles) | 68,900 um2 (C1 alone 66,600 um2) |
+| lf | 11 | 3 rppd, 3 cap_cmim (C1 as 28 tiles) | 96,200 um2 (C1 alone 93,200 um2) |
 
 ## Pump bench
 
