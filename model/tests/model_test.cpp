@@ -674,13 +674,9 @@ Parameters second_order_parameters(const Context& c)
     return p;
 }
 
-void transient_phase_step(const Context& c)
+// Integer mode at N = 28, started close to lock
+Preset integer_preset(const Parameters& p, const Oscillator& oscillator)
 {
-    Parameters p = second_order_parameters(c);
-    Oscillator oscillator(p);
-    Pump pump(p);
-
-    // Integer mode at N = 28, started close to lock
     Preset preset;
     preset.mode = Mode::integer;
     preset.ndiv = 28;
@@ -688,11 +684,28 @@ void transient_phase_step(const Context& c)
     preset.trim = 4;
     preset.vtune = oscillator.vtune_for(preset.band, 28 * p.ref_hz);
     preset.mash_cycles = 4;
-    Loop loop(p, preset);
-    loop.run_for(20e-6);
+    return preset;
+}
+
+// The loop's state, checked to have settled before a step
+Status settled_status(const Loop& loop)
+{
     Status settled = loop.status();
     check(std::fabs(settled.phase_error) < 10e-12, "settled before the step (" + text(settled.phase_error * 1e12)
                                                        + " ps)");
+    return settled;
+}
+
+void transient_phase_step(const Context& c)
+{
+    Parameters p = second_order_parameters(c);
+    Oscillator oscillator(p);
+    Pump pump(p);
+
+    Preset preset = integer_preset(p, oscillator);
+    Loop loop(p, preset);
+    loop.run_for(20e-6);
+    Status settled = settled_status(loop);
 
     // Step and compare each cycle's error
     const double cycles = 0.05;
@@ -734,14 +747,7 @@ void transient_phase_step_lag(const Context& c)
     p.osc_vtune_lag = {{40e-9, 0.3}};
     Oscillator oscillator(p);
 
-    // Integer mode at N = 28, started close to lock
-    Preset preset;
-    preset.mode = Mode::integer;
-    preset.ndiv = 28;
-    preset.band = nearest_band(p, 28 * p.ref_hz);
-    preset.trim = 4;
-    preset.vtune = oscillator.vtune_for(preset.band, 28 * p.ref_hz);
-    preset.mash_cycles = 4;
+    Preset preset = integer_preset(p, oscillator);
     Loop loop(p, preset);
     double start_hz = oscillator.frequency(preset.band, preset.vtune);
     check(std::fabs(loop.status().fvco - start_hz) < 1e-3, "the lag starts settled at the preset's vtune");
@@ -757,9 +763,7 @@ void transient_phase_step_lag(const Context& c)
               + text(released.vtune) + " V)");
 
     loop.run_for(20e-6);
-    Status settled = loop.status();
-    check(std::fabs(settled.phase_error) < 10e-12, "settled before the step (" + text(settled.phase_error * 1e12)
-                                                       + " ps)");
+    Status settled = settled_status(loop);
 
     // Step, then linearise with the same lag
     const double cycles = 0.05;
