@@ -151,11 +151,13 @@ which it falls. sweep.log in the run folder lists every case of the sweep.
 
 ## Run time
 
-The bench keeps at most two ngspice processes going, one thread each, and the amp search holds
-one of the two while it runs. It prints its processor-minutes at its end, and command.log gives
-them by run. The curve decks and the band survey take most of it, then the PFD bench, the MMD
-deck and the charge run; the model's own part (the sweep of 135 values of N and the five
-fractional runs) takes under a processor-minute. README gives the bench's cost in CI beside the
+The bench keeps at most two ngspice processes going, one thread each. The amp search holds one
+of the two while the other groups run, and the drift and start-up runs hold it while the curves
+and the step runs go on. It prints its processor-minutes at its end, and command.log gives them
+by run. The curve decks take most of it (6 to 9 processor-minutes a corner by hand), then the
+step runs and the charge runs (about 3.5 and 3.8), the band survey, the PFD bench and the MMD
+deck; the model's own part (the sweep of 135 values of N and the five fractional runs) takes
+under a processor-minute. README gives the bench's cost in CI beside the
 other benches'.
 
 ## Shared groups of runs
