@@ -53,7 +53,7 @@ Each ladder tap (vgate1 to vgate3) holds 15 pF of cap_cmim. A vtune step couples
 the varactors' gate-to-channel capacitance into their gates and on into the taps, and without
 the capacitors the taps returned it through tens of kOhm, so a third of the gain arrived over
 about 50 ns. With them the frequency answers a vtune step by 73 to 76 % of its settled change at
-once and by the rest through one pole of 7 to 10 ns, as the gates return through their 31 kOhm
+once and by the rest through one pole of 6.6 to 10 ns, as the gates return through their 31 kOhm
 (the model bench's step runs at tt, ss and ff, band 15, 8 and 24 at the calibrated amp code).
 About 2 to 3 % still follows over a few hundred ns as the taps settle. The loop model carries
 the answer that the step runs measure.
@@ -201,6 +201,12 @@ at the corner's own temperature every corner lands within its reach. With the co
 the other end of the range, tt lands, ff misses by 0.2 MHz and ss by 2.6 MHz. The loop model
 takes its own residue from the model's block runs (the searched code over the three
 temperatures and two codes of the amplitude trim's pull, model/README.rst).
+
+The ladder taps' capacitors came after these runs. On the present cell the osc bench in CI's run
+of a1d54e0 gives least reaches of 21.40 (tt), 21.61 (ss) and 20.17 MHz (ff) and drifts of 5.98,
+4.52 and 5.87 MHz with the code from the corner's own temperature, so every corner still lands
+(19.9, 20.0 and 18.9 MHz). The other end's codes have not been run on the present cell, and with
+the residues above ff would miss by 0.65 MHz.
 
 A temperature slope on the hold level can't close the gap. It comes from the bandgap, so it is
 the same at every process, while the drift is not. From -40 to 125 °C the frequency at a fixed

@@ -11,7 +11,7 @@ with 15 pF on each varactor ladder tap and the filter re-centred.
 | ladder taps at 15 pF, R1 15.9 kOhm, C1 140 pF, C2 3.5 pF | 0.897 | 1.201 | 0.94 | 0.977 | 1.235 | 1.00 | 0.744 | 1.169 | 1.20 |
 
 Before the filter was chosen, the parameter files of the first run were given the tap
-capacitors' step response (73 to 76 % at once, the rest through 7 to 10 ns) and the filter's
+capacitors' step response (73 to 76 % at once, the rest through 6.6 to 10 ns) and the filter's
 parts were scaled in the file. R1 alone at 0.87 gave 0.767 to 1.280 MHz but 1.53 dB at ff's
 lower landing end, and R1 at 0.86 with C1 and C2 at 1.4 gave 0.750 to 1.245 MHz and 1.19 dB,
 which the block runs of the drawn change then confirmed.

@@ -29,7 +29,7 @@ carried 30 to 45 % of the step.
 ## Fix
 
 Each tap now has 15 pF of cap_cmim (0.030 mm2 for the three). The step runs then give 73 to
-76 % at once and the rest through one pole of 7 to 10 ns at tt, ss and ff, with 2 to 3 % left
+76 % at once and the rest through one pole of 6.6 to 10 ns at tt, ss and ff, with 2 to 3 % left
 to a pole of a few hundred ns that the 175 ns step run takes as settled. The static gain and the
 frequency at 0.6 V do not move.
 
