@@ -305,8 +305,9 @@ tt and at the slow process, and runs/crossings.md gives it at the crossings.
 
 With tests/faults/lfs_undelayed.patch (a deliberate test bug that opens the switch on the
 undelayed overlap through its gates alone) applied to a copy of the project, the bench at tt on
-the present cell gives 1.061 fC for lfs_blocked_fc and 187.74 ps for cold_pump_side_offset_ps
-(0.326 fC and 5.96 ps without it), and the lines of the nominal decks come 203.41 ps apart (a
+the present cell, with the filter before its re-centring (R1 18.5 kOhm, C1 100 pF), gave 1.061
+fC for lfs_blocked_fc and 187.74 ps for cold_pump_side_offset_ps (0.326 fC and 5.96 ps without
+it), and the lines of the nominal decks come 203.41 ps apart (a
 dead zone). The fault therefore fails lfs_blocked and cold_side_offset at tt, where both rows
 are met without it, and lfs_blocked is now met at tt, ss and ff without it. The ff_hot_low
 crossing has not been run on the bench.
