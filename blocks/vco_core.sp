@@ -17,7 +17,7 @@ XMdiode vdiode vdiode gnd gnd sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps
 * ladder tap capacitors
 * A vtune step couples charge through the varactors' gates into the taps, which return it
 * through tens of kOhm over hundreds of ns. 15 pF a tap keeps that slow part under about 3 % of
-* the gain at tt, ss and ff, and leaves the gates' own return through 31k (7 to 10 ns).
+* the gain at tt, ss and ff, and leaves the gates' own return through 31k (6.6 to 10 ns).
 XCvgate1 vgate1 gnd cap_cmim w=40.8u l=40.8u m=6          $ 15 pF
 XCvgate2 vgate2 gnd cap_cmim w=40.8u l=40.8u m=6          $ 15 pF
 XCvgate3 vgate3 gnd cap_cmim w=40.8u l=40.8u m=6          $ 15 pF

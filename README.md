@@ -78,7 +78,7 @@ Block figures on the schematic, from each block's bench at tt:
 | MMD | every cycle right (mmd_count_errors = 0) with moduli 10/18 alternating, 15/16 crossings and a MASH-like sequence at tt, ss, ff and the four crossings (runs/crossings.md); 10.2 mW; reload margin 4.1 ns; counts right up to 2.3 GHz at ss with -40 °C and miscounts at 2.6 GHz there |
 | PFD | reset overlap 753 ps (542 ps at ff, 1083 ps at ss); late threshold 2.54 ns, 1.94 to 3.40 ns over the corners and crossings, timed by an RC and a copy of the reset's kit cells (PFD bench by hand) |
 | pump | Icp 75.0 uA at trim 4 from cpbias, whose loop around a replica of the DN path holds Icp times R within 0.8 % of tt at the corners and crossings; the loop-filter switch timed from copies of the delay lines' stages, opening 0.34 to 0.74 ns after the later current; the UP gate settles 1.50 us (tt), 1.87 us (ss) and 1.11 us (ff) after bias_en with the switches idle (pump bench by hand); Q(dt) in doc/pump_charge.png and the current at zero offset in doc/pump_lfs.png (pump bench by hand at tt) |
-| filter | R 15.9 kOhm, C1 140 pF (0.093 mm2 of cap_cmim), C2 3.5 pF, third pole 15.5 kOhm and 1 pF; during the band search a follower holds C1 and vtune at cpbias's hold level, 0.598 to 0.602 V over the corners and crossings |
+| filter | R 15.9 kOhm, C1 140 pF (0.093 mm2 of cap_cmim), C2 3.5 pF, third pole 15.5 kOhm and 1 pF; during the band search a follower holds C1 and vtune at cpbias's hold level, 0.5976 to 0.6003 V at tt, ss and ff (pump bench in CI's run of a1d54e0) and 0.5918 V at ss_fast_passives (the hold deck by hand, listed) |
 | vtmon | vtune window flags vtune_low and vtune_high for lock detection, thresholds 7/12 and 17/12 of holdref from an rppd ladder held at holdref, vtune through a 150 kOhm low-pass to two comparators with 8 to 14 mV of hysteresis; 9.3 uA, 39 fF on vtune (vtmon bench by hand at tt, doc/vtmon.md) |
 | MASH | mean modulus within 2^-12 of NINT + FRAC over 2^16 cycles, output within -3 to +4 (tests/rtl) |
 
