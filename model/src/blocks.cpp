@@ -91,8 +91,32 @@ Oscillator::Oscillator(const Parameters& parameters)
             if (std::fabs(row.first - hold_v) < 1e-3)
                 at_hold[band] = row.second;
         if (curve.size() >= 6)
-            curves.emplace(band, Monotone(curve));
+            curves.emplace(band, Monotone(settled(curve, parameters.osc_settled_ratio, hold_v)));
     }
+}
+
+// A curve as the settled oscillator follows it: each step between two read points scaled by
+// the settled ratio at its middle, from the point at the hold level, which stays as read
+Table Oscillator::settled(const Table& read, const Table& ratio, double hold_v)
+{
+    if (ratio.empty())
+        return read;
+    Table curve = read;
+    std::sort(curve.begin(), curve.end());
+    std::size_t hold = 0;
+    for (std::size_t i = 0; i < curve.size(); ++i)
+        if (std::fabs(curve[i].first - hold_v) < std::fabs(curve[hold].first - hold_v))
+            hold = i;
+    Table out = curve;
+    for (std::size_t i = hold + 1; i < curve.size(); ++i) {
+        double middle = (curve[i].first + curve[i - 1].first) / 2;
+        out[i].second = out[i - 1].second + (curve[i].second - curve[i - 1].second) * interpolate(ratio, middle);
+    }
+    for (std::size_t i = hold; i-- > 0;) {
+        double middle = (curve[i].first + curve[i + 1].first) / 2;
+        out[i].second = out[i + 1].second - (curve[i + 1].second - curve[i].second) * interpolate(ratio, middle);
+    }
+    return out;
 }
 
 bool Oscillator::measured(int band) const

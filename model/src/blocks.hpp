@@ -45,6 +45,9 @@ public:
     bool running(int amp) const { return amp >= start_code; }
     bool amplitude_high(int amp) const;
 
+    // A read curve scaled to the settled gain, keeping its point at the hold level
+    static Table settled(const Table& read, const Table& ratio, double hold_v);
+
 private:
     const Monotone& shape_of(int band) const;
 

@@ -13,6 +13,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <map>
+#include <optional>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -46,6 +47,7 @@ struct Options {
     std::string agreement_out;
     std::string trace;
     std::string noise;
+    std::string far_end;
 };
 
 [[noreturn]] void usage(const std::string& message)
@@ -54,7 +56,7 @@ struct Options {
     std::fprintf(stderr,
                  "usage: nahir_model --params FILE [--mode frac|int|hold] [--ndiv N] [--ref HZ]\n"
                  "                   [--step-phase CYCLES] [--trace FILE] [--noise FILE]\n"
-                 "       nahir_model --params FILE --sweep\n"
+                 "       nahir_model --params FILE --sweep [--far-end FILE]\n"
                  "       nahir_model --params FILE --agreement STATE_FILE --agreement-out FILE\n");
     std::exit(2);
 }
@@ -90,6 +92,8 @@ Options parse(int argc, char** argv)
             o.step_phase = number(arg, value());
         else if (arg == "--sweep")
             o.sweep = true;
+        else if (arg == "--far-end")
+            o.far_end = value();
         else if (arg == "--agreement")
             o.agreement = value();
         else if (arg == "--agreement-out")
@@ -105,6 +109,8 @@ Options parse(int argc, char** argv)
         usage("--params is required");
     if (o.mode != "frac" && o.mode != "int" && o.mode != "hold")
         usage("--mode must be frac, int or hold");
+    if (!o.far_end.empty() && !o.sweep)
+        usage("--far-end needs --sweep");
     if (!o.agreement.empty() && o.agreement_out.empty())
         usage("--agreement needs --agreement-out");
     if (o.ndiv < 20 || o.ndiv > 62)
@@ -435,12 +441,30 @@ int run_sweep(const Options& o, const Parameters& p)
     Extreme peaking;
     Extreme low_margin;
     Extreme high_margin;
+    Extreme far_low;
+    int far_points = 0;
     auto keep = [](Extreme& extreme, double value, bool larger, double n, int band, const char* where) {
         if (std::isnan(extreme.value) || (larger ? value > extreme.value : value < extreme.value))
             extreme = Extreme{value, n, band, where};
     };
     std::vector<std::string> unreachable;
     int in_hysteresis = 0;
+
+    // The blocks at the far end of the temperature range, where the codes found at this corner
+    // carry the lower landing end
+    std::optional<Parameters> far;
+    if (!o.far_end.empty()) {
+        far = read_parameters(o.far_end);
+        if (!p.has_osc_trim_pull)
+            throw std::runtime_error(p.source + ": the far end's landing needs the key 'osc_trim_pull', which the "
+                                                "block runs write");
+    }
+    std::optional<Oscillator> far_oscillator;
+    if (far)
+        far_oscillator.emplace(*far);
+    char far_name[32] = "";
+    if (far)
+        std::snprintf(far_name, sizeof far_name, "landing-@%gC", far->temp_c);
     std::fprintf(stderr, "sweep over %zu values of N, %.2f to %.2f\n", grid.size(), grid.front(), grid.back());
     std::fprintf(stderr, "%7s %-10s %4s %4s %7s %9s %8s %8s\n", "N", "point", "band", "trim", "vtune", "Kvco MHz/V",
                  "bw MHz", "peak dB");
@@ -521,9 +545,58 @@ int run_sweep(const Options& o, const Parameters& p)
             std::fprintf(stderr, "%7.2f %-10s %4d %4d %7.3f %9.1f %8.3f %8.3f\n", n, where.name, band, trim, vtune,
                          lin.loop.kvco / 1e6, bw / 1e6, pk);
         }
+
+        // The lower landing end at the far end of the temperature range: the search here ends
+        // with the target up to half a band step and one count below the band at the hold
+        // level, the band then drifts as the far end's own curve has it, and the amplitude trim
+        // pulls it further. The far end's file holds the bands that the bench ran there.
+        if (far && far_oscillator->measured(band)) {
+            ++far_points;
+            double hz = at_hold - (landing - p.osc_residue) - p.osc_trim_pull;
+            double vtune = far_oscillator->vtune_for(band, hz);
+            if (!std::isfinite(vtune)) {
+                char text[160];
+                std::snprintf(text, sizeof text, "N = %.2f, band %d, %s at %.1f MHz, past the far end's curve", n,
+                              band, far_name, hz / 1e6);
+                unreachable.push_back(text);
+                std::fprintf(stderr, "%7.2f %-10s %4d %4d  past the curve (%.1f MHz)\n", n, far_name, band, trim,
+                             hz / 1e6);
+                continue;
+            }
+            // vtmon's window as the corner's runs measure it, since vtmon was not run at the far end
+            keep(low_margin, vtune - p.vtmon_low_clear, false, n, band, far_name);
+            if (vtune <= p.vtmon_low_clear) {
+                char text[160];
+                std::snprintf(text, sizeof text, "N = %.2f, band %d, %s at vtune %.4f V, under vtmon's low clear "
+                              "threshold", n, band, far_name, vtune);
+                unreachable.push_back(text);
+                in_hysteresis += vtune > p.vtmon_low_set;
+                std::fprintf(stderr, "%7.2f %-10s %4d %4d  under vtmon's low clear threshold (vtune %.4f V)\n", n,
+                             far_name, band, trim, vtune);
+            }
+            LockPoint point;
+            point.ndiv = n;
+            point.band = band;
+            point.vtune = vtune;
+            point.trim = trim;
+            point.fractional = true;
+            point.seed = sequenced_mash_seed();
+            Linearised lin = linearise(*far, point, false);
+            double bw = lin.loop.bandwidth();
+            double pk = lin.loop.peaking_db();
+            keep(bw_min, bw, false, n, band, far_name);
+            keep(bw_max, bw, true, n, band, far_name);
+            keep(peaking, pk, true, n, band, far_name);
+            keep(far_low, vtune, false, n, band, far_name);
+            std::fprintf(stderr, "%7.2f %-10s %4d %4d %7.3f %9.1f %8.3f %8.3f\n", n, far_name, band, trim, vtune,
+                         lin.loop.kvco / 1e6, bw / 1e6, pk);
+        }
     }
 
     // Name where each extreme falls
+    if (far)
+        std::fprintf(stderr, "far_end_lowest_vtune %.4g at N = %.2f, band %d, at %g C\n", far_low.value,
+                     far_low.ndiv, far_low.band, far->temp_c);
     for (auto [name, extreme, scale] : {std::tuple{"bw_min", bw_min, 1e6}, std::tuple{"bw_max", bw_max, 1e6},
                                         std::tuple{"peaking", peaking, 1.0},
                                         std::tuple{"window_low_margin_mv", low_margin, 1e-3},
@@ -539,6 +612,11 @@ int run_sweep(const Options& o, const Parameters& p)
     print("window_low_margin_mv", low_margin.value * 1e3);
     print("window_high_margin_mv", high_margin.value * 1e3);
     print("landing_in_hysteresis", static_cast<double>(in_hysteresis));
+    if (far) {
+        print("far_end_temp_c", far->temp_c);
+        print("far_end_points", static_cast<double>(far_points));
+        print("far_end_lowest_vtune", far_low.value);
+    }
     if (!unreachable.empty()) {
         std::fprintf(stderr, "nahir_model: %zu lock points fall outside vtmon's clear thresholds (%.4f to %.4f V):\n",
                      unreachable.size(), p.vtmon_low_clear, p.vtmon_high_clear);

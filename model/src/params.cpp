@@ -118,10 +118,10 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
     std::map<std::string, Line> last_row;
     std::set<std::string> single_keys = {"corner", "ref_hz", "osc_start", "filter", "pfd_reset",
                                          "pfd_late", "mmd_latency", "fcnt_div", "hold_v",
-                                         "osc_tempco", "osc_residue", "temp_c", "vdd", "pump_duty",
+                                         "osc_tempco", "osc_residue", "osc_trim_pull", "temp_c", "vdd", "pump_duty",
                                          "pump_white", "vtmon_low_set", "vtmon_low_clear", "vtmon_high_set",
                                          "vtmon_high_clear", "vtmon_response", "osc_vtune_immediate"};
-    std::set<std::string> table_keys = {"osc", "osc_vtune_lag", "amp_hi", "pump_up", "pump_dn", "pump_trim",
+    std::set<std::string> table_keys = {"osc", "osc_vtune_lag", "osc_settled_ratio", "amp_hi", "pump_up", "pump_dn", "pump_trim",
                                         "pump_q", "pump_noise_up", "pump_noise_dn", "osc_pn", "ref_pn",
                                         "pfd_timing", "mmd_timing", "div2_timing", "obuf_timing"};
 
@@ -175,6 +175,14 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
             if (std::fabs(share) > 1)
                 reader.fail(line, "share '" + line.words[1] + "' must lie within -1 to 1");
             p.osc_vtune_lag.push_back({tau, share});
+        } else if (key == "osc_settled_ratio") {
+            reader.count(line, 2);
+            double vtune = reader.positive(line, 0);
+            double ratio = reader.positive(line, 1);
+            for (const auto& row : p.osc_settled_ratio)
+                if (std::fabs(row.first - vtune) < 1e-9)
+                    reader.fail(line, "vtune " + line.words[0] + " given twice");
+            p.osc_settled_ratio.emplace_back(vtune, ratio);
         } else if (key == "osc_start") {
             reader.count(line, 1);
             p.osc_start = reader.code(line, 0, 0, 31);
@@ -282,6 +290,12 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
             if (p.osc_residue < 0)
                 reader.fail(line, "'" + line.words[0] + "' must not be negative");
             p.has_osc_residue = true;
+        } else if (key == "osc_trim_pull") {
+            reader.count(line, 1);
+            p.osc_trim_pull = reader.number(line, 0);
+            if (p.osc_trim_pull < 0)
+                reader.fail(line, "'" + line.words[0] + "' must not be negative");
+            p.has_osc_trim_pull = true;
         } else if (key == "temp_c") {
             reader.count(line, 1);
             p.temp_c = reader.number(line, 0);
@@ -348,6 +362,8 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
     }
     if (!whole_curve)
         reader.fail(last_row["osc"], "no band has a whole curve (at least 6 points)");
+
+    std::sort(p.osc_settled_ratio.begin(), p.osc_settled_ratio.end());
 
     // Check that the shares of a vtune step add up, then scale them to exactly 1
     double shares = p.osc_vtune_immediate;

@@ -41,6 +41,15 @@ struct Parameters {
     double osc_residue = 0;
     bool has_osc_residue = false;
 
+    // The oscillator's settled gain over its curve's chord, against vtune. The curves are read
+    // within about 10 ns of the start, before the varactor gates and ladder taps settle; the
+    // reader keeps the rows sorted, and the oscillator holds the end ratios past the ends.
+    Table osc_settled_ratio;
+
+    // How far the amplitude trim can move the oscillator after the band search, in Hz
+    double osc_trim_pull = 0;
+    bool has_osc_trim_pull = false;
+
     // Share of a vtune step that the tank sees at once, and the lags of the rest. The reader
     // scales the shares to a sum of exactly 1, so that a settled tank sees vtune itself.
     double osc_vtune_immediate = 1;

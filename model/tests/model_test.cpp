@@ -1299,6 +1299,71 @@ void tool_garbled_params(const Context& c)
     check(run.out.find("bw_min_mhz") == std::string::npos, "prints no figure");
 }
 
+void params_settled_ratio(const Context& c)
+{
+    // Read the rows in any order, sorted by vtune
+    Parameters p = parse_parameters(typical_text(c) + "osc_settled_ratio 0.6 1.05\nosc_settled_ratio 0.4 0.9\n",
+                                    "ratio.params");
+    check(p.osc_settled_ratio.size() == 2 && p.osc_settled_ratio[0].first == 0.4
+              && p.osc_settled_ratio[1].second == 1.05,
+          "two ratios read, sorted by vtune");
+
+    // Scale each step of a curve by the ratio at its middle, keeping the point at the hold level
+    Table read = {{0.3, 100}, {0.4, 110}, {0.5, 130}, {0.6, 160}, {0.7, 200}};
+    Table ratio = {{0.4, 0.5}, {0.6, 1.5}};
+    Table settled = Oscillator::settled(read, ratio, 0.6);
+    check(settled[3].second == 160, "the hold point stays (" + text(settled[3].second) + ")");
+    check(near(settled[4].second, 160 + 40 * 1.5, 1e-12), "the step above hold held at the last ratio ("
+                                                               + text(settled[4].second) + ")");
+    check(near(settled[2].second, 160 - 30 * 1.25, 1e-12), "the step from 0.5 to 0.6 at the ratio of 0.55 ("
+                                                               + text(settled[2].second) + ")");
+    check(near(settled[1].second, settled[2].second - 20 * 0.75, 1e-12), "the step from 0.4 to 0.5 at the ratio "
+                                                                          "of 0.45 (" + text(settled[1].second) + ")");
+    check(near(settled[0].second, settled[1].second - 10 * 0.5, 1e-12), "the step below the first ratio held at it ("
+                                                                          + text(settled[0].second) + ")");
+
+    // The oscillator's gain follows, and its frequency at hold does not move
+    Oscillator plain(typical(c));
+    Oscillator scaled(p);
+    check(scaled.frequency(9, 0.6) == plain.frequency(9, 0.6), "band 9 keeps its frequency at 0.6 V");
+    check(near(scaled.gain(9, 0.8), 1.05 * plain.gain(9, 0.8), 0.02), "gain at 0.8 V scaled by 1.05 ("
+                                                                          + text(scaled.gain(9, 0.8) / plain.gain(9, 0.8)) + ")");
+    check(near(scaled.gain(9, 0.375), 0.9 * plain.gain(9, 0.375), 0.02), "gain at 0.375 V scaled by 0.9 ("
+                                                                            + text(scaled.gain(9, 0.375) / plain.gain(9, 0.375)) + ")");
+
+    // Refuse a repeated vtune and a ratio that is not positive
+    std::string twice = typical_text(c) + "osc_settled_ratio 0.6 1.05\nosc_settled_ratio 0.6 1.0\n";
+    expect_error(parse_error(twice, "twice.params"), {"twice.params:", "osc_settled_ratio", "twice"});
+    std::string zero = typical_text(c) + "osc_settled_ratio 0.6 0\n";
+    expect_error(parse_error(zero, "zero.params"), {"zero.params:", "osc_settled_ratio", "positive"});
+}
+
+void tool_far_end(const Context& c)
+{
+    // The far end's curves at 0.8 times the gain: its lower landing ends set the least bandwidth
+    // (the typical file has whole curves of bands 9 to 22, the bands of the sweep)
+    std::string corner = typical_text(c) + "osc_residue 3e6\nosc_trim_pull 1e6\n";
+    write_text("corner.params", corner);
+    std::string far_text = edit_lines(corner, [](const std::string& line) {
+        return line.rfind("temp_c", 0) == 0 ? std::string() : line;
+    });
+    write_text("far.params", far_text + "temp_c 125\nosc_settled_ratio 0.6 0.8\n");
+    Run run = run_tool(c.tool + " --params corner.params --sweep --far-end far.params");
+    check(run.status == 0, "the sweep runs (status " + std::to_string(run.status) + ")");
+    check(figure(run.out, "far_end_temp_c") == 125, "prints the far end's temperature");
+    check(figure(run.out, "far_end_points") == 135, "every N has a far end point (" + text(figure(run.out, "far_end_points")) + ")");
+    check(run.err.find("landing-@125C") != std::string::npos, "lists the far end's lock points");
+    std::regex least("bw_min [0-9.]+ at N = [0-9.]+, band [0-9]+, landing-@125C");
+    check(std::regex_search(run.err, least), "the least bandwidth lies at the far end");
+
+    // Refuse the far end without the amplitude trim's pull
+    write_text("no_pull.params", typical_text(c) + "osc_residue 3e6\n");
+    Run refused = run_tool(c.tool + " --params no_pull.params --sweep --far-end far.params");
+    check(refused.status != 0, "fails without osc_trim_pull (status " + std::to_string(refused.status) + ")");
+    check(refused.err.find("osc_trim_pull") != std::string::npos, "names the missing key");
+    check(refused.out.find("bw_min_mhz") == std::string::npos, "prints no figure");
+}
+
 // A state file as the loop bench writes it, at the typical lock point of N = 27.9
 std::string agreement_state(const Parameters& p, int mash_cycles, double step, double osc_offset = 0)
 {
@@ -1438,6 +1503,7 @@ int main(int argc, char** argv)
         {"params_table_unsorted", params_table_unsorted},
         {"params_vtune_lag", params_vtune_lag},
         {"params_vtune_lag_refused", params_vtune_lag_refused},
+        {"params_settled_ratio", params_settled_ratio},
         {"filter_charge_conserved", filter_charge_conserved},
         {"filter_against_integration", filter_against_integration},
         {"filter_lag_against_integration", filter_lag_against_integration},
@@ -1465,6 +1531,7 @@ int main(int argc, char** argv)
         {"tool_missing_params", tool_missing_params},
         {"tool_garbled_params", tool_garbled_params},
         {"tool_agreement", tool_agreement},
+        {"tool_far_end", tool_far_end},
     };
     auto found = cases.find(argv[1]);
     if (found == cases.end()) {
