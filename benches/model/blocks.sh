@@ -31,44 +31,12 @@ kick_settle=20
 kick_steps=60
 kick_charge=30e-15
 drift_temperatures="-40 27 125"
-charge_offsets="0.05 0.2 0.4 0.7 1.0 1.2"
-charge_hold=6
 max_jobs=2
 
 source "$here/oscillator.sh"
 source "$here/pump.sh"
 source "$here/../lib/share.sh"
-
-# run decks at most max_jobs at a time, and check that each reached its end
-run_decks() {
-    local name
-    for name in "$@"; do
-        rm -f "$name.log"
-    done
-    for name in "$@"; do
-        while [ "$(jobs -rp | wc -l)" -ge $max_jobs ]; do
-            wait -n || true
-        done
-        ( timed "$name" ngspice -b "$name.cir" > "$name.log" 2>&1; echo "model $corner: $name finished" >&2 ) &
-    done
-    wait
-    for name in "$@"; do
-        check_deck "$name" || return 1
-    done
-}
-
-check_deck() {
-    local name=$1
-    if ! grep -q '^@ done' "$name.log" 2>/dev/null; then
-        echo "error: simulation $name failed, see $run_dir/$name.log" >&2
-        return 1
-    fi
-    if grep -qE 'failed!|^Error' "$name.log"; then
-        echo "error: a measure or command failed in $run_dir/$name.log:" >&2
-        grep -E 'failed!|^Error' "$name.log" | head -5 >&2
-        return 1
-    fi
-}
+source "$here/groups.sh"
 
 # write the modulus states, one a fdiv cycle, the last held
 write_states() {
@@ -86,54 +54,6 @@ write_states() {
         echo "$state$bits 0 -> $next" >> "$file"
         state=$next
     done
-}
-
-# Groups of runs
-# Under signoff each group of runs is kept in a shared folder keyed by the corner's header, the
-# subcircuits that its decks simulate and the benches' scripts, so a bench whose netlist differs
-# only in other cells takes the group's runs done. A fault's rerun takes them from the sign-off
-# run that planted it as well, and makes every group whose cells the fault touches.
-declare -A group_folders
-made_groups=()
-
-# take a group's runs into the run folder, or return 1 when they must be made
-take_group() {
-    local name=$1 folder source
-    shift
-    made_groups+=("$name")
-    [ -n "${NAHIR_SHARED:-}" ] || return 1
-    folder=$(shared_folder "model_$name" "$@")
-    group_folders[$name]=$folder
-    if [ -f "$folder/done" ]; then
-        source=$folder
-    else
-        source=$(enclosing_run "$folder") || return 1
-    fi
-    (cd "$source" && find . -mindepth 1 -maxdepth 1 ! -name done ! -name '*.cpu' -exec cp -a {} "$run_dir/" \;) \
-        || fail "the $name runs in $source could not be copied"
-    unset 'made_groups[-1]'
-    say "$name: runs taken from $source"
-}
-
-# keep the files of a group made here in its shared folder
-store_group() {
-    local name=$1 folder partial
-    shift
-    [ -n "${NAHIR_SHARED:-}" ] || return 0
-    folder=${group_folders[$name]}
-    [ -f "$folder/done" ] && return 0
-    partial=$(mktemp -d "$folder.partial.XXXXXX")
-    cp -a "$@" "$partial/" || fail "the $name runs could not be kept in $partial"
-    touch "$partial/done"
-    mv -T "$partial" "$folder" 2>/dev/null || rm -rf "$partial"
-}
-
-group_made() {
-    local name
-    for name in "${made_groups[@]}"; do
-        [ "$name" = "$1" ] && return 0
-    done
-    return 1
 }
 
 say "run folder $run_dir"
@@ -297,21 +217,6 @@ vtmon_deck() {
         END { exit !(included == 2 && closed == 1) }' "$root/benches/vtmon/vtmon.sp"
 }
 
-# Write the vtune step deck at the target band and the searched amp code, with the step given
-# (0 for the reference run) and its output file
-osc_step_deck() {
-    local step=$1 output=$2
-    awk -v header="$header" -v netlist="$netlist" -v band="$target_band" -v amp="$curve_amp" -v step="$step" \
-        -v output="$output" '
-        $0 == ".include \"header.spice\"" { print ".include \"" header "\""; included++; next }
-        $0 == ".include \"cells.spice\"" { print ".include \"" netlist "\""; included++; next }
-        /^\.param band=/ { print ".param band=" band " amp=" amp; set++; next }
-        /^\.param vtune_start=/ { sub(/vtune_step=[^ ]*/, "vtune_step=" step); set++ }
-        /tank_voltage\.txt/ { gsub(/tank_voltage\.txt/, output); named++ }
-        { print }
-        END { exit !(included == 2 && set == 2 && named) }' "$here/osc_step.sp"
-}
-
 # Find the other groups done, or write their decks
 cell_netlist "cpbias cpsw" "$netlist" > pump_cells.spice
 take_group pump "$header" pump_cells.spice || {
@@ -332,23 +237,7 @@ take_group filter "$header" filter_cells.spice filter.key || filter_deck "$targe
 take_group coil "$header" || coil_noise_deck > coil_noise.cir
 
 cell_netlist "pfd cpbias cpsw lf" "$netlist" > charge_cells.spice
-take_group charge "$header" charge_cells.spice || {
-    # offsets of fdiv against the reference in ns, each held for charge_hold cycles, leads first
-    # A slow phase error sees the charge of an offset held from cycle to cycle, and the filter
-    # node carries each cycle's step into the next, so one side's offsets rise in turn and the
-    # reader takes each one's last cycle.
-    for side in up dn; do
-        sign=""
-        [ $side = dn ] && sign=-
-        for offset in 0 $charge_offsets; do
-            [ $offset = 0 ] && value=0 || value=$sign$offset
-            for ((cycle = 0; cycle < charge_hold; cycle++)); do
-                echo "$value"
-            done
-        done > pump_charge_$side.cycles
-        pump_charge_deck pump_charge_$side.cycles > pump_charge_$side.cir
-    done
-}
+take_group charge "$header" charge_cells.spice || write_charge_decks
 
 cell_netlist mmd "$netlist" "$root/blocks/top/mmd.sp" > mmd_cells.spice
 take_group mmd "$header" mmd_cells.spice || {
@@ -415,13 +304,20 @@ if group_made oscillator; then
         osc_deck "curve of band $band_code" "$(band_frequency $band_code 0.95)" "${points[@]}" > curve$band_code.cir
         curve_decks+=("curve$band_code")
     done
-    # the target band's answer to a vtune step, and the same run without the step
+    # the target band's answer to a vtune step, and the same run without the step, at the deck's
+    # own level and at the low end of the landing range
+    step_start=$(awk '/^\.param vtune_start=/ { sub(/.*vtune_start=/, ""); print $1 }' "$here/osc_step.sp")
     step_size=$(awk '/^\.param vtune_start=/ { sub(/.*vtune_step=/, ""); print $1 }' "$here/osc_step.sp")
-    osc_step_deck "$step_size" osc_step.txt > osc_step.cir || fail "benches/model/osc_step.sp lacks a setting or its output"
-    osc_step_deck 0 osc_step_reference.txt > osc_step_reference.cir || fail "benches/model/osc_step.sp lacks a setting or its output"
+    for level in "$step_start:osc_step:" "$step_low_start:osc_step_low:$step_low_stop"; do
+        IFS=: read -r start name stop <<< "$level"
+        osc_step_deck "$start" "$step_size" $name.txt "$stop" > $name.cir \
+            && osc_step_deck "$start" 0 ${name}_reference.txt "$stop" > ${name}_reference.cir \
+            || fail "benches/model/osc_step.sp lacks a setting or its output"
+    done
 
-    say "oscillator: curves and the vtune step at amp code $curve_amp"
-    run_decks osc_step osc_step_reference "${curve_decks[@]}" || fail "a curve or step run failed"
+    say "oscillator: curves and the vtune steps at amp code $curve_amp"
+    run_decks osc_step osc_step_reference osc_step_low osc_step_low_reference "${curve_decks[@]}" \
+        || fail "a curve or step run failed"
 fi
 
 # Run .noise of the oscillator at bias points of its cycle

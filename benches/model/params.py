@@ -23,6 +23,7 @@ BOLTZMANN = 1.380649e-23
 OFFSETS = [10 ** (3 + k / 5) for k in range(26)]
 CHARGE_SETTLED = 0.005  # last two cycles of a held offset, as a share of its charge
 CHARGE_RESOLUTION = 0.05e-15  # the charge deck's resolution, which judges the offsets near zero
+HOLD_V = 0.6  # the hold level, where the curves keep their read points
 
 
 def fail(message):
@@ -581,6 +582,91 @@ def vtmon_window(log, deck):
     return measured, responses, stimulus
 
 
+def step_answer(name, target_curve, arguments, lines):
+    """The oscillator's answer to one vtune step run against its reference run: the fit, the
+    step's middle and the settled gain over the curve's chord across the step. A comment line
+    goes into the parameter file."""
+    settings = deck_parameters(f"{name}.cir")
+    start, step = settings["vtune_start"], settings["vtune_step"]
+    middle = start + step / 2
+    around = sorted(target_curve, key=lambda vtune: abs(vtune - middle))[:3]
+    if len(around) < 3:
+        fail(f"band {arguments.target_band} has no curve around vtune {middle:g} V")
+    fit = np.polyfit(around, [target_curve[vtune] for vtune in around], 2)
+    chord = (np.polyval(fit, start + step) - np.polyval(fit, start)) / step
+    try:
+        stepped = step_response.read_run(f"{name}.txt")
+        reference = step_response.read_run(f"{name}_reference.txt")
+        answer = step_response.analyse(stepped, reference, step, chord, settings["step_time"] + 1e-9, free_level=True)
+    except step_response.StepError as error:
+        fail(f"the oscillator's step runs {name}: {error}")
+    if answer["static_gain_hz_per_v"] <= 0 or chord <= 0:
+        fail(f"the oscillator's step runs {name} give a falling gain")
+    poles = ", ".join(f"{share * 100:.1f} % through {tau * 1e9:.1f} ns"
+                      for tau, share in zip(answer["taus_s"], answer["shares"]))
+    lines.append(f"# The oscillator's answer to a {step * 1e3:g} mV vtune step from {start:g} V at band "
+                 f"{arguments.target_band} and amp code {arguments.amp_code}, against a run without the step: "
+                 f"{answer['immediate_share'] * 100:.1f} % of its settled change at once, {poles}, fitted to the "
+                 f"{answer['window_s'] * 1e9:.0f} ns after the step within {answer['rms_hz_per_v'] / 1e6:.2f} MHz/V rms. "
+                 f"The run settles at {answer['static_gain_hz_per_v'] / 1e6:.1f} MHz/V, where the curve's chord over "
+                 f"the step reads {chord / 1e6:.1f} MHz/V. A part slower than the run is taken as settled.")
+    say(f"oscillator: from {start:g} V, {answer['immediate_share'] * 100:.1f} % of a vtune step at once, {poles}; "
+        f"settled at {answer['static_gain_hz_per_v'] / 1e6:.1f} MHz/V against the curve's {chord / 1e6:.1f} MHz/V")
+    return answer, middle, answer["static_gain_hz_per_v"] / chord
+
+
+def pump_rows(row, lines):
+    """The pump's currents against vcp and its trim table, from the static run in the folder."""
+    up = read_table("pump_up.txt", 2)
+    dn = read_table("pump_dn.txt", 2)
+    if np.any(up[:, 1] <= 0) or np.any(dn[:, 1] >= 0):
+        fail("a pump current has the wrong sign in pump_up.txt or pump_dn.txt")
+    lines.append("# Pump currents at the default trim code 4, from cpbias and cpsw.")
+    for vcp, current in up:
+        row("pump_up", round(vcp, 4), current)
+    for vcp, current in dn:
+        row("pump_dn", round(vcp, 4), -current)
+    trims = {}
+    for words in at_lines("pump_static.log", "trim_up"):
+        trims[int(words[0])] = float(words[1])
+    for words in at_lines("pump_static.log", "trim_dn"):
+        trims[int(words[0])] = trims.get(int(words[0]), math.nan) - float(words[1])
+    if sorted(trims) != list(range(8)) or not all(value > 0 for value in trims.values()):
+        fail("pump_static.log lacks a trim code")
+    for code in range(8):
+        row("pump_trim", code, trims[code] / trims[4])
+
+
+def charge_rows(row, lines):
+    """The charge into vcp against dt, each held offset's last cycle, from the charge runs in the folder."""
+    kept = []
+    changes = []
+    for side in ("up", "dn"):
+        for offset, charge, change in held_charges(f"pump_charge_{side}.log"):
+            if offset == 0 and side == "dn":
+                continue
+            kept.append((offset, charge))
+            if abs(change) > max(CHARGE_SETTLED * abs(charge), CHARGE_RESOLUTION):
+                fail(f"the charge at {offset:g} ns still moves by {change * 1e15:.3f} fC between its last two cycles")
+            if offset != 0:
+                changes.append(abs(change) / abs(charge))
+    lines.append(f"# Charge into vcp in one reference cycle against dt, PFD, cpbias and cpsw on transistors, each offset "
+                 f"held until its charge settles (the last two cycles within {max(changes) * 100:.2f} %, and "
+                 f"within {CHARGE_RESOLUTION * 1e15:g} fC at zero).")
+    for offset, charge in sorted(kept):
+        row("pump_q", offset * 1e-9, charge)
+
+
+def filter_rows(row, lines):
+    """The filter's parts fitted to the AC run in the folder."""
+    parts, rms = fit_filter("filter_ac.txt", 1 / 10e6)
+    lines.append(f"# Filter parts fitted to the AC impedance of lf loaded by vco_core's vtune input, "
+                 f"10 kHz to 300 MHz, {rms:.2f} % rms error.")
+    row("filter", *[float(value) for value in parts])
+    say(f"filter: R1 {parts[0]:.4g}, C1 {parts[1]:.4g}, C2 {parts[2]:.4g}, R3 {parts[3]:.4g}, "
+        f"C3 {parts[4]:.4g}, {rms:.2f} % rms error")
+
+
 # Parameter file
 
 def write(arguments):
@@ -617,36 +703,20 @@ def write(arguments):
         for vtune in sorted(curve):
             row("osc", band, vtune, curve[vtune])
 
-    # answer to a vtune step at the target band, against the curve's chord over the step
-    settings = deck_parameters("osc_step.cir")
-    start, step = settings["vtune_start"], settings["vtune_step"]
+    # answer to a vtune step at the target band, against the curve's chord over the step, at the
+    # deck's own level and at the low end of the landing range
     target_curve = {vtune: values["f_ghz"] * 1e9 for (band, vtune, amp), values in curve_points.items()
                     if band == arguments.target_band}
-    around = sorted(target_curve, key=lambda vtune: abs(vtune - (start + step / 2)))[:3]
-    if len(around) < 3:
-        fail(f"band {arguments.target_band} has no curve around vtune {start + step / 2:g} V")
-    fit = np.polyfit(around, [target_curve[vtune] for vtune in around], 2)
-    chord = (np.polyval(fit, start + step) - np.polyval(fit, start)) / step
-    try:
-        stepped = step_response.read_run("osc_step.txt")
-        reference = step_response.read_run("osc_step_reference.txt")
-        answer = step_response.analyse(stepped, reference, step, chord, settings["step_time"] + 1e-9, free_level=True)
-    except step_response.StepError as error:
-        fail(f"the oscillator's step runs: {error}")
-    if answer["static_gain_hz_per_v"] <= 0:
-        fail("the oscillator's step runs give a falling gain")
-    poles = ", ".join(f"{share * 100:.1f} % through {tau * 1e9:.1f} ns"
-                      for tau, share in zip(answer["taus_s"], answer["shares"]))
-    lines.append(f"# The oscillator's answer to a {step * 1e3:g} mV vtune step from {start:g} V at band "
-                 f"{arguments.target_band} and amp code {arguments.amp_code}, against a run without the step: "
-                 f"{answer['immediate_share'] * 100:.1f} % of its settled change at once, {poles}, fitted to the "
-                 f"{answer['window_s'] * 1e9:.0f} ns after the step within {answer['rms_hz_per_v'] / 1e6:.2f} MHz/V rms. "
-                 f"The run settles at {answer['static_gain_hz_per_v'] / 1e6:.1f} MHz/V, where the curve's chord over "
-                 f"the step reads {chord / 1e6:.1f} MHz/V. A part slower than the run is taken as settled.")
+    answer, middle, ratio = step_answer("osc_step", target_curve, arguments, lines)
     row("osc_vtune_immediate", answer["immediate_share"])
     for tau, share in zip(answer["taus_s"], answer["shares"]):
         row("osc_vtune_lag", tau, share)
-    say(f"oscillator: {answer['immediate_share'] * 100:.1f} % of a vtune step at once, {poles}")
+    _, low_middle, low_ratio = step_answer("osc_step_low", target_curve, arguments, lines)
+    lines.append(f"# osc_settled_ratio is the settled gain of each step run over the curve's chord across its step, "
+                 f"at the step's middle. The model scales each step of a curve by the ratio at its middle, "
+                 f"linear between the two and held past them, from the point at {HOLD_V:g} V.")
+    row("osc_settled_ratio", round(low_middle, 4), low_ratio)
+    row("osc_settled_ratio", round(middle, 4), ratio)
 
     # frequency against the amp code at the target band, for the record
     spread = [(arguments.osc_amp, frequencies[arguments.target_band])]
@@ -707,44 +777,11 @@ def write(arguments):
                  f"{AMP_TRIM_CODES} codes after the search, at {pull / 1e6:.2f} MHz a code (codes {threshold - 1} "
                  f"and {threshold} at {arguments.temperature:g} C).")
     row("osc_residue", drift + AMP_TRIM_CODES * pull)
+    lines.append("# osc_trim_pull is the amplitude trim's part of the residue alone, for the far end's landing.")
+    row("osc_trim_pull", AMP_TRIM_CODES * pull)
 
-    # pump currents
-    up = read_table("pump_up.txt", 2)
-    dn = read_table("pump_dn.txt", 2)
-    if np.any(up[:, 1] <= 0) or np.any(dn[:, 1] >= 0):
-        fail("a pump current has the wrong sign in pump_up.txt or pump_dn.txt")
-    lines.append("# Pump currents at the default trim code 4, from cpbias and cpsw.")
-    for vcp, current in up:
-        row("pump_up", round(vcp, 4), current)
-    for vcp, current in dn:
-        row("pump_dn", round(vcp, 4), -current)
-    trims = {}
-    for words in at_lines("pump_static.log", "trim_up"):
-        trims[int(words[0])] = float(words[1])
-    for words in at_lines("pump_static.log", "trim_dn"):
-        trims[int(words[0])] = trims.get(int(words[0]), math.nan) - float(words[1])
-    if sorted(trims) != list(range(8)) or not all(value > 0 for value in trims.values()):
-        fail("pump_static.log lacks a trim code")
-    for code in range(8):
-        row("pump_trim", code, trims[code] / trims[4])
-
-    # pump charge against the offset, each offset's last held cycle
-    kept = []
-    changes = []
-    for side in ("up", "dn"):
-        for offset, charge, change in held_charges(f"pump_charge_{side}.log"):
-            if offset == 0 and side == "dn":
-                continue
-            kept.append((offset, charge))
-            if abs(change) > max(CHARGE_SETTLED * abs(charge), CHARGE_RESOLUTION):
-                fail(f"the charge at {offset:g} ns still moves by {change * 1e15:.3f} fC between its last two cycles")
-            if offset != 0:
-                changes.append(abs(change) / abs(charge))
-    lines.append(f"# Charge into vcp in one reference cycle against dt, PFD, cpbias and cpsw on transistors, each offset "
-                 f"held until its charge settles (the last two cycles within {max(changes) * 100:.2f} %, and "
-                 f"within {CHARGE_RESOLUTION * 1e15:g} fC at zero).")
-    for offset, charge in sorted(kept):
-        row("pump_q", offset * 1e-9, charge)
+    pump_rows(row, lines)
+    charge_rows(row, lines)
 
     # pump noise, each source's own .noise with its current on, and the share of a cycle in which
     # it reaches vcp
@@ -784,13 +821,7 @@ def write(arguments):
     say(f"pump: D {duty_up:.4f} (UP) and {duty_dn:.4f} (DN), harmonic densities {white_up:.3g} and "
         f"{white_dn:.3g} A^2/Hz")
 
-    # filter
-    parts, rms = fit_filter("filter_ac.txt", 1 / 10e6)
-    lines.append(f"# Filter parts fitted to the AC impedance of lf loaded by vco_core's vtune input, "
-                 f"10 kHz to 300 MHz, {rms:.2f} % rms error.")
-    row("filter", *[float(value) for value in parts])
-    say(f"filter: R1 {parts[0]:.4g}, C1 {parts[1]:.4g}, C2 {parts[2]:.4g}, R3 {parts[3]:.4g}, "
-        f"C3 {parts[4]:.4g}, {rms:.2f} % rms error")
+    filter_rows(row, lines)
 
     # vtmon's window
     window, responses, stimulus = vtmon_window("vtmon.log", "vtmon.cir")
@@ -890,6 +921,124 @@ def write(arguments):
         output.write("\n".join(lines) + "\n")
 
 
+# Far end of the temperature range
+
+FAR_KEYS = {"temp_c", "osc", "osc_settled_ratio", "pump_up", "pump_dn", "pump_trim", "pump_q", "filter"}
+# (pump_q is the corner's, scaled by the currents)
+
+
+def far_temperature(arguments):
+    """The hottest temperature of the drift runs, hotter than the corner, at which the target band
+    stands above its frequency at the corner, or nothing. The varactors' curves move up in vtune
+    as they warm, so the lower landing end, where the gain falls, is reached there."""
+    corner = figures_of(arguments.corner_params)
+    band, amp = int(corner["target_band"]), int(corner["amp_code"])
+    runs = drift_runs(arguments.osc_bench, band, amp)
+    at_corner = [ghz for temperature, ghz, _ in runs if abs(temperature - arguments.temperature) < 1e-9]
+    if not at_corner:
+        _, points = survey(arguments.osc_bench, [f"amp{amp}.log"] if os.path.exists(f"amp{amp}.log")
+                           else ["survey_low.log", "survey_high.log"])
+        values = points.get((band, 0.6, amp))
+        if values is None:
+            fail(f"no run of band {band} at amp code {amp} at the corner's temperature")
+        at_corner = [values["f_ghz"]]
+    hottest = far_end(runs, arguments.temperature, at_corner[0])
+    if hottest is not None:
+        print(f"{hottest:g}")
+
+
+def far_end(runs, temperature, at_corner):
+    """The hottest of the drift runs, hotter than the corner, where the band stands above its
+    frequency at the corner, or None."""
+    above = [run[0] for run in runs if run[0] > temperature and run[1] > at_corner]
+    return max(above) if above else None
+
+
+def figures_of(path):
+    """The target band and the searched amp code, from a parameter file's comment on the step run."""
+    for line in read_lines(path):
+        match = re.match(r"# The oscillator's answer to a .* at band (\d+) and amp code (\d+),", line)
+        if match:
+            return {"target_band": match[1], "amp_code": match[2]}
+    fail(f"{path} names no target band and amp code")
+
+
+def far_write(arguments):
+    """The parameter file at the far end of the temperature range: the corner's file with the
+    curves, settled ratio, pump currents and filter of the runs at that temperature in this
+    folder, and the corner's charge scaled by the currents."""
+    corner = read_lines(arguments.corner_params)
+    kept = [line for line in corner if line.strip() and not line.startswith("#")
+            and line.split()[0] not in FAR_KEYS]
+    middle_ratios = [line.split() for line in corner if line.startswith("osc_settled_ratio ")]
+    if len(middle_ratios) != 2:
+        fail(f"{arguments.corner_params} lacks its two settled ratios")
+    lines = [f"# Generated by benches/model/far_end.sh from ngspice runs of the schematics at corner "
+             f"{arguments.corner} and {arguments.temperature:g} C, with the codes found at the corner; do not edit.",
+             f"# The rows of {', '.join(sorted(FAR_KEYS))} are from the runs at {arguments.temperature:g} C, "
+             f"pump_q by way of the currents. The others are the corner's, whose comments are in "
+             f"{arguments.corner_params}."]
+
+    def row(key, *values):
+        lines.append(" ".join([key] + [f"{value:.6g}" if isinstance(value, float) else str(value)
+                                       for value in values]))
+
+    row("temp_c", arguments.temperature)
+    _, points = survey(arguments.osc_bench, sorted(glob.glob("curve[0-9]*.log")))
+    if {amp for (band, vtune, amp) in points} != {arguments.amp_code}:
+        fail(f"a far end curve was not run at amp code {arguments.amp_code}")
+    bands = sorted({band for (band, vtune, amp) in points})
+    lines.append(f"# Curves of bands {' '.join(map(str, bands))} from "
+                 f"{min(v for _, v, _ in points):g} to {max(v for _, v, _ in points):g} V.")
+    for band in bands:
+        curve = {vtune: values["f_ghz"] * 1e9 for (code, vtune, amp), values in points.items() if code == band}
+        if len(curve) < 6 or HOLD_V not in curve:
+            fail(f"band {band}'s far end curve lacks a point")
+        for vtune in sorted(curve):
+            row("osc", band, vtune, curve[vtune])
+    lines.append(f"# The other bands keep the corner's row at {HOLD_V:g} V, which the reader needs of every band; "
+                 f"the far end's landing uses the bands above alone.")
+    for line in corner:
+        words = line.split()
+        if words[:1] == ["osc"] and int(words[1]) not in bands and abs(float(words[2]) - HOLD_V) < 1e-9:
+            lines.append(line)
+    step_curve = {vtune: values["f_ghz"] * 1e9 for (band, vtune, amp), values in points.items()
+                  if band == arguments.target_band}
+    _, low_middle, low_ratio = step_answer("osc_step_low", step_curve, arguments, lines)
+    middle = max(middle_ratios, key=lambda words: float(words[1]))
+    lines.append(f"# osc_settled_ratio at {low_middle:g} V is this run's, and at {float(middle[1]):g} V "
+                 f"the corner's own, whose step run was not repeated here.")
+    row("osc_settled_ratio", round(low_middle, 4), low_ratio)
+    lines.append(" ".join(middle))
+    pump_rows(row, lines)
+
+    # the corner's charge against dt, each side scaled by its current at the hold level here
+    def table(words_of, key):
+        rows = sorted((float(words[1]), float(words[2])) for words in words_of if words[0] == key)
+        if len(rows) < 2:
+            fail(f"{arguments.corner_params} lacks its {key} rows")
+        return np.array(rows)
+
+    corner_rows = [line.split() for line in corner if line.strip() and not line.startswith("#")]
+    far_up = read_table("pump_up.txt", 2)
+    far_dn = read_table("pump_dn.txt", 2)
+    scale_up = (np.interp(HOLD_V, far_up[:, 0], far_up[:, 1])
+                / np.interp(HOLD_V, *table(corner_rows, "pump_up").T))
+    scale_dn = (np.interp(HOLD_V, far_dn[:, 0], -far_dn[:, 1])
+                / np.interp(HOLD_V, *table(corner_rows, "pump_dn").T))
+    lines.append(f"# pump_q is the corner's charge against dt, scaled on the UP side by {scale_up:.4f} and on the DN "
+                 f"side by {scale_dn:.4f}, the ratios of the currents at {HOLD_V:g} V here and at the corner; the "
+                 f"charge runs were not made here.")
+    for dt, charge in table(corner_rows, "pump_q"):
+        row("pump_q", float(dt), float(charge * (scale_up if dt >= 0 else scale_dn)))
+    filter_rows(row, lines)
+    lines.append(f"# The corner's own rows:")
+    lines += kept
+    with open(arguments.output, "w") as output:
+        output.write("\n".join(lines) + "\n")
+    say(f"wrote {arguments.output} for {arguments.temperature:g} C")
+
+
 def main():
     parser = argparse.ArgumentParser(description="loop model parameters from the block runs")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -916,8 +1065,24 @@ def main():
     output.add_argument("--frequency", type=float, required=True)
     output.add_argument("--supply", type=float, required=True)
     output.add_argument("--output", required=True)
+    hot = commands.add_parser("far-temperature")
+    hot.add_argument("--corner-params", required=True)
+    hot.add_argument("--osc-bench", required=True)
+    hot.add_argument("--temperature", type=float, required=True)
+    far = commands.add_parser("far-write")
+    far.add_argument("--corner", required=True)
+    far.add_argument("--corner-params", required=True)
+    far.add_argument("--osc-bench", required=True)
+    far.add_argument("--temperature", type=float, required=True)
+    far.add_argument("--target-band", type=int, required=True)
+    far.add_argument("--amp-code", type=int, required=True)
+    far.add_argument("--output", required=True)
     arguments = parser.parse_args()
-    if arguments.command == "bands":
+    if arguments.command == "far-temperature":
+        far_temperature(arguments)
+    elif arguments.command == "far-write":
+        far_write(arguments)
+    elif arguments.command == "bands":
         choose_bands(arguments)
     elif arguments.command == "bias-points":
         for row in bias_points(arguments.cycle, arguments.count):

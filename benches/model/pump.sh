@@ -3,6 +3,8 @@
 # Source with header, netlist, stdcells, root and supply set.
 
 reference_period=6.6667
+charge_offsets="0.05 0.2 0.4 0.7 1.0 1.2"
+charge_hold=6
 
 # write the bias and pump with static drives, vcp forced through vam
 pump_static_part() {
@@ -508,4 +510,24 @@ echo "@ done"
 .endc
 .end
 DECK
+}
+
+# write the two charge decks, UP and DN, with the offsets of fdiv against the reference in ns,
+# each held for charge_hold cycles, leads first
+# A slow phase error sees the charge of an offset held from cycle to cycle, and the filter node
+# carries each cycle's step into the next, so one side's offsets rise in turn and the reader
+# takes each one's last cycle.
+write_charge_decks() {
+    local side sign offset value cycle
+    for side in up dn; do
+        sign=""
+        [ $side = dn ] && sign=-
+        for offset in 0 $charge_offsets; do
+            [ $offset = 0 ] && value=0 || value=$sign$offset
+            for ((cycle = 0; cycle < charge_hold; cycle++)); do
+                echo "$value"
+            done
+        done > pump_charge_$side.cycles
+        pump_charge_deck pump_charge_$side.cycles > pump_charge_$side.cir
+    done
 }

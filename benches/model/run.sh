@@ -23,10 +23,32 @@ shared_run "$blocks" env SIGNOFF_DIR="$blocks" SIGNOFF_HEADER="$header" SIGNOFF_
 params=$blocks/nahir.params
 [ -s "$params" ] || fail "no parameter file in $blocks"
 
+# The lower landing end at the far end of the temperature range, where the codes found at the
+# corner are held: the bands whose lower landing ends give the least bandwidth at the corner
+# are run there, when the target band stands higher there than at the corner
+far_temperature=$(cd "$blocks" && "${PYTHON_EXE:-python3}" "$here/params.py" far-temperature --corner-params nahir.params \
+    --osc-bench "$root/benches/osc" --temperature "$(awk '$1 == "temp_c" { print $2 }' "$params")") \
+    || fail "the far end of the temperature range was not found"
+far=()
+if [ -n "$far_temperature" ]; then
+    "$model" --params "$params" --sweep > sweep_corner.txt 2> sweep_corner.log || true
+    far_bands=$(awk '$2 == "landing-" && NF == 8 { print $3, $7 }' sweep_corner.log | sort -k2,2g \
+        | awk '!seen[$1]++ { print $1 }' | head -3 | tr '\n' ' ')
+    [ -n "$far_bands" ] || fail "the corner's sweep gave no lower landing end, see $run_dir/sweep_corner.log"
+    say "far end: bands $far_bands at $far_temperature C"
+    mkdir -p "far$far_temperature"
+    env SIGNOFF_DIR="$run_dir/far$far_temperature" SIGNOFF_HEADER="$header" SIGNOFF_NETLIST="$netlist" \
+        SIGNOFF_CORNER="$corner" FAR_TEMPERATURE="$far_temperature" FAR_BANDS="$far_bands" CORNER_BLOCKS="$blocks" \
+        bash "$here/far_end.sh" "$corner" || fail "the runs at $far_temperature C failed, see $run_dir/far$far_temperature"
+    far=(--far-end "far$far_temperature/far.params")
+else
+    say "far end: the target band stands highest at the corner's own temperature, so no run"
+fi
+
 # Run the model: the N sweep, then fractional mode at each judged N
 status=0
 say "model: N sweep"
-if ! "$model" --params "$params" --sweep > sweep.txt 2> sweep.log; then
+if ! "$model" --params "$params" --sweep "${far[@]}" > sweep.txt 2> sweep.log; then
     echo "error: the model's sweep failed, see $run_dir/sweep.log:" >&2
     grep -E '^nahir_model' sweep.log | head -20 >&2 || true
     status=1

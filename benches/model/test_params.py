@@ -209,6 +209,13 @@ with tempfile.TemporaryDirectory() as folder:
     check("drift runs that miss an end fail", fails(params.temperature_residue, runs[:1], 27.0, 4.18784e9))
     check("a corner outside the drift runs fails", fails(params.temperature_residue, runs, 150.0, 4.18784e9))
 
+    # Far end: the hottest drift run, hotter than the corner, where the band stands above it
+    runs = [(27.0, 4.18917, 1.0), (125.0, 4.18842, 1.0)]
+    check("a cold corner below both warmer runs takes the hottest", params.far_end(runs, -40.0, 4.18357) == 125.0)
+    check("a warmer run under the corner's frequency is left out", params.far_end(runs, -40.0, 4.18900) == 27.0)
+    check("a corner above every warmer run has no far end", params.far_end(runs, 27.0, 4.18917) is None)
+    check("the hottest corner has no far end", params.far_end([(-40.0, 4.19, 1.0)], 125.0, 4.18) is None)
+
     # vtmon: a first-order lag of known time constant gives back that constant from every step,
     # and thresholds out of order or a missing measure fail
     with open("vtmon.cir", "w") as deck:

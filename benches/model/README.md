@@ -32,7 +32,7 @@ below it fails the measure instead of giving a short count.
 | amp search | a search of the amp code on amp_hi at the band that locks N = 27.9 | amp_hi |
 | drift and start-up | the target band at vtune 0.6 V and the searched amp code at -40 and 125 °C, then start-up runs from code 0 up, after the amp search | osc_tempco, osc_residue, osc_start |
 | curves | vtune 0.15, 0.25, 0.35, 0.45, 0.55, 0.6, 0.7, 0.85 and 1.05 V of every band that the band search can end on for the model's N sweep and its fractional runs, one deck a band, at the searched amp code | osc rows |
-| vtune step | benches/model/osc_step.sp at the target band and the searched amp code, vtune stepped from 0.575 to 0.625 V at 30 ns, and the same run without the step, 205 ns each | osc_vtune_immediate, osc_vtune_lag |
+| vtune steps | benches/model/osc_step.sp at the target band and the searched amp code, vtune stepped from 0.575 to 0.625 V at 30 ns, and the same run without the step, 205 ns each; then the same pair from 0.375 to 0.425 V, to 110 ns | osc_vtune_immediate, osc_vtune_lag (the first pair), osc_settled_ratio (both) |
 | pump | DC sweeps of the UP and DN currents over vcp 0.35 to 0.85 V, every trim code, .noise from 1 kHz to 10 GHz with each current on | pump_up, pump_dn, pump_trim, pump_noise_up, pump_noise_dn, pump_white |
 | pump charge | PFD, bias and pump on transistors into the filter held at 0.6 V through 10 kOhm, two runs (UP and DN), each offset of fdiv against the reference held for six cycles, 0, 0.05, 0.2, 0.4, 0.7, 1.0 and 1.2 ns of each sign | pump_q, and the switch timing for pump_duty |
 | filter | AC impedance of lf loaded by vco_core's vtune input, fitted from 10 kHz to 300 MHz | filter |
@@ -57,8 +57,15 @@ about 110 Ohm instead of the filter's last section, so that only the tank's own 
 step_response.py takes the frequency over groups of four cycles, subtracts the run without the
 step, and fits the share at once and one or two first-order poles, two only where they fit
 clearly better. The settled level is fitted too, because the curves are read within 10 ns of
-the oscillator's start and their chord over the step falls up to 3 % short of what the step run
-settles at. A part slower than the 175 ns after the step is taken as settled.
+the oscillator's start, before the varactor gates and the ladder taps settle. Around 0.6 V their
+chord over the step falls up to 3 % short of what the step run settles at, and near 0.4 V it
+reads above it, because the low end's gain is falling there. The second pair steps from 0.375 V,
+so that it spans the lower landing ends of the sweep (0.39 to 0.43 V at tt, ss and ff). Each
+pair's settled gain over the curve's chord across its step is written as osc_settled_ratio at
+the step's middle, and the model scales each step of every curve by that ratio (model/README.rst).
+The ratio is linear between the two middles and held past them, so the upper landing ends near
+0.8 V take the ratio at 0.6 V, which no run checks there. A part slower than the 175 ns after the
+step is taken as settled.
 
 The charge runs hold each offset, because a slow phase error sees the charge of a held offset
 and the filter node carries each cycle's step into the next. With the offsets alternating in
@@ -91,6 +98,39 @@ describes. The run took 15 to 21 processor-seconds a corner.
 The MMD latency is the only one of the four under which no checked cycle is miscounted, and
 the run fails when none or more than one fits. fcnt_div is twice the period of f8 over the input
 period while the modulus is 16.
+
+## Far end of the temperature range
+
+The band search and the amp calibration end at the corner's temperature, and the codes are then
+held while the chip warms or cools. The varactors' curves move up in vtune as they warm, so the
+gain at the low end falls with temperature. After the block runs, run.sh asks params.py for the
+hottest temperature of the drift runs, hotter than the corner, at which the target band stands
+above its frequency at the corner: there the lower landing end lies lowest and the gain there is
+least. When there is one, run.sh runs the model's sweep on the corner's file alone, takes the
+three bands whose lower landing ends give the least bandwidth, and calls far_end.sh, which runs
+at that temperature, in far<T>/ of the run folder:
+
+| runs | parameters |
+|---|---|
+| the three bands' curves at 0.35 to 0.6 V in steps of 0.05 V, at the corner's searched amp code | osc rows of those bands |
+| the vtune step pair from 0.375 V at the first of them, to 110 ns | osc_settled_ratio near 0.4 V (the one at 0.6 V stays the corner's) |
+| pump currents and trims, as at the corner | pump_up, pump_dn, pump_trim, and pump_q as the corner's charge scaled on each side by the ratio of its current at 0.6 V |
+| filter, as at the corner | filter |
+
+The charge runs are not repeated there, because they would cost about 7 processor-minutes; the
+charge's slope follows Icp, which the scaling carries. params.py writes far<T>/far.params from
+these and keeps the corner's other rows (the other bands keep the corner's point at 0.6 V, which
+the reader needs of every band), and the sweep that gives the bench's figures takes it with
+--far-end. For each N whose band is one of the
+three, the lower landing end is then also evaluated at T: the target half a band step and one
+count below the band's frequency at the hold level at the corner, found on the band's curve at
+T, less the amplitude trim's pull. The other bands get no point at T, and vtmon's window there is
+the corner's, because vtmon was not run at T.
+
+With the drift runs of CI's run of a1d54e0, only ff qualifies (125 C, where band 24 stands
+4.85 MHz above its frequency at -40 C). At tt the band stands highest at 27 C, its own
+temperature; at ss it stands highest at 27 C, which is colder than the corner, where the curves
+move down in vtune and the gain at the low end rises.
 
 ## Estimates
 
@@ -175,6 +215,7 @@ files.
 | oscillator | band survey, amp search, drift, start-up, curves, kicks, the cycle run and its bias points | vco_core, vco_tail, ampdet, div2 |
 | pump | pump currents and noise | cpbias, cpsw |
 | charge | pump charge | pfd, cpbias, cpsw, lf |
+| far_oscillator, far_pump, far_filter | the far end's runs, keyed by the far end's header and, for the curves, its bands and amp code | as oscillator, pump and filter |
 | filter | filter, keyed by the target band as well | vco_core, vco_tail, lf |
 | mmd | MMD | mmd of blocks/top/mmd.sp |
 | coil | coil noise | none (the coil is in the header) |
