@@ -450,6 +450,25 @@ int run_sweep(const Options& o, const Parameters& p)
     std::vector<std::string> unreachable;
     int in_hysteresis = 0;
 
+    // Linearise the loop at one lock point of the sweep, keep its extremes and list it
+    auto judge = [&](const Parameters& at, double n, int band, int trim, double vtune, const char* name) {
+        LockPoint point;
+        point.ndiv = n;
+        point.band = band;
+        point.vtune = vtune;
+        point.trim = trim;
+        point.fractional = true;
+        point.seed = sequenced_mash_seed();
+        Linearised lin = linearise(at, point, false);
+        double bw = lin.loop.bandwidth();
+        double pk = lin.loop.peaking_db();
+        keep(bw_min, bw, false, n, band, name);
+        keep(bw_max, bw, true, n, band, name);
+        keep(peaking, pk, true, n, band, name);
+        std::fprintf(stderr, "%7.2f %-10s %4d %4d %7.3f %9.1f %8.3f %8.3f\n", n, name, band, trim, vtune,
+                     lin.loop.kvco / 1e6, bw / 1e6, pk);
+    };
+
     // The blocks at the far end of the temperature range, where the codes found at this corner
     // carry the lower landing end
     std::optional<Parameters> far;
@@ -529,21 +548,7 @@ int run_sweep(const Options& o, const Parameters& p)
                              where.name, band, trim, vtune);
             }
 
-            LockPoint point;
-            point.ndiv = n;
-            point.band = band;
-            point.vtune = vtune;
-            point.trim = trim;
-            point.fractional = true;
-            point.seed = sequenced_mash_seed();
-            Linearised lin = linearise(p, point, false);
-            double bw = lin.loop.bandwidth();
-            double pk = lin.loop.peaking_db();
-            keep(bw_min, bw, false, n, band, where.name);
-            keep(bw_max, bw, true, n, band, where.name);
-            keep(peaking, pk, true, n, band, where.name);
-            std::fprintf(stderr, "%7.2f %-10s %4d %4d %7.3f %9.1f %8.3f %8.3f\n", n, where.name, band, trim, vtune,
-                         lin.loop.kvco / 1e6, bw / 1e6, pk);
+            judge(p, n, band, trim, vtune, where.name);
         }
 
         // The lower landing end at the far end of the temperature range: the search here ends
@@ -574,22 +579,8 @@ int run_sweep(const Options& o, const Parameters& p)
                 std::fprintf(stderr, "%7.2f %-10s %4d %4d  under vtmon's low clear threshold (vtune %.4f V)\n", n,
                              far_name, band, trim, vtune);
             }
-            LockPoint point;
-            point.ndiv = n;
-            point.band = band;
-            point.vtune = vtune;
-            point.trim = trim;
-            point.fractional = true;
-            point.seed = sequenced_mash_seed();
-            Linearised lin = linearise(*far, point, false);
-            double bw = lin.loop.bandwidth();
-            double pk = lin.loop.peaking_db();
-            keep(bw_min, bw, false, n, band, far_name);
-            keep(bw_max, bw, true, n, band, far_name);
-            keep(peaking, pk, true, n, band, far_name);
             keep(far_low, vtune, false, n, band, far_name);
-            std::fprintf(stderr, "%7.2f %-10s %4d %4d %7.3f %9.1f %8.3f %8.3f\n", n, far_name, band, trim, vtune,
-                         lin.loop.kvco / 1e6, bw / 1e6, pk);
+            judge(*far, n, band, trim, vtune, far_name);
         }
     }
 
