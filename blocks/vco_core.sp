@@ -8,10 +8,10 @@ XRbias_b vbb gnd gnd rppd w=0.5u l=28.8u                  $ 15k
 XCvbb vbb gnd cap_cmim w=36.5u l=36.5u                    $ 2 pF, holds vbb against the base current pulses
 
 * varactor gate ladder on a diode that tracks the varactors' threshold
-XRladder_a vcc vgate3 gnd rppd w=0.5u l=114.4u            $ 59.5k, about 20 uA, vgate3 near 1.31 V
+XRladder_a vcc vgate3 gnd rppd w=0.5u l=119.7u            $ 62.3k, about 20 uA, vgate3 near 1.25 V
 XRladder_b vgate3 vgate2 gnd rppd w=0.5u l=18.2u          $ 9.5k, 0.19 V between sections
 XRladder_c vgate2 vgate1 gnd rppd w=0.5u l=14.4u          $ 7.5k, 0.15 V between sections
-XRladder_d vgate1 vdiode gnd rppd w=0.5u l=47.1u          $ 24.5k, vgate1 near 0.97 V
+XRladder_d vgate1 vdiode gnd rppd w=0.5u l=41.8u          $ 21.7k, vgate1 near 0.92 V, low enough that the gain holds down to 0.4 V at ff and 125 C
 XMdiode vdiode vdiode gnd gnd sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ one varactor finger near threshold, so the biases follow the varactors over process and temperature
 
 * ladder tap capacitors
