@@ -237,7 +237,9 @@ Outcome pump_enables(const Parameters& p, Mode mode, double least_lead)
     advance(loop, watch, lock_limit);
     Status s = loop.status();
     Outcome outcome;
-    outcome.pass = watch.bias_lead >= least_lead && watch.switches_without_bias == 0
+    // The lead is a whole number of polls, each time read as a sum in floating point, so it is
+    // compared with a tolerance far under one poll
+    outcome.pass = watch.bias_lead >= least_lead - 1e-3 * poll && watch.switches_without_bias == 0
                    && watch.bias_falls == 0 && s.bias_en && s.lock;
     outcome.detail = format("bias_en %.2f us ahead of the release (at least %.2f), cp_en without "
                             "bias_en at %d polls, bias_en fell %d times, lock %d",
