@@ -308,10 +308,10 @@ if group_made oscillator; then
     # own level and at the low end of the landing range
     step_start=$(awk '/^\.param vtune_start=/ { sub(/.*vtune_start=/, ""); print $1 }' "$here/osc_step.sp")
     step_size=$(awk '/^\.param vtune_start=/ { sub(/.*vtune_step=/, ""); print $1 }' "$here/osc_step.sp")
-    for level in "$step_start:osc_step:" "$step_low_start:osc_step_low:$step_low_stop"; do
-        IFS=: read -r start name stop <<< "$level"
-        osc_step_deck "$start" "$step_size" $name.txt "$stop" > $name.cir \
-            && osc_step_deck "$start" 0 ${name}_reference.txt "$stop" > ${name}_reference.cir \
+    for level in "$step_start:osc_step" "$step_low_start:osc_step_low"; do
+        IFS=: read -r start name <<< "$level"
+        osc_step_deck "$start" "$step_size" $name.txt > $name.cir \
+            && osc_step_deck "$start" 0 ${name}_reference.txt > ${name}_reference.cir \
             || fail "benches/model/osc_step.sp lacks a setting or its output"
     done
 

@@ -65,8 +65,8 @@ take_group far_oscillator "$header" oscillator_cells.spice far.key || {
     done
     target_band=${far_bands%% *}
     step_size=$(awk '/^\.param vtune_start=/ { sub(/.*vtune_step=/, ""); print $1 }' "$here/osc_step.sp")
-    osc_step_deck "$step_low_start" "$step_size" osc_step_low.txt "$step_low_stop" > osc_step_low.cir \
-        && osc_step_deck "$step_low_start" 0 osc_step_low_reference.txt "$step_low_stop" > osc_step_low_reference.cir \
+    osc_step_deck "$step_low_start" "$step_size" osc_step_low.txt > osc_step_low.cir \
+        && osc_step_deck "$step_low_start" 0 osc_step_low_reference.txt > osc_step_low_reference.cir \
         || fail "benches/model/osc_step.sp lacks a setting or its output"
 }
 cell_netlist "cpbias cpsw" "$netlist" > pump_cells.spice

@@ -434,24 +434,21 @@ DECK
 }
 
 # The second vtune step starts here, so that it spans the lower landing ends of the model's sweep
-# (0.39 to 0.43 V at tt, ss and ff). It is read for its settled gain alone, which the old cell's
-# runs at ff gave within 0.3 % whether fitted to 58 or to 173 ns after the step, so it stops at
-# 110 ns.
+# (0.39 to 0.43 V at tt, ss and ff). It runs as long as the first, because at tt its answer has a
+# second pole near 30 ns, which a run to 110 ns could not fit.
 step_low_start=0.375
-step_low_stop=110n
 
 # write the vtune step deck at target_band and curve_amp, with the start level, the step (0 for
-# the reference run), its output file and, if given, its stop time
+# the reference run) and its output file
 osc_step_deck() {
-    local start=$1 step=$2 output=$3 stop=${4:-}
+    local start=$1 step=$2 output=$3
     awk -v header="$header" -v netlist="$netlist" -v band="$target_band" -v amp="$curve_amp" -v step="$step" \
-        -v start="$start" -v output="$output" -v stop="$stop" '
+        -v start="$start" -v output="$output" '
         $0 == ".include \"header.spice\"" { print ".include \"" header "\""; included++; next }
         $0 == ".include \"cells.spice\"" { print ".include \"" netlist "\""; included++; next }
         /^\.param band=/ { print ".param band=" band " amp=" amp; set++; next }
         /^\.param vtune_start=/ { sub(/vtune_start=[^ ]*/, "vtune_start=" start); sub(/vtune_step=[^ ]*/, "vtune_step=" step); set++ }
-        /^\.param step_time=/ { if (stop != "") sub(/stop_time=[^ ]*/, "stop_time=" stop); timed++ }
         /tank_voltage\.txt/ { gsub(/tank_voltage\.txt/, output); named++ }
         { print }
-        END { exit !(included == 2 && set == 2 && timed == 1 && named) }' "$here/osc_step.sp"
+        END { exit !(included == 2 && set == 2 && named) }' "$here/osc_step.sp"
 }
