@@ -931,7 +931,7 @@ def far_temperature(arguments):
     """The hottest temperature of the drift runs, hotter than the corner, at which the target band
     stands above its frequency at the corner, or nothing. The varactors' curves move up in vtune
     as they warm, so the lower landing end, where the gain falls, is reached there."""
-    corner = figures_of(arguments.corner_params)
+    corner = step_band_and_code(arguments.corner_params)
     band, amp = int(corner["target_band"]), int(corner["amp_code"])
     runs = drift_runs(arguments.osc_bench, band, amp)
     at_corner = [ghz for temperature, ghz, _ in runs if abs(temperature - arguments.temperature) < 1e-9]
@@ -954,7 +954,7 @@ def far_end(runs, temperature, at_corner):
     return max(above) if above else None
 
 
-def figures_of(path):
+def step_band_and_code(path):
     """The target band and the searched amp code, from a parameter file's comment on the step run."""
     for line in read_lines(path):
         match = re.match(r"# The oscillator's answer to a .* at band (\d+) and amp code (\d+),", line)

@@ -42,7 +42,7 @@ if [ -n "$far_temperature" ]; then
         bash "$here/far_end.sh" "$corner" || fail "the runs at $far_temperature C failed, see $run_dir/far$far_temperature"
     far=(--far-end "far$far_temperature/far.params")
 else
-    say "far end: the target band stands highest at the corner's own temperature, so no run"
+    say "far end: no drift run hotter than the corner stands above its frequency there, so no run"
 fi
 
 # Run the model: the N sweep, then fractional mode at each judged N
