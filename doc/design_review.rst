@@ -671,6 +671,12 @@ are not covered yet.
      - medium
      - 15 pF on each varactor ladder tap; R1 15.9 kOhm, C1 140 pF.
      - Model bench bandwidth and peaking.
+   * - R40
+     - Curves read before settling, at ff's -40 C alone, hid 0.549 MHz at ff's lower landing end
+       once warmed to 125 C.
+     - medium
+     - Varactor ladder taps 55 mV lower; section 2 at 8 fingers.
+     - Model bench bandwidth_low with the far end.
 
 Review of the PFD-and-pump revision
 -----------------------------------

@@ -38,8 +38,8 @@ built is listed in signoff/pending, which CI prints. Jitter is an estimate.
 |---|---|---|---|
 | range_low, range_high | 4.1 GHz covered, 4.3 GHz covered | 3.854 to 4.603 GHz (tt), 3.689 to 4.439 GHz (ss), 4.035 to 4.781 GHz (ff) | osc bench at each corner in CI's run of a1d54e0, schematic |
 | band_overlap | at least 30 % | 93.4 % (tt), 74.5 % (ss), 111.9 % (ff) | osc bench in CI's run of a1d54e0, schematic |
-| bandwidth_low, bandwidth_high | 0.7 to 1.3 MHz | 0.897 to 1.201 MHz (tt), 0.977 to 1.235 MHz (ss), 0.744 to 1.169 MHz (ff) in CI's run of a1d54e0 | model bench: the model over N = 27.33 to 28.67 in steps of 0.01 at the default trim, with the lock point at the searched band and at both ends of its landing range, the residue measured at the corner (7.57, 6.47 and 6.70 MHz), vtmon's measured window, the tuning curves at the calibrated amp code and the oscillator's measured answer to a vtune step; every lock point lies inside vtmon's clear thresholds |
-| peaking | at most 1.5 dB | 0.94 dB (tt), 1.00 dB (ss), 1.20 dB (ff) in CI's run of a1d54e0 | model bench, the same sweep |
+| bandwidth_low, bandwidth_high | 0.7 to 1.3 MHz | 0.893 to 1.237 MHz (tt), 0.790 to 1.266 MHz (ss), 0.807 to 1.221 MHz (ff), the model bench by hand on the lowered varactor ladder; the least at tt is band 11's lower landing end at 27 C, at ss band 9's upper landing end at 125 C, at ff band 19's lower landing end at -40 C (0.856 MHz at the lower landing ends at 125 C, after a band search at -40 C) | model bench: the model over N = 27.33 to 28.67 in steps of 0.01 at the default trim, with the lock point at the searched band and at both ends of its landing range, the residue measured at the corner, vtmon's measured window, the tuning curves at the calibrated amp code scaled to the settled gain of vtune steps at 0.4 and 0.6 V, and the oscillator's measured answer to a vtune step; at ff the lower landing ends of the three slowest bands are also run at 125 C; every lock point lies inside vtmon's clear thresholds |
+| peaking | at most 1.5 dB | 0.94 dB (tt), 1.03 dB (ss), 1.14 dB (ff), the same runs | model bench, the same sweep |
 | jitter, 10 kHz to 75 MHz, fractional mode | at most 1.5 ps | 0.93 ps (tt), 0.97 ps (ss), 0.78 ps (ff) in CI's run of a1d54e0, estimates, the worst of N = 27.33, 27.9, 27.998, 28.002 and 28.67 (at 27.998 or 28.002); the MASH's noise folded by the pump is 0.71, 0.63 and 0.67 ps of it there, over its 0.5 ps share (listed) | model bench: every source of the architecture's budget from .noise at the corner (pump with D² on its slow part, oscillator with base, tail and flicker noise through the impulse sensitivity function, PFD, MMD, /2 and output buffer at their switching points), the MASH through the measured Q(dt), and the assumed crystal reference (-130 dBc/Hz at 10 kHz, -155 dBc/Hz floor); doc/phase_noise.png by source |
 | lock_time, from reset | at most 40 us | 34.7 us (tt), 37.4 us (ss), 32.7 us (ff) in CI's run of a1d54e0, the worst of the five N; the absolute phase error at lock is 10.7, 15.4 and 10.6 ps (lock_abs_error_ps, static error included) | model bench: the model with the Verilated logic, from reset through the whole sequence to a phase error under 10 ps of its final mean |
 | frac_spur (stretch) | at most -40 dBc | -47.6 dBc (tt), -48.1 dBc (ss), -51.3 dBc (ff) in CI's run of a1d54e0, the worst of the five N (near integer N) | model bench |

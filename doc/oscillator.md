@@ -40,21 +40,32 @@ loads.
 
 A higher band code switches in more capacitance, so the frequency falls as the code rises. Band
 0 is the highest and band 31 the lowest. A step is about 22 MHz at 4.2 GHz, and adjacent bands
-overlap by at least 74 % of a step. Raising vtune raises the frequency. The gain is about
-110 MHz/V near 4.2 GHz and flat within ±7 % over vtune 0.4 to 0.8 V at tt, ss and ff.
+overlap by at least 72 % of a step. Raising vtune raises the frequency. The gain is about
+100 to 115 MHz/V near 4.2 GHz. Over vtune 0.4 to 0.8 V the chords of the band that reaches
+4.2 GHz lie within 5.0 % (tt), 13.1 % (ss) and 3.7 % (ff) of their mean, read within 10 ns of the
+start (the osc bench by hand on the present cell); at ss the gain falls from 0.75 V up. Settled,
+the gain near 0.4 V is lower than that reading: a vtune step from 0.375 to 0.425 V settles at
+94.6 MHz/V at tt, 101.8 at ss, 85.7 at ff and 82.3 at ff and 125 C (band 19 there), against
+108.1, 114.6 and 103.7 MHz/V for the step from 0.575 V (the model bench's step runs by hand on
+the present cell).
 
 The varactor sections are sg13_lv_nmos devices with rfmode=1, their sources and drains on vtune
-and their gates coupled to the tank. Their gate biases are 0.97, 1.12 and 1.31 V at tt, taken
+and their gates coupled to the tank. Their gate biases are 0.92, 1.07 and 1.26 V at tt, taken
 from a ladder that stands on one diode-connected varactor finger, so the sections follow the
-varactors' threshold over process and temperature. The top section sees only a third of the
-swing, which keeps every gate within 1.2 V of vtune at the target swing.
+varactors' threshold over process and temperature. The ladder hangs from vcc through a resistor,
+so the taps also move with vcc: at ff and -40 C band 18's curve stands about 35 mV higher in
+vtune at 2.625 V than at 2.5 V, and warming to 125 C moves it about 25 mV higher again. The taps
+stand low enough that the lowest section's lower flank stays below ff's lower landing ends when
+warm, which costs gain at ss's upper end (doc/failures/loop-bandwidth-low-warm-ff.md). The top section sees
+only a third of the swing, which keeps every gate within 1.2 V of vtune at the target swing.
 
 Each ladder tap (vgate1 to vgate3) holds 15 pF of cap_cmim. A vtune step couples charge through
 the varactors' gate-to-channel capacitance into their gates and on into the taps, and without
 the capacitors the taps returned it through tens of kOhm, so a third of the gain arrived over
-about 50 ns. With them the frequency answers a vtune step by 73 to 76 % of its settled change at
-once and by the rest through one pole of 6.6 to 10 ns, as the gates return through their 31 kOhm
-(the model bench's step runs at tt, ss and ff, band 15, 8 and 24 at the calibrated amp code).
+about 50 ns. With them the frequency answers a vtune step from 0.575 V by 72 to 75 % of its
+settled change at once and by the rest through one pole of 7.0 to 8.7 ns, as the gates return
+through their 31 kOhm (the model bench's step runs by hand on the present cell at tt, ss and ff,
+bands 16, 8 and 24 at the calibrated amp code).
 About 2 to 3 % still follows over a few hundred ns as the taps settle. The loop model carries
 the answer that the step runs measure.
 
@@ -202,11 +213,14 @@ the other end of the range, tt lands, ff misses by 0.2 MHz and ss by 2.6 MHz. Th
 takes its own residue from the model's block runs (the searched code over the three
 temperatures and two codes of the amplitude trim's pull, model/README.rst).
 
-The ladder taps' capacitors came after these runs. On the present cell the osc bench in CI's run
-of a1d54e0 gives least reaches of 21.40 (tt), 21.61 (ss) and 20.17 MHz (ff) and drifts of 5.98,
-4.52 and 5.87 MHz with the code from the corner's own temperature, so every corner still lands
-(19.9, 20.0 and 18.9 MHz). The other end's codes have not been run on the present cell, and with
-the residues above ff would miss by 0.65 MHz.
+The ladder taps' capacitors and the lower ladder came after these runs. On the present cell the
+osc bench by hand gives least reaches of 21.61 (tt), 19.82 (ss) and 21.55 MHz (ff) and drifts of
+5.80, 4.80 and 6.26 MHz with the code from the corner's own temperature, which put the landing
+at 20.0, 20.3 and 19.2 MHz. tt and ff land, and ss misses by 0.5 MHz with the gain taken 10 %
+low, because the lower ladder took gain from ss's upper end (listed as temperature-drift). The
+model's sweep at ss, with the gain as the block runs measure it, keeps every landing end 33 mV
+inside vtmon's high clear threshold (the model bench by hand). The other end's codes have not
+been run on the present cell.
 
 A temperature slope on the hold level can't close the gap. It comes from the bandgap, so it is
 the same at every process, while the drift is not. From -40 to 125 °C the frequency at a fixed

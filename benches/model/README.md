@@ -32,7 +32,7 @@ below it fails the measure instead of giving a short count.
 | amp search | a search of the amp code on amp_hi at the band that locks N = 27.9 | amp_hi |
 | drift and start-up | the target band at vtune 0.6 V and the searched amp code at -40 and 125 °C, then start-up runs from code 0 up, after the amp search | osc_tempco, osc_residue, osc_start |
 | curves | vtune 0.15, 0.25, 0.35, 0.45, 0.55, 0.6, 0.7, 0.85 and 1.05 V of every band that the band search can end on for the model's N sweep and its fractional runs, one deck a band, at the searched amp code | osc rows |
-| vtune steps | benches/model/osc_step.sp at the target band and the searched amp code, vtune stepped from 0.575 to 0.625 V at 30 ns, and the same run without the step, 205 ns each; then the same pair from 0.375 to 0.425 V, to 110 ns | osc_vtune_immediate, osc_vtune_lag (the first pair), osc_settled_ratio (both) |
+| vtune steps | benches/model/osc_step.sp at the target band and the searched amp code, vtune stepped from 0.575 to 0.625 V at 30 ns, and the same run without the step, 205 ns each; then the same pair from 0.375 to 0.425 V | osc_vtune_immediate, osc_vtune_lag (the first pair), osc_settled_ratio (both) |
 | pump | DC sweeps of the UP and DN currents over vcp 0.35 to 0.85 V, every trim code, .noise from 1 kHz to 10 GHz with each current on | pump_up, pump_dn, pump_trim, pump_noise_up, pump_noise_dn, pump_white |
 | pump charge | PFD, bias and pump on transistors into the filter held at 0.6 V through 10 kOhm, two runs (UP and DN), each offset of fdiv against the reference held for six cycles, 0, 0.05, 0.2, 0.4, 0.7, 1.0 and 1.2 ns of each sign | pump_q, and the switch timing for pump_duty |
 | filter | AC impedance of lf loaded by vco_core's vtune input, fitted from 10 kHz to 300 MHz | filter |
@@ -113,7 +113,7 @@ at that temperature, in far<T>/ of the run folder:
 | runs | parameters |
 |---|---|
 | the three bands' curves at 0.35 to 0.6 V in steps of 0.05 V, at the corner's searched amp code | osc rows of those bands |
-| the vtune step pair from 0.375 V at the first of them, to 110 ns | osc_settled_ratio near 0.4 V (the one at 0.6 V stays the corner's) |
+| the vtune step pair from 0.375 V at the first of them | osc_settled_ratio near 0.4 V (the one at 0.6 V stays the corner's) |
 | pump currents and trims, as at the corner | pump_up, pump_dn, pump_trim, and pump_q as the corner's charge scaled on each side by the ratio of its current at 0.6 V |
 | filter, as at the corner | filter |
 
@@ -127,10 +127,11 @@ count below the band's frequency at the hold level at the corner, found on the b
 T, less the amplitude trim's pull. The other bands get no point at T, and vtmon's window there is
 the corner's, because vtmon was not run at T.
 
-With the drift runs of CI's run of a1d54e0, only ff qualifies (125 C, where band 24 stands
-4.85 MHz above its frequency at -40 C). At tt the band stands highest at 27 C, its own
+On the present cells only ff qualifies (the model bench by hand): at 125 C band 24 stands
+4.76 MHz above its frequency at -40 C. At tt the band stands highest at 27 C, its own
 temperature; at ss it stands highest at 27 C, which is colder than the corner, where the curves
-move down in vtune and the gain at the low end rises.
+move down in vtune and the gain at the low end rises. The upper landing ends are not run at
+another temperature.
 
 ## Estimates
 
@@ -194,10 +195,12 @@ which it falls. sweep.log in the run folder lists every case of the sweep.
 The bench keeps at most two ngspice processes going, one thread each. The amp search holds one
 of the two while the other groups run, and the drift and start-up runs hold it while the curves
 and the step runs go on. It prints its processor-minutes at its end, and command.log gives them
-by run. The curve decks take most of it (6 to 9 processor-minutes a corner by hand), then the
-step runs and the charge runs (about 3.5 and 3.8), the band survey, the PFD bench and the MMD
-deck; the model's own part (the sweep of 135 values of N and the five fractional runs) takes
-under a processor-minute. README gives the bench's cost in CI beside the
+by run. In a run at ff by hand with eight ngspice processes on the machine's eight cores, the
+block runs took 53.4 processor-minutes: the curve decks 16.6, the step pair from 0.575 V 9.4,
+the pair from 0.375 V 4.5, the charge runs 7.7 and the band survey 6.8, then the PFD bench, the
+MMD deck and the kicks. The far end's runs took 6.7 more (its curves 2.6, its step pair 3.8), and
+the model's own part (the corner's sweep, the sweep with the far end and the five fractional
+runs) a few processor-minutes. README gives the bench's cost in CI beside the
 other benches'.
 
 ## Shared groups of runs
