@@ -31,7 +31,7 @@ kick_settle=20
 kick_steps=60
 kick_charge=30e-15
 drift_temperatures="-40 27 125"
-max_jobs=2
+max_jobs=4
 
 source "$here/oscillator.sh"
 source "$here/pump.sh"
@@ -59,15 +59,21 @@ write_states() {
 say "run folder $run_dir"
 rm -f ./*.cpu
 
-# Measure the PFD on its own bench first, because it runs two decks at once
+# Measure the PFD on its own bench beside the band survey. The bench runs two decks at once and
+# counts as one job, so four ngspice processes run while both go on.
 cell_netlist pfd "$netlist" > pfd_cells.spice
+pfd_job=""
 if ! take_group pfd "$header" pfd_cells.spice; then
     say "pfd: reset overlap and late threshold from the PFD bench"
     mkdir -p pfd
-    SIGNOFF_DIR=$run_dir/pfd SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist SIGNOFF_CORNER=$corner \
-        timed pfd bash "$root/benches/pfd/run.sh" "$corner" > pfd/figures.txt 2> pfd/progress.log \
-        || fail "the PFD bench failed, see $run_dir/pfd"
-    store_group pfd pfd
+    rm -f pfd.status
+    (
+        status=0
+        SIGNOFF_DIR=$run_dir/pfd SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist SIGNOFF_CORNER=$corner \
+            timed pfd bash "$root/benches/pfd/run.sh" "$corner" > pfd/figures.txt 2> pfd/progress.log || status=$?
+        echo "$status" > pfd.status
+    ) &
+    pfd_job=$!
 fi
 
 # Survey every band at vtune 0.6 V
@@ -86,6 +92,11 @@ if ! take_group oscillator "$header" oscillator_cells.spice; then
     osc_deck "bands 0 to 15" 3.8e9 "${points_low[@]}" > survey_low.cir
     osc_deck "bands 16 to 31" 3.3e9 "${points_high[@]}" > survey_high.cir
     run_decks survey_low survey_high || fail "the band survey failed"
+fi
+if [ -n "$pfd_job" ]; then
+    wait "$pfd_job" 2>/dev/null || true
+    [ "$(cat pfd.status 2>/dev/null)" = 0 ] || fail "the PFD bench failed, see $run_dir/pfd"
+    store_group pfd pfd
 fi
 
 # read a band's frequency at vtune 0.6 V from the survey, times a factor

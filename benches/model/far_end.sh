@@ -27,7 +27,7 @@ corner_params=${CORNER_BLOCKS:?}/nahir.params
 nominal_frequency=4.2e9
 osc_amp=16
 far_vtunes="0.35 0.4 0.45 0.5 0.55 0.6"
-max_jobs=2
+max_jobs=4
 
 # the corner's header at the far temperature
 grep -q '^\.temp ' "$header" || fail "no temperature in $header"

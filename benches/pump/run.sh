@@ -661,10 +661,14 @@ if [ -z "$sample" ]; then
 fi
 decks+=(static)
 
-# run two decks at a time, the long ones first
+# run the decks, the long ones first: a sample's four at once, so that the samples, which
+# signoff starts ahead of the other benches, leave their places sooner, and a corner's three at
+# a time, its three offset decks first
+max_running=3
+[ -n "$sample" ] && max_running=4
 running=0
 for name in "${decks[@]}"; do
-    if [ "$running" -ge 2 ]; then
+    if [ "$running" -ge "$max_running" ]; then
         wait -n
         running=$((running - 1))
     fi

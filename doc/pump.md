@@ -112,8 +112,8 @@ fights the pump through R.
 ## Pump bench
 
 You run benches/pump/run.sh with a corner name (tt, ss, ff, ss_cold or ff_hot_low). It works in
-build/bench/pump/CORNER, runs two decks at a time and prints its figures on stdout, with the
-processor-minutes of its ngspice runs last. Every pulse deck drives the pump from the PFD
+build/bench/pump/CORNER, runs three decks at a time (a mismatch sample its four at once) and
+prints its figures on stdout, with the processor-minutes of its ngspice runs last. Every pulse deck drives the pump from the PFD
 (blocks/pfd.sp), whose reference and divider inputs come from 50 Ohm sources through kit
 buffers, so the pump sees the PFD's own edges and reset overlap (0.75 ns at tt). The bias comes
 from cpbias at trim 4, and the pump drives lf held at 0.35, 0.6 or 0.85 V through 1 MOhm. A
@@ -217,8 +217,10 @@ figures are net charges.
 
 ## Run time
 
-The bench keeps two ngspice processes going, the longest decks first. A run at tt through
-signoff took 16.2 minutes and 32.0 processor-minutes, with the machine's other load near 7.
+The bench keeps three ngspice processes going, the longest decks first, and a mismatch sample
+runs its four decks at once, because signoff starts the 20 samples ahead of the model and loop
+benches. A run at tt through signoff with two processes took 16.2 minutes and 32.0
+processor-minutes, with the machine's other load near 7.
 Each deck's time is kept in DECK.cpu in the run folder.
 
 | decks | reference cycles | processor-seconds each |
@@ -231,7 +233,8 @@ Each deck's time is kept in DECK.cpu in the run folder.
 | Icp*R, leakage | | 2 to 4 |
 
 A mismatch sample runs the static deck and the fine rows at the three levels, about 4
-processor-minutes. A reference cycle costs about 7 processor-seconds, so the cycle tables set
+processor-minutes under load (sample 3 at tt by hand, alone on the machine but for one model
+bench: 37 seconds and 1.9 processor-minutes). A reference cycle costs about 7 processor-seconds, so the cycle tables set
 the cost, and these were kept after a check at tt:
 
 - The settle rows after a 1.2 ns pulse carry 2.8, 0.0, -0.4 and 1.4 fC at 0.6 V (of 85 fC), and

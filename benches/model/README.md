@@ -21,7 +21,7 @@ turns them into the committed model/params/tt.params.
 ## Block runs
 
 blocks.sh works in its run folder (SIGNOFF_DIR, else build/bench/model/CORNER) and keeps at
-most two ngspice processes going. Every oscillator point settles for 18 cycles and counts 12,
+most four ngspice processes going. Every oscillator point settles for 18 cycles and counts 12,
 and its run is sized from the lowest frequency that the point can have, so a band that falls
 below it fails the measure instead of giving a short count.
 
@@ -192,16 +192,18 @@ which it falls. sweep.log in the run folder lists every case of the sweep.
 
 ## Run time
 
-The bench keeps at most two ngspice processes going, one thread each. The amp search holds one
-of the two while the other groups run, and the drift and start-up runs hold it while the curves
-and the step runs go on. It prints its processor-minutes at its end, and command.log gives them
-by run. In a run at ff by hand with eight ngspice processes on the machine's eight cores, the
-block runs took 53.4 processor-minutes: the curve decks 16.6, the step pair from 0.575 V 9.4,
-the pair from 0.375 V 4.5, the charge runs 7.7 and the band survey 6.8, then the PFD bench, the
-MMD deck and the kicks. The far end's runs took 6.7 more (its curves 2.6, its step pair 3.8), and
-the model's own part (the corner's sweep, the sweep with the far end and the five fractional
-runs) a few processor-minutes. README gives the bench's cost in CI beside the
-other benches'.
+The bench keeps at most four ngspice processes going, one thread each. The PFD bench, which
+runs two decks at once, goes on beside the band survey. The amp search holds one of the four
+while the other groups run, and the drift and start-up runs hold one while the curves and the
+step runs go on. It prints its processor-minutes at its end, and command.log gives them by run.
+A run at ss by hand, alone on the machine but for one pump bench sample in its first minute,
+took 9.0 minutes and 27.6 processor-minutes: the two step pairs 7.8, the curve decks 7.0, the
+charge runs 4.9, the band survey 2.7 and the PFD bench 2.2. With two processes the same bench
+at tt took 13.3 minutes (25.7 processor-minutes), and the ss run's parameter file and figures
+equal those of the two-process run that regenerated model/params/ss.params. A run's processor
+time grows with the machine's load: at ff by hand with eight ngspice processes on the
+machine's eight cores, the block runs took 53.4 processor-minutes and the far end's runs 6.7
+more. README gives the bench's cost in CI beside the other benches'.
 
 ## Shared groups of runs
 
