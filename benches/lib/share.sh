@@ -23,10 +23,15 @@ if [ -z "${NAHIR_SHARED:-}" ] && [ -n "${SIGNOFF_PROCESS:-}" ]; then
 fi
 
 # Print a file's lines that a simulation reads, with the project's own includes in place
-# The kit's files are named by their path alone, because the kit is never patched.
+# The kit's files are named by their path alone, and its standard cells, which signoff copies
+# into the netlists of some benches and not of others, are left out, because the kit is never
+# patched. Blank lines are left out too, since the cells that a netlist holds besides the run's
+# leave some behind.
 key_lines() {
     awk -v kit="${PDK_ROOT:-/opt/pdk}" '
-        /^\*/ { next }
+        /^\*/ || /^[ \t]*$/ { next }
+        tolower($1) == ".subckt" && $2 ~ /^sg13g2_/ { kit_cell = 1 }
+        kit_cell { if (tolower($1) == ".ends") kit_cell = 0; next }
         tolower($1) == ".include" {
             path = $2
             gsub(/"/, "", path)

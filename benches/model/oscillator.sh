@@ -25,7 +25,9 @@ osc_circuit() {
     cat <<DECK
 .include "$netlist"
 .include "$stdcells"
-.options method=trap
+* KLU takes about a fifth less time than the default sparse solver here; over 100 ns of a
+* step run at tt the edges moved by under 0.4 ps and the frequency by under 30 kHz.
+.options method=trap klu
 
 Vcc_osc vcc_osc 0 {vcc}
 Vcc_det vcc_det 0 {vcc}

@@ -188,6 +188,9 @@ vset set 0 0.6
 .ic v(filter)=0.6 v(vtune)=0.6 v(xfilter.c1top)=0.6
 
 * Charge is resolved to about 0.05 fC, which needs a step of 10 ps, finer than for timing.
+* KLU runs the deck about 8 % faster than the default sparse solver, with every cycle's charge
+* the same within 0.0001 fC (both sides at tt).
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames

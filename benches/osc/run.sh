@@ -41,7 +41,7 @@ stop_cycles=52
 calibration_low=8
 calibration_high=24
 calibration_span=2
-max_jobs=2
+max_jobs=4
 drift_temperatures=(-40 27 125)
 
 calc() {
@@ -61,7 +61,9 @@ write_circuit() {
     cat <<DECK
 .include "$netlist"
 .include "$stdcells"
-.options method=trap
+* KLU takes about a fifth less time than the default sparse solver here; over 100 ns of a
+* step run at tt the edges moved by under 0.4 ps and the frequency by under 30 kHz.
+.options method=trap klu
 
 Vcc_osc vcc_osc 0 {vcc}
 Vcc_det vcc_det 0 {vcc}
@@ -188,7 +190,7 @@ throttle() {
     done
 }
 
-# run decks two at a time and check that each reached its end
+# run decks max_jobs at a time and check that each reached its end
 run_decks() {
     local name
     for name in "$@"; do
@@ -291,23 +293,21 @@ tail_middle=$(tail_current 16) || exit 1
 tail_high=$(tail_current 31) || exit 1
 sweep_code=$(calibrate 16) || exit 1
 
-# The bands alternate between the two decks so that both take about as long, because points
-# of the highest bands run about 15 % longer than those of the lowest.
-points_even=()
-points_odd=()
-for ((code = 0; code < 32; code++)); do
-    if ((code % 2 == 0)); then
-        points_even+=("$code:0.35:$sweep_code" "$code:0.85:$sweep_code")
-    else
-        points_odd+=("$code:0.35:$sweep_code" "$code:0.85:$sweep_code")
-    fi
+# The bands go round the four decks in turn so that all take about as long, because points of
+# the highest bands run about 15 % longer than those of the lowest.
+sweep_decks=()
+for ((deck = 0; deck < 4; deck++)); do
+    points=()
+    for ((code = deck; code < 32; code += 4)); do
+        points+=("$code:0.35:$sweep_code" "$code:0.85:$sweep_code")
+    done
+    write_deck "bands $deck, $((deck + 4)) and every fourth up to $((deck + 28))" "${points[@]}" > bands_$deck.cir
+    sweep_decks+=("bands_$deck")
 done
-write_deck "even bands" "${points_even[@]}" > bands_even.cir
-write_deck "odd bands" "${points_odd[@]}" > bands_odd.cir
-run_decks bands_even bands_odd
+run_decks "${sweep_decks[@]}"
 
 # the band that reaches 4.2 GHz nearest the middle of the window, recalibrated, at seven points
-center=$(python3 "$script_dir/tuning.py" select "$sweep_code" bands_even.log bands_odd.log) || exit 1
+center=$(python3 "$script_dir/tuning.py" select "$sweep_code" "${sweep_decks[@]/%/.log}") || exit 1
 echo "osc: band $center reaches 4.2 GHz nearest vtune 0.6" >&2
 center_code=$(calibrate "$center") || exit 1
 write_deck "band $center, first part" "$center:0.35:$center_code" "$center:0.5:$center_code" \
@@ -337,7 +337,7 @@ write_deck "band $center, second part" "$center:0.4:$center_code" "$center:0.6:$
 deck_temperature=""
 run_decks center_a center_b "${other_decks[@]}"
 python3 "$script_dir/tuning.py" full "$center" "$sweep_code" "$center_code" \
-    bands_even.log bands_odd.log center_a.log center_b.log || exit 1
+    "${sweep_decks[@]/%/.log}" center_a.log center_b.log || exit 1
 python3 "$script_dir/tuning.py" drift "$center" "$center_code" "${drift_decks[@]/%/.log}" || exit 1
 echo "tail_code0_ma = $tail_low"
 echo "tail_code16_ma = $tail_middle"

@@ -662,9 +662,10 @@ fi
 decks+=(static)
 
 # run the decks, the long ones first: a sample's four at once, so that the samples, which
-# signoff starts ahead of the other benches, leave their places sooner, and a corner's three at
-# a time, its three offset decks first
-max_running=3
+# signoff starts ahead of the other benches, leave their places sooner, and a corner's six at a
+# time, its three offset and three cold decks first, so that its wall time is about the offset
+# deck's
+max_running=6
 [ -n "$sample" ] && max_running=4
 running=0
 for name in "${decks[@]}"; do

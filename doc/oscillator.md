@@ -162,11 +162,17 @@ of a run at 0.6 V (within 0.21 MHz over the landing bands), and moves the reache
 the reaches moved by at most 0.18 MHz against the sweep of CI's run, and reach_min_mhz reads
 20.69 against 20.77.
 
-The bench runs at most two ngspice processes at once, one thread each, and prints
-processor_minutes last, the processor time of every process that it waited for. A run on the
-schematic at tt took 7.8 minutes, or 14.9 processor-minutes, with nothing else of its own on the
-machine and its load near 5, and 12.1 minutes (23.2 processor-minutes) through signoff with the
-load near 7. The minutes of the first run go as follows.
+The bench runs at most four ngspice processes at once, one thread each, and prints
+processor_minutes last, the processor time of every process that it waited for. The band sweep
+goes round four decks, every fourth band in each. A run at tt by hand, alone on the machine,
+took 2.4 minutes and 7.7 processor-minutes with the figures of CI's run of fa86ada, which swept
+the bands in two decks. Its decks solve with KLU instead of ngspice's default sparse solver,
+which takes about a fifth less time: the three corners by hand, beside the model bench at the
+same corners, took 9.6 to 12.0 processor-minutes against 11.5 to 13.8 in that CI run. The solver
+moves the figures within the simulation's own accuracy: the frequencies by under 0.1 MHz,
+band_overlap by up to 0.46 points (ss), Kvco at 4.2 GHz by up to 0.5 MHz/V and its flatness by up
+to 0.57 points (tt), which shows how far a chord of 50 to 100 mV is from exact. An earlier run
+at tt with two processes and the default solver went as follows.
 
 | stage | decks | points | minutes (wall) | processor-minutes |
 |---|---|---|---|---|

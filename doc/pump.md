@@ -112,7 +112,7 @@ fights the pump through R.
 ## Pump bench
 
 You run benches/pump/run.sh with a corner name (tt, ss, ff, ss_cold or ff_hot_low). It works in
-build/bench/pump/CORNER, runs three decks at a time (a mismatch sample its four at once) and
+build/bench/pump/CORNER, runs six decks at a time (a mismatch sample its four at once) and
 prints its figures on stdout, with the processor-minutes of its ngspice runs last. Every pulse deck drives the pump from the PFD
 (blocks/pfd.sp), whose reference and divider inputs come from 50 Ohm sources through kit
 buffers, so the pump sees the PFD's own edges and reset overlap (0.75 ns at tt). The bias comes
@@ -217,9 +217,9 @@ figures are net charges.
 
 ## Run time
 
-The bench keeps three ngspice processes going, the longest decks first, and a mismatch sample
-runs its four decks at once, because signoff starts the 20 samples ahead of the model and loop
-benches. A run at tt through signoff with two processes took 16.2 minutes and 32.0
+The bench keeps six ngspice processes going, the longest decks first, so that its wall time is
+about that of an offset deck, and a mismatch sample runs its four decks at once, because
+signoff starts the 20 samples and the pump's corners ahead of the model and loop benches. A run at tt through signoff with two processes took 16.2 minutes and 32.0
 processor-minutes, with the machine's other load near 7.
 Each deck's time is kept in DECK.cpu in the run folder.
 

@@ -196,8 +196,13 @@ The bench keeps at most four ngspice processes going, one thread each. The PFD b
 runs two decks at once, goes on beside the band survey. The amp search holds one of the four
 while the other groups run, and the drift and start-up runs hold one while the curves and the
 step runs go on. It prints its processor-minutes at its end, and command.log gives them by run.
-A run at ss by hand, alone on the machine but for one pump bench sample in its first minute,
-took 9.0 minutes and 27.6 processor-minutes: the two step pairs 7.8, the curve decks 7.0, the
+The oscillator decks and the charge runs solve with KLU instead of ngspice's default sparse
+solver, about a fifth and a twelfth faster: the charges stay within 0.0001 fC, and the
+oscillator's frequencies move by tens of kHz, within the simulation's own accuracy. The step
+runs keep the default solver, because with KLU the two-pole fit of the step from 0.375 V at tt
+turned into a pair of poles of opposite shares, though its settled gain moved by only 0.2 %.
+A run at ss by hand with the default solver, alone on the machine but for one pump bench
+sample in its first minute, took 9.0 minutes and 27.6 processor-minutes: the two step pairs 7.8, the curve decks 7.0, the
 charge runs 4.9, the band survey 2.7 and the PFD bench 2.2. With two processes the same bench
 at tt took 13.3 minutes (25.7 processor-minutes), and the ss run's parameter file and figures
 equal those of the two-process run that regenerated model/params/ss.params. A run's processor
