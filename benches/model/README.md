@@ -201,14 +201,15 @@ solver, about a fifth and a twelfth faster: the charges stay within 0.0001 fC, a
 oscillator's frequencies move by tens of kHz, within the simulation's own accuracy. The step
 runs keep the default solver, because with KLU the two-pole fit of the step from 0.375 V at tt
 turned into a pair of poles of opposite shares, though its settled gain moved by only 0.2 %.
-A run at ss by hand with the default solver, alone on the machine but for one pump bench
-sample in its first minute, took 9.0 minutes and 27.6 processor-minutes: the two step pairs 7.8, the curve decks 7.0, the
-charge runs 4.9, the band survey 2.7 and the PFD bench 2.2. With two processes the same bench
-at tt took 13.3 minutes (25.7 processor-minutes), and the ss run's parameter file and figures
-equal those of the two-process run that regenerated model/params/ss.params. A run's processor
-time grows with the machine's load: at ff by hand with eight ngspice processes on the
-machine's eight cores, the block runs took 53.4 processor-minutes and the far end's runs 6.7
-more. README gives the bench's cost in CI beside the other benches'.
+A run at ss by hand with the default solver throughout, alone on the machine but for one pump
+bench sample in its first minute, took 9.0 minutes and 27.6 processor-minutes: the two step
+pairs 7.8, the curve decks 7.0, the charge runs 4.9, the band survey 2.7 and the PFD bench 2.2.
+With KLU, the three corners by hand side by side (twelve ngspice processes on the machine's
+eight cores) took 24.8 (tt), 23.7 (ss) and 33.4 (ff, with its far end) processor-minutes, and
+regenerated model/params. A run's processor time grows with the machine's load: at ff by hand
+with eight ngspice processes on the eight cores and the default solver, the block runs took
+53.4 processor-minutes and the far end's runs 6.7 more. README gives the bench's cost in CI
+beside the other benches'.
 
 ## Shared groups of runs
 
