@@ -647,9 +647,9 @@ are not covered yet.
        408 processor-minutes). The model's block runs are kept in groups keyed by the cells
        that each simulates, so the filter's fault reruns only the groups that lf enters. Each
        run of R20's pair lasts 100 ns, ten reference cycles after the alignment, with the step
-       at the first edge after it, and the pair starts beside the settling run. CI's run of
-       a1d54e0 took 58.5 minutes and 390 processor-minutes, over the 240 processor-minutes of
-       the budget (listed, four attempts).
+       at the first edge after it, and the pair starts beside the settling run. The oscillator
+       and charge decks solve with KLU. CI's run of d77ed41 took 51.8 minutes and 343
+       processor-minutes, over the 240 processor-minutes of the budget (listed, six attempts).
      - CI's printed minutes; the attempt records for ci-minutes.
    * - R37
      - At the linearity rows' limits the MASH's folded noise comes to about 0.7 ps against its
