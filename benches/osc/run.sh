@@ -61,8 +61,8 @@ write_circuit() {
     cat <<DECK
 .include "$netlist"
 .include "$stdcells"
-* KLU takes about a fifth less time than the default sparse solver here; over 100 ns of a
-* step run at tt the edges moved by under 0.4 ps and the frequency by under 30 kHz.
+* KLU takes about a fifth less time than the default sparse solver on the oscillator; over
+* 100 ns of the model bench's vtune step deck at tt the edges moved by under 0.4 ps with it.
 .options method=trap klu
 
 Vcc_osc vcc_osc 0 {vcc}
