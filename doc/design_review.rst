@@ -479,8 +479,7 @@ are not covered yet.
        checks that they reach the alignment alike. The model runs twice from the stepped
        run's state, and nothing from a separate oscillator run is added to it. The sign and
        the agreement come from the two differences over the same window. The sign is 1 at
-       tt, ss and ff. The agreement still misses at ss, because the oscillator follows a vtune
-       step more slowly than the model's static curve (listed).
+       tt, ss and ff. The agreement still misses at ss (listed).
      - Loop bench correction_sign and agreement_pct at tt, ss and ff; meas tests
        agreement_pair_known, agreement_pair_bad_second and sign_pair_difference.
    * - R21
@@ -675,8 +674,14 @@ are not covered yet.
      - Curves read before settling, at ff's -40 C alone, hid 0.549 MHz at ff's lower landing end
        once warmed to 125 C.
      - medium
-     - Varactor ladder taps 55 mV lower; section 2 at 8 fingers.
+     - Varactor ladder taps 55 mV lower.
      - Model bench bandwidth_low with the far end.
+   * - R41
+     - Lowering the ladder took ff's model_agreement to 23.8 %: the filter carried the idle
+       core's load on vtune, not the oscillating varactors' lagged load.
+     - medium
+     - Load fitted from the step runs' vtune current.
+     - Loop bench agreement_pct.
 
 Review of the PFD-and-pump revision
 -----------------------------------

@@ -241,9 +241,8 @@ take_group vtmon "$header" vtmon_cells.spice || {
     grep -q '^echo "@ done"' vtmon.cir || fail "no ripple section found to cut in benches/vtmon/vtmon.sp"
 }
 
-echo "target_band $target_band amp $osc_amp" > filter.key
-cell_netlist "vco_core vco_tail lf" "$netlist" > filter_cells.spice
-take_group filter "$header" filter_cells.spice filter.key || filter_deck "$target_band" "$osc_amp" > filter.cir
+cell_netlist lf "$netlist" > filter_cells.spice
+take_group filter "$header" filter_cells.spice || filter_deck > filter.cir
 
 take_group coil "$header" || coil_noise_deck > coil_noise.cir
 

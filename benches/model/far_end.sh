@@ -71,9 +71,8 @@ take_group far_oscillator "$header" oscillator_cells.spice far.key || {
 }
 cell_netlist "cpbias cpsw" "$netlist" > pump_cells.spice
 take_group far_pump "$header" pump_cells.spice || pump_static_deck > pump_static.cir
-echo "target_band $corner_band amp $osc_amp" > filter.key
-cell_netlist "vco_core vco_tail lf" "$netlist" > filter_cells.spice
-take_group far_filter "$header" filter_cells.spice filter.key || filter_deck "$corner_band" "$osc_amp" > filter.cir
+cell_netlist lf "$netlist" > filter_cells.spice
+take_group far_filter "$header" filter_cells.spice || filter_deck > filter.cir
 
 # Run the groups to make, longest first
 decks=()

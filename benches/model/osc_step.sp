@@ -80,20 +80,22 @@ XWmmd_n qn 0 cparasitic c=10f
 .ic v(xvco.basep)={0.6*vcc+0.02}
 
 .control
-save v(outp) v(outn)
+save v(outp) v(outn) i(vtune_source)
 tran $&step_size $&stop_time 0 $&step_size
 let span = time[length(time) - 1] / stop_time
 echo "@ span $&span"
 
-* write the tank voltage after a line with the planned stop, which the reader checks
+* write the tank voltage and the current into vtune after a line with the planned stop, which
+* the reader checks
 if span > 0.9999
   let vd = v(outp) - v(outn)
+  let iv = -i(vtune_source)
   echo "# stop_time $&stop_time" > tank_voltage.txt
   set appendwrite
   set wr_singlescale
   set wr_vecnames
   option numdgt=12
-  wrdata tank_voltage.txt vd
+  wrdata tank_voltage.txt vd iv
   echo "@ done"
 end
 .endc

@@ -615,6 +615,31 @@ def step_answer(name, target_curve, arguments, lines):
     return answer, middle, answer["static_gain_hz_per_v"] / chord
 
 
+def load_rows(name, row, lines):
+    """The oscillating varactors' load on vtune, from the current into vtune in one vtune step
+    run against its reference run."""
+    settings = deck_parameters(f"{name}.cir")
+    start, step, step_time = settings["vtune_start"], settings["vtune_step"], settings["step_time"]
+    try:
+        stepped = step_response.read_current(f"{name}.txt")
+        reference = step_response.read_current(f"{name}_reference.txt")
+        load = step_response.load_answer(stepped, reference, step, step_time - 2e-9, step_time + 0.5e-9,
+                                         step_time + 2e-9)
+    except step_response.StepError as error:
+        fail(f"the oscillator's step runs {name}: {error}")
+    branches = ", ".join(f"{cap * 1e12:.3f} pF through {tau * 1e9:.1f} ns" for tau, cap in load["branches"])
+    lines.append(f"# The oscillating varactors' load on vtune, from the current into vtune in the same pair of runs "
+                 f"from {start:g} V: {load['immediate_f'] * 1e12:.3f} pF at once and {branches}, settling at "
+                 f"{load['settled_f'] * 1e12:.3f} pF, fitted to the {load['window_s'] * 1e9:.0f} ns after the step "
+                 f"within {load['rms_f'] * 1e15:.1f} fF rms. The model's vtune node carries it beside lf's own "
+                 f"parts, each branch a resistor and capacitor to ground; a part slower than the run is taken as "
+                 f"settled.")
+    row("osc_vtune_load", load["immediate_f"])
+    for tau, cap in load["branches"]:
+        row("osc_vtune_load_branch", tau, cap)
+    say(f"oscillator: load on vtune {load['immediate_f'] * 1e12:.3f} pF at once, {branches}")
+
+
 def pump_rows(row, lines):
     """The pump's currents against vcp and its trim table, from the static run in the folder."""
     up = read_table("pump_up.txt", 2)
@@ -660,8 +685,8 @@ def charge_rows(row, lines):
 def filter_rows(row, lines):
     """The filter's parts fitted to the AC run in the folder."""
     parts, rms = fit_filter("filter_ac.txt", 1 / 10e6)
-    lines.append(f"# Filter parts fitted to the AC impedance of lf loaded by vco_core's vtune input, "
-                 f"10 kHz to 300 MHz, {rms:.2f} % rms error.")
+    lines.append(f"# Filter parts fitted to the AC impedance of lf alone, 10 kHz to 300 MHz, {rms:.2f} % rms error. "
+                 f"The oscillator's load on vtune is given by osc_vtune_load.")
     row("filter", *[float(value) for value in parts])
     say(f"filter: R1 {parts[0]:.4g}, C1 {parts[1]:.4g}, C2 {parts[2]:.4g}, R3 {parts[3]:.4g}, "
         f"C3 {parts[4]:.4g}, {rms:.2f} % rms error")
@@ -716,6 +741,7 @@ def write(arguments):
     row("osc_vtune_immediate", answer["immediate_share"])
     for tau, share in zip(answer["taus_s"], answer["shares"]):
         row("osc_vtune_lag", tau, share)
+    load_rows("osc_step", row, lines)
     _, low_middle, low_ratio = step_answer("osc_step_low", target_curve, arguments, lines)
     lines.append(f"# osc_settled_ratio is the settled gain of each step run over the curve's chord across its step, "
                  f"at the step's middle. The model scales each step of a curve by the ratio at its middle, "

@@ -226,30 +226,17 @@ echo "@ done"
 DECK
 }
 
-# write the filter deck: the loop filter loaded by the oscillator core's vtune input at one
-# band and amp code, a test current into vcp, and vcp held at 0.6 V through 10 MOhm
+# write the filter deck: the loop filter alone, a test current into vcp, and vcp held at 0.6 V
+# through 10 MOhm. The oscillating varactors' load on vtune comes from the oscillator's step runs
+# (osc_vtune_load), because the core's AC input at an operating point without oscillation is
+# not the load that the loop sees.
 filter_deck() {
-    local band_code=$1 amp=$2 bit level
     echo "* model bench, filter impedance"
     cat <<DECK
 .include "$header"
 .include "$netlist"
 
-vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
-DECK
-    for bit in 4 3 2 1 0; do
-        level=0
-        (( (band_code >> bit) & 1 )) && level="{vdd}"
-        echo "vband$bit band$bit 0 $level"
-        level=0
-        (( (amp >> bit) & 1 )) && level="{vdd}"
-        echo "vamp$bit amp$bit 0 $level"
-    done
-    cat <<DECK
-xcoil outp outn vcc coil
-xvco vcc 0 vtune band4 band3 band2 band1 band0 itail outp outn vco_core
-xtail vcc 0 amp4 amp3 amp2 amp1 amp0 ibias itail vco_tail
 xfilter vdd 0 vcp vtune 0 0 lf
 rset vcp set 10meg
 vset set 0 0.6

@@ -23,9 +23,10 @@ class StepError(Exception):
     pass
 
 
-def read_run(path):
-    """Time and differential tank voltage of one run of osc_step.sp, checked against the stop
-    time that the deck wrote ahead of its data."""
+def read_columns(path):
+    """Time and the named columns of one run of osc_step.sp, checked against the stop time that
+    the deck wrote ahead of its data. The deck writes the differential tank voltage vd and the
+    current into vtune iv; a file of vd alone reads too."""
     try:
         with open(path) as source:
             lines = source.read().splitlines()
@@ -49,13 +50,14 @@ def read_run(path):
             continue
         if names is None:
             names = fields
-            if names != ["time", "vd"]:
-                raise StepError(f"{path}:{number}: expected the columns time and vd, found {' '.join(names)}")
+            if names not in (["time", "vd"], ["time", "vd", "iv"]):
+                raise StepError(f"{path}:{number}: expected the columns time and vd, and iv after them, "
+                                f"found {' '.join(names)}")
             continue
-        if len(fields) != 2:
-            raise StepError(f"{path}:{number}: expected two columns, found {len(fields)}")
+        if len(fields) != len(names):
+            raise StepError(f"{path}:{number}: expected {len(names)} columns, found {len(fields)}")
         try:
-            rows.append((float(fields[0]), float(fields[1])))
+            rows.append(tuple(float(field) for field in fields))
         except ValueError:
             raise StepError(f"{path}:{number}: not a number in '{line.strip()}'") from None
     if stop_time is None or not stop_time > 0:
@@ -65,14 +67,28 @@ def read_run(path):
 
     # check the rows
     data = np.array(rows)
-    time, voltage = data[:, 0], data[:, 1]
+    time = data[:, 0]
     if not np.all(np.isfinite(data)):
         raise StepError(f"{path}: the data hold a value that is not finite")
     if np.any(np.diff(time) <= 0):
         raise StepError(f"{path}: time does not rise on every row")
     if time[-1] < stop_time * (1 - 1e-6):
         raise StepError(f"{path}: the run stops at {time[-1]:.4g} s, short of its stop time {stop_time:.4g} s")
-    return time, voltage
+    return time, {name: data[:, k] for k, name in enumerate(names) if k > 0}
+
+
+def read_run(path):
+    """Time and differential tank voltage of one run of osc_step.sp."""
+    time, columns = read_columns(path)
+    return time, columns["vd"]
+
+
+def read_current(path):
+    """Time and the current into vtune of one run of osc_step.sp."""
+    time, columns = read_columns(path)
+    if "iv" not in columns:
+        raise StepError(f"{path} holds no current into vtune (column iv)")
+    return time, columns["iv"]
 
 
 def rising_crossings(time, voltage):
@@ -260,6 +276,51 @@ def analyse(stepped, reference, step, gain, start, cycles=4, free_level=False):
     for when in report_times:
         figures[f"gain_{when * 1e9:.0f}ns_hz_per_v"] = float(sign * gain * response(when, taus, shares))
     return figures
+
+
+def charge_difference(stepped, reference, begin, start, step, spacing=0.25e-9, window=1e-9, grid=1e-12):
+    """Charge into vtune of the stepped run less that of the reference run, per volt of step,
+    from begin, while both runs are alike, every spacing from start on, with the times taken
+    from begin. Each point is the mean over the window about it, which takes out the ripple that
+    the tank puts on vtune."""
+    end = min(stepped[0][-1], reference[0][-1])
+    time = np.arange(begin, end, grid)
+    difference = np.interp(time, *stepped) - np.interp(time, *reference)
+    charge = np.concatenate(([0.0], np.cumsum((difference[1:] + difference[:-1]) / 2 * grid)))
+    width = int(round(window / grid))
+    mean = np.convolve(charge, np.ones(width) / width, mode="valid")
+    samples = np.arange(start, end, spacing)
+    if len(samples) < 40 or start - window < begin:
+        raise StepError(f"too little of the runs after {start:.4g} s to fit the load")
+    return samples - begin, np.interp(samples, time[width - 1:] - window / 2, mean) / step
+
+
+def load_answer(stepped, reference, step, begin, middle, start):
+    """Fit the load on vtune from the currents of two runs: a capacitance at once and the rest
+    through one pole to its settled value, as the varactors' gates return to their bias through
+    their resistors. The charge is taken from begin, before the step, and fitted from start on,
+    after its edge, with the pole's time counted from the edge's middle. A part slower than the
+    run is taken as settled."""
+    if step == 0:
+        raise StepError("the step must not be zero")
+    if not begin < middle < start:
+        raise StepError("the charge must be taken before the step's middle and fitted after it")
+    t, capacitance = charge_difference(stepped, reference, begin, start, step)
+    t = t - (middle - begin)
+    late = float(np.mean(capacitance[t >= t[-1] - 10e-9]))
+    if not late > 0:
+        raise StepError("the runs' charge into vtune does not follow the step")
+    taus, shares, rms, bounded, level = fit_poles(t, capacitance / late, 1, free_level=True)
+    if bounded:
+        raise StepError(f"the load's fit runs to the bound of its search (tau {taus[0] * 1e9:.2f} ns)")
+    settled = late * level
+    branches = [(float(tau), float(share * settled)) for tau, share in zip(taus, shares)]
+    immediate = settled - sum(cap for _, cap in branches)
+    if immediate <= 0 or any(cap <= 0 for _, cap in branches):
+        raise StepError(f"the load's fit gives a capacitance that is not positive ({immediate:.4g} F at once, "
+                        f"branches {branches})")
+    return {"immediate_f": immediate, "branches": branches, "settled_f": settled, "rms_f": rms * late,
+            "window_s": float(t[-1])}
 
 
 def print_figures(figures):

@@ -28,23 +28,40 @@ def check(name, condition, detail=""):
         failures += 1
 
 
-def write_run(path, stop_time, poles=(), immediate=1.0, step_size=0.0, rows=None):
+def load_current(time, step_size, load):
+    """Current into vtune while it ramps by step_size over the nanosecond from step_time, into
+    a capacitance at once and branches of (tau, capacitance), with the tank's ripple on top."""
+    vtune = step_size * np.clip((time - step_time) / 1e-9, 0, 1)
+    immediate, branches = load
+    current = immediate * np.gradient(vtune, time)
+    for tau, cap in branches:
+        node = np.zeros_like(vtune)
+        for k in range(1, len(time)):
+            node[k] = vtune[k] + (node[k - 1] - vtune[k]) * math.exp(-(time[k] - time[k - 1]) / tau)
+        current += cap * np.gradient(node, time)
+    return current + 50e-6 * np.sin(4 * math.pi * frequency * time)
+
+
+def write_run(path, stop_time, poles=(), immediate=1.0, step_size=0.0, rows=None, load=None):
     """A sine at 50 samples a cycle whose frequency steps at step_time by the gain times
-    step_size, a share at once and the rest through the given (tau, share) poles."""
+    step_size, a share at once and the rest through the given (tau, share) poles, and where a
+    load is given, the current into vtune."""
     time = np.arange(0, stop_time + 1e-15, 1 / frequency / 50)
     elapsed = np.maximum(time - step_time, 0)
     settled = elapsed.copy()
     for tau, share in poles:
         settled -= share * tau * (1 - np.exp(-elapsed / tau))
     phase = 2 * math.pi * (frequency * time + gain * step_size * settled)
-    voltage = np.sin(phase - 0.3)
+    columns = [time, np.sin(phase - 0.3)]
+    if load is not None:
+        columns.append(load_current(time, step_size, load))
     if rows is not None:
-        time, voltage = time[:rows], voltage[:rows]
+        columns = [column[:rows] for column in columns]
     with open(path, "w") as output:
         output.write(f"# stop_time {stop_time:.6e}\n")
-        output.write(" time                vd\n")
-        for t, v in zip(time, voltage):
-            output.write(f" {t:.12e} {v:.12e}\n")
+        output.write(" time                vd" + ("                  iv" if load is not None else "") + "\n")
+        for values in zip(*columns):
+            output.write(" " + " ".join(f"{value:.12e}" for value in values) + "\n")
 
 
 def expected_gain(when, poles):
@@ -131,6 +148,24 @@ with tempfile.TemporaryDirectory() as folder:
     check("a missing file fails", fails(step_response.read_run, "missing.txt"))
     check("command line exits 1 on a garbled file", run_command(["garbled.txt", "reference.txt"] + options)[0] == 1)
     check("command line exits 1 on a missing file", run_command(["missing.txt", "reference.txt"] + options)[0] == 1)
+
+    # Fit the load on vtune from the current: 0.58 pF at once and 0.29 pF through 8 ns
+    load = (0.58e-12, [(8e-9, 0.29e-12)])
+    write_run("load_step.txt", 220e-9, one, step_size=step, load=load)
+    write_run("load_reference.txt", 220e-9, load=load)
+    currents = step_response.read_current("load_step.txt"), step_response.read_current("load_reference.txt")
+    check("the tank voltage still reads beside the current",
+          np.allclose(step_response.read_run("load_step.txt")[1], stepped[1]))
+    answer = step_response.load_answer(*currents, step, step_time - 2e-9, step_time + 0.5e-9,
+                                         step_time + 2e-9)
+    (tau, cap), = answer["branches"]
+    check("load at once", abs(answer["immediate_f"] / 0.58e-12 - 1) < 0.02, f"({answer['immediate_f'] * 1e12:.4f} pF)")
+    check("load branch", abs(cap / 0.29e-12 - 1) < 0.03 and abs(tau / 8e-9 - 1) < 0.03,
+          f"({cap * 1e12:.4f} pF through {tau * 1e9:.2f} ns)")
+    check("settled load", abs(answer["settled_f"] / 0.87e-12 - 1) < 0.005, f"({answer['settled_f'] * 1e12:.4f} pF)")
+    check("a run without its current fails", fails(step_response.read_current, "one_step.txt"))
+    check("currents that never differ give no load", fails(step_response.load_answer, currents[1], currents[1], step,
+                                                           step_time - 2e-9, step_time + 0.5e-9, step_time + 2e-9))
 
     # Runs that never differ give no settled change to fit
     check("a fit without a response fails", fails(step_response.analyse, reference, reference, step, gain, step_time))

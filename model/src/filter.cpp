@@ -2,6 +2,7 @@
 #include "filter.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <utility>
 
@@ -9,41 +10,47 @@ namespace nahir {
 
 namespace {
 
-using Matrix = std::array<std::array<double, 3>, 3>;
+using Matrix = std::vector<std::vector<double>>;
 
 // Cyclic Jacobi rotations of a symmetric matrix; columns of vectors are its eigenvectors
-void symmetric_eigen(Matrix a, std::array<double, 3>& values, Matrix& vectors)
+void symmetric_eigen(Matrix a, std::vector<double>& values, Matrix& vectors)
 {
-    for (int i = 0; i < 3; ++i)
-        for (int j = 0; j < 3; ++j)
-            vectors[i][j] = (i == j) ? 1.0 : 0.0;
+    std::size_t n = a.size();
+    vectors.assign(n, std::vector<double>(n, 0.0));
+    for (std::size_t i = 0; i < n; ++i)
+        vectors[i][i] = 1.0;
 
     for (int sweep = 0; sweep < 60; ++sweep) {
-        double off = std::fabs(a[0][1]) + std::fabs(a[0][2]) + std::fabs(a[1][2]);
-        double scale = std::fabs(a[0][0]) + std::fabs(a[1][1]) + std::fabs(a[2][2]);
+        double off = 0;
+        double scale = 0;
+        for (std::size_t p = 0; p < n; ++p) {
+            scale += std::fabs(a[p][p]);
+            for (std::size_t q = p + 1; q < n; ++q)
+                off += std::fabs(a[p][q]);
+        }
         if (off <= 1e-18 * scale)
             break;
-        for (int p = 0; p < 2; ++p)
-            for (int q = p + 1; q < 3; ++q) {
+        for (std::size_t p = 0; p + 1 < n; ++p)
+            for (std::size_t q = p + 1; q < n; ++q) {
                 if (a[p][q] == 0)
                     continue;
                 double theta = (a[q][q] - a[p][p]) / (2 * a[p][q]);
                 double t = (theta >= 0 ? 1.0 : -1.0) / (std::fabs(theta) + std::sqrt(theta * theta + 1));
                 double c = 1 / std::sqrt(t * t + 1);
                 double s = t * c;
-                for (int k = 0; k < 3; ++k) {
+                for (std::size_t k = 0; k < n; ++k) {
                     double akp = a[k][p];
                     double akq = a[k][q];
                     a[k][p] = c * akp - s * akq;
                     a[k][q] = s * akp + c * akq;
                 }
-                for (int k = 0; k < 3; ++k) {
+                for (std::size_t k = 0; k < n; ++k) {
                     double apk = a[p][k];
                     double aqk = a[q][k];
                     a[p][k] = c * apk - s * aqk;
                     a[q][k] = s * apk + c * aqk;
                 }
-                for (int k = 0; k < 3; ++k) {
+                for (std::size_t k = 0; k < n; ++k) {
                     double vkp = vectors[k][p];
                     double vkq = vectors[k][q];
                     vectors[k][p] = c * vkp - s * vkq;
@@ -51,7 +58,8 @@ void symmetric_eigen(Matrix a, std::array<double, 3>& values, Matrix& vectors)
                 }
             }
     }
-    for (int i = 0; i < 3; ++i)
+    values.resize(n);
+    for (std::size_t i = 0; i < n; ++i)
         values[i] = a[i][i];
 }
 
@@ -117,40 +125,71 @@ double divided(double a, double b, double c, double ab, double bc, double ac, do
 }  // namespace
 
 LoopFilter::LoopFilter(const FilterParts& parts, double immediate, std::vector<VtuneLag> lags)
-    : part(parts), immediate(immediate), lag(std::move(lags))
+    : part(parts), immediate(immediate), lag(std::move(lags)), nodes(3 + parts.branches.size())
 {
     // Write the node equations
-    //   C1 vc1'   = (vcp - vc1) / R1
-    //   C2 vcp'   = I - (vcp - vc1) / R1 - (vcp - vtune) / R3
-    //   C3 vtune' = (vcp - vtune) / R3
+    //   C1 vc1'                 = (vcp - vc1) / R1
+    //   C2 vcp'                 = I - (vcp - vc1) / R1 - (vcp - vtune) / R3
+    //   (C3 + load) vtune'      = (vcp - vtune) / R3 - sum cap_k x_k'
+    //   cap_k x_k'              = cap_k (vtune - x_k) / tau_k
     double g1 = 1 / part.r1;
     double g3 = 1 / part.r3;
-    Matrix conductance = {{{-g1, g1, 0}, {g1, -g1 - g3, g3}, {0, g3, -g3}}};
-    std::array<double, 3> capacitance = {part.c1, part.c2, part.c3};
+    Matrix conductance(nodes, std::vector<double>(nodes, 0.0));
+    std::vector<double> capacitance = {part.c1, part.c2, part.c3 + part.load};
+    auto connect = [&](std::size_t a, std::size_t b, double g) {
+        conductance[a][a] -= g;
+        conductance[b][b] -= g;
+        conductance[a][b] += g;
+        conductance[b][a] += g;
+    };
+    connect(0, 1, g1);
+    connect(1, 2, g3);
+    for (std::size_t k = 0; k < part.branches.size(); ++k) {
+        connect(2, 3 + k, part.branches[k].cap / part.branches[k].tau);
+        capacitance.push_back(part.branches[k].cap);
+    }
 
     // Symmetrise with C^-1/2 G C^-1/2
-    Matrix symmetric{};
-    for (int i = 0; i < 3; ++i)
-        for (int j = 0; j < 3; ++j)
+    Matrix symmetric(nodes, std::vector<double>(nodes));
+    for (std::size_t i = 0; i < nodes; ++i)
+        for (std::size_t j = 0; j < nodes; ++j)
             symmetric[i][j] = conductance[i][j] / std::sqrt(capacitance[i] * capacitance[j]);
-    Matrix q{};
+    Matrix q;
     symmetric_eigen(symmetric, lambda, q);
 
     // Map nodes to modes and back
-    for (int i = 0; i < 3; ++i)
-        for (int j = 0; j < 3; ++j) {
+    to_node.assign(nodes, std::vector<double>(nodes));
+    to_mode.assign(nodes, std::vector<double>(nodes));
+    for (std::size_t i = 0; i < nodes; ++i)
+        for (std::size_t j = 0; j < nodes; ++j) {
             to_node[i][j] = q[i][j] / std::sqrt(capacitance[i]);
             to_mode[i][j] = q[j][i] * std::sqrt(capacitance[j]);
         }
-    for (int i = 0; i < 3; ++i)
+    input.resize(nodes);
+    for (std::size_t i = 0; i < nodes; ++i)
         input[i] = to_mode[i][1] / part.c2;
 }
 
-std::array<double, 3> LoopFilter::modal(const FilterState& state) const
+double LoopFilter::node_start(const FilterState& state, std::size_t node) const
 {
-    std::array<double, 3> z{};
-    for (int i = 0; i < 3; ++i)
-        z[i] = to_mode[i][0] * state.vc1 + to_mode[i][1] * state.vcp + to_mode[i][2] * state.vtune;
+    if (node == 0)
+        return state.vc1;
+    if (node == 1)
+        return state.vcp;
+    if (node == 2)
+        return state.vtune;
+    std::size_t k = node - 3;
+    return k < state.branch.size() ? state.branch[k] : state.vtune;
+}
+
+std::vector<double> LoopFilter::modal(const FilterState& state) const
+{
+    std::vector<double> z(nodes, 0.0);
+    for (std::size_t j = 0; j < nodes; ++j) {
+        double v = node_start(state, j);
+        for (std::size_t i = 0; i < nodes; ++i)
+            z[i] += to_mode[i][j] * v;
+    }
     return z;
 }
 
@@ -162,14 +201,14 @@ double LoopFilter::lag_start(const FilterState& state, std::size_t i) const
 // A mode's e^(l s) reaches the lag as D[l, r] / tau and its ramp grow(l, s) as D[l, 0, r] / tau,
 // with r = -1 / tau. The divided differences cover a mode at the lag's own rate and the
 // filter's zero mode, so neither needs a case of its own.
-double LoopFilter::lag_after(std::size_t i, double start, const std::array<double, 3>& z, double current,
+double LoopFilter::lag_after(std::size_t i, double start, const std::vector<double>& z, double current,
                              double duration) const
 {
     double tau = lag[i].tau;
     double rate = -1 / tau;
     double settling = divided(0, rate, duration);
     double x = start * std::exp(rate * duration);
-    for (int k = 0; k < 3; ++k) {
+    for (std::size_t k = 0; k < nodes; ++k) {
         double l = lambda[k];
         double through = divided(l, rate, duration);
         double ramp = divided(l, 0, rate, grow(l, duration), settling, through, duration);
@@ -185,11 +224,16 @@ FilterState LoopFilter::advance(const FilterState& start, double current, double
     for (std::size_t i = 0; i < lag.size(); ++i)
         end.lag.push_back(lag_after(i, lag_start(start, i), z, current, duration));
 
-    for (int i = 0; i < 3; ++i)
+    for (std::size_t i = 0; i < nodes; ++i)
         z[i] = z[i] * std::exp(lambda[i] * duration) + input[i] * current * grow(lambda[i], duration);
-    end.vc1 = to_node[0][0] * z[0] + to_node[0][1] * z[1] + to_node[0][2] * z[2];
-    end.vcp = to_node[1][0] * z[0] + to_node[1][1] * z[1] + to_node[1][2] * z[2];
-    end.vtune = to_node[2][0] * z[0] + to_node[2][1] * z[1] + to_node[2][2] * z[2];
+    std::vector<double> v(nodes, 0.0);
+    for (std::size_t i = 0; i < nodes; ++i)
+        for (std::size_t k = 0; k < nodes; ++k)
+            v[i] += to_node[i][k] * z[k];
+    end.vc1 = v[0];
+    end.vcp = v[1];
+    end.vtune = v[2];
+    end.branch.assign(v.begin() + 3, v.end());
     return end;
 }
 
@@ -197,7 +241,7 @@ double LoopFilter::vtune_at(const FilterState& start, double current, double dur
 {
     auto z = modal(start);
     double v = 0;
-    for (int i = 0; i < 3; ++i)
+    for (std::size_t i = 0; i < nodes; ++i)
         v += to_node[2][i]
              * (z[i] * std::exp(lambda[i] * duration) + input[i] * current * grow(lambda[i], duration));
     return v;
@@ -207,7 +251,7 @@ double LoopFilter::vtune_integral(const FilterState& start, double current, doub
 {
     auto z = modal(start);
     double v = 0;
-    for (int i = 0; i < 3; ++i)
+    for (std::size_t i = 0; i < nodes; ++i)
         v += to_node[2][i]
              * (z[i] * grow(lambda[i], duration) + input[i] * current * grow_integral(lambda[i], duration));
     return v;
@@ -227,7 +271,7 @@ double LoopFilter::tank_at(const FilterState& start, double current, double dura
         return vtune_at(start, current, duration);
     auto z = modal(start);
     double vtune = 0;
-    for (int i = 0; i < 3; ++i)
+    for (std::size_t i = 0; i < nodes; ++i)
         vtune += to_node[2][i]
                  * (z[i] * std::exp(lambda[i] * duration) + input[i] * current * grow(lambda[i], duration));
     double v = immediate * vtune;
@@ -237,6 +281,12 @@ double LoopFilter::tank_at(const FilterState& start, double current, double dura
 }
 
 FilterState LoopFilter::settle(FilterState state) const
+{
+    state.branch.assign(part.branches.size(), state.vtune);
+    return settle_lags(state);
+}
+
+FilterState LoopFilter::settle_lags(FilterState state) const
 {
     state.lag.assign(lag.size(), state.vtune);
     return state;
@@ -251,7 +301,10 @@ FilterState LoopFilter::inject(const FilterState& state, double charge) const
 
 double LoopFilter::total_capacitance() const
 {
-    return part.c1 + part.c2 + part.c3;
+    double total = part.c1 + part.c2 + part.c3 + part.load;
+    for (const auto& branch : part.branches)
+        total += branch.cap;
+    return total;
 }
 
 }  // namespace nahir

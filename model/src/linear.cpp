@@ -17,9 +17,14 @@ std::array<Complex, 3> solve_filter(const FilterParts& part, double hz, const st
     Complex s(0, 2 * pi * hz);
     double g1 = 1 / part.r1;
     double g3 = 1 / part.r3;
+
+    // the oscillator's load on vtune, each branch a capacitor behind tau / cap
+    Complex load = s * part.load;
+    for (const auto& branch : part.branches)
+        load += s * branch.cap / (1.0 + s * branch.tau);
     Complex a[3][3] = {{s * part.c1 + g1, -g1, 0},
                        {-g1, s * part.c2 + g1 + g3, -g3},
-                       {0, -g3, s * part.c3 + g3}};
+                       {0, -g3, s * part.c3 + load + g3}};
     std::array<Complex, 3> b = rhs;
 
     // Eliminate without pivoting, the matrix being diagonally dominant
@@ -154,9 +159,12 @@ double LinearLoop::phase_margin() const
 
 std::vector<double> LinearLoop::step_response(const std::vector<double>& times) const
 {
-    // States c1, vcp, vtune, x_out and the lags; x_ref is one second from t = 0
+    // States c1, vcp, vtune, x_out, the lags and the nodes of the load's branches; x_ref is one
+    // second from t = 0
     using State = std::vector<double>;
-    std::size_t count = 4 + lags.size();
+    const auto& branches = filter.branches;
+    std::size_t first_branch = 4 + lags.size();
+    std::size_t count = first_branch + branches.size();
     double g1 = 1 / filter.r1;
     double g3 = 1 / filter.r3;
     double gain = charge_gain * ref_hz;
@@ -168,16 +176,25 @@ std::vector<double> LinearLoop::step_response(const std::vector<double>& times) 
             tank += lags[i].share * y[4 + i];
             dy[4 + i] = (y[2] - y[4 + i]) / lags[i].tau;
         }
+        double into_branches = 0;
+        for (std::size_t k = 0; k < branches.size(); ++k) {
+            double flow = branches[k].cap * (y[2] - y[first_branch + k]) / branches[k].tau;
+            dy[first_branch + k] = flow / branches[k].cap;
+            into_branches += flow;
+        }
         dy[0] = g1 * (y[1] - y[0]) / filter.c1;
         dy[1] = (current - g1 * (y[1] - y[0]) - g3 * (y[1] - y[2])) / filter.c2;
-        dy[2] = g3 * (y[1] - y[2]) / filter.c3;
+        dy[2] = (g3 * (y[1] - y[2]) - into_branches) / (filter.c3 + filter.load);
         dy[3] = -slope * tank;
     };
 
     // Integrate with fixed RK4 steps well under the fastest mode
-    double fastest = std::max({g1 / filter.c2, g3 / filter.c3, g3 / filter.c2, gain * slope});
+    double vtune_cap = filter.c3 + filter.load;
+    double fastest = std::max({g1 / filter.c2, g3 / vtune_cap, g3 / filter.c2, gain * slope});
     for (const auto& lag : lags)
         fastest = std::max(fastest, 1 / lag.tau);
+    for (const auto& branch : branches)
+        fastest = std::max(fastest, (1 + branch.cap / vtune_cap) / branch.tau);
     double h = 0.02 / fastest;
     State y(count, 0.0);
     State k1(count), k2(count), k3(count), k4(count), probe(count);

@@ -583,7 +583,7 @@ struct Loop::Engine {
         else if (tau > 0)
             node = filter.advance(node, current, tau);
         if (override_kind != Override::none)
-            node = filter.settle(node);
+            node = filter.settle_lags(node);
         double moved = edge ? tau : target - now;
         now = edge ? now + tau : target;
         if (monitor(moved) && !edge)

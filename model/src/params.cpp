@@ -120,10 +120,12 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
                                          "pfd_late", "mmd_latency", "fcnt_div", "hold_v",
                                          "osc_tempco", "osc_residue", "osc_trim_pull", "temp_c", "vdd", "pump_duty",
                                          "pump_white", "vtmon_low_set", "vtmon_low_clear", "vtmon_high_set",
-                                         "vtmon_high_clear", "vtmon_response", "osc_vtune_immediate"};
-    std::set<std::string> table_keys = {"osc", "osc_vtune_lag", "osc_settled_ratio", "amp_hi", "pump_up", "pump_dn", "pump_trim",
-                                        "pump_q", "pump_noise_up", "pump_noise_dn", "osc_pn", "ref_pn",
-                                        "pfd_timing", "mmd_timing", "div2_timing", "obuf_timing"};
+                                         "vtmon_high_clear", "vtmon_response", "osc_vtune_immediate",
+                                         "osc_vtune_load"};
+    std::set<std::string> table_keys = {"osc", "osc_vtune_lag", "osc_vtune_load_branch", "osc_settled_ratio",
+                                        "amp_hi", "pump_up", "pump_dn", "pump_trim", "pump_q", "pump_noise_up",
+                                        "pump_noise_dn", "osc_pn", "ref_pn", "pfd_timing", "mmd_timing", "div2_timing",
+                                        "obuf_timing"};
 
     // Read every line
     std::istringstream in(text);
@@ -175,6 +177,12 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
             if (std::fabs(share) > 1)
                 reader.fail(line, "share '" + line.words[1] + "' must lie within -1 to 1");
             p.osc_vtune_lag.push_back({tau, share});
+        } else if (key == "osc_vtune_load") {
+            reader.count(line, 1);
+            p.filter.load = reader.positive(line, 0);
+        } else if (key == "osc_vtune_load_branch") {
+            reader.count(line, 2);
+            p.filter.branches.push_back({reader.positive(line, 0), reader.positive(line, 1)});
         } else if (key == "osc_settled_ratio") {
             reader.count(line, 2);
             double vtune = reader.positive(line, 0);

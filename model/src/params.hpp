@@ -18,12 +18,24 @@ struct VtuneLag {
     double share = 0;
 };
 
+// A branch of the oscillator's load on vtune: a capacitor to ground behind a resistor, given by
+// its capacitance and time constant
+struct LoadBranch {
+    double tau = 0;
+    double cap = 0;
+};
+
 struct FilterParts {
     double r1 = 0;
     double c1 = 0;
     double c2 = 0;
     double r3 = 0;
     double c3 = 0;
+
+    // The oscillating varactors' load on vtune beside lf's own parts: a capacitance at once,
+    // and the rest through branches as the varactors' gates return to their bias
+    double load = 0;
+    std::vector<LoadBranch> branches;
 };
 
 struct Parameters {

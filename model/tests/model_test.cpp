@@ -152,6 +152,46 @@ Run run_tool(const std::string& arguments)
     return run;
 }
 
+// Filter parts without the oscillator's load on vtune
+FilterParts lf_parts(double r1, double c1, double c2, double r3, double c3)
+{
+    return {r1, c1, c2, r3, c3, 0.0, {}};
+}
+
+// One classical Runge-Kutta step of v' = derivative(v)
+template <std::size_t N, typename Derivative>
+void rk4_step(std::array<double, N>& v, double h, const Derivative& derivative)
+{
+    auto k1 = derivative(v);
+    std::array<double, N> a, b, d;
+    for (std::size_t i = 0; i < N; ++i)
+        a[i] = v[i] + h / 2 * k1[i];
+    auto k2 = derivative(a);
+    for (std::size_t i = 0; i < N; ++i)
+        b[i] = v[i] + h / 2 * k2[i];
+    auto k3 = derivative(b);
+    for (std::size_t i = 0; i < N; ++i)
+        d[i] = v[i] + h * k3[i];
+    auto k4 = derivative(d);
+    for (std::size_t i = 0; i < N; ++i)
+        v[i] += h / 6 * (k1[i] + 2 * k2[i] + 2 * k3[i] + k4[i]);
+}
+
+// Integrate the filter's node equations in steps of 1 ps, vtune being v[2], and hand each
+// step's number, time, state and vtune's integral so far to visit
+template <std::size_t N, typename Derivative, typename Visit>
+void integrate_filter(std::array<double, N>& v, int steps, const Derivative& derivative, const Visit& visit)
+{
+    const double h = 1e-12;
+    double integral = 0;
+    for (int step = 1; step <= steps; ++step) {
+        double before = v[2];
+        rk4_step(v, h, derivative);
+        integral += h * (before + v[2]) / 2;
+        visit(step, step * h, v, integral);
+    }
+}
+
 // Second-order loop: filter R1 + C1 with the other parts made negligible
 struct SecondOrder {
     LinearLoop loop;
@@ -160,7 +200,7 @@ struct SecondOrder {
 
     SecondOrder(double r, double c, double charge_gain, double kvco, double ndiv)
     {
-        loop.filter = {r, c, c * 1e-5, 1.0, c * 1e-7};
+        loop.filter = lf_parts(r, c, c * 1e-5, 1.0, c * 1e-7);
         loop.charge_gain = charge_gain;
         loop.kvco = kvco;
         loop.ndiv = ndiv;
@@ -429,11 +469,41 @@ void params_vtune_lag_refused(const Context& c)
     }
 }
 
+void params_vtune_load(const Context& c)
+{
+    // The typical file has no load on vtune beside the filter's parts
+    Parameters p = typical(c);
+    check(p.filter.load == 0 && p.filter.branches.empty(), "the typical filter carries no oscillator load");
+
+    // Read a load at once and two branches
+    Parameters loaded = parse_parameters(
+        with_tank(c, "osc_vtune_immediate 1\nosc_vtune_load 0.58e-12\nosc_vtune_load_branch 7.9e-9 0.29e-12\n"
+                     "osc_vtune_load_branch 120e-9 0.05e-12"),
+        "load.params");
+    const auto& branches = loaded.filter.branches;
+    check(loaded.filter.load == 0.58e-12 && branches.size() == 2 && branches[0].tau == 7.9e-9
+              && branches[0].cap == 0.29e-12 && branches[1].cap == 0.05e-12 && loaded.filter.c3 == 2e-12,
+          "load and branches read beside the filter's parts");
+
+    // Refuse a load that is not positive, and a branch whose tau or capacitance is not
+    struct Case {
+        const char* row;
+        const char* key;
+    };
+    for (const Case& item : {Case{"osc_vtune_load 0", "osc_vtune_load"}, Case{"osc_vtune_load -1e-12", "osc_vtune_load"},
+                             Case{"osc_vtune_load_branch 0 0.3e-12", "osc_vtune_load_branch"},
+                             Case{"osc_vtune_load_branch 8e-9 -0.3e-12", "osc_vtune_load_branch"}}) {
+        std::string text = with_tank(c, "osc_vtune_immediate 1\n" + std::string(item.row));
+        expect_error(parse_error(text, "load.params"),
+                     {"load.params:" + std::to_string(line_of(text, item.key)) + ":", item.key, "positive"});
+    }
+}
+
 // ---- Filter ----
 
 void filter_charge_conserved(const Context&)
 {
-    LoopFilter filter({15e3, 100e-12, 2.5e-12, 15.5e3, 2e-12});
+    LoopFilter filter(lf_parts(15e3, 100e-12, 2.5e-12, 15.5e3, 2e-12));
     FilterState start{0.5, 0.7, 0.6};
     double before = 100e-12 * start.vc1 + 2.5e-12 * start.vcp + 2e-12 * start.vtune;
     double current = 75e-6;
@@ -452,7 +522,7 @@ void filter_charge_conserved(const Context&)
 
 void filter_against_integration(const Context&)
 {
-    FilterParts part{15e3, 100e-12, 2.5e-12, 15.5e3, 2e-12};
+    FilterParts part = lf_parts(15e3, 100e-12, 2.5e-12, 15.5e3, 2e-12);
     LoopFilter filter(part);
     FilterState start{0.5, 0.7, 0.6};
     double current = -40e-6;
@@ -464,35 +534,17 @@ void filter_against_integration(const Context&)
         return std::array<double, 3>{i1 / part.c1, (current - i1 - i3) / part.c2, i3 / part.c3};
     };
     std::array<double, 3> v{start.vc1, start.vcp, start.vtune};
-    double h = 1e-12;
     double worst = 0;
     double worst_integral = 0;
-    double integral = 0;
-    for (int step = 1; step <= 50000; ++step) {
-        auto k1 = derivative(v);
-        std::array<double, 3> a, b, d;
-        for (int i = 0; i < 3; ++i)
-            a[i] = v[i] + h / 2 * k1[i];
-        auto k2 = derivative(a);
-        for (int i = 0; i < 3; ++i)
-            b[i] = v[i] + h / 2 * k2[i];
-        auto k3 = derivative(b);
-        for (int i = 0; i < 3; ++i)
-            d[i] = v[i] + h * k3[i];
-        auto k4 = derivative(d);
-        double before = v[2];
-        for (int i = 0; i < 3; ++i)
-            v[i] += h / 6 * (k1[i] + 2 * k2[i] + 2 * k3[i] + k4[i]);
-        integral += h * (before + v[2]) / 2;
-        if (step % 5000 == 0) {
-            double t = step * h;
-            FilterState exact = filter.advance(start, current, t);
-            worst = std::max({worst, std::fabs(exact.vc1 - v[0]), std::fabs(exact.vcp - v[1]),
-                              std::fabs(exact.vtune - v[2])});
-            worst_integral = std::max(worst_integral,
-                                      std::fabs(filter.vtune_integral(start, current, t) - integral) / t);
-        }
-    }
+    integrate_filter(v, 50000, derivative, [&](int step, double t, const auto& x, double integral) {
+        if (step % 5000 != 0)
+            return;
+        FilterState exact = filter.advance(start, current, t);
+        worst = std::max({worst, std::fabs(exact.vc1 - x[0]), std::fabs(exact.vcp - x[1]),
+                          std::fabs(exact.vtune - x[2])});
+        worst_integral = std::max(worst_integral,
+                                  std::fabs(filter.vtune_integral(start, current, t) - integral) / t);
+    });
     check(worst < 1e-9, "nodes match the integration within 1 nV (" + text(worst) + " V)");
     check(worst_integral < 1e-9, "vtune's integral matches (" + text(worst_integral) + " V mean)");
 }
@@ -500,7 +552,7 @@ void filter_against_integration(const Context&)
 void filter_lag_against_integration(const Context&)
 {
     // Lags at 40 ns, 13 ns and at the filter's fastest mode, where l + 1 / tau = 0
-    FilterParts part{15e3, 100e-12, 2.5e-12, 15.5e3, 2e-12};
+    FilterParts part = lf_parts(15e3, 100e-12, 2.5e-12, 15.5e3, 2e-12);
     auto rates = LoopFilter(part).rates();
     double coincident = -1 / *std::min_element(rates.begin(), rates.end());
     std::vector<VtuneLag> lags = {{40e-9, 0.2}, {13e-9, 0.05}, {coincident, 0.05}};
@@ -536,19 +588,7 @@ void filter_lag_against_integration(const Context&)
             worst = std::max(worst, from_rest ? gap / std::fabs(integrated) : gap);
         };
         for (int step = 1; step <= 100000; ++step) {
-            auto k1 = derivative(v);
-            Vector a, b, d;
-            for (int i = 0; i < 6; ++i)
-                a[i] = v[i] + h / 2 * k1[i];
-            auto k2 = derivative(a);
-            for (int i = 0; i < 6; ++i)
-                b[i] = v[i] + h / 2 * k2[i];
-            auto k3 = derivative(b);
-            for (int i = 0; i < 6; ++i)
-                d[i] = v[i] + h * k3[i];
-            auto k4 = derivative(d);
-            for (int i = 0; i < 6; ++i)
-                v[i] += h / 6 * (k1[i] + 2 * k2[i] + 2 * k3[i] + k4[i]);
+            rk4_step(v, h, derivative);
             if (step == 1 || step == 10 || step == 100 || step == 1000 || step % 5000 == 0) {
                 double t = step * h;
                 FilterState exact = filter.advance(start, current, t);
@@ -583,6 +623,65 @@ void filter_lag_against_integration(const Context&)
           "a settled filter stays at 0.6 V (" + text(filter.tank(later)) + " V)");
 }
 
+void filter_load_against_integration(const Context&)
+{
+    // The oscillator's load on vtune: 0.6 pF at once and branches of 0.3 pF through 8 ns and
+    // 0.05 pF through 150 ns, with a tank lag beside them
+    FilterParts part = lf_parts(15e3, 100e-12, 2.5e-12, 15.5e3, 1e-12);
+    part.load = 0.6e-12;
+    part.branches = {{8e-9, 0.3e-12}, {150e-9, 0.05e-12}};
+    std::vector<VtuneLag> lags = {{7e-9, 0.27}};
+    const double immediate = 0.73;
+    LoopFilter filter(part, immediate, lags);
+    double current = -40e-6;
+
+    // Fine RK4 of the node, branch and lag equations
+    using Vector = std::array<double, 6>;
+    auto derivative = [&](const Vector& v) {
+        double i1 = (v[1] - v[0]) / part.r1;
+        double i3 = (v[1] - v[2]) / part.r3;
+        double b1 = part.branches[0].cap * (v[2] - v[3]) / part.branches[0].tau;
+        double b2 = part.branches[1].cap * (v[2] - v[4]) / part.branches[1].tau;
+        return Vector{i1 / part.c1,          (current - i1 - i3) / part.c2, (i3 - b1 - b2) / (part.c3 + part.load),
+                      b1 / part.branches[0].cap, b2 / part.branches[1].cap, (v[2] - v[5]) / lags[0].tau};
+    };
+    FilterState start{0.5, 0.7, 0.6};
+    start.branch = {0.55, 0.62};
+    start.lag = {0.58};
+    Vector v{start.vc1, start.vcp, start.vtune, start.branch[0], start.branch[1], start.lag[0]};
+    auto charge_of = [&](const Vector& x) {
+        return part.c1 * x[0] + part.c2 * x[1] + (part.c3 + part.load) * x[2] + part.branches[0].cap * x[3]
+               + part.branches[1].cap * x[4];
+    };
+    double before = charge_of(v);
+    double worst = 0;
+    double worst_integral = 0;
+    integrate_filter(v, 100000, derivative, [&](int step, double t, const Vector& x, double integral) {
+        if (step != 10 && step != 1000 && step % 5000 != 0)
+            return;
+        FilterState exact = filter.advance(start, current, t);
+        double tank = immediate * x[2] + lags[0].share * x[5];
+        worst = std::max({worst, std::fabs(exact.vc1 - x[0]), std::fabs(exact.vcp - x[1]),
+                          std::fabs(exact.vtune - x[2]), std::fabs(exact.branch[0] - x[3]),
+                          std::fabs(exact.branch[1] - x[4]), std::fabs(exact.lag[0] - x[5]),
+                          std::fabs(filter.tank_at(start, current, t) - tank)});
+        worst_integral = std::max(worst_integral,
+                                  std::fabs(filter.vtune_integral(start, current, t) - integral) / t);
+    });
+    check(worst < 1e-9, "nodes, branches and the tank match the integration within 1 nV (" + text(worst) + " V)");
+    check(worst_integral < 1e-9, "vtune's integral matches (" + text(worst_integral) + " V mean)");
+    check(near(charge_of(v) - before, current * 100e-9, 1e-6), "the load's branches keep the charge");
+
+    // A branch far faster than the filter is a capacitor on vtune
+    FilterParts quick = part;
+    quick.branches = {{1e-15, 0.3e-12}};
+    FilterParts plain = lf_parts(15e3, 100e-12, 2.5e-12, 15.5e3, 1e-12 + 0.6e-12 + 0.3e-12);
+    FilterState rest{0.5, 0.7, 0.6};
+    double gap = std::fabs(LoopFilter(quick).vtune_at(rest, current, 30e-9)
+                           - LoopFilter(plain).vtune_at(rest, current, 30e-9));
+    check(gap < 1e-9, "a branch of 1 fs acts as its capacitor on vtune (" + text(gap) + " V apart)");
+}
+
 // ---- Linear loop ----
 
 void linear_second_order_closed_form(const Context&)
@@ -595,6 +694,42 @@ void linear_second_order_closed_form(const Context&)
         worst = std::max(worst, std::abs(model - exact) / std::abs(exact));
     }
     check(worst < 0.02, "closed loop within 2 % of the closed form (" + text(worst * 100) + " %)");
+}
+
+// The largest difference of two loops' step responses at the given times
+double step_response_gap(const LinearLoop& a, const LinearLoop& b, const std::vector<double>& times)
+{
+    auto first = a.step_response(times);
+    auto second = b.step_response(times);
+    double gap = 0;
+    for (std::size_t i = 0; i < times.size(); ++i)
+        gap = std::max(gap, std::fabs(first[i] - second[i]));
+    return gap;
+}
+
+void linear_load_branch(const Context&)
+{
+    // The oscillator's load seen by the linear loop: a branch is its capacitor well under
+    // 1 / (2 pi tau) and is gone well above it, in the impedance and in the step response
+    LinearLoop loaded;
+    loaded.filter = lf_parts(15e3, 100e-12, 2.5e-12, 15.5e3, 1e-12);
+    loaded.filter.load = 0.6e-12;
+    loaded.filter.branches = {{8e-9, 0.3e-12}};
+    loaded.charge_gain = 75e-6;
+    loaded.kvco = 100e6;
+    LinearLoop without = loaded;
+    without.filter.branches.clear();
+    LinearLoop whole = without;
+    whole.filter.load += 0.3e-12;
+    double low = std::abs(loaded.impedance(1e5) - whole.impedance(1e5)) / std::abs(whole.impedance(1e5));
+    double high = std::abs(loaded.impedance(2e9) - without.impedance(2e9)) / std::abs(without.impedance(2e9));
+    check(low < 1e-3 && high < 1e-2, "the branch counts at 100 kHz and not at 2 GHz (" + text(low * 100) + " %, "
+                                         + text(high * 100) + " %)");
+
+    LinearLoop quick = loaded;
+    quick.filter.branches = {{1e-12, 0.3e-12}};
+    double gap = step_response_gap(quick, whole, {50e-9, 200e-9, 1e-6});
+    check(gap < 1e-6, "a branch of 1 ps steps as its capacitor (" + text(gap) + " s apart)");
 }
 
 void linear_bandwidth_peaking_closed_form(const Context&)
@@ -656,11 +791,7 @@ void linear_lag_closed_form(const Context& c)
     std::vector<double> times;
     for (int i = 1; i <= 1000; ++i)
         times.push_back(i * 10e-9);
-    auto before = plain.step_response(times);
-    auto after = idle.step_response(times);
-    double gap = 0;
-    for (std::size_t i = 0; i < times.size(); ++i)
-        gap = std::max(gap, std::fabs(after[i] - before[i]));
+    double gap = step_response_gap(idle, plain, times);
     check(gap < 1e-9, "step response unchanged over 10 us (" + text(gap) + " of the step)");
 }
 
@@ -670,7 +801,7 @@ Parameters second_order_parameters(const Context& c)
 {
     // The filter made second order, so the closed form applies
     Parameters p = typical(c);
-    p.filter = {15e3, 100e-12, 0.1e-12, 10.0, 0.01e-12};
+    p.filter = lf_parts(15e3, 100e-12, 0.1e-12, 10.0, 0.01e-12);
     return p;
 }
 
@@ -1503,11 +1634,14 @@ int main(int argc, char** argv)
         {"params_table_unsorted", params_table_unsorted},
         {"params_vtune_lag", params_vtune_lag},
         {"params_vtune_lag_refused", params_vtune_lag_refused},
+        {"params_vtune_load", params_vtune_load},
         {"params_settled_ratio", params_settled_ratio},
         {"filter_charge_conserved", filter_charge_conserved},
         {"filter_against_integration", filter_against_integration},
         {"filter_lag_against_integration", filter_lag_against_integration},
+        {"filter_load_against_integration", filter_load_against_integration},
         {"linear_second_order_closed_form", linear_second_order_closed_form},
+        {"linear_load_branch", linear_load_branch},
         {"linear_bandwidth_peaking_closed_form", linear_bandwidth_peaking_closed_form},
         {"linear_lag_closed_form", linear_lag_closed_form},
         {"transient_phase_step", transient_phase_step},

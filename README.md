@@ -48,7 +48,7 @@ built is listed in signoff/pending, which CI prints. Jitter is an estimate.
 | lock_count | 0 | 0 at tt, ss and ff | loop bench in CI's run of d77ed41, the stepped one of the pair of 100 ns transistor runs at each corner, every analog block as schematic transistors |
 | lock_sign | 1 | 1 at tt, ss and ff | the same pair: the stepped run less the run without the step, from the reference's alignment on (the design review's R20) |
 | power at tt | at most 100 mW | 49.93 mW | the stepped run at tt, the three supplies |
-| model_agreement | at most 20 % | 17.7 % (tt), 23.8 % (ss), 23.8 % (ff); unmet at ss and ff, listed (13.7 % at ff in CI's run of a1d54e0, before the lowered varactor ladder; see signoff/pending) | the same pair against the model's pair from the stepped run's state: vtune's proportional step, integral slope and the frequency deviation of the differences |
+| model_agreement | at most 20 % | 13.89 % (tt), 20.28 % (ss), 16.51 % (ff), the loop bench's pair by hand against the model bench's parameter files by hand, with the oscillator's load on vtune in the model's filter; unmet at ss, listed (see signoff/pending) | the same pair against the model's pair from the stepped run's state: vtune's proportional step, integral slope and the frequency deviation of the differences |
 | logic_bench | 0 | 3 failed checks (the reset test's 43 pass; 110 of 113 cases around the model pass), unmet, listed: a target 26 MHz below band 31's centre is past that band's reach | logic bench in CI's run of d77ed41: the RTL in Icarus, and the model with the Verilated logic on the tt, ss and ff parameter files |
 | static phase error, nominal devices | at most 30 ps | 4.02 ps (tt), 6.83 ps (ss), 4.24 ps (ff) | pump bench in CI's run of d77ed41 on the schematic pump, driven by the PFD and biased by cpbias |
 | static phase error, 20 fixed-seed samples | at most 30 ps | 0.87 to 36.64 ps, sample 20 over the limit and five samples over the 24 ps that the design review leaves the schematic; unmet after three attempts, listed | the sign-off's 20 samples at tt in CI's run of d77ed41, schematic |

@@ -57,46 +57,22 @@ drift of a separate run of the oscillator alone. The figures then judged the sta
 slopes of -63, -48 and -40 mV/us at tt, ss and ff against the -11 mV/us that the step's charge
 gives over the whole filter, and the sign at ss came out -1 (doc/attempts/lock_sign-1.md).
 
-## Figures of the pair
+## What the comparison sees
 
-Run by hand with `LOOP_PARTS=ten CORNER=CORNER LOOP_PARAMS=FILE bash benches/loop/run.sh` on
-the present cells, with the parameter files of the block runs in CI's run of 5db0435, whose
-cells are the same. Each cell gives the transistors' difference, then the model's.
+The project's README gives the pair's figures at each corner with the run that made them. The
+model's parameter file holds the oscillator's load on vtune as the model bench measures it on
+the oscillating core (osc_vtune_load), beside lf's own parts. The filter fitted to lf loaded by
+the idle core at 0.6 V carried a load without the lag of the varactors' gates and sized where
+the idle core sits on the varactors' curve, and with it the model's vtune moved 8 to 14 % more
+than the transistors' at ff (doc/failures/model-filter-idle-varactor-load.md).
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| proportional step (mV) | -0.867 / -0.945 | -0.601 / -0.694 | -1.214 / -1.288 |
-| integral slope (mV/us) | -146.4 / -146.6 | -121.9 / -123.8 | -172.6 / -172.7 |
-| frequency deviation (MHz) | -0.362 / -0.434 | -0.302 / -0.410 | -0.402 / -0.451 |
-| agreement_pct | 19.76 | 35.77 | 12.23 |
-| correction_sign (UP less DN, vtune change) | 1 (-986 ps, -8.89 mV) | 1 (-990 ps, -6.84 mV) | 1 (-984 ps, -9.95 mV) |
-| count_errors | 0 | 0 | 0 |
-
-The integral slope of the difference is the slope over edges 3 to 11, while the proportional
-part still rises through R1 and C2 (46 ns) and through R3 and C3 (24 ns). It is therefore
-steeper than the step's final slope of about -11 mV/us, and the model's and the transistors'
-agree within 0.2 % at tt. The frequency deviation is the measure that the model misses by most.
-Per fdiv cycle, the model's frequency difference is 95.9 MHz/V times its vtune difference,
-the slope of band 15's curve at the lock point. On transistors the same ratio is 60 to 69 MHz/V
-in the first three cycles after the step and 81 to 89 MHz/V in the last six. A pair of runs of
-the oscillator side alone at tt (band 15, amp code 11, vtune 0.5788 V, one of them with vtune
-raised by 10 mV at 40 ns, 1.4 and 1.3 processor-minutes) shows why. The step moves the
-frequency by 0.78 MHz within 2 ns and by 0.89 MHz 30 to 40 ns later, so the oscillator follows
-a change of vtune by 78 MHz/V at once and by 89 MHz/V when settled. The slow part was not traced
-to a node. The varactors' gates, which sit on 31 kOhm to the bias ladder and couple to the tank
-through 250 fF (vco_core), are one path with a time constant of that order. The model's curve
-is static, and at tt its slope at the lock point is 96 MHz/V, so its frequency deviation reads
-high by about 8 % from the slope and by more early in the window from the lag.
-
-The static slope differs as well. The model's curves are measured at amp code 16, while the runs
-use the code that the oscillator bench calibrates (11 at tt, 16 at ss, 9 at ff). Over 0.45 to
-0.6 V the loop bench's own fit at the run's code rises by 108, 113 and 104 MHz/V at tt, ss and
-ff, and the model's curve by 95, 113 and 84 MHz/V. Both are read 5 to 10 ns after the
-oscillator's kick, before its bias settles. At ff the lower slope of the model's curve offsets
-the lag, and the ratios on transistors (51 to 82 MHz/V) straddle the model's 80 MHz/V. At ss the
-codes are the same and so are the two slopes, while the ratios on transistors (66 to 95 MHz/V)
-stay under the model's 113 MHz/V, and the frequency deviation misses by 36 %. The oscillator
-alone was not run at ss.
+Two differences remain, both read by hand at ff and ss (doc/attempts/model_agreement-5.md).
+The oscillator in the loop gains 5 to 8 % less per volt of vtune than the same cell alone driven
+by the pair's own vtune, which the model's curve and lag follow; that is not traced to a node.
+The model's pump drives vcp from the PFD's input edges, while on transistors vcp moves about
+1.1 ns later at ss, after the PFD's delay to its outputs and the pump's delay lines, so the
+model's vtune runs about 0.06 mV ahead over the first cycles after the step, most of the
+proportional step's difference at ss.
 
 ## Run time
 

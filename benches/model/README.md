@@ -32,10 +32,10 @@ below it fails the measure instead of giving a short count.
 | amp search | a search of the amp code on amp_hi at the band that locks N = 27.9 | amp_hi |
 | drift and start-up | the target band at vtune 0.6 V and the searched amp code at -40 and 125 °C, then start-up runs from code 0 up, after the amp search | osc_tempco, osc_residue, osc_start |
 | curves | vtune 0.15, 0.25, 0.35, 0.45, 0.55, 0.6, 0.7, 0.85 and 1.05 V of every band that the band search can end on for the model's N sweep and its fractional runs, one deck a band, at the searched amp code | osc rows |
-| vtune steps | benches/model/osc_step.sp at the target band and the searched amp code, vtune stepped from 0.575 to 0.625 V at 30 ns, and the same run without the step, 205 ns each; then the same pair from 0.375 to 0.425 V | osc_vtune_immediate, osc_vtune_lag (the first pair), osc_settled_ratio (both) |
+| vtune steps | benches/model/osc_step.sp at the target band and the searched amp code, vtune stepped from 0.575 to 0.625 V at 30 ns, and the same run without the step, 205 ns each; then the same pair from 0.375 to 0.425 V | osc_vtune_immediate, osc_vtune_lag, osc_vtune_load, osc_vtune_load_branch (the first pair), osc_settled_ratio (both) |
 | pump | DC sweeps of the UP and DN currents over vcp 0.35 to 0.85 V, every trim code, .noise from 1 kHz to 10 GHz with each current on | pump_up, pump_dn, pump_trim, pump_noise_up, pump_noise_dn, pump_white |
 | pump charge | PFD, bias and pump on transistors into the filter held at 0.6 V through 10 kOhm, two runs (UP and DN), each offset of fdiv against the reference held for six cycles, 0, 0.05, 0.2, 0.4, 0.7, 1.0 and 1.2 ns of each sign | pump_q, and the switch timing for pump_duty |
-| filter | AC impedance of lf loaded by vco_core's vtune input, fitted from 10 kHz to 300 MHz | filter |
+| filter | AC impedance of lf alone, fitted from 10 kHz to 300 MHz | filter |
 | vtmon | the vtmon bench's deck without its ripple cases: vtune ramped at 2.5 mV/us through each threshold and back, and stepped by 0.2 V across each | vtmon_low_set, vtmon_low_clear, vtmon_high_set, vtmon_high_clear, vtmon_response |
 | MMD | the MMD behind a /2-like source with moduli 16 16 10 18 13, counted at latencies 0 to 3 | mmd_latency, fcnt_div |
 | kicks | 24 charge kicks of 30 fC into outp, one every 7 cycles of the band's own frequency, each 1/24 of a cycle later than the last | osc_pn |
@@ -66,6 +66,18 @@ the step's middle, and the model scales each step of every curve by that ratio (
 The ratio is linear between the two middles and held past them, so the upper landing ends near
 0.8 V take the ratio at 0.6 V, which no run checks there. A part slower than the 175 ns after the
 step is taken as settled.
+
+The same pair of runs gives the oscillator's load on vtune. The deck writes the current into
+vtune beside the tank voltage, and step_response.py takes the charge of the stepped run less
+the other per volt of step, each point the mean over a nanosecond so that the tank's ripple on
+vtune drops out, and fits a capacitance at once and one branch that settles through a pole,
+timed from the middle of the step's edge. The branch is the varactors' gates returning to their
+ladder taps through 31 kOhm, the same path as the tank's lag. The oscillating varactors load
+vtune by more than the core's AC input at an operating point without oscillation, and with that
+lag: at ff, band 24 and amp code 9, a 20 mV step from 0.526 V gives 0.53 pF at once and
+0.35 pF more through 7.9 ns (a pair of runs by hand), where the filter fitted to lf loaded by the
+idle core carried 0.66 pF on vtune. The filter is therefore fitted to lf alone, and the model
+puts the load on its vtune node (osc_vtune_load and osc_vtune_load_branch, model/README.rst).
 
 The charge runs hold each offset, because a slow phase error sees the charge of a held offset
 and the filter node carries each cycle's step into the next. With the offsets alternating in
