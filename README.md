@@ -24,46 +24,46 @@ the overlap goes to a held node instead of the control node. What flows before t
 
 Every figure below is from a simulation of the schematics (no block is drawn yet) or from the
 C++ model with parameters from block simulations of the schematics at the same corner, and
-names the bench, the corner and the run that made it. "CI's run of d77ed41" is the `.ci/run` of
-that commit on a clean clone (SIGNOFF OPEN, both faults caught, 51.8 minutes and 343
+names the bench, the corner and the run that made it. "CI's run of 89fe4bc" is the `.ci/run` of
+that commit on a clean clone (SIGNOFF OPEN, both faults caught, 53.4 minutes and 349.5
 processor-minutes on 8 cores). The architecture's budget is 240 processor-minutes, so that CI
 also fits 120 minutes on a 2-core machine, and that is still missed (listed as ci-minutes). In
-that run the benches took, in processor-minutes a corner, osc 8.8 to 11.1, pump 14.0 to 14.5
-(and 41.3 for the 20 samples), model 24.3 to 25.5 (34.1 at ff with its far end), loop 36.6 to
-43.2, pfd none (it takes the model's run of itself) and vtmon 1.9 to 2.2.
+that run the benches took, in processor-minutes a corner, osc 8.1 to 10.5, pump 13.8 to 14.3
+(and 36.8 for the 20 samples), model 24.8 to 25.8 (34.9 at ff with its far end), loop 38.0 to
+47.3, pfd none (it takes the model's run of itself) and vtmon 1.9 to 2.6.
 "By hand" is `signoff sim signoff/nahir.toml BENCH --corner CORNER` or the bench's script at the
 corner, on the present schematics. What is not met or not
 built is listed in signoff/pending, which CI prints. Jitter is an estimate.
 
 | row of the specification | limit | figure | run and source |
 |---|---|---|---|
-| range_low, range_high | 4.1 GHz covered, 4.3 GHz covered | 3.859 to 4.611 GHz (tt), 3.695 to 4.445 GHz (ss), 4.042 to 4.791 GHz (ff) | osc bench at each corner in CI's run of d77ed41, schematic |
-| band_overlap | at least 30 % | 96.3 % (tt), 71.6 % (ss), 115.4 % (ff) | osc bench in CI's run of d77ed41, schematic |
-| bandwidth_low, bandwidth_high | 0.7 to 1.3 MHz | 0.890 to 1.240 MHz (tt), 0.803 to 1.273 MHz (ss), 0.785 to 1.230 MHz (ff) in CI's run of d77ed41; the least at tt is band 11's lower landing end at 27 C, at ss band 11's upper landing end at 125 C, at ff band 24's lower landing end at 125 C after a band search at -40 C (0.814 MHz at band 19's lower landing end at -40 C) | model bench: the model over N = 27.33 to 28.67 in steps of 0.01 at the default trim, with the lock point at the searched band and at both ends of its landing range, the residue measured at the corner, vtmon's measured window, the tuning curves at the calibrated amp code scaled to the settled gain of vtune steps at 0.4 and 0.6 V, and the oscillator's measured answer to a vtune step; at ff the lower landing ends of the three slowest bands are also run at 125 C; every lock point lies inside vtmon's clear thresholds |
-| peaking | at most 1.5 dB | 0.94 dB (tt), 1.05 dB (ss), 1.13 dB (ff), the same runs | model bench, the same sweep |
-| jitter, 10 kHz to 75 MHz, fractional mode | at most 1.5 ps | 0.89 ps (tt), 0.95 ps (ss), 0.78 ps (ff) in CI's run of d77ed41, estimates, the worst of N = 27.33, 27.9, 27.998, 28.002 and 28.67 (at 27.998 or 28.002); the MASH's noise folded by the pump is 0.70, 0.63 and 0.66 ps of it there, over its 0.5 ps share (listed) | model bench: every source of the architecture's budget from .noise at the corner (pump with D² on its slow part, oscillator with base, tail and flicker noise through the impulse sensitivity function, PFD, MMD, /2 and output buffer at their switching points), the MASH through the measured Q(dt), and the assumed crystal reference (-130 dBc/Hz at 10 kHz, -155 dBc/Hz floor); doc/phase_noise.png by source |
-| lock_time, from reset | at most 40 us | 33.2 us (tt), 36.3 us (ss), 31.9 us (ff) in CI's run of d77ed41, the worst of the five N; the absolute phase error at lock is 10.8, 15.5 and 10.7 ps (lock_abs_error_ps, static error included) | model bench: the model with the Verilated logic, from reset through the whole sequence to a phase error under 10 ps of its final mean |
-| frac_spur (stretch) | at most -40 dBc | -47.3 dBc (tt), -48.0 dBc (ss), -51.6 dBc (ff) in CI's run of d77ed41, the worst of the five N (near integer N) | model bench |
-| lock_tt, lock | at most 10 ps | 2.96 ps (tt), 2.79 ps (ss), 3.57 ps (ff) | loop bench in CI's run of d77ed41, settling run (3 us) with the pump's bias on from the start and its switches released at 200 ns: oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at the corner; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
-| lock_count | 0 | 0 at tt, ss and ff | loop bench in CI's run of d77ed41, the stepped one of the pair of 100 ns transistor runs at each corner, every analog block as schematic transistors |
+| range_low, range_high | 4.1 GHz covered, 4.3 GHz covered | 3.859 to 4.611 GHz (tt), 3.695 to 4.445 GHz (ss), 4.042 to 4.791 GHz (ff) | osc bench at each corner in CI's run of 89fe4bc, schematic |
+| band_overlap | at least 30 % | 96.3 % (tt), 71.6 % (ss), 115.4 % (ff) | osc bench in CI's run of 89fe4bc, schematic |
+| bandwidth_low, bandwidth_high | 0.7 to 1.3 MHz | 0.899 to 1.241 MHz (tt), 0.808 to 1.268 MHz (ss), 0.799 to 1.239 MHz (ff) in CI's run of 89fe4bc; the least at tt is band 11's lower landing end at 27 C, at ss band 11's upper landing end at 125 C, at ff band 24's lower landing end at 125 C after a band search at -40 C (0.828 MHz at band 19's lower landing end at -40 C) | model bench: the model over N = 27.33 to 28.67 in steps of 0.01 at the default trim, with the lock point at the searched band and at both ends of its landing range, the residue measured at the corner, vtmon's measured window, the tuning curves at the calibrated amp code scaled to the settled gain of vtune steps at 0.4 and 0.6 V, and the oscillator's measured answer to a vtune step; at ff the lower landing ends of the three slowest bands are also run at 125 C; every lock point lies inside vtmon's clear thresholds |
+| peaking | at most 1.5 dB | 0.95 dB (tt), 1.17 dB (ss), 1.15 dB (ff), the same runs | model bench, the same sweep |
+| jitter, 10 kHz to 75 MHz, fractional mode | at most 1.5 ps | 0.90 ps (tt), 0.95 ps (ss), 0.78 ps (ff) in CI's run of 89fe4bc, estimates, the worst of N = 27.33, 27.9, 27.998, 28.002 and 28.67 (at 27.998 or 28.002); the MASH's noise folded by the pump is 0.70, 0.63 and 0.67 ps of it there, over its 0.5 ps share (listed) | model bench: every source of the architecture's budget from .noise at the corner (pump with D² on its slow part, oscillator with base, tail and flicker noise through the impulse sensitivity function, PFD, MMD, /2 and output buffer at their switching points), the MASH through the measured Q(dt), and the assumed crystal reference (-130 dBc/Hz at 10 kHz, -155 dBc/Hz floor); doc/phase_noise.png by source |
+| lock_time, from reset | at most 40 us | 33.3 us (tt), 36.3 us (ss), 31.9 us (ff) in CI's run of 89fe4bc, the worst of the five N; the absolute phase error at lock is 10.9, 15.5 and 10.7 ps (lock_abs_error_ps, static error included) | model bench: the model with the Verilated logic, from reset through the whole sequence to a phase error under 10 ps of its final mean |
+| frac_spur (stretch) | at most -40 dBc | -47.4 dBc (tt), -48.0 dBc (ss), -51.5 dBc (ff) in CI's run of 89fe4bc, the worst of the five N (near integer N) | model bench |
+| lock_tt, lock | at most 10 ps | 2.96 ps (tt), 2.79 ps (ss), 3.57 ps (ff) | loop bench in CI's run of 89fe4bc, settling run (3 us) with the pump's bias on from the start and its switches released at 200 ns: oscillator with its /2 and the MMD behavioural, fitted to the oscillator bench at the corner; PFD, pump, bias and filter as schematic transistors; MASH as RTL |
+| lock_count | 0 | 0 at tt, ss and ff | loop bench in CI's run of 89fe4bc, the stepped one of the pair of 100 ns transistor runs at each corner, every analog block as schematic transistors |
 | lock_sign | 1 | 1 at tt, ss and ff | the same pair: the stepped run less the run without the step, from the reference's alignment on (the design review's R20) |
 | power at tt | at most 100 mW | 49.93 mW | the stepped run at tt, the three supplies |
-| model_agreement | at most 20 % | 13.89 % (tt), 20.28 % (ss), 16.51 % (ff), the loop bench's pair by hand against the model bench's parameter files by hand, with the oscillator's load on vtune in the model's filter; unmet at ss, listed (see signoff/pending) | the same pair against the model's pair from the stepped run's state: vtune's proportional step, integral slope and the frequency deviation of the differences |
-| logic_bench | 0 | 3 failed checks (the reset test's 43 pass; 110 of 113 cases around the model pass), unmet, listed: a target 26 MHz below band 31's centre is past that band's reach | logic bench in CI's run of d77ed41: the RTL in Icarus, and the model with the Verilated logic on the tt, ss and ff parameter files |
-| static phase error, nominal devices | at most 30 ps | 4.02 ps (tt), 6.83 ps (ss), 4.24 ps (ff) | pump bench in CI's run of d77ed41 on the schematic pump, driven by the PFD and biased by cpbias |
-| static phase error, 20 fixed-seed samples | at most 30 ps | 0.87 to 36.64 ps, sample 20 over the limit and five samples over the 24 ps that the design review leaves the schematic; unmet after three attempts, listed | the sign-off's 20 samples at tt in CI's run of d77ed41, schematic |
-| lfs_linear (design review case S1, with the linearity table) | 1 | 1 at tt and ff, 0 at ss (slopes up to 2.62 % (tt), 4.23 % (ss) and 2.42 % (ff) short of Icp against 3 %, and the two lines at most 9.30 ps apart at ff against 10 ps); unmet at ss after three attempts, listed | pump bench in CI's run of d77ed41 |
-| lfs_blocked (case R19) | at most 0.5 fC | 0.323 fC (tt), 0.428 fC (ss), 0.392 fC (ff), against 1.540, 1.666 and 1.459 fC with the switch held closed | pump bench in CI's run of d77ed41, worst of vcp 0.35, 0.6 and 0.85 V |
-| static phase error at 1.14 V and -40 C (case R14) | at most 30 ps | 8.69 ps (tt), 14.39 ps (ss), 2.46 ps (ff) | pump bench in CI's run of d77ed41 |
-| cold_side_offset (case R29) | at most 10 ps | 5.66 ps (tt), 11.05 ps (ss), 6.53 ps (ff); unmet at ss after three attempts, listed | pump bench in CI's run of d77ed41, the cold decks |
-| icp_r (case R28) | at most 3 % | 0.00 % (tt), 0.37 % (ss), 0.31 % (ff), the worse of the corner and its process with the other end's passives | pump bench in CI's run of d77ed41 |
-| hold_level (case R31) | at most 5 mV | 1.45 mV (tt), 3.40 mV (ss), 0.09 mV (ff) | pump bench in CI's run of d77ed41 |
-| bias_settle (case R18) | at most 3.0 us, the bias wait before band-hold releases the pump | 1.50 us (tt), 1.87 us (ss), 1.13 us (ff); 2.16 us at ss with -40 C | pump bench's start deck in CI's run of d77ed41, and make crossings on the filter before its re-centring |
-| late_flag (case S6) | 1 | 1 at tt, ss and ff | PFD bench in CI's run of d77ed41 |
-| late_margin (case R11) | at least 0.3 ns | 0.791 ns (tt), 1.192 ns (ss), 0.399 ns (ff) | PFD bench in CI's run of d77ed41 |
-| late_margin_hot (case R27) | at least 0.3 ns | 0.443 ns (tt), 0.541 ns (ss), 0.399 ns (ff), at 125 C and 1.14 V with fast passives | PFD bench in CI's run of d77ed41 |
-| osc_drift (case R13) | at most 8 MHz | 5.81 (tt), 4.78 (ss), 6.28 MHz (ff), read 5 to 10 ns after the kick, which hides up to 1.3 MHz at ff (listed) | osc bench in CI's run of d77ed41, amp code calibrated at the corner's temperature |
-| vtmon_threshold, vtmon_ripple, vtmon_delay, vtmon_vtune_current (case R33) | within 20 mV of 0.35 and 0.85 V, no flag from ripple, at most 0.5 us, at most 1 nA | 5.85, 7.17, 5.09 mV (tt, ss, ff); no flag from any ripple case; 0.127, 0.179, 0.087 us; 1.15, 0.57, 2.31 pA | vtmon bench in CI's run of d77ed41, schematic; the four crossings in runs/crossings.md |
+| model_agreement | at most 20 % | 13.89 % (tt), 20.28 % (ss), 16.51 % (ff) in CI's run of 89fe4bc; unmet at ss, listed (see signoff/pending) | the same pair against the model's pair from the stepped run's state: vtune's proportional step, integral slope and the frequency deviation of the differences |
+| logic_bench | 0 | 3 failed checks (the reset test's 43 pass; 110 of 113 cases around the model pass), unmet, listed: a target 26 MHz below band 31's centre is past that band's reach | logic bench in CI's run of 89fe4bc: the RTL in Icarus, and the model with the Verilated logic on the tt, ss and ff parameter files |
+| static phase error, nominal devices | at most 30 ps | 4.02 ps (tt), 6.83 ps (ss), 4.24 ps (ff) | pump bench in CI's run of 89fe4bc on the schematic pump, driven by the PFD and biased by cpbias |
+| static phase error, 20 fixed-seed samples | at most 30 ps | 0.87 to 36.64 ps, sample 20 over the limit and five samples over the 24 ps that the design review leaves the schematic; unmet after three attempts, listed | the sign-off's 20 samples at tt in CI's run of 89fe4bc, schematic |
+| lfs_linear (design review case S1, with the linearity table) | 1 | 1 at tt and ff, 0 at ss (slopes up to 2.62 % (tt), 4.23 % (ss) and 2.42 % (ff) short of Icp against 3 %, and the two lines at most 9.30 ps apart at ff against 10 ps); unmet at ss after three attempts, listed | pump bench in CI's run of 89fe4bc |
+| lfs_blocked (case R19) | at most 0.5 fC | 0.323 fC (tt), 0.428 fC (ss), 0.392 fC (ff), against 1.540, 1.666 and 1.459 fC with the switch held closed | pump bench in CI's run of 89fe4bc, worst of vcp 0.35, 0.6 and 0.85 V |
+| static phase error at 1.14 V and -40 C (case R14) | at most 30 ps | 8.69 ps (tt), 14.39 ps (ss), 2.46 ps (ff) | pump bench in CI's run of 89fe4bc |
+| cold_side_offset (case R29) | at most 10 ps | 5.66 ps (tt), 11.05 ps (ss), 6.53 ps (ff); unmet at ss after three attempts, listed | pump bench in CI's run of 89fe4bc, the cold decks |
+| icp_r (case R28) | at most 3 % | 0.00 % (tt), 0.37 % (ss), 0.31 % (ff), the worse of the corner and its process with the other end's passives | pump bench in CI's run of 89fe4bc |
+| hold_level (case R31) | at most 5 mV | 1.45 mV (tt), 3.40 mV (ss), 0.09 mV (ff) | pump bench in CI's run of 89fe4bc |
+| bias_settle (case R18) | at most 3.0 us, the bias wait before band-hold releases the pump | 1.50 us (tt), 1.87 us (ss), 1.13 us (ff); 2.16 us at ss with -40 C | pump bench's start deck in CI's run of 89fe4bc, and make crossings on the filter before its re-centring |
+| late_flag (case S6) | 1 | 1 at tt, ss and ff | PFD bench in CI's run of 89fe4bc |
+| late_margin (case R11) | at least 0.3 ns | 0.791 ns (tt), 1.192 ns (ss), 0.399 ns (ff) | PFD bench in CI's run of 89fe4bc |
+| late_margin_hot (case R27) | at least 0.3 ns | 0.443 ns (tt), 0.541 ns (ss), 0.399 ns (ff), at 125 C and 1.14 V with fast passives | PFD bench in CI's run of 89fe4bc |
+| osc_drift (case R13) | at most 8 MHz | 5.81 (tt), 4.78 (ss), 6.28 MHz (ff), read 5 to 10 ns after the kick, which hides up to 1.3 MHz at ff (listed) | osc bench in CI's run of 89fe4bc, amp code calibrated at the corner's temperature |
+| vtmon_threshold, vtmon_ripple, vtmon_delay, vtmon_vtune_current (case R33) | within 20 mV of 0.35 and 0.85 V, no flag from ripple, at most 0.5 us, at most 1 nA | 5.85, 7.17, 5.09 mV (tt, ss, ff); no flag from any ripple case; 0.127, 0.179, 0.087 us; 1.15, 0.57, 2.31 pA | vtmon bench in CI's run of 89fe4bc, schematic; the four crossings in runs/crossings.md |
 
 The pump's bias is enabled with the bias wait, so in the settling runs vtune rises as soon as
 cp_en releases the switches (at ss it peaks at 0.614 V and is within 0.5 mV of its final value
@@ -74,12 +74,12 @@ Block figures on the schematic, from each block's bench at tt:
 
 | block | figure |
 |---|---|
-| oscillator | band 15 tunes through 4.2 GHz at vtune 0.635 V (tt); Kvco 99.4 to 115.5 MHz/V at 4.2 GHz over tt, ss and ff, its chords over the flat range within 4.4 % (tt), 12.9 % (ss) and 3.8 % (ff) of their mean (osc bench in CI's run of d77ed41); a slice of the temperature section that band4 switches in gives the upper bands the falling slope that their drift needs; least reach of a landing band at -10 % Kvco 21.6 (tt), 19.77 (ss) and 21.54 MHz (ff), the same run; core and tail 11.6 mW at tt, the same run; a vtune step moves the frequency by 70 to 77 % of its settled change at once and the rest through 7.0 to 10.8 ns (from 0.375 V at tt, 3.9 % of it through a second pole of 28 ns), with 15 pF on each varactor ladder tap (the model bench's step runs at tt, ss and ff in CI's run of d77ed41) |
+| oscillator | band 15 tunes through 4.2 GHz at vtune 0.635 V (tt); Kvco 99.4 to 115.5 MHz/V at 4.2 GHz over tt, ss and ff, its chords over the flat range within 4.4 % (tt), 12.9 % (ss) and 3.8 % (ff) of their mean (osc bench in CI's run of 89fe4bc); a slice of the temperature section that band4 switches in gives the upper bands the falling slope that their drift needs; least reach of a landing band at -10 % Kvco 21.6 (tt), 19.77 (ss) and 21.54 MHz (ff), the same run; core and tail 11.6 mW at tt, the same run; a vtune step moves the frequency by 70 to 77 % of its settled change at once and the rest through 7.0 to 10.8 ns (from 0.375 V at tt, 3.9 % of it through a second pole of 28 ns), with 15 pF on each varactor ladder tap (the model bench's step runs at tt, ss and ff in CI's run of 89fe4bc) |
 | div2 and obuf | 8.7 mW and 18.1 mW driven at the oscillator's 0.5 V a side; obuf swing 519 mV single-ended into 0.4 pF a side, 46 ps edges (div2 bench by hand at tt) |
 | MMD | every cycle right (mmd_count_errors = 0) with moduli 10/18 alternating, 15/16 crossings and a MASH-like sequence at tt, ss, ff and the four crossings (runs/crossings.md); 10.2 mW; reload margin 4.1 ns; counts right up to 2.3 GHz at ss with -40 °C and miscounts at 2.6 GHz there |
 | PFD | reset overlap 753 ps (542 ps at ff, 1083 ps at ss); late threshold 2.54 ns, 1.94 to 3.40 ns over the corners and crossings, timed by an RC and a copy of the reset's kit cells (PFD bench by hand) |
 | pump | Icp 75.0 uA at trim 4 from cpbias, whose loop around a replica of the DN path holds Icp times R within 0.8 % of tt at the corners and crossings; the loop-filter switch timed from copies of the delay lines' stages, opening 0.34 to 0.74 ns after the later current; the UP gate settles 1.50 us (tt), 1.87 us (ss) and 1.11 us (ff) after bias_en with the switches idle (pump bench by hand); Q(dt) in doc/pump_charge.png and the current at zero offset in doc/pump_lfs.png (pump bench by hand at tt) |
-| filter | R 15.9 kOhm, C1 140 pF (0.093 mm2 of cap_cmim), C2 3.5 pF, third pole 15.5 kOhm and 1 pF; during the band search a follower holds C1 and vtune at cpbias's hold level, 0.5976 to 0.6003 V at tt, ss and ff (pump bench in CI's run of d77ed41) and 0.5918 V at ss_fast_passives (the hold deck by hand, listed) |
+| filter | R 15.9 kOhm, C1 140 pF (0.093 mm2 of cap_cmim), C2 3.5 pF, third pole 15.5 kOhm and 1 pF; during the band search a follower holds C1 and vtune at cpbias's hold level, 0.5976 to 0.6003 V at tt, ss and ff (pump bench in CI's run of 89fe4bc) and 0.5918 V at ss_fast_passives (the hold deck by hand, listed) |
 | vtmon | vtune window flags vtune_low and vtune_high for lock detection, thresholds 7/12 and 17/12 of holdref from an rppd ladder held at holdref, vtune through a 150 kOhm low-pass to two comparators with 8 to 14 mV of hysteresis; 9.3 uA, 39 fF on vtune (vtmon bench by hand at tt, doc/vtmon.md) |
 | MASH | mean modulus within 2^-12 of NINT + FRAC over 2^16 cycles, output within -3 to +4 (tests/rtl) |
 

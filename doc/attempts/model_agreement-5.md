@@ -86,3 +86,5 @@ proportional step's 20 % at ss. It is not changed here.
 Seen and not changed: the frequency's fit times its pole from the end of the step's edge, not
 its middle, so the share at once reads about 2 points high; the 5 to 8 % less gain per volt of
 the oscillator in the loop than alone is not traced.
+
+CI's run of 89fe4bc, on a clean clone of the change, gave the same figures at every corner.
