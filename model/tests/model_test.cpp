@@ -490,7 +490,8 @@ void params_vtune_load(const Context& c)
         const char* row;
         const char* key;
     };
-    for (const Case& item : {Case{"osc_vtune_load 0", "osc_vtune_load"}, Case{"osc_vtune_load -1e-12", "osc_vtune_load"},
+    for (const Case& item : {Case{"osc_vtune_load 0", "osc_vtune_load"},
+                             Case{"osc_vtune_load -1e-12", "osc_vtune_load"},
                              Case{"osc_vtune_load_branch 0 0.3e-12", "osc_vtune_load_branch"},
                              Case{"osc_vtune_load_branch 8e-9 -0.3e-12", "osc_vtune_load_branch"}}) {
         std::string text = with_tank(c, "osc_vtune_immediate 1\n" + std::string(item.row));
@@ -642,8 +643,12 @@ void filter_load_against_integration(const Context&)
         double i3 = (v[1] - v[2]) / part.r3;
         double b1 = part.branches[0].cap * (v[2] - v[3]) / part.branches[0].tau;
         double b2 = part.branches[1].cap * (v[2] - v[4]) / part.branches[1].tau;
-        return Vector{i1 / part.c1,          (current - i1 - i3) / part.c2, (i3 - b1 - b2) / (part.c3 + part.load),
-                      b1 / part.branches[0].cap, b2 / part.branches[1].cap, (v[2] - v[5]) / lags[0].tau};
+        return Vector{i1 / part.c1,
+                      (current - i1 - i3) / part.c2,
+                      (i3 - b1 - b2) / (part.c3 + part.load),
+                      b1 / part.branches[0].cap,
+                      b2 / part.branches[1].cap,
+                      (v[2] - v[5]) / lags[0].tau};
     };
     FilterState start{0.5, 0.7, 0.6};
     start.branch = {0.55, 0.62};
